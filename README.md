@@ -1,0 +1,68 @@
+# Merbit
+
+Merbit sizes an 8T SRAM bitcell on IHP SG13G2 and proves the chosen sizes on laid-out blocks. The
+sizes live in `design/sram8t.toml`. From that one file we type out the cell's schematic, draw its
+layout with our own generator, and hand both to `signoff`, which runs the kit's DRC, LVS and the
+benches at every corner of the specification in `signoff/sram8t.limits.toml`. Only the kit's
+`sg13_lv_nmos` and `sg13_lv_pmos` devices are used.
+
+## Getting started
+
+The project runs on Python 3.11 or newer with the pinned packages of `requirements.txt`:
+
+```
+python3.11 -m venv .venv
+.venv/bin/pip install -r requirements.txt
+.venv/bin/pip install -e . --no-deps
+```
+
+The Makefile uses `.venv/bin/python` when it exists and sets `PDK=ihp-sg13g2` for every step, so
+ngspice and the kit's decks never pick up the machine's default kit. To build the cell from its
+sizes and sign it off:
+
+```
+make cells layouts signoff
+```
+
+The tests rebuild everything from source, run pytest and then the whole sign-off:
+
+```
+make test
+```
+
+`bash .ci/run` does what CI does. It installs the Debian packages it needs, creates `.venv` from
+the pinned requirements, runs `make test`, and prints `signoff/pending` and the time of each phase.
+
+## Sign-off
+
+`signoff` is a tool the project needs but does not contain. It is installed on the machine, as are
+ngspice, Magic, Netgen and KLayout, and `make signoff` fails when it is missing. The run reads
+`signoff/sram8t.toml` and writes its output to `build/signoff.out`. The cell is signed off only
+when the last line is `SIGNOFF PASS`. A last line of `SIGNOFF OPEN` means that every check that
+failed is listed in `signoff/pending`, with the reason it is not met yet, and it is not a sign-off.
+
+We write no DRC or LVS runner of our own, because `signoff` runs the kit's KLayout DRC deck and
+does LVS with Magic and Netgen.
+
+## Packages
+
+No package has been substituted. laygo2 imports PyYAML and writes GDS through gdspy without
+declaring either, so both are pinned in `requirements.txt` as well. gdspy is built from source on
+installation, which needs `g++`.
+
+## Repository layout
+
+| Folder | Contents |
+| --- | --- |
+| `merbit/` | the sizing tool (size file loader and checks) |
+| `design/` | chosen sizes, `sram8t.toml` |
+| `cells/` | schematics typed out from `design/`, with the script and template that type them |
+| `layout/` | layout generators, `bitcell.py` for the cell and the 2x2 array |
+| `tests/` | pytest unit tests, `cases/` with the benches that `signoff` runs, `faults/` with planted faults |
+| `signoff/` | sign-off configuration, the copied limits and `pending` |
+| `doc/` | sizing notes |
+| `.ci/run` | the CI script |
+
+Everything built goes to `build/` (`build/gds/` for layouts) and is never committed. The schematics
+in `cells/` are generated too, but they are committed beside their script, and each says so in its
+header.
