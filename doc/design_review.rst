@@ -1,0 +1,137 @@
+Design review
+=============
+
+The table keeps every failing case found in the reviews of the plan, with what was done about it
+and the test or run that covers it. "This block" means the bitcell and its 2x2 tile, which are
+built and signed off in CI. A case whose part is not built yet names the block that will cover it
+and stands in ``signoff/pending`` until then.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - ``sram8t_cell`` checked alone by the kit's deck fails LU.a and LU.b without its own ties,
+       and Magic leaves the NMOS bulks on the substrate and the NWell floating, so LVS misses
+       the bulk pins.
+     - high
+     - The cell carries an ntap on VDD and a ptap on VSS inside its pitch, and its area includes
+       them.
+     - This block: drc and lvs items of ``sram8t_cell`` and ``sram8t_array_2x2`` in
+       ``signoff run``.
+   * - 2
+     - A dummy ring that ties every line it touches shorts the core's word and bit lines to the
+       rails.
+     - high
+     - A dummy ties only its own lines (columns their bit lines, rows their word lines, corners
+       both), so every core line carries 18 cells.
+     - Later block: lvs of ``sram8t_array_8x8`` and ``sram8t_array_16x16`` and the RBL load of
+       the read bench (pending).
+   * - 3
+     - With T7's gate on QB the read data comes out inverted on every bit.
+     - high
+     - T7's gate is Q, a stored 1 discharges RBL, and the read buffer inverts.
+     - This block: ``cells/sram8t_cell.spice`` and the layout (T7's gate is the Q poly), matched
+       by lvs. Later block: the pattern and cosim benches, which compare every bit read with the
+       bit written.
+   * - 4
+     - New sizes reach the layout but not a hand-written schematic, so LVS fails, and a size
+       fault without a rebuild changes nothing.
+     - high
+     - ``cells/make_cells.py`` types the schematic and ``layout/bitcell.py`` draws the layout from
+       the same ``design/sram8t.toml``. ``make cells layouts`` rebuilds both, and the size fault
+       has that ``build`` entry.
+     - This block: ``tests/test_layout.py`` (a changed width reaches the netlist and the drawn
+       gate) and the faults check of ``signoff run``.
+   * - 5
+     - CI on two cores runs far past its time with the plan's 8-core budget, and the Liberty
+       rebuild had no place in it.
+     - high
+     - Budget in core-seconds, Liberty built by ``make views`` and committed, each fault re-runs
+       one item.
+     - This block: ``doc/run_report.md`` (``.ci/run`` timed on 8 cores and under
+       ``taskset -c 0,1``). Liberty waits for the macro.
+   * - 6
+     - A write sweep that stops at WBL = 0 V prints nothing for a cell that cannot be written, and
+       the run is void.
+     - high
+     - The sweep runs to -0.3 V, and where the falling node never crosses VDD/2 the bench prints
+       VDD/2 minus that node, a negative margin. ``flip`` is in ``may_fail``.
+     - This block: ``tests/test_write_bench.py`` (T1/T2 at 0.15/1.0 um, sf, 125 C prints
+       -69.4 mV, and -295.9 mV when the sweep stops at 0 V).
+   * - 7
+     - Shrinking T1/T2 in width alone does not make ss fail, and margin rises with L on this kit.
+     - high
+     - The fault sets T1/T2 to 0.15/1.0 um. Sizing uses currents of simulated devices
+       (``doc/sizing.md``).
+     - This block: the ``write_access_shrunk`` fault, caught by ``spec:write_margin``. The ratios
+       test waits for ``merbit.ratios`` (pending).
+   * - 8
+     - The boosted read-word-line inverter driven from a VDD gate leaks about thirty times the
+       array's hold current.
+     - medium
+     - A level shifter on VRWL per read driver, and the VRWL current counts in the study.
+     - Later block: the study's leakage comparison (pending).
+   * - 9
+     - A cell whose edge contacts must be whole grows taller than its pitch, so the area row
+       reads more than the pitch.
+     - high
+     - No shape of this cell is shared at an edge. Activ keeps half of Act.b from the pitch,
+       rails and wells end at the pitch, so the bounding box equals the pitch. The area comes
+       from the generated cell.
+     - This block: ``tests/test_layout.py`` compares ``sram8t_cell.area_um2`` from ``signoff``
+       with the generator's bounding box.
+
+Second review of the plan
+-------------------------
+
+These cases were found by reading the plan. The parts they concern are not built yet except the
+bitcell, so each rule is written into the block's description and the case is pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 10
+     - During a long read nothing holds a precharged RBL high, and leaking unselected cells that
+       hold 1 pull it down until a read of 0 returns 1.
+     - high
+     - A weak PMOS keeper on each RBL, gated by the read buffer output (``doc/macro.md``).
+     - Later block: a long read of 0 with the other 15 rows at 1, at ff_hot, in the pattern and
+       cosim benches. One-cell leakage in ``doc/macro.md``.
+   * - 11
+     - A changes while WE or RE is high, so another row is written by a decode glitch, or a read
+       follows a new row without a new precharge.
+     - high
+     - A is stable from a decode time before WE or RE rises until the word lines are low, and
+       every read needs its own precharge. The Verilog model flags a violation
+       (``doc/macro.md``).
+     - Later block: the decode and cosim benches and the Verilog model.
+   * - 12
+     - At the end of a write the bit lines return high while WWL is still high, and a cell with
+       strong T1/T2 and weak T4/T6 can flip back.
+     - high
+     - The write drivers hold D until WWL is low, on a delayed WE that tracks the word-line path
+       (``doc/macro.md``). The cell state itself is simulated on the bitcell now.
+     - This block: the disturb bench on the extracted cell (``doc/macro.md``). Later block: the
+       order of WE and WWL at every corner and at 1.2 V.
+   * - 13
+     - The ptap of a cell with a footer joins the switched ground to VSS through the substrate,
+       so the footer saves nothing.
+     - medium
+     - The footer variant gets its own source ground for T4, T6 and T7, and the ptap stays on
+       VSS (``doc/bitcell.md``).
+     - Later block: lvs of the footer variant and the study (pending).
