@@ -41,8 +41,10 @@ def sizes_with(changes):
     return text
 
 
-def run_write_bench(folder, sizes, where, extra=""):
-    """Type the cell from the sizes, run the bench at a corner, return ngspice's output."""
+def run_write_bench(folder, sizes, where, extra="", deck=DECK, edit=None):
+    """Type the cell from the sizes, run a bench at a corner, return ngspice's output.
+
+    edit, if given, rewrites the typed netlist, for cells the size rules would refuse."""
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         pytest.fail("ngspice is not on PATH")
@@ -51,15 +53,18 @@ def run_write_bench(folder, sizes, where, extra=""):
     (folder / "sizes.toml").write_text(sizes)
     subprocess.run([sys.executable, ROOT / "cells" / "make_cells.py",
                     "--design", folder / "sizes.toml", "--out", folder], check=True)
+    if edit:
+        netlist = folder / "sram8t_cell.spice"
+        netlist.write_text(edit(netlist.read_text()))
     shutil.copy(kit / ".spiceinit", folder)
 
     # Parameters after the include win, as they do under signoff.
     (folder / "run.sp").write_text(
-        f"* write bench at {where['name']}\n"
+        f"* {deck.stem} bench at {where['name']}\n"
         ".control\nset num_threads=1\n.endc\n"
         f".lib {kit}/models/cornerMOSlv.lib mos_{where['process']}\n"
         ".include sram8t_cell.spice\n"
-        f".include {DECK}\n"
+        f".include {deck}\n"
         f".temp {where['temp']}\n"
         f".param vdd={where['vdd']}\n"
         f"{extra}"
@@ -77,7 +82,7 @@ def run_write_bench(folder, sizes, where, extra=""):
 def figure(output, name):
     found = re.findall(rf"(?m)^{name} = ({NUMBER})\s*$", output)
     if not found:
-        pytest.fail(f"the write bench printed no {name}")
+        pytest.fail(f"the bench printed no {name}")
     return float(found[-1])
 
 

@@ -58,9 +58,9 @@ installation, which needs `g++`.
 | `design/` | chosen sizes, `sram8t.toml` |
 | `cells/` | schematics typed out from `design/`, with the script and template that type them |
 | `layout/` | layout generators, `bitcell.py` for the cell and the 2x2 array |
-| `tests/` | pytest unit tests, `cases/` with the benches that `signoff` runs, `faults/` with planted faults |
+| `tests/` | pytest unit tests, `cases/` with the hand-written benches that `signoff` runs, `faults/` with planted faults |
 | `signoff/` | sign-off configuration, the copied limits and `pending` |
-| `doc/` | sizing notes |
+| `doc/` | sizing notes (`sizing.md`), cell layout (`bitcell.md`), periphery rules (`macro.md`), review table (`design_review.rst`), run times (`run_report.md`) |
 | `.ci/run` | the CI script |
 
 Everything built goes to `build/` (`build/gds/` for layouts) and is never committed. The schematics
