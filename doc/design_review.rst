@@ -111,7 +111,9 @@ bitcell, so each rule is written into the block's description and the case is pe
      - high
      - A weak PMOS keeper on each RBL, gated by the read buffer output (``doc/macro.md``).
      - Later block: a long read of 0 with the other 15 rows at 1, at ff_hot, in the pattern and
-       cosim benches. One-cell leakage in ``doc/macro.md``.
+       cosim benches. Now: the one-cell leak on the extracted cell (``rbl_leak`` bench, ff_hot,
+       1.54 nA with Q = 1), a droop of 0.4 V in 0.61 us by hand calculation (``doc/macro.md``),
+       and ``tests/test_macro_cases.py``.
    * - 11
      - A changes while WE or RE is high, so another row is written by a decode glitch, or a read
        follows a new row without a new precharge.
@@ -126,8 +128,10 @@ bitcell, so each rule is written into the block's description and the case is pe
      - high
      - The write drivers hold D until WWL is low, on a delayed WE that tracks the word-line path
        (``doc/macro.md``). The cell state itself is simulated on the bitcell now.
-     - This block: the disturb bench on the extracted cell (``doc/macro.md``). Later block: the
-       order of WE and WWL at every corner and at 1.2 V.
+     - This block: the ``disturb`` bench on the extracted cell, ten corners and 40 samples at
+       fs_hot, least 68.6 mV (``doc/macro.md``), and ``tests/test_macro_cases.py``. Later: the
+       order of WE and WWL at every corner and at 1.2 V, and the disturb margin as a constraint
+       of the search (pending).
    * - 13
      - The ptap of a cell with a footer joins the switched ground to VSS through the substrate,
        so the footer saves nothing.
