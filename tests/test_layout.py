@@ -7,6 +7,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from test_write_bench import sizes_with
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -35,16 +37,6 @@ def gates(gds):
     return sorted(result)
 
 
-def set_size(text, device, key, value):
-    lines = text.splitlines()
-    start = lines.index(f"[{device}]")
-    for i in range(start + 1, len(lines)):
-        if lines[i].startswith(f"{key} ="):
-            lines[i] = f"{key} = {value}"
-            break
-    return "\n".join(lines) + "\n"
-
-
 def build(tmp_path, name, text):
     design = tmp_path / f"{name}.toml"
     design.write_text(text)
@@ -54,12 +46,11 @@ def build(tmp_path, name, text):
 
 
 def test_changed_width_reaches_netlist_and_gds(tmp_path, make_cells):
-    base = (ROOT / "design" / "sram8t.toml").read_text()
     sizes = bitcell.load_sizes(ROOT / "design" / "sram8t.toml")
     wider = round(sizes["T4"].w + 0.10, 3)
-    changed = set_size(set_size(base, "T4", "w", wider), "T6", "w", wider)
+    changed = sizes_with({"T4": (wider, sizes["T4"].l), "T6": (wider, sizes["T6"].l)})
 
-    before = gates(build(tmp_path, "before", base) / "sram8t_cell.gds")
+    before = gates(build(tmp_path, "before", sizes_with({})) / "sram8t_cell.gds")
     after = gates(build(tmp_path, "after", changed) / "sram8t_cell.gds")
     assert len(before) == len(after) == 8
     assert after.count((wider, sizes["T4"].l)) == 2
@@ -73,9 +64,8 @@ def test_changed_width_reaches_netlist_and_gds(tmp_path, make_cells):
 
 
 def test_changed_length_reaches_gds(tmp_path):
-    base = (ROOT / "design" / "sram8t.toml").read_text()
     sizes = bitcell.load_sizes(ROOT / "design" / "sram8t.toml")
-    changed = set_size(set_size(base, "T1", "l", 1.0), "T2", "l", 1.0)
+    changed = sizes_with({"T1": (sizes["T1"].w, 1.0), "T2": (sizes["T2"].w, 1.0)})
     after = gates(build(tmp_path, "long", changed) / "sram8t_cell.gds")
     assert after.count((sizes["T1"].w, 1.0)) == 2
 
