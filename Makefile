@@ -1,4 +1,6 @@
-PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+BASE_PYTHON ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 
 export PDK := ihp-sg13g2
@@ -10,23 +12,51 @@ SHELL := /bin/bash
 # test runs its steps in order, each on the output of the one before
 .NOTPARALLEL:
 
-.PHONY: test cells layouts pytest signoff clean
+.PHONY: test venv cells layouts pytest check signoff crosscheck check-estimate mc1000 perf clean
 
-test: cells layouts pytest signoff
+test: cells layouts pytest check signoff crosscheck
 
-cells:
+# The environment is rebuilt when requirements.txt or pyproject.toml change. A hash is kept
+# instead of a time stamp because signoff runs its faults in a copy whose times may differ.
+venv:
+	@want=$$(cat requirements.txt pyproject.toml | sha256sum | cut -c1-16); \
+	if [[ -x $(PYTHON) && "$$(cat $(VENV)/.installed 2>/dev/null)" == "$$want" ]]; then exit 0; fi; \
+	echo "venv: building $(VENV) with $(BASE_PYTHON)"; \
+	$(BASE_PYTHON) -m venv --clear $(VENV) && \
+	$(PYTHON) -m pip install -q -r requirements.txt && \
+	$(PYTHON) -m pip install -q -e . --no-deps && \
+	echo "$$want" > $(VENV)/.installed
+
+cells: venv
 	$(PYTHON) cells/make_cells.py
 
-layouts:
+layouts: venv
 	$(PYTHON) layout/bitcell.py --design design/sram8t.toml --out build/gds
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q tests
+
+# Merbit's corners and 40 mismatch samples at each ss corner, on the schematic
+check: venv
+	$(PYTHON) -m merbit check design/sram8t.toml --json build/merbit/check.json
 
 signoff:
 	@command -v $(SIGNOFF) >/dev/null || { echo "signoff: command not found on PATH" >&2; exit 127; }
 	mkdir -p build
 	$(SIGNOFF) run signoff/sram8t.toml 2>&1 | tee build/signoff.out
+
+# Merbit's sigma/mean against signoff's, after both have run
+crosscheck: venv
+	$(PYTHON) -m merbit crosscheck --check build/merbit/check.json --signoff build/signoff/sram8t
+
+check-estimate: venv
+	$(PYTHON) -m pytest -q tests/test_estimate.py
+
+mc1000: venv
+	$(PYTHON) -m merbit mc design/sram8t.toml --samples 1000 --seed 1 --report doc/mc1000.md --plot doc/mc1000.png
+
+perf: venv
+	$(PYTHON) -m merbit perf design/sram8t.toml --json build/merbit/perf.json
 
 clean:
 	rm -rf build .pytest_cache

@@ -1,0 +1,5 @@
+import sys
+
+from merbit.cli import main
+
+sys.exit(main())

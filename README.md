@@ -8,30 +8,32 @@ benches at every corner of the specification in `signoff/sram8t.limits.toml`. On
 
 ## Getting started
 
-The project runs on Python 3.11 or newer with the pinned packages of `requirements.txt`:
+On a fresh machine two commands do all the set-up and the work. The Makefile builds `.venv` from
+the pinned `requirements.txt` with `python3` (3.11 or newer; give another with
+`BASE_PYTHON=...`) whenever it is missing or the requirements have changed, and sets
+`PDK=ihp-sg13g2` for every step, so ngspice and the kit's decks never pick up the machine's default
+kit.
 
 ```
-python3.11 -m venv .venv
-.venv/bin/pip install -r requirements.txt
-.venv/bin/pip install -e . --no-deps
+make check      # Merbit simulates the committed sizes at every corner and with mismatch
+make test       # rebuilds cells and layouts, runs pytest, merbit check, signoff and the crosscheck
 ```
 
-The Makefile uses `.venv/bin/python` when it exists and sets `PDK=ihp-sg13g2` for every step, so
-ngspice and the kit's decks never pick up the machine's default kit. To build the cell from its
-sizes and sign it off:
+`make check` prints one line per row of the specification with its worst corner and worst
+mismatch sample, and writes every figure to `build/merbit/check.json`. `doc/check.md` explains how
+Merbit gets its figures and how far they agree with `signoff`. Other targets:
 
-```
-make cells layouts signoff
-```
+| Target | What it does |
+| --- | --- |
+| `make cells layouts` | types the schematics and draws the layouts from `design/sram8t.toml` |
+| `make signoff` | runs `signoff run signoff/sram8t.toml`, output in `build/signoff.out` |
+| `make crosscheck` | compares Merbit's sigma/mean with signoff's, after both have run |
+| `make check-estimate` | the estimator's tests alone |
+| `make mc1000` | 1000 mismatch samples at ss_cold and ss_hot, report in `doc/mc1000.md` |
+| `make perf` | time per sample through `merbit.run` against bare `ngspice -b` |
 
-The tests rebuild everything from source, run pytest and then the whole sign-off:
-
-```
-make test
-```
-
-`bash .ci/run` does what CI does. It installs the Debian packages it needs, creates `.venv` from
-the pinned requirements, runs `make test`, and prints `signoff/pending` and the time of each phase.
+`bash .ci/run` does what CI does. It installs the Debian packages it needs, builds `.venv` through
+`make venv`, runs `make test`, and prints `signoff/pending` and the time of each phase.
 
 ## Sign-off
 
@@ -54,13 +56,13 @@ installation, which needs `g++`.
 
 | Folder | Contents |
 | --- | --- |
-| `merbit/` | the sizing tool (size file loader and checks) |
+| `merbit/` | the sizing tool: limits reader, ngspice decks and batch runner, margins, estimator, `merbit check` |
 | `design/` | chosen sizes, `sram8t.toml` |
 | `cells/` | schematics typed out from `design/`, with the script and template that type them |
 | `layout/` | layout generators, `bitcell.py` for the cell and the 2x2 array |
 | `tests/` | pytest unit tests, `cases/` with the hand-written benches that `signoff` runs, `faults/` with planted faults |
 | `signoff/` | sign-off configuration, the copied limits and `pending` |
-| `doc/` | sizing notes (`sizing.md`), cell layout (`bitcell.md`), periphery rules (`macro.md`), review table (`design_review.rst`), run times (`run_report.md`) |
+| `doc/` | sizing notes (`sizing.md`), cell layout (`bitcell.md`), periphery rules (`macro.md`), review table (`design_review.rst`), run times (`run_report.md`), Merbit's evaluation (`check.md`, `mc1000.md`) |
 | `.ci/run` | the CI script |
 
 Everything built goes to `build/` (`build/gds/` for layouts) and is never committed. The schematics
