@@ -73,7 +73,11 @@ def plot(items, path):
     figure, axes = pyplot.subplots(rows, columns, figsize=(10, 3.6 * rows), squeeze=False)
     for axis, item in zip(axes.flat, items):
         s = spread(item.values)
-        axis.hist(item.values, bins=50, color="0.65", edgecolor="0.35", linewidth=0.4)
+        # Bins of whole millivolts, because the write margin comes from a sweep in 1 mV steps and
+        # a bin that straddles those steps shows a comb that is not in the data.
+        width = max(1.0, round((item.values.max() - item.values.min()) / 40))
+        edges = np.arange(np.floor(item.values.min()), np.ceil(item.values.max()) + width, width)
+        axis.hist(item.values, bins=edges, color="0.65", edgecolor="0.35", linewidth=0.4)
         four = s.mean - 4 * s.sigma
         axis.axvline(four, color="tab:red", linestyle="--", label=f"mean - 4 sigma = {four:.1f} mV")
         if item.twin is not None:
