@@ -139,3 +139,53 @@ bitcell, so each rule is written into the block's description and the case is pe
      - The footer variant gets its own source ground for T4, T6 and T7, and the ptap stays on
        VSS (``doc/bitcell.md``).
      - Later block: lvs of the footer variant and the study (pending).
+
+Cases found while building merbit check
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 14
+     - spicelib starts ngspice with ``-D ngbehavior=kiltpsa`` unless told otherwise, a
+       compatibility mode the kit's models are not written for.
+     - medium
+     - ``merbit.run`` runs ngspice through a simulator class with no compatibility mode, as the
+       kit's ``.spiceinit`` expects.
+     - ``tests/test_check_benches.py``: Merbit's lobes and write sides agree with plain
+       ``ngspice -b`` on the benches within 2 mV.
+   * - 15
+     - Under ``taskset -c 0,1`` a pool sized by ``os.cpu_count()`` starts 8 ngspice runs on 2
+       cores.
+     - low
+     - The runner counts the cores in the process's affinity mask.
+     - ``make perf`` under ``taskset -c 0,1`` reports 2 cores (``doc/check.md``).
+   * - 16
+     - signoff plants a fault in a copy of the project, but the copied ``.venv`` holds an
+       editable install of the original checkout, so ``import merbit`` could load the unpatched
+       code and the estimator fault would never be seen.
+     - high
+     - Every Merbit step runs as ``python -m merbit`` from the project's root, and
+       ``tests/conftest.py`` puts the root first on ``sys.path``, so a copy runs its own code.
+     - The ``estimator_best_corner`` fault in ``signoff run``.
+   * - 17
+     - A mismatch sample with a mean at or below zero gives a negative sigma/mean, which would
+       pass a row of at most 0.25.
+     - high
+     - sigma/mean is infinite where the mean is at or below zero.
+     - ``tests/test_estimate.py``.
+   * - 18
+     - A lopsided cell made by lengthening T4 is expected to close the Q = 0 lobe, but on this
+       kit the longer device is the stronger one near its threshold and the Q = 1 lobe closes.
+       A test that assumed the direction would pass a swapped lobe.
+     - medium
+     - The second-simulation test compares each lobe and side by name with the bench and only
+       asks that the two differ, and ``tests/test_margins.py`` fixes the lobe names on analytic
+       butterflies whose squares are known.
+     - ``tests/test_check_benches.py``, ``tests/test_margins.py``.

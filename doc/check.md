@@ -1,0 +1,129 @@
+# Merbit check
+
+`merbit check` judges one sizing the way `signoff run` will, but on the schematic and fast enough
+to be called for every candidate of the sizing search. It reads the corners and rows of
+`signoff/sram8t.limits.toml`, types the cell from `design/sram8t.toml` exactly as
+`cells/make_cells.py` does, simulates it with Merbit's own decks, and prints for every row the
+worst corner with its value and the worst mismatch sample with its seed. A mean is never a row's
+figure.
+
+```
+make check
+.venv/bin/python -m merbit check design/sram8t.toml --rows write_margin --samples 8 --jobs 2
+```
+
+`--json FILE` writes every figure of every run. The exit status is 0 when every binding row holds,
+1 when one fails, and 2 when a run or an input is wrong (a deck that ngspice rejects, a figure
+that is not printed, a garbled limits file). Stretch rows are printed as met or missed and never
+change the status.
+
+## Results for the committed sizes
+
+From `make check` at commit d56cee9 (180 ngspice runs, 11 s on 8 cores):
+
+| Row | Figure | Limit | Worst corner | Worst sample |
+| --- | --- | --- | --- | --- |
+| `hold_snm` | 303.7 mV | at least 120 mV | ff_hot | 310.2 mV (seed 4, ss_hot) |
+| `write_margin` | 172.5 mV | at least 120 mV | sf_cold | 173.5 mV (seed 25, ss_cold) |
+| `hold_snm_mu_sigma` | 0.0243 | at most 0.25 | ss_cold | 310.2 mV (seed 4, ss_hot) |
+| `write_margin_mu_sigma` | 0.0843 | at most 0.25 | ss_cold | 173.5 mV (seed 25, ss_cold) |
+| `read_delay` | 1.498 ns | at most 2 ns | ss_cold | no mismatch samples drawn |
+| `cell_area` | 10.59 um2 | at most 12 um2 | generated cell | |
+| stretch `cell_area_small` | 10.59 um2, missed | at most 8 um2 | generated cell | |
+| stretch `hold_snm_mu_sigma_0v65` | 0.0306, met | at most 0.25 | ss_cold at 0.65 V | 242.0 mV (seed 4, ss_hot) |
+| stretch `write_margin_mu_sigma_0v65` | 0.121, met | at most 0.25 | ss_cold at 0.65 V | 115.5 mV (seed 25, ss_cold) |
+
+The worst sample of a corner row comes from the mismatch runs at ss, because those are the only
+samples drawn. Rows that need a block Merbit has no deck for (`array_pattern`, the decoder rows,
+`macro_pattern`, `array_leakage`) are left to signoff's benches and listed as such under the
+table.
+
+## Decks
+
+Both decks are jinja2 templates in `merbit/decks/`, written apart from the benches in
+`tests/cases/` so that each can check the other.
+
+| Deck | Figures | How |
+| --- | --- | --- |
+| `stability.sp.j2` | hold SNM, both lobes; write margin, both sides | Each storage node has its own source behind a resistor switched between 1 mOhm and 1e14 Ohm, so both butterfly curves come from the same cell and mismatch sample (400 points each). WWL is then raised and WBL swept from VDD to -0.3 V in 1 mV steps to write 0, and after `alterparam` and `reset`, which keep the mismatch sample, WBLB is swept to write 1. |
+| `read.sp.j2` | read delay | The read cell holds Q = 1 and 17 more cells on the same RBL hold Q = 0, as a core bit line of the arrays carries 18 cells. RBL starts at VDD and floats, RWL rises with a 50 ps edge, and the delay runs from RWL at VDD/2 to RBL at VDD/2. The RBL wire is lumped at 0.91 fF a cell, the figure of the extracted 2x2 tile, until the 16x16 array is extracted. |
+
+The SNM is the side of the largest square in the smaller lobe, found on axes turned by 45
+degrees. The write margin is the bit-line voltage at which the falling storage node crosses VDD/2,
+and the worse of the two sides. A cell that never flips gives VDD/2 minus the node at the end of
+the sweep, a negative margin, and is a failing figure, not an error. Because the cell flips within
+one step, the write margin comes in steps of about 1 mV, which shows in the histograms of
+`doc/mc1000.md`.
+
+The read transient takes a 5 ps step to 5 ns. A 2 ps step to 10 ns gave the same delay within
+0.2 ps at ss_cold and ff_hot and took four times as long (8.5 s against 2 s a run).
+
+## Runs and seeds
+
+Every run is a fresh ngspice process in its own folder under `build/sim/`, named by deck, corner
+and seed (`stability_ss_cold_seed7`), with the kit's `.spiceinit` copied beside the deck, PDK set
+to `ihp-sg13g2` and one thread. A mismatch sample uses the kit's `mos_<process>_mismatch` library
+with `.option seed=N`, and sample k of base seed B uses seed B + k, so the default base of 1 gives
+seeds 1 to 40, the same numbers signoff uses. Note that the same seed gives the same device offsets
+at every corner, so the samples at ss_cold and ss_hot are correlated, and seed 4 is the worst hold
+sample at all four ss corners.
+
+A run raises an error naming deck, corner and seed when ngspice exits with an error status, prints
+an error, a singular matrix or a timestep too small, stops before the end of its control block,
+or leaves a raw file missing, truncated or holding values that are not finite.
+
+## Estimator
+
+For a sigma/mean row, every corner gives sigma/mean of its samples and the greatest is the row's
+figure. The estimator also reports mu/sigma and its lower 90 % confidence bound. The statistic
+sqrt(n) mean / s follows a noncentral t distribution with n - 1 degrees of freedom and
+noncentrality sqrt(n) mu / sigma, and the bound is the noncentrality at which the observed value
+sits at the 90 % point, divided by sqrt(n). For the 40 samples of write margin at ss_cold,
+mu/sigma is 11.9 and its bound 10.1, both well above the target of 4. For large runs the
+estimator also gives the empirical 0.1 % quantile of the bad tail next to the Gaussian fit's.
+
+`make mc1000` runs 1000 samples at ss_cold and ss_hot. Its report, `doc/mc1000.md`, gives the
+figures of each corner and the histograms. At ss_cold the hold SNM has sigma/mean 0.0213 and the
+write margin 0.0906, and the empirical 0.1 % quantiles lie within 4 mV of the Gaussian fit's,
+slightly lower, so the tails are a little heavier than Gaussian.
+
+## Agreement with signoff
+
+Each kind of figure Merbit reports is compared with a second simulation or a hand calculation.
+
+| Figure | Compared with | Result | Where |
+| --- | --- | --- | --- |
+| hold SNM, write margin at every corner | `signoff run` on the extracted cell, `build/signoff/sram8t/spec/values.csv` of `make test` on the tree committed as e9efb14 | worst corners 303.68 against 303.66 mV (ff_hot) and 172.53 against 172.48 mV (sf_cold); every corner within 0.7 mV | this page |
+| SNM lobes and write sides | the benches `tests/cases/hold.sp` and `write.sp` on lopsided cells (T4 at 0.4 um, T1 at 0.3 um) at ss_cold | within 2 mV for each lobe and side, where the two lobes differ by 60 mV and the sides by 36 mV | `tests/test_check_benches.py` |
+| read delay | C dV / I, with the stack current and one cell's RBL load from `tests/cases/read_hand.sp` at ss_cold | 1.498 ns against 1.456 ns, accepted within 15 % | `tests/test_read_estimate.py` |
+| sigma/mean of 40 samples | signoff's sigma/mean of the same rows | ratio 0.92 to 1.27, accepted between 0.614 and 1.628 | `make crosscheck` in `make test` |
+| mu/sigma bound, tail quantile | hand calculations on small data sets, and the bound's 90 % point checked on 400,000 noncentral t values drawn from normal and chi-square numbers | bound 2.199 for the values 10, 12, 14, 16 and 18, within 0.002 | `tests/test_estimate.py` |
+
+The sigma/mean comparison cannot be tight, because the two runs draw their samples apart: signoff
+on the extracted netlist, whose devices come in another order, and Merbit on the schematic. The
+means agree within 4 %. The ratio of two sample sigmas of n1 and n2 samples from one distribution
+is the square root of an F(n1 - 1, n2 - 1) variate, and `merbit crosscheck` accepts its two-sided
+99.7 % range, 1/1.63 to 1.63 for 40 and 40 samples. A factor of 2 in the spread falls outside, and a
+run without the mismatch library, whose sigma is zero, fails as unreadable. A swapped lobe or side
+is caught by the lopsided cells above, not here. The hold ratios of 1.23 to 1.27 come from one draw of
+40 seeds seen at four correlated corners. The 1000-sample run puts the hold sigma at ss_cold at
+7.44 mV, between signoff's 6.71 mV and Merbit's 8.44 mV of 40 samples.
+
+## Run time
+
+From `make perf` at commit d56cee9 on the 8-core machine with nothing else running, then the
+same command under `taskset -c 0,1`. Both kinds of run use the same rendered stability deck at
+ss_cold. The time per sample is taken one run at a time, the two kinds in turns, over 20 samples
+each, and includes for `merbit.run` the folder set-up, reading the four raw files and computing
+the figures.
+
+| | 8 cores | `taskset -c 0,1` |
+| --- | --- | --- |
+| `merbit.run`, seconds per sample | 0.384 | 0.398 |
+| bare `ngspice -b`, seconds per sample | 0.373 | 0.398 |
+| ratio | 1.03 | 1.00 |
+| `merbit.run`, samples per minute (160 samples, every core busy) | 1171 | 308 |
+| bare `ngspice -b`, samples per minute | 1228 | 321 |
+
+So `merbit.run` costs 3 % or less over ngspice itself, against a goal of 1.3. Most of a run is
+ngspice reading the kit's models.
