@@ -183,7 +183,8 @@ Cases found while building merbit check
    * - 18
      - A lopsided cell made by lengthening T4 is expected to close the Q = 0 lobe, but on this
        kit the longer device is the stronger one near its threshold and the Q = 1 lobe closes.
-       A test that assumed the direction would pass a swapped lobe.
+       A test that assumed that direction would fail on correct code, and code bent to it
+       would swap the lobes.
      - medium
      - The second-simulation test compares each lobe and side by name with the bench and only
        asks that the two differ, and ``tests/test_margins.py`` fixes the lobe names on analytic
