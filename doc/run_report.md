@@ -1,6 +1,7 @@
 # Run report: the bitcell through sign-off
 
-All figures on this page come from two runs of `.ci/run` on clean clones of commit 13e2bc6, each with
+All figures on this page but the last section come from two runs of `.ci/run` on clean clones of
+commit 13e2bc6, each with
 an empty HOME and nothing else running on the 8-core machine: one on all 8 cores, one under
 `taskset -c 0,1`. Both ended with rc 0, 34 pytest cases passed, and `signoff run
 signoff/sram8t.toml` gave SIGNOFF OPEN. The clones have no `../shared`, so the lock check was not
@@ -68,3 +69,19 @@ No Debian package was missing on this machine, so the apt phase installed nothin
 that lacks some of them it also takes the time of `apt-get update` and the install. These
 measurements replace the plan's estimates of the time budget for this block; the arrays, decoder
 and macro will add their own.
+
+## Whole `.ci/run` with merbit check
+
+CI now also runs `merbit check` (180 ngspice runs of Merbit's own decks) and `merbit crosscheck`.
+These figures come from two runs of `.ci/run` on clean clones of commit 55f0fd9, each with an empty
+HOME and nothing else running, one on all 8 cores and one under `taskset -c 0,1`. Both ended with
+rc 0, 117 pytest cases passed, `signoff run` gave SIGNOFF OPEN and the crosscheck passed.
+
+| Phase | 8 cores | `taskset -c 0,1` |
+| --- | --- | --- |
+| virtual environment | 31 s | 31 s |
+| `make test` | 53 s | 143 s |
+| of which `merbit check` | 10.4 s | 41.9 s |
+| of which the spec check of `signoff run` | 16.4 s | 70.8 s |
+| of which the faults check of `signoff run` | 8.3 s | 9.6 s |
+| total | 84 s | 174 s |
