@@ -82,9 +82,15 @@ def cell_area(design):
     spec.loader.exec_module(module)
     # The cell belongs to the layout, which must stay alive while the box is read.
     layout, cell, _ = module.build(load_sizes(design))
-    area = module.bounding_box_um2(cell)
-    del cell, layout
-    return area
+    return module.bounding_box_um2(cell)
+
+
+def corner_row(spec, row):
+    """The corner row of a statistic row's figure, at the same supply where there is one."""
+    rows = [other for other in spec.rows.values() if other.figure == row.figure and not other.statistic]
+    if not rows:
+        raise CheckError(f"{row.name}: no corner row of figure {row.figure} tells which samples are worst")
+    return next((other for other in rows if other.at == row.at), rows[0])
 
 
 @dataclass
@@ -111,7 +117,8 @@ class Report:
 
     @property
     def passed(self):
-        return all(r.passed for r in self.results if not r.row.stretch)
+        # a run that judged no row has shown nothing
+        return bool(self.results) and all(r.passed for r in self.results if not r.row.stretch)
 
 
 def make_plan(spec, cell, rows=None, samples=None, seed=1, with_area=True):
@@ -149,6 +156,9 @@ def evaluate(spec, cell, design=None, rows=None, samples=None, seed=1, runner=No
     """Runs a plan and judges its rows; `cell` is the netlist text of sram8t_cell."""
     started = time.perf_counter()
     plan = make_plan(spec, cell, rows, samples, seed, with_area=design is not None)
+    if not (plan.corner_rows or plan.statistic_rows or plan.area_rows):
+        raise CheckError("none of the rows asked for has a deck of Merbit's: "
+                         + "; ".join(f"{row.name} ({why})" for row, why in plan.skipped))
     runner = runner or Runner()
     jobs = list(plan.jobs.values())
     done = runner.run_all(jobs, progress)
@@ -189,16 +199,15 @@ def evaluate(spec, cell, design=None, rows=None, samples=None, seed=1, runner=No
         results.append(result)
 
     for row, count in plan.statistic_rows:
-        twin = next((r for r in spec.rows.values() if r.figure == row.figure and not r.statistic), None)
-        sense = twin.sense if twin else "min"
+        sense = corner_row(spec, row).sense
         expected = dataclasses.replace(row, samples=count)
         try:
             results.append(judge_statistic(expected, samples_of(row, row), sense))
         except EstimateError as err:
             raise CheckError(str(err)) from None
 
+    area = cell_area(design) if plan.area_rows else None
     for row in plan.area_rows:
-        area = cell_area(design)
         results.append(RowResult(row=row, figure=area, where="bounding box of the generated cell",
                                  passed=row.holds(area), note="from layout/bitcell.py"))
 

@@ -50,14 +50,19 @@ def check_kit(kit):
     return kit
 
 
-def load_sizes(path):
+def read_toml(path, what, error=DesignError):
     path = Path(path)
     if not path.is_file():
-        raise DesignError(f"{path}: design file not found")
+        raise error(f"{path}: {what} not found")
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as err:
-        raise DesignError(f"{path}: not valid TOML ({err})") from None
+        raise error(f"{path}: not valid TOML ({err})") from None
+
+
+def load_sizes(path):
+    path = Path(path)
+    data = read_toml(path, "design file")
 
     if "kit" not in data:
         raise DesignError(f"{path}: no kit given")

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from merbit import check
-from merbit.estimate import mu_sigma_lower_bound, spread, tail, worst
+from merbit.estimate import tail
 
 ROOT = Path(__file__).resolve().parents[1]
 ROWS = ("hold_snm_mu_sigma", "write_margin_mu_sigma")
@@ -18,13 +18,22 @@ LABELS = {"hold.snm_mv": "hold SNM", "write.margin_mv": "write margin"}
 class Panel:
     row: object
     twin: object
-    where: str
-    seeds: list
+    sense: str
+    corner: object
     values: np.ndarray
+
+    @property
+    def where(self):
+        return self.corner.where
 
     @property
     def label(self):
         return LABELS.get(self.row.figure, self.row.figure)
+
+    @property
+    def sigmas(self):
+        """mean - k sigma is zero exactly where sigma/mean meets the row's bound, so k = 1 / bound."""
+        return 1 / self.row.upper
 
 
 def commit():
@@ -39,27 +48,19 @@ def commit():
     return head + (" with uncommitted changes" if dirty else "")
 
 
-def twin_row(spec, row):
-    """The corner row of the same figure and supply, whose limit the histogram marks."""
-    for other in spec.rows.values():
-        if other.figure == row.figure and not other.statistic and other.at == row.at:
-            return other
-    return None
-
-
 def panels(spec, report):
     found = []
     for result in report.results:
         row = result.row
         if not row.statistic:
             continue
+        twin = check.corner_row(spec, row)
         deck, measure = check.FIGURES[row.figure]
-        for corner in spec.row_corners(row):
-            where = check.run_name(spec, corner)
-            runs = sorted((r for r in report.runs if r["deck"] == deck and r["where"] == where
-                           and r["seed"] is not None), key=lambda r: r["seed"])
-            found.append(Panel(row, twin_row(spec, row), where, [r["seed"] for r in runs],
-                               np.array([r["figures"][measure] for r in runs])))
+        for corner in result.spreads:
+            values = [r["figures"][measure] for r in report.runs
+                      if r["deck"] == deck and r["where"] == corner.where and r["seed"] is not None]
+            # the limit line is drawn only where the corner row holds at the same supply
+            found.append(Panel(row, twin if twin.at == row.at else None, twin.sense, corner, np.array(values)))
     return found
 
 
@@ -72,14 +73,15 @@ def plot(items, path):
     rows = (len(items) + columns - 1) // columns
     figure, axes = pyplot.subplots(rows, columns, figsize=(10, 3.6 * rows), squeeze=False)
     for axis, item in zip(axes.flat, items):
-        s = spread(item.values)
+        s = item.corner.spread
         # Bins of whole millivolts, because the write margin comes from a sweep in 1 mV steps and
         # a bin that straddles those steps shows a comb that is not in the data.
         width = max(1.0, round((item.values.max() - item.values.min()) / 40))
         edges = np.arange(np.floor(item.values.min()), np.ceil(item.values.max()) + width, width)
         axis.hist(item.values, bins=edges, color="0.65", edgecolor="0.35", linewidth=0.4)
-        four = s.mean - 4 * s.sigma
-        axis.axvline(four, color="tab:red", linestyle="--", label=f"mean - 4 sigma = {four:.1f} mV")
+        edge = s.mean - item.sigmas * s.sigma
+        axis.axvline(edge, color="tab:red", linestyle="--",
+                     label=f"mean - {item.sigmas:g} sigma = {edge:.1f} mV")
         if item.twin is not None:
             axis.axvline(item.twin.limit, color="black",
                          label=f"{item.twin.name} limit {item.twin.limit:g} {item.twin.unit}")
@@ -109,25 +111,26 @@ def markdown(spec, report, items, command, plot_path, jobs):
         f"({runs / minutes:.0f} samples per minute).",
         "",
         "| row | corner | n | mean (mV) | sigma (mV) | sigma/mean | mu/sigma | 90 % lower bound "
-        "| mean - 4 sigma (mV) | worst sample (mV) | 0.1 % quantile, samples (mV) | 0.1 % quantile, Gaussian (mV) |",
+        "| mean - k sigma (mV) | worst sample (mV) | 0.1 % quantile, samples (mV) | 0.1 % quantile, Gaussian (mV) |",
         "|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for item in items:
-        s = spread(item.values)
-        bound = mu_sigma_lower_bound(item.values)
-        seed, value = worst(dict(zip(item.seeds, item.values)), "min")
-        low = tail(item.values, "min")
+        c = item.corner
+        s = c.spread
+        bad = tail(item.values, item.sense)
         lines.append(f"| {item.row.name} | {item.where} | {s.count} | {s.mean:.1f} | {s.sigma:.2f} | "
-                     f"{s.sigma_mean:.4f} | {s.mu_sigma:.2f} | {bound:.2f} | {s.mean - 4 * s.sigma:.1f} | "
-                     f"{value:.1f} (seed {seed}) | {low.empirical:.1f} | {low.gaussian:.1f} |")
+                     f"{s.sigma_mean:.4f} | {s.mu_sigma:.2f} | {c.bound:.2f} | "
+                     f"{s.mean - item.sigmas * s.sigma:.1f} (k = {item.sigmas:g}) | "
+                     f"{c.worst_value:.1f} (seed {c.worst_seed}) | {bad.empirical:.1f} | {bad.gaussian:.1f} |")
     lines += ["", "| row | limit | figure | worst corner | status |", "|---|---|---|---|---|"]
     for result in report.results:
         lines.append(f"| {result.row.name} | {result.row.bound_text()} | {result.figure:.4f} | {result.where} "
                      f"| {result.status} |")
     lines += ["", f"![Histograms]({Path(plot_path).name})", ""]
     lines += [
-        "The dashed line is mean - 4 sigma; a sigma/mean row of at most 0.25 holds while it stays above 0 mV.",
-        "The solid line is the limit of the corner row of the same figure.",
+        "The dashed line is mean - k sigma with k the inverse of the row's bound on sigma/mean, so the row",
+        "holds while that line stays above 0 mV. The solid line is the limit of the corner row of the same",
+        "figure.",
         "",
     ]
     return "\n".join(lines)

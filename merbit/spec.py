@@ -1,10 +1,9 @@
 """Corners and rows of the specification, read from the limits file that signoff also reads."""
 
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from merbit.design import check_kit, DesignError
+from merbit.design import check_kit, read_toml, DesignError
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 STATISTICS = ("sigma/mean",)
@@ -28,10 +27,6 @@ class Corner:
         return Corner(self.name, self.process, float(overrides.get("vdd", self.vdd)),
                       float(overrides.get("temp", self.temp)))
 
-    @property
-    def label(self):
-        return self.name
-
 
 @dataclass(frozen=True)
 class Row:
@@ -51,10 +46,6 @@ class Row:
     @property
     def bench(self):
         return self.figure.split(".", 1)[0]
-
-    @property
-    def measure(self):
-        return self.figure.split(".", 1)[1]
 
     @property
     def limit(self):
@@ -88,19 +79,16 @@ class Spec:
     corners: dict
     rows: dict
 
+    def _pick(self, kind, table, name):
+        if name not in table:
+            raise SpecError(f"{self.path}: unknown {kind} '{name}'; the specification has {', '.join(table)}")
+        return table[name]
+
     def corner(self, name):
-        try:
-            return self.corners[name]
-        except KeyError:
-            raise SpecError(f"{self.path}: unknown corner '{name}'; the specification has "
-                            f"{', '.join(self.corners)}") from None
+        return self._pick("corner", self.corners, name)
 
     def row(self, name):
-        try:
-            return self.rows[name]
-        except KeyError:
-            raise SpecError(f"{self.path}: unknown row '{name}'; the specification has "
-                            f"{', '.join(self.rows)}") from None
+        return self._pick("row", self.rows, name)
 
     def row_corners(self, row):
         """The corners a row is held at, with its `at` supply or temperature applied."""
@@ -164,12 +152,7 @@ def _row(path, entry, corner_names):
 
 def load_spec(path="signoff/sram8t.limits.toml"):
     path = Path(path)
-    if not path.is_file():
-        raise SpecError(f"{path}: limits file not found")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as err:
-        raise SpecError(f"{path}: not valid TOML ({err})") from None
+    data = read_toml(path, "limits file", SpecError)
 
     if "kit" not in data:
         raise SpecError(f"{path}: no kit given")

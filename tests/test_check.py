@@ -78,3 +78,8 @@ def test_perf_latency_and_bare_run(tmp_path):
     broken = dataclasses.replace(job, text="* broken\n.lib nofile.lib x\n.end\n")
     with pytest.raises(RunError, match="seed 1: bare ngspice ended with status"):
         perf.bare_run(Runner(folder=tmp_path / "bare", jobs=1), broken)
+
+
+def test_check_of_rows_without_a_deck_fails(capsys):
+    assert main(["check", str(DESIGN), "--rows", "array_pattern"]) == 2
+    assert "none of the rows asked for has a deck" in capsys.readouterr().err
