@@ -12,7 +12,7 @@ SHELL := /bin/bash
 # test runs its steps in order, each on the output of the one before
 .NOTPARALLEL:
 
-.PHONY: test venv cells layouts pytest check signoff crosscheck check-estimate mc1000 perf clean
+.PHONY: test size size-0v65 venv cells layouts pytest check signoff crosscheck check-estimate mc1000 perf clean
 
 test: cells layouts pytest check signoff crosscheck
 
@@ -26,6 +26,17 @@ venv:
 	$(PYTHON) -m pip install -q -r requirements.txt && \
 	$(PYTHON) -m pip install -q -e . --no-deps && \
 	echo "$$want" > $(VENV)/.installed
+
+# The search rewrites design/sram8t.toml, so schematic and layout are typed and drawn again after it.
+size: venv
+	$(PYTHON) -m merbit size --vdd-min 0.8 --mu-sigma 4
+	$(MAKE) cells layouts
+
+# the stretch rows at 0.65 V; the pick goes to build/, and design/ keeps the 0.8 V sizes
+size-0v65: venv
+	$(PYTHON) -m merbit size --vdd-min 0.65 --mu-sigma 4 --out build/size_0v65/sram8t.toml \
+		--report doc/sizing_report_0v65.md --plot doc/sizing_front_0v65.png \
+		--json build/merbit/size_0v65.json --sim build/sim/size_0v65
 
 cells: venv
 	$(PYTHON) cells/make_cells.py

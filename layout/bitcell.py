@@ -66,6 +66,10 @@ BIT_LINE = 200
 GATE_PAD_HALF = CONT // 2 + M1_END
 
 
+class GeometryError(ValueError):
+    pass
+
+
 def nm(value_um):
     return int(round(value_um * 1000))
 
@@ -137,8 +141,10 @@ class Bitcell:
         self.read_y = self.word_y + WORD_LINE + M2_SPACE
         self.nwell_y = (self.ytn + NWELL_NPLUS + self.ybp - NWELL_PPLUS) // 2
         self.psd_y = self.ybp - PSD_PGATE - 20
-        assert self.ytn + NWELL_NPLUS <= self.nwell_y <= self.ybp - NWELL_PPLUS
-        assert self.psd_y >= self.q_poly_y + max(t["T7"].l, t["T6"].l)
+        if not self.ytn + NWELL_NPLUS <= self.nwell_y <= self.ybp - NWELL_PPLUS:
+            raise GeometryError("the NWell edge cannot keep NW.c and NW.d between the NMOS and PMOS rows")
+        if self.psd_y < self.q_poly_y + max(t["T7"].l, t["T6"].l):
+            raise GeometryError("the PMOS implant would overlap the Q poly run to T7")
 
 
 def box(shapes, x0, y0, x1, y1):
@@ -280,7 +286,8 @@ def draw_cell(layout, sizes):
     contact(rwl_contact, wy)
     read_via = g.rbl_x + BIT_LINE // 2 + M2_SPACE + 5 + VIA // 2
     _, bar_end = word_bar(rwl_contact, read_via)
-    assert bar_end + M1_SPACE <= x["c7"] - CONT // 2
+    if bar_end + M1_SPACE > x["c7"] - CONT // 2:
+        raise GeometryError("the RWL bar runs into the VSS contact of T7")
     centred(S["Via1"], read_via, wy, VIA, VIA)
     ry = g.read_y
     centred(S["Via2"], read_via, ry, VIA, VIA)
@@ -412,14 +419,14 @@ def main(argv=None):
 
     try:
         sizes = load_sizes(args.design)
-    except DesignError as err:
+        layout, cell, geometry = build(sizes)
+    except (DesignError, GeometryError) as err:
         print(f"bitcell: {err}", file=sys.stderr)
         return 1
 
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
 
-    layout, cell, geometry = build(sizes)
     layout.write(str(out / "sram8t_cell.gds"))
 
     draw_array(layout, cell, geometry, 2, 2)

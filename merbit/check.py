@@ -9,7 +9,7 @@ from pathlib import Path
 
 from merbit import decks, margins
 from merbit.design import load_sizes
-from merbit.estimate import EstimateError, judge_corners, judge_statistic, worst_sample, RowResult
+from merbit.estimate import EstimateError, judge_corners, judge_samples, judge_statistic, worst_sample, RowResult
 from merbit.run import Runner
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -18,6 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 FIGURES = {
     "hold.snm_mv": ("stability", "snm_mv"),
     "write.margin_mv": ("stability", "margin_mv"),
+    "disturb.snm_mv": ("stability", "disturb_mv"),
     "read.delay_ns": ("read", "delay_ns"),
 }
 AREA = "sram8t_cell.area_um2"
@@ -43,17 +44,29 @@ def run_name(spec, corner):
     return name
 
 
-def stability_figures(result):
+def stability_figures(result, lost_state=None):
+    """Figures of a stability run. A cell that flips with WWL high leaves the write sweep without a
+    start; that raises margins.NotHeld, unless `lost_state` gives the margin to print instead."""
     vdd = result.job.meta["vdd"]
     q = result.traces["butterfly_q.raw"]
     qb = result.traces["butterfly_qb.raw"]
     snm, zero, one = margins.butterfly_snm(q["v(q)"], q["v(qb)"], qb["v(qb)"], qb["v(q)"])
+    q = result.traces["disturb_q.raw"]
+    qb = result.traces["disturb_qb.raw"]
+    disturb, disturb_zero, disturb_one = margins.butterfly_snm(q["v(q)"], q["v(qb)"], qb["v(qb)"], qb["v(q)"])
     w0 = result.traces["write0.raw"]
     w1 = result.traces["write1.raw"]
-    margin0, flipped0 = margins.write_margin(w0["v(wbl)"], w0["v(q)"], vdd)
-    margin1, flipped1 = margins.write_margin(w1["v(wblb)"], w1["v(qb)"], vdd)
+    try:
+        margin0, flipped0 = margins.write_margin(w0["v(wbl)"], w0["v(q)"], vdd)
+        margin1, flipped1 = margins.write_margin(w1["v(wblb)"], w1["v(qb)"], vdd)
+    except margins.NotHeld:
+        if lost_state is None:
+            raise
+        margin0 = margin1 = lost_state / 1000
+        flipped0 = flipped1 = False
     return {
         "snm_mv": 1000 * snm, "snm_q0_mv": 1000 * zero, "snm_q1_mv": 1000 * one,
+        "disturb_mv": 1000 * disturb, "disturb_q0_mv": 1000 * disturb_zero, "disturb_q1_mv": 1000 * disturb_one,
         "margin_mv": 1000 * min(margin0, margin1), "margin0_mv": 1000 * margin0, "margin1_mv": 1000 * margin1,
         "flipped0": flipped0, "flipped1": flipped1,
     }
@@ -76,13 +89,23 @@ def figures_of(result):
         raise CheckError(f"{result.job.describe()}: {err}") from None
 
 
-def cell_area(design):
+def _bitcell():
     spec = importlib.util.spec_from_file_location("bitcell", ROOT / "layout" / "bitcell.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
+    return module
+
+
+def sizes_area(devices, generator=None):
+    """Bounding box in um2 of the cell that layout/bitcell.py draws for a Device dict."""
+    module = generator or _bitcell()
     # The cell belongs to the layout, which must stay alive while the box is read.
-    layout, cell, _ = module.build(load_sizes(design))
+    layout, cell, _ = module.build(devices)
     return module.bounding_box_um2(cell)
+
+
+def cell_area(design):
+    return sizes_area(load_sizes(design))
 
 
 def corner_row(spec, row):
@@ -98,6 +121,7 @@ class Plan:
     jobs: dict = field(default_factory=dict)
     corner_rows: list = field(default_factory=list)
     statistic_rows: list = field(default_factory=list)
+    sample_rows: list = field(default_factory=list)
     area_rows: list = field(default_factory=list)
     skipped: list = field(default_factory=list)
 
@@ -137,14 +161,16 @@ def make_plan(spec, cell, rows=None, samples=None, seed=1, with_area=True):
             continue
         deck, _ = FIGURES[row.figure]
         make = decks.stability_job if deck == "stability" else decks.read_job
-        if row.statistic:
+        if row.samples:
             count = samples if samples is not None else row.samples
-            if count < 2:
+            if row.statistic and count < 2:
                 raise CheckError(f"{row.name}: mu/sigma needs at least 2 samples")
+            if count < 1:
+                raise CheckError(f"{row.name}: a row of mismatch samples needs at least one")
             for corner in spec.row_corners(row):
                 for k in range(count):
                     plan.add(make(cell, corner, run_name(spec, corner), seed + k))
-            plan.statistic_rows.append((row, count))
+            (plan.statistic_rows if row.statistic else plan.sample_rows).append((row, count))
         else:
             for corner in spec.row_corners(row):
                 plan.add(make(cell, corner, run_name(spec, corner)))
@@ -156,7 +182,7 @@ def evaluate(spec, cell, design=None, rows=None, samples=None, seed=1, runner=No
     """Runs a plan and judges its rows; `cell` is the netlist text of sram8t_cell."""
     started = time.perf_counter()
     plan = make_plan(spec, cell, rows, samples, seed, with_area=design is not None)
-    if not (plan.corner_rows or plan.statistic_rows or plan.area_rows):
+    if not (plan.corner_rows or plan.statistic_rows or plan.sample_rows or plan.area_rows):
         raise CheckError("none of the rows asked for has a deck of Merbit's: "
                          + "; ".join(f"{row.name} ({why})" for row, why in plan.skipped))
     runner = runner or Runner()
@@ -188,9 +214,9 @@ def evaluate(spec, cell, design=None, rows=None, samples=None, seed=1, runner=No
         result = judge_corners(row, values)
         # worst sample of the same figure at the same supply, from the mismatch rows' runs
         drawn = {}
-        for statistic, _ in plan.statistic_rows:
-            if statistic.figure == row.figure and statistic.at == row.at:
-                drawn.update(samples_of(statistic, row))
+        for drawn_row, _ in plan.statistic_rows + plan.sample_rows:
+            if drawn_row.figure == row.figure and drawn_row.at == row.at:
+                drawn.update(samples_of(drawn_row, row))
         drawn = {where: values for where, values in drawn.items() if values}
         if drawn:
             result.worst_sample = worst_sample(row.sense, drawn)
@@ -203,6 +229,12 @@ def evaluate(spec, cell, design=None, rows=None, samples=None, seed=1, runner=No
         expected = dataclasses.replace(row, samples=count)
         try:
             results.append(judge_statistic(expected, samples_of(row, row), sense))
+        except EstimateError as err:
+            raise CheckError(str(err)) from None
+
+    for row, count in plan.sample_rows:
+        try:
+            results.append(judge_samples(dataclasses.replace(row, samples=count), samples_of(row, row)))
         except EstimateError as err:
             raise CheckError(str(err)) from None
 

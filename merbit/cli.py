@@ -2,17 +2,18 @@
 
 import argparse
 import json
+import os
 import sys
 import time
 from pathlib import Path
 
-from merbit import check, crosscheck, decks, montecarlo, perf
+from merbit import check, crosscheck, decks, montecarlo, perf, ratios, search, sizing
 from merbit.design import DesignError
 from merbit.estimate import EstimateError
 from merbit.run import Runner, RunError
 from merbit.spec import SpecError, load_spec
 
-LIMITS = "signoff/sram8t.limits.toml"
+LIMITS = "signoff/sram8t.toml"
 
 
 class Progress:
@@ -103,6 +104,73 @@ def command_perf(args):
     return 0
 
 
+def command_size(args):
+    started = time.perf_counter()
+    spec = load_spec(args.limits)
+    corners = tuple(args.corners.split(",")) if args.corners else ()
+    for name in corners:
+        spec.corner(name)
+    supplies = {spec.corner(name).vdd for name in (corners or spec.corners)}
+    if args.vdd_min > min(supplies) + 1e-9:
+        raise search.SearchError(f"--vdd-min {args.vdd_min:g} V lies above the corners' supply of "
+                                 f"{min(supplies):g} V, where the rows of the specification already hold")
+    vdd_min = None if all(abs(args.vdd_min - vdd) < 1e-9 for vdd in supplies) else args.vdd_min
+    settings = search.Settings(population=args.population, generations=args.generations, corners=corners,
+                               samples=args.samples, seed=args.seed, sample_seed=args.sample_seed,
+                               mu_sigma=args.mu_sigma, vdd_min=vdd_min)
+    words = sys.argv[1:] if args.argv is None else args.argv
+    command = "merbit " + " ".join(words)
+    commit = montecarlo.commit()
+    runner = Runner(folder=args.sim, jobs=args.jobs, keep=False)
+
+    def say(text):
+        print(f"merbit size: {text}", file=sys.stderr, flush=True)
+
+    say(f"ratio start point on {runner.jobs} cores")
+    target = search.targets(spec, settings)
+    start = ratios.start_point(spec, runner, corners=corners or None, guard_mv=settings.margin_guard_mv,
+                               delay_limit_ns=target.delay_limit_ns, delay_guard=settings.delay_guard)
+    for line in start.lines:
+        say(line)
+    outcome = search.run(spec, settings, start.devices, runner, progress=say)
+    info = {"command": command, "commit": commit, "cores": runner.jobs, "limits": str(args.limits),
+            "corners": list(corners or spec.corners), "vdd_min": args.vdd_min,
+            "runs_per_minute": (outcome.counts.stage1_runs + outcome.counts.stage2_runs) / (outcome.seconds / 60)}
+    feasible = outcome.points()
+    if not feasible:
+        if args.json:
+            Path(args.json).parent.mkdir(parents=True, exist_ok=True)
+            Path(args.json).write_text(json.dumps(sizing.to_json(outcome, None, start, info), indent=1,
+                                                  default=str) + "\n")
+        say(f"no feasible candidate among {outcome.counts.candidates}; {args.out} is left as it was")
+        return 1
+    chosen = outcome.pick()
+
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(sizing.design_text(chosen.devices, command, commit, settings))
+    say(f"wrote {out}; merbit check on the pick")
+    check_runner = Runner(folder=Path(args.sim) / "check", jobs=args.jobs, keep=False)
+    report = check.evaluate(spec, decks.cell_netlist(out), design=out, samples=args.samples,
+                            seed=args.sample_seed, runner=check_runner)
+    info["seconds"] = time.perf_counter() - started
+    report_path = Path(args.report)
+    info["plot_link"] = os.path.relpath(args.plot, report_path.parent)
+    if vdd_min is not None:
+        info["title_suffix"] = f" at VDD_min {vdd_min:g} V"
+    sizing.plot(outcome, chosen, args.plot)
+    report_path.parent.mkdir(parents=True, exist_ok=True)
+    report_path.write_text(sizing.markdown(outcome, chosen, start, report, info))
+    if args.json:
+        Path(args.json).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.json).write_text(json.dumps(sizing.to_json(outcome, chosen, start, info), indent=1,
+                                              default=str) + "\n")
+    print(check.table(report))
+    print(f"merbit size: picked {chosen.area:.4f} um2, wrote {out}, {report_path} and {args.plot} "
+          f"in {info['seconds'] / 60:.1f} min")
+    return 0 if report.passed else 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="merbit", description="Sizing of the 8T SRAM bitcell on IHP SG13G2.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -147,11 +215,29 @@ def main(argv=None):
     sub.add_argument("--json")
     sub.set_defaults(run=command_perf)
 
+    sub = commands.add_parser("size", help="choose the cell's sizes: ratio start point, then a pymoo search")
+    sub.add_argument("--vdd-min", type=float, default=0.8, help="supply of the mismatch stage (default 0.8 V)")
+    sub.add_argument("--mu-sigma", type=float, default=4.0, help="least 90 %% lower bound of mu/sigma")
+    sub.add_argument("--limits", default=LIMITS)
+    sub.add_argument("--population", type=int, default=16)
+    sub.add_argument("--generations", type=int, default=10)
+    sub.add_argument("--corners", help="comma-separated corners of stage 1 (default: all of the specification)")
+    sub.add_argument("--samples", type=int, default=40, help="mismatch samples per corner in stage 2")
+    sub.add_argument("--seed", type=int, default=1, help="seed of the search")
+    sub.add_argument("--sample-seed", type=int, default=1, help="base seed: sample k uses seed + k")
+    sub.add_argument("--jobs", type=int)
+    sub.add_argument("--sim", default="build/sim/size")
+    sub.add_argument("--out", default="design/sram8t.toml")
+    sub.add_argument("--report", default="doc/sizing_report.md")
+    sub.add_argument("--plot", default="doc/sizing_front.png")
+    sub.add_argument("--json", default="build/merbit/size.json")
+    sub.set_defaults(run=command_size)
+
     args = parser.parse_args(argv)
     args.argv = argv
     try:
         return args.run(args)
     except (SpecError, DesignError, RunError, EstimateError, check.CheckError,
-            crosscheck.CrosscheckError, RuntimeError) as err:
+            crosscheck.CrosscheckError, search.SearchError, RuntimeError) as err:
         print(f"merbit {args.command}: {err}", file=sys.stderr)
         return 2

@@ -167,6 +167,18 @@ def judge_statistic(row, samples_by_corner, sample_sense="min"):
     return result
 
 
+def judge_samples(row, samples_by_corner):
+    """A row that every mismatch sample must hold: its figure is the worst sample's value."""
+    for where, samples in samples_by_corner.items():
+        samples = _checked(dict(samples), f"{row.name} at {where}")
+        if len(samples) != row.samples:
+            raise EstimateError(f"{row.name} at {where}: {len(samples)} samples, the row asks for {row.samples}")
+    seed, value, where = worst_sample(row.sense, samples_by_corner)
+    corners = {w: worst(s, row.sense, f"{row.name} at {w}")[1] for w, s in samples_by_corner.items()}
+    return RowResult(row=row, figure=value, where=where, passed=row.holds(value), corners=corners,
+                     worst_sample=(seed, value, where))
+
+
 def worst_sample(sense, samples_by_corner):
     """(seed, value, corner) of the worst sample over several corners."""
     flat = {}

@@ -11,6 +11,10 @@ class MarginError(ValueError):
     pass
 
 
+class NotHeld(MarginError):
+    """The cell lost its state before the write sweep began, with WWL high and both bit lines high."""
+
+
 def _curve(name, x, y):
     x = np.asarray(x, dtype=float)
     y = np.asarray(y, dtype=float)
@@ -68,8 +72,8 @@ def write_margin(bit_line, node, vdd):
         raise MarginError("write sweep: the bit line does not fall from point to point")
     half = vdd / 2
     if node[0] <= half:
-        raise MarginError("write sweep: the node is not above VDD/2 at the start, so the cell did not hold "
-                          "the state that is to be written over")
+        raise NotHeld("write sweep: the node is not above VDD/2 at the start, so the cell did not hold "
+                      "the state that is to be written over")
     below = np.nonzero(node < half)[0]
     if below.size == 0:
         return half - float(node[-1]), False

@@ -89,10 +89,12 @@ def usable_cores():
 
 
 class Runner:
-    def __init__(self, folder="build/sim", jobs=None, timeout=RUN_TIMEOUT):
+    def __init__(self, folder="build/sim", jobs=None, timeout=RUN_TIMEOUT, keep=True):
         self.folder = Path(folder)
         self.jobs = max(1, jobs or usable_cores())
         self.timeout = timeout
+        # A search runs tens of thousands of decks, so it drops each folder once its traces are read.
+        self.keep = keep
         self.spiceinit = kit_spiceinit()
         executable = shutil.which("ngspice")
         if executable is None:
@@ -124,6 +126,8 @@ class Runner:
         log = log_path.read_text(errors="replace") if log_path.is_file() else ""
         check_log(log, job, status)
         traces = {name: read_raw(folder / name, job) for name in job.outputs}
+        if not self.keep:
+            shutil.rmtree(folder)
         return Result(job, folder, traces, log, seconds)
 
     def run_all(self, jobs, progress=None):

@@ -150,32 +150,63 @@ def _row(path, entry, corner_names):
                stretch=bool(entry.get("stretch", False)), at=dict(at), about=entry.get("about", ""))
 
 
-def load_spec(path="signoff/sram8t.limits.toml"):
+def _entries(path, data):
+    """The limits file's entries, after those of the files it includes.
+
+    signoff's configuration includes the locked limits file and adds the project's own rows, and
+    signoff runs from the project's root, which holds the folder of the configuration.
+    """
+    include = data.get("include", [])
+    include = [include] if isinstance(include, str) else include
+    if not isinstance(include, list) or not all(isinstance(name, str) for name in include):
+        raise SpecError(f"{path}: include is neither a path nor a list of paths")
+    root = path.resolve().parent.parent
+    kits, corners, rows = [], [], []
+    for name in include:
+        included = root / name
+        kit, more_corners, more_rows = _entries(included, read_toml(included, "included limits file", SpecError))
+        kits += kit
+        corners += more_corners
+        rows += more_rows
+    if "kit" in data:
+        kits.append((path, data["kit"]))
+    for key, table in (("corner", corners), ("spec", rows)):
+        entries = data.get(key, [])
+        if not isinstance(entries, list):
+            raise SpecError(f"{path}: {key} is not a list of [[{key}]] entries")
+        table += entries
+    return kits, corners, rows
+
+
+def load_spec(path="signoff/sram8t.toml"):
+    """Corners and rows of a limits file, or of signoff's configuration with the files it includes."""
     path = Path(path)
     data = read_toml(path, "limits file", SpecError)
+    kits, corner_entries, row_entries = _entries(path, data)
 
-    if "kit" not in data:
+    if not kits:
         raise SpecError(f"{path}: no kit given")
-    try:
-        kit = check_kit(data["kit"])
-    except DesignError as err:
-        raise SpecError(f"{path}: {err}") from None
+    for where, kit in kits:
+        try:
+            kit = check_kit(kit)
+        except DesignError as err:
+            raise SpecError(f"{where}: {err}") from None
+    if len({kit for _, kit in kits}) > 1:
+        raise SpecError(f"{path}: the included files name different kits")
 
-    entries = data.get("corner")
-    if not isinstance(entries, list) or not entries:
+    if not corner_entries:
         raise SpecError(f"{path}: no [[corner]] entries")
     corners = {}
-    for entry in entries:
+    for entry in corner_entries:
         corner = _corner(path, entry)
         if corner.name in corners:
             raise SpecError(f"{path}: corner {corner.name} is given twice")
         corners[corner.name] = corner
 
-    entries = data.get("spec")
-    if not isinstance(entries, list) or not entries:
+    if not row_entries:
         raise SpecError(f"{path}: no [[spec]] rows")
     rows = {}
-    for entry in entries:
+    for entry in row_entries:
         row = _row(path, entry, corners)
         if row.name in rows:
             raise SpecError(f"{path}: row {row.name} is given twice")

@@ -44,14 +44,17 @@ class Job:
     cell: str
     outputs: tuple
     meta: dict = field(default_factory=dict, compare=False, hash=False)
+    group: str = ""
 
     @property
     def folder_name(self):
-        return f"{self.deck}_{self.where}_{'nominal' if self.seed is None else f'seed{self.seed}'}"
+        name = f"{self.deck}_{self.where}_{'nominal' if self.seed is None else f'seed{self.seed}'}"
+        return f"{self.group}/{name}" if self.group else name
 
     def describe(self):
         sample = "nominal" if self.seed is None else f"seed {self.seed}"
-        return f"deck {self.deck}, corner {self.where}, {sample}"
+        text = f"deck {self.deck}, corner {self.where}, {sample}"
+        return f"{self.group}, {text}" if self.group else text
 
 
 def kit_models():
@@ -64,30 +67,44 @@ def kit_models():
     return folder
 
 
-def cell_netlist(design):
-    """The schematic of sram8t_cell typed from a sizes file, exactly as cells/make_cells.py types it."""
+def _make_cells():
     spec = importlib.util.spec_from_file_location("make_cells", ROOT / "cells" / "make_cells.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
-    return module.cell_netlist(load_sizes(design), str(design))
+    return module
 
 
-def _common(corner, seed):
+def cell_netlist(design):
+    """The schematic of sram8t_cell typed from a sizes file, exactly as cells/make_cells.py types it."""
+    return _make_cells().cell_netlist(load_sizes(design), str(design))
+
+
+def netlist_of(devices, source="sizes of a candidate"):
+    """The same schematic for sizes held in memory, as a Device dict of merbit.design."""
+    return _make_cells().cell_netlist(devices, source)
+
+
+def common(corner, seed=None):
+    """Template values every deck needs: models, process, temperature, supply and seed."""
     return dict(models=kit_models(), process=corner.process, temp=f"{corner.temp:g}",
                 vdd=f"{corner.vdd:g}", seed=seed)
+
+
+def render(template, **values):
+    return _environment.get_template(template).render(**values)
 
 
 def stability_job(cell, corner, where, seed=None):
     text = _environment.get_template("stability.sp.j2").render(
         where=where, short=SHORT, open=OPEN, butterfly_step=f"{corner.vdd / BUTTERFLY_POINTS:.6g}",
-        write_step=f"{WRITE_STEP:g}", low=f"{WRITE_LOW:g}", **_common(corner, seed))
+        write_step=f"{WRITE_STEP:g}", low=f"{WRITE_LOW:g}", **common(corner, seed))
     return Job("stability", where, seed, text, cell,
-               ("butterfly_q.raw", "butterfly_qb.raw", "write0.raw", "write1.raw"),
+               ("butterfly_q.raw", "butterfly_qb.raw", "disturb_q.raw", "disturb_qb.raw", "write0.raw", "write1.raw"),
                {"vdd": corner.vdd})
 
 
-def read_job(cell, corner, where, seed=None, wire_ff=RBL_WIRE_FF, cells=COLUMN_CELLS):
+def read_job(cell, corner, where, seed=None, wire_ff=RBL_WIRE_FF, cells=COLUMN_CELLS, stop_ns=READ_STOP_NS):
     text = _environment.get_template("read.sp.j2").render(
         where=where, cells=cells, wire_ff=wire_ff, edge=f"{READ_EDGE_NS:g}", rise_at=f"{READ_RISE_AT_NS:g}",
-        step=f"{READ_STEP_NS:g}", stop=f"{READ_STOP_NS:g}", **_common(corner, seed))
+        step=f"{READ_STEP_NS:g}", stop=f"{stop_ns:g}", **common(corner, seed))
     return Job("read", where, seed, text, cell, ("read.raw",), {"vdd": corner.vdd})

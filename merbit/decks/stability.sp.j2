@@ -1,4 +1,4 @@
-* merbit hold and write of sram8t_cell at {{ where }}
+* merbit hold, disturb and write of sram8t_cell at {{ where }}
 .lib {{ models }}/cornerMOSlv.lib mos_{{ process }}{{ "_mismatch" if seed is not none else "" }}
 {%- if seed is not none %}
 .option seed={{ seed }}
@@ -7,7 +7,7 @@
 .include sram8t_cell.spice
 .param held=1
 
-* lines of a cell in hold, WWL raised for the write sweeps
+* lines of a cell in hold, WWL raised for the disturb butterfly and the write sweeps
 vsupply vdd 0 {{ vdd }}
 vwwl wwl 0 0
 vwbl wbl 0 {{ vdd }}
@@ -40,9 +40,19 @@ alter rdriveqb = {{ short }}
 dc vdriveqb 0 {{ vdd }} {{ butterfly_step }}
 write butterfly_qb.raw v(q) v(qb)
 
-* write 0 into Q = 1
-alter rdriveqb = {{ open }}
+* disturb butterfly, WWL high and both write bit lines high, QB driven first
 alter vwwl dc = {{ vdd }}
+dc vdriveqb 0 {{ vdd }} {{ butterfly_step }}
+write disturb_qb.raw v(q) v(qb)
+
+* disturb butterfly, Q driven
+alter rdriveqb = {{ open }}
+alter rdriveq = {{ short }}
+dc vdriveq 0 {{ vdd }} {{ butterfly_step }}
+write disturb_q.raw v(q) v(qb)
+
+* write 0 into Q = 1
+alter rdriveq = {{ open }}
 dc vwbl {{ vdd }} {{ low }} -{{ write_step }}
 write write0.raw v(wbl) v(q) v(qb)
 

@@ -1,0 +1,477 @@
+"""pymoo search over the cell's sizes: every corner first, mismatch only for the candidates that pass."""
+
+import dataclasses
+import math
+import time
+from dataclasses import dataclass, field
+
+import numpy as np
+from pymoo.algorithms.moo.nsga2 import NSGA2
+from pymoo.core.problem import Problem
+from pymoo.operators.crossover.sbx import SBX
+from pymoo.operators.mutation.pm import PM
+from pymoo.operators.repair.rounding import RoundingRepair
+from pymoo.optimize import minimize
+from pymoo.util.nds.non_dominated_sorting import NonDominatedSorting
+
+from merbit import check, decks, margins
+from merbit.design import DEVICES, GRID, MAX_LENGTH, MIN_LENGTH, MIN_WIDTH, Device
+from merbit.estimate import mu_sigma_lower_bound, spread, worst
+
+MAX_WIDTH = 0.60
+PULL_DOWN_LENGTH = 0.13
+
+# name, devices it sizes, dimension, range in um
+VARIABLES = (
+    ("t1_w", ("T1", "T2"), "w", MIN_WIDTH, MAX_WIDTH),
+    ("t1_l", ("T1", "T2"), "l", MIN_LENGTH, MAX_LENGTH),
+    ("t3_w", ("T3", "T5"), "w", MIN_WIDTH, MAX_WIDTH),
+    ("t3_l", ("T3", "T5"), "l", MIN_LENGTH, MAX_LENGTH),
+    ("t4_w", ("T4", "T6"), "w", MIN_WIDTH, MAX_WIDTH),
+    ("t7_w", ("T7", "T8"), "w", MIN_WIDTH, MAX_WIDTH),
+    ("t7_l", ("T7", "T8"), "l", MIN_LENGTH, MAX_LENGTH),
+)
+
+# figures of the stability deck that the search holds, by the figure of their rows
+MARGINS = {"hold.snm_mv": "snm_mv", "write.margin_mv": "margin_mv", "disturb.snm_mv": "disturb_mv"}
+DELAY = "read.delay_ns"
+
+# the largest constraint value, for a figure that is infinite or was never measured
+CAP = 10.0
+# constraint value of a stage-2 entry for a candidate that never reached stage 2
+NOT_RUN = 1.0
+NOT_DRAWN_AREA = 1e6
+
+
+class SearchError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Settings:
+    population: int = 16
+    generations: int = 10
+    corners: tuple = ()
+    samples: int = 40
+    seed: int = 1
+    sample_seed: int = 1
+    mu_sigma: float = 4.0
+    vdd_min: float | None = None
+    margin_guard_mv: float = 20.0
+    delay_guard: float = 1.1
+
+
+@dataclass(frozen=True)
+class Target:
+    """The limits the search holds, taken from the rows of the specification and the project."""
+    margins: dict            # figure -> least corner value in mV, guard included
+    delay_ns: float          # greatest corner delay, guard included
+    delay_limit_ns: float
+    statistic_corners: dict  # figure -> corners of its mismatch rows
+    sample_rows: dict        # figure -> (least sample in mV with guard, corners)
+    mu_sigma: float
+
+    @property
+    def stop_ns(self):
+        # a read slower than half again the allowed delay is infeasible anyway
+        return decks.READ_RISE_AT_NS + 1.5 * self.delay_ns
+
+
+def targets(spec, settings):
+    margins_ = {}
+    statistic_corners = {}
+    sample_rows = {}
+    delay = None
+    for row in spec.rows.values():
+        if row.stretch:
+            continue
+        if row.figure in MARGINS and not row.samples:
+            if row.sense != "min":
+                raise SearchError(f"{row.name}: a margin row must have a minimum")
+            need = row.lower + settings.margin_guard_mv
+            margins_[row.figure] = max(need, margins_.get(row.figure, -math.inf))
+        elif row.figure in MARGINS and row.statistic:
+            statistic_corners.setdefault(row.figure, set()).update(row.corners or spec.corners)
+        elif row.figure in MARGINS:
+            need = row.lower + settings.margin_guard_mv
+            old = sample_rows.get(row.figure, (-math.inf, set()))
+            sample_rows[row.figure] = (max(need, old[0]), old[1] | set(row.corners or spec.corners))
+        elif row.figure == DELAY and not row.samples:
+            if row.sense != "max":
+                raise SearchError(f"{row.name}: a delay row must have a maximum")
+            delay = row.upper if delay is None else min(delay, row.upper)
+    missing = [figure for figure in MARGINS if figure not in margins_]
+    if missing or delay is None:
+        raise SearchError(f"the specification has no corner row of {', '.join(missing + ([] if delay else [DELAY]))}")
+    # A search over fewer corners judges the mismatch rows only at those of its corners.
+    def kept(names):
+        return tuple(sorted(name for name in names if not settings.corners or name in settings.corners))
+
+    return Target(margins=margins_, delay_ns=delay / settings.delay_guard, delay_limit_ns=delay,
+                  statistic_corners={k: kept(v) for k, v in statistic_corners.items()},
+                  sample_rows={k: (v[0], kept(v[1])) for k, v in sample_rows.items()},
+                  mu_sigma=settings.mu_sigma)
+
+
+def devices_of(x):
+    """Eight devices from the variables, each a count of 5 nm grid steps."""
+    sizes = {name: {"w": None, "l": None} for name in DEVICES}
+    for (_, names, dimension, _, _), steps in zip(VARIABLES, x):
+        for name in names:
+            sizes[name][dimension] = round(int(steps) * GRID, 3)
+    for name in ("T4", "T6"):
+        sizes[name]["l"] = PULL_DOWN_LENGTH
+    return {name: Device(name, DEVICES[name], size["w"], size["l"]) for name, size in sizes.items()}
+
+
+def variables_of(devices):
+    x = []
+    for _, names, dimension, low, high in VARIABLES:
+        value = getattr(devices[names[0]], dimension)
+        if not low - 1e-9 <= value <= high + 1e-9:
+            raise SearchError(f"{names[0]}.{dimension} = {value} um is outside the search's {low} to {high} um")
+        x.append(int(round(value / GRID)))
+    return tuple(x)
+
+
+def bounds():
+    low = np.array([int(round(v[3] / GRID)) for v in VARIABLES])
+    high = np.array([int(round(v[4] / GRID)) for v in VARIABLES])
+    return low, high
+
+
+@dataclass
+class Candidate:
+    key: tuple
+    index: int
+    devices: dict
+    area: float = math.nan
+    corners: dict = field(default_factory=dict)     # corner -> figures of the nominal runs
+    samples: dict = field(default_factory=dict)     # (figure, corner) -> {seed: value}
+    bounds: dict = field(default_factory=dict)      # (figure, corner) -> 90 % lower bound of mu/sigma
+    stage2_corners: tuple = ()
+    note: str = ""
+    stage1_passed: bool = False
+    constraints: tuple = ()
+    objectives: tuple = ()
+
+    @property
+    def feasible(self):
+        return bool(self.constraints) and all(value <= 0 for value in self.constraints)
+
+    def worst_corner(self, figure):
+        """(corner, value) of the worst nominal corner of a figure."""
+        if figure == DELAY:
+            return worst({c: f["delay_ns"] for c, f in self.corners.items()}, "max", figure)
+        return worst({c: f[MARGINS[figure]] for c, f in self.corners.items()}, "min", figure)
+
+    def least_sample(self, figure, corners=None):
+        """(seed, value, corner) of the least mismatch sample of a figure, over some corners or all."""
+        pick = None
+        for (name, where), values in self.samples.items():
+            if name != figure or (corners is not None and where not in corners):
+                continue
+            seed, value = worst(values, "min", figure)
+            if pick is None or value < pick[1]:
+                pick = (seed, value, where)
+        return pick
+
+
+def shortfall(need, value):
+    """Constraint value of a figure that must reach `need`: at or below zero when it does."""
+    if math.isnan(value):
+        return CAP
+    return min(CAP, (need - value) / abs(need)) if need else min(CAP, -value)
+
+
+def excess(allowed, value):
+    """Constraint value of a figure that must stay at or below `allowed`."""
+    if math.isnan(value):
+        return CAP
+    return min(CAP, (value - allowed) / allowed)
+
+
+def constraint_names(target):
+    names = [f"{figure} at every corner" for figure in MARGINS] + [f"{DELAY} at every corner"]
+    names += [f"{figure} mu/sigma bound" for figure in MARGINS]
+    names += [f"{figure} least sample" for figure in target.sample_rows]
+    return names
+
+
+def judge(candidate, target):
+    """Constraints and objectives of a candidate from its figures; pymoo counts G <= 0 as met."""
+    g = []
+    if candidate.corners:
+        for figure in MARGINS:
+            g.append(shortfall(target.margins[figure], candidate.worst_corner(figure)[1]))
+        g.append(excess(target.delay_ns, candidate.worst_corner(DELAY)[1]))
+    else:
+        g += [CAP] * (len(MARGINS) + 1)
+    candidate.stage1_passed = bool(candidate.corners) and all(value <= 0 for value in g)
+
+    if candidate.samples:
+        for figure in MARGINS:
+            corners = figure_corners(candidate, target, figure)
+            found = [bound for (name, where), bound in candidate.bounds.items()
+                     if name == figure and where in corners]
+            g.append(shortfall(target.mu_sigma, min(found)) if len(found) == len(corners) else CAP)
+        for figure, (need, _) in target.sample_rows.items():
+            least = candidate.least_sample(figure, figure_corners(candidate, target, figure))
+            g.append(shortfall(need, least[1]) if least else CAP)
+    else:
+        g += [NOT_RUN] * (len(MARGINS) + len(target.sample_rows))
+    candidate.constraints = tuple(float(value) for value in g)
+
+    if candidate.corners:
+        slow = {c: f["delay_ns"] for c, f in candidate.corners.items() if c.startswith("ss")}
+        delay = max((slow or {c: f["delay_ns"] for c, f in candidate.corners.items()}).values())
+        delay = min(delay, target.stop_ns)
+    else:
+        delay = target.stop_ns
+    # pymoo sorts on finite numbers, so a cell the generator cannot draw gets an area no cell has
+    area = candidate.area if math.isfinite(candidate.area) else NOT_DRAWN_AREA
+    candidate.objectives = (area, delay)
+    return candidate
+
+
+def figure_corners(candidate, target, figure):
+    """Corners at which a figure's mismatch samples are judged: those of its rows and its own worst."""
+    names = set(target.statistic_corners.get(figure, ()))
+    names.update(target.sample_rows.get(figure, (None, ()))[1])
+    names.add(candidate.worst_corner(figure)[0])
+    return names
+
+
+def stage2_corners(candidate, target):
+    """ss corners of the mismatch rows, and each margin's own worst corner from stage 1."""
+    names = set()
+    for figure in MARGINS:
+        names.update(figure_corners(candidate, target, figure))
+    return tuple(sorted(names))
+
+
+def pick(points):
+    """The point of least area, then least delay, from (area, delay, tag) tuples."""
+    if not points:
+        raise SearchError("no feasible point to pick from")
+    return min(points, key=lambda point: (point[0], point[1]))
+
+
+def front(points):
+    """The non-dominated points of (area, delay, tag) tuples."""
+    if not points:
+        return []
+    values = np.array([[p[0], p[1]] for p in points], dtype=float)
+    best = NonDominatedSorting().do(values, only_non_dominated_front=True)
+    return sorted((points[i] for i in best), key=lambda p: (p[0], p[1]))
+
+
+@dataclass
+class Counts:
+    stage1_runs: int = 0
+    stage2_runs: int = 0
+    saved_runs: int = 0
+    candidates: int = 0
+    not_drawn: int = 0
+    stage1_passed: int = 0
+    feasible: int = 0
+
+
+class Evaluator:
+    """Runs the decks of a batch of candidates and keeps every candidate it has seen."""
+
+    def __init__(self, spec, settings, runner, progress=None):
+        self.spec = spec
+        self.settings = settings
+        self.runner = runner
+        self.target = targets(spec, settings)
+        self.progress = progress
+        self.cache = {}
+        self.by_index = {}
+        self.counts = Counts()
+        self.generator = check._bitcell()
+        names = settings.corners or tuple(spec.corners)
+        self.corners = [spec.corner(name) for name in names]
+        self.stage2_supply = settings.vdd_min
+
+    def _stage2_corner(self, name):
+        corner = self.spec.corner(name)
+        return corner.at({"vdd": self.stage2_supply}) if self.stage2_supply is not None else corner
+
+    def stage2_runs(self, candidate):
+        return self.settings.samples * len(stage2_corners(candidate, self.target))
+
+    def evaluate(self, keys):
+        fresh = []
+        for key in keys:
+            if key in self.cache:
+                continue
+            candidate = Candidate(key=key, index=len(self.cache), devices=devices_of(key))
+            self.cache[key] = candidate
+            self.by_index[candidate.index] = candidate
+            try:
+                candidate.area = check.sizes_area(candidate.devices, self.generator)
+            except self.generator.GeometryError as err:
+                candidate.note = f"the layout generator cannot draw it ({err})"
+                self.counts.not_drawn += 1
+            fresh.append(candidate)
+        self.counts.candidates += len(fresh)
+
+        # stage 1: every corner, nominal
+        drawn = [c for c in fresh if not c.note]
+        jobs = []
+        for candidate in drawn:
+            cell = decks.netlist_of(candidate.devices)
+            for corner in self.corners:
+                jobs.append(self._job(decks.stability_job(cell, corner, corner.name), candidate))
+                jobs.append(self._job(decks.read_job(cell, corner, corner.name, stop_ns=self.target.stop_ns),
+                                      candidate))
+        for result in self.runner.run_all(jobs):
+            self._take_nominal(result)
+        self.counts.stage1_runs += len(jobs)
+        for candidate in drawn:
+            judge(candidate, self.target)
+
+        # stage 2: mismatch at the ss corners and each figure's worst corner, for those that passed
+        passed = [c for c in drawn if c.stage1_passed and not c.note]
+        self.counts.stage1_passed += len(passed)
+        for candidate in drawn:
+            if candidate not in passed:
+                self.counts.saved_runs += self.stage2_runs(candidate)
+        jobs = []
+        for candidate in passed:
+            candidate.stage2_corners = stage2_corners(candidate, self.target)
+            cell = decks.netlist_of(candidate.devices)
+            for name in candidate.stage2_corners:
+                corner = self._stage2_corner(name)
+                for k in range(self.settings.samples):
+                    jobs.append(self._job(decks.stability_job(cell, corner, name, self.settings.sample_seed + k),
+                                          candidate))
+        for result in self.runner.run_all(jobs):
+            self._take_sample(result)
+        self.counts.stage2_runs += len(jobs)
+        for candidate in passed:
+            for (figure, where), values in candidate.samples.items():
+                values = list(values.values())
+                if not all(math.isfinite(value) for value in values):
+                    candidate.bounds[(figure, where)] = -math.inf
+                    continue
+                candidate.bounds[(figure, where)] = mu_sigma_lower_bound(values, what=f"{figure} at {where}")
+
+        for candidate in fresh:
+            judge(candidate, self.target)
+        self.counts.feasible += sum(1 for c in fresh if c.feasible)
+        return [self.cache[key] for key in keys]
+
+    def _job(self, job, candidate):
+        return dataclasses.replace(job, group=f"candidate{candidate.index:04d}")
+
+    def _candidate(self, job):
+        return self.by_index[int(job.group.removeprefix("candidate"))]
+
+    def _figures(self, result, candidate):
+        try:
+            if result.job.deck == "read":
+                return check.read_figures(result)
+            return check.stability_figures(result)
+        except margins.NotHeld:
+            # The cell flips with WWL high and both bit lines high, so it has no write margin to speak of.
+            values = check.stability_figures(result, lost_state=-math.inf)
+            if result.job.seed is None:
+                candidate.note = candidate.note or f"loses its state with WWL high at {result.job.where}"
+            return values
+        except margins.MarginError as err:
+            raise SearchError(f"{result.job.describe()}: {err}") from None
+
+    def _take_nominal(self, result):
+        candidate = self._candidate(result.job)
+        figures = candidate.corners.setdefault(result.job.where, {})
+        figures.update(self._figures(result, candidate))
+
+    def _take_sample(self, result):
+        candidate = self._candidate(result.job)
+        values = self._figures(result, candidate)
+        for figure, measure in MARGINS.items():
+            candidate.samples.setdefault((figure, result.job.where), {})[result.job.seed] = values[measure]
+
+
+@dataclass
+class Outcome:
+    settings: Settings
+    target: Target
+    candidates: list
+    counts: Counts
+    seconds: float
+    generations: list = field(default_factory=list)
+
+    def points(self):
+        return [(c.objectives[0], c.objectives[1], c) for c in self.candidates if c.feasible]
+
+    def front(self):
+        return front(self.points())
+
+    def pick(self):
+        return pick(self.front())[2]
+
+
+class SizeProblem(Problem):
+    def __init__(self, evaluator):
+        low, high = bounds()
+        n_constraints = len(constraint_names(evaluator.target))
+        super().__init__(n_var=len(VARIABLES), n_obj=2, n_ieq_constr=n_constraints, xl=low, xu=high, vtype=int)
+        self.evaluator = evaluator
+
+    def _evaluate(self, x, out, *args, **kwargs):
+        keys = [tuple(int(v) for v in row) for row in np.rint(x).astype(int)]
+        found = self.evaluator.evaluate(keys)
+        out["F"] = np.array([c.objectives for c in found], dtype=float)
+        out["G"] = np.array([c.constraints for c in found], dtype=float)
+
+
+def first_population(start_key, settings):
+    """The ratio start point, then uniform draws on the grid from the search's own seed."""
+    low, high = bounds()
+    rng = np.random.default_rng(settings.seed)
+    rows = [np.array(start_key)]
+    while len(rows) < settings.population:
+        rows.append(rng.integers(low, high + 1))
+    return np.array(rows, dtype=float)
+
+
+def run(spec, settings, start, runner, progress=None):
+    """The whole search from a start point given as a Device dict; returns an Outcome."""
+    started = time.perf_counter()
+    evaluator = Evaluator(spec, settings, runner)
+    if settings.population < 2 or settings.generations < 1:
+        raise SearchError("the search needs a population of at least 2 and at least one generation")
+    start_key = variables_of(start)
+    problem = SizeProblem(evaluator)
+    # upper bound of stage-2 corners: those of the rows and one worst corner for each margin
+    row_corners = set()
+    for figure in MARGINS:
+        row_corners.update(evaluator.target.statistic_corners.get(figure, ()))
+        row_corners.update(evaluator.target.sample_rows.get(figure, (None, ()))[1])
+    per_candidate = 2 * len(evaluator.corners) + settings.samples * (len(row_corners) + len(MARGINS))
+    generations = []
+
+    def report(algorithm):
+        feasible = [c for c in evaluator.cache.values() if c.feasible]
+        best = min((c.area for c in feasible), default=None)
+        done = evaluator.counts.stage1_runs + evaluator.counts.stage2_runs
+        left = (settings.generations - algorithm.n_gen) * settings.population * per_candidate
+        line = {"generation": algorithm.n_gen, "candidates": len(evaluator.cache), "runs": done,
+                "feasible": len(feasible), "best_area": best, "seconds": time.perf_counter() - started}
+        generations.append(line)
+        if progress:
+            progress(f"generation {algorithm.n_gen}/{settings.generations}: {done} runs done, "
+                     f"at most {left} left, {len(feasible)} feasible, best feasible area "
+                     + (f"{best:.4f} um2" if best is not None else "none yet"))
+
+    algorithm = NSGA2(pop_size=settings.population, sampling=first_population(start_key, settings),
+                      crossover=SBX(prob=0.9, eta=15, vtype=float, repair=RoundingRepair()),
+                      mutation=PM(eta=20, vtype=float, repair=RoundingRepair()),
+                      eliminate_duplicates=True)
+    minimize(problem, algorithm, ("n_gen", settings.generations), seed=settings.seed, callback=report,
+             verbose=False)
+    return Outcome(settings=settings, target=evaluator.target, candidates=list(evaluator.cache.values()),
+                   counts=evaluator.counts, seconds=time.perf_counter() - started, generations=generations)
