@@ -190,3 +190,59 @@ Cases found while building merbit check
        asks that the two differ, and ``tests/test_margins.py`` fixes the lobe names on analytic
        butterflies whose squares are known.
      - ``tests/test_check_benches.py``, ``tests/test_margins.py``.
+
+Cases found while building merbit size
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 19
+     - The disturb state (WWL high, both write bit lines high) was no row, so a search that
+       strengthens T1/T2 for the write margin could return a cell that flips at the end of a
+       write (case 12).
+     - high
+     - Merbit's stability deck measures the disturb butterfly, the search holds it at every
+       corner and in its mismatch samples with a 20 mV guard band, and two rows of our own in
+       ``signoff/sram8t.toml`` hold 20 mV at every corner and in 40 samples at fs_hot
+       (``doc/sizing.md``).
+     - ``signoff run`` rows ``disturb_snm`` and ``disturb_snm_samples``; ``merbit check``;
+       ``tests/test_check_benches.py`` (Merbit's disturb lobes against ``tests/cases/disturb.sp``
+       within 2 mV); ``tests/test_search.py``.
+   * - 20
+     - Runs of two candidates in one batch have the same deck, corner and seed, so they would
+       share a run folder and one candidate could be judged on another's raw files.
+     - high
+     - Each job of the search carries its candidate's name, which names a folder of its own and
+       appears in every error.
+     - ``tests/test_search.py`` (two candidates, two folders).
+   * - 21
+     - A cell that flips with WWL high before its write sweep starts makes the write-margin
+       routine refuse the sweep, which would stop a search at the first such candidate.
+     - medium
+     - The search marks such a candidate infeasible with its reason. ``merbit check`` still
+       fails on it, because a row must never read a cell that lost its state as a margin.
+     - ``tests/test_search.py`` (a real run whose write sweep starts with Q low).
+   * - 22
+     - A default search runs some 30,000 decks, and their run folders (about 100 kB each)
+       would fill gigabytes of ``build/``.
+     - low
+     - The search's runner removes a run folder once its traces are read and keeps the folder
+       of a run that failed.
+     - ``tests/test_size.py`` (no run folder is left after the tiny search).
+   * - 23
+     - ngspice prints "Warning: Dynamic gmin stepping failed" when its first aid to an operating
+       point fails and the next one succeeds. The runner read the word "failed" as trouble, and
+       the first default search stopped on a sample that had solved (candidate 9, seed 19 at
+       fs_hot).
+     - medium
+     - A stepping warning is dropped only when a later stepping method of the same solve
+       completes with nothing but notes in between. A solve whose last method fails, an
+       iteration limit and an aborted analysis still raise.
+     - ``tests/test_run.py`` (recovered and unrecovered stepping, both kept as logs).

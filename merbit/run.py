@@ -18,7 +18,11 @@ KIT = "ihp-sg13g2"
 END_MARK = re.compile(r"(?m)^merbit_end = 1\s*$")
 # ngspice reports trouble on lines like these and may still exit 0
 TROUBLE = re.compile(r"(?im)^\s*(error\b|fatal\b|.*\berror:|.*\bfailed\b|.*\btoo many iterations\b|"
-                     r".*\bsingular matrix\b|.*\btimestep too small\b|.*\bno convergence\b)")
+                     r".*\bsingular matrix\b|.*\btimestep too small\b|.*\bno convergence\b|"
+                     r".*\biteration limit reached\b|.*\bsimulation\(s\) aborted\b)")
+# ngspice tries gmin and then source stepping when an operating point does not converge at once
+STEPPING_FAILED = re.compile(r"(?i)^\s*warning: (dynamic gmin|true gmin|spice3 gmin|source) stepping failed\s*$")
+STEPPING_DONE = re.compile(r"(?i)^\s*note: (true gmin|spice3 gmin|source) stepping completed\s*$")
 RUN_TIMEOUT = 600
 
 
@@ -70,10 +74,32 @@ def read_raw(path, job):
     return traces
 
 
+def without_recovered_stepping(log):
+    """The log without the warnings of a stepping method that a later one in the same solve made good.
+
+    A failed method is followed only by notes until the next one completes; anything else in between
+    keeps the warning, and so does a solve whose last method failed as well.
+    """
+    kept, waiting = [], []
+    for line in log.splitlines():
+        if STEPPING_FAILED.match(line):
+            waiting.append(line)
+        elif STEPPING_DONE.match(line):
+            waiting = []
+            kept.append(line)
+        elif waiting and line.strip().lower().startswith("note:"):
+            kept.append(line)
+        else:
+            kept += waiting
+            waiting = []
+            kept.append(line)
+    return "\n".join(kept + waiting)
+
+
 def check_log(log, job, status):
     if status != 0:
         raise RunError(f"{job.describe()}: ngspice ended with status {status}")
-    trouble = TROUBLE.search(log)
+    trouble = TROUBLE.search(without_recovered_stepping(log))
     if trouble:
         raise RunError(f"{job.describe()}: ngspice reported '{trouble.group(0).strip()}'")
     if not END_MARK.search(log):

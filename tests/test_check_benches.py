@@ -12,6 +12,7 @@ from conftest import ROOT
 from test_write_bench import DECK as WRITE_DECK, corner, figure, run_write_bench, sizes_with
 
 HOLD_DECK = ROOT / "tests" / "cases" / "hold.sp"
+DISTURB_DECK = ROOT / "tests" / "cases" / "disturb.sp"
 SPEC = load_spec(ROOT / "signoff" / "sram8t.limits.toml")
 CORNER = "ss_cold"
 # Both sides solve the same schematic at the same corner. The benches step 1 or 2 mV and the
@@ -65,3 +66,16 @@ def test_write_margins_match_the_write_bench(runner, tmp_path):
     assert ours["margin0_mv"] == pytest.approx(zero, abs=TOLERANCE_MV)
     assert ours["margin1_mv"] == pytest.approx(one, abs=TOLERANCE_MV)
     assert ours["margin_mv"] == pytest.approx(figure(output, "margin_mv"), abs=TOLERANCE_MV)
+
+
+def test_disturb_lobes_match_the_disturb_bench(runner, tmp_path):
+    # With WWL high the access devices load both nodes, and a 0.4 um T4 again makes the lobes differ.
+    edit = lengthen("T4", 0.4)
+    ours = merbit_figures(runner, edit)
+    output = run_write_bench(tmp_path, sizes_with({}), corner(CORNER), deck=DISTURB_DECK, edit=edit)
+    left, right = figure(output, "snm_left_mv"), figure(output, "snm_right_mv")
+
+    assert abs(left - right) > 20
+    assert ours["disturb_q0_mv"] == pytest.approx(left, abs=TOLERANCE_MV)
+    assert ours["disturb_q1_mv"] == pytest.approx(right, abs=TOLERANCE_MV)
+    assert ours["disturb_mv"] == pytest.approx(figure(output, "snm_mv"), abs=TOLERANCE_MV)

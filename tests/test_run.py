@@ -93,6 +93,34 @@ def test_log_with_error_or_bad_status_raises():
     check_log("merbit_end = 1\n", sample, 0)
 
 
+RECOVERED = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Note: True gmin stepping completed
+"""
+UNRECOVERED = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Warning: source stepping failed
+"""
+
+
+def test_stepping_that_a_later_method_made_good_is_no_trouble():
+    sample = job(19)
+    check_log(RECOVERED + "No. of Data Rows : 1101\nmerbit_end = 1\n", sample, 0)
+    with pytest.raises(RunError, match="gmin stepping failed"):
+        check_log(UNRECOVERED + "merbit_end = 1\n", sample, 0)
+    # a solve that gave up after its gmin stepping failed keeps the warning
+    with pytest.raises(RunError, match="Dynamic gmin stepping failed"):
+        check_log("Warning: Dynamic gmin stepping failed\nNo. of Data Rows : 1101\nmerbit_end = 1\n", sample, 0)
+    with pytest.raises(RunError, match="iteration limit reached"):
+        check_log(RECOVERED + "doAnalyses: iteration limit reached\nmerbit_end = 1\n", sample, 0)
+    with pytest.raises(RunError, match="aborted"):
+        check_log(RECOVERED + "dc simulation(s) aborted\nmerbit_end = 1\n", sample, 0)
+
+
 def test_unwritable_cell_is_a_negative_margin_not_an_error(runner):
     weak = CELL.replace("w=0.300u l=0.160u", "w=0.150u l=1.000u")
     assert weak != CELL

@@ -167,3 +167,15 @@ def test_cell_that_loses_its_state_with_wwl_high_is_infeasible_in_the_search(tmp
     values = evaluator._figures(result, candidate)
     assert values["margin_mv"] == -math.inf
     assert "loses its state" in candidate.note
+
+
+def test_runs_of_two_candidates_get_their_own_folders():
+    import dataclasses
+
+    from merbit import decks
+
+    job = decks.Job("stability", "ss_cold", 3, "", "", ())
+    first = dataclasses.replace(job, group="candidate0001")
+    second = dataclasses.replace(job, group="candidate0002")
+    assert len({job.folder_name, first.folder_name, second.folder_name}) == 3
+    assert "candidate0002" in second.describe() and "seed 3" in second.describe()

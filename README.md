@@ -15,22 +15,30 @@ the pinned `requirements.txt` with `python3` (3.11 or newer; give another with
 kit.
 
 ```
-make check      # Merbit simulates the committed sizes at every corner and with mismatch
+make size       # Merbit chooses the sizes, then types the schematic and draws the layout
 make test       # rebuilds cells and layouts, runs pytest, merbit check, signoff and the crosscheck
 ```
 
-`make check` prints one line per row of the specification with its worst corner and worst
-mismatch sample, and writes every figure to `build/merbit/check.json`. `doc/check.md` explains how
-Merbit gets its figures and how far they agree with `signoff`. Other targets:
+`make size` runs `merbit size --vdd-min 0.8 --mu-sigma 4`. It starts from the ratio equations,
+searches the sizes with pymoo over the ten corners and with mismatch, and writes
+`design/sram8t.toml`, `doc/sizing_report.md` and the front in `doc/sizing_front.png`. It takes
+about half an hour on 8 cores (`doc/sizing.md` gives the measured times). `make test` does not run
+the search. It checks the committed sizes, so it can run on its own.
+
+Other targets:
 
 | Target | What it does |
 | --- | --- |
+| `make check` | Merbit simulates the committed sizes at every corner and with mismatch, figures in `build/merbit/check.json` |
 | `make cells layouts` | types the schematics and draws the layouts from `design/sram8t.toml` |
 | `make signoff` | runs `signoff run signoff/sram8t.toml`, output in `build/signoff.out` |
 | `make crosscheck` | compares Merbit's sigma/mean with signoff's, after both have run |
 | `make check-estimate` | the estimator's tests alone |
+| `make size-0v65` | the search with its mismatch stage at 0.65 V, report in `doc/sizing_report_0v65.md` |
 | `make mc1000` | 1000 mismatch samples at ss_cold and ss_hot, report in `doc/mc1000.md` |
 | `make perf` | time per sample through `merbit.run` against bare `ngspice -b` |
+
+`doc/check.md` explains how Merbit gets its figures and how far they agree with `signoff`.
 
 `bash .ci/run` does what CI does. It installs the Debian packages it needs, builds `.venv` through
 `make venv`, runs `make test`, and prints `signoff/pending` and the time of each phase.
@@ -56,13 +64,13 @@ installation, which needs `g++`.
 
 | Folder | Contents |
 | --- | --- |
-| `merbit/` | the sizing tool: limits reader, ngspice decks and batch runner, margins, estimator, `merbit check` |
-| `design/` | chosen sizes, `sram8t.toml` |
+| `merbit/` | the sizing tool: limits reader, ngspice decks and batch runner, margins, estimator, ratio equations, search, `merbit check` and `merbit size` |
+| `design/` | chosen sizes, `sram8t.toml`, written by `merbit size` |
 | `cells/` | schematics typed out from `design/`, with the script and template that type them |
 | `layout/` | layout generators, `bitcell.py` for the cell and the 2x2 array |
 | `tests/` | pytest unit tests, `cases/` with the hand-written benches that `signoff` runs, `faults/` with planted faults |
 | `signoff/` | sign-off configuration, the copied limits and `pending` |
-| `doc/` | sizing notes (`sizing.md`), cell layout (`bitcell.md`), periphery rules (`macro.md`), review table (`design_review.rst`), run times (`run_report.md`), Merbit's evaluation (`check.md`, `mc1000.md`) |
+| `doc/` | sizing notes (`sizing.md`) and the search's report (`sizing_report.md`), cell layout (`bitcell.md`), periphery rules (`macro.md`), review table (`design_review.rst`), run times (`run_report.md`), Merbit's evaluation (`check.md`, `mc1000.md`) |
 | `.ci/run` | the CI script |
 
 Everything built goes to `build/` (`build/gds/` for layouts) and is never committed. The schematics
