@@ -246,3 +246,12 @@ Cases found while building merbit size
        completes with nothing but notes in between. A solve whose last method fails, an
        iteration limit and an aborted analysis still raise.
      - ``tests/test_run.py`` (recovered and unrecovered stepping, both kept as logs).
+   * - 24
+     - The second default search stopped on a write sweep whose operating point needed ngspice's
+       last aid, the transient operating point, after gmin and source stepping had failed. One
+       run that cannot finish also stopped a whole search of some 30,000.
+     - medium
+     - A transient operating point that finishes counts as a recovered solve. A run that still
+       fails makes its candidate infeasible, the error goes into the report, and the search
+       stops only when most runs of a batch fail.
+     - ``tests/test_run.py``, ``tests/test_search.py`` (a failed run and a batch of failures).

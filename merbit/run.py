@@ -22,7 +22,8 @@ TROUBLE = re.compile(r"(?im)^\s*(error\b|fatal\b|.*\berror:|.*\bfailed\b|.*\btoo
                      r".*\biteration limit reached\b|.*\bsimulation\(s\) aborted\b)")
 # ngspice tries gmin and then source stepping when an operating point does not converge at once
 STEPPING_FAILED = re.compile(r"(?i)^\s*warning: (dynamic gmin|true gmin|spice3 gmin|source) stepping failed\s*$")
-STEPPING_DONE = re.compile(r"(?i)^\s*note: (true gmin|spice3 gmin|source) stepping completed\s*$")
+STEPPING_DONE = re.compile(r"(?i)^\s*note: ((dynamic gmin|true gmin|spice3 gmin|source) stepping completed|"
+                          r"transient op finished successfully)\s*$")
 RUN_TIMEOUT = 600
 
 
@@ -156,8 +157,11 @@ class Runner:
             shutil.rmtree(folder)
         return Result(job, folder, traces, log, seconds)
 
-    def run_all(self, jobs, progress=None):
-        """Runs every job, in order of the list; the first failure stops the rest and is raised."""
+    def run_all(self, jobs, progress=None, keep_going=False):
+        """Runs every job, in order of the list; the first failure stops the rest and is raised.
+
+        With keep_going, a run that fails gives its RunError in place of a result and the rest go on.
+        """
         jobs = list(jobs)
         results = [None] * len(jobs)
         lock = threading.Lock()
@@ -166,7 +170,12 @@ class Runner:
             futures = {pool.submit(self.run, job): index for index, job in enumerate(jobs)}
             try:
                 for future in as_completed(futures):
-                    results[futures[future]] = future.result()
+                    try:
+                        results[futures[future]] = future.result()
+                    except RunError as err:
+                        if not keep_going:
+                            raise
+                        results[futures[future]] = err
                     with lock:
                         done += 1
                         if progress:

@@ -15,6 +15,7 @@ from pymoo.optimize import minimize
 from pymoo.util.nds.non_dominated_sorting import NonDominatedSorting
 
 from merbit import check, decks, margins
+from merbit.run import RunError
 from merbit.design import DEVICES, GRID, MAX_LENGTH, MIN_LENGTH, MIN_WIDTH, Device
 from merbit.estimate import mu_sigma_lower_bound, spread, worst
 
@@ -151,6 +152,7 @@ class Candidate:
     bounds: dict = field(default_factory=dict)      # (figure, corner) -> 90 % lower bound of mu/sigma
     stage2_corners: tuple = ()
     note: str = ""
+    failed: str = ""
     stage1_passed: bool = False
     constraints: tuple = ()
     objectives: tuple = ()
@@ -201,6 +203,12 @@ def constraint_names(target):
 def judge(candidate, target):
     """Constraints and objectives of a candidate from its figures; pymoo counts G <= 0 as met."""
     g = []
+    if candidate.failed:
+        candidate.stage1_passed = False
+        candidate.constraints = (CAP,) * len(constraint_names(target))
+        candidate.objectives = (candidate.area if math.isfinite(candidate.area) else NOT_DRAWN_AREA,
+                                target.stop_ns)
+        return candidate
     if candidate.corners:
         for figure in MARGINS:
             g.append(shortfall(target.margins[figure], candidate.worst_corner(figure)[1]))
@@ -273,6 +281,7 @@ class Counts:
     saved_runs: int = 0
     candidates: int = 0
     not_drawn: int = 0
+    failed_runs: int = 0
     stage1_passed: int = 0
     feasible: int = 0
 
@@ -288,6 +297,7 @@ class Evaluator:
         self.progress = progress
         self.cache = {}
         self.by_index = {}
+        self.failures = []
         self.counts = Counts()
         self.generator = check._bitcell()
         names = settings.corners or tuple(spec.corners)
@@ -326,14 +336,15 @@ class Evaluator:
                 jobs.append(self._job(decks.stability_job(cell, corner, corner.name), candidate))
                 jobs.append(self._job(decks.read_job(cell, corner, corner.name, stop_ns=self.target.stop_ns),
                                       candidate))
-        for result in self.runner.run_all(jobs):
-            self._take_nominal(result)
+        for job, result in zip(jobs, self.runner.run_all(jobs, keep_going=True)):
+            self._take(job, result, self._take_nominal)
+        self._check_failures(jobs, "stage 1")
         self.counts.stage1_runs += len(jobs)
         for candidate in drawn:
             judge(candidate, self.target)
 
         # stage 2: mismatch at the ss corners and each figure's worst corner, for those that passed
-        passed = [c for c in drawn if c.stage1_passed and not c.note]
+        passed = [c for c in drawn if c.stage1_passed and not c.note and not c.failed]
         self.counts.stage1_passed += len(passed)
         for candidate in drawn:
             if candidate not in passed:
@@ -347,10 +358,13 @@ class Evaluator:
                 for k in range(self.settings.samples):
                     jobs.append(self._job(decks.stability_job(cell, corner, name, self.settings.sample_seed + k),
                                           candidate))
-        for result in self.runner.run_all(jobs):
-            self._take_sample(result)
+        for job, result in zip(jobs, self.runner.run_all(jobs, keep_going=True)):
+            self._take(job, result, self._take_sample)
+        self._check_failures(jobs, "stage 2")
         self.counts.stage2_runs += len(jobs)
         for candidate in passed:
+            if candidate.failed:
+                continue
             for (figure, where), values in candidate.samples.items():
                 values = list(values.values())
                 if not all(math.isfinite(value) for value in values):
@@ -362,6 +376,23 @@ class Evaluator:
             judge(candidate, self.target)
         self.counts.feasible += sum(1 for c in fresh if c.feasible)
         return [self.cache[key] for key in keys]
+
+    def _take(self, job, result, take):
+        """A failed run makes its candidate infeasible, and the error is kept for the report."""
+        if isinstance(result, RunError):
+            candidate = self._candidate(job)
+            candidate.failed = candidate.failed or str(result)
+            self.failures.append(str(result))
+            self.counts.failed_runs += 1
+            return
+        take(result)
+
+    def _check_failures(self, jobs, stage):
+        # Failures in most of a batch point at the decks or the machine, not at some odd candidates.
+        failed = sum(1 for job in jobs if self._candidate(job).failed)
+        if jobs and failed > len(jobs) / 2:
+            raise SearchError(f"{stage}: runs of {failed} of {len(jobs)} jobs' candidates failed; "
+                              f"the first: {self.failures[0]}")
 
     def _job(self, job, candidate):
         return dataclasses.replace(job, group=f"candidate{candidate.index:04d}")
@@ -403,6 +434,7 @@ class Outcome:
     counts: Counts
     seconds: float
     generations: list = field(default_factory=list)
+    failures: list = field(default_factory=list)
 
     def points(self):
         return [(c.objectives[0], c.objectives[1], c) for c in self.candidates if c.feasible]
@@ -474,4 +506,5 @@ def run(spec, settings, start, runner, progress=None):
     minimize(problem, algorithm, ("n_gen", settings.generations), seed=settings.seed, callback=report,
              verbose=False)
     return Outcome(settings=settings, target=evaluator.target, candidates=list(evaluator.cache.values()),
-                   counts=evaluator.counts, seconds=time.perf_counter() - started, generations=generations)
+                   counts=evaluator.counts, seconds=time.perf_counter() - started, generations=generations,
+                   failures=evaluator.failures)

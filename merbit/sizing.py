@@ -24,8 +24,14 @@ def design_text(devices, command, commit, settings):
         f'kit = "ihp-sg13g2"',
     ]
     for name, device in devices.items():
-        lines += ["", f"[{name}]", f"w = {device.w:.3f}".rstrip("0"), f"l = {device.l:.3f}".rstrip("0")]
+        lines += ["", f"[{name}]", f"w = {_size(device.w)}", f"l = {_size(device.l)}"]
     return "\n".join(lines) + "\n"
+
+
+def _size(value):
+    """A size in um as a TOML float with no trailing zeros: 0.3, 0.145, 1.0."""
+    text = f"{value:.3f}".rstrip("0")
+    return text + "0" if text.endswith(".") else text
 
 
 def _number(value, digits=4):
@@ -188,6 +194,7 @@ def markdown(outcome, chosen, start, report, info):
     lines = [
         ("candidates simulated", counts.candidates),
         ("candidates the generator could not draw", counts.not_drawn),
+        ("runs that ngspice could not finish (their candidates are infeasible)", counts.failed_runs),
         ("candidates that passed stage 1", counts.stage1_passed),
         ("feasible candidates", counts.feasible),
         ("stage-1 runs (hold, disturb and write in one deck, and read)", counts.stage1_runs),
@@ -205,10 +212,19 @@ def markdown(outcome, chosen, start, report, info):
         f"figures; the candidates that did reach stage 2 took {stage2_each:.0f} runs each.",
         "",
     ]
+    if outcome.failures:
+        text += ["Runs that ngspice could not finish:", ""]
+        text += [f"- {failure}" for failure in outcome.failures[:20]]
+        if len(outcome.failures) > 20:
+            text += [f"- and {len(outcome.failures) - 20} more, listed in the run's JSON"]
+        text += [""]
     infeasible = [c for c in outcome.candidates if not c.feasible]
     reasons = {}
     names = constraint_names(target)
     for candidate in infeasible:
+        if candidate.failed:
+            reasons.setdefault("a run that ngspice could not finish", []).append(candidate)
+            continue
         if candidate.note:
             reasons.setdefault(candidate.note.split(" at ")[0], []).append(candidate)
             continue
@@ -227,13 +243,14 @@ def to_json(outcome, chosen, start, info):
     def entry(c):
         return {"index": c.index, "sizes": {n: [d.w, d.l] for n, d in c.devices.items()}, "area": c.area,
                 "objectives": list(c.objectives), "constraints": list(c.constraints), "feasible": c.feasible,
-                "stage1_passed": c.stage1_passed, "note": c.note, "corners": c.corners,
+                "stage1_passed": c.stage1_passed, "note": c.note, "failed": c.failed, "corners": c.corners,
                 "stage2_corners": list(c.stage2_corners),
                 "bounds": {f"{f} at {w}": b for (f, w), b in c.bounds.items()},
                 "least_samples": {f: c.least_sample(f) for f in MARGINS if c.samples}}
 
     return {"info": info, "settings": dataclasses.asdict(outcome.settings),
             "counts": vars(outcome.counts), "seconds": outcome.seconds, "generations": outcome.generations,
+            "failures": list(outcome.failures),
             "start": {"sizes": {n: [d.w, d.l] for n, d in start.devices.items()}, "lines": list(start.lines)},
             "pick": entry(chosen) if chosen else None, "candidates": [entry(c) for c in outcome.candidates]}
 

@@ -6,7 +6,7 @@ import math
 import pytest
 
 from merbit import decks, ratios, run
-from merbit.design import GRID, PAIRS, load_sizes
+from merbit.design import DEVICES, GRID, PAIRS, Device
 from merbit.run import Runner, RunError
 from merbit.spec import load_spec
 
@@ -14,8 +14,11 @@ from conftest import ROOT
 from test_write_bench import corner, figure, run_write_bench, sizes_with
 
 SPEC = load_spec(ROOT / "signoff" / "sram8t.limits.toml")
-SIZES = load_sizes(ROOT / "design" / "sram8t.toml")
-COMMITTED = (SIZES["T1"].w, SIZES["T1"].l)
+# the cell of the table in doc/sizing.md, whatever design/sram8t.toml holds now
+TABLE = {"T1": (0.30, 0.16), "T2": (0.30, 0.16), "T3": (0.15, 0.13), "T5": (0.15, 0.13),
+         "T4": (0.30, 0.13), "T6": (0.30, 0.13), "T7": (0.30, 0.13), "T8": (0.30, 0.13)}
+SIZES = {name: Device(name, kind, *TABLE[name]) for name, kind in DEVICES.items()}
+TABLE_ACCESS = (SIZES["T1"].w, SIZES["T1"].l)
 WEAK = (0.15, 1.0)
 READ_HAND = ROOT / "tests" / "cases" / "read_hand.sp"
 
@@ -42,7 +45,7 @@ def hand_deck():
         device("xt6", "out", "in", "0", "0", pull_down),
         "vq q 0 0",
         "vt1 q d1 0",
-        device("xt1", "d1", "vdd", "0", "0", COMMITTED),
+        device("xt1", "d1", "vdd", "0", "0", TABLE_ACCESS),
         "vweak q dw 0",
         device("xweak", "dw", "vdd", "0", "0", WEAK),
         "vt3 q d3 0",
@@ -67,30 +70,30 @@ def hand_deck():
 def test_bound_against_hand_currents_and_the_sizing_table(tmp_path, runner):
     deck = tmp_path / "hand.sp"
     deck.write_text(hand_deck())
-    output = run_write_bench(tmp_path, sizes_with({}), corner("sf_cold"), deck=deck)
+    output = run_write_bench(tmp_path, sizes_with(TABLE), corner("sf_cold"), deck=deck)
     vm_mv, it1, weak, it3 = (figure(output, name) for name in ("vm_mv", "it1_ua", "weak_ua", "it3_ua"))
 
     pull_down = (SIZES["T6"].w, SIZES["T6"].l)
-    committed, weak_one = ratios.writability(SPEC.corner("sf_cold"), runner, [COMMITTED, WEAK],
+    table, weak_one = ratios.writability(SPEC.corner("sf_cold"), runner, [TABLE_ACCESS, WEAK],
                                              pull_down=pull_down)["sf_cold"]
 
     # same devices and drain voltage, so only the two ways of finding V_M differ
-    assert committed.vm_mv == pytest.approx(vm_mv, abs=0.5)
-    assert committed.it1_ua == pytest.approx(it1, rel=0.005)
-    assert committed.it3_ua == pytest.approx(it3, rel=0.005)
-    assert committed.pr == pytest.approx(it3 / it1, rel=0.01)
+    assert table.vm_mv == pytest.approx(vm_mv, abs=0.5)
+    assert table.it1_ua == pytest.approx(it1, rel=0.005)
+    assert table.it3_ua == pytest.approx(it3, rel=0.005)
+    assert table.pr == pytest.approx(it3 / it1, rel=0.01)
     assert weak_one.pr == pytest.approx(it3 / weak, rel=0.01)
 
     # T1 wins at WBL = 0 V exactly when the bound lies above 0 V
     assert it3 / it1 < 1 < it3 / weak
-    assert committed.bound_mv > 0 > weak_one.bound_mv
+    assert table.bound_mv > 0 > weak_one.bound_mv
 
     # row 0.30/0.16 of the table in doc/sizing.md
-    assert committed.vm_mv == pytest.approx(433, abs=1)
-    assert committed.it1_ua == pytest.approx(18.80, rel=0.01)
-    assert committed.it3_ua == pytest.approx(13.22, rel=0.01)
-    assert committed.pr == pytest.approx(0.70, abs=0.01)
-    assert committed.bound_mv == pytest.approx(42, abs=2)
+    assert table.vm_mv == pytest.approx(433, abs=1)
+    assert table.it1_ua == pytest.approx(18.80, rel=0.01)
+    assert table.it3_ua == pytest.approx(13.22, rel=0.01)
+    assert table.pr == pytest.approx(0.70, abs=0.01)
+    assert table.bound_mv == pytest.approx(42, abs=2)
 
 
 # bound against the write bench
@@ -102,7 +105,7 @@ def test_bound_lies_below_the_write_bench_by_the_known_gap(tmp_path, runner):
     for length in lengths:
         folder = tmp_path / f"l{length:g}"
         folder.mkdir()
-        changes = {"T1": (0.30, length), "T2": (0.30, length)}
+        changes = dict(TABLE, T1=(0.30, length), T2=(0.30, length))
         margins.append(figure(run_write_bench(folder, sizes_with(changes), corner("sf_cold")), "margin_mv"))
 
     # The bound holds QB at 0 V, but in the bench T2 lifts QB during the write and weakens T3,
@@ -123,7 +126,7 @@ def test_read_estimate_against_the_hand_deck(tmp_path, runner):
     where = SPEC.corner("ss_cold")
     estimate, = ratios.read_estimate(where, runner, [SIZES["T7"].w], SIZES["T7"].l)["ss_cold"]
 
-    output = run_write_bench(tmp_path, sizes_with({}), corner("ss_cold"), deck=READ_HAND)
+    output = run_write_bench(tmp_path, sizes_with(TABLE), corner("ss_cold"), deck=READ_HAND)
     per_ua = figure(output, "ns_per_fv")
     cell_ff = figure(output, "cell_ff")
     hand = decks.COLUMN_CELLS * (cell_ff + decks.RBL_WIRE_FF) * (where.vdd / 2) * per_ua
@@ -163,7 +166,7 @@ class EditedRunner(Runner):
 ])
 def test_missing_or_short_output_raises(tmp_path, edit, message):
     with pytest.raises((RunError, ratios.RatiosError), match=f"deck ratios, corner sf_cold.*{message}"):
-        ratios.writability(SPEC.corner("sf_cold"), EditedRunner(tmp_path, edit), [COMMITTED])
+        ratios.writability(SPEC.corner("sf_cold"), EditedRunner(tmp_path, edit), [TABLE_ACCESS])
 
 
 def test_garbled_raw_file_raises(tmp_path, monkeypatch):

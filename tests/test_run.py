@@ -110,6 +110,9 @@ Warning: source stepping failed
 def test_stepping_that_a_later_method_made_good_is_no_trouble():
     sample = job(19)
     check_log(RECOVERED + "No. of Data Rows : 1101\nmerbit_end = 1\n", sample, 0)
+    # every stepping method failed and the transient operating point solved it
+    check_log(UNRECOVERED + "Note: Transient op started\nNote: Transient op finished successfully\n"
+              "merbit_end = 1\n", sample, 0)
     with pytest.raises(RunError, match="gmin stepping failed"):
         check_log(UNRECOVERED + "merbit_end = 1\n", sample, 0)
     # a solve that gave up after its gmin stepping failed keeps the warning

@@ -179,3 +179,24 @@ def test_runs_of_two_candidates_get_their_own_folders():
     second = dataclasses.replace(job, group="candidate0002")
     assert len({job.folder_name, first.folder_name, second.folder_name}) == 3
     assert "candidate0002" in second.describe() and "seed 3" in second.describe()
+
+
+def test_a_failed_run_makes_its_candidate_infeasible_and_many_stop_the_search():
+    from merbit import decks
+    from merbit.run import RunError
+
+    evaluator = search.Evaluator(SPEC, SETTINGS, runner=None)
+    good, bad = made_up(), made_up()
+    good.index, bad.index = 0, 1
+    evaluator.by_index = {0: good, 1: bad}
+    job = decks.Job("stability", "fs_hot", 1, "", "", (), group="candidate0001")
+    evaluator._take(job, RunError("candidate0001, deck stability, corner fs_hot, seed 1: ngspice ended with status 1"),
+                    take=None)
+    assert "status 1" in bad.failed and evaluator.counts.failed_runs == 1
+    assert not search.judge(bad, TARGET).feasible
+    assert search.judge(good, TARGET).feasible
+
+    other = decks.Job("stability", "fs_hot", 1, "", "", (), group="candidate0000")
+    evaluator._check_failures([job, other], "stage 2")
+    with pytest.raises(search.SearchError, match="status 1"):
+        evaluator._check_failures([job, job, other], "stage 2")
