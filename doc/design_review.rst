@@ -255,3 +255,15 @@ Cases found while building merbit size
        fails makes its candidate infeasible, the error goes into the report, and the search
        stops only when most runs of a batch fail.
      - ``tests/test_run.py``, ``tests/test_search.py`` (a failed run and a batch of failures).
+   * - 25
+     - The start point took the narrowest T7/T8 that meets the read estimate (0.15 um). That
+       device needs a dog-bone active area, so the cell grew to 10.64 um2, more than the hand
+       sizing's 10.59 um2, and five generations of the third default search found nothing
+       smaller: the area is flat in the read width up to 0.30 um, where the step is too far for
+       the mutation to see.
+     - medium
+     - The start point takes the read width of the smallest cell among those that meet the
+       estimate (then the narrowest), and half the first population lies within 4 grid steps
+       of the start point.
+     - ``tests/test_ratios.py`` (the small grid picks 0.30 um over 0.15 um),
+       ``tests/test_search.py`` (first population).

@@ -266,17 +266,21 @@ def start_point(spec, runner, corners=None, guard_mv=20.0, delay_limit_ns=2.0, d
     figures = simulate(corners, runner, candidates=candidates, widths=widths)
     names = [corner.name for corner in corners]
 
-    # read stack first, since the cell area needs it
+    # read stack widths that meet the estimate at every corner
     target = delay_limit_ns / delay_guard
-    read_index = None
+    fast = []
     for n, w in enumerate(widths):
         delays = {name: figures[name][1][n].delay_ns for name in names}
         if max(delays.values()) <= target:
-            read_index, read_width = n, w
-            break
-    if read_index is None:
+            fast.append(n)
+    if not fast:
         raise RatiosError(f"no T7/T8 width up to {widths[-1]:g} um keeps the read estimate within "
                           f"{target:.3g} ns at every corner ({max(delays.values()):.3g} ns at {widths[-1]:g} um)")
+
+    # The cell area is not monotonic in the read width, because a device narrower than its contact
+    # pad needs a dog-bone active area. The narrowest fast width and the fast widths on a 0.05 um
+    # step are tried for area.
+    tried = [n for n in fast if n == fast[0] or abs(widths[n] / 0.05 - round(widths[n] / 0.05)) < 1e-6]
 
     # access devices: worst corner of each candidate's bound, then the smallest cell that meets the guard
     passing = []
@@ -287,18 +291,21 @@ def start_point(spec, runner, corners=None, guard_mv=20.0, delay_limit_ns=2.0, d
         if best is None or worst > best[1]:
             best = ((w, l), worst, where)
         if worst >= guard_mv:
-            area = sizes_area(cell_devices((w, l), read_width))
-            passing.append((round(area, 6), round(w * l, 6), l, w, n, area))
+            for r in tried:
+                area = sizes_area(cell_devices((w, l), widths[r]))
+                passing.append((round(area, 6), round(w * l, 6), widths[r], l, w, n, r, area))
     if not passing:
         (w, l), worst, where = best
         raise RatiosError(f"no T1/T2 candidate has a bound of {guard_mv:g} mV at every corner; the best, "
                           f"{w:g}/{l:g} um, has {worst:.1f} mV at {where}")
 
-    # smallest cell, then smallest gate
+    # smallest cell, then smallest gate, then narrowest read stack
     passing.sort()
-    *_, access_index, area = passing[0]
+    *_, access_index, read_index, area = passing[0]
     access = candidates[access_index]
+    read_width = widths[read_index]
     devices = cell_devices(access, read_width)
+    count = len({entry[5] for entry in passing})
 
     bounds = {name: figures[name][0][access_index] for name in names}
     reads = {name: figures[name][1][read_index] for name in names}
@@ -311,7 +318,7 @@ def start_point(spec, runner, corners=None, guard_mv=20.0, delay_limit_ns=2.0, d
     ratio = (devices["T4"].w / devices["T4"].l) / (devices["T1"].w / devices["T1"].l)
     lines = [
         f"T3/T5 at {PULL_UP[0]:.2f}/{PULL_UP[1]:.2f} um, the minimum width and length.",
-        f"T1/T2 at {access[0]:.2f}/{access[1]:.2f} um, the smallest cell among the {len(passing)} of "
+        f"T1/T2 at {access[0]:.2f}/{access[1]:.2f} um, the smallest cell among the {count} of "
         f"{len(candidates)} candidates ({min(access_widths):.2f} to {max(access_widths):.2f} um wide, "
         f"{min(access_lengths):.2f} to {max(access_lengths):.2f} um long) whose writability bound is at least "
         f"{guard_mv:g} mV at every corner. "
@@ -320,8 +327,9 @@ def start_point(spec, runner, corners=None, guard_mv=20.0, delay_limit_ns=2.0, d
         f"T4/T6 at {devices['T4'].w:.2f}/{devices['T4'].l:.2f} um, the width of T1/T2 at the minimum length, "
         f"a cell ratio of {ratio:.2f} by W/L. The read port keeps the storage nodes off RBL, and the "
         f"disturb margin at the end of a write is left to the search.",
-        f"T7/T8 at {read_width:.3f}/{MIN_LENGTH:.2f} um, the narrowest whose C dV / I read estimate is within "
-        f"{delay_limit_ns:g} / {delay_guard:g} = {target:.2f} ns at every corner. It gives {read.delay_ns:.2f} ns "
+        f"T7/T8 at {read_width:.3f}/{MIN_LENGTH:.2f} um, of the {len(fast)} widths whose C dV / I read "
+        f"estimate is within {delay_limit_ns:g} / {delay_guard:g} = {target:.2f} ns at every corner the one "
+        f"that gives the smallest cell, and the narrowest of those. It gives {read.delay_ns:.2f} ns "
         f"at {read_corner} ({read.load_ff:.1f} fF on RBL, {read.cell_ff:.3f} fF of T8 drain per cell).",
         f"Cell area {area:.3f} um2.",
     ]

@@ -42,6 +42,8 @@ CAP = 10.0
 # constraint value of a stage-2 entry for a candidate that never reached stage 2
 NOT_RUN = 1.0
 NOT_DRAWN_AREA = 1e6
+# neighbours of the start point in the first population lie this many 5 nm steps away at most
+NEIGHBOUR_STEPS = 4
 
 
 class SearchError(RuntimeError):
@@ -461,12 +463,25 @@ class SizeProblem(Problem):
 
 
 def first_population(start_key, settings):
-    """The ratio start point, then uniform draws on the grid from the search's own seed."""
+    """The ratio start point, its neighbours and uniform draws on the grid, from the search's own seed.
+
+    Half the population lies within a few grid steps of the start point, so the search refines it,
+    and the other half spreads over the whole range.
+    """
     low, high = bounds()
     rng = np.random.default_rng(settings.seed)
-    rows = [np.array(start_key)]
+    start = np.array(start_key)
+    rows = [start]
+    seen = {tuple(start)}
     while len(rows) < settings.population:
-        rows.append(rng.integers(low, high + 1))
+        if len(rows) < (settings.population + 1) // 2:
+            step = rng.integers(-NEIGHBOUR_STEPS, NEIGHBOUR_STEPS + 1, size=len(low))
+            row = np.clip(start + step, low, high)
+        else:
+            row = rng.integers(low, high + 1)
+        if tuple(row) not in seen:
+            seen.add(tuple(row))
+            rows.append(row)
     return np.array(rows, dtype=float)
 
 

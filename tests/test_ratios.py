@@ -200,6 +200,8 @@ def test_start_point_on_a_small_grid(runner):
     assert (devices["T1"].w, devices["T1"].l) == (0.30, 0.14)
     assert (devices["T3"].w, devices["T3"].l) == (0.15, 0.13)
     assert (devices["T4"].w, devices["T4"].l) == (0.30, 0.13)
+    # both read widths are fast enough, and the 0.15 um one needs a dog-bone that widens the cell
+    assert (devices["T7"].w, devices["T7"].l) == (0.30, 0.13)
     assert point.bound_corner == "sf_cold"
     assert point.bound.bound_mv >= 20
     assert point.read_corner == "ss_cold"

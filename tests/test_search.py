@@ -200,3 +200,16 @@ def test_a_failed_run_makes_its_candidate_infeasible_and_many_stop_the_search():
     evaluator._check_failures([job, other], "stage 2")
     with pytest.raises(search.SearchError, match="status 1"):
         evaluator._check_failures([job, job, other], "stage 2")
+
+
+def test_first_population_holds_the_start_its_neighbours_and_draws():
+    start = search.variables_of(load_sizes(ROOT / "design" / "sram8t.toml"))
+    rows = search.first_population(start, search.Settings(population=16, seed=1))
+    low, high = search.bounds()
+    assert tuple(rows[0]) == start
+    assert len({tuple(row) for row in rows}) == 16
+    assert all((row >= low).all() and (row <= high).all() for row in rows)
+    near = [row for row in rows[1:8] if max(abs(row - start)) <= search.NEIGHBOUR_STEPS]
+    assert len(near) == 7
+    again = search.first_population(start, search.Settings(population=16, seed=1))
+    assert (again == rows).all()
