@@ -88,13 +88,14 @@ def command_perf(args):
     spec = load_spec(args.limits)
     cell = decks.cell_netlist(args.design)
     folder = Path(args.sim)
-    ours, theirs = perf.latency(spec, cell, args.corner, args.samples, folder)
-    rate, jobs, seconds = perf.throughput(spec, cell, args.corner, args.throughput_samples, folder, args.jobs)
-    bare_rate = perf.bare_throughput(spec, cell, args.corner, args.throughput_samples, folder, jobs)
-    result = {"corner": args.corner, "latency_samples": args.samples, "merbit_s": ours, "bare_s": theirs,
+    ours, theirs = perf.latency(spec, cell, args.corner, args.samples, folder, deck=args.deck)
+    rate, jobs, seconds = perf.throughput(spec, cell, args.corner, args.throughput_samples, folder, args.jobs,
+                                          deck=args.deck)
+    bare_rate = perf.bare_throughput(spec, cell, args.corner, args.throughput_samples, folder, jobs, deck=args.deck)
+    result = {"deck": args.deck, "corner": args.corner, "latency_samples": args.samples, "merbit_s": ours, "bare_s": theirs,
               "ratio": ours / theirs, "throughput_samples": args.throughput_samples, "jobs": jobs,
               "merbit_per_minute": rate, "bare_per_minute": bare_rate, "throughput_s": seconds}
-    print(f"one at a time, {args.samples} samples at {args.corner}: merbit.run {ours:.3f} s, "
+    print(f"{args.deck} deck, one at a time, {args.samples} samples at {args.corner}: merbit.run {ours:.3f} s, "
           f"bare ngspice -b {theirs:.3f} s per sample, ratio {ours / theirs:.3f}")
     print(f"{args.throughput_samples} samples on {jobs} cores: merbit.run {rate:.0f} per minute, "
           f"bare ngspice -b {bare_rate:.0f} per minute")
@@ -133,7 +134,7 @@ def command_size(args):
     for line in start.lines:
         say(line)
     outcome = search.run(spec, settings, start.devices, runner, progress=say)
-    info = {"command": command, "commit": commit, "cores": runner.jobs, "limits": str(args.limits),
+    info = {"command": command, "commit": commit, "cores": runner.jobs, "limits": str(args.limits), "out": args.out,
             "corners": list(corners or spec.corners), "vdd_min": args.vdd_min,
             "runs_per_minute": (outcome.counts.stage1_runs + outcome.counts.stage2_runs) / (outcome.seconds / 60)}
     feasible = outcome.points()
@@ -158,6 +159,9 @@ def command_size(args):
     info["plot_link"] = os.path.relpath(args.plot, report_path.parent)
     if vdd_min is not None:
         info["title_suffix"] = f" at VDD_min {vdd_min:g} V"
+        committed = Path("design/sram8t.toml")
+        if committed.resolve() != out.resolve() and committed.is_file():
+            info["committed"] = {"design": str(committed), "area": check.cell_area(committed)}
     sizing.plot(outcome, chosen, args.plot)
     report_path.parent.mkdir(parents=True, exist_ok=True)
     report_path.write_text(sizing.markdown(outcome, chosen, start, report, info))
@@ -208,6 +212,7 @@ def main(argv=None):
     sub.add_argument("design", nargs="?", default="design/sram8t.toml")
     sub.add_argument("--limits", default=LIMITS)
     sub.add_argument("--corner", default="ss_cold")
+    sub.add_argument("--deck", choices=sorted(perf.MAKERS), default="stability")
     sub.add_argument("--samples", type=int, default=20, help="samples of each kind, one at a time")
     sub.add_argument("--throughput-samples", type=int, default=160)
     sub.add_argument("--jobs", type=int)

@@ -24,14 +24,18 @@ def bare_run(runner, job):
     return seconds
 
 
-def latency(spec, cell, corner_name, samples, folder, seed=1):
+MAKERS = {"stability": decks.stability_job, "read": decks.read_job}
+
+
+def latency(spec, cell, corner_name, samples, folder, seed=1, deck="stability"):
     """Seconds per sample, one run at a time, the two ways taken in turns."""
     corner = spec.corner(corner_name)
+    make = MAKERS[deck]
     merbit_runner = Runner(folder=folder / "merbit", jobs=1)
     bare_runner = Runner(folder=folder / "bare", jobs=1)
     ours, theirs = [], []
     for k in range(samples):
-        job = decks.stability_job(cell, corner, corner_name, seed + k)
+        job = make(cell, corner, corner_name, seed + k)
         theirs.append(bare_run(bare_runner, job))
         started = time.perf_counter()
         check.figures_of(merbit_runner.run(job))
@@ -39,11 +43,11 @@ def latency(spec, cell, corner_name, samples, folder, seed=1):
     return sum(ours) / samples, sum(theirs) / samples
 
 
-def throughput(spec, cell, corner_name, samples, folder, jobs=None, seed=1):
+def throughput(spec, cell, corner_name, samples, folder, jobs=None, seed=1, deck="stability"):
     """Samples per minute with every usable core busy, figures read as merbit check reads them."""
     corner = spec.corner(corner_name)
     runner = Runner(folder=folder / "throughput", jobs=jobs)
-    work = [decks.stability_job(cell, corner, corner_name, seed + k) for k in range(samples)]
+    work = [MAKERS[deck](cell, corner, corner_name, seed + k) for k in range(samples)]
     started = time.perf_counter()
     for result in runner.run_all(work):
         check.figures_of(result)
@@ -51,9 +55,9 @@ def throughput(spec, cell, corner_name, samples, folder, jobs=None, seed=1):
     return 60 * samples / seconds, runner.jobs, seconds
 
 
-def bare_throughput(spec, cell, corner_name, samples, folder, jobs, seed=1):
+def bare_throughput(spec, cell, corner_name, samples, folder, jobs, seed=1, deck="stability"):
     corner = spec.corner(corner_name)
-    work = [decks.stability_job(cell, corner, corner_name, seed + k) for k in range(samples)]
+    work = [MAKERS[deck](cell, corner, corner_name, seed + k) for k in range(samples)]
     runner = Runner(folder=folder / "bare_throughput", jobs=1)
     started = time.perf_counter()
     with ThreadPoolExecutor(max_workers=jobs) as pool:

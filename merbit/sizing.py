@@ -97,6 +97,15 @@ def markdown(outcome, chosen, start, report, info):
     text += [
         "",
         f"The cell is {chosen.area:.4f} um2, the bounding box that `layout/bitcell.py` draws for these sizes.",
+    ]
+    if "committed" in info:
+        committed = info["committed"]
+        change = 100 * (chosen.area / committed["area"] - 1)
+        text += [
+            f"The sizes in `{committed['design']}` draw {committed['area']:.4f} um2, so this pick costs "
+            f"{change:+.1f} % in area. They stay where they are, and this pick is written to `{info['out']}`.",
+        ]
+    text += [
         "",
         "## Rows at the pick",
         "",
