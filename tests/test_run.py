@@ -2,6 +2,7 @@
 
 import dataclasses
 import os
+import re
 import shutil
 
 import pytest
@@ -125,8 +126,8 @@ def test_stepping_that_a_later_method_made_good_is_no_trouble():
 
 
 def test_unwritable_cell_is_a_negative_margin_not_an_error(runner):
-    weak = CELL.replace("w=0.300u l=0.160u", "w=0.150u l=1.000u")
-    assert weak != CELL
+    weak, count = re.subn(r"(?m)^(XT[12] .* )w=\S+ l=\S+", r"\1w=0.150u l=1.000u", CELL)
+    assert count == 2
     where = SPEC.corner("sf_hot")
     text = decks.stability_job(weak, where, "sf_hot").text.replace(f" {decks.WRITE_LOW:g} ", " 0 ")
     result = runner.run(dataclasses.replace(decks.stability_job(weak, where, "sf_hot"), text=text, where="sf_hot_to_0v"))

@@ -1,22 +1,30 @@
 # Bitcell sizing
 
-The 8T cell is sized for the 0.8 V corners of `signoff/sram8t.limits.toml`. Hold is easy, because
-the read port keeps the storage nodes off the read bit line, so the write margin sets the sizes. We
-made one change to the all-minimum starting point: the write access devices T1 and T2 went from
-0.13 um to 0.16 um long. No width changed, so the cell keeps its height.
+The 8T cell is sized for the 0.8 V corners of `signoff/sram8t.limits.toml` by `make size`, which
+runs `merbit size --vdd-min 0.8 --mu-sigma 4` and writes `design/sram8t.toml`. Hold is easy,
+because the read port keeps the storage nodes off the read bit line, so the write margin against
+the cell area sets the sizes. The committed sizes come from the run at commit ed4dd23, whose report
+is `doc/sizing_report.md`.
 
 | Device | Role | W (um) | L (um) |
 | --- | --- | --- | --- |
-| T1, T2 | write access | 0.30 | 0.16 |
-| T3, T5 | pull-up | 0.15 | 0.13 |
+| T1, T2 | write access | 0.30 | 0.14 |
+| T3, T5 | pull-up | 0.185 | 0.13 |
 | T4, T6 | pull-down | 0.30 | 0.13 |
 | T7, T8 | read stack | 0.30 | 0.13 |
+
+The cell is 10.49 um2. The hand sizing that came before it (T1/T2 at 0.30/0.16 um, every other
+device at 0.15 or 0.30 um and 0.13 um long) drew 10.59 um2 and had 172.5 mV of write margin at
+sf_cold. The search traded 6 mV of that margin for a 40 nm shorter access device, and widened the
+pull-ups, which costs no area because a device narrower than its 0.30 um contact pad is drawn
+with a dog-bone active area anyway. The hand calculation below is the one `merbit.ratios` does in
+code, and it still explains why the access devices are longer than the minimum.
 
 ## Writability at the worst corner
 
 Writing a 0 into a cell that holds Q = 1 is a fight between T1, which pulls Q towards WBL, and T3,
 which holds Q at VDD. The worst case is sf at -40 C, where the NMOS pass device is slow and the PMOS
-pull-up is fast. The bound we used is the usual one. With WBL at a voltage Vw, T1 must sink the
+pull-up is fast. The bound is the usual one. With WBL at a voltage Vw, T1 must sink the
 whole current of T3 (fully on, QB at 0 V) while Q sits at the switching threshold V_M of the far
 inverter T5/T6:
 
@@ -82,46 +90,91 @@ by `cells/make_cells.py` with the T1/T2 length of that line, as `tests/test_writ
 
 The bound is conservative by about 115 to 145 mV. It holds QB at 0 V, but T2 lifts QB as soon as
 WWL is high, which weakens T3. In the simulation of the starting cell QB is at 0.13 V at the flip,
-and the cell flips while Q is still near 0.70 V. We therefore used the bound to choose which device to change and in which direction,
-and took the figure from the simulation. We asked for 150 mV at every corner on the schematic, which
-leaves 30 mV above the 120 mV row for extraction. The length of 0.15 um only just reaches it, so we
-chose 0.16 um (PR = 0.70, bound 42 mV, 172 mV simulated). A wider T1 of 0.40/0.13 um would give about
-the same current (20 uA) but adds 0.1 um to the cell height. A longer pull-up also helps (T3/T5 at
-0.15/0.20 um gives 162 mV), but it is weaker per nanometre than a longer T1.
+and the cell flips while Q is still near 0.70 V. The bound therefore tells which device to change and in which direction, and the figure
+comes from the simulation. The hand sizing asked for 150 mV at every corner on the schematic and
+chose 0.16 um (PR = 0.70, bound 42 mV, 172 mV simulated). The search asks for 140 mV, the row's
+120 mV and a guard band of 20 mV for extraction, and settled on 0.14 um with 166.5 mV at sf_cold. A
+wider T1 of 0.40/0.13 um gives about the same current (20 uA) but adds 0.1 um to the cell height. A
+longer pull-up also helps (T3/T5 at 0.15/0.20 um gives 162 mV), but it is weaker per nanometre than
+a longer T1.
 
-## Schematic figures
+## Start point
 
-All ten corners, run with
-`signoff sim signoff/sram8t.toml hold write --schematic -j 4 --out build/signoff/sizing`.
-The rows hold at least 120 mV.
+`merbit.ratios` turns the bound into a first sizing for the search. It simulates single devices at
+every corner of the specification, one ngspice run per corner with all candidates on their own nets,
+and keeps T3/T5 at 0.15/0.13 um. For T1/T2 it takes the smallest cell among 480 candidates (0.15 to
+0.60 um wide in 0.05 um steps, 0.13 to 0.60 um long in 0.01 um steps) whose bound is at least 20 mV
+at every corner. T4/T6 take the same width at 0.13 um, a cell ratio of about one. For T7/T8 it
+estimates the read delay C dV / I on an 18-cell RBL. C is 18 times the T8 drain load of an idle cell
+(simulated) plus 0.91 fF of RBL wire per cell, taken from the extracted 2x2 tile until the 16x16
+array exists, and 1 / I is the mean of 1 / I of the T8-T7 stack as RBL falls from VDD to VDD/2. Of
+the widths whose estimate stays within 2.0 / 1.1 = 1.82 ns at every corner it takes the one that
+gives the smallest cell, and the narrowest of those.
 
-| Corner | Hold SNM (mV) | Write margin (mV) |
+At the ten corners (the first lines of the run at ed4dd23) it gives T1/T2 at 0.30/0.14 um, T4/T6
+and T7/T8 at 0.30/0.13 um and a cell of 10.49 um2. The worst bound is 24.4 mV at sf_cold (PR 0.81)
+and the worst read estimate 1.46 ns at ss_cold. The 20 mV asked of the bound is much less than the
+140 mV asked of the simulated margin, because the bound is conservative by 115 to 145 mV. The start
+point turned out to be the smallest cell of the whole search, and the search only moved its pull-ups.
+
+Two results of the kit shaped this rule. The stack current is not monotonic in width: at ss_cold it
+is 5.28 uA at W = 0.15 um, 4.51 uA at 0.20 um and 5.93 uA at 0.30 um, so the narrowest T7/T8 reads
+about as fast as 0.30 um. The cell area is not monotonic in width either, because a device narrower
+than the 0.30 um contact pad needs a dog-bone active area and widens the cell by 0.06 um. An earlier
+rule took the narrowest fast width (0.15 um), which gave a cell of 10.64 um2, and five generations
+of a search found nothing smaller, because the area stays flat in the read width up to 0.30 um and
+the step is too far for the mutation to see (review case 25).
+
+## Search
+
+`merbit.search` is a pymoo NSGA-II problem over seven variables, each a count of 5 nm steps: T1/T2
+width and length, T3/T5 width and length, T4/T6 width (at 0.13 um), and one width and one length for
+both T7 and T8, which stay equal. Lengths run from 0.13 to 1.0 um and widths from 0.15 to 0.60 um.
+The first population holds the ratio start point and 15 draws from the search's own seed.
+
+Every candidate is simulated in two stages.
+
+| Stage | Runs | Constraint (guard band included) |
 | --- | --- | --- |
-| tt_cold | 358.2 | 230.8 |
-| tt_hot | 323.6 | 290.2 |
-| ss_cold | 357.5 | 219.7 |
-| ss_hot | 336.9 | 278.1 |
-| ff_cold | 347.6 | 241.8 |
-| ff_hot | 303.7 | 300.1 |
-| sf_cold | 345.1 | 172.5 |
-| sf_hot | 318.5 | 231.9 |
-| fs_cold | 331.4 | 290.1 |
-| fs_hot | 308.4 | 348.5 |
+| 1 | the stability deck (hold butterfly, disturb butterfly, both write sweeps) and the read deck (18-cell column), each at the ten corners | hold SNM and write margin at least 140 mV, disturb SNM at least 40 mV, read delay at most 1.82 ns, at every corner |
+| 2 | the stability deck with 40 mismatch samples (seeds 1 to 40) at ss_cold, ss_hot, fs_hot and each margin's own worst corner from stage 1 | lower 90 % bound of mu/sigma at least 4 for each margin at its corners, least disturb sample at least 40 mV |
 
-The same run draws the 40 mismatch samples (seeds 1 to 40) at ss_cold and ss_hot for the
-sigma/mean rows, whose limit is 0.25. `signoff sim signoff/sram8t.toml hold write --schematic
---corner ss_hot --samples 40 -j 4 --out build/signoff/sizing_ss_hot` repeats the ss_hot half and
-gives the same figures.
+Stage 2 runs only for a candidate that meets all of stage 1, because the tail can only be worse than
+the nominal corner. A candidate that never reached stage 2 counts as missing each stage-2
+constraint by one unit, so pymoo still ranks it behind one that did. A cell that cannot be written
+gives a negative margin and is infeasible, not an error, and so is a cell the layout generator
+cannot draw or one whose run ngspice cannot finish (the report lists those runs).
 
-| Figure at 0.8 V | Corner | Mean | Sigma | Sigma/mean | Worst sample |
-| --- | --- | --- | --- | --- | --- |
-| hold SNM (mV) | ss_cold | 348 | 8.4 | 0.024 | 329.1 |
-| hold SNM (mV) | ss_hot | 327 | 6.9 | 0.021 | 310.2 |
-| write margin (mV) | ss_cold | 206 | 17.4 | 0.084 | 173.6 |
-| write margin (mV) | ss_hot | 267 | 15.8 | 0.059 | 235.2 |
+The two objectives are the cell area, from the bounding box that `layout/bitcell.py` draws for the
+candidate (the figure that the `cell_area` row reads), and the read delay at ss. The budget is a
+population of 16 over 10 generations. We pick the point of least area on the front of feasible
+candidates. Every point on the front already meets the read-delay row with its guard band at every
+corner, so a faster point costs area that no row asks for.
 
-At 0.65 V (stretch rows) the write margin's sigma/mean is 0.121 at ss_cold and 0.080 at ss_hot,
-with a worst sample of 115.6 mV at ss_cold. Hold SNM stays above 240 mV there.
+## Disturb margin
+
+At the end of every write the write drivers release both bit lines to VDD while WWL is still high,
+so for a moment the cell is a 6T cell being read, with T1/T2 pulling the low node up against T4/T6
+(`doc/macro.md`). `tests/cases/disturb.sp` measures the butterfly in that state, and Merbit's
+stability deck draws the same two curves. The specification has no row for it, so we hold it with
+two rows of our own in `signoff/sram8t.toml`.
+
+| Row | Limit | Where |
+| --- | --- | --- |
+| `disturb_snm` | at least 20 mV | every corner |
+| `disturb_snm_samples` | at least 20 mV | every one of 40 mismatch samples at fs_hot |
+
+Zero is the physical edge of the state: below it the cell flips. We ask 20 mV for two reasons. The
+state lasts only from the release of the bit lines to the fall of WWL, and the write drivers will
+keep driving D until WWL is low, so the static margin is the second line of defence, not the first.
+And the 40 samples must speak for the tail. The sigma of the disturb SNM at fs_hot is about 8.3 mV
+on the extracted cell (`doc/macro.md`), and the least of 40 samples lies about 2.2 sigma below the
+mean, so a least sample of 20 mV puts the mean near 38 mV and mean - 4 sigma near 5 mV. A cell at
+4 sigma then still keeps its data, which is the same target as the mu/sigma rows of hold and write.
+fs_hot is the worst corner of this margin because it has the strongest access devices against the
+weakest pull-downs. The search holds it with the 20 mV guard band for extraction, so it asks 40 mV
+at every corner and in every stage-2 sample.
+@@RESULTS@@
 
 ## How the benches measure
 
@@ -135,13 +188,13 @@ sqrt(2). The smaller lobe is printed.
 Q = 1, then does the same on WBLB for Q = 0 after `alterparam` and `reset`, which keep the sample.
 A cell that flips gives the bit-line voltage at which the falling node crosses VDD/2. A cell that
 does not flip gives VDD/2 minus that node at the end of the sweep, a negative figure. For example,
-with T1/T2 at 0.15/1.0 um at sf and 125 C the cell flips only at WBL = -69 mV, and if the sweep is
+with T1/T2 at 0.15/1.0 um and the hand sizing's other devices at sf and 125 C the cell flips only at WBL = -69 mV, and if the sweep is
 stopped at 0 V, Q is still at 0.696 V and the figure is -296 mV.
 
 ## Planted fault
 
-`tests/faults/write_access_shrunk.patch` sets T1/T2 to 0.15/1.0 um. On the schematic it gives
-202 mV at ss_cold and 101 mV at ss_hot, so `spec:write_margin` fails at ss, and the sf and ff
-corners at 125 C print negative margins (run in a patched copy with
-`signoff sim signoff/sram8t.toml write --schematic --samples 0 -j 4`). At 0.15/0.13 um the cell
-still writes with 165 mV at ss_cold, which is why the patch lengthens the devices as well.
+`tests/faults/write_access_shrunk.patch` sets T1/T2 to 0.15/1.0 um in `design/sram8t.toml`. On the
+schematic it gives 224.5 mV at ss_cold and 111.6 mV at ss_hot, so `spec:write_margin` fails at ss,
+and the ff and sf corners at 125 C print -34.3 and -46.4 mV. At 0.15/0.13 um the cell still writes
+with 175.5 mV at ss_cold, which is why the patch lengthens the devices as well. Both figures come
+from `merbit check` on the patched and the narrowed sizes (`--rows write_margin`) at commit ec26f72.
