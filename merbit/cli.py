@@ -8,7 +8,7 @@ import time
 from pathlib import Path
 
 from merbit import check, crosscheck, decks, montecarlo, perf, ratios, search, sizing
-from merbit.design import DesignError
+from merbit.design import DesignError, load_sizes
 from merbit.estimate import EstimateError
 from merbit.run import Runner, RunError
 from merbit.spec import SpecError, load_spec
@@ -108,17 +108,9 @@ def command_perf(args):
 def command_size(args):
     started = time.perf_counter()
     spec = load_spec(args.limits)
-    corners = tuple(args.corners.split(",")) if args.corners else ()
-    for name in corners:
-        spec.corner(name)
-    supplies = {spec.corner(name).vdd for name in (corners or spec.corners)}
-    if args.vdd_min > min(supplies) + 1e-9:
-        raise search.SearchError(f"--vdd-min {args.vdd_min:g} V lies above the corners' supply of "
-                                 f"{min(supplies):g} V, where the rows of the specification already hold")
-    vdd_min = None if all(abs(args.vdd_min - vdd) < 1e-9 for vdd in supplies) else args.vdd_min
-    settings = search.Settings(population=args.population, generations=args.generations, corners=corners,
-                               samples=args.samples, seed=args.seed, sample_seed=args.sample_seed,
-                               mu_sigma=args.mu_sigma, vdd_min=vdd_min)
+    settings = _settings(args, spec)
+    corners = settings.corners
+    vdd_min = settings.vdd_min
     words = sys.argv[1:] if args.argv is None else args.argv
     command = "merbit " + " ".join(words)
     commit = montecarlo.commit()
@@ -173,6 +165,36 @@ def command_size(args):
     print(f"merbit size: picked {chosen.area:.4f} um2, wrote {out}, {report_path} and {args.plot} "
           f"in {info['seconds'] / 60:.1f} min")
     return 0 if report.passed else 1
+
+
+def _settings(args, spec):
+    corners = tuple(args.corners.split(",")) if args.corners else ()
+    for name in corners:
+        spec.corner(name)
+    supplies = {spec.corner(name).vdd for name in (corners or spec.corners)}
+    if args.vdd_min > min(supplies) + 1e-9:
+        raise search.SearchError(f"--vdd-min {args.vdd_min:g} V lies above the corners' supply of "
+                                 f"{min(supplies):g} V, where the rows of the specification already hold")
+    vdd_min = None if all(abs(args.vdd_min - vdd) < 1e-9 for vdd in supplies) else args.vdd_min
+    return search.Settings(population=getattr(args, "population", 16), generations=getattr(args, "generations", 10),
+                           corners=corners, samples=args.samples, seed=getattr(args, "seed", 1),
+                           sample_seed=args.sample_seed, mu_sigma=args.mu_sigma, vdd_min=vdd_min)
+
+
+def command_judge(args):
+    spec = load_spec(args.limits)
+    settings = _settings(args, spec)
+    evaluator = search.Evaluator(spec, settings, Runner(folder=args.sim, jobs=args.jobs, keep=False))
+    candidate, = evaluator.evaluate([search.variables_of(load_sizes(args.design))])
+    print(f"{args.design}: {candidate.area:.4f} um2, read delay at ss {candidate.objectives[1]:.3f} ns")
+    for name, value in zip(search.constraint_names(evaluator.target), candidate.constraints):
+        print(f"  {name:40s} {value:+.3f}  {'met' if value <= 0 else 'MISSED'}")
+    for (figure, where), bound in sorted(candidate.bounds.items()):
+        seed, value, _ = candidate.least_sample(figure, {where})
+        print(f"  {figure} at {where}: mu/sigma bound {bound:.2f}, least sample {value:.1f} (seed {seed})")
+    print("feasible" if candidate.feasible else "infeasible" + (f" ({candidate.note or candidate.failed})"
+                                                                 if candidate.note or candidate.failed else ""))
+    return 0 if candidate.feasible else 1
 
 
 def main(argv=None):
@@ -237,6 +259,18 @@ def main(argv=None):
     sub.add_argument("--plot", default="doc/sizing_front.png")
     sub.add_argument("--json", default="build/merbit/size.json")
     sub.set_defaults(run=command_size)
+
+    sub = commands.add_parser("judge", help="both stages of the search on one sizing, with every constraint")
+    sub.add_argument("design", nargs="?", default="design/sram8t.toml")
+    sub.add_argument("--vdd-min", type=float, default=0.8)
+    sub.add_argument("--mu-sigma", type=float, default=4.0)
+    sub.add_argument("--limits", default=LIMITS)
+    sub.add_argument("--corners")
+    sub.add_argument("--samples", type=int, default=40)
+    sub.add_argument("--sample-seed", type=int, default=1)
+    sub.add_argument("--jobs", type=int)
+    sub.add_argument("--sim", default="build/sim/judge")
+    sub.set_defaults(run=command_judge)
 
     args = parser.parse_args(argv)
     args.argv = argv

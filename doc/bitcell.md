@@ -23,8 +23,8 @@ strips, and the distance from the Q and QB contact columns to these gates is wid
 that the Metal1 pad on each gate keeps 0.18 um from the column that passes it. This costs 0.21 um
 of width, and it is the main reason the cell is wider than a compact 6T layout.
 
-With the sizes of `design/sram8t.toml` (T1/T2 0.30/0.16 um, the rest as in `doc/sizing.md`) the
-cell is 4.27 um by 2.48 um, 10.59 um2.
+With the sizes of `design/sram8t.toml` (T1/T2 0.30/0.14 um, the rest as in `doc/sizing.md`) the
+cell is 4.23 um by 2.48 um, 10.49 um2 (`make layouts` at commit c0d0f7f).
 
 ## Ports and layers
 

@@ -2,7 +2,7 @@
 
 `merbit check` judges one sizing the way `signoff run` will, but on the schematic and fast enough
 to be called for every candidate of the sizing search. It reads the corners and rows of
-`signoff/sram8t.limits.toml`, types the cell from `design/sram8t.toml` exactly as
+`signoff/sram8t.toml` (the specification's limits file and the project's own disturb rows), types the cell from `design/sram8t.toml` exactly as
 `cells/make_cells.py` does, simulates it with Merbit's own decks, and prints for every row the
 worst corner with its value and the worst mismatch sample with its seed. A mean is never a row's
 figure.
@@ -19,19 +19,22 @@ change the status.
 
 ## Results for the committed sizes
 
-From `make check` at commit d56cee9 (180 ngspice runs, 11 s on 8 cores):
+From the `make check` step of `make test` on the tree committed as c0d0f7f (220 ngspice runs,
+34 s on 6 cores that two other runs shared):
 
 | Row | Figure | Limit | Worst corner | Worst sample |
 | --- | --- | --- | --- | --- |
-| `hold_snm` | 303.7 mV | at least 120 mV | ff_hot | 310.2 mV (seed 4, ss_hot) |
-| `write_margin` | 172.5 mV | at least 120 mV | sf_cold | 173.5 mV (seed 25, ss_cold) |
-| `hold_snm_mu_sigma` | 0.0243 | at most 0.25 | ss_cold | 310.2 mV (seed 4, ss_hot) |
-| `write_margin_mu_sigma` | 0.0843 | at most 0.25 | ss_cold | 173.5 mV (seed 25, ss_cold) |
+| `hold_snm` | 304.1 mV | at least 120 mV | ff_hot | 310.0 mV (seed 4, ss_hot) |
+| `write_margin` | 166.5 mV | at least 120 mV | sf_cold | 160.5 mV (seed 35, ss_cold) |
+| `hold_snm_mu_sigma` | 0.0205 | at most 0.25 | ss_cold | 310.0 mV (seed 4, ss_hot) |
+| `write_margin_mu_sigma` | 0.0853 | at most 0.25 | ss_cold | 160.5 mV (seed 35, ss_cold) |
 | `read_delay` | 1.498 ns | at most 2 ns | ss_cold | no mismatch samples drawn |
-| `cell_area` | 10.59 um2 | at most 12 um2 | generated cell | |
-| stretch `cell_area_small` | 10.59 um2, missed | at most 8 um2 | generated cell | |
-| stretch `hold_snm_mu_sigma_0v65` | 0.0306, met | at most 0.25 | ss_cold at 0.65 V | 242.0 mV (seed 4, ss_hot) |
-| stretch `write_margin_mu_sigma_0v65` | 0.121, met | at most 0.25 | ss_cold at 0.65 V | 115.5 mV (seed 25, ss_cold) |
+| `cell_area` | 10.49 um2 | at most 12 um2 | generated cell | |
+| stretch `cell_area_small` | 10.49 um2, missed | at most 8 um2 | generated cell | |
+| stretch `hold_snm_mu_sigma_0v65` | 0.0247, met | at most 0.25 | ss_cold at 0.65 V | 243.0 mV (seed 4, ss_hot) |
+| stretch `write_margin_mu_sigma_0v65` | 0.135, met | at most 0.25 | ss_cold at 0.65 V | 95.5 mV (seed 25, ss_cold) |
+| own `disturb_snm` | 111.6 mV | at least 20 mV | fs_hot | 78.7 mV (seed 12, fs_hot) |
+| own `disturb_snm_samples` | 78.7 mV | at least 20 mV in every sample | fs_hot | 78.7 mV (seed 12) |
 
 The worst sample of a corner row comes from the mismatch runs at ss, because those are the only
 samples drawn. Rows that need a block Merbit has no deck for (`array_pattern`, the decoder rows,
@@ -45,7 +48,7 @@ Both decks are jinja2 templates in `merbit/decks/`, written apart from the bench
 
 | Deck | Figures | How |
 | --- | --- | --- |
-| `stability.sp.j2` | hold SNM, both lobes; write margin, both sides | Each storage node has its own source behind a resistor switched between 1 mOhm and 1e14 Ohm, so both butterfly curves come from the same cell and mismatch sample (400 points each). WWL is then raised and WBL swept from VDD to -0.3 V in 1 mV steps to write 0, and after `alterparam` and `reset`, which keep the mismatch sample, WBLB is swept to write 1. |
+| `stability.sp.j2` | hold SNM, both lobes; disturb SNM, both lobes; write margin, both sides | Each storage node has its own source behind a resistor switched between 1 mOhm and 1e14 Ohm, so both butterfly curves come from the same cell and mismatch sample (400 points each). WWL is then raised for the disturb butterfly, with both write bit lines at VDD, and WBL is swept from VDD to -0.3 V in 1 mV steps to write 0, and after `alterparam` and `reset`, which keep the mismatch sample, WBLB is swept to write 1. |
 | `read.sp.j2` | read delay | The read cell holds Q = 1 and 17 more cells on the same RBL hold Q = 0, as a core bit line of the arrays carries 18 cells. RBL starts at VDD and floats, RWL rises with a 50 ps edge, and the delay runs from RWL at VDD/2 to RBL at VDD/2. The RBL wire is lumped at 0.91 fF a cell, the figure of the extracted 2x2 tile, until the 16x16 array is extracted. |
 
 The SNM is the side of the largest square in the smaller lobe, found on axes turned by 45
@@ -93,10 +96,10 @@ Each kind of figure Merbit reports is compared with a second simulation or a han
 
 | Figure | Compared with | Result | Where |
 | --- | --- | --- | --- |
-| hold SNM, write margin at every corner | `signoff run` on the extracted cell, `build/signoff/sram8t/spec/values.csv` of `make test` on the tree committed as e9efb14 | worst corners 303.68 against 303.66 mV (ff_hot) and 172.53 against 172.48 mV (sf_cold); every corner within 0.7 mV | this page |
-| SNM lobes and write sides | the benches `tests/cases/hold.sp` and `write.sp` on lopsided cells (T4 at 0.4 um, T1 at 0.3 um) at ss_cold | within 2 mV for each lobe and side, where the two lobes differ by 60 mV and the sides by 36 mV | `tests/test_check_benches.py` |
-| read delay | C dV / I, with the stack current and one cell's RBL load from `tests/cases/read_hand.sp` at ss_cold | 1.498 ns against 1.456 ns, accepted within 15 % | `tests/test_read_estimate.py` |
-| sigma/mean of 40 samples | signoff's sigma/mean of the same rows | ratio 0.92 to 1.27, accepted between 0.614 and 1.628 | `make crosscheck` in `make test` |
+| hold SNM, write margin and disturb SNM at every corner | `signoff run` on the extracted cell, `build/signoff/sram8t/spec/values.csv` of `make test` on the tree committed as c0d0f7f | worst corners 304.08 against 304.05 mV (hold, ff_hot), 166.53 against 165.89 mV (write, sf_cold) and 111.63 against 111.64 mV (disturb, fs_hot); every corner within 0.74 mV | this page |
+| SNM lobes, disturb lobes and write sides | the benches `tests/cases/hold.sp`, `disturb.sp` and `write.sp` on lopsided cells (T4 at 0.4 um, T1 at 0.3 um) at ss_cold | within 2 mV for each lobe and side, where the two lobes or sides differ by more than 20 mV | `tests/test_check_benches.py` |
+| read delay | C dV / I, with the stack current and one cell's RBL load from `tests/cases/read_hand.sp` at ss_cold | 1.498 ns against 1.456 ns (T7/T8 have kept their sizes since), accepted within 15 % | `tests/test_read_estimate.py` |
+| sigma/mean of 40 samples | signoff's sigma/mean of the same rows | ratio 0.95 to 1.11 on the tree committed as c0d0f7f (0.92 to 1.27 on the hand sizing), accepted between 0.614 and 1.628 | `make crosscheck` in `make test` |
 | mu/sigma bound, tail quantile | hand calculations on small data sets, and the bound's 90 % point checked on 400,000 noncentral t values drawn from normal and chi-square numbers | bound 2.199 for the values 10, 12, 14, 16 and 18, within 0.002 | `tests/test_estimate.py` |
 
 The sigma/mean comparison cannot be tight, because the two runs draw their samples apart: signoff
@@ -105,8 +108,8 @@ means agree within 4 %. The ratio of two sample sigmas of n1 and n2 samples from
 is the square root of an F(n1 - 1, n2 - 1) variate, and `merbit crosscheck` accepts its two-sided
 99.7 % range, 1/1.63 to 1.63 for 40 and 40 samples. A factor of 2 in the spread falls outside, and a
 run without the mismatch library, whose sigma is zero, fails as unreadable. A swapped lobe or side
-is caught by the lopsided cells above, not here. The hold ratios of 1.23 to 1.27 come from one draw of
-40 seeds seen at four correlated corners. The 1000-sample run puts the hold sigma at ss_cold at
+is caught by the lopsided cells above, not here. On the hand sizing the hold ratios were 1.23 to 1.27, from one draw of
+40 seeds seen at four correlated corners, and on the present sizes they are 1.07 to 1.11. On the hand sizing the 1000-sample run put the hold sigma at ss_cold at
 7.44 mV, between signoff's 6.71 mV and Merbit's 8.44 mV of 40 samples.
 
 ## Run time
