@@ -71,12 +71,15 @@ def command_mc(args):
     spec = load_spec(args.limits)
     cell = decks.cell_netlist(args.design)
     runner = Runner(folder=args.sim, jobs=args.jobs)
+    # taken before the run, which rewrites the committed report and plot
+    revision = montecarlo.commit()
     report = check.evaluate(spec, cell, design=args.design, rows=args.rows.split(","), samples=args.samples,
                             seed=args.seed, runner=runner, progress=Progress(label="merbit mc"))
     items = montecarlo.panels(spec, report)
     montecarlo.plot(items, args.plot)
     words = sys.argv[1:] if args.argv is None else args.argv
-    text = montecarlo.markdown(spec, report, items, "merbit " + " ".join(words), args.plot, runner.jobs)
+    text = montecarlo.markdown(spec, report, items, "merbit " + " ".join(words), args.plot, runner.jobs,
+                               revision=revision)
     Path(args.report).parent.mkdir(parents=True, exist_ok=True)
     Path(args.report).write_text(text)
     print(check.table(report))
