@@ -82,13 +82,13 @@ figure. The estimator also reports mu/sigma and its lower 90 % confidence bound.
 sqrt(n) mean / s follows a noncentral t distribution with n - 1 degrees of freedom and
 noncentrality sqrt(n) mu / sigma, and the bound is the noncentrality at which the observed value
 sits at the 90 % point, divided by sqrt(n). For the 40 samples of write margin at ss_cold,
-mu/sigma is 11.9 and its bound 10.1, both well above the target of 4. For large runs the
+mu/sigma is 11.7 and its bound 10.0, both well above the target of 4. For large runs the
 estimator also gives the empirical 0.1 % quantile of the bad tail next to the Gaussian fit's.
 
 `make mc1000` runs 1000 samples at ss_cold and ss_hot. Its report, `doc/mc1000.md`, gives the
-figures of each corner and the histograms. At ss_cold the hold SNM has sigma/mean 0.0213 and the
-write margin 0.0906, and the empirical 0.1 % quantiles lie within 4 mV of the Gaussian fit's,
-slightly lower, so the tails are a little heavier than Gaussian.
+figures of each corner and the histograms. At ss_cold (run at commit 863c141) the hold SNM has
+sigma/mean 0.0189 and the write margin 0.0954, and the empirical 0.1 % quantiles lie within 3.1 mV
+of the Gaussian fit's, slightly lower, so the tails are a little heavier than Gaussian.
 
 ## Agreement with signoff
 
@@ -109,16 +109,16 @@ is the square root of an F(n1 - 1, n2 - 1) variate, and `merbit crosscheck` acce
 99.7 % range, 1/1.63 to 1.63 for 40 and 40 samples. A factor of 2 in the spread falls outside, and a
 run without the mismatch library, whose sigma is zero, fails as unreadable. A swapped lobe or side
 is caught by the lopsided cells above, not here. On the hand sizing the hold ratios were 1.23 to 1.27, from one draw of
-40 seeds seen at four correlated corners, and on the present sizes they are 1.07 to 1.11. On the hand sizing the 1000-sample run put the hold sigma at ss_cold at
-7.44 mV, between signoff's 6.71 mV and Merbit's 8.44 mV of 40 samples.
+40 seeds seen at four correlated corners, and on the present sizes they are 1.07 to 1.11. On the present sizes the 1000-sample run puts the hold sigma at
+ss_cold at 6.63 mV, against Merbit's 7.17 mV of 40 samples.
 
 ## Run time
 
 From `make perf` at commit d56cee9 on the 8-core machine with nothing else running, then the
-same command under `taskset -c 0,1`. Both kinds of run use the same rendered stability deck at
-ss_cold. The time per sample is taken one run at a time, the two kinds in turns, over 20 samples
-each, and includes for `merbit.run` the folder set-up, reading the four raw files and computing
-the figures.
+same command under `taskset -c 0,1`, on the hand sizing and the stability deck before it drew the
+disturb butterfly. Both kinds of run use the same rendered stability deck at ss_cold. The time per
+sample is taken one run at a time, the two kinds in turns, over 20 samples each, and includes for
+`merbit.run` the folder set-up, reading the raw files and computing the figures.
 
 | | 8 cores | `taskset -c 0,1` |
 | --- | --- | --- |
@@ -128,5 +128,8 @@ the figures.
 | `merbit.run`, samples per minute (160 samples, every core busy) | 1171 | 308 |
 | bare `ngspice -b`, samples per minute | 1228 | 321 |
 
-So `merbit.run` costs 3 % or less over ngspice itself, against a goal of 1.3. Most of a run is
-ngspice reading the kit's models.
+At commit 863c141, with the disturb butterfly in the deck and the present sizes, `merbit perf
+--deck stability` and `--deck read` ran under `taskset -c 2-7` while another run used cores 0 and 1.
+The stability deck takes 0.426 s through `merbit.run` against 0.420 s bare (ratio 1.01), and the
+read deck, to 5 ns, 1.656 s against 1.651 s (ratio 1.00). So `merbit.run` costs 3 % or less over
+ngspice itself, against a goal of 1.3. Most of a run is ngspice reading the kit's models.

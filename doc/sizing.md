@@ -174,7 +174,58 @@ mean, so a least sample of 20 mV puts the mean near 38 mV and mean - 4 sigma nea
 fs_hot is the worst corner of this margin because it has the strongest access devices against the
 weakest pull-downs. The search holds it with the 20 mV guard band for extraction, so it asks 40 mV
 at every corner and in every stage-2 sample.
-@@RESULTS@@
+## Figures after extraction
+
+`signoff run` in `make test` on the tree committed as c0d0f7f, on the extracted cell. DRC, LVS and
+extraction of the cell and the 2x2 tile passed, and the `write_access_shrunk` fault was caught.
+
+| Row | Figure | Limit | Where |
+| --- | --- | --- | --- |
+| `hold_snm` | 304.05 mV | at least 120 mV | ff_hot |
+| `write_margin` | 165.89 mV | at least 120 mV | sf_cold |
+| `hold_snm_mu_sigma` | 0.0191 | at most 0.25 | ss_cold, 40 samples |
+| `write_margin_mu_sigma` | 0.0891 | at most 0.25 | ss_cold, 40 samples |
+| `cell_area` | 10.4904 um2 | at most 12 um2 | bounding box |
+| own `disturb_snm` | 111.64 mV | at least 20 mV | fs_hot |
+| own `disturb_snm_samples` | 76.95 mV | at least 20 mV | fs_hot, sample 32 of 40 |
+| stretch `hold_snm_mu_sigma_0v65` | 0.0228, met | at most 0.25 | ss_cold at 0.65 V |
+| stretch `write_margin_mu_sigma_0v65` | 0.1379, met | at most 0.25 | ss_cold at 0.65 V |
+
+Every corner of hold, write and disturb lies within 0.74 mV of the schematic figures in
+`doc/sizing_report.md`, so the 20 mV guard band was far more than extraction took.
+
+## Stretch rows at 0.65 V
+
+The committed sizes hold both stretch rows at 0.65 V, with sigma/mean 0.1379 for the write margin
+at ss_cold after extraction (table above). They also meet every constraint of the search with its
+mismatch stage at 0.65 V: `merbit judge --vdd-min 0.65` at commit 30fc7fa gives a lower 90 % bound
+of mu/sigma of 4.50 for the write margin at sf_cold (least sample 53.5 mV, seed 25) and a least
+disturb sample of 56.8 mV at fs_hot.
+
+`make size-0v65` ran the search with its mismatch stage at 0.65 V (`doc/sizing_report_0v65.md`,
+commit ec26f72, 45.2 minutes under `taskset -c 2-7`). Its pick has T1/T2 at 0.30/0.155 um, T3/T5 at
+0.15/0.14 um, T4/T6 at 0.29/0.13 um and T7/T8 at 0.30/0.145 um, and a cell of 10.68 um2, 1.8 % more
+than the committed one. Its start point (T3/T5 at 0.15/0.13 um) missed the write bound at sf_cold
+at 0.65 V (about 3.0), and within its budget of 160 candidates the search never tried the wider
+pull-ups of the committed sizes, so it ended on a larger cell than a feasible point it did not
+reach. The committed sizes stay as they are, because they hold every binding row and the 0.65 V
+rows in the smaller cell.
+
+## Run time
+
+| Run | Cores | Wall time | Runs per minute |
+| --- | --- | --- | --- |
+| `make size` at ed4dd23, nothing else running | 8 | 34.7 min (search 33.4 min) | 986 |
+| `make size` at ec26f72 in a clean clone, `taskset -c 0,1` | 2 | @@TWO@@ | @@TWORATE@@ |
+| `make size-0v65` at ec26f72, `taskset -c 2-7` | 6 | 45.2 min (search 43.9 min) | 749 |
+
+A default search simulates 159 candidates in 3180 stage-1 runs and 29,760 stage-2 runs, and the
+pick's `merbit check` adds 220. The staging saved 2200 runs, counted candidate by candidate from
+the stage-2 corners each failed candidate would have needed, which is 6.9 % of what stage 2 would
+have cost for every candidate. The plan expected two thirds, but 148 of the 159 candidates passed
+stage 1, because the population soon gathers where the cell is feasible at every corner and the
+tail is what separates the candidates. `merbit.run` costs 1.01 times bare `ngspice -b` per
+stability run and 1.00 per read run (`doc/check.md`), against a goal of 1.3.
 
 ## How the benches measure
 
