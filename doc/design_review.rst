@@ -72,8 +72,9 @@ Review of the plan
      - high
      - The fault sets T1/T2 to 0.15/1.0 um. Sizing uses currents of simulated devices
        (``doc/sizing.md``).
-     - This block: the ``write_access_shrunk`` fault, caught by ``spec:write_margin``. The ratios
-       test waits for ``merbit.ratios`` (pending).
+     - This block: the ``write_access_shrunk`` fault, caught by ``spec:write_margin``, and
+       ``tests/test_ratios.py`` (the bound against two simulated device currents and against the
+       write bench).
    * - 8
      - The boosted read-word-line inverter driven from a VDD gate leaks about thirty times the
        array's hold current.
@@ -129,9 +130,9 @@ bitcell, so each rule is written into the block's description and the case is pe
      - The write drivers hold D until WWL is low, on a delayed WE that tracks the word-line path
        (``doc/macro.md``). The cell state itself is simulated on the bitcell now.
      - This block: the ``disturb`` bench on the extracted cell, ten corners and 40 samples at
-       fs_hot, least 68.6 mV (``doc/macro.md``), and ``tests/test_macro_cases.py``. Later: the
-       order of WE and WWL at every corner and at 1.2 V, and the disturb margin as a constraint
-       of the search (pending).
+       fs_hot, least 68.6 mV (``doc/macro.md``), and ``tests/test_macro_cases.py``. The disturb
+       margin is a constraint of the search and two rows of our own (case 19). Later: the order
+       of WE and WWL at every corner and at 1.2 V (pending).
    * - 13
      - The ptap of a cell with a footer joins the switched ground to VSS through the substrate,
        so the footer saves nothing.
@@ -267,3 +268,11 @@ Cases found while building merbit size
        of the start point.
      - ``tests/test_ratios.py`` (the small grid picks 0.30 um over 0.15 um),
        ``tests/test_search.py`` (first population).
+   * - 26
+     - The search at 0.65 V ended on a cell of 10.68 um2, while the committed 10.49 um2 sizes meet
+       every one of its constraints (``merbit judge --vdd-min 0.65``). Its start point missed the
+       write bound at 0.65 V and 160 candidates never reached the wider pull-ups.
+     - low
+     - None in this release. The committed sizes stay, and the budget stays a count. Seeding a
+       search with the sizes already committed would make its result depend on an earlier run.
+     - ``doc/sizing.md`` (stretch rows at 0.65 V), listed as a known weakness.

@@ -157,7 +157,7 @@ def command_size(args):
         committed = Path("design/sram8t.toml")
         if committed.resolve() != out.resolve() and committed.is_file():
             info["committed"] = {"design": str(committed), "area": check.cell_area(committed)}
-    sizing.plot(outcome, chosen, args.plot)
+    sizing.plot(outcome, chosen, args.plot, title=f"{command} at commit {commit}")
     report_path.parent.mkdir(parents=True, exist_ok=True)
     report_path.write_text(sizing.markdown(outcome, chosen, start, report, info))
     if args.json:
@@ -198,6 +198,19 @@ def command_judge(args):
     print("feasible" if candidate.feasible else "infeasible" + (f" ({candidate.note or candidate.failed})"
                                                                  if candidate.note or candidate.failed else ""))
     return 0 if candidate.feasible else 1
+
+
+def command_front(args):
+    path = Path(args.json)
+    if not path.is_file():
+        raise search.SearchError(f"{path}: no JSON of a merbit size run")
+    try:
+        data = json.loads(path.read_text())
+        sizing.plot_from_json(data, args.plot)
+    except ValueError as err:
+        raise search.SearchError(f"{path}: {err}") from None
+    print(f"merbit front: wrote {args.plot}")
+    return 0
 
 
 def main(argv=None):
@@ -274,6 +287,11 @@ def main(argv=None):
     sub.add_argument("--jobs", type=int)
     sub.add_argument("--sim", default="build/sim/judge")
     sub.set_defaults(run=command_judge)
+
+    sub = commands.add_parser("front", help="draw the front of a merbit size run again from its JSON")
+    sub.add_argument("--json", default="build/merbit/size.json")
+    sub.add_argument("--plot", default="doc/sizing_front.png")
+    sub.set_defaults(run=command_front)
 
     args = parser.parse_args(argv)
     args.argv = argv

@@ -9,7 +9,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from merbit.search import DELAY, MARGINS, VARIABLES, constraint_names, figure_corners  # noqa: E402
+from merbit.search import DELAY, MARGINS, VARIABLES, constraint_names, figure_corners, front  # noqa: E402
 
 LABELS = {"hold.snm_mv": "hold SNM", "write.margin_mv": "write margin", "disturb.snm_mv": "disturb SNM",
           DELAY: "read delay"}
@@ -56,18 +56,36 @@ def sizes_lines(devices):
     return [(", ".join(names), f"{devices[names[0]].w:.3f}", f"{devices[names[0]].l:.3f}") for names in pairs]
 
 
-def plot(outcome, chosen, path):
-    points = outcome.points()
-    best = outcome.front()
-    figure, axes = plt.subplots(figsize=(6.4, 4.4))
+def plot(outcome, chosen, path, title=""):
+    points = [(p[0], p[1]) for p in outcome.points()]
+    best = [(p[0], p[1]) for p in outcome.front()]
+    draw_front(points, best, tuple(chosen.objectives), path, title)
+
+
+def plot_from_json(data, path):
+    """The front again from the JSON of a run, with the run's command and commit as its title."""
+    try:
+        points = [tuple(c["objectives"]) for c in data["candidates"] if c["feasible"]]
+        chosen = tuple(data["pick"]["objectives"])
+        title = f"{data['info']['command']} at commit {data['info']['commit']}"
+    except (KeyError, TypeError) as err:
+        raise ValueError(f"the run's JSON has no {err}, so it holds no pick to plot") from None
+    best = [(p[0], p[1]) for p in front([(a, d, None) for a, d in points])]
+    draw_front(points, best, chosen, path, title)
+
+
+def draw_front(points, best, chosen, path, title):
+    figure, axes = plt.subplots(figsize=(6.4, 4.6))
     if points:
         axes.scatter([p[0] for p in points], [p[1] for p in points], s=14, color="0.7", label="feasible candidates")
     if best:
         axes.plot([p[0] for p in best], [p[1] for p in best], "o-", color="tab:blue", ms=5, label="front")
-    axes.scatter([chosen.objectives[0]], [chosen.objectives[1]], s=90, facecolors="none", edgecolors="tab:red",
+    axes.scatter([chosen[0]], [chosen[1]], s=90, facecolors="none", edgecolors="tab:red",
                  linewidths=2, label="pick", zorder=5)
     axes.set_xlabel("cell area (um2, bounding box of the generated cell)")
     axes.set_ylabel("read delay at ss (ns, 18-cell RBL)")
+    if title:
+        axes.set_title(title, fontsize=8)
     axes.grid(True, alpha=0.3)
     axes.legend(loc="upper right")
     figure.tight_layout()

@@ -2,7 +2,7 @@
 
 import pytest
 
-from merbit import check, decks
+from merbit import check, decks, search
 from merbit.run import Runner
 from merbit.spec import load_spec
 
@@ -31,3 +31,9 @@ def test_read_delay_against_c_dv_over_i(tmp_path):
     # percent at most; a factor of 2 or a 10 % to 90 % measurement would fall well outside.
     assert 0.2 < cell_ff < 1.0
     assert delay == pytest.approx(hand, rel=0.15)
+
+    # the search stops its read transient early; the same crossing gives the same delay
+    stop = search.targets(load_spec(ROOT / "signoff" / "sram8t.toml"), search.Settings()).stop_ns
+    assert stop < decks.READ_STOP_NS
+    short = Runner(folder=tmp_path / "short", jobs=1).run(decks.read_job(cell, where, "ss_cold", stop_ns=stop))
+    assert check.read_figures(short)["delay_ns"] == pytest.approx(delay, abs=1e-3)

@@ -93,3 +93,17 @@ def test_judge_prints_every_constraint_of_one_sizing(tmp_path, capsys):
     assert status == 0 and text.rstrip().endswith("feasible")
     assert "write.margin_mv at every corner" in text and "mu/sigma bound" in text
     assert "write.margin_mv at sf_cold" in text
+
+
+def test_front_is_drawn_again_from_the_runs_json(tiny, tmp_path, capsys):
+    _, folder = tiny
+    assert main(["front", "--json", str(folder / "size.json"), "--plot", str(tmp_path / "front.png")]) == 0
+    assert (tmp_path / "front.png").stat().st_size > 1000
+    assert main(["front", "--json", str(tmp_path / "none.json"), "--plot", str(tmp_path / "x.png")]) == 2
+    assert "no JSON" in capsys.readouterr().err
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"candidates": [')
+    assert main(["front", "--json", str(garbled), "--plot", str(tmp_path / "x.png")]) == 2
+    garbled.write_text('{"candidates": [], "pick": null}')
+    assert main(["front", "--json", str(garbled), "--plot", str(tmp_path / "x.png")]) == 2
+    assert not (tmp_path / "x.png").exists()

@@ -130,7 +130,8 @@ the step is too far for the mutation to see (review case 25).
 `merbit.search` is a pymoo NSGA-II problem over seven variables, each a count of 5 nm steps: T1/T2
 width and length, T3/T5 width and length, T4/T6 width (at 0.13 um), and one width and one length for
 both T7 and T8, which stay equal. Lengths run from 0.13 to 1.0 um and widths from 0.15 to 0.60 um.
-The first population holds the ratio start point and 15 draws from the search's own seed.
+The first population holds the ratio start point, 7 neighbours within 4 grid steps (20 nm) of it
+and 8 draws over the whole range, all from the search's own seed.
 
 Every candidate is simulated in two stages.
 
@@ -139,8 +140,8 @@ Every candidate is simulated in two stages.
 | 1 | the stability deck (hold butterfly, disturb butterfly, both write sweeps) and the read deck (18-cell column), each at the ten corners | hold SNM and write margin at least 140 mV, disturb SNM at least 40 mV, read delay at most 1.82 ns, at every corner |
 | 2 | the stability deck with 40 mismatch samples (seeds 1 to 40) at ss_cold, ss_hot, fs_hot and each margin's own worst corner from stage 1 | lower 90 % bound of mu/sigma at least 4 for each margin at its corners, least disturb sample at least 40 mV |
 
-Stage 2 runs only for a candidate that meets all of stage 1, because the tail can only be worse than
-the nominal corner. A candidate that never reached stage 2 counts as missing each stage-2
+Stage 2 runs only for a candidate that meets all of stage 1, because a cell that misses a row at a
+nominal corner has already failed that row. A candidate that never reached stage 2 counts as missing each stage-2
 constraint by one unit, so pymoo still ranks it behind one that did. A cell that cannot be written
 gives a negative margin and is infeasible, not an error, and so is a cell the layout generator
 cannot draw or one whose run ngspice cannot finish (the report lists those runs).
