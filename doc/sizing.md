@@ -150,7 +150,9 @@ The two objectives are the cell area, from the bounding box that `layout/bitcell
 candidate (the figure that the `cell_area` row reads), and the read delay at ss. The budget is a
 population of 16 over 10 generations. We pick the point of least area on the front of feasible
 candidates. Every point on the front already meets the read-delay row with its guard band at every
-corner, so a faster point costs area that no row asks for.
+corner, so a faster point costs area that no row asks for. The fronts in `doc/sizing_front.png` and
+`doc/sizing_front_0v65.png` were drawn again from their runs' JSON by `merbit front` at commit
+9f1319d, so that each carries its run's command and commit in its title.
 
 ## Disturb margin
 
