@@ -276,3 +276,68 @@ Cases found while building merbit size
      - None in this release. The committed sizes stay, and the budget stays a count. Seeding a
        search with the sizes already committed would make its result depend on an earlier run.
      - ``doc/sizing.md`` (stretch rows at 0.65 V), listed as a known weakness.
+
+Review of merbit size
+---------------------
+
+One reviewer who had no part in the change read the diffs of ``merbit/search.py``,
+``sizing.py``, ``ratios.py``, ``cli.py``, ``run.py``, ``spec.py``, ``check.py`` and the decks, with
+``doc/sizing.md`` and the generated report, and ran three of the test files. The tests of
+``tests/test_size.py`` and ``tests/test_ratios.py`` and the layout generator were not read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 27
+     - One failed stability run of a candidate whose read run passed left a corner without
+       margins, and counting the runs the staging saved then raised, which stopped the search.
+     - high
+     - A candidate whose runs failed has no worst corners and is left out of that count.
+     - ``tests/test_search.py`` (a canned runner that fails one run).
+   * - 28
+     - The search stopped when more than half of a batch's jobs belonged to a failed candidate,
+       so one failed sample among a lone candidate's 200 stopped it.
+     - medium
+     - The stop counts failed runs, not the runs of failed candidates.
+     - ``tests/test_search.py``.
+   * - 29
+     - A butterfly or sweep that could not be measured on one odd candidate stopped the search.
+     - medium
+     - Such a run counts as a failed run of its candidate.
+     - ``tests/test_search.py`` (the same path as a failed run).
+   * - 30
+     - ``merbit judge`` judged a sizes file the search cannot express (T4/T6 longer than
+       0.13 um, unequal pairs, off-grid sizes) as another cell without saying so.
+     - medium
+     - ``variables_of`` refuses any cell it cannot give back exactly.
+     - ``tests/test_search.py``.
+   * - 31
+     - The report's table of infeasible candidates counted candidates that failed stage 1 also
+       against the stage-2 bounds they never ran (11 such in ``doc/sizing_report.md``).
+     - medium
+     - The generator counts a stage-2 constraint only for a candidate that ran stage 2. The
+       committed report was written before and still shows the old count, as
+       ``doc/sizing.md`` says.
+     - Reading of the generator; no test.
+   * - 32
+     - Forty equal samples, as from a run without the mismatch library, give an infinite
+       mu/sigma bound and pass.
+     - low
+     - The search marks such a candidate failed. ``merbit crosscheck`` already fails a zero
+       sigma for ``merbit check``.
+     - ``tests/test_search.py`` (canned samples that are all equal).
+   * - 33
+     - ``merbit check --samples 3`` printed a 40-sample row as passed with no word of the count;
+       ``merbit size`` wrote the sizes file before its check had passed; a configuration that
+       includes itself recursed without a message; the disturb corner was explained by the NMOS
+       devices, which are equally fast at fs.
+     - low
+     - The status names the count; the pick is written to the sizes file only after the check
+       passes; the include loop is an error; the reason names the slow pull-ups.
+     - ``tests/test_check.py``, ``tests/test_spec.py``, ``doc/sizing.md``.

@@ -224,19 +224,20 @@ def evaluate(spec, cell, design=None, rows=None, samples=None, seed=1, runner=No
             result.note = "no mismatch samples of this figure were drawn"
         results.append(result)
 
-    for row, count in plan.statistic_rows:
-        sense = corner_row(spec, row).sense
+    for row, count in plan.statistic_rows + plan.sample_rows:
         expected = dataclasses.replace(row, samples=count)
         try:
-            results.append(judge_statistic(expected, samples_of(row, row), sense))
+            if row.statistic:
+                result = judge_statistic(expected, samples_of(row, row), corner_row(spec, row).sense)
+            else:
+                result = judge_samples(expected, samples_of(row, row))
         except EstimateError as err:
             raise CheckError(str(err)) from None
-
-    for row, count in plan.sample_rows:
-        try:
-            results.append(judge_samples(dataclasses.replace(row, samples=count), samples_of(row, row)))
-        except EstimateError as err:
-            raise CheckError(str(err)) from None
+        # judged on the row itself, so the status names any other count
+        result.row = row
+        if count != row.samples:
+            result.note = f"{count} of the row's {row.samples} samples"
+        results.append(result)
 
     area = cell_area(design) if plan.area_rows else None
     for row in plan.area_rows:
@@ -269,7 +270,8 @@ def table(report):
         else:
             sample = "-"
         unit = "" if row.statistic else row.unit
-        lines.append((row.name, _number(r.figure), unit, row.bound_text(), r.where, sample, r.status))
+        status = r.status + (f" ({r.note})" if r.note.endswith("samples") else "")
+        lines.append((row.name, _number(r.figure), unit, row.bound_text(), r.where, sample, status))
     widths = [max(len(str(line[i])) for line in [header] + lines) for i in range(len(header))]
     text = ["  ".join(str(cell).ljust(width) for cell, width in zip(line, widths)).rstrip()
             for line in [header] + lines]

@@ -142,14 +142,22 @@ def command_size(args):
         return 1
     chosen = outcome.pick()
 
+    # The pick replaces the sizes file only once merbit check has passed it.
     out = Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(sizing.design_text(chosen.devices, command, commit, settings))
-    say(f"wrote {out}; merbit check on the pick")
+    pending = Path(args.sim) / "pick.toml"
+    pending.parent.mkdir(parents=True, exist_ok=True)
+    pending.write_text(sizing.design_text(chosen.devices, command, commit, settings))
+    say(f"merbit check on the pick ({pending})")
     check_runner = Runner(folder=Path(args.sim) / "check", jobs=args.jobs, keep=False)
-    report = check.evaluate(spec, decks.cell_netlist(out), design=out, samples=args.samples,
+    report = check.evaluate(spec, decks.cell_netlist(pending), design=pending, samples=args.samples,
                             seed=args.sample_seed, runner=check_runner)
+    if report.passed:
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(pending.read_text())
+    else:
+        say(f"the pick fails merbit check, so {out} is left as it was and the pick stays in {pending}")
     info["seconds"] = time.perf_counter() - started
+    info["pick_file"] = str(out if report.passed else pending)
     report_path = Path(args.report)
     info["plot_link"] = os.path.relpath(args.plot, report_path.parent)
     if vdd_min is not None:
@@ -165,7 +173,8 @@ def command_size(args):
         Path(args.json).write_text(json.dumps(sizing.to_json(outcome, chosen, start, info), indent=1,
                                               default=str) + "\n")
     print(check.table(report))
-    print(f"merbit size: picked {chosen.area:.4f} um2, wrote {out}, {report_path} and {args.plot} "
+    written = out if report.passed else pending
+    print(f"merbit size: picked {chosen.area:.4f} um2, wrote {written}, {report_path} and {args.plot} "
           f"in {info['seconds'] / 60:.1f} min")
     return 0 if report.passed else 1
 

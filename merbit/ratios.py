@@ -327,9 +327,10 @@ def start_point(spec, runner, corners=None, guard_mv=20.0, delay_limit_ns=2.0, d
         f"T4/T6 at {devices['T4'].w:.2f}/{devices['T4'].l:.2f} um, the width of T1/T2 at the minimum length, "
         f"a cell ratio of {ratio:.2f} by W/L. The read port keeps the storage nodes off RBL, and the "
         f"disturb margin at the end of a write is left to the search.",
-        f"T7/T8 at {read_width:.3f}/{MIN_LENGTH:.2f} um, of the {len(fast)} widths whose C dV / I read "
-        f"estimate is within {delay_limit_ns:g} / {delay_guard:g} = {target:.2f} ns at every corner the one "
-        f"that gives the smallest cell, and the narrowest of those. It gives {read.delay_ns:.2f} ns "
+        f"T7/T8 at {read_width:.3f}/{MIN_LENGTH:.2f} um. Of the {len(fast)} widths whose C dV / I read "
+        f"estimate is within {delay_limit_ns:g} / {delay_guard:g} = {target:.2f} ns at every corner, the "
+        f"narrowest and those on a 0.05 um step ({len(tried)}) were tried, and this one gives the smallest "
+        f"cell, the narrowest of those that do. It gives {read.delay_ns:.2f} ns "
         f"at {read_corner} ({read.load_ff:.1f} fF on RBL, {read.cell_ff:.3f} fF of T8 drain per cell).",
         f"Cell area {area:.3f} um2.",
     ]

@@ -128,13 +128,20 @@ def devices_of(x):
 
 
 def variables_of(devices):
+    """The variables of a Device dict, which must be a cell the search can express exactly."""
     x = []
     for _, names, dimension, low, high in VARIABLES:
         value = getattr(devices[names[0]], dimension)
         if not low - 1e-9 <= value <= high + 1e-9:
             raise SearchError(f"{names[0]}.{dimension} = {value} um is outside the search's {low} to {high} um")
         x.append(int(round(value / GRID)))
-    return tuple(x)
+    x = tuple(x)
+    back = devices_of(x)
+    for name, device in devices.items():
+        if (device.w, device.l) != (back[name].w, back[name].l):
+            raise SearchError(f"{name} at {device.w}/{device.l} um is no cell of the search, which keeps pairs "
+                              f"equal, T4/T6 at {PULL_DOWN_LENGTH} um long and sizes on the 5 nm grid")
+    return x
 
 
 def bounds():
@@ -338,9 +345,9 @@ class Evaluator:
                 jobs.append(self._job(decks.stability_job(cell, corner, corner.name), candidate))
                 jobs.append(self._job(decks.read_job(cell, corner, corner.name, stop_ns=self.target.stop_ns),
                                       candidate))
-        for job, result in zip(jobs, self.runner.run_all(jobs, keep_going=True)):
-            self._take(job, result, self._take_nominal)
-        self._check_failures(jobs, "stage 1")
+        failed = sum(self._take(job, result, self._take_nominal)
+                     for job, result in zip(jobs, self.runner.run_all(jobs, keep_going=True)))
+        self._check_failures(failed, len(jobs), "stage 1")
         self.counts.stage1_runs += len(jobs)
         for candidate in drawn:
             judge(candidate, self.target)
@@ -349,7 +356,8 @@ class Evaluator:
         passed = [c for c in drawn if c.stage1_passed and not c.note and not c.failed]
         self.counts.stage1_passed += len(passed)
         for candidate in drawn:
-            if candidate not in passed:
+            # a candidate whose runs failed has no worst corners, so no stage 2 to count
+            if candidate not in passed and not candidate.failed:
                 self.counts.saved_runs += self.stage2_runs(candidate)
         jobs = []
         for candidate in passed:
@@ -360,9 +368,9 @@ class Evaluator:
                 for k in range(self.settings.samples):
                     jobs.append(self._job(decks.stability_job(cell, corner, name, self.settings.sample_seed + k),
                                           candidate))
-        for job, result in zip(jobs, self.runner.run_all(jobs, keep_going=True)):
-            self._take(job, result, self._take_sample)
-        self._check_failures(jobs, "stage 2")
+        failed = sum(self._take(job, result, self._take_sample)
+                     for job, result in zip(jobs, self.runner.run_all(jobs, keep_going=True)))
+        self._check_failures(failed, len(jobs), "stage 2")
         self.counts.stage2_runs += len(jobs)
         for candidate in passed:
             if candidate.failed:
@@ -372,6 +380,11 @@ class Evaluator:
                 if not all(math.isfinite(value) for value in values):
                     candidate.bounds[(figure, where)] = -math.inf
                     continue
+                if spread(values).sigma == 0:
+                    # equal samples mean the mismatch library was not applied, which no bound may hide
+                    candidate.failed = candidate.failed or (f"{figure} at {where}: all {len(values)} samples are "
+                                                            "equal, so no mismatch was drawn")
+                    continue
                 candidate.bounds[(figure, where)] = mu_sigma_lower_bound(values, what=f"{figure} at {where}")
 
         for candidate in fresh:
@@ -380,21 +393,27 @@ class Evaluator:
         return [self.cache[key] for key in keys]
 
     def _take(self, job, result, take):
-        """A failed run makes its candidate infeasible, and the error is kept for the report."""
-        if isinstance(result, RunError):
-            candidate = self._candidate(job)
-            candidate.failed = candidate.failed or str(result)
-            self.failures.append(str(result))
-            self.counts.failed_runs += 1
-            return
-        take(result)
+        """A run that failed or cannot be measured makes its candidate infeasible; gives 1 for such a run.
 
-    def _check_failures(self, jobs, stage):
+        The error is kept for the report.
+        """
+        try:
+            if isinstance(result, RunError):
+                raise result
+            take(result)
+            return 0
+        except RunError as err:
+            candidate = self._candidate(job)
+            candidate.failed = candidate.failed or str(err)
+            self.failures.append(str(err))
+            self.counts.failed_runs += 1
+            return 1
+
+    def _check_failures(self, failed, total, stage):
         # Failures in most of a batch point at the decks or the machine, not at some odd candidates.
-        failed = sum(1 for job in jobs if self._candidate(job).failed)
-        if jobs and failed > len(jobs) / 2:
-            raise SearchError(f"{stage}: runs of {failed} of {len(jobs)} jobs' candidates failed; "
-                              f"the first: {self.failures[0]}")
+        if total and failed > total / 2:
+            first = self.failures[max(0, len(self.failures) - failed)]
+            raise SearchError(f"{stage}: {failed} of {total} runs failed; the first: {first}")
 
     def _job(self, job, candidate):
         return dataclasses.replace(job, group=f"candidate{candidate.index:04d}")
@@ -414,7 +433,7 @@ class Evaluator:
                 candidate.note = candidate.note or f"loses its state with WWL high at {result.job.where}"
             return values
         except margins.MarginError as err:
-            raise SearchError(f"{result.job.describe()}: {err}") from None
+            raise RunError(f"{result.job.describe()}: {err}") from None
 
     def _take_nominal(self, result):
         candidate = self._candidate(result.job)

@@ -11,6 +11,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 from merbit.search import DELAY, MARGINS, VARIABLES, constraint_names, figure_corners, front  # noqa: E402
 
+# the first constraints are those of stage 1, one for each margin and one for the read delay
+STAGE_ONE = len(MARGINS) + 1
+
 LABELS = {"hold.snm_mv": "hold SNM", "write.margin_mv": "write margin", "disturb.snm_mv": "disturb SNM",
           DELAY: "read delay"}
 
@@ -116,6 +119,9 @@ def markdown(outcome, chosen, start, report, info):
         "",
         f"The cell is {chosen.area:.4f} um2, the bounding box that `layout/bitcell.py` draws for these sizes.",
     ]
+    if not report.passed:
+        text += [f"`merbit check` fails this pick (table below), so it was not written to `{info['out']}` "
+                 f"and stays in `{info['pick_file']}`."]
     if "committed" in info:
         committed = info["committed"]
         change = 100 * (chosen.area / committed["area"] - 1)
@@ -255,11 +261,13 @@ def markdown(outcome, chosen, start, report, info):
         if candidate.note:
             reasons.setdefault(candidate.note.split(" at ")[0], []).append(candidate)
             continue
-        for name, value in zip(names, candidate.constraints):
-            if value > 0:
+        for number, (name, value) in enumerate(zip(names, candidate.constraints)):
+            # a candidate that failed stage 1 never drew the samples that stage 2 judges
+            if value > 0 and (number < STAGE_ONE or candidate.samples):
                 reasons.setdefault(f"misses {name}", []).append(candidate)
     if reasons:
-        text += ["Infeasible candidates by the constraint they miss (one candidate may miss several):", ""]
+        text += ["Infeasible candidates by the constraint they miss (one candidate may miss several; one that "
+                 "failed stage 1 is not counted against stage 2, which it never ran):", ""]
         text += _table(("Reason", "Candidates"), sorted(((k, len(v)) for k, v in reasons.items()),
                                                       key=lambda line: -line[1]))
         text += [""]

@@ -150,7 +150,7 @@ def _row(path, entry, corner_names):
                stretch=bool(entry.get("stretch", False)), at=dict(at), about=entry.get("about", ""))
 
 
-def _entries(path, data):
+def _entries(path, data, seen=()):
     """The limits file's entries, after those of the files it includes.
 
     signoff's configuration includes the locked limits file and adds the project's own rows, and
@@ -162,9 +162,13 @@ def _entries(path, data):
         raise SpecError(f"{path}: include is neither a path nor a list of paths")
     root = path.resolve().parent.parent
     kits, corners, rows = [], [], []
+    seen = seen + (path.resolve(),)
     for name in include:
         included = root / name
-        kit, more_corners, more_rows = _entries(included, read_toml(included, "included limits file", SpecError))
+        if included.resolve() in seen:
+            raise SpecError(f"{path}: includes {name}, which includes it in turn")
+        kit, more_corners, more_rows = _entries(included, read_toml(included, "included limits file", SpecError),
+                                                seen)
         kits += kit
         corners += more_corners
         rows += more_rows

@@ -83,3 +83,10 @@ def test_perf_latency_and_bare_run(tmp_path):
 def test_check_of_rows_without_a_deck_fails(capsys):
     assert main(["check", str(DESIGN), "--rows", "array_pattern"]) == 2
     assert "none of the rows asked for has a deck" in capsys.readouterr().err
+
+
+def test_row_judged_on_fewer_samples_says_so(capsys):
+    assert main(["check", str(DESIGN), "--rows", "disturb_snm_samples", "--samples", "3",
+                 "--jobs", "2"]) == 0
+    line = next(l for l in capsys.readouterr().out.splitlines() if l.startswith("disturb_snm_samples"))
+    assert "3 of the row's 40 samples" in line

@@ -196,10 +196,56 @@ def test_a_failed_run_makes_its_candidate_infeasible_and_many_stop_the_search():
     assert not search.judge(bad, TARGET).feasible
     assert search.judge(good, TARGET).feasible
 
-    other = decks.Job("stability", "fs_hot", 1, "", "", (), group="candidate0000")
-    evaluator._check_failures([job, other], "stage 2")
+    evaluator._check_failures(1, 2, "stage 2")
     with pytest.raises(search.SearchError, match="status 1"):
-        evaluator._check_failures([job, job, other], "stage 2")
+        evaluator._check_failures(2, 3, "stage 2")
+
+
+class CannedRunner:
+    """Gives every job the traces of one real run of its deck, and fails the jobs it is told to."""
+
+    def __init__(self, results, failing):
+        self.results = results
+        self.failing = failing
+
+    def run_all(self, jobs, progress=None, keep_going=False):
+        from merbit.run import Result, RunError
+
+        out = []
+        for job in jobs:
+            if self.failing(job):
+                out.append(RunError(f"{job.describe()}: ngspice ended with status 1"))
+            else:
+                real = self.results[job.deck]
+                out.append(Result(job, real.folder, real.traces, real.log, 0.0))
+        return out
+
+
+def test_search_goes_on_past_failed_runs_and_refuses_equal_samples(tmp_path):
+    from merbit import decks
+    from merbit.run import Runner
+
+    cell = decks.cell_netlist(ROOT / "design" / "sram8t.toml")
+    where = SPEC.corner("ss_cold")
+    real = Runner(folder=tmp_path, jobs=2)
+    results = {"stability": real.run(decks.stability_job(cell, where, "ss_cold")),
+               "read": real.run(decks.read_job(cell, where, "ss_cold"))}
+
+    def failing(job):
+        return job.group == "candidate0000" and job.deck == "stability" and job.where == "sf_cold"
+
+    settings = search.Settings(corners=("ss_cold", "sf_cold"), samples=3)
+    evaluator = search.Evaluator(SPEC, settings, CannedRunner(results, failing))
+    start = search.variables_of(load_sizes(ROOT / "design" / "sram8t.toml"))
+    broken, canned = evaluator.evaluate([start, start[:-1] + (start[-1] + 1,)])
+
+    assert "status 1" in broken.failed and not broken.feasible
+    assert evaluator.counts.failed_runs == 1
+    # only the candidate that has worst corners counts towards the runs the staging saved
+    assert evaluator.counts.saved_runs == 0
+    # every canned sample is the same run, as if the mismatch library were missing
+    assert "no mismatch" in canned.failed, canned.failed
+    assert canned.stage2_corners and not canned.feasible
 
 
 def test_first_population_holds_the_start_its_neighbours_and_draws():
@@ -213,3 +259,11 @@ def test_first_population_holds_the_start_its_neighbours_and_draws():
     assert len(near) == 7
     again = search.first_population(start, search.Settings(population=16, seed=1))
     assert (again == rows).all()
+
+
+def test_a_cell_the_search_cannot_express_is_refused():
+    devices = load_sizes(ROOT / "design" / "sram8t.toml")
+    devices["T4"] = devices["T4"].__class__("T4", "nmos", devices["T4"].w, 0.2)
+    devices["T6"] = devices["T6"].__class__("T6", "nmos", devices["T6"].w, 0.2)
+    with pytest.raises(search.SearchError, match="T4"):
+        search.variables_of(devices)

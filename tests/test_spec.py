@@ -73,3 +73,29 @@ def test_unknown_row_and_corner_fail():
         spec.row("snm")
     with pytest.raises(SpecError, match="unknown corner 'tt_warm'"):
         spec.corner("tt_warm")
+
+
+def test_configuration_adds_own_rows_to_the_included_limits():
+    spec = load_spec(ROOT / "signoff" / "sram8t.toml")
+    assert spec.rows["disturb_snm"].lower == 20
+    assert spec.rows["disturb_snm_samples"].samples == 40
+    assert spec.rows["write_margin"].lower == 120
+    assert len(spec.corners) == 10
+
+
+def test_configuration_that_includes_itself_fails(tmp_path):
+    folder = tmp_path / "signoff"
+    folder.mkdir()
+    config = folder / "loop.toml"
+    config.write_text('include = "signoff/loop.toml"\nkit = "ihp-sg13g2"\n')
+    with pytest.raises(SpecError, match="includes it in turn"):
+        load_spec(config)
+
+
+def test_missing_included_file_fails(tmp_path):
+    folder = tmp_path / "signoff"
+    folder.mkdir()
+    config = folder / "top.toml"
+    config.write_text('include = "signoff/none.limits.toml"\n')
+    with pytest.raises(SpecError, match="not found"):
+        load_spec(config)

@@ -15,7 +15,7 @@ is `doc/sizing_report.md`.
 
 The cell is 10.49 um2. The hand sizing that came before it (T1/T2 at 0.30/0.16 um, every other
 device at 0.15 or 0.30 um and 0.13 um long) drew 10.59 um2 and had 172.5 mV of write margin at
-sf_cold. The search traded 6 mV of that margin for a 40 nm shorter access device, and widened the
+sf_cold. The search traded 6 mV of that margin for a 20 nm shorter access device, and widened the
 pull-ups, which costs no area because a device narrower than its 0.30 um contact pad is drawn
 with a dog-bone active area anyway. The hand calculation below is the one `merbit.ratios` does in
 code, and it still explains why the access devices are longer than the minimum.
@@ -123,7 +123,7 @@ about as fast as 0.30 um. The cell area is not monotonic in width either, becaus
 than the 0.30 um contact pad needs a dog-bone active area and widens the cell by 0.06 um. An earlier
 rule took the narrowest fast width (0.15 um), which gave a cell of 10.64 um2, and five generations
 of a search found nothing smaller, because the area stays flat in the read width up to 0.30 um and
-the step is too far for the mutation to see (review case 25).
+the step is too far for the mutation to see (case 25 of `doc/design_review.rst`).
 
 ## Search
 
@@ -140,9 +140,11 @@ Every candidate is simulated in two stages.
 | 1 | the stability deck (hold butterfly, disturb butterfly, both write sweeps) and the read deck (18-cell column), each at the ten corners | hold SNM and write margin at least 140 mV, disturb SNM at least 40 mV, read delay at most 1.82 ns, at every corner |
 | 2 | the stability deck with 40 mismatch samples (seeds 1 to 40) at ss_cold, ss_hot, fs_hot and each margin's own worst corner from stage 1 | lower 90 % bound of mu/sigma at least 4 for each margin at its corners, least disturb sample at least 40 mV |
 
-Stage 2 runs only for a candidate that meets all of stage 1, because a cell that misses a row at a
+With `--vdd-min` below the corners' 0.8 V, stage 2 runs at that supply, at the worst corners that
+stage 1 found at 0.8 V, which need not be the worst at the lower supply. Stage 2 runs only for a
+candidate that meets all of stage 1, because a cell that misses a row at a
 nominal corner has already failed that row. A candidate that never reached stage 2 counts as missing each stage-2
-constraint by one unit, so pymoo still ranks it behind one that did. A cell that cannot be written
+constraint by one unit, so it can never be feasible. A cell that cannot be written
 gives a negative margin and is infeasible, not an error, and so is a cell the layout generator
 cannot draw or one whose run ngspice cannot finish (the report lists those runs).
 
@@ -174,9 +176,11 @@ And the 40 samples must speak for the tail. The sigma of the disturb SNM at fs_h
 on the extracted cell (`doc/macro.md`), and the least of 40 samples lies about 2.2 sigma below the
 mean, so a least sample of 20 mV puts the mean near 38 mV and mean - 4 sigma near 5 mV. A cell at
 4 sigma then still keeps its data, which is the same target as the mu/sigma rows of hold and write.
-fs_hot is the worst corner of this margin because it has the strongest access devices against the
-weakest pull-downs. The search holds it with the 20 mV guard band for extraction, so it asks 40 mV
+fs_hot is the worst corner of this margin. Access devices and pull-downs are both NMOS and equally
+fast there, but the slow pull-ups lower the trip point of each inverter, so the bump that T1/T2
+raise on the low node comes closest to it, and at 125 C the devices are weakest. The search holds it with the 20 mV guard band for extraction, so it asks 40 mV
 at every corner and in every stage-2 sample.
+
 ## Figures after extraction
 
 `signoff run` in `make test` on the tree committed as c0d0f7f, on the extracted cell. DRC, LVS and
@@ -225,9 +229,12 @@ rows in the smaller cell.
 A default search simulates 159 candidates in 3180 stage-1 runs and 29,760 stage-2 runs, and the
 pick's `merbit check` adds 220. The staging saved 2200 runs, counted candidate by candidate from
 the stage-2 corners each failed candidate would have needed, which is 6.9 % of what stage 2 would
-have cost for every candidate. The plan expected two thirds, but 148 of the 159 candidates passed
-stage 1, because the population soon gathers where the cell is feasible at every corner and the
-tail is what separates the candidates. `merbit.run` costs 1.01 times bare `ngspice -b` per
+have cost for every candidate. We had expected about two thirds, but 148 of the 159 candidates
+passed stage 1, because the population soon gathers where the cell is feasible at every corner and the
+tail is what separates the candidates. The table of infeasible candidates at the end of
+`doc/sizing_report.md` was written before a mend of its generator and counts the 11 candidates that
+failed stage 1 also against the three mu/sigma bounds, which they never ran (case 31 of
+`doc/design_review.rst`). `merbit.run` costs 1.01 times bare `ngspice -b` per
 stability run and 1.00 per read run (`doc/check.md`), against a goal of 1.3.
 
 ## How the benches measure
