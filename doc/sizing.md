@@ -223,8 +223,11 @@ rows in the smaller cell.
 | Run | Cores | Wall time | Runs per minute |
 | --- | --- | --- | --- |
 | `make size` at ed4dd23, nothing else running | 8 | 34.7 min (search 33.4 min) | 986 |
-| `make size` at ec26f72 in a clean clone, `taskset -c 0,1` | 2 | @@TWO@@ | @@TWORATE@@ |
+| `make size` at ec26f72 in a clean clone, `taskset -c 0,1` | 2 | 137.4 min (search 134.5 min) | 245 |
 | `make size-0v65` at ec26f72, `taskset -c 2-7` | 6 | 45.2 min (search 43.9 min) | 749 |
+
+The two-core run shared the machine with other runs on cores 2 to 7 for part of its time. It chose
+the same sizes with the same counts as the 8-core run, as fixed seeds should give.
 
 A default search simulates 159 candidates in 3180 stage-1 runs and 29,760 stage-2 runs, and the
 pick's `merbit check` adds 220. The staging saved 2200 runs, counted candidate by candidate from
