@@ -85,3 +85,24 @@ rc 0, 117 pytest cases passed, `signoff run` gave SIGNOFF OPEN and the crosschec
 | of which the spec check of `signoff run` | 16.4 s | 70.8 s |
 | of which the faults check of `signoff run` | 8.3 s | 9.6 s |
 | total | 84 s | 174 s |
+
+## Whole `.ci/run` with merbit size's tests and the disturb rows
+
+CI now also runs the tests of the ratios, the search and a tiny `merbit size` (population 4, two
+generations, two corners, 8 samples), Merbit's check of the disturb rows (220 runs in all) and
+signoff's disturb rows (ten corners and 40 samples at fs_hot). These figures come from two runs of
+`.ci/run` on clean clones of commit c51a283, each with an empty HOME and nothing else running, one
+on all 8 cores and one under `taskset -c 0,1`. Both ended with rc 0, 166 pytest cases passed,
+`signoff run` gave SIGNOFF OPEN and the crosscheck passed.
+
+| Phase | 8 cores | `taskset -c 0,1` |
+| --- | --- | --- |
+| virtual environment | 43 s | 35 s |
+| `make test` | 186 s | 342 s |
+| of which pytest | 123 s | 173 s |
+| of which `merbit check` | 20.8 s | 65.5 s |
+| of which the spec check of `signoff run` | 26 s | 88 s |
+| of which the faults check of `signoff run` | 10 s | 9 s |
+| total | 229 s | 377 s |
+
+`make size` itself is not part of CI. Its run times are in `doc/sizing.md`.
