@@ -255,7 +255,7 @@ def _number(value, digits=4):
     if value is None:
         return "-"
     if isinstance(value, float) and math.isinf(value):
-        return "inf"
+        return "inf" if value > 0 else "-inf"
     return f"{value:.{digits}g}"
 
 

@@ -123,21 +123,22 @@ def command_size(args):
         print(f"merbit size: {text}", file=sys.stderr, flush=True)
 
     say(f"ratio start point on {runner.jobs} cores")
-    target = search.targets(spec, settings)
-    start = ratios.start_point(spec, runner, corners=corners or None, guard_mv=settings.margin_guard_mv,
-                               delay_limit_ns=target.delay_limit_ns, delay_guard=settings.delay_guard)
+    start = ratios.start_point(spec, runner, corners=corners or None, settings=settings)
     for line in start.lines:
         say(line)
     outcome = search.run(spec, settings, start.devices, runner, progress=say)
     info = {"command": command, "commit": commit, "cores": runner.jobs, "limits": str(args.limits), "out": args.out,
             "corners": list(corners or spec.corners), "vdd_min": args.vdd_min,
             "runs_per_minute": (outcome.counts.stage1_runs + outcome.counts.stage2_runs) / (outcome.seconds / 60)}
-    feasible = outcome.points()
-    if not feasible:
+
+    def save(chosen):
         if args.json:
             Path(args.json).parent.mkdir(parents=True, exist_ok=True)
-            Path(args.json).write_text(json.dumps(sizing.to_json(outcome, None, start, info), indent=1,
+            Path(args.json).write_text(json.dumps(sizing.to_json(outcome, chosen, start, info), indent=1,
                                                   default=str) + "\n")
+
+    if not outcome.points():
+        save(None)
         say(f"no feasible candidate among {outcome.counts.candidates}; {args.out} is left as it was")
         return 1
     chosen = outcome.pick()
@@ -168,10 +169,7 @@ def command_size(args):
     sizing.plot(outcome, chosen, args.plot, title=f"{command} at commit {commit}")
     report_path.parent.mkdir(parents=True, exist_ok=True)
     report_path.write_text(sizing.markdown(outcome, chosen, start, report, info))
-    if args.json:
-        Path(args.json).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.json).write_text(json.dumps(sizing.to_json(outcome, chosen, start, info), indent=1,
-                                              default=str) + "\n")
+    save(chosen)
     print(check.table(report))
     written = out if report.passed else pending
     print(f"merbit size: picked {chosen.area:.4f} um2, wrote {written}, {report_path} and {args.plot} "
@@ -184,13 +182,16 @@ def _settings(args, spec):
     for name in corners:
         spec.corner(name)
     supplies = {spec.corner(name).vdd for name in (corners or spec.corners)}
-    if args.vdd_min > min(supplies) + 1e-9:
-        raise search.SearchError(f"--vdd-min {args.vdd_min:g} V lies above the corners' supply of "
+    vdd_min = args.vdd_min
+    if vdd_min is not None and vdd_min > min(supplies) + 1e-9:
+        raise search.SearchError(f"--vdd-min {vdd_min:g} V lies above the corners' supply of "
                                  f"{min(supplies):g} V, where the rows of the specification already hold")
-    vdd_min = None if all(abs(args.vdd_min - vdd) < 1e-9 for vdd in supplies) else args.vdd_min
+    if vdd_min is not None and all(abs(vdd_min - vdd) < 1e-9 for vdd in supplies):
+        vdd_min = None
+    mu_sigma = args.mu_sigma if args.mu_sigma is not None else search.mu_sigma_target(spec)
     return search.Settings(population=getattr(args, "population", 16), generations=getattr(args, "generations", 10),
                            corners=corners, samples=args.samples, seed=getattr(args, "seed", 1),
-                           sample_seed=args.sample_seed, mu_sigma=args.mu_sigma, vdd_min=vdd_min)
+                           sample_seed=args.sample_seed, mu_sigma=mu_sigma, vdd_min=vdd_min)
 
 
 def command_judge(args):
@@ -268,8 +269,9 @@ def main(argv=None):
     sub.set_defaults(run=command_perf)
 
     sub = commands.add_parser("size", help="choose the cell's sizes: ratio start point, then a pymoo search")
-    sub.add_argument("--vdd-min", type=float, default=0.8, help="supply of the mismatch stage (default 0.8 V)")
-    sub.add_argument("--mu-sigma", type=float, default=4.0, help="least 90 %% lower bound of mu/sigma")
+    sub.add_argument("--vdd-min", type=float, help="supply of the mismatch stage (default: the corners' own)")
+    sub.add_argument("--mu-sigma", type=float,
+                     help="least 90 %% lower bound of mu/sigma (default: the inverse of the sigma/mean rows' bound)")
     sub.add_argument("--limits", default=LIMITS)
     sub.add_argument("--population", type=int, default=16)
     sub.add_argument("--generations", type=int, default=10)
@@ -287,8 +289,8 @@ def main(argv=None):
 
     sub = commands.add_parser("judge", help="both stages of the search on one sizing, with every constraint")
     sub.add_argument("design", nargs="?", default="design/sram8t.toml")
-    sub.add_argument("--vdd-min", type=float, default=0.8)
-    sub.add_argument("--mu-sigma", type=float, default=4.0)
+    sub.add_argument("--vdd-min", type=float)
+    sub.add_argument("--mu-sigma", type=float)
     sub.add_argument("--limits", default=LIMITS)
     sub.add_argument("--corners")
     sub.add_argument("--samples", type=int, default=40)

@@ -9,7 +9,8 @@ from merbit import decks
 from merbit.check import sizes_area
 from merbit.design import DEVICES, GRID, MIN_LENGTH, MIN_WIDTH, Device
 from merbit.run import Runner
-from merbit.search import MAX_WIDTH
+from merbit.estimate import worst as estimate_worst
+from merbit.search import MAX_WIDTH, Settings, delay_limit
 
 DECK = "ratios"
 WRITE_RAW = "ratios_write.raw"
@@ -252,14 +253,16 @@ def cell_devices(access, read_width):
     return {name: Device(name, kind, snap(sizes[name][0]), snap(sizes[name][1])) for name, kind in DEVICES.items()}
 
 
-def _worst(by_corner, pick):
-    where = pick(by_corner, key=lambda name: by_corner[name])
-    return where, by_corner[where]
-
-
-def start_point(spec, runner, corners=None, guard_mv=20.0, delay_limit_ns=2.0, delay_guard=1.1,
+def start_point(spec, runner, corners=None, settings=None,
                 access_widths=ACCESS_WIDTHS, access_lengths=ACCESS_LENGTHS, read_widths=READ_WIDTHS):
-    """Sizes to start a search from: the smallest cell whose bound and read estimate meet their guards."""
+    """Sizes to start a search from: the smallest cell whose bound and read estimate meet their guards.
+
+    The read-delay limit comes from the specification's row, the guard bands from the search's settings.
+    """
+    settings = settings or Settings()
+    guard_mv = settings.margin_guard_mv
+    delay_guard = settings.delay_guard
+    delay_limit_ns = delay_limit(spec)
     corners = [spec.corner(c) if isinstance(c, str) else c for c in (corners or list(spec.corners))]
     candidates = [(snap(w), snap(l)) for w in access_widths for l in access_lengths]
     widths = sorted({snap(w) for w in read_widths})
@@ -287,7 +290,7 @@ def start_point(spec, runner, corners=None, guard_mv=20.0, delay_limit_ns=2.0, d
     best = None
     for n, (w, l) in enumerate(candidates):
         bounds = {name: figures[name][0][n].bound_mv for name in names}
-        where, worst = _worst(bounds, min)
+        where, worst = estimate_worst(bounds, "min", f"bound of {w:g}/{l:g} um")
         if best is None or worst > best[1]:
             best = ((w, l), worst, where)
         if worst >= guard_mv:
@@ -309,8 +312,8 @@ def start_point(spec, runner, corners=None, guard_mv=20.0, delay_limit_ns=2.0, d
 
     bounds = {name: figures[name][0][access_index] for name in names}
     reads = {name: figures[name][1][read_index] for name in names}
-    bound_corner, _ = _worst({name: bounds[name].bound_mv for name in names}, min)
-    read_corner, _ = _worst({name: reads[name].delay_ns for name in names}, max)
+    bound_corner, _ = estimate_worst({name: bounds[name].bound_mv for name in names}, "min", "bound")
+    read_corner, _ = estimate_worst({name: reads[name].delay_ns for name in names}, "max", "read estimate")
     bound = bounds[bound_corner]
     read = reads[read_corner]
 

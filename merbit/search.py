@@ -73,6 +73,7 @@ class Target:
     statistic_corners: dict  # figure -> corners of its mismatch rows
     sample_rows: dict        # figure -> (least sample in mV with guard, corners)
     mu_sigma: float
+    slow_corners: tuple = ()  # corners of the ss process, where the delay objective is read
 
     @property
     def stop_ns(self):
@@ -80,11 +81,32 @@ class Target:
         return decks.READ_RISE_AT_NS + 1.5 * self.delay_ns
 
 
+def mu_sigma_target(spec):
+    """The least mu/sigma that the binding sigma/mean rows ask for, the inverse of their bound."""
+    bounds = [row.upper for row in spec.rows.values()
+              if row.statistic == "sigma/mean" and not row.stretch and row.upper]
+    if not bounds:
+        raise SearchError(f"{spec.path}: no binding sigma/mean row gives a target for mu/sigma")
+    return 1 / min(bounds)
+
+
+def delay_limit(spec):
+    """The tightest read-delay limit of the binding corner rows."""
+    limits = []
+    for row in spec.rows.values():
+        if row.figure == DELAY and not row.stretch and not row.samples:
+            if row.sense != "max":
+                raise SearchError(f"{row.name}: a delay row must have a maximum")
+            limits.append(row.upper)
+    if not limits:
+        raise SearchError(f"{spec.path}: the specification has no corner row of {DELAY}")
+    return min(limits)
+
+
 def targets(spec, settings):
     margins_ = {}
     statistic_corners = {}
     sample_rows = {}
-    delay = None
     for row in spec.rows.values():
         if row.stretch:
             continue
@@ -99,13 +121,10 @@ def targets(spec, settings):
             need = row.lower + settings.margin_guard_mv
             old = sample_rows.get(row.figure, (-math.inf, set()))
             sample_rows[row.figure] = (max(need, old[0]), old[1] | set(row.corners or spec.corners))
-        elif row.figure == DELAY and not row.samples:
-            if row.sense != "max":
-                raise SearchError(f"{row.name}: a delay row must have a maximum")
-            delay = row.upper if delay is None else min(delay, row.upper)
     missing = [figure for figure in MARGINS if figure not in margins_]
-    if missing or delay is None:
-        raise SearchError(f"the specification has no corner row of {', '.join(missing + ([] if delay else [DELAY]))}")
+    if missing:
+        raise SearchError(f"the specification has no corner row of {', '.join(missing)}")
+    delay = delay_limit(spec)
     # A search over fewer corners judges the mismatch rows only at those of its corners.
     def kept(names):
         return tuple(sorted(name for name in names if not settings.corners or name in settings.corners))
@@ -113,7 +132,8 @@ def targets(spec, settings):
     return Target(margins=margins_, delay_ns=delay / settings.delay_guard, delay_limit_ns=delay,
                   statistic_corners={k: kept(v) for k, v in statistic_corners.items()},
                   sample_rows={k: (v[0], kept(v[1])) for k, v in sample_rows.items()},
-                  mu_sigma=settings.mu_sigma)
+                  mu_sigma=settings.mu_sigma,
+                  slow_corners=tuple(name for name, corner in spec.corners.items() if corner.process == "ss"))
 
 
 def devices_of(x):
@@ -240,7 +260,7 @@ def judge(candidate, target):
     candidate.constraints = tuple(float(value) for value in g)
 
     if candidate.corners:
-        slow = {c: f["delay_ns"] for c, f in candidate.corners.items() if c.startswith("ss")}
+        slow = {c: f["delay_ns"] for c, f in candidate.corners.items() if c in target.slow_corners}
         delay = max((slow or {c: f["delay_ns"] for c, f in candidate.corners.items()}).values())
         delay = min(delay, target.stop_ns)
     else:

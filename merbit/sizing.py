@@ -1,7 +1,6 @@
 """Outputs of merbit size: the sizes file, the report in doc/ and the plot of the front."""
 
 import dataclasses
-import math
 from pathlib import Path
 
 import matplotlib
@@ -9,6 +8,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from merbit.check import _number  # noqa: E402
+from merbit.estimate import spread, worst  # noqa: E402
 from merbit.search import DELAY, MARGINS, VARIABLES, constraint_names, figure_corners, front  # noqa: E402
 
 # the first constraints are those of stage 1, one for each margin and one for the read delay
@@ -35,14 +36,6 @@ def _size(value):
     """A size in um as a TOML float with no trailing zeros: 0.3, 0.145, 1.0."""
     text = f"{value:.3f}".rstrip("0")
     return text + "0" if text.endswith(".") else text
-
-
-def _number(value, digits=4):
-    if value is None:
-        return "-"
-    if isinstance(value, float) and math.isinf(value):
-        return "inf" if value > 0 else "-inf"
-    return f"{value:.{digits}g}"
 
 
 def _table(header, lines):
@@ -166,13 +159,10 @@ def markdown(outcome, chosen, start, report, info):
             values = chosen.samples.get((figure, where))
             if not values:
                 continue
-            ordered = list(values.values())
-            mean = sum(ordered) / len(ordered)
-            sigma = math.sqrt(sum((v - mean) ** 2 for v in ordered) / (len(ordered) - 1))
-            seed = min(values, key=values.get)
-            lines.append((LABELS[figure], where, len(ordered), f"{mean:.1f}", f"{sigma:.2f}",
-                          _number(mean / sigma if sigma else math.inf), _number(chosen.bounds[(figure, where)]),
-                          f"{values[seed]:.1f} (seed {seed})"))
+            s = spread(values.values(), f"{figure} at {where}")
+            seed, least = worst(values, "min", f"{figure} at {where}")
+            lines.append((LABELS[figure], where, s.count, f"{s.mean:.1f}", f"{s.sigma:.2f}",
+                          _number(s.mu_sigma), _number(chosen.bounds[(figure, where)]), f"{least:.1f} (seed {seed})"))
     text += _table(("Figure (mV)", "Corner", "n", "Mean", "Sigma", "mu/sigma", "90 % lower bound",
                     "Least sample"), lines)
 

@@ -5,7 +5,7 @@ import math
 
 import pytest
 
-from merbit import decks, ratios, run
+from merbit import decks, ratios, run, search
 from merbit.design import DEVICES, GRID, PAIRS, Device
 from merbit.run import Runner, RunError
 from merbit.spec import load_spec
@@ -211,5 +211,5 @@ def test_start_point_on_a_small_grid(runner):
 
 def test_start_point_without_a_passing_candidate_raises(runner):
     with pytest.raises(ratios.RatiosError, match="no T1/T2 candidate"):
-        ratios.start_point(SPEC, runner, corners=["sf_cold"], guard_mv=500, access_widths=(0.30,),
+        ratios.start_point(SPEC, runner, corners=["sf_cold"], settings=search.Settings(margin_guard_mv=500), access_widths=(0.30,),
                            access_lengths=(0.16,), read_widths=(0.30,))

@@ -267,3 +267,20 @@ def test_a_cell_the_search_cannot_express_is_refused():
     devices["T6"] = devices["T6"].__class__("T6", "nmos", devices["T6"].w, 0.2)
     with pytest.raises(search.SearchError, match="T4"):
         search.variables_of(devices)
+
+
+def test_mu_sigma_target_is_the_inverse_of_the_rows_bound(tmp_path):
+    assert search.mu_sigma_target(SPEC) == pytest.approx(4.0)
+    text = (ROOT / "signoff" / "sram8t.limits.toml").read_text().replace('statistic = "sigma/mean"\n', "")
+    text = text.replace("samples = 40\n", "")
+    limits = tmp_path / "limits.toml"
+    limits.write_text(text)
+    with pytest.raises(search.SearchError, match="sigma/mean"):
+        search.mu_sigma_target(load_spec(limits))
+
+
+def test_delay_objective_is_read_at_the_ss_process_corners():
+    assert TARGET.slow_corners == ("ss_cold", "ss_hot")
+    candidate = made_up(delay_at_ss_cold=1.7)
+    candidate.corners["sf_cold"]["delay_ns"] = 1.75
+    assert search.judge(candidate, TARGET).objectives[1] == pytest.approx(1.7)
