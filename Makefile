@@ -43,6 +43,7 @@ cells: venv
 
 layouts: venv
 	$(PYTHON) layout/bitcell.py --design design/sram8t.toml --out build/gds
+	$(PYTHON) layout/array.py --design design/sram8t.toml --out build/gds
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws sram8t_cell and the mirrored tile sram8t_array_2x2 from design/sram8t.toml."""
+"""Draws sram8t_cell, its dummy and strap cells and the mirrored tile sram8t_array_2x2 from design/sram8t.toml."""
 
 import argparse
 import sys
@@ -47,6 +47,8 @@ ACTIV_SPACE = 210        # Act.b
 M1_SPACE = 180           # M1.b
 M1_END = 50              # M1.c1
 VIA = 190                # V1.a, Vn.a
+VIA_SPACE = 220          # V1.b
+MAGIC_VIA_GAP = 230      # above the gap that Magic's GDS input closes between cuts
 M2_SPACE = 210           # Mn.b
 NWELL_NPLUS = 310        # NW.d
 NWELL_PPLUS = 310        # NW.c
@@ -54,6 +56,11 @@ NWELL_TIE = 240          # NW.e
 PSD_PPLUS_NWELL = 180    # pSD.c
 PSD_PGATE = 300          # pSD.i
 PSD_NGATE = 300          # pSD.j
+PSD_NPLUS = 180          # pSD.d
+NWELL_PTAP = 240         # NW.f
+M1_WIDE_SPACE = 220      # M1.e
+VIA_END = 50             # V1.c1
+VIA_SIDE = 10            # V1.c
 
 PAD = CONT + 2 * CONT_ACTIV          # square Activ or poly around one contact
 EDGE = ACTIV_SPACE // 2              # Activ kept this far inside the pitch, so mirrors keep Act.b
@@ -115,9 +122,15 @@ class Bitcell:
         self.x = x
 
         # metal 2 tracks of the bit lines, pushed away from the word-line via stacks
-        self.wbl_x = x["c0"] - 50
+        # Magic reads Via1 cuts up to V1.b apart as one contact, so the WBL via stays clear of its mirror image
+        self.wbl_x = max(x["c0"] - 50, VIA // 2 + MAGIC_VIA_GAP // 2)
         self.wblb_x = x["c4"] + 50
         self.rbl_x = x["c5"]
+
+        # word-line via stacks, clear of the bit lines
+        self.wwl_vias = (self.wbl_x + BIT_LINE // 2 + M2_SPACE + 5 + VIA // 2,
+                         self.wblb_x - BIT_LINE // 2 - M2_SPACE - 5 - VIA // 2)
+        self.rwl_via = self.rbl_x + BIT_LINE // 2 + M2_SPACE + 5 + VIA // 2
 
         # rows from the bottom: VSS rail, word-line contacts, NMOS, cross-coupling, PMOS, VDD rail
         self.word_y = 460
@@ -137,7 +150,9 @@ class Bitcell:
         self.ybp = self.qb_y + CONT // 2 + M1_SPACE + M1_END - (PAD // 2 - CONT // 2)
         self.cy_p = self.ybp + PAD // 2
         self.ytp = self.ybp + max(t["T3"].w, PAD)
-        self.height = max(self.cy_p + CONT // 2 + M1_END + M1_SPACE + RAIL, self.ytp + NWELL_PPLUS)
+        height = max(self.cy_p + CONT // 2 + M1_END + M1_SPACE + RAIL, self.ytp + NWELL_PPLUS)
+        # a multiple of 20 nm keeps the half-height strap row and its band centres on the 5 nm grid
+        self.height = -(-height // 20) * 20
         self.read_y = self.word_y + WORD_LINE + M2_SPACE
         self.nwell_y = (self.ytn + NWELL_NPLUS + self.ybp - NWELL_PPLUS) // 2
         self.psd_y = self.ybp - PSD_PGATE - 20
@@ -145,6 +160,8 @@ class Bitcell:
             raise GeometryError("the NWell edge cannot keep NW.c and NW.d between the NMOS and PMOS rows")
         if self.psd_y < self.q_poly_y + max(t["T7"].l, t["T6"].l):
             raise GeometryError("the PMOS implant would overlap the Q poly run to T7")
+        self.psd_left = min(x["c1"] - PAD // 2 - PSD_PPLUS_NWELL, x["g2"] - t["T3"].l // 2 - PSD_PGATE)
+        self.psd_right = max(x["c3"] + PAD // 2 + PSD_PPLUS_NWELL, x["g3"] + t["T5"].l // 2 + PSD_PGATE)
 
 
 def box(shapes, x0, y0, x1, y1):
@@ -244,9 +261,7 @@ def draw_cell(layout, sizes):
 
     # wells and implant
     box(S["NWell"], 0, g.nwell_y, W, H)
-    psd_left = min(x["c1"] - PAD // 2 - PSD_PPLUS_NWELL, x["g2"] - t["T3"].l // 2 - PSD_PGATE)
-    psd_right = max(x["c3"] + PAD // 2 + PSD_PPLUS_NWELL, x["g3"] + t["T5"].l // 2 + PSD_PGATE)
-    box(S["pSD"], psd_left, g.psd_y, psd_right, H)
+    box(S["pSD"], g.psd_left, g.psd_y, g.psd_right, H)
 
     def word_bar(contact_x, via_x):
         """Metal1 from a word-line contact to its via, lengthened away from the via for M1.d."""
@@ -263,8 +278,7 @@ def draw_cell(layout, sizes):
     # write word line: poly pads below the strip, jog on Metal1 to a via stack clear of the bit lines
     wy = g.word_y
     m2_pad = 485
-    left_via = g.wbl_x + BIT_LINE // 2 + M2_SPACE + 5 + VIA // 2
-    right_via = g.wblb_x - BIT_LINE // 2 - M2_SPACE - 5 - VIA // 2
+    left_via, right_via = g.wwl_vias
     for gate, device, via_x, side in (("g1", "T1", left_via, 1), ("g4", "T2", right_via, -1)):
         gx = x[gate]
         centred(S["GatPoly"], gx, wy, PAD, PAD)
@@ -284,7 +298,7 @@ def draw_cell(layout, sizes):
     box(S["GatPoly"], gx - l8 // 2, wy, pad_x1, yn0 + t["T8"].w + ENDCAP)
     rwl_contact = pad_x1 - PAD // 2
     contact(rwl_contact, wy)
-    read_via = g.rbl_x + BIT_LINE // 2 + M2_SPACE + 5 + VIA // 2
+    read_via = g.rwl_via
     _, bar_end = word_bar(rwl_contact, read_via)
     if bar_end + M1_SPACE > x["c7"] - CONT // 2:
         raise GeometryError("the RWL bar runs into the VSS contact of T7")
@@ -396,6 +410,88 @@ def draw_array(layout, cell, geometry, rows, columns):
     label(S, "VDD", "Metal1", W // 2, H - RAIL // 2)
     label(S, "VSS", "Metal1", W // 2, RAIL // 2)
     return top
+
+
+def draw_dummy(layout, cell, geometry, ties):
+    """A bitcell of the dummy ring that ties its own lines: "bit" lines to VDD, "word" lines to VSS, or both."""
+    name = {"bit": "sram8t_dummy_col", "word": "sram8t_dummy_row", "both": "sram8t_dummy_corner"}[ties]
+    dummy = layout.create_cell(name)
+    dummy.insert(db.CellInstArray(cell.cell_index(), db.Trans()))
+    S = {n: dummy.shapes(layout.layer(*spec)) for n, spec in LAYERS.items()}
+    g = geometry
+    W, H = g.width, g.height
+    box(S["prBoundary"], 0, 0, W, H)
+
+    # bit lines drop onto the VDD rail through a Via1 on a Metal1 pad, half a via space from the edge
+    # so that the mirrored dummy above keeps V1.b
+    if ties in ("bit", "both"):
+        via_y = H - VIA_SPACE // 2 - VIA // 2
+        for track in (g.wbl_x, g.wblb_x, g.rbl_x):
+            centred(S["Via1"], track, via_y, VIA, VIA)
+            box(S["Metal1"], track - VIA // 2 - VIA_SIDE, via_y - VIA // 2 - VIA_END, track + VIA // 2 + VIA_SIDE, H)
+
+    # word-line bars reach down to the VSS rail beside their via stacks
+    if ties in ("word", "both"):
+        for via_x in (g.wwl_vias[0], g.rwl_via):
+            box(S["Metal1"], via_x - 100, RAIL, via_x + 100, g.word_y - BAR // 2)
+    return dummy
+
+
+STRAP_PSD = 30           # pSD.c1
+STRAP_TIES_PTAP = 6
+STRAP_TIES_NTAP = 5
+
+
+def strap_bands(height):
+    """Metal1 supply bands of an unflipped strap cell, (bottom, top) from its VSS edge."""
+    vss_top = EDGE + PAD + VIA_SIDE + 5
+    return {"VSS": (0, vss_top), "VDD": (vss_top + M1_WIDE_SPACE, height)}
+
+
+def draw_strap(layout, geometry):
+    """Half-height row cell with a substrate tie and VSS band at y = 0 and an NWell tie and VDD band above it.
+
+    It abuts the VSS edge of a bitcell below and the VDD edge of one above, and keeps the bit-line tracks.
+    """
+    g = geometry
+    W, H = g.width, g.height // 2
+    strap = layout.create_cell("sram8t_strap")
+    S = {n: strap.shapes(layout.layer(*spec)) for n, spec in LAYERS.items()}
+    box(S["prBoundary"], 0, 0, W, H)
+
+    ptap_top = EDGE + PAD
+    nwell_bottom = ptap_top + NWELL_PTAP
+    ntap_bottom = nwell_bottom + NWELL_TIE
+    ntap_top = ntap_bottom + PAD
+    bands = strap_bands(H)
+    vss_top = bands["VSS"][1]
+    vdd_bottom = bands["VDD"][0]
+    if ntap_top + STRAP_PSD > H:
+        raise GeometryError(f"the strap row needs {ntap_top + STRAP_PSD} nm but half the cell height is {H} nm")
+    if vdd_bottom > ntap_bottom + CONT_ACTIV - M1_END:
+        raise GeometryError("the VDD band of the strap row does not cover its NWell-tie contacts")
+
+    def contacts(y, x0, x1, count):
+        step = (x1 - x0) / (count - 1)
+        for k in range(count):
+            centred(S["Cont"], int(round((x0 + k * step) / 5)) * 5, y, CONT, CONT)
+
+    # substrate tie and VSS band
+    box(S["Activ"], EDGE, EDGE, W - EDGE, ptap_top)
+    box(S["pSD"], 0, 0, W, ptap_top + STRAP_PSD)
+    contacts(EDGE + PAD // 2, EDGE + PAD // 2, W - EDGE - PAD // 2, STRAP_TIES_PTAP)
+    box(S["Metal1"], 0, 0, W, vss_top)
+
+    # NWell tie and VDD band; the tie keeps NW.e inside the cell so an array edge needs no extra well
+    box(S["NWell"], 0, nwell_bottom, W, H)
+    box(S["Activ"], NWELL_TIE, ntap_bottom, W - NWELL_TIE, ntap_top)
+    contacts(ntap_bottom + PAD // 2, NWELL_TIE + PAD // 2, W - NWELL_TIE - PAD // 2, STRAP_TIES_NTAP)
+    box(S["Metal1"], 0, vdd_bottom, W, H)
+
+    # bit lines run through
+    for track in (g.wbl_x, g.wblb_x, g.rbl_x):
+        box(S["Metal2"], track - BIT_LINE // 2, 0, track + BIT_LINE // 2, H)
+    return strap
 
 
 def bounding_box_um2(cell):
