@@ -12,9 +12,9 @@ SHELL := /bin/bash
 # test runs its steps in order, each on the output of the one before
 .NOTPARALLEL:
 
-.PHONY: test size size-0v65 venv cells layouts pytest check signoff crosscheck check-estimate mc1000 perf clean
+.PHONY: test size size-0v65 venv cells layouts straps pytest check signoff crosscheck check-estimate mc1000 perf clean
 
-test: cells layouts pytest check signoff crosscheck
+test: cells layouts straps pytest check signoff crosscheck
 
 # The environment is rebuilt when requirements.txt or pyproject.toml change. A hash is kept
 # instead of a time stamp because signoff runs its faults in a copy whose times may differ.
@@ -44,6 +44,11 @@ cells: venv
 layouts: venv
 	$(PYTHON) layout/bitcell.py --design design/sram8t.toml --out build/gds
 	$(PYTHON) layout/array.py --design design/sram8t.toml --out build/gds
+
+# the one layout check of our own; DRC, LVS and extraction are signoff's
+straps: venv
+	$(PYTHON) layout/checks/straps.py build/gds/sram8t_array_8x8.gds
+	$(PYTHON) layout/checks/straps.py build/gds/sram8t_array_16x16.gds
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests

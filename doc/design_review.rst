@@ -2,8 +2,8 @@ Design review
 =============
 
 The table keeps every failing case found in the reviews of the plan, with what was done about it
-and the test or run that covers it. "This block" means the bitcell and its 2x2 tile, which are
-built and signed off in CI. A case whose part is not built yet names the block that will cover it
+and the test or run that covers it. "This block" means the bitcell, its 2x2 tile and the 8x8 and
+16x16 arrays, which are built and signed off in CI. A case whose part is not built yet names the block that will cover it
 and stands in ``signoff/pending`` until then.
 
 Review of the plan
@@ -33,8 +33,9 @@ Review of the plan
      - high
      - A dummy ties only its own lines (columns their bit lines, rows their word lines, corners
        both), so every core line carries 18 cells.
-     - Later block: lvs of ``sram8t_array_8x8`` and ``sram8t_array_16x16`` and the RBL load of
-       the read bench (pending).
+     - This block: lvs of ``sram8t_array_8x8`` and ``sram8t_array_16x16``, and
+       ``tests/test_arrays.py`` on the typed netlists. Later block: the RBL load of the read bench
+       (pending).
    * - 3
      - With T7's gate on QB the read data comes out inverted on every bit.
      - high
@@ -341,3 +342,54 @@ One reviewer who had no part in the change read the diffs of ``merbit/search.py`
      - The status names the count; the pick is written to the sizes file only after the check
        passes; the include loop is an error; the reason names the slow pull-ups.
      - ``tests/test_check.py``, ``tests/test_spec.py``, ``doc/sizing.md``.
+
+Cases found while building the arrays
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 34
+     - Magic's GDS input closes gaps of up to 220 nm between Via1 cuts, so the WBL vias of two
+       mirrored columns, exactly V1.b apart, became one contact and shorted WBL0 to WBL1 in LVS.
+       The 2x2 tile never puts two WBL sides together.
+     - high
+     - The WBL track sits 5 nm further in, so the two cuts are 230 nm apart.
+     - lvs of both arrays in ``signoff run``.
+   * - 35
+     - A strap row at the array edge leaves its NWell 0.595 um wide (NW.a) and its NWell tie
+       55 nm from the well edge (NW.e).
+     - medium
+     - The dummy rows lie outside the strap rows, so every strap meets bitcells on both sides.
+     - drc of both arrays; ``tests/test_arrays.py`` (row plan).
+   * - 36
+     - The bit-line ties of two mirrored dummy-column cells put their Via1 cuts 20 nm apart across
+       the VDD rail (V1.b), and the WBLB and RBL tie pads 170 nm apart (M1.b).
+     - medium
+     - The cut sits 110 nm inside the cell edge, and the pads take their V1.c1 endcap along the
+       bit line.
+     - drc of both arrays.
+   * - 37
+     - An outer rail drawn as wide as its via pad left a 100 nm notch beside the tie pad of the
+       corner dummy (M1.b).
+     - low
+     - The outer rail keeps the width of the cell rail, and its via sits on a track of its own.
+     - drc of ``sram8t_array_16x16``.
+   * - 38
+     - laygo2's GDS writer drops instance transforms, so its array would come out unmirrored.
+     - high
+     - The export step writes the laygo2 design through klayout.db.
+     - lvs of both arrays.
+   * - 39
+     - Own checks of LU.b and of the wide-metal spacing were planned (pending rows
+       ``merbit:check:lu_b`` and ``merbit:check:wide_space``).
+     - low
+     - Dropped. The kit's DRC deck that ``signoff`` runs executes LU.a, LU.b and M1.e to M5.i on
+       every listed cell, as its DRC log shows, so an own check would repeat a sign-off check.
+     - drc of every cell in ``signoff run``.

@@ -251,8 +251,7 @@ def test_unjudgeable_input_is_an_error(tmp_path, capsys, make, message):
 
 @pytest.fixture
 def built():
-    if not (BUILT / "sram8t_array_16x16.gds").exists():
-        pytest.skip("run make layouts first")
+    assert (BUILT / "sram8t_array_16x16.gds").is_file(), "run make layouts first"
     return BUILT
 
 

@@ -1,14 +1,13 @@
 """laygo2 technology for IHP SG13G2: layers, the memory cells as templates, and the grids they sit on."""
 
 import importlib.util
-import sys
 from pathlib import Path
 
 import klayout.db as db
 import numpy as np
 from laygo2.object.database import GridLibrary, TemplateLibrary
 from laygo2.object.grid import CircularMapping, CircularMappingArray, OneDimGrid, PlacementGrid, RoutingGrid
-from laygo2.object.physical import Instance, Pin, Rect
+from laygo2.object.physical import Pin
 from laygo2.object.template import NativeInstanceTemplate
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -79,7 +78,7 @@ def _via_cell(layout, name, cut, lower, upper):
     return cell
 
 
-def _template(layout, cell):
+def wrap(layout, cell):
     """NativeInstanceTemplate of a drawn cell: its prBoundary as bbox and its labelled pins."""
     extent = db.Region(cell.shapes(layout.layer(*LAYERS[("prBoundary", "boundary")]))).bbox()
     pins = {}
@@ -116,7 +115,7 @@ def load_templates(design=DESIGN):
     }
     templates = Templates(layout, geometry)
     for name, drawn in cells.items():
-        templates[name] = _template(layout, drawn)
+        templates[name] = wrap(layout, drawn)
     return templates
 
 
