@@ -1,10 +1,11 @@
 # Merbit
 
 Merbit sizes an 8T SRAM bitcell on IHP SG13G2 and proves the chosen sizes on laid-out blocks. The
-sizes live in `design/sram8t.toml`. From that one file we type out the cell's schematic, draw its
-layout with our own generator, and hand both to `signoff`, which runs the kit's DRC, LVS and the
-benches at every corner of the specification in `signoff/sram8t.limits.toml`. Only the kit's
-`sg13_lv_nmos` and `sg13_lv_pmos` devices are used.
+sizes live in `design/sram8t.toml`. From that one file we type out the schematics of the cell and
+its 8x8 and 16x16 arrays, draw their layouts with our own generators (the arrays placed and routed
+with laygo2), and hand both to `signoff`, which runs the kit's DRC, LVS and the benches at every
+corner of the specification in `signoff/sram8t.limits.toml`. Only the kit's `sg13_lv_nmos` and
+`sg13_lv_pmos` devices are used.
 
 ## Getting started
 
@@ -31,6 +32,7 @@ Other targets:
 | --- | --- |
 | `make check` | Merbit simulates the committed sizes at every corner and with mismatch, figures in `build/merbit/check.json` |
 | `make cells layouts` | types the schematics and draws the layouts from `design/sram8t.toml` |
+| `make straps` | the strap-row check on both arrays (`layout/checks/straps.py`), part of `make test` |
 | `make signoff` | runs `signoff run signoff/sram8t.toml`, output in `build/signoff.out` |
 | `make crosscheck` | compares Merbit's sigma/mean with signoff's, after both have run |
 | `make check-estimate` | the estimator's tests alone |
@@ -47,12 +49,14 @@ Other targets:
 
 `signoff` is a tool the project needs but does not contain. It is installed on the machine, as are
 ngspice, Magic, Netgen and KLayout, and `make signoff` fails when it is missing. The run reads
-`signoff/sram8t.toml` and writes its output to `build/signoff.out`. The cell is signed off only
-when the last line is `SIGNOFF PASS`. A last line of `SIGNOFF OPEN` means that every check that
+`signoff/sram8t.toml` and writes its output to `build/signoff.out`. The blocks are signed off
+only when the last line is `SIGNOFF PASS`. A last line of `SIGNOFF OPEN` means that every check that
 failed is listed in `signoff/pending`, with the reason it is not met yet, and it is not a sign-off.
 
 We write no DRC or LVS runner of our own, because `signoff` runs the kit's KLayout DRC deck and
-does LVS with Magic and Netgen.
+does LVS with Magic and Netgen. Our one layout check is the strap-row check of the arrays. For a
+second extraction we use klayout-pex, which installs only on Python 3.12 and is not part of CI
+(`tools/kpex/README.md`).
 
 ## Packages
 
@@ -67,10 +71,11 @@ installation, which needs `g++`.
 | `merbit/` | the sizing tool: limits reader, ngspice decks and batch runner, margins, estimator, ratio equations, search, `merbit check` and `merbit size` |
 | `design/` | chosen sizes, `sram8t.toml`, written by `merbit size` |
 | `cells/` | schematics typed out from `design/`, with the script and template that type them |
-| `layout/` | layout generators, `bitcell.py` for the cell and the 2x2 array |
+| `layout/` | layout generators: `bitcell.py` for the cell, its dummy and strap cells and the 2x2 tile, `array.py` for the 8x8 and 16x16 arrays, `sg13g2/` the laygo2 technology, `checks/straps.py` the strap-row check |
 | `tests/` | pytest unit tests, `cases/` with the hand-written benches that `signoff` runs, `faults/` with planted faults |
 | `signoff/` | sign-off configuration, the copied limits and `pending` |
-| `doc/` | sizing notes (`sizing.md`) and the search's report (`sizing_report.md`), cell layout (`bitcell.md`), periphery rules (`macro.md`), review table (`design_review.rst`), run times (`run_report.md`), Merbit's evaluation (`check.md`, `mc1000.md`) |
+| `doc/` | sizing notes (`sizing.md`) and the search's report (`sizing_report.md`), cell layout (`bitcell.md`), arrays (`arrays.md`), periphery rules (`macro.md`), review table (`design_review.rst`), run times (`run_report.md`), Merbit's evaluation (`check.md`, `mc1000.md`) |
+| `tools/kpex/` | scripts for the klayout-pex extraction used in `doc/arrays.md` |
 | `.ci/run` | the CI script |
 
 Everything built goes to `build/` (`build/gds/` for layouts) and is never committed. The schematics

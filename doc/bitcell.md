@@ -3,7 +3,8 @@
 `layout/bitcell.py` draws `sram8t_cell` from `design/sram8t.toml` with klayout.db, so a new sizing
 gives a new layout without hand edits. The same run places four cells as the mirrored tile
 `sram8t_array_2x2`, which `signoff` checks with DRC and LVS to prove that the cell tiles. Both
-land in `build/gds/` (`make layouts`).
+land in `build/gds/` (`make layouts`). The file also draws the three dummy cells and the strap cell
+from which `layout/array.py` builds the 8x8 and 16x16 arrays (`doc/arrays.md`).
 
 ## Floor plan
 
