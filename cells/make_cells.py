@@ -57,7 +57,8 @@ def ring_array_netlist(rows, columns):
     """Core of rows x columns inside a ring of dummy cells, as layout/array.py draws it.
 
     A dummy column ties its own bit lines to VDD and a dummy row its own word lines to VSS, so every
-    core line carries rows + 2 or columns + 2 cells and none is tied to a rail.
+    core line carries rows + 2 or columns + 2 cells and none is tied to a rail. Every dummy has QB on
+    VDD, so it holds Q = 0.
     """
     name = f"sram8t_array_{rows}x{columns}"
     ports = []
@@ -81,7 +82,8 @@ def ring_array_netlist(rows, columns):
             dummy_column = j in (0, columns + 1)
             bit = ("VDD", "VDD", "VDD") if dummy_column else (f"WBL{j - 1}", f"WBLB{j - 1}", f"RBL{j - 1}")
             cell = f"{row}{column}"
-            lines.append(f"X{cell} {word[0]} {bit[0]} {bit[1]} {word[1]} {bit[2]} q_{cell} qb_{cell} VDD VSS sram8t_cell")
+            qb = "VDD" if dummy_row or dummy_column else f"qb_{cell}"
+            lines.append(f"X{cell} {word[0]} {bit[0]} {bit[1]} {word[1]} {bit[2]} q_{cell} {qb} VDD VSS sram8t_cell")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 

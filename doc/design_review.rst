@@ -393,3 +393,81 @@ Cases found while building the arrays
      - Dropped. The kit's DRC deck that ``signoff`` runs executes LU.a, LU.b and M1.e to M5.i on
        every listed cell, as its DRC log shows, so an own check would repeat a sign-off check.
      - drc of every cell in ``signoff run``.
+
+Review of the arrays
+--------------------
+
+One reviewer who had no part in the change read the diffs of ``layout/``, ``cells/make_cells.py``,
+the typed array netlists, ``tests/test_arrays.py``, ``tests/test_straps.py``, the two layout faults,
+``signoff/``, the Makefile and ``tools/kpex/``, drew 8x8 arrays for 200 random legal sizings and
+16x16 arrays for 26 more, and checked them with klayout.db (spacing, Via1 gaps, the 5 nm grid,
+connectivity from the top-cell labels). No kit DRC or LVS was run on those sizings. ``merbit/``
+beyond its area calls, ``tools/kpex`` runs and the extraction logs were not read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 40
+     - A gate length of an odd multiple of 5 nm (0.145 um, as in the 0.65 V pick) drew edges off
+       the 5 nm grid and put the T8 and T7 gates 179 nm apart (Gat.b), with no error.
+     - high
+     - Each gate has a left half on the grid and a right half that takes the extra 5 nm; the NWell
+       edge and the labels are snapped to the grid too.
+     - ``tests/test_layout.py`` (odd lengths: every vertex on the grid, the T8 to T7 gap).
+   * - 41
+     - Rounding the cell height up to 20 nm changes the area of other sizings by up to 0.07 um2, so
+       the committed sizing reports no longer match what the generator draws for their other rows.
+     - medium
+     - The rounding stays, because the half-height strap row and the centres of its supply bands
+       must lie on the grid. The committed sizes are unchanged. ``doc/sizing.md`` says so.
+     - Reading; ``signoff run`` area of ``sram8t_cell`` (10.49 um2).
+   * - 42
+     - ``README.md`` and ``doc/bitcell.md`` named ``doc/arrays.md`` before it was written.
+     - medium
+     - ``doc/arrays.md`` is written.
+     - Reading.
+   * - 43
+     - The bit-line pins sat at the bottom next to row 0, while the plan puts row 0 far from the
+       precharge.
+     - medium
+     - The bit-line pins are on the top edge, so row 0 is the row farthest from them.
+     - ``tests/test_arrays.py`` (pins at their edges).
+   * - 44
+     - The dummies had no defined state: a dummy holding Q = 1 in a dummy column draws current from
+       VDD on every read, and a leakage operating point could settle anywhere.
+     - medium
+     - Every dummy ties its QB strap to the VDD rail, so it holds Q = 0 and its read stack is off.
+     - lvs of both arrays; ``tests/test_arrays.py`` (typed netlist).
+   * - 45
+     - ``layout/array.py``, run as a script, hides the standard ``array`` module from any package
+       that imports it.
+     - low
+     - The script drops its own folder from the module path and imports the technology from the
+       project's root. The name stays, as the plan gives it.
+     - Reading.
+   * - 46
+     - Two tests restated the generator's own rules. A new test that compares the prBoundary with
+       the bounding box then found the arrays' prBoundary half a row short at the top.
+     - medium
+     - The prBoundary reaches the top of the last dummy row. Drawing errors of the strap cell are
+       left to drc and lvs in ``signoff``.
+     - ``tests/test_arrays.py`` (bounding box and prBoundary).
+   * - 47
+     - The strap check counts core rows by their ``WWL<n>`` labels only, so a row that lost its
+       label would not be counted, and it asks for one NWell tie of any size.
+     - low
+     - Not mended. A missing label fails lvs of the array, which ``signoff`` runs. Rule names in
+       the strap cell's comments were corrected and dead code removed.
+     - Listed weakness.
+   * - 48
+     - ``rbl_via_open.patch`` found its via by exact centre and would erase nothing after a change
+       of geometry, which would read as a fault not caught.
+     - low
+     - The patch stops with an error unless it erases exactly one cut.
+     - ``signoff run`` faults.

@@ -10,11 +10,14 @@ import klayout.db as db
 from laygo2.object.database import Design
 from laygo2.object.physical import Rect
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "layout"))
+# This file's name hides the standard array module, which other packages import, so its own folder
+# leaves the path and the technology is imported from the project's root.
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path[:] = [entry for entry in sys.path if Path(entry or ".").resolve() != HERE]
 sys.path.insert(0, str(ROOT))
 
-import sg13g2  # noqa: E402
+from layout import sg13g2  # noqa: E402
 from merbit.design import DesignError  # noqa: E402
 
 SIZES = (8, 16)
@@ -144,10 +147,12 @@ def generate(rows, columns, templates, grids):
             design.route(grid=lines, mn=[a, b])
             stubs.append((f"{port}{row.index}", a, b))
 
-    # 5. pins: word lines at the left edge, bit lines at the bottom edge, supplies on the left spines
+    # 5. pins: word lines at the left edge, bit lines at the top edge, away from row 0, and the
+    # supplies on the left spines
     for pin, a, b in stubs:
         design.pin(name=pin, grid=lines, mn=[a, b], netname=pin)
-    pin_y = sorted(lines.hgrid.elements)[:2]
+    top_y = (plan[-1].unit + plan[-1].height) * row_height
+    pin_y = (top_y - row_height + max(lines.hgrid.elements), top_y)
     for column in range(1, columns + 1):
         base = column * width
         mirrored = column % 2 == 1
@@ -161,7 +166,6 @@ def generate(rows, columns, templates, grids):
         design.pin(name=net, grid=rails, mn=[rails.mn([x, ys[0]]), rails.mn([x, ys[1]])], netname=net)
 
     # 6. boundary and export
-    top_y = plan[-1].unit * row_height + row_height
     design.append(Rect(xy=[[-edge, 0], [right + edge, top_y]], layer=["prBoundary", "boundary"], name="boundary"))
     return design
 

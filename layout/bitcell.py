@@ -56,7 +56,6 @@ NWELL_TIE = 240          # NW.e
 PSD_PPLUS_NWELL = 180    # pSD.c
 PSD_PGATE = 300          # pSD.i
 PSD_NGATE = 300          # pSD.j
-PSD_NPLUS = 180          # pSD.d
 NWELL_PTAP = 240         # NW.f
 M1_WIDE_SPACE = 220      # M1.e
 VIA_END = 50             # V1.c1
@@ -87,10 +86,19 @@ class Transistor:
     l: int
 
     @property
+    def left(self):
+        """Gate centre to its left edge, on the 5 nm grid; an odd length puts the extra 5 nm on the right."""
+        return self.l // 10 * 5
+
+    @property
+    def right(self):
+        return self.l - self.left
+
+    @property
     def contact_gap(self):
         """Contact centre to gate centre; a narrow device needs a dog-bone Activ around its contacts."""
         gate_side = CONT_GATE if self.w >= PAD else POLY_ACTIV + CONT_ACTIV
-        return CONT // 2 + gate_side + self.l // 2
+        return CONT // 2 + gate_side + self.right
 
 
 class Bitcell:
@@ -116,14 +124,15 @@ class Bitcell:
         # read chain RBL|T8|T7|VSS, with no contact on the node between the gates
         x["c5"] = x["c4"] + PAD + ACTIV_SPACE
         x["g5"] = x["c5"] + t["T8"].contact_gap
-        x["g6"] = x["g5"] + t["T8"].l // 2 + POLY_SPACE + t["T7"].l // 2
+        x["g6"] = x["g5"] + t["T8"].right + POLY_SPACE + t["T7"].left
         x["c7"] = x["g6"] + t["T7"].contact_gap
         self.width = x["c7"] + PAD // 2 + EDGE
         self.x = x
 
         # metal 2 tracks of the bit lines, pushed away from the word-line via stacks
-        # Magic reads Via1 cuts up to V1.b apart as one contact, so the WBL via stays clear of its mirror image
-        self.wbl_x = max(x["c0"] - 50, VIA // 2 + MAGIC_VIA_GAP // 2)
+        # Magic reads Via1 cuts up to V1.b apart as one contact, so the WBL via keeps more than that
+        # from its mirror image in the next column
+        self.wbl_x = VIA // 2 + MAGIC_VIA_GAP // 2
         self.wblb_x = x["c4"] + 50
         self.rbl_x = x["c5"]
 
@@ -154,14 +163,14 @@ class Bitcell:
         # a multiple of 20 nm keeps the half-height strap row and its band centres on the 5 nm grid
         self.height = -(-height // 20) * 20
         self.read_y = self.word_y + WORD_LINE + M2_SPACE
-        self.nwell_y = (self.ytn + NWELL_NPLUS + self.ybp - NWELL_PPLUS) // 2
+        self.nwell_y = (self.ytn + NWELL_NPLUS + self.ybp - NWELL_PPLUS) // 10 * 5
         self.psd_y = self.ybp - PSD_PGATE - 20
         if not self.ytn + NWELL_NPLUS <= self.nwell_y <= self.ybp - NWELL_PPLUS:
             raise GeometryError("the NWell edge cannot keep NW.c and NW.d between the NMOS and PMOS rows")
         if self.psd_y < self.q_poly_y + max(t["T7"].l, t["T6"].l):
             raise GeometryError("the PMOS implant would overlap the Q poly run to T7")
-        self.psd_left = min(x["c1"] - PAD // 2 - PSD_PPLUS_NWELL, x["g2"] - t["T3"].l // 2 - PSD_PGATE)
-        self.psd_right = max(x["c3"] + PAD // 2 + PSD_PPLUS_NWELL, x["g3"] + t["T5"].l // 2 + PSD_PGATE)
+        self.psd_left = min(x["c1"] - PAD // 2 - PSD_PPLUS_NWELL, x["g2"] - t["T3"].left - PSD_PGATE)
+        self.psd_right = max(x["c3"] + PAD // 2 + PSD_PPLUS_NWELL, x["g3"] + t["T5"].right + PSD_PGATE)
 
 
 def box(shapes, x0, y0, x1, y1):
@@ -217,10 +226,8 @@ def draw_cell(layout, sizes):
     # a change of length steps the poly off Activ (Gat.f)
     step = g.ytn + POLY_ACTIV + 30
     for gate, lower, upper in (("g2", "T4", "T3"), ("g3", "T6", "T5")):
-        box(S["GatPoly"], x[gate] - t[lower].l // 2, yn0 - ENDCAP,
-            x[gate] + t[lower].l - t[lower].l // 2, step)
-        box(S["GatPoly"], x[gate] - t[upper].l // 2, step,
-            x[gate] + t[upper].l - t[upper].l // 2, ybp + wp + ENDCAP)
+        box(S["GatPoly"], x[gate] - t[lower].left, yn0 - ENDCAP, x[gate] + t[lower].right, step)
+        box(S["GatPoly"], x[gate] - t[upper].left, step, x[gate] + t[upper].right, ybp + wp + ENDCAP)
 
     # cross-coupling: Q line to the T5/T6 gate, QB line to the T3/T4 gate
     for gate, y in (("g3", g.q_y), ("g2", g.qb_y)):
@@ -234,9 +241,8 @@ def draw_cell(layout, sizes):
 
     # Q on poly to the T7 gate, above every NMOS endcap
     qy = g.q_poly_y
-    box(S["GatPoly"], x["g3"] - t["T6"].l // 2, qy, x["g6"] + t["T7"].l - t["T7"].l // 2, qy + t["T7"].l)
-    box(S["GatPoly"], x["g6"] - t["T7"].l // 2, yn0 - ENDCAP,
-        x["g6"] + t["T7"].l - t["T7"].l // 2, qy + t["T7"].l)
+    box(S["GatPoly"], x["g3"] - t["T6"].left, qy, x["g6"] + t["T7"].right, qy + t["T7"].l)
+    box(S["GatPoly"], x["g6"] - t["T7"].left, yn0 - ENDCAP, x["g6"] + t["T7"].right, qy + t["T7"].l)
 
     # ground and supply straps
     box(S["Metal1"], x["c2"] - CONT // 2, 0, x["c2"] + CONT // 2, cy_n + CONT // 2 + M1_END)
@@ -282,7 +288,7 @@ def draw_cell(layout, sizes):
     for gate, device, via_x, side in (("g1", "T1", left_via, 1), ("g4", "T2", right_via, -1)):
         gx = x[gate]
         centred(S["GatPoly"], gx, wy, PAD, PAD)
-        box(S["GatPoly"], gx - t[device].l // 2, wy, gx + t[device].l - t[device].l // 2, yn0 + t[device].w + ENDCAP)
+        box(S["GatPoly"], gx - t[device].left, wy, gx + t[device].right, yn0 + t[device].w + ENDCAP)
         contact(gx, wy)
         word_bar(gx, via_x)
         via_stack(via_x, wy)
@@ -292,10 +298,9 @@ def draw_cell(layout, sizes):
 
     # read word line: pad flush with the right edge of the T8 gate to keep Gat.b to T7
     gx = x["g5"]
-    l8 = t["T8"].l
-    pad_x1 = gx + l8 - l8 // 2
+    pad_x1 = gx + t["T8"].right
     box(S["GatPoly"], pad_x1 - PAD, wy - PAD // 2, pad_x1, wy + PAD // 2)
-    box(S["GatPoly"], gx - l8 // 2, wy, pad_x1, yn0 + t["T8"].w + ENDCAP)
+    box(S["GatPoly"], gx - t["T8"].left, wy, pad_x1, yn0 + t["T8"].w + ENDCAP)
     rwl_contact = pad_x1 - PAD // 2
     contact(rwl_contact, wy)
     read_via = g.rwl_via
@@ -334,6 +339,7 @@ def draw_cell(layout, sizes):
 
 
 def label(S, name, layer, lx, ly):
+    lx, ly = lx // 5 * 5, ly // 5 * 5
     S[layer + ".text"].insert(db.Text(name, db.Trans(lx, ly)))
     centred(S[layer + ".pin"], lx, ly, 100, 100)
 
@@ -347,12 +353,12 @@ def draw_chain(S, x, t, chain, yn0):
         right = last + PAD // 2
         if k > 0:
             prev_name, prev_device = gates[k - 1][1], gates[k - 1][2]
-            left = x[prev_name] + t[prev_device].l - t[prev_device].l // 2 + POLY_ACTIV
+            left = x[prev_name] + t[prev_device].right + POLY_ACTIV
             if t[prev_device].w >= t[device].w:
                 left = x[prev_name]
         if k < len(gates) - 1:
             next_name, next_device = gates[k + 1][1], gates[k + 1][2]
-            right = x[next_name] - t[next_device].l // 2 - POLY_ACTIV
+            right = x[next_name] - t[next_device].left - POLY_ACTIV
             if t[next_device].w >= t[device].w:
                 right = x[next_name]
         box(S["Activ"], left, yn0, right, yn0 + t[device].w)
@@ -413,7 +419,7 @@ def draw_array(layout, cell, geometry, rows, columns):
 
 
 def draw_dummy(layout, cell, geometry, ties):
-    """A bitcell of the dummy ring that ties its own lines: "bit" lines to VDD, "word" lines to VSS, or both."""
+    """A bitcell of the dummy ring holding Q = 0 that ties its own lines: "bit" lines to VDD, "word" lines to VSS, or both."""
     name = {"bit": "sram8t_dummy_col", "word": "sram8t_dummy_row", "both": "sram8t_dummy_corner"}[ties]
     dummy = layout.create_cell(name)
     dummy.insert(db.CellInstArray(cell.cell_index(), db.Trans()))
@@ -434,10 +440,14 @@ def draw_dummy(layout, cell, geometry, ties):
     if ties in ("word", "both"):
         for via_x in (g.wwl_vias[0], g.rwl_via):
             box(S["Metal1"], via_x - 100, RAIL, via_x + 100, g.word_y - BAR // 2)
+
+    # QB strap up to the VDD rail, so every dummy holds Q = 0 and its read stack stays off
+    c3 = g.x["c3"]
+    box(S["Metal1"], c3 - CONT // 2, g.cy_p, c3 + CONT // 2, H)
     return dummy
 
 
-STRAP_PSD = 30           # pSD.c1
+STRAP_PSD = 30           # pSD.c1 around the substrate tie, pSD.d1 from the NWell tie
 STRAP_TIES_PTAP = 6
 STRAP_TIES_NTAP = 5
 

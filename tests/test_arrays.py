@@ -16,7 +16,7 @@ def load(name, path):
     return module
 
 
-array = load("array", "layout/array.py")
+array = load("array_generator", "layout/array.py")
 sg13g2 = array.sg13g2
 
 
@@ -62,7 +62,9 @@ def test_bounding_box_is_pitch_times_count_plus_ring_and_straps(library, size):
     top = array.build(templates, grids, size, size)
     g = templates.geometry
     straps = 2 + (size - 1) // array.STRAP_SPACING
+    boundary = db.Region(top.shapes(templates.layout.layer(*sg13g2.LAYERS[("prBoundary", "boundary")]))).bbox()
     extent = top.bbox()
+    assert boundary == extent
     assert extent.width() == (size + 2) * g.width + 2 * sg13g2.EDGE_COLUMN
     assert extent.height() == (size + 2) * g.height + straps * (g.height // 2)
     assert extent.left == -sg13g2.EDGE_COLUMN and extent.bottom == 0
@@ -86,7 +88,7 @@ def test_every_port_is_labelled_once_at_an_edge(library, size):
         if port.startswith(("WWL", "RWL")):
             assert layer == "Metal3" and x < 0
         else:
-            assert layer == "Metal2" and y < templates.geometry.height // 2
+            assert layer == "Metal2" and y > extent.top - templates.geometry.height // 2
     assert all(len(places) == 1 for places in labels.values())
 
 
@@ -114,6 +116,7 @@ def test_netlist_ties_only_dummy_lines(make_cells, size):
         for port in ("WBL", "WBLB", "RBL"):
             assert (nets[port] == "VDD") == dummy_column
             assert nets[port] != "VSS"
+        assert (nets["QB"] == "VDD") == (dummy_row or dummy_column)
 
     # every core line carries its 16 core cells and the two dummies of the ring
     for index in range(size):

@@ -111,3 +111,28 @@ def test_signoff_area_is_generator_bounding_box(tmp_path):
     sizes = bitcell.load_sizes(ROOT / "design" / "sram8t.toml")
     geometry = bitcell.Bitcell(sizes)
     assert drawn == pytest.approx(geometry.width * geometry.height / 1e6, abs=1e-6)
+
+
+def test_odd_lengths_stay_on_the_grid(tmp_path):
+    """Lengths of an odd multiple of 5 nm must not put an edge between grid points or close Gat.b."""
+    sizes = bitcell.load_sizes(ROOT / "design" / "sram8t.toml")
+    odd = {name: (sizes[name].w, 0.145) for name in ("T1", "T2", "T7", "T8")}
+    odd["T3"] = odd["T5"] = (sizes["T3"].w, 0.135)
+    layout, cell, geometry = bitcell.build(bitcell.load_sizes(write_design(tmp_path, sizes_with(odd))))
+    for index in layout.layer_indexes():
+        for polygon in db.Region(cell.shapes(index)).each():
+            for point in polygon.each_point_hull():
+                assert point.x % 5 == 0 and point.y % 5 == 0, f"{layout.get_info(index)} at {point}"
+
+    # the T8 and T7 gates share an Activ with no contact between them
+    poly = db.Region(cell.shapes(layout.layer(*bitcell.LAYERS["GatPoly"]))).merged()
+    left = geometry.x["g5"] + geometry.t["T8"].right
+    right = geometry.x["g6"] - geometry.t["T7"].left
+    assert right - left >= bitcell.POLY_SPACE
+    assert poly.interacting(db.Region(db.Box(left + 1, geometry.yn0, right - 1, geometry.yn0 + 10))).is_empty()
+
+
+def write_design(tmp_path, text):
+    path = tmp_path / "sizes.toml"
+    path.write_text(text)
+    return path

@@ -191,9 +191,9 @@ def load_grids(templates):
         OneDimGrid(name="rail_y", scope=[0, row], elements=ys),
         "Metal2", "Metal1", via1, [spine_x[x] for x in xs], [rail_y[y] for y in ys])
 
-    # word lines on Metal3 where a cell puts them, bit lines on Metal2 at the cell's tracks
+    # word lines on Metal3 where a cell puts them and the row edges, bit lines on Metal2 at the cell's tracks
     word_y = {g.word_y, g.read_y, g.height - g.word_y, g.height - g.read_y}
-    line_y = sorted({y % row for y in word_y})
+    line_y = sorted({0} | {y % row for y in word_y})
     tracks = {g.wbl_x, g.wblb_x, g.rbl_x}
     line_x = sorted({0, EDGE_COLUMN % width, -EDGE_COLUMN % width} | tracks | {width - x for x in tracks})
     grids["lines_23"] = _routing(

@@ -218,6 +218,13 @@ pull-ups of the committed sizes, so it ended on a larger cell than a feasible po
 reach. The committed sizes stay as they are, because they hold every binding row and the 0.65 V
 rows in the smaller cell.
 
+Both reports were written before two changes to `layout/bitcell.py` made for the arrays. The cell
+height is now rounded up to 20 nm, so that the half-height strap row and its supply bands stay on
+the 5 nm grid, and a gate length of an odd multiple of 5 nm now puts its extra 5 nm on one side
+instead of drawing edges off the grid. The committed sizes draw the same 10.49 um2 cell as before.
+Other sizings can come out up to about 0.07 um2 larger, the 0.65 V pick among them (10.74 um2 with
+the present generator), so a new `make size` need not repeat the reports' fronts exactly.
+
 ## Run time
 
 | Run | Cores | Wall time | Runs per minute |
