@@ -29,7 +29,7 @@ For Magic's figures, run `signoff extract signoff/sram8t.toml sram8t_array_2x2` 
 
 ## What the figure is
 
-The script runs the 2.5D analytical engine (`--2.5D --mode CC`), which needs no field solver. It keeps every coupling capacitance, with one node per net, and uses kpex's own ihp-sg13g2 technology (`--pdk ihp_sg13g2`, the nominal scenario), whose coefficients come from the kit's Magic extraction table, with a sidewall halo of 8 µm. The total of a net is its capacitance to the substrate (the net `VSUBS` in the CSV) plus its coupling to every other net, each coupling counted on both of its nets; `net_caps.py --spice` sums Magic's netlist in the same way.
+The script runs the 2.5D analytical engine (`--2.5D --mode CC`), which needs no field solver. It keeps every coupling capacitance, with one node per net, and uses kpex's own ihp-sg13g2 technology (`--pdk ihp_sg13g2`, the nominal scenario), whose area and fringe coefficients agree with the kit's Magic extraction table while its sidewall fit does not (`doc/arrays.md`), with a sidewall halo of 8 µm. The total of a net is its capacitance to the substrate (the net `VSUBS` in the CSV) plus its coupling to every other net, each coupling counted on both of its nets; `net_caps.py --spice` sums Magic's netlist in the same way.
 
 Connectivity comes from kpex's bundled copy of the IHP KLayout LVS deck, run by the `klayout` on PATH, and compared only with a dummy schematic; `--schematic` supplies device names and port order and is not checked against the layout, so signoff's LVS stays the check of connectivity.
 

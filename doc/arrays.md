@@ -1,0 +1,203 @@
+# Arrays
+
+`layout/array.py` places and routes `sram8t_array_8x8` and `sram8t_array_16x16` with laygo2 on the
+grids of `layout/sg13g2/`. It uses the bitcell, three dummy cells and a strap cell, which
+`layout/bitcell.py` draws from `design/sram8t.toml`, and writes both arrays to `build/gds/`
+(`make layouts`). `cells/make_cells.py` types their schematics to the same plan, and `signoff`
+checks both arrays with DRC, LVS and extraction.
+
+## Construction
+
+From the bottom, an array has a dummy row, a strap row, the core rows in groups of at most eight
+with a strap row between two groups, a strap row and a dummy row. The 16x16 therefore has strap rows
+below row 0, between rows 7 and 8 and above row 15. A bitcell or strap cell drawn unflipped has VSS
+on its bottom edge, and each row is flipped when the edge below it is VDD, so that neighbouring rows
+share their rails. The dummy rows lie outside the strap rows because a strap row at the array edge
+would leave its NWell too narrow (NW.a) and its tie too close to the well edge (NW.e).
+
+Each row has one dummy column on either side of the core columns. Every other column is mirrored,
+so the WBL tracks of two columns meet at one column edge and their RBL tracks face each other across
+the next.
+
+| Cell | Placed in | Ties |
+| --- | --- | --- |
+| `sram8t_cell` | core rows, core columns | nothing |
+| `sram8t_dummy_col` | core rows, dummy columns | WBL, WBLB and RBL to VDD through a Via1 onto the VDD rail |
+| `sram8t_dummy_row` | dummy rows, core columns | WWL and RWL to VSS through Metal1 bars from their via stacks down to the VSS rail |
+| `sram8t_dummy_corner` | the four corners | both of the above |
+| `sram8t_strap` | strap rows, every column | a substrate tie under a VSS band on its VSS edge and an NWell tie under a VDD band, in half a cell height (1.24 um) |
+
+Every dummy also straps QB to the VDD rail, so it holds Q = 0 and its read stack stays off. A dummy
+ties only its own lines. A core bit line therefore runs through both dummy rows and carries
+rows + 2 cells, and a core word line runs through both dummy columns and carries columns + 2 cells.
+No core line is tied to a rail. The strap cell keeps the three bit-line tracks on Metal2, so the bit
+lines run unbroken from the bottom to the top of the array.
+
+The supplies leave the array sideways. Every Metal1 rail between two bitcell rows, the two outer
+rails and both bands of every strap row run out on Metal1 into an edge column 2.1 um wide on each
+side. There each net lands on its own Metal2 spine, 0.6 um wide, centred 0.5 um (VSS) or 1.4 um
+(VDD) from the outer edge, through one Via1 for each rail or band.
+
+The word and bit lines are the cells' own lines, so the array adds no routing over the core. Each
+core row's WWL and RWL continue on Metal3 through the left edge column to the array's edge.
+
+| Port | Layer | Where |
+| --- | --- | --- |
+| `WWL<r>`, `RWL<r>` | Metal3 | left edge, on the stub through the left edge column |
+| `WBL<c>`, `WBLB<c>`, `RBL<c>` | Metal2 | top edge, on the bit line in the top dummy row |
+| `VDD`, `VSS` | Metal2 | on the two spines of the left edge column |
+
+The port order is the one that `signoff/sram8t.toml` gives for each array. The prBoundary covers the
+array with both edge columns. laygo2's own GDS writer drops instance transforms, so
+`sg13g2.export` writes the design through klayout.db. `layout/checks/straps.py` (`make straps`)
+checks that strap rows close both ends of an array and come at least every eight core rows.
+
+## Measured figures
+
+Every figure below was taken on 2026-12-25 from commit 563b536, on the layouts that
+`layout/bitcell.py` and `layout/array.py` of that commit draw and on its schematics. The generator
+at 61b79c3 differs from 563b536 in three points. At 563b536 the bit-line pins were at the bottom
+edge, the dummies had no QB strap, and the prBoundary stopped 1.24 um below the top of the array.
+None of them changes a figure here. The area figure is the bounding box, which is unchanged, and a
+Magic extraction of the 16x16 of 61b79c3 (`signoff extract signoff/sram8t.toml sram8t_array_16x16`)
+gives the three capacitances of the last section within 0.01 fF.
+
+To run one array alone, `signoff` was given a configuration of its own with only that array and
+`sram8t_cell`. The cell must be listed, because `signoff` takes the `sram8t_cell` subcircuit that
+the array's schematic instantiates only from a listed cell. Without it, lvs stops with "the
+schematic of sram8t_array_8x8 has no .subckt sram8t_cell". The configuration needs no bench, spec
+or fault, and `signoff validate` accepts it. For the 16x16 it reads:
+
+```toml
+include = "signoff/sram8t.limits.toml"
+
+[library]
+cells = ["sram8t_cell", "sram8t_array_16x16"]
+layout = "build/timing/gds/{cell}.gds"
+schematic = "build/timing/src/cells/{cell}.spice"
+
+[[cell]]
+name = "sram8t_cell"
+ports = "WWL WBL WBLB RWL RBL Q QB VDD VSS"
+
+[[cell]]
+name = "sram8t_array_16x16"
+ports = "..."   # as in signoff/sram8t.toml
+```
+
+`build/timing/src` holds `git archive 563b536` of `layout/`, `design/`, `merbit/` and `cells/`,
+and `build/timing/gds` the layouts that its two generators wrote with `--out build/timing/gds`.
+These layouts are identical to the ones in `build/gds` at 563b536 (klayout.db `LayoutDiff`).
+
+### Area
+
+The areas are the figures `CELL.area_um2` of `signoff run build/timing/array_8x8.toml --only lvs`
+and `signoff run build/timing/array_16x16.toml --only lvs` (8 cores). The array efficiency is the
+area of the core cells (10.49 um2 each) over the array's area.
+
+| Block | Size | Area | Bits | Area per bit | Efficiency |
+| --- | --- | --- | --- | --- | --- |
+| `sram8t_cell` | 4.23 x 2.48 um | 10.49 um2 | 1 | 10.49 um2 | |
+| `sram8t_array_8x8` | 46.50 x 27.28 um | 1268.52 um2 | 64 | 19.82 um2 | 52.9 % |
+| `sram8t_array_16x16` | 80.34 x 48.36 um | 3885.24 um2 | 256 | 15.18 um2 | 69.1 % |
+
+The overhead is the same ring for both sizes. It adds a dummy cell on every side of the core, a
+2.1 um edge column on the left and on the right, and the strap rows of 1.24 um (three in the 16x16,
+two in the 8x8). The 16x16 core alone is 67.68 x 39.68 um.
+
+### Sign-off run times
+
+Each check was run alone, three times in a row, as `signoff run build/timing/array_8x8.toml --only
+drc` and so on, first on all 8 cores and then under `taskset -c 0,1`. The table gives the median of
+the `seconds` that `build/signoff/array_8x8/report.json` (or `array_16x16`) records for the check,
+and in brackets the median wall time of the whole command (`/usr/bin/time -f %e`). The times include
+`sram8t_cell`, and nothing was subtracted for it. Other jobs ran on the machine at times, so a run
+was kept only when the rest of the machine used less than 0.15 of a core during it, and a disturbed
+run was repeated.
+
+| Check | 8x8, 8 cores | 8x8, 2 cores | 16x16, 8 cores | 16x16, 2 cores |
+| --- | --- | --- | --- | --- |
+| drc | 6.5 s (7.1 s) | 9.6 s (10.2 s) | 9.8 s (10.7 s) | 13.6 s (14.4 s) |
+| lvs | 1.4 s (2.0 s) | 1.5 s (2.0 s) | 6.3 s (7.1 s) | 4.2 s (5.1 s) |
+| pex | 1.8 s (2.5 s) | 1.7 s (2.4 s) | 5.2 s (6.0 s) | 4.5 s (5.3 s) |
+
+The number of cores matters little. drc keeps about two cores busy and lvs and pex little more
+than one (CPU time over wall time, signoff's own Python included, was 1.6 to 2.6 for drc and 1.1 to
+1.6 for lvs and pex). Runs of one check also spread more than the table suggests, even on a quiet
+machine. lvs of the 16x16 took from 3.2 to 6.4 s in six quiet runs on 8 cores, so the 16x16's lvs
+and pex coming out faster on 2 cores than on 8 is drift between the two batches. Three earlier sets
+of 8-core runs, taken before the rule on other load was applied, lie in the same spread. An extra
+round of the 16x16 that alternated 8-core and 2-core runs, three of each, gave 8.4 to 11.0 s
+against 9.3 to 11.2 s for drc, 3.2 to 6.0 s against 4.1 to 5.4 s for lvs, and 3.5 to 4.6 s against
+3.2 to 4.5 s for pex.
+
+### Bit-line and word-line capacitance
+
+We compare one read bit line and the two word lines of one row of the 16x16. RBL15 is the column
+farthest from the word-line pins on the left edge. Row 0 is the row farthest from the bit-line pins
+at 61b79c3, so RWL0 and RBL15 belong to the cell at the far end of both lines. In
+Magic's netlist every RBL of the 16x16 has 17.25 fF and every RWL 32.11 to 32.26 fF. The write word
+lines come in two kinds. WWL0 and WWL7 face a strap row across their VSS rail and have 35.0 fF,
+while every other WWL faces the WWL of the next row across a shared VSS rail and has 38.4 fF.
+
+The figures come from these commands, run from the top of the repository with
+`PDK_ROOT=/opt/pdk PDK=ihp-sg13g2`:
+
+```
+signoff extract build/timing/array_16x16.toml sram8t_array_16x16
+python3 tools/kpex/net_caps.py --spice build/extracted/sram8t_array_16x16.spice RBL15 WWL0 RWL0
+taskset -c 0,1 tools/kpex/run_kpex.sh build/timing/gds/sram8t_array_16x16.gds sram8t_array_16x16 \
+    build/timing/src/cells/sram8t_array_16x16.spice build/timing/cap/kpex_16x16 \
+    build/timing/src/cells/sram8t_cell.spice
+python3 tools/kpex/net_caps.py build/timing/cap/kpex_16x16 RBL15 WWL0 RWL0
+```
+
+The configuration of the Magic extraction has the library settings of `signoff/sram8t.toml`. The
+extraction took 3.9 s on 8 cores. The kpex run took 824 s under `taskset -c 0,1`. Its KLayout
+LVS step took 4.3 s, and its 2.5D engine, busy on one core, took the rest.
+
+| Net | Magic (signoff extract) | kpex 2.5D | Magic / kpex | Largest coupling, Magic and kpex |
+| --- | --- | --- | --- | --- |
+| RBL15 | 17.25 fF | 12.29 fF | 1.40 | to WBLB15, 9.81 and 6.29 fF |
+| WWL0 | 35.00 fF | 25.72 fF | 1.36 | to RWL0, 18.23 and 11.40 fF |
+| RWL0 | 32.11 fF | 23.21 fF | 1.38 | to WWL0, 18.23 and 11.40 fF |
+
+Each figure is the net's capacitance to the substrate plus its coupling to every other net. Both
+netlists hold wiring only (Metal1 to Metal3, vias, contacts and poly outside the channels). The gate
+capacitance of T1, T2 and T8 on the word lines and the drain junctions of T8 on RBL are in the
+transistor models, which Magic's netlist feeds with each device's ad, pd, as and ps. A read bench on
+the extracted array sees them on top, for example the 18 T8 drains on each RBL.
+
+The two extractions differ by about 1.4 on every net, and most of it is one coefficient. Their area
+figures are the same and their fringe figures agree within 3 %, but their sidewall fits differ. Per
+um of two facing edges at a spacing s, the kit's Magic table gives 40.981 aF/(s - 0.033 um) for
+Metal2 and 37.679 aF/(s - 0.045 um) for Metal3. kpex's table for ihp-sg13g2 gives
+39.268 aF/(s + 0.086 um) and 46.426 aF/(s + 0.137 um). At the 0.26 um between RBL and WBLB, and the
+0.21 um between WWL and RWL, the kit's fit is 1.6 and 1.7 times kpex's, and these couplings are the
+largest part of each net.
+
+As a hand check, RBL15 is a Metal2 line 0.20 um wide and 48.36 um long, the full height of the
+array. On its left WBLB15 runs beside it over the whole length, 0.26 um away. On its right the
+Metal2 riser of each row's RWL via stack runs beside it for 0.81 um at 0.21 um, in 18 rows, and the
+rest of that side is open. The hand figure uses the nominal coefficients of
+`/opt/pdk/ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech`, with the sidewall fit above for the
+two neighbours and the substrate's area and fringe figures elsewhere:
+
+| Part | Geometry | Coefficient | Capacitance |
+| --- | --- | --- | --- |
+| bottom face to the substrate | 9.67 um2 | 18.18 aF/um2 | 0.18 fF |
+| WBLB15 on the left | 48.36 um at 0.26 um | 180.5 aF/um | 8.73 fF |
+| RWL risers on the right | 14.58 um at 0.21 um | 231.5 aF/um | 3.38 fF |
+| open right side, fringe to the substrate | 33.78 um | 34.80 aF/um | 1.18 fF |
+| Metal3 word lines crossing above | 36 crossings, 2.16 um2 | 67.23 aF/um2 | 0.15 fF |
+| total | | | 13.6 fF |
+
+Magic's 17.25 fF is 1.27 times the hand figure and kpex's 12.29 fF is 0.90 times it, so neither
+extraction is off by a factor of two. The hand figure leaves out the Metal1 pads and Via1 cuts of
+the 18 read-port drains and the Metal1 under the line, which both extractions include. With kpex's
+sidewall fit in place of the kit's, the same sum gives 8.9 fF. kpex's figure is 1.38 times that,
+about as far above it as Magic's figure is above the sum with the kit's fit.
+
+kpex was run on the 16x16 only, and the word lines were not checked by hand. Neither extraction was
+compared with a field solver, so these figures say which way the two tools differ and by how much,
+not which one is right.
