@@ -62,7 +62,7 @@ signoff:
 	mkdir -p build
 	$(SIGNOFF) run signoff/sram8t.toml 2>&1 | tee build/signoff.out
 
-# Merbit's sigma/mean against signoff's, after both have run
+# Merbit's sigma/mean and read delay against signoff's, after both have run
 crosscheck: venv
 	$(PYTHON) -m merbit crosscheck --check build/merbit/check.json --signoff build/signoff/sram8t
 

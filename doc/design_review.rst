@@ -471,3 +471,65 @@ beyond its area calls, ``tools/kpex`` runs and the extraction logs were not read
      - low
      - The patch stops with an error unless it erases exactly one cut.
      - ``signoff run`` faults.
+
+Cases found while building the array benches
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 49
+     - On the extracted 16x16, with its 9585 coupling capacitors, ngspice's default Sparse 1.3
+       solver took about 6 s for each factorisation. The read bench had not finished after 13 CPU
+       minutes, so the ten corners of three benches could not run in CI.
+     - high
+     - The read, write-margin, pattern and load benches of the array select KLU with
+       ``.option klu``. The read bench gives the same delay on the schematic array with either
+       solver. The leakage bench stays on Sparse, because its 1 ms Gear run stops with
+       "Timestep too small" under KLU, and it takes about 15 s on Sparse.
+     - ``signoff run`` bench times in ``doc/arrays.md``.
+   * - 50
+     - The read bench let go of the precharge 0.2 ns after WBLB15 returned to VDD. On the extracted
+       array that edge couples RBL15 some 80 mV above VDD, and the read started from there, so the
+       delay at ss_cold came out 1.884 ns instead of 1.717 ns.
+     - medium
+     - The precharge holds RBL15 for 2 ns after the last write edge. The bench prints
+       ``rbl_start_v``, the level of RBL15 as RWL0 rises.
+     - ``signoff run`` spec item ``read_delay``; ``tests/test_read_bench.py``.
+   * - 51
+     - Merbit's read column took its RBL wire from the 2x2 tile and read 1.498 ns at ss_cold,
+       while the read bench on the extracted 16x16 reads 1.717 ns. Nothing compared the two.
+     - medium
+     - The column now takes the load per cell that the layout of the 16x16 adds (``rbl_cap``
+       bench, extracted against schematic), and ``merbit crosscheck`` fails unless Merbit's read
+       delay at ss_cold is 0.80 to 1.05 of the bench's. The rest of the gap is the precharge
+       device, the read buffer and the charge the precharge leaves on RBL, which Merbit's column
+       does not have.
+     - ``make crosscheck`` in ``make test``; ``tests/test_crosscheck.py``.
+   * - 52
+     - With the factor of 2 that the read bench's edge test first used, a 10 % / 90 % measurement
+       came out 2.12 times the hand figure, so the test would miss it after a small change of the
+       cell.
+     - low
+     - The test holds the bench to 0.8 to 1.25 times the hand figure, which the 50 % measurement
+       meets at 1.07.
+     - ``tests/test_read_bench.py``.
+   * - 53
+     - The hold butterfly needs both storage nodes forced, which only the cell's own ports allow, so
+       it cannot be rerun on the array, where Q and QB are inner nets.
+     - low
+     - The hold SNM stays on the extracted cell, and the array reruns the write margin, which needs
+       only the bit lines and a probe of the storage nodes.
+     - ``signoff run`` spec items ``hold_snm`` and ``write_margin_array``.
+   * - 54
+     - The pattern bench's planted error stops one write of one bit. It shows that the comparison
+       counts a wrong bit, but no planted case makes the read path itself deliver a wrong bit.
+     - low
+     - Not mended. The read bench and ``read_delay`` cover the read path at every corner.
+     - Listed weakness.

@@ -57,13 +57,21 @@ def command_check(args):
 def command_crosscheck(args):
     spec = load_spec(args.limits)
     comparisons = crosscheck.compare(spec, args.check, args.signoff)
+    delay = crosscheck.compare_delay(spec, args.check, args.signoff)
     print(crosscheck.table(comparisons))
+    print()
+    print(crosscheck.delay_table(delay))
+
     failed = [c for c in comparisons if not c.passed]
     if failed:
         print(f"merbit crosscheck: {len(failed)} of {len(comparisons)} spreads differ from signoff's "
               "by more than chance allows", file=sys.stderr)
+    if not delay.passed:
+        print(f"merbit crosscheck: read delay at {delay.where} is {delay.ratio:.3f} of signoff's, outside "
+              f"{delay.low:.2f} to {delay.high:.2f}", file=sys.stderr)
+    if failed or not delay.passed:
         return 1
-    print(f"merbit crosscheck: {len(comparisons)} spreads agree with signoff's")
+    print(f"merbit crosscheck: {len(comparisons)} spreads and the read delay agree with signoff's")
     return 0
 
 
@@ -238,7 +246,7 @@ def main(argv=None):
     sub.add_argument("--json", help="write every figure to this file")
     sub.set_defaults(run=command_check)
 
-    sub = commands.add_parser("crosscheck", help="compare the sigma/mean of merbit check with signoff's")
+    sub = commands.add_parser("crosscheck", help="compare the sigma/mean and read delay of merbit check with signoff's")
     sub.add_argument("--check", default="build/merbit/check.json", help="JSON written by merbit check --json")
     sub.add_argument("--signoff", default="build/signoff/sram8t", help="signoff's output folder of the design")
     sub.add_argument("--limits", default=LIMITS)

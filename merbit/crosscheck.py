@@ -1,4 +1,4 @@
-"""Merbit's mismatch spreads against the ones signoff reports for the same rows."""
+"""Merbit's mismatch spreads and read delay against the ones signoff reports for the same rows."""
 
 import csv
 import json
@@ -12,6 +12,16 @@ from scipy import stats
 from merbit.check import run_name
 
 COVERAGE = 0.997
+
+# Merbit's 18-cell column leaves out the precharge device and the read buffer (1.63 of 23.47 fF, about
+# 7 %) and the charge the precharge puts on RBL as it lets go (RBL starts some 19 mV over VDD, 5 % of
+# the 400 mV swing). It reads about 12 % fast, 1.517 ns against 1.717 ns on the extracted 16x16 at
+# ss_cold. A factor of 2, a 10 % to 90 % measurement or a lost wire load falls far outside.
+READ_ROW = "read_delay"
+READ_CORNER = "ss_cold"
+READ_LOW = 0.80
+READ_HIGH = 1.05
+
 WHERE = re.compile(r"^(?P<corner>[A-Za-z0-9_]+)(?P<at>(?: [a-z]+=[-+0-9.eE]+)*), "
                    r"(?P<statistic>sigma/mean) of (?P<count>\d+) samples$")
 
@@ -30,6 +40,24 @@ class Comparison:
     theirs_count: int
     low: float
     high: float
+
+    @property
+    def ratio(self):
+        return self.ours / self.theirs
+
+    @property
+    def passed(self):
+        return self.low <= self.ratio <= self.high
+
+
+@dataclass
+class DelayComparison:
+    row: str
+    where: str
+    ours: float
+    theirs: float
+    low: float = READ_LOW
+    high: float = READ_HIGH
 
     @property
     def ratio(self):
@@ -82,6 +110,21 @@ def ours(path):
     return found
 
 
+def ours_delay(path, where):
+    """delay_ns of the nominal read run at a run name, from the JSON of merbit check."""
+    data = _json(path, "merbit check JSON")
+    try:
+        found = [run["figures"]["delay_ns"] for run in data["runs"]
+                 if run["deck"] == "read" and run["where"] == where and run["seed"] is None]
+    except (KeyError, TypeError) as err:
+        raise CrosscheckError(f"{path}: no runs in the form merbit check writes ({err!r})") from None
+    if not found:
+        raise CrosscheckError(f"{path}: no nominal read run at {where}")
+    if len(found) > 1:
+        raise CrosscheckError(f"{path}: {len(found)} nominal read runs at {where}")
+    return _positive(found[0], f"{path}: read delay at {where}")
+
+
 def _at_text(at):
     return "".join(f" {key}={value:g}" for key, value in sorted(at.items()))
 
@@ -103,27 +146,45 @@ def theirs(folder, rows, binding=()):
             raise CrosscheckError(f"{folder / 'report.json'}: the spec check has no item {row}")
 
     values = folder / "spec" / "values.csv"
+    found = {}
+    for line in _values(values, rows):
+        match = WHERE.match(line["where"] or "")
+        if not match:
+            raise CrosscheckError(f"{values}: cannot read where '{line['where']}' of row {line['row']}")
+        value = _value(values, line)
+        where = match["corner"] + match["at"]
+        found[(line["row"], where)] = (_positive(value, f"{values}: {line['row']} at {where}"),
+                                       int(match["count"]))
+    return found
+
+
+def theirs_value(folder, row, where):
+    """The value of one row at one corner text, from signoff's values.csv."""
+    values = Path(folder) / "spec" / "values.csv"
+    found = [line for line in _values(values, {row}) if line["where"] == where]
+    if not found:
+        raise CrosscheckError(f"{values}: no line of {row} at {where}")
+    if len(found) > 1:
+        raise CrosscheckError(f"{values}: {len(found)} lines of {row} at {where}")
+    return _positive(_value(values, found[0]), f"{values}: {row} at {where}")
+
+
+def _values(values, rows):
+    """Lines of signoff's values.csv whose row is one of `rows`."""
     if not values.is_file():
         raise CrosscheckError(f"{values}: signoff's table of values not found")
-    found = {}
     with values.open(newline="") as handle:
         reader = csv.DictReader(handle)
         if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
             raise CrosscheckError(f"{values}: no row, where and value columns")
-        for line in reader:
-            if line["row"] not in rows:
-                continue
-            match = WHERE.match(line["where"] or "")
-            if not match:
-                raise CrosscheckError(f"{values}: cannot read where '{line['where']}' of row {line['row']}")
-            try:
-                value = float(line["value"])
-            except (TypeError, ValueError):
-                raise CrosscheckError(f"{values}: row {line['row']} has value {line['value']!r}") from None
-            where = match["corner"] + match["at"]
-            found[(line["row"], where)] = (_positive(value, f"{values}: {line['row']} at {where}"),
-                                           int(match["count"]))
-    return found
+        return [line for line in reader if line["row"] in rows]
+
+
+def _value(values, line):
+    try:
+        return float(line["value"])
+    except (TypeError, ValueError):
+        raise CrosscheckError(f"{values}: row {line['row']} has value {line['value']!r}") from None
 
 
 def compare(spec, check_json, signoff_folder):
@@ -149,11 +210,31 @@ def compare(spec, check_json, signoff_folder):
     return comparisons
 
 
+def compare_delay(spec, check_json, signoff_folder):
+    row = spec.row(READ_ROW)
+    corner = spec.corner(READ_CORNER).at(row.at)
+    where = run_name(spec, corner)
+    mine = ours_delay(check_json, where)
+    other = theirs_value(signoff_folder, row.name, corner.name + _at_text(row.at))
+    return DelayComparison(row.name, where, mine, other)
+
+
+def delay_table(comparison):
+    c = comparison
+    return _layout(("row", "corner", "merbit ns", "signoff ns", "ratio", "accepted", "status"),
+                   [(c.row, c.where, f"{c.ours:.4g}", f"{c.theirs:.4g}", f"{c.ratio:.3f}",
+                     f"{c.low:.2f} to {c.high:.2f}", "pass" if c.passed else "FAIL")])
+
+
+def _layout(header, lines):
+    widths = [max(len(line[i]) for line in [header] + lines) for i in range(len(header))]
+    return "\n".join("  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip()
+                     for line in [header] + lines)
+
+
 def table(comparisons):
     header = ("row", "corner", "merbit", "signoff", "samples", "ratio", "accepted", "status")
     lines = [(c.row, c.where, f"{c.ours:.4g}", f"{c.theirs:.4g}", f"{c.ours_count}/{c.theirs_count}",
               f"{c.ratio:.3f}", f"{c.low:.3f} to {c.high:.3f}", "pass" if c.passed else "FAIL")
              for c in comparisons]
-    widths = [max(len(line[i]) for line in [header] + lines) for i in range(len(header))]
-    return "\n".join("  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip()
-                     for line in [header] + lines)
+    return _layout(header, lines)

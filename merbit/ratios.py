@@ -201,7 +201,7 @@ def _read_figures(result, widths):
         if not cell_ff > 0:
             raise RatiosError(f"{job.describe()}: the idle {w:g} um stack takes no charge from RBL")
 
-        # RBL_WIRE_FF is the wire per cell of the extracted 2x2 tile
+        # RBL_WIRE_FF is the load per cell that the layout of the 16x16 adds
         load_ff = decks.COLUMN_CELLS * (cell_ff + decks.RBL_WIRE_FF)
         figures.append(ReadEstimate(w, length, ns_per_fv, cell_ff, load_ff, load_ff * (vdd / 2) * ns_per_fv))
     return figures

@@ -1,4 +1,4 @@
-"""The comparison of sigma/mean with signoff's, on made-up files."""
+"""The comparison of sigma/mean and read delay with signoff's, on made-up files."""
 
 import json
 
@@ -6,19 +6,36 @@ import pytest
 
 from merbit import crosscheck
 from merbit.check import run_name
+from merbit.cli import main
 from merbit.spec import load_spec
 
 from conftest import ROOT
 
-SPEC = load_spec(ROOT / "signoff" / "sram8t.limits.toml")
+LIMITS = ROOT / "signoff" / "sram8t.limits.toml"
+SPEC = load_spec(LIMITS)
 ROWS = [row for row in SPEC.rows.values() if row.statistic == "sigma/mean"]
 LOW, HIGH = crosscheck.ratio_range(40, 40)
+READ_DELAY = 1.717
+SS_COLD = run_name(SPEC, SPEC.corner("ss_cold"))
 
 
-def write_files(tmp_path, ratio=1.0, theirs_value=0.05, drop=None, where_text=None, value_text=None):
+def write_files(tmp_path, ratio=1.0, theirs_value=0.05, drop=None, where_text=None, value_text=None,
+                read_ours=READ_DELAY * 0.88, read_theirs=READ_DELAY):
     rows = {}
     lines = ["row,where,value,unit,netlist", "hold_snm,tt_cold,358.2,mV,layout"]
     items = [{"name": "hold_snm", "status": "pass", "text": "358.2 mV"}]
+
+    # the read delay at ss_cold among others that must not be taken for it
+    runs = [{"deck": "read", "where": "tt_cold", "seed": None, "seconds": 0.5, "figures": {"delay_ns": 0.71}},
+            {"deck": "read", "where": SS_COLD, "seed": 3, "seconds": 0.5, "figures": {"delay_ns": 3.9}},
+            {"deck": "stability", "where": SS_COLD, "seed": None, "seconds": 0.9, "figures": {"snm_mv": 350.0}},
+            {"deck": "read", "where": SS_COLD, "seed": None, "seconds": 0.5, "figures": {"delay_ns": read_ours}}]
+    lines.append("read_delay,tt_cold,0.804,ns,layout")
+    if drop != ("read_delay", "ss_cold"):
+        lines.append(f"read_delay,ss_cold,{read_theirs},ns,layout")
+    lines.append("read_delay,ss_hot,1.412,ns,layout")
+    items.append({"name": "read_delay", "status": "pass", "text": f"{read_theirs} ns (at most 2 ns)"})
+
     for row in ROWS:
         spreads = []
         for corner in SPEC.row_corners(row):
@@ -31,7 +48,7 @@ def write_files(tmp_path, ratio=1.0, theirs_value=0.05, drop=None, where_text=No
         if not row.stretch:
             items.append({"name": row.name, "status": "pass", "text": f"{theirs_value} (at most 0.25)"})
     check_json = tmp_path / "check.json"
-    check_json.write_text(json.dumps({"rows": rows}))
+    check_json.write_text(json.dumps({"rows": rows, "runs": runs}))
     folder = tmp_path / "signoff"
     (folder / "spec").mkdir(parents=True)
     (folder / "report.json").write_text(json.dumps({"checks": {"spec": {"items": items}}}))
@@ -106,3 +123,82 @@ def test_report_without_the_binding_row_fails(tmp_path):
     (folder / "report.json").write_text(json.dumps({"checks": {"spec": {"items": []}}}))
     with pytest.raises(crosscheck.CrosscheckError, match="no item hold_snm_mu_sigma"):
         crosscheck.compare(SPEC, check_json, folder)
+
+
+def read_comparison(tmp_path, **options):
+    return crosscheck.compare_delay(SPEC, *write_files(tmp_path, **options))
+
+
+def test_read_delay_range():
+    assert (crosscheck.READ_LOW, crosscheck.READ_HIGH) == (0.80, 1.05)
+
+
+def test_read_delay_takes_the_nominal_run_and_line_at_ss_cold(tmp_path):
+    comparison = read_comparison(tmp_path)
+    assert (comparison.row, comparison.where) == ("read_delay", "ss_cold")
+    assert comparison.ours == pytest.approx(READ_DELAY * 0.88)
+    assert comparison.theirs == pytest.approx(READ_DELAY)
+    assert comparison.passed
+
+
+@pytest.mark.parametrize("ratio, passed", [(1.0499, True), (1.0501, False), (0.8001, True), (0.7999, False),
+                                           (2.0, False), (0.5, False)])
+def test_read_delay_just_inside_and_just_past_either_end(tmp_path, ratio, passed):
+    assert read_comparison(tmp_path, read_ours=READ_DELAY * ratio).passed == passed
+
+
+def test_missing_read_delay_of_signoff_fails(tmp_path):
+    check_json, folder = write_files(tmp_path, drop=("read_delay", "ss_cold"))
+    with pytest.raises(crosscheck.CrosscheckError, match="no line of read_delay at ss_cold"):
+        crosscheck.compare_delay(SPEC, check_json, folder)
+
+
+def test_missing_read_run_of_merbit_fails(tmp_path):
+    check_json, folder = write_files(tmp_path)
+    data = json.loads(check_json.read_text())
+    data["runs"] = [run for run in data["runs"]
+                    if not (run["deck"] == "read" and run["where"] == SS_COLD and run["seed"] is None)]
+    check_json.write_text(json.dumps(data))
+    with pytest.raises(crosscheck.CrosscheckError, match="no nominal read run at ss_cold"):
+        crosscheck.compare_delay(SPEC, check_json, folder)
+
+    check_json.write_text(json.dumps({"rows": data["rows"]}))
+    with pytest.raises(crosscheck.CrosscheckError, match="no runs in the form merbit check writes"):
+        crosscheck.compare_delay(SPEC, check_json, folder)
+
+
+@pytest.mark.parametrize("options, message", [
+    ({"read_ours": "abc"}, "not a positive number"),
+    ({"read_theirs": "abc"}, "has value 'abc'"),
+    ({"read_ours": 0.0}, "not a positive number"),
+    ({"read_ours": -1.5}, "not a positive number"),
+    ({"read_theirs": 0.0}, "not a positive number"),
+    ({"read_theirs": -1.717}, "not a positive number"),
+])
+def test_garbled_or_non_positive_read_delay_fails(tmp_path, options, message):
+    with pytest.raises(crosscheck.CrosscheckError, match=message):
+        read_comparison(tmp_path, **options)
+
+
+def test_two_read_delays_at_ss_cold_fail(tmp_path):
+    check_json, folder = write_files(tmp_path)
+    values = folder / "spec" / "values.csv"
+    values.write_text(values.read_text() + "read_delay,ss_cold,1.8,ns,layout\n")
+    with pytest.raises(crosscheck.CrosscheckError, match="2 lines of read_delay at ss_cold"):
+        crosscheck.compare_delay(SPEC, check_json, folder)
+
+
+@pytest.mark.parametrize("options, status", [
+    ({}, 0),
+    ({"read_ours": READ_DELAY * 0.7}, 1),
+    ({"read_ours": READ_DELAY * 1.1}, 1),
+    ({"ratio": 2.0}, 1),
+    ({"drop": ("read_delay", "ss_cold")}, 2),
+    ({"read_theirs": "abc"}, 2),
+])
+def test_command_exit_status(tmp_path, capsys, options, status):
+    check_json, folder = write_files(tmp_path, **options)
+    argv = ["crosscheck", "--check", str(check_json), "--signoff", str(folder), "--limits", str(LIMITS)]
+    assert main(argv) == status
+    if status < 2:
+        assert "read_delay  ss_cold" in capsys.readouterr().out

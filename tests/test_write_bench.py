@@ -41,10 +41,11 @@ def sizes_with(changes):
     return text
 
 
-def run_write_bench(folder, sizes, where, extra="", deck=DECK, edit=None):
+def run_write_bench(folder, sizes, where, extra="", deck=DECK, edit=None, arrays=(), timeout=120):
     """Type the cell from the sizes, run a bench at a corner, return ngspice's output.
 
-    edit, if given, rewrites the typed netlist, for cells the size rules would refuse."""
+    edit, if given, rewrites the typed netlist, for cells the size rules would refuse. arrays names
+    typed array schematics to include, such as "sram8t_array_16x16"."""
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         pytest.fail("ngspice is not on PATH")
@@ -64,6 +65,7 @@ def run_write_bench(folder, sizes, where, extra="", deck=DECK, edit=None):
         ".control\nset num_threads=1\n.endc\n"
         f".lib {kit}/models/cornerMOSlv.lib mos_{where['process']}\n"
         ".include sram8t_cell.spice\n"
+        + "".join(f".include {folder / array}.spice\n" for array in arrays) +
         f".include {deck}\n"
         f".temp {where['temp']}\n"
         f".param vdd={where['vdd']}\n"
@@ -71,7 +73,7 @@ def run_write_bench(folder, sizes, where, extra="", deck=DECK, edit=None):
         ".end\n")
     environment = dict(os.environ, PDK="ihp-sg13g2")
     done = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, env=environment,
-                          capture_output=True, text=True, timeout=120)
+                          capture_output=True, text=True, timeout=timeout)
     output = done.stdout + done.stderr
     (folder / "run.log").write_text(output)
     if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b", output):

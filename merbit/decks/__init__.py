@@ -22,9 +22,11 @@ WRITE_LOW = -0.3
 
 # read column: the read cell plus 17 others, as a core bit line of the arrays carries 18 cells
 COLUMN_CELLS = 18
-# RBL wire per cell in fF: RBL0 of the extracted sram8t_array_2x2 (Magic, by signoff run at
-# commit 112da99) has 1.815 fF of wire coupling for two cells. It stands until the 16x16 is drawn.
-RBL_WIRE_FF = 0.91
+# RBL load per cell in fF that the layout adds. The rbl_cap bench (tests/cases/rbl_cap.sp) at ss_cold
+# gives 23.473 fF on RBL15 of the extracted sram8t_array_16x16 and 6.8075 fF on its schematic. Both
+# runs carry the precharge device and the read buffer, so the difference is the wire and the drain
+# diffusions of the 18 cells.
+RBL_WIRE_FF = 0.926
 READ_EDGE_NS = 0.05
 READ_RISE_AT_NS = 0.2
 READ_STEP_NS = 0.005

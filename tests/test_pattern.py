@@ -1,0 +1,162 @@
+"""The array pattern bench: its deck against its script, and runs on the schematic 16x16."""
+
+import importlib.util
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from test_write_bench import ROOT, corner, figure, run_write_bench, sizes_with
+
+CASES = ROOT / "tests" / "cases"
+DECK = CASES / "pattern.sp"
+NUMBER = r"\d+(?:\.\d+)?"
+
+# ss_hot reads slowest on the schematic, so its reads of 1 are closest to the sampling time.
+# Each run takes about 2.5 minutes on one core.
+CORNER = "ss_hot"
+TIMEOUT = 600
+
+# the patch leaves the 1 of cycle 12 where cycle 18 writes the lone 0
+WRONG_BIT = ROOT / "tests" / "faults" / "pattern_wrong_bit.patch"
+FLIPPED_CYCLE = 19
+FLIPPED_COLUMN = 9
+
+
+@pytest.fixture(scope="module")
+def make_pattern():
+    spec = importlib.util.spec_from_file_location("make_pattern", CASES / "make_pattern.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def deck_sources(text):
+    """Each source's waveform as ((time, level), ...) in ns and logic levels."""
+    text = text.replace("\n+ ", " ")
+    edge = float(re.search(r"(?m)^\.param edge=(\d+)p$", text).group(1)) / 1000
+    sources = {}
+    for node, value in re.findall(r"(?m)^v\w+ (\w+) 0 (0|\{vdd\})$", text):
+        sources[node] = ((0.0, int(value == "{vdd}")),)
+    for node, body in re.findall(r"(?m)^v\w+ (\w+) 0 pwl\(([^)]*)\)$", text):
+        tokens = body.split()
+        points = []
+        for moment, value in zip(tokens[::2], tokens[1::2]):
+            found = re.fullmatch(rf"'?({NUMBER})n?(\+edge)?'?", moment)
+            assert found, f"{node}: time {moment} not understood"
+            assert value in ("0", "{vdd}"), f"{node}: level {value} not understood"
+            points.append((float(found.group(1)) + (edge if found.group(2) else 0),
+                           int(value == "{vdd}")))
+        sources[node] = tuple(points)
+    return sources
+
+
+def level(points, moment):
+    """The level at a moment, which must not fall on an edge."""
+    for (start, value), (end, following) in zip(points, points[1:]):
+        if start <= moment < end:
+            assert value == following, f"an edge at {moment} ns"
+            return value
+    return points[-1][1]
+
+
+def windows(points):
+    """(rise, fall) of every high stretch."""
+    found = []
+    start = points[0][0] if points[0][1] else None
+    for (time, value), (_, previous) in zip(points[1:], points):
+        if value and not previous:
+            start = time
+        elif previous and not value:
+            found.append((start, time))
+    return found
+
+
+def deck_reads(text):
+    """(cycle, sample time in ns, expected bits) of every read block."""
+    found = re.findall(r"(?m)^\* cycle (\d+):.*\n(?:.*\n)*?foreach expected ([01 ]+)\n"
+                       rf".*\n.*at=({NUMBER})n > /dev/null$", text)
+    return [(int(cycle), float(moment), tuple(int(bit) for bit in bits.split()))
+            for cycle, bits, moment in found]
+
+
+def test_committed_deck_is_what_the_script_types(make_pattern):
+    assert DECK.read_text() == make_pattern.deck()
+
+
+def test_every_read_expects_the_word_last_written_to_its_row():
+    text = DECK.read_text()
+    sources = deck_sources(text)
+    reads = deck_reads(text)
+    assert len(reads) == 16
+    assert text.count("foreach expected") == len(reads)
+
+    seen = set()
+    for cycle, sample, expected in reads:
+        assert len(expected) == 16
+        reading = [r for r in range(16) if level(sources[f"rwl{r}"], sample)]
+        assert len(reading) == 1, f"cycle {cycle}: rows {reading} read at once"
+        row = reading[0]
+
+        # a fresh precharge, released before RWL rises and off until the sample
+        rise = max(start for start, end in windows(sources[f"rwl{row}"]) if start < sample)
+        last_fall = max([end for r in range(16) for start, end in windows(sources[f"rwl{r}"])
+                         if end < rise], default=0.0)
+        released = [start for start, end in windows(sources["pre_n"]) if start < sample][-1]
+        assert last_fall < released < rise, f"cycle {cycle}: no precharge before the read"
+        assert level(sources["pre_n"], sample)
+
+        pulses = [(start, end) for start, end in windows(sources[f"wwl{row}"]) if end < rise]
+        assert pulses, f"cycle {cycle}: row {row} read before any write"
+        start, end = pulses[-1]
+        others = [r for r in range(16) if r != row and level(sources[f"wwl{r}"], (start + end) / 2)]
+        assert not others, f"cycle {cycle}: rows {others} written with row {row}"
+        written = []
+        for c in range(16):
+            # the data stands from before WWL rises until after it falls
+            held = {level(sources[f"wbl{c}"], moment) for moment in (start - 0.1, end + 0.1)}
+            held_bar = {level(sources[f"wblb{c}"], moment) for moment in (start - 0.1, end + 0.1)}
+            assert len(held) == 1 and held_bar == {1 - min(held)}, f"row {row} column {c}"
+            written.append(held.pop())
+        assert tuple(written) == expected, f"cycle {cycle}: row {row}"
+        seen |= {(row, c, bit) for c, bit in enumerate(expected)}
+
+    assert seen == {(row, c, bit) for row in (0, 15) for c in range(16) for bit in (0, 1)}
+
+
+def run_pattern(tmp_path, deck):
+    return run_write_bench(tmp_path, sizes_with({}), corner(CORNER), deck=deck,
+                           arrays=("sram8t_array_16x16",), timeout=TIMEOUT)
+
+
+def cycle_errors(output):
+    counts = {int(cycle): int(count)
+              for cycle, count in re.findall(r"(?m)^errors_cycle(\d+) = (\d+)\s*$", output)}
+    assert len(counts) == 16, "per-cycle counts missing"
+    return counts
+
+
+def test_pattern_reads_back_every_bit(tmp_path):
+    output = run_pattern(tmp_path, DECK)
+    assert figure(output, "read_bits") == 256
+    assert figure(output, "errors") == 0
+    assert set(cycle_errors(output).values()) == {0}
+
+
+def test_one_bit_written_wrong_is_one_error_in_its_cycle(tmp_path):
+    copy = tmp_path / "copy"
+    (copy / "tests" / "cases").mkdir(parents=True)
+    deck = copy / "tests" / "cases" / "pattern.sp"
+    shutil.copy(DECK, deck)
+    applied = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(WRONG_BIT)],
+                             capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+
+    output = run_pattern(tmp_path, deck)
+    assert figure(output, "read_bits") == 256
+    assert figure(output, "errors") == 1
+    counts = cycle_errors(output)
+    assert counts.pop(FLIPPED_CYCLE) == 1
+    assert set(counts.values()) == {0}
+    assert re.search(rf"(?m)^cycle {FLIPPED_CYCLE} row 0 column {FLIPPED_COLUMN}: ", output)

@@ -49,7 +49,7 @@ Both decks are jinja2 templates in `merbit/decks/`, written apart from the bench
 | Deck | Figures | How |
 | --- | --- | --- |
 | `stability.sp.j2` | hold SNM, both lobes; disturb SNM, both lobes; write margin, both sides | Each storage node has its own source behind a resistor switched between 1 mOhm and 1e14 Ohm, so both butterfly curves come from the same cell and mismatch sample (400 points each). WWL is then raised for the disturb butterfly, with both write bit lines at VDD, and WBL is swept from VDD to -0.3 V in 1 mV steps to write 0, and after `alterparam` and `reset`, which keep the mismatch sample, WBLB is swept to write 1. |
-| `read.sp.j2` | read delay | The read cell holds Q = 1 and 17 more cells on the same RBL hold Q = 0, as a core bit line of the arrays carries 18 cells. RBL starts at VDD and floats, RWL rises with a 50 ps edge, and the delay runs from RWL at VDD/2 to RBL at VDD/2. The RBL wire is lumped at 0.91 fF a cell, the figure of the extracted 2x2 tile, until the 16x16 array is extracted. |
+| `read.sp.j2` | read delay | The read cell holds Q = 1 and 17 more cells on the same RBL hold Q = 0, as a core bit line of the arrays carries 18 cells. RBL starts at VDD and floats, RWL rises with a 50 ps edge, and the delay runs from RWL at VDD/2 to RBL at VDD/2. The RBL load that the layout adds is lumped at 0.926 fF a cell, from the `rbl_cap` bench on the extracted 16x16 against its schematic (`doc/arrays.md`). The table above was run with the earlier 0.91 fF of the 2x2 tile, and the new load gives 1.517 ns at ss_cold. |
 
 The SNM is the side of the largest square in the smaller lobe, found on axes turned by 45
 degrees. The write margin is the bit-line voltage at which the falling storage node crosses VDD/2,
@@ -98,7 +98,8 @@ Each kind of figure Merbit reports is compared with a second simulation or a han
 | --- | --- | --- | --- |
 | hold SNM, write margin and disturb SNM at every corner | `signoff run` on the extracted cell, `build/signoff/sram8t/spec/values.csv` of `make test` on the tree committed as c0d0f7f | worst corners 304.08 against 304.05 mV (hold, ff_hot), 166.53 against 165.89 mV (write, sf_cold) and 111.63 against 111.64 mV (disturb, fs_hot); every corner within 0.74 mV | this page |
 | SNM lobes, disturb lobes and write sides | the benches `tests/cases/hold.sp`, `disturb.sp` and `write.sp` on lopsided cells (T4 at 0.4 um, T1 at 0.3 um) at ss_cold | within 2 mV for each lobe and side, where the two lobes or sides differ by more than 20 mV | `tests/test_check_benches.py` |
-| read delay | C dV / I, with the stack current and one cell's RBL load from `tests/cases/read_hand.sp` at ss_cold | 1.498 ns against 1.456 ns (T7/T8 have kept their sizes since), accepted within 15 % | `tests/test_read_estimate.py` |
+| read delay | C dV / I, with the stack current and one cell's RBL load from `tests/cases/read_hand.sp` at ss_cold | 1.517 ns against 1.475 ns, accepted within 15 % | `tests/test_read_estimate.py` |
+| read delay | the read bench `tests/cases/read.sp` on the extracted 16x16 at ss_cold, in `build/signoff/sram8t/spec/values.csv` | 1.517 ns against 1.717 ns (ratio 0.884), accepted from 0.80 to 1.05 because Merbit's column has no precharge device, read buffer or precharge kick (`doc/arrays.md`, Read delay) | `make crosscheck` in `make test` |
 | sigma/mean of 40 samples | signoff's sigma/mean of the same rows | ratio 0.95 to 1.11 on the tree committed as c0d0f7f (0.92 to 1.27 on the hand sizing), accepted between 0.614 and 1.628 | `make crosscheck` in `make test` |
 | mu/sigma bound, tail quantile | hand calculations on small data sets, and the bound's 90 % point checked on 400,000 noncentral t values drawn from normal and chi-square numbers | bound 2.199 for the values 10, 12, 14, 16 and 18, within 0.002 | `tests/test_estimate.py` |
 

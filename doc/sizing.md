@@ -106,8 +106,8 @@ and keeps T3/T5 at 0.15/0.13 um. For T1/T2 it takes the smallest cell among 480 
 0.60 um wide in 0.05 um steps, 0.13 to 0.60 um long in 0.01 um steps) whose bound is at least 20 mV
 at every corner. T4/T6 take the same width at 0.13 um, a cell ratio of about one. For T7/T8 it
 estimates the read delay C dV / I on an 18-cell RBL. C is 18 times the T8 drain load of an idle cell
-(simulated) plus 0.91 fF of RBL wire per cell, taken from the extracted 2x2 tile until the 16x16
-array exists, and 1 / I is the mean of 1 / I of the T8-T7 stack as RBL falls from VDD to VDD/2. Of
+(simulated) plus the RBL load per cell that the layout adds. The committed search ran with 0.91 fF
+from the extracted 2x2 tile, and the column now takes 0.926 fF from the extracted 16x16, and 1 / I is the mean of 1 / I of the T8-T7 stack as RBL falls from VDD to VDD/2. Of
 the widths whose estimate stays within 2.0 / 1.1 = 1.82 ns at every corner it takes the one that
 gives the smallest cell, and the narrowest of those.
 
