@@ -533,3 +533,74 @@ Cases found while building the array benches
      - low
      - Not mended. The read bench and ``read_delay`` cover the read path at every corner.
      - Listed weakness.
+
+Review of the array benches
+---------------------------
+
+One reviewer who had no part in the change read the diff of ce6e36f in full: the array decks and
+the pattern generator, their tests and fault patches, the changes to ``merbit/crosscheck.py``,
+``merbit/cli.py`` and ``signoff/sram8t.toml``, the array and cell schematics, and the sign-off logs.
+The reviewer ran the read and load benches on the schematic and one load run on the extracted array,
+and did not run the pattern, write-margin or leakage benches, pytest or ``merbit check``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 55
+     - The read bench searched RBL15 for its fall from the start of the run and never checked the
+       level of RBL15 as RWL0 rose. With a 30 kOhm leak on RBL15 the guard passed and the bench
+       printed a delay of -0.209 ns, which the row would pass.
+     - high
+     - The measurement starts at 5.3 ns, and the bench gives no delay unless RBL15 is above
+       0.95 VDD as RWL0 rises.
+     - ``tests/test_read_bench.py`` with ``tests/faults/read_rbl_leak.patch``.
+   * - 56
+     - The extracted array has no wire resistance, so the far cell adds no wire delay, and the write
+       sweep on the array, a DC analysis, reduces to the lone cell (165.381 against 165.89 mV).
+     - medium
+     - Not mended. By hand the RC of RWL0 and RBL15 is below 1 ps against 1.7 ns, so extracting
+       resistance would not move the figure. ``doc/arrays.md`` says what the array's write rerun
+       shows and what it does not.
+     - ``doc/arrays.md``, Benches on the extracted 16x16.
+   * - 57
+     - Merbit's RBL load and the read test take 23.473 fF from one run, and nothing would notice a
+       change of the layout's load.
+     - medium
+     - The row ``rbl_load_taken`` holds the extracted load at ss_cold to 23.0 to 23.95 fF, within
+       2 % of the figure taken.
+     - ``signoff run`` spec item ``rbl_load_taken``.
+   * - 58
+     - The pattern test ran at ss_hot under a comment that called it the slowest corner; ss_cold
+       reads slower.
+     - medium
+     - The test runs at ss_cold.
+     - ``tests/test_pattern.py``.
+   * - 59
+     - Comments pointed at sections of ``doc/arrays.md`` that were not written yet.
+     - low
+     - The sections are written.
+     - Reading.
+   * - 60
+     - The comment on Merbit's RBL load called the difference of the two runs wire and drain
+       diffusions, although the wiring alone is 17.25 fF, more than the 16.67 fF difference.
+     - low
+     - The comment says wire and the change from the model's diffusions to the drawn ones.
+     - Reading.
+   * - 61
+     - The pattern generator's comment said each walking kind falls on three even and three odd
+       columns in both rows. That holds for the two rows together only.
+     - low
+     - Reworded.
+     - Reading.
+   * - 62
+     - The leakage row is a stretch row, so a run without a figure is only noted and fails nothing.
+     - low
+     - Not mended. ``tests/test_leak.py`` checks that the deck prints its figure on the schematic,
+       and the figure of each run stands in ``doc/arrays.md``.
+     - Listed weakness.

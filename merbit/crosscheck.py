@@ -31,26 +31,6 @@ class CrosscheckError(RuntimeError):
 
 
 @dataclass
-class Comparison:
-    row: str
-    where: str
-    ours: float
-    theirs: float
-    ours_count: int
-    theirs_count: int
-    low: float
-    high: float
-
-    @property
-    def ratio(self):
-        return self.ours / self.theirs
-
-    @property
-    def passed(self):
-        return self.low <= self.ratio <= self.high
-
-
-@dataclass
 class DelayComparison:
     row: str
     where: str
@@ -66,6 +46,12 @@ class DelayComparison:
     @property
     def passed(self):
         return self.low <= self.ratio <= self.high
+
+
+@dataclass
+class Comparison(DelayComparison):
+    ours_count: int = 0
+    theirs_count: int = 0
 
 
 def ratio_range(ours_count, theirs_count, coverage=COVERAGE):
@@ -206,7 +192,7 @@ def compare(spec, check_json, signoff_folder):
             if n < 2 or m < 2:
                 raise CrosscheckError(f"{row.name} at {key_ours[1]}: fewer than 2 samples")
             low, high = ratio_range(n, m)
-            comparisons.append(Comparison(row.name, key_ours[1], a, b, n, m, low, high))
+            comparisons.append(Comparison(row.name, key_ours[1], a, b, low, high, ours_count=n, theirs_count=m))
     return comparisons
 
 

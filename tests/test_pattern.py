@@ -13,9 +13,9 @@ CASES = ROOT / "tests" / "cases"
 DECK = CASES / "pattern.sp"
 NUMBER = r"\d+(?:\.\d+)?"
 
-# ss_hot reads slowest on the schematic, so its reads of 1 are closest to the sampling time.
-# Each run takes about 2.5 minutes on one core.
-CORNER = "ss_hot"
+# ss_cold reads slowest, so its reads of 1 come closest to the sampling time. Each run takes
+# about 100 s on one core.
+CORNER = "ss_cold"
 TIMEOUT = 600
 
 # the patch leaves the 1 of cycle 12 where cycle 18 writes the lone 0

@@ -85,3 +85,11 @@ def test_rising_edge_reports_no_delay(tmp_path, hand):
 
     assert re.search(r"(?m)^\s*meas tran delay_s .* failed!", log)
     assert not re.search(r"(?m)^delay_ns\s*=", log)
+
+
+def test_drained_bit_line_reports_no_delay(tmp_path, hand):
+    deck = patched_read(tmp_path, "read_rbl_leak.patch")
+    output = run_read(tmp_path, hand, deck)
+
+    assert re.search(r"(?m)^no read: .*RBL15 at [-0-9.e+]+ V when RWL0 rises", output)
+    assert not re.search(r"(?m)^delay_ns\s*=", output)

@@ -42,8 +42,8 @@ def walking_zero(column):
 # Cycles 0 to 15 write both corner words before reading either, so each read also shows that the
 # write to the other row left this one alone. Cycles 16 to 31 read a row straight after its write.
 # The walking bit moves 5 columns from one walking word to the next, so the twelve walking words
-# single out twelve different columns, both edge columns among them; walking 1 and walking 0 each
-# land on six of them, three even and three odd, in both rows.
+# single out twelve different columns, both edge columns among them. Walking 1 and walking 0 each
+# land on six of them, three even and three odd over the two rows together.
 PLAN = [
     ("write", 0, checkerboard()), ("write", 15, inverse()), ("read", 0), ("read", 15),
     ("write", 0, inverse()), ("write", 15, checkerboard()), ("read", 0), ("read", 15),

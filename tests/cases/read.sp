@@ -4,6 +4,7 @@
 .param vdd=0.8
 .param edge=50p
 .csparam half={vdd/2}
+.csparam ready={0.95*vdd}
 
 * The cell read is r0c15, the one farthest from the RWL pins on the left edge and from the RBL pins
 * on the top edge. Rows 1 to 15 of column 15 are written with 0 first, then row 0 with 1, through
@@ -119,17 +120,17 @@ xbufn dout rbl15 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
 set num_threads=1
 tran 5p 9n 0 50p
 
-* the figure only when the write left r0c15 at 1 and r1c15 at 0
+* the figure only when the write left r0c15 at 1 and r1c15 at 0, and RBL15 still holds its
+* precharge as RWL0 starts to rise
 meas tran q_read find v(xarr.q_r0c15) at=5.2n
 meas tran q_idle find v(xarr.q_r1c15) at=5.2n
-* RBL15 as RWL0 starts to rise, after the precharge has let go
 meas tran rbl_start_v find v(rbl15) at=5.3n
-if q_read gt half and q_idle lt half
-  meas tran delay_s trig v(rwl0) val=$&half rise=1 targ v(rbl15) val=$&half fall=1
+if q_read gt half and q_idle lt half and rbl_start_v gt ready
+  meas tran delay_s trig v(rwl0) val=$&half rise=1 targ v(rbl15) val=$&half fall=1 td=5.3n
   let delay_ns = 1e9*delay_s
   print delay_ns
 else
-  echo write before the read failed: q_r0c15 $&q_read q_r1c15 $&q_idle
+  echo no read: q_r0c15 $&q_read q_r1c15 $&q_idle, RBL15 at $&rbl_start_v V when RWL0 rises
 end
 .endc
 

@@ -4,7 +4,9 @@ Merbit sizes an 8T SRAM bitcell on IHP SG13G2 and proves the chosen sizes on lai
 sizes live in `design/sram8t.toml`. From that one file we type out the schematics of the cell and
 its 8x8 and 16x16 arrays, draw their layouts with our own generators (the arrays placed and routed
 with laygo2), and hand both to `signoff`, which runs the kit's DRC, LVS and the benches at every
-corner of the specification in `signoff/sram8t.limits.toml`. Only the kit's `sg13_lv_nmos` and
+corner of the specification in `signoff/sram8t.limits.toml`. On the extracted 16x16 array the
+benches measure the read delay, the write margin of its corner cells, its hold leakage and a
+32-cycle write-and-read pattern (`doc/arrays.md`). Only the kit's `sg13_lv_nmos` and
 `sg13_lv_pmos` devices are used.
 
 ## Getting started
@@ -34,7 +36,7 @@ Other targets:
 | `make cells layouts` | types the schematics and draws the layouts from `design/sram8t.toml` |
 | `make straps` | the strap-row check on both arrays (`layout/checks/straps.py`), part of `make test` |
 | `make signoff` | runs `signoff run signoff/sram8t.toml`, output in `build/signoff.out` |
-| `make crosscheck` | compares Merbit's sigma/mean with signoff's, after both have run |
+| `make crosscheck` | compares Merbit's sigma/mean, and its read delay at ss_cold, with signoff's, after both have run |
 | `make check-estimate` | the estimator's tests alone |
 | `make size-0v65` | the search with its mismatch stage at 0.65 V, report in `doc/sizing_report_0v65.md` |
 | `make mc1000` | 1000 mismatch samples at ss_cold and ss_hot, report in `doc/mc1000.md` |

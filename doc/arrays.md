@@ -201,3 +201,163 @@ about as far above it as Magic's figure is above the sum with the kit's fit.
 kpex was run on the 16x16 only, and the word lines were not checked by hand. Neither extraction was
 compared with a field solver, so these figures say which way the two tools differ and by how much,
 not which one is right.
+
+## Benches on the extracted 16x16
+
+`signoff run` holds the extracted `sram8t_array_16x16` to four rows at all ten corners, through the
+benches below. Each deck instantiates the array by name, so `signoff sim` can run the same deck on
+the schematic (`--schematic`), which is how the tests run them.
+
+| Bench | Deck | Row | What it does |
+| --- | --- | --- | --- |
+| `read` | `tests/cases/read.sp` | `read_delay`, at most 2.0 ns | writes 0 into rows 1 to 15 of column 15 and 1 into r0c15 through the write port, precharges RBL15 with a PMOS (1.0/0.13 um) until 5.0 ns, raises RWL0 at its pin at 5.3 ns with a 50 ps edge, and measures RWL0 at 50 % to RBL15 at 50 % of VDD |
+| `write_array` | `tests/cases/write_array.sp` | `write_margin_array`, at least 120 mV (our own row) | sweeps the write bit lines of r0c0 and r15c15 from VDD to -0.3 V, both sides each, and probes their storage nodes as inner nets |
+| `leak` | `tests/cases/leak.sp` | stretch `array_leakage`, at most 2.0 uA at tt, 27 C, 1.2 V | writes a checkerboard, then holds every word line low and every bit line at VDD for 1 ms |
+| `pattern` | `tests/cases/pattern.sp` | `array_pattern`, no wrong bit | 32 cycles of 5 ns on rows 0 and 15 |
+| `rbl_cap` | `tests/cases/rbl_cap.sp` | `rbl_load_taken`, 23.0 to 23.95 fF at ss_cold (our own row) | discharges RBL15 with 2 uA from 0.99 VDD to VDD/2 with the loads of the read bench |
+
+The read cell r0c15 is the one farthest from the RWL pins on the left edge and from the bit-line
+pins on the top edge. `signoff` extracts the array with capacitance only, so the far cell sees the
+wire's capacitance but not its resistance. By hand, RWL0 is about 80 um of Metal3, 0.30 um wide at
+88 mOhm per square, some 24 Ohm for about 40 fF with the gates, and RBL15 is 48 um of Metal2,
+0.20 um wide, some 21 Ohm for 23 fF. Their Elmore delays are below 1 ps each, against a read delay
+of 1.7 ns.
+
+### Solver
+
+The extracted 16x16 carries 9585 coupling capacitors. With ngspice's default solver, Sparse 1.3,
+each factorisation of its matrix took about 6 s. A run of the read bench to 0.1 ns took 504 s, of
+which 400 s went to 65 factorisations, and the whole read bench did not finish within 13 CPU minutes.
+KLU ran the same 0.1 ns in 4.5 s and the whole read bench, then 7 ns long, in 11 s. The read, write_array, pattern
+and rbl_cap decks therefore select KLU with `.option klu`. On the schematic array at ss_cold the read
+bench gives 0.5691076 ns with either solver. The leak bench stays on Sparse, because its 1 ms run
+with Gear integration stops under KLU with "Timestep too small" at the initial time point, and it
+takes 14 s on Sparse.
+
+### Read delay
+
+From `values.csv` of the `signoff run` in the clean-clone `.ci/run` of commit ce6e36f:
+
+| Corner | Delay | Corner | Delay |
+| --- | --- | --- | --- |
+| tt_cold | 1.063 ns | tt_hot | 0.805 ns |
+| ss_cold | 1.717 ns | ss_hot | 1.191 ns |
+| ff_cold | 0.684 ns | ff_hot | 0.577 ns |
+| sf_cold | 1.345 ns | sf_hot | 0.986 ns |
+| fs_cold | 0.841 ns | fs_hot | 0.671 ns |
+
+The worst corner is ss_cold at 1.717 ns, 0.28 ns inside the 2.0 ns limit. The read stack is
+slowest cold because at 0.8 V the threshold voltage, which rises as the temperature falls, matters
+more than the mobility.
+
+The precharge stays on for 2 ns after the last write edge. WBLB15 returns to VDD at 3.0 ns and
+couples RBL15 some 80 mV above VDD on the extracted array. With the precharge released at 3.2 ns, as
+first written, the read began from there and ss_cold gave 1.884 ns. RBL15 still sits about 19 mV
+above VDD when RWL0 rises, which is the charge the precharge device leaves as it turns off. The
+bench prints this level as `rbl_start_v` and gives no delay unless RBL15 is above 0.95 VDD as RWL0
+rises, so a bit line that has drained (`tests/faults/read_rbl_leak.patch`) cannot pass with a
+negative delay.
+
+The load on RBL15 over the read swing is 23.473 fF on the extracted array and 6.8075 fF on the
+schematic (`signoff sim signoff/sram8t.toml rbl_cap --corner ss_cold`, with and without
+`--schematic`, on the tree of ce6e36f). 5.17 fF of the schematic figure are the 18 cells and
+1.63 fF the precharge device and the read buffer. The layout adds 16.67 fF, or 0.926 fF a cell.
+That is somewhat less than the 17.25 fF of RBL15's wiring alone, so the drawn devices load RBL15
+slightly less than the schematic ones. We did not split this further.
+
+Two comparisons check the figure. `tests/test_read_bench.py` runs the read bench on the schematic
+array at ss_cold with the 16.67 fF lumped on the pin. It reads 1.698 ns against a hand figure
+C dV / I of 23.473 fF x 0.4 V x 0.1688 ns/(fF V) = 1.585 ns, where 1/I is the mean over the swing of
+a simulated T8-T7 stack (`tests/cases/read_hand.sp`). The test accepts 0.8 to 1.25 of the hand
+figure. A measurement at 10 % and 90 % gives 3.355 ns there, 2.12 times the hand figure, and a
+measurement of the rising edge gives no figure. Second, Merbit's own 18-cell column now takes
+0.926 fF a cell and reads 1.517 ns at ss_cold, 0.884 of the bench's 1.717 ns. Merbit's column
+has no precharge device or read buffer (7 % of the load) and starts exactly at VDD (the 19 mV kick
+is 5 % of the swing), so it should read about 12 % fast. `merbit crosscheck` accepts 0.80 to 1.05,
+so a factor of 2, a 10 % / 90 % measurement or a lost wire load fails it. Because both comparisons
+take 23.473 fF, the row `rbl_load_taken` fails once the layout moves that load by more than 2 %.
+
+### Write margin in the array
+
+From the same run, worst of r0c0 and r15c15 and of both sides:
+
+| Corner | Margin | Corner | Margin |
+| --- | --- | --- | --- |
+| tt_cold | 220.3 mV | tt_hot | 271.0 mV |
+| ss_cold | 202.7 mV | ss_hot | 253.4 mV |
+| ff_cold | 235.8 mV | ff_hot | 284.2 mV |
+| sf_cold | 165.4 mV | sf_hot | 216.0 mV |
+| fs_cold | 275.3 mV | fs_hot | 328.1 mV |
+
+The worst is sf_cold at 165.38 mV, against 165.89 mV for the extracted cell alone in the same run.
+This is a DC sweep, so the array's capacitance plays no part, and the two cells differ from the
+lone cell only by the leakage of their neighbours on the same bit lines and by the drawn
+diffusions. r0c0 and r15c15 agree within 1 uV at sf_cold. The rerun therefore shows that the cell
+keeps its margin when it is placed and wired in the array, and that the array's bit lines reach its
+corner cells, not that the array adds anything to the margin.
+
+The hold butterfly stays on the extracted cell. It needs both storage nodes forced from outside
+with the cell's feedback broken, and only the cell's own ports allow that. In the array Q and QB are
+inner nets, which a bench can probe and initialise but not drive.
+
+### Leakage
+
+The figure is the current from VDD and from every bit-line source together, after a checkerboard has
+been written, at tt, 27 C and 1.2 V. The bit-line sources return through a 0 V meter so that both
+currents add. The run lasts 1 ms, because the node between T8 and T7 of a cell holding 0 settles
+through off devices alone in some 200 us, and the figure is the mean of the last 0.2 ms, which must
+lie within 1 % of the 0.2 ms before it.
+
+The extracted 16x16 draws 9.36 nA (`array_ua = 0.00936`), far inside the 2.0 uA stretch limit. On
+the schematic the bench gives 9.75 nA against a hand sum of 9.42 nA, the off currents of each
+device of a cell holding 1 and of a cell holding 0, simulated one at a time (`tests/cases/off_leak.sp`)
+and weighted by the 128 cells of each kind and the 68 dummies, which hold 0. `tests/test_leak.py`
+accepts 10 %. Gate leakage is in both figures.
+
+### Pattern
+
+Cycles 0 to 15 write both corner words before reading either, with the checkerboard, its inverse and
+the first four walking words, so each read also shows that the write to the other row left this one
+alone. Cycles 16 to 31 read each row straight after its write. The walking
+bit moves five columns from one word to the next, so twelve different columns are singled out,
+both edge columns among them. Every read starts from a fresh precharge, which lets go 0.2 ns before
+RWL rises, and the output of each column's read buffer is sampled 0.1 ns before RWL falls, 3.5 ns
+after it rose. Rows 1 to 14 hold 1, so every read of 0 also sees 14 leaking cells on its bit line.
+The run uses a maximum step of 0.2 ns and 50 ps edges.
+
+Every corner read back all 256 bits without error in the same run (`pattern.errors = 0`).
+`tests/test_pattern.py` runs the deck on the schematic at ss_cold, once as committed and once with
+`tests/faults/pattern_wrong_bit.patch`, which leaves out one bit of one write so that the cell keeps
+its old value. The clean run reports 0 and the patched run exactly 1, in cycle 19, row 0,
+column 9. The test also reads the committed deck's sources and checks that each read expects the
+word last written to its row, and that the deck is what `tests/cases/make_pattern.py` types.
+
+### Bench run times
+
+Each run is one ngspice process on one thread. We ran the 31 decks that the `signoff run` of the
+clean-clone `.ci/run` of ce6e36f left in `build/signoff/sram8t/spec/`, with their extracted
+netlists, again outside `signoff`: first eight at a time on the 8-core machine, then two at a time
+under `taskset -c 0,1`, with nothing else running. The table gives each run's wall time in seconds,
+8 cores first.
+
+| Corner | read | write_array | pattern |
+| --- | --- | --- | --- |
+| tt_cold | 17.0 / 13.9 | 80.5 / 74.8 | 99.0 / 96.2 |
+| tt_hot | 15.4 / 15.5 | 77.3 / 75.2 | 99.4 / 96.8 |
+| ss_cold | 15.3 / 14.4 | 74.9 / 70.2 | 103.4 / 92.6 |
+| ss_hot | 18.4 / 13.6 | 83.3 / 76.0 | 107.2 / 92.1 |
+| ff_cold | 14.0 / 16.2 | 75.8 / 72.7 | 106.4 / 104.0 |
+| ff_hot | 13.8 / 15.5 | 75.3 / 73.3 | 101.8 / 101.8 |
+| sf_cold | 16.5 / 14.4 | 81.1 / 78.6 | 108.3 / 106.0 |
+| sf_hot | 14.8 / 14.1 | 79.3 / 71.4 | 103.0 / 99.9 |
+| fs_cold | 16.7 / 15.1 | 78.2 / 71.0 | 108.8 / 102.4 |
+| fs_hot | 15.5 / 14.7 | 84.8 / 74.7 | 104.9 / 98.8 |
+
+The leak bench runs at one point only and took 14.4 s and 15.7 s. A run takes about as long on
+either setting, and eight runs side by side are a few percent slower each than two. All 31 runs
+took 4 min 25 s on 8 cores and 15 min 50 s on 2, which is close to the 33 and 31 CPU minutes
+divided by the cores. The four array benches are most of the 306 s that the spec check of
+`signoff run` took on 8 cores in that `.ci/run`.
+
+The whole `.ci/run` on a clean clone with an empty HOME took 694 s on 8 cores at ce6e36f, of which
+pytest took 320 s and the spec check of `signoff run` 306 s.
