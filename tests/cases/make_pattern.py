@@ -192,7 +192,7 @@ def deck():
     out += [
         "",
         "* KLU: Sparse 1.3 takes some 6 s a factorisation on the extracted array with its 9585 coupling",
-        "* capacitors, KLU a few milliseconds (doc/arrays.md, Solver).",
+        "* capacitors, KLU under a millisecond (doc/arrays.md, Solver).",
         ".option klu",
         "",
         ".control",

@@ -125,7 +125,7 @@ irbl rbl15 0 {iload}
 .ic v(xarr.q_r15c15)=0 v(xarr.qb_r15c15)={vdd}
 
 * KLU: Sparse 1.3 takes some 6 s a factorisation on the extracted array with its 9585 coupling
-* capacitors, KLU a few milliseconds (doc/arrays.md, Solver).
+* capacitors, KLU under a millisecond (doc/arrays.md, Solver).
 .option klu
 
 .control

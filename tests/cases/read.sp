@@ -113,7 +113,7 @@ xbufp dout rbl15 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xbufn dout rbl15 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * KLU: Sparse 1.3 takes some 6 s a factorisation on the extracted array with its 9585 coupling
-* capacitors, KLU a few milliseconds (doc/arrays.md, Solver).
+* capacitors, KLU under a millisecond (doc/arrays.md, Solver).
 .option klu
 
 .control

@@ -106,7 +106,7 @@ vrbl15 rbl15 0 {vdd}
 + v(xarr.q_r15c15)={(1 - side)*vdd} v(xarr.qb_r15c15)={side*vdd}
 
 * KLU: Sparse 1.3 takes some 6 s a factorisation on the extracted array with its 9585 coupling
-* capacitors, KLU a few milliseconds (doc/arrays.md, Solver).
+* capacitors, KLU under a millisecond (doc/arrays.md, Solver).
 .option klu
 
 .control

@@ -266,12 +266,14 @@ That is somewhat less than the 17.25 fF of RBL15's wiring alone, so the drawn de
 slightly less than the schematic ones. We did not split this further.
 
 Two comparisons check the figure. `tests/test_read_bench.py` runs the read bench on the schematic
-array at ss_cold with the 16.67 fF lumped on the pin. It reads 1.698 ns against a hand figure
+array at ss_cold with the 16.67 fF lumped on the pin. In a run of its benches at f68795e it read
+1.698 ns against a hand figure
 C dV / I of 23.473 fF x 0.4 V x 0.1688 ns/(fF V) = 1.585 ns, where 1/I is the mean over the swing of
 a simulated T8-T7 stack (`tests/cases/read_hand.sp`). The test accepts 0.8 to 1.25 of the hand
 figure. A measurement at 10 % and 90 % gives 3.355 ns there, 2.12 times the hand figure, and a
 measurement of the rising edge gives no figure. Second, Merbit's own 18-cell column now takes
-0.926 fF a cell and reads 1.517 ns at ss_cold, 0.884 of the bench's 1.717 ns. Merbit's column
+0.926 fF a cell and reads 1.517 ns at ss_cold, 0.884 of the bench's 1.717 ns (`make crosscheck` in
+the same `.ci/run`). Merbit's column
 has no precharge device or read buffer (7 % of the load) and starts exactly at VDD (the 19 mV kick
 is 5 % of the swing), so it should read about 12 % fast. `merbit crosscheck` accepts 0.80 to 1.05,
 so a factor of 2, a 10 % / 90 % measurement or a lost wire load fails it. Because both comparisons
@@ -296,6 +298,11 @@ diffusions. r0c0 and r15c15 agree within 1 uV at sf_cold. The rerun therefore sh
 keeps its margin when it is placed and wired in the array, and that the array's bit lines reach its
 corner cells, not that the array adds anything to the margin.
 
+The figure is the least of four sweeps. `tests/test_write_array.py` checks the choice on the
+schematic at sf_cold. It gives one corner cell a narrower and shorter access device (0.15/0.13 um),
+T1 of r0c0 in one run and T2 of r15c15 in the other, so that the first or the last of the four
+sweeps is the weak one, and it expects the bench's figure to be that sweep both times.
+
 The hold butterfly stays on the extracted cell. It needs both storage nodes forced from outside
 with the cell's feedback broken, and only the cell's own ports allow that. In the array Q and QB are
 inner nets, which a bench can probe and initialise but not drive.
@@ -309,7 +316,8 @@ through off devices alone in some 200 us, and the figure is the mean of the last
 lie within 1 % of the 0.2 ms before it.
 
 The extracted 16x16 draws 9.36 nA (`array_ua = 0.00936`), far inside the 2.0 uA stretch limit. On
-the schematic the bench gives 9.75 nA against a hand sum of 9.42 nA, the off currents of each
+the schematic, in a run of the two benches of `tests/test_leak.py` at f68795e, the bench gave
+9.75 nA against a hand sum of 9.42 nA, the off currents of each
 device of a cell holding 1 and of a cell holding 0, simulated one at a time (`tests/cases/off_leak.sp`)
 and weighted by the 128 cells of each kind and the 68 dummies, which hold 0. `tests/test_leak.py`
 accepts 10 %. Gate leakage is in both figures.
