@@ -368,4 +368,6 @@ divided by the cores. The four array benches are most of the 306 s that the spec
 `signoff run` took on 8 cores in that `.ci/run`.
 
 The whole `.ci/run` on a clean clone with an empty HOME took 694 s on 8 cores at ce6e36f, of which
-pytest took 320 s and the spec check of `signoff run` 306 s.
+pytest took 320 s and the spec check of `signoff run` 306 s. Under `taskset -c 0,1` it took 1544 s
+at f68795e, with pytest at 364 s and the spec check at 1068 s. The test of the write bench's choice,
+added after f68795e, runs two sweeps of about 80 s each on the schematic.
