@@ -54,7 +54,7 @@ checks that strap rows close both ends of an array and come at least every eight
 
 ## Measured figures
 
-Every figure below was taken on 2026-12-25 from commit 563b536, on the layouts that
+Every figure in this section was taken on 2026-12-25 from commit 563b536, on the layouts that
 `layout/bitcell.py` and `layout/array.py` of that commit draw and on its schematics. The generator
 at 61b79c3 differs from 563b536 in three points. At 563b536 the bit-line pins were at the bottom
 edge, the dummies had no QB strap, and the prBoundary stopped 1.24 um below the top of the array.
@@ -228,8 +228,8 @@ of 1.7 ns.
 The extracted 16x16 carries 9585 coupling capacitors. With ngspice's default solver, Sparse 1.3,
 each factorisation of its matrix took about 6 s. A run of the read bench to 0.1 ns took 504 s, of
 which 400 s went to 65 factorisations, and the whole read bench did not finish within 13 CPU minutes.
-KLU ran the same 0.1 ns in 4.5 s and the whole read bench, then 7 ns long, in 11 s. The read, write_array, pattern
-and rbl_cap decks therefore select KLU with `.option klu`. On the schematic array at ss_cold the read
+KLU ran the same 0.1 ns in 4.5 s and the whole read bench, then 7 ns long, in 11 s. The read,
+write_array, pattern and rbl_cap decks therefore select KLU with `.option klu`. On the schematic array at ss_cold the read
 bench gives 0.5691076 ns with either solver. The leak bench stays on Sparse, because its 1 ms run
 with Gear integration stops under KLU with "Timestep too small" at the initial time point, and it
 takes 14 s on Sparse.
@@ -259,23 +259,22 @@ rises, so a bit line that has drained (`tests/faults/read_rbl_leak.patch`) canno
 negative delay.
 
 The load on RBL15 over the read swing is 23.473 fF on the extracted array and 6.8075 fF on the
-schematic (`signoff sim signoff/sram8t.toml rbl_cap --corner ss_cold`, with and without
-`--schematic`, on the tree of ce6e36f). 5.17 fF of the schematic figure are the 18 cells and
+schematic (`signoff sim signoff/sram8t.toml rbl_cap --corner ss_cold`, without and with
+`--schematic`, on the layout and schematic that ce6e36f commits). The row `rbl_load_taken` gave
+23.4728 fF in the `.ci/run` of f68795e under `taskset -c 0,1`. 5.17 fF of the schematic figure are the 18 cells and
 1.63 fF the precharge device and the read buffer. The layout adds 16.67 fF, or 0.926 fF a cell.
 That is somewhat less than the 17.25 fF of RBL15's wiring alone, so the drawn devices load RBL15
 slightly less than the schematic ones. We did not split this further.
 
 Two comparisons check the figure. `tests/test_read_bench.py` runs the read bench on the schematic
 array at ss_cold with the 16.67 fF lumped on the pin. In a run of its benches at f68795e it read
-1.698 ns against a hand figure
-C dV / I of 23.473 fF x 0.4 V x 0.1688 ns/(fF V) = 1.585 ns, where 1/I is the mean over the swing of
-a simulated T8-T7 stack (`tests/cases/read_hand.sp`). The test accepts 0.8 to 1.25 of the hand
+1.698 ns against a hand figure C dV / I of 23.473 fF x 0.4 V x 0.1688 ns/(fF V) = 1.585 ns, where
+1/I is the mean over the swing of a simulated T8-T7 stack (`tests/cases/read_hand.sp`). The test accepts 0.8 to 1.25 of the hand
 figure. A measurement at 10 % and 90 % gives 3.355 ns there, 2.12 times the hand figure, and a
 measurement of the rising edge gives no figure. Second, Merbit's own 18-cell column now takes
 0.926 fF a cell and reads 1.517 ns at ss_cold, 0.884 of the bench's 1.717 ns (`make crosscheck` in
-the same `.ci/run`). Merbit's column
-has no precharge device or read buffer (7 % of the load) and starts exactly at VDD (the 19 mV kick
-is 5 % of the swing), so it should read about 12 % fast. `merbit crosscheck` accepts 0.80 to 1.05,
+the `.ci/run` of ce6e36f). Merbit's column has no precharge device or read buffer (7 % of the load)
+and starts exactly at VDD (the 19 mV kick is 5 % of the swing), so it should read about 12 % fast. `merbit crosscheck` accepts 0.80 to 1.05,
 so a factor of 2, a 10 % / 90 % measurement or a lost wire load fails it. Because both comparisons
 take 23.473 fF, the row `rbl_load_taken` fails once the layout moves that load by more than 2 %.
 
@@ -317,18 +316,18 @@ lie within 1 % of the 0.2 ms before it.
 
 The extracted 16x16 draws 9.36 nA (`array_ua = 0.00936`), far inside the 2.0 uA stretch limit. On
 the schematic, in a run of the two benches of `tests/test_leak.py` at f68795e, the bench gave
-9.75 nA against a hand sum of 9.42 nA, the off currents of each
-device of a cell holding 1 and of a cell holding 0, simulated one at a time (`tests/cases/off_leak.sp`)
-and weighted by the 128 cells of each kind and the 68 dummies, which hold 0. `tests/test_leak.py`
+9.75 nA against a hand sum of 9.42 nA. The hand sum takes the off currents of each device of a cell
+holding 1 and of a cell holding 0, simulated one at a time (`tests/cases/off_leak.sp`), and weights
+them by the 128 cells of each kind and the 68 dummies, which hold 0. `tests/test_leak.py`
 accepts 10 %. Gate leakage is in both figures.
 
 ### Pattern
 
 Cycles 0 to 15 write both corner words before reading either, with the checkerboard, its inverse and
 the first four walking words, so each read also shows that the write to the other row left this one
-alone. Cycles 16 to 31 read each row straight after its write. The walking
-bit moves five columns from one word to the next, so twelve different columns are singled out,
-both edge columns among them. Every read starts from a fresh precharge, which lets go 0.2 ns before
+alone. Cycles 16 to 31 read each row straight after its write. The walking bit moves five columns
+from one word to the next, so twelve different columns are singled out, both edge columns among
+them. Every read starts from a fresh precharge, which lets go 0.2 ns before
 RWL rises, and the output of each column's read buffer is sampled 0.1 ns before RWL falls, 3.5 ns
 after it rose. Rows 1 to 14 hold 1, so every read of 0 also sees 14 leaking cells on its bit line.
 The run uses a maximum step of 0.2 ns and 50 ps edges.
@@ -344,8 +343,9 @@ word last written to its row, and that the deck is what `tests/cases/make_patter
 
 Each run is one ngspice process on one thread. We ran the 31 decks that the `signoff run` of the
 clean-clone `.ci/run` of ce6e36f left in `build/signoff/sram8t/spec/`, with their extracted
-netlists, again outside `signoff`: first eight at a time on the 8-core machine, then two at a time
-under `taskset -c 0,1`, with nothing else running. The table gives each run's wall time in seconds,
+netlists, again outside `signoff`: first eight at a time on the 8-core machine with nothing else
+running, then two at a time under `taskset -c 0,1`, while a pytest run of ours was pinned to core 4
+for about three of the sixteen minutes. The table gives each run's wall time in seconds,
 8 cores first.
 
 | Corner | read | write_array | pattern |
@@ -369,5 +369,6 @@ divided by the cores. The four array benches are most of the 306 s that the spec
 
 The whole `.ci/run` on a clean clone with an empty HOME took 694 s on 8 cores at ce6e36f, of which
 pytest took 320 s and the spec check of `signoff run` 306 s. Under `taskset -c 0,1` it took 1544 s
-at f68795e, with pytest at 364 s and the spec check at 1068 s. The test of the write bench's choice,
+at f68795e, with pytest at 364 s and the spec check at 1068 s, while single-thread runs of ours used
+cores 5 and 6 for part of the time. The test of the write bench's choice,
 added after f68795e, runs two sweeps of about 80 s each on the schematic.
