@@ -36,8 +36,8 @@ class DelayComparison:
     where: str
     ours: float
     theirs: float
-    low: float = READ_LOW
-    high: float = READ_HIGH
+    low: float
+    high: float
 
     @property
     def ratio(self):
@@ -50,8 +50,8 @@ class DelayComparison:
 
 @dataclass
 class Comparison(DelayComparison):
-    ours_count: int = 0
-    theirs_count: int = 0
+    ours_count: int
+    theirs_count: int
 
 
 def ratio_range(ours_count, theirs_count, coverage=COVERAGE):
@@ -202,7 +202,7 @@ def compare_delay(spec, check_json, signoff_folder):
     where = run_name(spec, corner)
     mine = ours_delay(check_json, where)
     other = theirs_value(signoff_folder, row.name, corner.name + _at_text(row.at))
-    return DelayComparison(row.name, where, mine, other)
+    return DelayComparison(row.name, where, mine, other, READ_LOW, READ_HIGH)
 
 
 def delay_table(comparison):

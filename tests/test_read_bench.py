@@ -6,6 +6,7 @@ import subprocess
 
 import pytest
 
+from merbit import decks
 from test_write_bench import ROOT, corner, figure, run_write_bench, sizes_with
 
 READ = ROOT / "tests" / "cases" / "read.sp"
@@ -15,10 +16,9 @@ FAULTS = ROOT / "tests" / "faults"
 ARRAYS = ("sram8t_array_16x16",)
 CORNER = "ss_cold"
 
-# RBL15 load of the extracted 16x16 over the read swing at ss_cold, as printed by
-# `signoff sim signoff/sram8t.toml rbl_cap --corner ss_cold`. The test cannot extract the layout,
-# so this figure has to be measured again when the array layout changes.
-EXTRACTED_RBL_FF = 23.473
+# RBL15 load of the extracted 16x16 over the read swing at ss_cold, which Merbit's read column
+# takes as well
+EXTRACTED_RBL_FF = decks.RBL_EXTRACTED_FF
 
 # The hand figure leaves out the RWL edge and the charge that the precharge device puts on RBL15
 # when it lets go (RBL15 starts about 19 mV above VDD), so the bench reads some 7 % slower. The band

@@ -25,7 +25,9 @@ COLUMN_CELLS = 18
 # RBL load per cell in fF that the layout adds. The rbl_cap bench (tests/cases/rbl_cap.sp) at ss_cold
 # gives 23.473 fF on RBL15 of the extracted sram8t_array_16x16 and 6.8075 fF on its schematic. Both
 # runs carry the precharge device and the read buffer, so the difference is the wire of the 18 cells
-# and the change from the model's own drain diffusions to the drawn ones.
+# and the change from the model's own drain diffusions to the drawn ones. The row rbl_load_taken of
+# signoff/sram8t.toml holds the extracted figure.
+RBL_EXTRACTED_FF = 23.473
 RBL_WIRE_FF = 0.926
 READ_EDGE_NS = 0.05
 READ_RISE_AT_NS = 0.2
