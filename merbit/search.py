@@ -44,6 +44,8 @@ NOT_RUN = 1.0
 NOT_DRAWN_AREA = 1e6
 # neighbours of the start point in the first population lie this many 5 nm steps away at most
 NEIGHBOUR_STEPS = 4
+# Areas closer than this are the same layout quantum, so the pick then goes by slack.
+AREA_TIE_UM2 = 1e-6
 
 
 class SearchError(RuntimeError):
@@ -74,6 +76,7 @@ class Target:
     sample_rows: dict        # figure -> (least sample in mV with guard, corners)
     mu_sigma: float
     slow_corners: tuple = ()  # corners of the ss process, where the delay objective is read
+    limits: dict = field(default_factory=dict)  # constraint name -> the row's own limit, no guard
 
     @property
     def stop_ns(self):
@@ -107,6 +110,7 @@ def targets(spec, settings):
     margins_ = {}
     statistic_corners = {}
     sample_rows = {}
+    limits = {}
     for row in spec.rows.values():
         if row.stretch:
             continue
@@ -115,16 +119,23 @@ def targets(spec, settings):
                 raise SearchError(f"{row.name}: a margin row must have a minimum")
             need = row.lower + settings.margin_guard_mv
             margins_[row.figure] = max(need, margins_.get(row.figure, -math.inf))
+            name = f"{row.figure} at every corner"
+            limits[name] = max(row.lower, limits.get(name, -math.inf))
         elif row.figure in MARGINS and row.statistic:
             statistic_corners.setdefault(row.figure, set()).update(row.corners or spec.corners)
         elif row.figure in MARGINS:
             need = row.lower + settings.margin_guard_mv
             old = sample_rows.get(row.figure, (-math.inf, set()))
             sample_rows[row.figure] = (max(need, old[0]), old[1] | set(row.corners or spec.corners))
+            name = f"{row.figure} least sample"
+            limits[name] = max(row.lower, limits.get(name, -math.inf))
     missing = [figure for figure in MARGINS if figure not in margins_]
     if missing:
         raise SearchError(f"the specification has no corner row of {', '.join(missing)}")
     delay = delay_limit(spec)
+    limits[f"{DELAY} at every corner"] = delay
+    for figure in MARGINS:
+        limits[f"{figure} mu/sigma bound"] = settings.mu_sigma
     # A search over fewer corners judges the mismatch rows only at those of its corners.
     def kept(names):
         return tuple(sorted(name for name in names if not settings.corners or name in settings.corners))
@@ -133,7 +144,8 @@ def targets(spec, settings):
                   statistic_corners={k: kept(v) for k, v in statistic_corners.items()},
                   sample_rows={k: (v[0], kept(v[1])) for k, v in sample_rows.items()},
                   mu_sigma=settings.mu_sigma,
-                  slow_corners=tuple(name for name, corner in spec.corners.items() if corner.process == "ss"))
+                  slow_corners=tuple(name for name, corner in spec.corners.items() if corner.process == "ss"),
+                  limits=limits)
 
 
 def devices_of(x):
@@ -287,11 +299,55 @@ def stage2_corners(candidate, target):
     return tuple(sorted(names))
 
 
-def pick(points):
-    """The point of least area, then least delay, from (area, delay, tag) tuples."""
+def slacks(candidate, target):
+    """Each constraint's slack over the row's own limit (no guard), as a fraction of that limit.
+
+    A margin's slack is (value - limit) / limit, the read delay's (limit - delay) / limit, so a
+    positive slack is met and 0.1 means 10 % to spare.
+    """
+    found = {}
+    for figure in MARGINS:
+        found[f"{figure} at every corner"] = candidate.worst_corner(figure)[1]
+    found[f"{DELAY} at every corner"] = candidate.worst_corner(DELAY)[1]
+    for figure in MARGINS:
+        corners = figure_corners(candidate, target, figure)
+        bounds_ = [bound for (name, where), bound in candidate.bounds.items() if name == figure and where in corners]
+        found[f"{figure} mu/sigma bound"] = min(bounds_) if len(bounds_) == len(corners) else math.nan
+    for figure in target.sample_rows:
+        least = candidate.least_sample(figure, figure_corners(candidate, target, figure))
+        found[f"{figure} least sample"] = least[1] if least else math.nan
+    result = {}
+    for name in constraint_names(target):
+        limit, value = target.limits[name], found[name]
+        if math.isnan(value):
+            raise SearchError(f"candidate {candidate.index} has no figure for {name}, so it has no slack")
+        result[name] = (limit - value) / limit if name.startswith(DELAY) else (value - limit) / abs(limit)
+    return result
+
+
+def least_slack(candidate, target):
+    """(constraint name, slack) of the constraint with the least slack over its limit."""
+    return min(slacks(candidate, target).items(), key=lambda item: (item[1], item[0]))
+
+
+def ranking(points, slack=None):
+    """The points of least area, best first: greatest least slack, then least delay.
+
+    `points` are (area, delay, tag) tuples and `slack` gives a tag's least slack. Many cells share
+    the least area because the layout quantises it, and among them the delay alone would give up
+    margin for little speed.
+    """
     if not points:
         raise SearchError("no feasible point to pick from")
-    return min(points, key=lambda point: (point[0], point[1]))
+    least = min(point[0] for point in points)
+    tied = [point for point in points if point[0] <= least + AREA_TIE_UM2]
+    return sorted(tied, key=lambda point: (-slack(point[2]) if slack else 0.0, point[1], point[0],
+                                           getattr(point[2], "key", point[2])))
+
+
+def pick(points, slack=None):
+    """The first point of the ranking."""
+    return ranking(points, slack)[0]
 
 
 def front(points):
@@ -483,8 +539,15 @@ class Outcome:
     def front(self):
         return front(self.points())
 
+    def slack(self, candidate):
+        return least_slack(candidate, self.target)[1]
+
+    def ranking(self):
+        """Feasible candidates of least area, best first; the front holds only the fastest of them."""
+        return [point[2] for point in ranking(self.points(), self.slack)]
+
     def pick(self):
-        return pick(self.front())[2]
+        return self.ranking()[0]
 
 
 class SizeProblem(Problem):

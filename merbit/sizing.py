@@ -10,7 +10,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 from merbit.check import _number  # noqa: E402
 from merbit.estimate import spread, worst  # noqa: E402
-from merbit.search import DELAY, MARGINS, VARIABLES, constraint_names, figure_corners, front  # noqa: E402
+from merbit.search import (DELAY, MARGINS, VARIABLES, constraint_names, figure_corners, front,  # noqa: E402
+                           least_slack)
 
 # the first constraints are those of stage 1, one for each margin and one for the read delay
 STAGE_ONE = len(MARGINS) + 1
@@ -122,6 +123,7 @@ def markdown(outcome, chosen, start, report, info):
             f"The sizes in `{committed['design']}` draw {committed['area']:.4f} um2, so this pick costs "
             f"{change:+.1f} % in area. They stay where they are, and this pick is written to `{info['out']}`.",
         ]
+    text += pick_lines(outcome, chosen)
     text += [
         "",
         "## Rows at the pick",
@@ -192,9 +194,10 @@ def markdown(outcome, chosen, start, report, info):
         "",
         f"![area against read delay]({info['plot_link']})",
         "",
-        "The search minimises the cell area and the read delay at ss (the slower of the ss corners). The "
-        "pick is the point of least area on the front. Every point there already meets the read-delay row "
-        "with its guard band at every corner, so a faster point only costs area that no row asks for.",
+        "The search minimises the cell area and the read delay at ss (the slower of the ss corners). Every "
+        "feasible point already meets the read-delay row with its guard band at every corner, so a faster "
+        "point only costs area that no row asks for. The front holds only the fastest of the cells of least "
+        "area, so the pick, chosen by slack among them, need not lie on it.",
         "",
     ]
     lines = []
@@ -264,6 +267,40 @@ def markdown(outcome, chosen, start, report, info):
     return "\n".join(text)
 
 
+def pick_lines(outcome, chosen):
+    """The pick rule and the figures of the pick and the runner-up among the cells of least area."""
+    ranked = outcome.ranking()
+    if ranked[0] is not chosen:
+        raise ValueError("the pick is not the first of the search's ranking")
+    text = [
+        "",
+        "## Pick among equal areas",
+        "",
+        f"{len(ranked)} feasible candidate{'s' if len(ranked) != 1 else ''} share{'s' if len(ranked) == 1 else ''} "
+        "the least area, because the layout quantises it. Among them the pick is the one whose least slack "
+        "is greatest, where each row's slack is its worst figure over the row's own limit (no guard band): "
+        "(figure - limit) / limit for a margin or a mu/sigma bound, (limit - delay) / limit for the read "
+        "delay. Equal slacks go to the faster read. A tool that sizes for the tail keeps margin before it "
+        "takes speed.",
+        "",
+    ]
+    lines = []
+    for label, candidate in (("pick", chosen), ("runner-up", ranked[1] if len(ranked) > 1 else None)):
+        if candidate is None:
+            lines.append((label, "none", "-", "-", "-", "-", "-", "-"))
+            continue
+        d = candidate.devices
+        name, slack = least_slack(candidate, outcome.target)
+        corner, write = candidate.worst_corner("write.margin_mv")
+        lines.append((label, f"{d['T1'].w:.3f}/{d['T1'].l:.3f}, {d['T3'].w:.3f}/{d['T3'].l:.3f}, "
+                      f"{d['T4'].w:.3f}, {d['T7'].w:.3f}/{d['T7'].l:.3f}", f"{candidate.area:.4f}",
+                      f"{candidate.objectives[1]:.3f}", f"{write:.1f} ({corner})",
+                      f"{candidate.worst_corner('disturb.snm_mv')[1]:.1f}", name, f"{slack:.3f}"))
+    text += _table(("", "T1/T2, T3/T5, T4/T6 W, T7/T8 (um)", "Area (um2)", "Delay at ss (ns)",
+                    "Write margin (mV)", "Disturb SNM (mV)", "Least slack", "Slack"), lines)
+    return text
+
+
 def to_json(outcome, chosen, start, info):
     def entry(c):
         return {"index": c.index, "sizes": {n: [d.w, d.l] for n, d in c.devices.items()}, "area": c.area,
@@ -271,7 +308,8 @@ def to_json(outcome, chosen, start, info):
                 "stage1_passed": c.stage1_passed, "note": c.note, "failed": c.failed, "corners": c.corners,
                 "stage2_corners": list(c.stage2_corners),
                 "bounds": {f"{f} at {w}": b for (f, w), b in c.bounds.items()},
-                "least_samples": {f: c.least_sample(f) for f in MARGINS if c.samples}}
+                "least_samples": {f: c.least_sample(f) for f in MARGINS if c.samples},
+                "least_slack": list(least_slack(c, outcome.target)) if c.feasible else None}
 
     return {"info": info, "settings": dataclasses.asdict(outcome.settings),
             "counts": vars(outcome.counts), "seconds": outcome.seconds, "generations": outcome.generations,

@@ -113,6 +113,64 @@ def test_pick_takes_least_area_in_both_orders():
     assert search.pick([tie_fast, tie_slow])[2] == "quick"
 
 
+def outcome_of(*candidates):
+    return search.Outcome(settings=SETTINGS, target=TARGET, candidates=list(candidates), counts=search.Counts(),
+                          seconds=0.0)
+
+
+def tied_pair():
+    """Two feasible cells of equal area: one faster, one with more write margin at sf_cold."""
+    fast = made_up(write_at_sf_cold=146.1, delay_at_ss_cold=1.482)
+    fast.index, fast.key = 1, fast.key[:-1] + (fast.key[-1] + 1,)
+    margin = made_up(write_at_sf_cold=165.9, delay_at_ss_cold=1.517)
+    margin.index = 2
+    return fast, margin
+
+
+def test_slack_is_each_figure_over_its_own_limit():
+    _, margin = tied_pair()
+    slack = search.slacks(margin, TARGET)
+    assert slack["write.margin_mv at every corner"] == pytest.approx((165.9 - 120) / 120)
+    assert slack["read.delay_ns at every corner"] == pytest.approx((2.0 - 1.517) / 2.0)
+    assert slack["hold.snm_mv mu/sigma bound"] == pytest.approx((8.0 - 4.0) / 4.0)
+    assert slack["disturb.snm_mv least sample"] == pytest.approx((100.0 - 19.5 - 20.0) / 20.0)
+    assert search.least_slack(margin, TARGET) == ("read.delay_ns at every corner", pytest.approx(0.2415))
+
+
+def test_slack_of_a_figure_never_measured_fails():
+    candidate = made_up(samples=False)
+    with pytest.raises(search.SearchError, match="no figure"):
+        search.slacks(candidate, TARGET)
+
+
+def test_pick_among_equal_areas_takes_the_greatest_least_slack_in_both_orders():
+    fast, margin = tied_pair()
+    assert fast.feasible and margin.feasible
+    assert fast.objectives[1] < margin.objectives[1]
+    assert outcome_of(fast, margin).pick() is margin
+    assert outcome_of(margin, fast).pick() is margin
+    assert outcome_of(fast, margin).ranking() == [margin, fast]
+
+
+def test_pick_takes_least_area_before_slack_in_both_orders():
+    fast, margin = tied_pair()
+    fast.area = margin.area - 0.01
+    search.judge(fast, TARGET)
+    assert outcome_of(fast, margin).pick() is fast
+    assert outcome_of(margin, fast).pick() is fast
+    assert outcome_of(margin, fast).ranking() == [fast]
+
+
+def test_equal_slacks_go_to_the_faster_read_in_both_orders():
+    slow, quick = (9.8, 1.7, "slow"), (9.8, 1.5, "quick")
+    same = {"slow": 0.2, "quick": 0.2}.get
+    assert search.pick([slow, quick], same)[2] == "quick"
+    assert search.pick([quick, slow], same)[2] == "quick"
+    ahead = {"slow": 0.21, "quick": 0.2}.get
+    assert search.pick([slow, quick], ahead)[2] == "slow"
+    assert search.pick([quick, slow], ahead)[2] == "slow"
+
+
 def test_pick_from_nothing_fails():
     with pytest.raises(search.SearchError):
         search.pick([])

@@ -51,6 +51,17 @@ def test_tiny_report_names_worst_corner_and_worst_sample(tiny):
     assert (folder / "front.png").stat().st_size > 1000
 
 
+def test_tiny_report_states_the_pick_rule_with_the_runner_up(tiny):
+    _, folder = tiny
+    text = (folder / "report.md").read_text()
+    section = text.split("## Pick among equal areas", 1)[1].split("\n## ", 1)[0]
+    assert "least slack" in section
+    assert len([line for line in section.splitlines() if line.startswith("| pick |")]) == 1
+    assert len([line for line in section.splitlines() if line.startswith("| runner-up |")]) == 1
+    result = json.loads((folder / "size.json").read_text())
+    assert result["pick"]["least_slack"][1] > 0
+
+
 @pytest.mark.parametrize("text, message", [
     ("kit = \"ihp-sg13g2\"\n[[corner\n", "not valid TOML"),
     ("kit = \"nokit\"\n", "unknown kit 'nokit'"),

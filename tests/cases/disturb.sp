@@ -1,6 +1,6 @@
 * sram8t_cell static noise margin with WWL open and both write bit lines high
 
-* default supply for a run by hand; signoff sets its own after the deck
+* default supply for a deck run directly; signoff sets its own after the deck
 .param vdd=0.8
 .param root2=1.41421356
 

@@ -1,6 +1,6 @@
 * sram8t_array_16x16 supply current in hold, checkerboard written, word lines low, bit lines at VDD
 
-* default supply for a run by hand; signoff sets its own after the deck
+* default supply for a deck run directly; signoff sets its own after the deck
 .param vdd=1.2
 .param edge=50p
 .csparam half={vdd/2}

@@ -1,6 +1,6 @@
 * single sg13_lv_nmos 0.30/0.13 off, drain current at VGS = 0 and VDS = VDD
 
-* default supply for a run by hand
+* default supply for a deck run directly
 .param vdd=0.8
 
 * drain diffusion as extracted for T8 on the RBL side

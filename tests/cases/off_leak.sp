@@ -1,6 +1,6 @@
 * sram8t_cell devices in hold, each alone at its bias in a cell holding Q = 1 or Q = 0
 
-* default supply for a run by hand
+* default supply for a deck run directly
 .param vdd=1.2
 
 * sizes as the schematic cell has them, without drawn diffusions

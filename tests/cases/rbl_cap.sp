@@ -1,6 +1,6 @@
 * sram8t_array_16x16 load on RBL15 over the read swing, as the read bench loads it
 
-* default supply for a run by hand; signoff sets its own after the deck
+* default supply for a deck run directly; signoff sets its own after the deck
 .param vdd=0.8
 .param iload=2u
 .csparam top={0.99*vdd}

@@ -1,6 +1,6 @@
 * sram8t_cell read bit-line leakage of an unselected cell, Q = 1 and Q = 0
 
-* default supply for a run by hand; signoff sets its own after the deck
+* default supply for a deck run directly; signoff sets its own after the deck
 .param vdd=0.8
 .param droop=0.4
 .csparam top={vdd}

@@ -1,6 +1,6 @@
 * sram8t_array_16x16 read delay, RWL0 at 50 % to RBL15 at 50 %, cell r0c15 holding Q = 1
 
-* default supply for a run by hand; signoff sets its own after the deck
+* default supply for a deck run directly; signoff sets its own after the deck
 .param vdd=0.8
 .param edge=50p
 .csparam half={vdd/2}

@@ -1,6 +1,6 @@
 * sram8t_cell read stack current and bit-line load, inputs of the read-delay hand calculation
 
-* default supply for a run by hand
+* default supply for a deck run directly
 .param vdd=0.8
 .csparam top={vdd}
 .csparam mid={vdd/2}

@@ -1,6 +1,6 @@
 * sram8t_cell write margin by bit-line sweep, worse of writing 0 and writing 1
 
-* default supply for a run by hand; signoff sets its own after the deck
+* default supply for a deck run directly; signoff sets its own after the deck
 .param vdd=0.8
 .param vlow=-0.3
 .csparam half={vdd/2}

@@ -1,6 +1,6 @@
 * sram8t_array_16x16 write margin by bit-line sweep on the corner cells r0c0 and r15c15
 
-* default supply for a run by hand; signoff sets its own after the deck
+* default supply for a deck run directly; signoff sets its own after the deck
 .param vdd=0.8
 .param vlow=-0.3
 .csparam half={vdd/2}
