@@ -140,9 +140,17 @@ class Report:
     seconds: float
 
     @property
+    def binding(self):
+        return [r for r in self.results if not r.row.stretch]
+
+    @property
+    def missed_stretch(self):
+        return [r.row.name for r in self.results if r.row.stretch and not r.passed]
+
+    @property
     def passed(self):
-        # a run that judged no row has shown nothing
-        return bool(self.results) and all(r.passed for r in self.results if not r.row.stretch)
+        # a run that judged no binding row has shown nothing, whatever its stretch rows did
+        return bool(self.binding) and all(r.passed for r in self.binding)
 
 
 def make_plan(spec, cell, rows=None, samples=None, seed=1, with_area=True):
@@ -219,7 +227,7 @@ def evaluate(spec, cell, design=None, rows=None, samples=None, seed=1, runner=No
                 drawn.update(samples_of(drawn_row, row))
         drawn = {where: values for where, values in drawn.items() if values}
         if drawn:
-            result.worst_sample = worst_sample(row.sense, drawn)
+            result.worst_sample = worst_sample(row.sense, drawn, row.bounds)
         else:
             result.note = "no mismatch samples of this figure were drawn"
         results.append(result)
@@ -228,7 +236,8 @@ def evaluate(spec, cell, design=None, rows=None, samples=None, seed=1, runner=No
         expected = dataclasses.replace(row, samples=count)
         try:
             if row.statistic:
-                result = judge_statistic(expected, samples_of(row, row), corner_row(spec, row).sense)
+                twin = corner_row(spec, row)
+                result = judge_statistic(expected, samples_of(row, row), twin.sense, twin.bounds)
             else:
                 result = judge_samples(expected, samples_of(row, row))
         except EstimateError as err:
@@ -290,8 +299,15 @@ def table(report):
 
     if report.skipped:
         text += ["", "rows left to signoff's benches: " + ", ".join(name for name, _ in report.skipped)]
-    text += ["", f"{len(report.runs)} ngspice runs in {report.seconds:.1f} s; "
-             + ("every row met" if report.passed else "a row is not met")]
+    if not report.binding:
+        verdict = "no binding row was judged, so nothing is shown"
+    elif report.passed:
+        verdict = f"every binding row met ({len(report.binding)})"
+    else:
+        verdict = "a binding row is not met"
+    if report.missed_stretch:
+        verdict += "; stretch rows missed: " + ", ".join(report.missed_stretch)
+    text += ["", f"{len(report.runs)} ngspice runs in {report.seconds:.1f} s; {verdict}"]
     return "\n".join(text)
 
 

@@ -22,6 +22,9 @@ READ_CORNER = "ss_cold"
 READ_LOW = 0.80
 READ_HIGH = 1.05
 
+# the netlist signoff judges a row on once the cell has a layout
+NETLIST = "layout"
+
 WHERE = re.compile(r"^(?P<corner>[A-Za-z0-9_]+)(?P<at>(?: [a-z]+=[-+0-9.eE]+)*), "
                    r"(?P<statistic>sigma/mean) of (?P<count>\d+) samples$")
 
@@ -139,6 +142,8 @@ def theirs(folder, rows, binding=()):
             raise CrosscheckError(f"{values}: cannot read where '{line['where']}' of row {line['row']}")
         value = _value(values, line)
         where = match["corner"] + match["at"]
+        if (line["row"], where) in found:
+            raise CrosscheckError(f"{values}: two spreads of {line['row']} at {where}")
         found[(line["row"], where)] = (_positive(value, f"{values}: {line['row']} at {where}"),
                                        int(match["count"]))
     return found
@@ -150,20 +155,34 @@ def theirs_value(folder, row, where):
     found = [line for line in _values(values, {row}) if line["where"] == where]
     if not found:
         raise CrosscheckError(f"{values}: no line of {row} at {where}")
-    if len(found) > 1:
-        raise CrosscheckError(f"{values}: {len(found)} lines of {row} at {where}")
     return _positive(_value(values, found[0]), f"{values}: {row} at {where}")
 
 
 def _values(values, rows):
-    """Lines of signoff's values.csv whose row is one of `rows`."""
+    """Lines of signoff's values.csv whose row is one of `rows`, one per row and corner, all on the layout.
+
+    A second line of a row at the same corner, or a line of another netlist, would let one figure
+    stand in for another, so either is refused.
+    """
     if not values.is_file():
         raise CrosscheckError(f"{values}: signoff's table of values not found")
     with values.open(newline="") as handle:
         reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise CrosscheckError(f"{values}: no row, where and value columns")
-        return [line for line in reader if line["row"] in rows]
+        if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
+            raise CrosscheckError(f"{values}: no row, where, value and netlist columns")
+        lines = [line for line in reader if line["row"] in rows]
+    seen = {}
+    for line in lines:
+        if line["netlist"] != NETLIST:
+            raise CrosscheckError(f"{values}: row {line['row']} at {line['where']} is on netlist "
+                                  f"{line['netlist']!r}, not the {NETLIST}")
+        key = (line["row"], line["where"])
+        seen[key] = seen.get(key, 0) + 1
+    repeated = [key for key, count in seen.items() if count > 1]
+    if repeated:
+        row, where = repeated[0]
+        raise CrosscheckError(f"{values}: {seen[repeated[0]]} lines of {row} at {where}")
+    return lines
 
 
 def _value(values, line):
@@ -191,6 +210,11 @@ def compare(spec, check_json, signoff_folder):
             (a, n), (b, m) = mine[key_ours], other[key_theirs]
             if n < 2 or m < 2:
                 raise CrosscheckError(f"{row.name} at {key_ours[1]}: fewer than 2 samples")
+            # a spread of fewer samples has a wider chance range, which would hide a real difference
+            for who, count in (("merbit check", n), ("signoff", m)):
+                if count != row.samples:
+                    raise CrosscheckError(f"{row.name} at {key_ours[1]}: {who} drew {count} samples, "
+                                          f"the row asks for {row.samples}")
             low, high = ratio_range(n, m)
             comparisons.append(Comparison(row.name, key_ours[1], a, b, low, high, ours_count=n, theirs_count=m))
     return comparisons

@@ -23,17 +23,32 @@ def _checked(values, what):
     return values
 
 
-def worst(values, sense, what="figure"):
+def worst(values, sense, what="figure", bounds=None):
     """(key, value) of the worst entry: the least for a row with a minimum, the greatest for a maximum.
 
-    Ties go to the first key in the given order.
+    A row with both (sense 'both', `bounds` its minimum and maximum) takes the value farthest
+    outside either bound, or the nearest to one where all lie inside. Ties go to the first key in
+    the given order.
     """
     values = _checked(dict(values), what)
-    if sense not in ("min", "max"):
+    if sense == "both":
+        if bounds is None or None in bounds or not bounds[0] <= bounds[1]:
+            raise EstimateError(f"{what}: a row with a minimum and a maximum needs both, not {bounds!r}")
+        lower, upper = bounds
+
+        def badness(value):
+            return max(lower - value, value - upper)
+    elif sense == "min":
+        def badness(value):
+            return -value
+    elif sense == "max":
+        def badness(value):
+            return value
+    else:
         raise EstimateError(f"{what}: unknown sense '{sense}'")
     pick = None
     for key, value in values.items():
-        if pick is None or (value < pick[1] if sense == "min" else value > pick[1]):
+        if pick is None or badness(value) > badness(pick[1]):
             pick = (key, value)
     return pick
 
@@ -138,16 +153,22 @@ class RowResult:
         return "pass" if self.passed else "FAIL"
 
 
+def _holds(row, values):
+    return all(row.holds(value) for value in values)
+
+
 def judge_corners(row, values):
     """A row held at every corner: its figure is the worst corner's value."""
-    where, value = worst(values, row.sense, row.name)
-    return RowResult(row=row, figure=value, where=where, passed=row.holds(value), corners=dict(values))
+    where, value = worst(values, row.sense, row.name, row.bounds)
+    return RowResult(row=row, figure=value, where=where, passed=_holds(row, dict(values).values()),
+                     corners=dict(values))
 
 
-def judge_statistic(row, samples_by_corner, sample_sense="min"):
-    """A sigma/mean row: every corner's samples give one figure, and the greatest is the row's.
+def judge_statistic(row, samples_by_corner, sample_sense="min", sample_bounds=None):
+    """A sigma/mean row: every corner's samples give one figure, and the worst is the row's.
 
-    sample_sense is the sense of the figure itself, which names the worst sample.
+    sample_sense (with sample_bounds for 'both') is the sense of the figure itself, which names
+    the worst sample.
     """
     result = RowResult(row=row)
     figures = {}
@@ -157,13 +178,13 @@ def judge_statistic(row, samples_by_corner, sample_sense="min"):
             raise EstimateError(f"{row.name} at {where}: {len(samples)} samples, the row asks for {row.samples}")
         values = list(samples.values())
         s = spread(values, f"{row.name} at {where}")
-        seed, value = worst(samples, sample_sense, f"{row.name} at {where}")
+        seed, value = worst(samples, sample_sense, f"{row.name} at {where}", sample_bounds)
         result.spreads.append(CornerSpread(where, s, mu_sigma_lower_bound(values), seed, value))
         figures[where] = s.sigma_mean
-    result.where, result.figure = worst(figures, row.sense, row.name)
+    result.where, result.figure = worst(figures, row.sense, row.name, row.bounds)
     result.corners = figures
-    result.passed = row.holds(result.figure)
-    result.worst_sample = worst_sample(sample_sense, samples_by_corner)
+    result.passed = _holds(row, figures.values())
+    result.worst_sample = worst_sample(sample_sense, samples_by_corner, sample_bounds)
     return result
 
 
@@ -173,17 +194,18 @@ def judge_samples(row, samples_by_corner):
         samples = _checked(dict(samples), f"{row.name} at {where}")
         if len(samples) != row.samples:
             raise EstimateError(f"{row.name} at {where}: {len(samples)} samples, the row asks for {row.samples}")
-    seed, value, where = worst_sample(row.sense, samples_by_corner)
-    corners = {w: worst(s, row.sense, f"{row.name} at {w}")[1] for w, s in samples_by_corner.items()}
-    return RowResult(row=row, figure=value, where=where, passed=row.holds(value), corners=corners,
+    seed, value, where = worst_sample(row.sense, samples_by_corner, row.bounds)
+    corners = {w: worst(s, row.sense, f"{row.name} at {w}", row.bounds)[1] for w, s in samples_by_corner.items()}
+    passed = all(_holds(row, dict(s).values()) for s in samples_by_corner.values())
+    return RowResult(row=row, figure=value, where=where, passed=passed, corners=corners,
                      worst_sample=(seed, value, where))
 
 
-def worst_sample(sense, samples_by_corner):
+def worst_sample(sense, samples_by_corner, bounds=None):
     """(seed, value, corner) of the worst sample over several corners."""
     flat = {}
     for where, samples in samples_by_corner.items():
         for seed, value in samples.items():
             flat[(seed, where)] = value
-    (seed, where), value = worst(flat, sense, "samples")
+    (seed, where), value = worst(flat, sense, "samples", bounds)
     return seed, value, where

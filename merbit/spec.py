@@ -53,8 +53,15 @@ class Row:
 
     @property
     def sense(self):
-        """'min' where a small figure is the bad one, 'max' where a large one is."""
+        """'min' where a small figure is the bad one, 'max' where a large one is, 'both' for a row
+        with a minimum and a maximum, whose worst value is the one farthest outside either."""
+        if self.lower is not None and self.upper is not None:
+            return "both"
         return "min" if self.lower is not None else "max"
+
+    @property
+    def bounds(self):
+        return (self.lower, self.upper)
 
     def holds(self, value):
         if self.lower is not None and not value >= self.lower:
@@ -140,6 +147,9 @@ def _row(path, entry, corner_names):
         raise SpecError(f"{path}: row {name} has samples = {samples!r}")
     if statistic and samples < 2:
         raise SpecError(f"{path}: row {name} asks for {statistic} with fewer than 2 samples")
+    stretch = entry.get("stretch", False)
+    if not isinstance(stretch, bool):
+        raise SpecError(f"{path}: row {name} has stretch = {stretch!r}, which is not true or false")
     at = entry.get("at", {})
     if not isinstance(at, dict) or set(at) - {"vdd", "temp"}:
         raise SpecError(f"{path}: row {name} has an `at` Merbit cannot apply: {at!r}")
@@ -147,7 +157,7 @@ def _row(path, entry, corner_names):
         _number(path, name, f"at.{key}", value)
     return Row(name=name, figure=figure, lower=lower, upper=upper, unit=entry.get("unit", ""),
                cell=entry.get("cell", ""), corners=corners, samples=samples, statistic=statistic,
-               stretch=bool(entry.get("stretch", False)), at=dict(at), about=entry.get("about", ""))
+               stretch=stretch, at=dict(at), about=entry.get("about", ""))
 
 
 def _entries(path, data, seen=()):

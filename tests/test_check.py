@@ -90,3 +90,25 @@ def test_row_judged_on_fewer_samples_says_so(capsys):
                  "--jobs", "2"]) == 0
     line = next(l for l in capsys.readouterr().out.splitlines() if l.startswith("disturb_snm_samples"))
     assert "3 of the row's 40 samples" in line
+
+
+def test_check_of_a_stretch_row_alone_fails_and_names_it(capsys):
+    assert main(["check", str(DESIGN), "--rows", "cell_area_small"]) == 1
+    out = capsys.readouterr().out
+    assert "no binding row was judged" in out
+    assert "stretch rows missed: cell_area_small" in out
+
+
+def test_summary_names_missed_stretch_rows_beside_a_met_binding_row(capsys):
+    assert main(["check", str(DESIGN), "--rows", "cell_area,cell_area_small"]) == 0
+    last = capsys.readouterr().out.strip().splitlines()[-1]
+    assert "every binding row met (1)" in last
+    assert "stretch rows missed: cell_area_small" in last
+
+
+def test_stretch_given_as_a_string_is_refused(tmp_path, capsys):
+    limits = tmp_path / "limits.toml"
+    text = (ROOT / "signoff" / "sram8t.limits.toml").read_text()
+    limits.write_text(text.replace('name = "cell_area"\n', 'name = "cell_area"\nstretch = "false"\n', 1))
+    assert main(["check", str(DESIGN), "--limits", str(limits), "--rows", "cell_area"]) == 2
+    assert "stretch = 'false'" in capsys.readouterr().err

@@ -20,7 +20,7 @@ SS_COLD = run_name(SPEC, SPEC.corner("ss_cold"))
 
 
 def write_files(tmp_path, ratio=1.0, theirs_value=0.05, drop=None, where_text=None, value_text=None,
-                read_ours=READ_DELAY * 0.88, read_theirs=READ_DELAY):
+                read_ours=READ_DELAY * 0.88, read_theirs=READ_DELAY, theirs_count=40, ours_count=40):
     rows = {}
     lines = ["row,where,value,unit,netlist", "hold_snm,tt_cold,358.2,mV,layout"]
     items = [{"name": "hold_snm", "status": "pass", "text": "358.2 mV"}]
@@ -39,9 +39,9 @@ def write_files(tmp_path, ratio=1.0, theirs_value=0.05, drop=None, where_text=No
     for row in ROWS:
         spreads = []
         for corner in SPEC.row_corners(row):
-            spreads.append({"where": run_name(SPEC, corner), "count": 40, "sigma_mean": theirs_value * ratio})
+            spreads.append({"where": run_name(SPEC, corner), "count": ours_count, "sigma_mean": theirs_value * ratio})
             at = "".join(f" {key}={value:g}" for key, value in row.at.items())
-            where = where_text or f"{corner.name}{at}, sigma/mean of 40 samples"
+            where = where_text.format(corner=corner.name) if where_text else f"{corner.name}{at}, sigma/mean of {theirs_count} samples"
             if (row.name, corner.name) != drop:
                 lines.append(f'{row.name},"{where}",{value_text or theirs_value},,layout')
         rows[row.name] = {"spreads": spreads}
@@ -95,7 +95,7 @@ def test_missing_files_fail(tmp_path):
 
 
 def test_garbled_inputs_fail(tmp_path):
-    check_json, folder = write_files(tmp_path, where_text="ss_cold; forty samples")
+    check_json, folder = write_files(tmp_path, where_text="{corner}; forty samples")
     with pytest.raises(crosscheck.CrosscheckError, match="cannot read where"):
         crosscheck.compare(SPEC, check_json, folder)
 
@@ -178,6 +178,48 @@ def test_missing_read_run_of_merbit_fails(tmp_path):
 def test_garbled_or_non_positive_read_delay_fails(tmp_path, options, message):
     with pytest.raises(crosscheck.CrosscheckError, match=message):
         read_comparison(tmp_path, **options)
+
+
+@pytest.mark.parametrize("who, options", [("signoff", {"theirs_count": 39}), ("merbit check", {"ours_count": 20}),
+                                          ("signoff", {"theirs_count": 41})])
+def test_a_spread_of_other_than_the_rows_sample_count_fails(tmp_path, who, options):
+    with pytest.raises(crosscheck.CrosscheckError, match=f"{who} drew \\d+ samples, the row asks for 40"):
+        crosscheck.compare(SPEC, *write_files(tmp_path, **options))
+
+
+def append(folder, lines):
+    values = folder / "spec" / "values.csv"
+    values.write_text(values.read_text() + "".join(line + "\n" for line in lines))
+
+
+@pytest.mark.parametrize("first, second", [("0.30", "0.05"), ("0.05", "0.30")], ids=["fail_then_pass", "pass_then_fail"])
+def test_a_repeated_spread_fails_in_both_orders(tmp_path, first, second):
+    check_json, folder = write_files(tmp_path, drop=("hold_snm_mu_sigma", "ss_cold"))
+    append(folder, [f'hold_snm_mu_sigma,"ss_cold, sigma/mean of 40 samples",{first},,layout',
+                    f'hold_snm_mu_sigma,"ss_cold, sigma/mean of 40 samples",{second},,schematic'])
+    with pytest.raises(crosscheck.CrosscheckError):
+        crosscheck.compare(SPEC, check_json, folder)
+    (tmp_path / "b").mkdir()
+    check_json, folder = write_files(tmp_path / "b", drop=("hold_snm_mu_sigma", "ss_cold"))
+    append(folder, [f'hold_snm_mu_sigma,"ss_cold, sigma/mean of 40 samples",{first},,layout',
+                    f'hold_snm_mu_sigma,"ss_cold, sigma/mean of 40 samples",{second},,layout'])
+    with pytest.raises(crosscheck.CrosscheckError, match="2 lines of hold_snm_mu_sigma at ss_cold"):
+        crosscheck.compare(SPEC, check_json, folder)
+
+
+def test_a_spread_on_another_netlist_fails(tmp_path):
+    check_json, folder = write_files(tmp_path, drop=("hold_snm_mu_sigma", "ss_cold"))
+    append(folder, ['hold_snm_mu_sigma,"ss_cold, sigma/mean of 40 samples",0.05,,schematic'])
+    with pytest.raises(crosscheck.CrosscheckError, match="netlist 'schematic', not the layout"):
+        crosscheck.compare(SPEC, check_json, folder)
+
+
+def test_a_values_table_without_its_netlist_column_fails(tmp_path):
+    check_json, folder = write_files(tmp_path)
+    values = folder / "spec" / "values.csv"
+    values.write_text("\n".join(line.rsplit(",", 1)[0] for line in values.read_text().splitlines()) + "\n")
+    with pytest.raises(crosscheck.CrosscheckError, match="netlist columns"):
+        crosscheck.compare(SPEC, check_json, folder)
 
 
 def test_two_read_delays_at_ss_cold_fail(tmp_path):

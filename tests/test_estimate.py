@@ -47,6 +47,50 @@ def test_value_just_past_the_limit_fails_and_just_inside_passes():
     assert estimate.judge_corners(delay, {"ss_cold": delay.upper - 0.001}).passed
 
 
+TWO_SIDED = Row(name="made_up_window", figure="rbl_cap.rbl_ff", lower=0.5, upper=2.0)
+
+
+@pytest.mark.parametrize("values", [{"tt_cold": 3.0, "ss_cold": 0.6}, {"ss_cold": 0.6, "tt_cold": 3.0}])
+def test_two_sided_row_fails_on_a_value_above_its_maximum_in_both_orders(values):
+    result = estimate.judge_corners(TWO_SIDED, values)
+    assert not result.passed
+    assert (result.where, result.figure) == ("tt_cold", 3.0), \
+        "the estimator picked a corner that is not the worst"
+
+
+@pytest.mark.parametrize("values", [{"tt_cold": 1.9, "ss_cold": 0.1}, {"ss_cold": 0.1, "tt_cold": 1.9}])
+def test_two_sided_row_takes_the_value_farthest_outside_either_bound(values):
+    result = estimate.judge_corners(TWO_SIDED, values)
+    assert not result.passed
+    assert (result.where, result.figure) == ("ss_cold", 0.1)
+
+
+@pytest.mark.parametrize("low, high, passed", [(0.5, 2.0, True), (0.499, 1.0, False), (1.0, 2.001, False),
+                                               (0.501, 1.999, True)])
+def test_two_sided_row_just_inside_and_just_past_either_bound(low, high, passed):
+    assert estimate.judge_corners(TWO_SIDED, {"ss_cold": low, "tt_cold": high}).passed is passed
+    assert estimate.judge_corners(TWO_SIDED, {"tt_cold": high, "ss_cold": low}).passed is passed
+
+
+def test_two_sided_row_inside_takes_the_value_nearest_a_bound():
+    assert estimate.worst({"a": 1.0, "b": 1.9, "c": 0.7}, "both", bounds=(0.5, 2.0)) == ("b", 1.9)
+
+
+def test_two_sided_sample_row_fails_on_one_high_sample():
+    row = Row(name="made_up_window_samples", figure="rbl_cap.rbl_ff", lower=0.5, upper=2.0, samples=3)
+    samples = {"ss_cold": {1: 1.0, 2: 0.9, 3: 2.4}, "ss_hot": {1: 0.55, 2: 1.1, 3: 1.2}}
+    result = estimate.judge_samples(row, samples)
+    assert not result.passed
+    assert result.worst_sample == (3, 2.4, "ss_cold")
+
+
+def test_two_sided_sense_without_bounds_fails():
+    with pytest.raises(estimate.EstimateError, match="needs both"):
+        estimate.worst({"a": 1.0}, "both")
+    with pytest.raises(estimate.EstimateError, match="needs both"):
+        estimate.worst({"a": 1.0}, "both", bounds=(0.5, None))
+
+
 def test_worst_sample_over_corners_in_both_orders():
     low = {"ss_cold": {1: 210.0, 2: 180.0, 3: 200.0}, "ss_hot": {1: 260.0, 2: 250.0, 3: 175.0}}
     high = dict(reversed(list(low.items())))

@@ -56,6 +56,8 @@ def test_good_small_file_loads(tmp_path):
     ('kit = "ihp-sg13g2"\n' + CORNER + ROW + 'statistic = "median"\nsamples = 40\n', "statistic"),
     ('kit = "ihp-sg13g2"\n' + CORNER + ROW + 'statistic = "sigma/mean"\nsamples = 1\n', "fewer than 2"),
     ('kit = "ihp-sg13g2"\n' + CORNER + ROW + ROW, "given twice"),
+    ('kit = "ihp-sg13g2"\n' + CORNER + ROW + 'stretch = "false"\n', "stretch = 'false'"),
+    ('kit = "ihp-sg13g2"\n' + CORNER + ROW + 'stretch = 0\n', "stretch = 0"),
 ])
 def test_bad_files_fail_with_a_message(tmp_path, text, message):
     with pytest.raises(SpecError, match=message):
@@ -99,3 +101,16 @@ def test_missing_included_file_fails(tmp_path):
     config.write_text('include = "signoff/none.limits.toml"\n')
     with pytest.raises(SpecError, match="not found"):
         load_spec(config)
+
+
+@pytest.mark.parametrize("text, stretch", [("stretch = true\n", True), ("stretch = false\n", False), ("", False)])
+def test_stretch_is_a_toml_boolean(tmp_path, text, stretch):
+    spec = load_spec(write(tmp_path, 'kit = "ihp-sg13g2"\n' + CORNER + ROW + text))
+    assert spec.row("hold_snm").stretch is stretch
+
+
+def test_a_row_with_min_and_max_has_both_senses(tmp_path):
+    spec = load_spec(write(tmp_path, 'kit = "ihp-sg13g2"\n' + CORNER + ROW + "max = 400\n"))
+    row = spec.row("hold_snm")
+    assert row.sense == "both"
+    assert row.bounds == (120.0, 400.0)

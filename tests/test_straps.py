@@ -39,9 +39,9 @@ def contact(cell, L, cx, cy):
     box(cell, L["Cont"], cx - 80, cy - 80, cx + 80, cy + 80)
 
 
-def draw_bitcell(layout):
+def draw_bitcell(layout, name="sram8t_cell"):
     """Enough of sram8t_cell to look like a strap to a careless check: ties, rails, diffusions."""
-    cell = layout.create_cell("sram8t_cell")
+    cell = layout.create_cell(name)
     L = layers(layout)
     box(cell, layout.layer(189, 4), 0, 0, W, H)
 
@@ -101,13 +101,14 @@ def draw_array(plan, columns=4, **strap_options):
     layout = db.Layout()
     layout.dbu = 0.001
     bitcell = draw_bitcell(layout)
+    dummy = draw_bitcell(layout, "sram8t_dummy_row") if "D" in plan else None
     strap = draw_strap(layout, **strap_options) if "S" in plan else None
     top = layout.create_cell("sram8t_array")
     L = layers(layout)
 
     y, core, cells, strap_rows = 0, 0, 0, 0
     for kind in plan:
-        cell, height = (strap, STRAP_H) if kind == "S" else (bitcell, H)
+        cell, height = {"S": (strap, STRAP_H), "C": (bitcell, H), "D": (dummy, H)}[kind]
         flip = (strap_rows if kind == "S" else cells) % 2 == 1
         for c in range(columns):
             mirror = c % 2 == 1
@@ -202,6 +203,51 @@ def test_strap_row_needs_every_part(tmp_path, options):
     assert straps.check(gds).straps == []
 
 
+def relabel(layout, names):
+    """The array with its WWL labels renamed by `names` (old -> new, None drops it)."""
+    top = layout.cell("sram8t_array")
+    index = layout.find_layer(30, 25)
+    texts = list(top.shapes(index).each())
+    for shape in texts:
+        if shape.text_string in names:
+            new = names[shape.text_string]
+            if new is None:
+                top.shapes(index).erase(shape)
+            else:
+                shape.text_string = new
+    return layout
+
+
+def test_rows_are_counted_from_the_cells_not_the_labels(tmp_path):
+    layout = relabel(draw_array("S" + "C" * 9 + "S"), {"WWL8": None})
+    failures = straps.check(write(layout, tmp_path / "a.gds")).failures
+    assert "9 core rows but no label WWL8" in failures
+    assert any(failure.startswith("9 core rows between") for failure in failures)
+
+
+def test_a_label_past_the_last_row_fails(tmp_path):
+    layout = relabel(draw_array("S" + "C" * 4 + "S"), {"WWL3": "WWL4"})
+    failures = straps.check(write(layout, tmp_path / "a.gds")).failures
+    assert "4 core rows but no label WWL3" in failures
+    assert "4 core rows but labels WWL4 as well" in failures
+
+
+def test_two_labels_in_one_row_fail(tmp_path):
+    layout = draw_array("S" + "C" * 4 + "S")
+    top = layout.cell("sram8t_array")
+    top.shapes(layout.find_layer(30, 25)).insert(db.Text("WWL4", db.Trans(-SPINE_COLUMN // 2, STRAP_H + WORD_Y + 10)))
+    failures = straps.check(write(layout, tmp_path / "a.gds")).failures
+    assert "WWL0 and WWL4 label the same core row" in failures
+
+
+def test_a_label_outside_every_core_row_fails(tmp_path):
+    layout = draw_array("S" + "C" * 4 + "S")
+    top = layout.cell("sram8t_array")
+    top.shapes(layout.find_layer(30, 25)).insert(db.Text("WWL4", db.Trans(-SPINE_COLUMN // 2, STRAP_H // 2)))
+    failures = straps.check(write(layout, tmp_path / "a.gds")).failures
+    assert any(failure.startswith("WWL4 at 0.620 um lies in no core row") for failure in failures)
+
+
 # inputs that cannot be judged
 
 def missing_file(tmp_path):
@@ -232,13 +278,20 @@ def garbled(tmp_path):
     return path
 
 
+def without_bitcells(tmp_path):
+    layout = draw_array("S" + "C" * 4 + "S")
+    layout.cell("sram8t_cell").name = "sram8t_other"
+    return write(layout, tmp_path / "a.gds")
+
+
 @pytest.mark.parametrize("make, message", [
+    (without_bitcells, "no sram8t_cell placed"),
     (missing_file, "no such GDS file"),
     (without_psd, r"no shapes on pSD \(14/0\)"),
     (without_metal1, r"no shapes on Metal1 \(8/0\)"),
     (without_labels, r"no WWL<n> labels"),
     (garbled, "cannot read as GDS"),
-], ids=["missing", "no_psd", "no_metal1", "no_labels", "garbled"])
+], ids=["no_bitcells", "missing", "no_psd", "no_metal1", "no_labels", "garbled"])
 def test_unjudgeable_input_is_an_error(tmp_path, capsys, make, message):
     gds = make(tmp_path)
     with pytest.raises(straps.StrapError, match=message):
@@ -282,3 +335,37 @@ def test_built_array_without_middle_straps_fails(built, tmp_path):
     result = straps.check(write(layout, tmp_path / "sram8t_array_16x16.gds"))
     assert len(result.straps) == 2
     assert any(failure.startswith("16 core rows between") for failure in result.failures)
+
+
+def test_built_array_without_middle_strap_activ_and_upper_labels_fails(built, tmp_path):
+    layout = db.Layout()
+    layout.read(str(built / "sram8t_array_16x16.gds"))
+    top = layout.cell("sram8t_array_16x16")
+    strap = layout.cell("sram8t_strap")
+    bare = layout.cell(layout.add_cell("sram8t_strap_bare"))
+    bare.copy_tree(strap)
+    bare.clear(layout.find_layer(1, 0))
+
+    extent = top.bbox()
+    low = extent.bottom + extent.height() / 3
+    high = extent.bottom + 2 * extent.height() / 3
+    middle = [inst for inst in top.each_inst()
+              if inst.cell_index == strap.cell_index() and low < inst.bbox().center().y < high]
+    assert middle, "no sram8t_strap placed in the middle third of the array"
+    for inst in middle:
+        inst.cell_index = bare.cell_index()
+
+    index = layout.find_layer(30, 25)
+    dropped = 0
+    for shape in list(top.shapes(index).each()):
+        if shape.text_string in {f"WWL{n}" for n in range(8, 16)}:
+            top.shapes(index).erase(shape)
+            dropped += 1
+    assert dropped == 8
+
+    result = straps.check(write(layout, tmp_path / "sram8t_array_16x16.gds"))
+    assert len(result.rows) == 16
+    assert len(result.straps) == 2
+    assert "16 core rows but no label " + ", ".join(f"WWL{n}" for n in range(8, 16)) in result.failures
+    assert any(failure.startswith("16 core rows between") for failure in result.failures)
+    assert straps.main([str(tmp_path / "sram8t_array_16x16.gds")]) == 1

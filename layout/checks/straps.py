@@ -23,12 +23,17 @@ MAX_ROWS = 8
 STRAP_HEIGHT = 1.24      # um
 MIN_TIE_COVER = 0.5
 
-WRITE_WORD_LINE = re.compile(r"WWL\d+$")
+WRITE_WORD_LINE = re.compile(r"WWL(\d+)$")
+CORE_CELL = "sram8t_cell"
 
 # A strap row: substrate tie (Activ in pSD, out of NWell, on Cont) over at least half the core
 # width, an NWell tie (Activ in NWell, out of pSD, on Cont) that fits with it in one strap height,
 # and Metal1 unbroken across the core over both ties. A bitcell row fails all three: its ties
 # cover a tenth of the width and its 0.16 um rails do not reach over them.
+
+# Core rows are counted from the placements of the bitcell, so a row is never lost with its label.
+# Dummy rows and columns are cells of other names. Every core row must carry its WWL<n> label,
+# WWL0 to the last, so a missing label is a failure too.
 
 # The core width is the x extent of all Activ, which only the cells carry, dummy columns included.
 # The array's prBoundary is not used: it also takes in the supply spine columns, where the strap
@@ -84,20 +89,58 @@ def flat(layout, top, name, path):
 
 
 def core_rows(layout, top, path):
-    """y of every WWL<n> label, in dbu, lowest first."""
+    """(bottom, top) of every row of placed bitcells, in dbu, lowest first."""
+    cell = layout.cell(CORE_CELL)
+    spans = set()
+    if cell is not None:
+        for instance in top.each_inst():
+            if instance.cell_index == cell.cell_index():
+                box = instance.bbox()
+                spans.add((box.bottom, box.top))
+    if not spans:
+        raise StrapError(f"{path}: no {CORE_CELL} placed in {top.name}")
+    rows = sorted(spans)
+    for low, high in zip(rows, rows[1:]):
+        if high[0] < low[1] and (low[1] - high[0]) * 2 > min(low[1] - low[0], high[1] - high[0]):
+            raise StrapError(f"{path}: {CORE_CELL} placed at rows that overlap by more than half a cell "
+                             f"({low[0]} and {high[0]} dbu)")
+    return rows
+
+
+def word_labels(layout, top, path, rows):
+    """Failures of the WWL<n> labels against the core rows: WWL0 to the last, one in each row."""
     layer, datatype = LAYERS["Metal3.text"]
     index = layout.find_layer(layer, datatype)
     heights = {}
     if index is not None:
         for text in db.Texts(top.begin_shapes_rec(index)).each():
-            if WRITE_WORD_LINE.match(text.string):
-                heights.setdefault(text.string, set()).add(text.y)
+            match = WRITE_WORD_LINE.match(text.string)
+            if match:
+                heights.setdefault(int(match[1]), set()).add(text.y)
     if not heights:
         raise StrapError(f"{path}: no WWL<n> labels on Metal3 text ({layer}/{datatype})")
-    for name, ys in heights.items():
+
+    failures = []
+    missing = [f"WWL{n}" for n in range(len(rows)) if n not in heights]
+    if missing:
+        failures.append(f"{len(rows)} core rows but no label {', '.join(missing)}")
+    extra = [f"WWL{n}" for n in sorted(heights) if n >= len(rows)]
+    if extra:
+        failures.append(f"{len(rows)} core rows but labels {', '.join(extra)} as well")
+    taken = {}
+    for n, ys in sorted(heights.items()):
         if len(ys) > 1:
-            raise StrapError(f"{path}: {name} is labelled at {len(ys)} different heights")
-    return sorted(y for ys in heights.values() for y in ys)
+            raise StrapError(f"{path}: WWL{n} is labelled at {len(ys)} different heights")
+        y, = ys
+        inside = [i for i, (low, high) in enumerate(rows) if low <= y <= high]
+        if not inside:
+            failures.append(f"WWL{n} at {y * layout.dbu:.3f} um lies in no core row")
+            continue
+        row = inside[0] if len(inside) == 1 else min(inside, key=lambda i: abs(y - sum(rows[i]) / 2))
+        if row in taken:
+            failures.append(f"WWL{taken[row]} and WWL{n} label the same core row")
+        taken[row] = n
+    return failures
 
 
 def bands(region):
@@ -162,9 +205,9 @@ def find_straps(layout, top, path):
 def judge(straps, rows, max_rows):
     failures = []
     if not any(strap.y1 < rows[0] for strap in straps):
-        failures.append(f"no strap row below the lowest core row (WWL at {rows[0]:.3f} um)")
+        failures.append(f"no strap row below the lowest core row (centre at {rows[0]:.3f} um)")
     if not any(strap.y0 > rows[-1] for strap in straps):
-        failures.append(f"no strap row above the highest core row (WWL at {rows[-1]:.3f} um)")
+        failures.append(f"no strap row above the highest core row (centre at {rows[-1]:.3f} um)")
 
     for lower, upper in zip(straps, straps[1:]):
         count = sum(lower.y1 < y < upper.y0 for y in rows)
@@ -174,7 +217,7 @@ def judge(straps, rows, max_rows):
 
     for y in rows:
         if any(strap.y0 <= y <= strap.y1 for strap in straps):
-            failures.append(f"core row WWL at {y:.3f} um lies inside a strap row")
+            failures.append(f"core row centred at {y:.3f} um lies inside a strap row")
     return failures
 
 
@@ -182,9 +225,11 @@ def check(path, max_rows=MAX_ROWS):
     if max_rows < 1:
         raise StrapError(f"max rows must be at least 1, not {max_rows}")
     layout, top = read_top(path)
-    rows = [y * layout.dbu for y in core_rows(layout, top, path)]
+    spans = core_rows(layout, top, path)
+    labels = word_labels(layout, top, path, spans)
+    rows = [(low + high) / 2 * layout.dbu for low, high in spans]
     straps = sorted(find_straps(layout, top, path), key=lambda strap: strap.y0)
-    return Result(straps, rows, judge(straps, rows, max_rows))
+    return Result(straps, rows, labels + judge(straps, rows, max_rows))
 
 
 def main(argv=None):
