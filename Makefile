@@ -2,6 +2,8 @@ BASE_PYTHON ?= python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
+# cores this make may use, which taskset can make fewer than the machine has
+CORES := $(shell nproc)
 
 export PDK := ihp-sg13g2
 
@@ -50,8 +52,9 @@ straps: venv
 	$(PYTHON) layout/checks/straps.py build/gds/sram8t_array_8x8.gds
 	$(PYTHON) layout/checks/straps.py build/gds/sram8t_array_16x16.gds
 
+# one worker a core; a module's tests stay on one worker, so its module fixtures run once
 pytest: venv
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(CORES) --dist loadscope tests
 
 # Merbit's corners and 40 mismatch samples at each ss corner, on the schematic
 check: venv

@@ -462,9 +462,10 @@ beyond its area calls, ``tools/kpex`` runs and the extraction logs were not read
      - The strap check counts core rows by their ``WWL<n>`` labels only, so a row that lost its
        label would not be counted, and it asks for one NWell tie of any size.
      - low
-     - Not mended. A missing label fails lvs of the array, which ``signoff`` runs. Rule names in
-       the strap cell's comments were corrected and dead code removed.
-     - Listed weakness.
+     - Not mended then. A missing label fails lvs of the array, which ``signoff`` runs. Rule names
+       in the strap cell's comments were corrected and dead code removed. The row count was mended
+       later as case 69. The tie size is still not checked.
+     - Listed weakness (tie size); ``tests/test_straps.py`` (row count).
    * - 48
      - ``rbl_via_open.patch`` found its via by exact centre and would erase nothing after a change
        of geometry, which would read as a fault not caught.
@@ -604,3 +605,70 @@ and did not run the pattern, write-margin or leakage benches, pytest or ``merbit
      - Not mended. ``tests/test_leak.py`` checks that the deck prints its figure on the schematic,
        and the figure of each run stands in ``doc/arrays.md``.
      - Listed weakness.
+
+Review of main at 90c6747
+-------------------------
+
+An audit of Merbit's and the strap check's code found five places where our own checks passed, or
+printed a figure, on input they should refuse. Each case was written as a test first. The tests fail
+on the tree before the mends (24 of them at 26c036c, run with the new tests on the old code) and
+pass after.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 63
+     - ``make crosscheck`` compared signoff's sigma/mean with Merbit's whatever the sample counts,
+       and a spread of fewer samples widens the accepted ratio, which could hide a real difference.
+     - medium
+     - Both spreads must have the row's own sample count.
+     - ``tests/test_crosscheck.py``, spreads of 39, 41 and 20 samples.
+   * - 64
+     - Many candidates share the least area because the layout quantises it, and the pick among
+       them followed the read delay alone. A run at 90c6747 gave up 20 mV of write margin at
+       sf_cold (165.9 to 146.1 mV) for 2 % of read delay.
+     - high
+     - Among the feasible candidates of least area, the pick has the greatest least slack, each
+       row's worst figure over the row's own limit, and then the faster read. The sizing report
+       states the rule and gives the runner-up's figures.
+     - ``tests/test_search.py``, two tied candidates in both orders; ``tests/test_size.py``, the
+       report's section.
+   * - 65
+     - ``merbit crosscheck`` let a second line of the same row and corner in signoff's values.csv
+       replace the first, so a failing layout figure followed by a passing one on another netlist
+       passed. The netlist column was never read.
+     - high
+     - A repeated row and corner is refused, and every line taken must be on the layout.
+     - ``tests/test_crosscheck.py``, both orders, a schematic line and a table without the column.
+   * - 66
+     - A row with both a minimum and a maximum was judged on its lower bound only. Values 3.0 and
+       0.6 against 0.5 to 2.0 passed in either order.
+     - medium
+     - Such a row passes only if every value holds both bounds, and its figure is the value
+       farthest outside either. The planted estimator fault was written again for the new code.
+     - ``tests/test_estimate.py``, both orders and just past either bound; ``tests/test_spec.py``.
+   * - 67
+     - ``stretch = "false"``, a string, counted as true, so a failing binding row was printed as a
+       missed stretch row and ``merbit check`` called every row met.
+     - medium
+     - A ``stretch`` that is not a TOML boolean is refused.
+     - ``tests/test_spec.py`` and ``tests/test_check.py``.
+   * - 68
+     - ``merbit check --rows cell_area_small`` judged only a stretch row, missed it, and still
+       printed "every row met" with exit 0.
+     - medium
+     - A run that judges no binding row fails, and the summary names the missed stretch rows.
+     - ``tests/test_check.py``.
+   * - 69
+     - With the middle strap row's Activ removed and the labels WWL8 to WWL15 removed as well, the
+       16x16 passed the strap check with 8 core rows (case 47).
+     - medium
+     - Core rows are counted from the placed bitcells, and WWL0 to the last row must each label
+       exactly one core row.
+     - ``tests/test_straps.py``, that case on the built 16x16 and four synthetic ones.

@@ -85,9 +85,9 @@ def test_check_of_rows_without_a_deck_fails(capsys):
     assert "none of the rows asked for has a deck" in capsys.readouterr().err
 
 
-def test_row_judged_on_fewer_samples_says_so(capsys):
+def test_row_judged_on_fewer_samples_says_so(tmp_path, capsys):
     assert main(["check", str(DESIGN), "--rows", "disturb_snm_samples", "--samples", "3",
-                 "--jobs", "2"]) == 0
+                 "--jobs", "2", "--sim", str(tmp_path)]) == 0
     line = next(l for l in capsys.readouterr().out.splitlines() if l.startswith("disturb_snm_samples"))
     assert "3 of the row's 40 samples" in line
 

@@ -13,9 +13,12 @@ make check
 ```
 
 `--json FILE` writes every figure of every run. The exit status is 0 when every binding row holds,
-1 when one fails, and 2 when a run or an input is wrong (a deck that ngspice rejects, a figure
-that is not printed, a garbled limits file). Stretch rows are printed as met or missed and never
-change the status.
+1 when one fails or when no binding row was judged at all (`--rows` naming stretch rows only), and
+2 when a run or an input is wrong (a deck that ngspice rejects, a figure that is not printed, a
+garbled limits file, a `stretch` that is not `true` or `false`). Stretch rows are printed as met
+or missed, the summary line names those missed, and they never change the status. A row with both
+a minimum and a maximum holds only where every value lies within both, and its figure is the value
+farthest outside either.
 
 ## Results for the committed sizes
 
@@ -108,7 +111,10 @@ on the extracted netlist, whose devices come in another order, and Merbit on the
 means agree within 4 %. The ratio of two sample sigmas of n1 and n2 samples from one distribution
 is the square root of an F(n1 - 1, n2 - 1) variate, and `merbit crosscheck` accepts its two-sided
 99.7 % range, 1/1.63 to 1.63 for 40 and 40 samples. A factor of 2 in the spread falls outside, and a
-run without the mismatch library, whose sigma is zero, fails as unreadable. A swapped lobe or side
+run without the mismatch library, whose sigma is zero, fails as unreadable. Both spreads must come
+from the row's own sample count, since fewer samples widen the range. Every line taken from signoff's
+values.csv must be on the layout netlist, and a row given twice at one corner is refused rather than
+read twice. A swapped lobe or side
 is caught by the lopsided cells above, not here. On the hand sizing the hold ratios were 1.23 to 1.27, from one draw of
 40 seeds seen at four correlated corners, and on the present sizes they are 1.07 to 1.11. On the present sizes the 1000-sample run puts the hold sigma at
 ss_cold at 6.63 mV, against Merbit's 7.17 mV of 40 samples.
