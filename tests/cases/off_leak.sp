@@ -5,8 +5,8 @@
 
 * sizes as the schematic cell has them, without drawn diffusions
 .param t1_w=0.3u t1_l=0.14u t2_w=0.3u t2_l=0.14u
-.param t3_w=0.185u t3_l=0.13u t4_w=0.3u t4_l=0.13u
-.param t5_w=0.185u t5_l=0.13u t6_w=0.3u t6_l=0.13u
+.param t3_w=0.155u t3_l=0.13u t4_w=0.3u t4_l=0.13u
+.param t5_w=0.155u t5_l=0.13u t6_w=0.3u t6_l=0.13u
 .param t7_w=0.3u t7_l=0.13u t8_w=0.3u t8_l=0.13u
 
 * A device that conducts has no voltage across its channel and draws gate current alone: its
