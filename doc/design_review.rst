@@ -672,3 +672,15 @@ pass after.
      - Core rows are counted from the placed bitcells, and WWL0 to the last row must each label
        exactly one core row.
      - ``tests/test_straps.py``, that case on the built 16x16 and four synthetic ones.
+   * - 70
+     - ``make size`` at 26c036c picked T3/T5 at 0.155 um with 151.5 mV of write margin at sf_cold.
+       The earlier sizes, T3/T5 at 0.185 um, draw the same 10.4904 um2 and give 165.9 mV, but this
+       run never simulated them. Pull-ups narrower than the contact pad cost no area, and the
+       search's objectives (area, read delay) reward no margin, so the search does not move along
+       that free direction and the pick can only choose among what it visited.
+     - medium
+     - Not mended. The pick rule of case 64 takes the most slack among the visited cells of least
+       area. Making slack an objective of the search, or a last step over the free sizes around the
+       pick, changes the plan and is left to a later issue. The committed sizes are this run's pick,
+       so report, sizes and front come from one run.
+     - Listed weakness; ``doc/sizing.md``.

@@ -3,22 +3,37 @@
 The 8T cell is sized for the 0.8 V corners of `signoff/sram8t.limits.toml` by `make size`, which
 runs `merbit size --vdd-min 0.8 --mu-sigma 4` and writes `design/sram8t.toml`. Hold is easy,
 because the read port keeps the storage nodes off the read bit line, so the write margin against
-the cell area sets the sizes. The committed sizes come from the run at commit ed4dd23, whose report
+the cell area sets the sizes. The committed sizes come from the run at commit 26c036c, whose report
 is `doc/sizing_report.md`.
 
 | Device | Role | W (um) | L (um) |
 | --- | --- | --- | --- |
 | T1, T2 | write access | 0.30 | 0.14 |
-| T3, T5 | pull-up | 0.185 | 0.13 |
+| T3, T5 | pull-up | 0.155 | 0.13 |
 | T4, T6 | pull-down | 0.30 | 0.13 |
 | T7, T8 | read stack | 0.30 | 0.13 |
 
 The cell is 10.49 um2. The hand sizing that came before it (T1/T2 at 0.30/0.16 um, every other
 device at 0.15 or 0.30 um and 0.13 um long) drew 10.59 um2 and had 172.5 mV of write margin at
-sf_cold. The search traded 6 mV of that margin for a 20 nm shorter access device, and widened the
-pull-ups, which costs no area because a device narrower than its 0.30 um contact pad is drawn
-with a dog-bone active area anyway. The hand calculation below is the one `merbit.ratios` does in
-code, and it still explains why the access devices are longer than the minimum.
+sf_cold. The search trades 21 mV of that margin for a 20 nm shorter access device, which saves the
+0.1 um2. The hand calculation below is the one `merbit.ratios` does in code, and it still explains
+why the access devices are longer than the minimum.
+
+Five feasible candidates of the run drew the least area, 10.4904 um2, and the pick among them is the
+one with the greatest least slack over the rows, each row's worst figure over the row's own limit
+(`doc/sizing_report.md`, Pick among equal areas). Its least slack is the read delay, 1.517 ns against
+2 ns, and its write margin is 151.5 mV at sf_cold on the schematic. The runner-up reads 2 % faster
+(1.482 ns) with 146.5 mV. A rule that looked at the delay alone would have taken the runner-up, as a
+run at 90c6747 did.
+
+The pull-ups are narrower than the 0.30 um contact pad, so they are drawn with a dog-bone active
+area, and their width costs no area up to the pad. At these sizes a wider pull-up also writes
+better, because T5 raises the trip point of the inverter that must flip, and that gains more than T3
+takes by fighting T1. The write margin at sf_cold is 145.5 mV at 0.150 um, 151.5 mV at 0.155 um and
+165.9 mV at 0.185 um, the last from the earlier sizes of the run at ed4dd23. This run never visited
+0.185 um, and the pick can only choose among the candidates the search simulated. The search's two
+objectives, area and read delay, reward no margin, so it does not move along a direction that is
+free in both (case 70 of `doc/design_review.rst`).
 
 ## Writability at the worst corner
 
@@ -106,16 +121,17 @@ and keeps T3/T5 at 0.15/0.13 um. For T1/T2 it takes the smallest cell among 480 
 0.60 um wide in 0.05 um steps, 0.13 to 0.60 um long in 0.01 um steps) whose bound is at least 20 mV
 at every corner. T4/T6 take the same width at 0.13 um, a cell ratio of about one. For T7/T8 it
 estimates the read delay C dV / I on an 18-cell RBL. C is 18 times the T8 drain load of an idle cell
-(simulated) plus the RBL load per cell that the layout adds. The committed search ran with 0.91 fF
-from the extracted 2x2 tile, and the column now takes 0.926 fF from the extracted 16x16, and 1 / I is the mean of 1 / I of the T8-T7 stack as RBL falls from VDD to VDD/2. Of
+(simulated) plus the RBL load per cell that the layout adds, 0.926 fF from the extracted 16x16, and
+1 / I is the mean of 1 / I of the T8-T7 stack as RBL falls from VDD to VDD/2. Of
 the widths whose estimate stays within 2.0 / 1.1 = 1.82 ns at every corner it takes the one that
 gives the smallest cell, and the narrowest of those.
 
-At the ten corners (the first lines of the run at ed4dd23) it gives T1/T2 at 0.30/0.14 um, T4/T6
+At the ten corners (the first lines of the run at 26c036c) it gives T1/T2 at 0.30/0.14 um, T4/T6
 and T7/T8 at 0.30/0.13 um and a cell of 10.49 um2. The worst bound is 24.4 mV at sf_cold (PR 0.81)
-and the worst read estimate 1.46 ns at ss_cold. The 20 mV asked of the bound is much less than the
+and the worst read estimate 1.47 ns at ss_cold. The 20 mV asked of the bound is much less than the
 140 mV asked of the simulated margin, because the bound is conservative by 115 to 145 mV. The start
-point turned out to be the smallest cell of the whole search, and the search only moved its pull-ups.
+point turned out to be the smallest cell of the whole search, and the pick differs from it only in
+its pull-ups.
 
 Two results of the kit shaped this rule. The stack current is not monotonic in width: at ss_cold it
 is 5.28 uA at W = 0.15 um, 4.51 uA at 0.20 um and 5.93 uA at 0.30 um, so the narrowest T7/T8 reads
@@ -150,9 +166,10 @@ cannot draw or one whose run ngspice cannot finish (the report lists those runs)
 
 The two objectives are the cell area, from the bounding box that `layout/bitcell.py` draws for the
 candidate (the figure that the `cell_area` row reads), and the read delay at ss. The budget is a
-population of 16 over 10 generations. We pick the point of least area on the front of feasible
-candidates. Every point on the front already meets the read-delay row with its guard band at every
-corner, so a faster point costs area that no row asks for. The fronts in `doc/sizing_front.png` and
+population of 16 over 10 generations. We pick among the feasible candidates of least area, by the
+greatest least slack and then the faster read. Every feasible point already meets the read-delay row
+with its guard band at every corner, so a faster point costs area that no row asks for. The front
+holds only the fastest of the candidates of least area, so the pick need not lie on it. The fronts in `doc/sizing_front.png` and
 `doc/sizing_front_0v65.png` were drawn again from their runs' JSON by `merbit front` at commit
 9f1319d, so that each carries its run's command and commit in its title.
 
