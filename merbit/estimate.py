@@ -77,7 +77,9 @@ def spread(samples, what="samples"):
         raise EstimateError(f"{what}: mu/sigma needs at least 2 samples, got {values.size}")
     if not np.all(np.isfinite(values)):
         raise EstimateError(f"{what}: a sample is not finite")
-    return Spread(int(values.size), float(values.mean()), float(values.std(ddof=1)))
+    # Equal values can leave a sigma of a few ulps from the rounding of their mean, so they get 0.
+    sigma = 0.0 if np.all(values == values[0]) else float(values.std(ddof=1))
+    return Spread(int(values.size), float(values.mean()), sigma)
 
 
 def mu_sigma_lower_bound(samples, confidence=CONFIDENCE, what="samples"):

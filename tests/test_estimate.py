@@ -197,3 +197,9 @@ def test_too_few_or_unfinished_samples_fail():
 def test_mean_at_or_below_zero_never_passes_a_sigma_over_mean_row():
     spread = estimate.spread([-1.0, 1.0, -2.0])
     assert math.isinf(spread.sigma_mean)
+
+
+def test_equal_samples_have_no_spread_whatever_the_rounding():
+    # the mean of three 0.1 rounds off 0.1, which used to leave a sigma of 1.7e-17
+    assert estimate.spread([0.1, 0.1, 0.1]).sigma == 0.0
+    assert estimate.mu_sigma_lower_bound([0.1, 0.1, 0.1]) == math.inf
