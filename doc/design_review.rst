@@ -684,3 +684,13 @@ pass after.
        pick, changes the plan and is left to a later issue. The committed sizes are this run's pick,
        so report, sizes and front come from one run.
      - Listed weakness; ``doc/sizing.md``.
+   * - 71
+     - With the pull-ups at 0.155 um, the read bench on the extracted 16x16 stopped its transient at
+       0.1 ps (timestep too small on the branch of a voltage-controlled source that copied the
+       write pulse to WWL15) at 8 of the 10 corners, so ``read_delay`` had no figure there.
+     - high
+     - Every word line of the write phase has its own PWL source. Run again on signoff's decks of
+       that run, all ten corners give a delay, and the two that ran before give the same figure
+       (0.8406 ns at fs_cold, 1.3450 ns at sf_cold). The pattern and array write benches still copy
+       pulses through such sources and ran at every corner; the case stands as a risk for them.
+     - ``signoff run`` spec item ``read_delay`` at every corner.

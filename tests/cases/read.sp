@@ -19,22 +19,24 @@ xarr wwl0 rwl0 wwl1 rwl1 wwl2 rwl2 wwl3 rwl3 wwl4 rwl4 wwl5 rwl5 wwl6 rwl6 wwl7 
 + sram8t_array_16x16
 
 * write 0 into rows 1 to 15, then 1 into row 0
-vwrite0 wzero 0 pwl(0 0 0.2n 0 '0.2n+edge' {vdd} 1.2n {vdd} '1.2n+edge' 0)
-ewwl1 wwl1 0 wzero 0 1
-ewwl2 wwl2 0 wzero 0 1
-ewwl3 wwl3 0 wzero 0 1
-ewwl4 wwl4 0 wzero 0 1
-ewwl5 wwl5 0 wzero 0 1
-ewwl6 wwl6 0 wzero 0 1
-ewwl7 wwl7 0 wzero 0 1
-ewwl8 wwl8 0 wzero 0 1
-ewwl9 wwl9 0 wzero 0 1
-ewwl10 wwl10 0 wzero 0 1
-ewwl11 wwl11 0 wzero 0 1
-ewwl12 wwl12 0 wzero 0 1
-ewwl13 wwl13 0 wzero 0 1
-ewwl14 wwl14 0 wzero 0 1
-ewwl15 wwl15 0 wzero 0 1
+* Each word line has its own source. With voltage-controlled sources copying one pulse, the
+* transient stopped at 0.1 ps (timestep too small on their branches) at 8 of 10 corners once
+* the pull-ups were 0.155 um wide.
+vwwl1 wwl1 0 pwl(0 0 0.2n 0 '0.2n+edge' {vdd} 1.2n {vdd} '1.2n+edge' 0)
+vwwl2 wwl2 0 pwl(0 0 0.2n 0 '0.2n+edge' {vdd} 1.2n {vdd} '1.2n+edge' 0)
+vwwl3 wwl3 0 pwl(0 0 0.2n 0 '0.2n+edge' {vdd} 1.2n {vdd} '1.2n+edge' 0)
+vwwl4 wwl4 0 pwl(0 0 0.2n 0 '0.2n+edge' {vdd} 1.2n {vdd} '1.2n+edge' 0)
+vwwl5 wwl5 0 pwl(0 0 0.2n 0 '0.2n+edge' {vdd} 1.2n {vdd} '1.2n+edge' 0)
+vwwl6 wwl6 0 pwl(0 0 0.2n 0 '0.2n+edge' {vdd} 1.2n {vdd} '1.2n+edge' 0)
+vwwl7 wwl7 0 pwl(0 0 0.2n 0 '0.2n+edge' {vdd} 1.2n {vdd} '1.2n+edge' 0)
+vwwl8 wwl8 0 pwl(0 0 0.2n 0 '0.2n+edge' {vdd} 1.2n {vdd} '1.2n+edge' 0)
+vwwl9 wwl9 0 pwl(0 0 0.2n 0 '0.2n+edge' {vdd} 1.2n {vdd} '1.2n+edge' 0)
+vwwl10 wwl10 0 pwl(0 0 0.2n 0 '0.2n+edge' {vdd} 1.2n {vdd} '1.2n+edge' 0)
+vwwl11 wwl11 0 pwl(0 0 0.2n 0 '0.2n+edge' {vdd} 1.2n {vdd} '1.2n+edge' 0)
+vwwl12 wwl12 0 pwl(0 0 0.2n 0 '0.2n+edge' {vdd} 1.2n {vdd} '1.2n+edge' 0)
+vwwl13 wwl13 0 pwl(0 0 0.2n 0 '0.2n+edge' {vdd} 1.2n {vdd} '1.2n+edge' 0)
+vwwl14 wwl14 0 pwl(0 0 0.2n 0 '0.2n+edge' {vdd} 1.2n {vdd} '1.2n+edge' 0)
+vwwl15 wwl15 0 pwl(0 0 0.2n 0 '0.2n+edge' {vdd} 1.2n {vdd} '1.2n+edge' 0)
 vwwl0 wwl0 0 pwl(0 0 1.6n 0 '1.6n+edge' {vdd} 2.6n {vdd} '2.6n+edge' 0)
 vwbl15 wbl15 0 pwl(0 0 1.4n 0 '1.4n+edge' {vdd})
 vwblb15 wblb15 0 pwl(0 {vdd} 1.4n {vdd} '1.4n+edge' 0 3.0n 0 '3.0n+edge' {vdd})

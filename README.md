@@ -25,7 +25,7 @@ make test       # rebuilds cells and layouts, runs pytest, merbit check, signoff
 `make size` runs `merbit size --vdd-min 0.8 --mu-sigma 4`. It starts from the ratio equations,
 searches the sizes with pymoo over the ten corners and with mismatch, and writes
 `design/sram8t.toml`, `doc/sizing_report.md` and the front in `doc/sizing_front.png`. It takes
-35 minutes on 8 cores and 2 hours 17 minutes on 2 (`doc/sizing.md`). `make test` does not run
+36 minutes on 8 cores, and an earlier search took 2 hours 17 minutes on 2 (`doc/sizing.md`). `make test` does not run
 the search. It checks the committed sizes, so it can run on its own.
 
 Other targets:

@@ -246,22 +246,22 @@ the present generator), so a new `make size` need not repeat the reports' fronts
 
 | Run | Cores | Wall time | Runs per minute |
 | --- | --- | --- | --- |
+| `make size` at 26c036c, nothing else running but a few seconds of unit tests | 8 | 35.9 min (search 34.5 min) | 974 |
 | `make size` at ed4dd23, nothing else running | 8 | 34.7 min (search 33.4 min) | 986 |
 | `make size` at ec26f72 in a clean clone, `taskset -c 0,1` | 2 | 137.4 min (search 134.5 min) | 245 |
 | `make size-0v65` at ec26f72, `taskset -c 2-7` | 6 | 45.2 min (search 43.9 min) | 749 |
 
-The two-core run shared the machine with other runs on cores 2 to 7 for part of its time. It chose
-the same sizes with the same counts as the 8-core run, as fixed seeds should give.
+The runs at ed4dd23 and ec26f72 came before the read load of 0.926 fF a cell, so they searched
+another problem. The two-core run shared the machine with other runs on cores 2 to 7 for part of its
+time, and it chose the same sizes with the same counts as the 8-core run at ed4dd23, as fixed seeds
+should give. It was not repeated at 26c036c.
 
-A default search simulates 159 candidates in 3180 stage-1 runs and 29,760 stage-2 runs, and the
-pick's `merbit check` adds 220. The staging saved 2200 runs, counted candidate by candidate from
-the stage-2 corners each failed candidate would have needed, which is 6.9 % of what stage 2 would
-have cost for every candidate. We had expected about two thirds, but 148 of the 159 candidates
-passed stage 1, because the population soon gathers where the cell is feasible at every corner and the
-tail is what separates the candidates. The table of infeasible candidates at the end of
-`doc/sizing_report.md` was written before a mend of its generator and counts the 11 candidates that
-failed stage 1 also against the three mu/sigma bounds, which they never ran (case 31 of
-`doc/design_review.rst`). `merbit.run` costs 1.01 times bare `ngspice -b` per
+The default search at 26c036c simulated 160 candidates in 3200 stage-1 runs and 30,360 stage-2 runs,
+and the pick's `merbit check` added 220. The staging saved 1800 runs, counted candidate by candidate
+from the stage-2 corners each failed candidate would have needed, which is 5.6 % of what stage 2
+would have cost for every candidate. We had expected about two thirds, but 151 of the 160 candidates
+passed stage 1, because the population soon gathers where the cell is feasible at every corner and
+the tail is what separates the candidates. `merbit.run` costs 1.01 times bare `ngspice -b` per
 stability run and 1.00 per read run (`doc/check.md`), against a goal of 1.3.
 
 ## How the benches measure
