@@ -54,7 +54,7 @@ straps: venv
 
 # one worker a core; a module's tests stay on one worker, so its module fixtures run once
 pytest: venv
-	$(PYTHON) -m pytest -q -n $(CORES) --dist loadscope tests
+	$(PYTHON) -m pytest -q -n $(CORES) --dist loadscope --durations=10 tests
 
 # Merbit's corners and 40 mismatch samples at each ss corner, on the schematic
 check: venv
