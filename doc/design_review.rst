@@ -272,7 +272,10 @@ Cases found while building merbit size
    * - 26
      - The search at 0.65 V ended on a cell of 10.68 um2, while the committed 10.49 um2 sizes meet
        every one of its constraints (``merbit judge --vdd-min 0.65``). Its start point missed the
-       write bound at 0.65 V and 160 candidates never reached the wider pull-ups.
+       write bound at 0.65 V and 160 candidates never reached the wider pull-ups. Run again at
+       84149d4, it ended on 10.5896 um2; the sizes committed since 26c036c (T3/T5 at 0.155 um) now
+       miss its write bound at sf_cold (3.48 against 4), but the earlier 0.185 um pull-ups, at the
+       same 10.4904 um2, still meet every constraint (4.50), so the miss stands.
      - low
      - None in this release. The committed sizes stay, and the budget stays a count. Seeding a
        search with the sizes already committed would make its result depend on an earlier run.
@@ -682,7 +685,9 @@ pass after.
      - Not mended. The pick rule of case 64 takes the most slack among the visited cells of least
        area. Making slack an objective of the search, or a last step over the free sizes around the
        pick, changes the plan and is left to a later issue. The committed sizes are this run's pick,
-       so report, sizes and front come from one run.
+       so report, sizes and front come from one run. The cost shows at 0.65 V as well: the 0.155 um
+       pull-ups miss the 0.65 V search's write bound at sf_cold (3.48 against 4), which the 0.185 um
+       ones meet (4.50), ``merbit judge --vdd-min 0.65`` at 84149d4 (case 26).
      - Listed weakness; ``doc/sizing.md``.
    * - 71
      - With the pull-ups at 0.155 um, the read bench on the extracted 16x16 stopped its transient at
@@ -694,3 +699,13 @@ pass after.
        (0.8406 ns at fs_cold, 1.3450 ns at sf_cold). The pattern and array write benches still copy
        pulses through such sources and ran at every corner; the case stands as a risk for them.
      - ``signoff run`` spec item ``read_delay`` at every corner.
+   * - 72
+     - pytest ran serially (320 s on 8 cores at ce6e36f), and the plan's budget left about 5 of the
+       60 minutes on two cores once the decoder, the co-simulation and the long read are added.
+     - medium
+     - pytest runs one worker a core with pytest-xdist and ``--dist loadscope``, each worker's
+       runs in their own folders and each ngspice run on one thread. Measured whole ``.ci/run``:
+       650 s on 8 cores (c574ce3) and 1605 s under ``taskset -c 0,1`` (84149d4), pytest 213 and
+       354 s. The two-core projection with the blocks to come is about 55 min, so the margin stays
+       thin; the levers are named in ``doc/run_report.md``.
+     - ``doc/run_report.md``, both runs and the projections.

@@ -1,6 +1,7 @@
 """Outputs of merbit size: the sizes file, the report in doc/ and the plot of the front."""
 
 import dataclasses
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -82,7 +83,8 @@ def draw_front(points, best, chosen, path, title):
     axes.set_xlabel("cell area (um2, bounding box of the generated cell)")
     axes.set_ylabel("read delay at ss (ns, 18-cell RBL)")
     if title:
-        axes.set_title(title, fontsize=8)
+        # a long command wraps rather than running off the figure's edges
+        axes.set_title(textwrap.fill(title, 95), fontsize=8)
     axes.grid(True, alpha=0.3)
     axes.legend(loc="upper right")
     figure.tight_layout()

@@ -45,7 +45,9 @@ Other targets:
 `doc/check.md` explains how Merbit gets its figures and how far they agree with `signoff`.
 
 `bash .ci/run` does what CI does. It installs the Debian packages it needs, builds `.venv` through
-`make venv`, runs `make test`, and prints `signoff/pending` and the time of each phase.
+`make venv`, runs `make test`, and prints `signoff/pending` and the time of each phase. pytest runs
+one worker a core (pytest-xdist). The whole run took 11 minutes on 8 cores and 27 minutes on 2
+(`doc/run_report.md`).
 
 ## Sign-off
 

@@ -236,17 +236,21 @@ takes 14 s on Sparse.
 
 ### Read delay
 
-From `values.csv` of the `signoff run` in the clean-clone `.ci/run` of commit ce6e36f:
+From `values.csv` of the `signoff run` in the clean-clone `.ci/run` of commit c574ce3 on 8 cores,
+on the present sizes:
 
 | Corner | Delay | Corner | Delay |
 | --- | --- | --- | --- |
-| tt_cold | 1.063 ns | tt_hot | 0.805 ns |
-| ss_cold | 1.717 ns | ss_hot | 1.191 ns |
-| ff_cold | 0.684 ns | ff_hot | 0.577 ns |
-| sf_cold | 1.345 ns | sf_hot | 0.986 ns |
-| fs_cold | 0.841 ns | fs_hot | 0.671 ns |
+| tt_cold | 1.0638 ns | tt_hot | 0.8048 ns |
+| ss_cold | 1.7177 ns | ss_hot | 1.1914 ns |
+| ff_cold | 0.6839 ns | ff_hot | 0.5773 ns |
+| sf_cold | 1.3450 ns | sf_hot | 0.9858 ns |
+| fs_cold | 0.8406 ns | fs_hot | 0.6714 ns |
 
-The worst corner is ss_cold at 1.717 ns, 0.28 ns inside the 2.0 ns limit. The read stack is
+The `.ci/run` of ce6e36f, on the sizes before 26c036c, gave the same figures to within about 1 ps
+(ss_cold 1.717 ns), since the read stack and the bit-line load did not change.
+
+The worst corner is ss_cold at 1.718 ns, 0.28 ns inside the 2.0 ns limit. The read stack is
 slowest cold because at 0.8 V the threshold voltage, which rises as the temperature falls, matters
 more than the mobility.
 
@@ -261,7 +265,8 @@ negative delay.
 The load on RBL15 over the read swing is 23.473 fF on the extracted array and 6.8075 fF on the
 schematic (`signoff sim signoff/sram8t.toml rbl_cap --corner ss_cold`, without and with
 `--schematic`, on the layout and schematic that ce6e36f commits). The row `rbl_load_taken` gave
-23.4728 fF in the `.ci/run` of f68795e under `taskset -c 0,1`. 5.17 fF of the schematic figure are the 18 cells and
+23.4728 fF in the `.ci/run` of f68795e under `taskset -c 0,1` and again in the 8-core `.ci/run` of
+c574ce3. 5.17 fF of the schematic figure are the 18 cells and
 1.63 fF the precharge device and the read buffer. The layout adds 16.67 fF, or 0.926 fF a cell.
 That is somewhat less than the 17.25 fF of RBL15's wiring alone, so the drawn devices load RBL15
 slightly less than the schematic ones. We did not split this further.
@@ -272,8 +277,8 @@ array at ss_cold with the 16.67 fF lumped on the pin. In a run of its benches at
 1/I is the mean over the swing of a simulated T8-T7 stack (`tests/cases/read_hand.sp`). The test accepts 0.8 to 1.25 of the hand
 figure. A measurement at 10 % and 90 % gives 3.355 ns there, 2.12 times the hand figure, and a
 measurement of the rising edge gives no figure. Second, Merbit's own 18-cell column now takes
-0.926 fF a cell and reads 1.517 ns at ss_cold, 0.884 of the bench's 1.717 ns (`make crosscheck` in
-the `.ci/run` of ce6e36f). Merbit's column has no precharge device or read buffer (7 % of the load)
+0.926 fF a cell and reads 1.517 ns at ss_cold, 0.883 of the bench's 1.718 ns (`make crosscheck` in
+the `.ci/run` of c574ce3). Merbit's column has no precharge device or read buffer (7 % of the load)
 and starts exactly at VDD (the 19 mV kick is 5 % of the swing), so it should read about 12 % fast. `merbit crosscheck` accepts 0.80 to 1.05,
 so a factor of 2, a 10 % / 90 % measurement or a lost wire load fails it. Because both comparisons
 take 23.473 fF, the row `rbl_load_taken` fails once the layout moves that load by more than 2 %.
@@ -284,13 +289,15 @@ From the same run, worst of r0c0 and r15c15 and of both sides:
 
 | Corner | Margin | Corner | Margin |
 | --- | --- | --- | --- |
-| tt_cold | 220.3 mV | tt_hot | 271.0 mV |
-| ss_cold | 202.7 mV | ss_hot | 253.4 mV |
-| ff_cold | 235.8 mV | ff_hot | 284.2 mV |
-| sf_cold | 165.4 mV | sf_hot | 216.0 mV |
-| fs_cold | 275.3 mV | fs_hot | 328.1 mV |
+| tt_cold | 207.1 mV | tt_hot | 266.6 mV |
+| ss_cold | 196.1 mV | ss_hot | 253.3 mV |
+| ff_cold | 218.2 mV | ff_hot | 277.6 mV |
+| sf_cold | 152.2 mV | sf_hot | 209.4 mV |
+| fs_cold | 266.5 mV | fs_hot | 323.7 mV |
 
-The worst is sf_cold at 165.38 mV, against 165.89 mV for the extracted cell alone in the same run.
+The worst is sf_cold at 152.17 mV, against 151.59 mV for the extracted cell alone in the same run.
+On the sizes before 26c036c, with 0.185 um pull-ups, the same corner gave 165.38 against 165.89 mV
+(`.ci/run` of ce6e36f).
 This is a DC sweep, so the array's capacitance plays no part, and the two cells differ from the
 lone cell only by the leakage of their neighbours on the same bit lines and by the drawn
 diffusions. r0c0 and r15c15 agree within 1 uV at sf_cold. The rerun therefore shows that the cell
@@ -314,9 +321,10 @@ currents add. The run lasts 1 ms, because the node between T8 and T7 of a cell h
 through off devices alone in some 200 us, and the figure is the mean of the last 0.2 ms, which must
 lie within 1 % of the 0.2 ms before it.
 
-The extracted 16x16 draws 9.36 nA (`array_ua = 0.00936`), far inside the 2.0 uA stretch limit. On
-the schematic, in a run of the two benches of `tests/test_leak.py` at f68795e, the bench gave
-9.75 nA against a hand sum of 9.42 nA. The hand sum takes the off currents of each device of a cell
+The extracted 16x16 draws 8.41 nA (`array_ua = 0.008413`, `.ci/run` of c574ce3 on 8 cores), far
+inside the 2.0 uA stretch limit; the wider pull-ups before 26c036c drew 9.36 nA. On the schematic,
+in the same run's `tests/test_leak.py`, the bench gave 8.78 nA against a hand sum of 8.45 nA
+(ratio 1.038). The hand sum takes the off currents of each device of a cell
 holding 1 and of a cell holding 0, simulated one at a time (`tests/cases/off_leak.sp`), and weights
 them by the 128 cells of each kind and the 68 dummies, which hold 0. `tests/test_leak.py`
 accepts 10 %. Gate leakage is in both figures.
@@ -367,8 +375,11 @@ took 4 min 25 s on 8 cores and 15 min 50 s on 2, which is close to the 33 and 31
 divided by the cores. The four array benches are most of the 306 s that the spec check of
 `signoff run` took on 8 cores in that `.ci/run`.
 
-The whole `.ci/run` on a clean clone with an empty HOME took 694 s on 8 cores at ce6e36f, of which
-pytest took 320 s and the spec check of `signoff run` 306 s. Under `taskset -c 0,1` it took 1544 s
-at f68795e, with pytest at 364 s and the spec check at 1068 s, while single-thread runs of ours used
-cores 5 and 6 for part of the time. The test of the write bench's choice,
-added after f68795e, runs two sweeps of about 80 s each on the schematic.
+In the two-core `.ci/run` of 84149d4 on the present sizes, the same benches took 96.2 to 110.5 s a
+pattern run, 81.6 to 94.1 s a write_array run and 14.4 to 16.0 s a read run, from the times of each
+run's deck and log (`doc/run_report.md`).
+
+The whole `.ci/run` on a clean clone with an empty HOME took 650 s on 8 cores at c574ce3, of which
+pytest took 213 s and the spec check of `signoff run` 359 s. Under `taskset -c 0,1` it took 1605 s
+at 84149d4, with pytest at 354 s and the spec check at 1125 s (`doc/run_report.md`). The test of
+the write bench's choice runs two sweeps of about 76 s each on the schematic.

@@ -25,7 +25,8 @@ that the Metal1 pad on each gate keeps 0.18 um from the column that passes it. T
 of width, and it is the main reason the cell is wider than a compact 6T layout.
 
 With the sizes of `design/sram8t.toml` (T1/T2 0.30/0.14 um, the rest as in `doc/sizing.md`) the
-cell is 4.23 um by 2.48 um, 10.49 um2 (`make layouts` at commit c0d0f7f).
+cell is 4.23 um by 2.48 um, 10.49 um2 (`make layouts` at commit a59b886, where T3/T5 went from
+0.185 to 0.155 um within the same box).
 
 ## Ports and layers
 

@@ -22,22 +22,25 @@ farthest outside either.
 
 ## Results for the committed sizes
 
-From the `make check` step of `make test` on the tree committed as c0d0f7f (220 ngspice runs,
-34 s on 6 cores that two other runs shared):
+From the `make check` step of the clean-clone `.ci/run` of 84149d4 under `taskset -c 0,1`
+(220 ngspice runs in 53 s, while `make size-0v65` ran on cores 2 to 7):
 
 | Row | Figure | Limit | Worst corner | Worst sample |
 | --- | --- | --- | --- | --- |
-| `hold_snm` | 304.1 mV | at least 120 mV | ff_hot | 310.0 mV (seed 4, ss_hot) |
-| `write_margin` | 166.5 mV | at least 120 mV | sf_cold | 160.5 mV (seed 35, ss_cold) |
-| `hold_snm_mu_sigma` | 0.0205 | at most 0.25 | ss_cold | 310.0 mV (seed 4, ss_hot) |
-| `write_margin_mu_sigma` | 0.0853 | at most 0.25 | ss_cold | 160.5 mV (seed 35, ss_cold) |
-| `read_delay` | 1.498 ns | at most 2 ns | ss_cold | no mismatch samples drawn |
+| `hold_snm` | 304.0 mV | at least 120 mV | ff_hot | 309.6 mV (seed 4, ss_hot) |
+| `write_margin` | 151.5 mV | at least 120 mV | sf_cold | 151.5 mV (seed 25, ss_cold) |
+| `hold_snm_mu_sigma` | 0.02395 | at most 0.25 | ss_cold | 309.6 mV (seed 4, ss_hot) |
+| `write_margin_mu_sigma` | 0.09488 | at most 0.25 | ss_cold | 151.5 mV (seed 25, ss_cold) |
+| `read_delay` | 1.517 ns | at most 2 ns | ss_cold | no mismatch samples drawn |
 | `cell_area` | 10.49 um2 | at most 12 um2 | generated cell | |
 | stretch `cell_area_small` | 10.49 um2, missed | at most 8 um2 | generated cell | |
-| stretch `hold_snm_mu_sigma_0v65` | 0.0247, met | at most 0.25 | ss_cold at 0.65 V | 243.0 mV (seed 4, ss_hot) |
-| stretch `write_margin_mu_sigma_0v65` | 0.135, met | at most 0.25 | ss_cold at 0.65 V | 95.5 mV (seed 25, ss_cold) |
-| own `disturb_snm` | 111.6 mV | at least 20 mV | fs_hot | 78.7 mV (seed 12, fs_hot) |
-| own `disturb_snm_samples` | 78.7 mV | at least 20 mV in every sample | fs_hot | 78.7 mV (seed 12) |
+| stretch `hold_snm_mu_sigma_0v65` | 0.02993, met | at most 0.25 | ss_cold at 0.65 V | 241.7 mV (seed 4, ss_hot) |
+| stretch `write_margin_mu_sigma_0v65` | 0.1461, met | at most 0.25 | ss_cold at 0.65 V | 90.51 mV (seed 25, ss_cold) |
+| own `disturb_snm` | 112.5 mV | at least 20 mV | fs_hot | 79.46 mV (seed 12, fs_hot) |
+| own `disturb_snm_samples` | 79.46 mV | at least 20 mV in every sample | fs_hot | 79.46 mV (seed 12) |
+
+The worst write sample and the worst corner agree within 0.02 mV by chance: seed 25 at ss_cold
+gives 151.52 mV, and sf_cold without mismatch 151.54 mV.
 
 The worst sample of a corner row comes from the mismatch runs at ss, because those are the only
 samples drawn. Rows that need a block Merbit has no deck for (`array_pattern`, the decoder rows,
@@ -52,7 +55,7 @@ Both decks are jinja2 templates in `merbit/decks/`, written apart from the bench
 | Deck | Figures | How |
 | --- | --- | --- |
 | `stability.sp.j2` | hold SNM, both lobes; disturb SNM, both lobes; write margin, both sides | Each storage node has its own source behind a resistor switched between 1 mOhm and 1e14 Ohm, so both butterfly curves come from the same cell and mismatch sample (400 points each). WWL is then raised for the disturb butterfly, with both write bit lines at VDD, and WBL is swept from VDD to -0.3 V in 1 mV steps to write 0, and after `alterparam` and `reset`, which keep the mismatch sample, WBLB is swept to write 1. |
-| `read.sp.j2` | read delay | The read cell holds Q = 1 and 17 more cells on the same RBL hold Q = 0, as a core bit line of the arrays carries 18 cells. RBL starts at VDD and floats, RWL rises with a 50 ps edge, and the delay runs from RWL at VDD/2 to RBL at VDD/2. The RBL load that the layout adds is lumped at 0.926 fF a cell, from the `rbl_cap` bench on the extracted 16x16 against its schematic (`doc/arrays.md`). The table above was run with the earlier 0.91 fF of the 2x2 tile, and the new load gives 1.517 ns at ss_cold. |
+| `read.sp.j2` | read delay | The read cell holds Q = 1 and 17 more cells on the same RBL hold Q = 0, as a core bit line of the arrays carries 18 cells. RBL starts at VDD and floats, RWL rises with a 50 ps edge, and the delay runs from RWL at VDD/2 to RBL at VDD/2. The RBL load that the layout adds is lumped at 0.926 fF a cell, from the `rbl_cap` bench on the extracted 16x16 against its schematic (`doc/arrays.md`). |
 
 The SNM is the side of the largest square in the smaller lobe, found on axes turned by 45
 degrees. The write margin is the bit-line voltage at which the falling storage node crosses VDD/2,
@@ -85,7 +88,8 @@ figure. The estimator also reports mu/sigma and its lower 90 % confidence bound.
 sqrt(n) mean / s follows a noncentral t distribution with n - 1 degrees of freedom and
 noncentrality sqrt(n) mu / sigma, and the bound is the noncentrality at which the observed value
 sits at the 90 % point, divided by sqrt(n). For the 40 samples of write margin at ss_cold,
-mu/sigma is 11.7 and its bound 10.0, both well above the target of 4. For large runs the
+mu/sigma is 10.54 and its bound 8.95 in the run of the table above, both well above the target
+of 4. For large runs the
 estimator also gives the empirical 0.1 % quantile of the bad tail next to the Gaussian fit's.
 
 `make mc1000` runs 1000 samples at ss_cold and ss_hot. Its report, `doc/mc1000.md`, gives the
@@ -99,16 +103,17 @@ Each kind of figure Merbit reports is compared with a second simulation or a han
 
 | Figure | Compared with | Result | Where |
 | --- | --- | --- | --- |
-| hold SNM, write margin and disturb SNM at every corner | `signoff run` on the extracted cell, `build/signoff/sram8t/spec/values.csv` of `make test` on the tree committed as c0d0f7f | worst corners 304.08 against 304.05 mV (hold, ff_hot), 166.53 against 165.89 mV (write, sf_cold) and 111.63 against 111.64 mV (disturb, fs_hot); every corner within 0.74 mV | this page |
+| hold SNM, write margin and disturb SNM at every corner | `signoff run` on the extracted cell, `build/signoff/sram8t/spec/values.csv` of the two-core `.ci/run` of 84149d4 | worst corners 303.99 against 303.98 mV (hold, ff_hot), 151.54 against 151.59 mV (write, sf_cold) and 112.47 against 112.47 mV (disturb, fs_hot); every corner within 0.85 mV | this page |
 | SNM lobes, disturb lobes and write sides | the benches `tests/cases/hold.sp`, `disturb.sp` and `write.sp` on lopsided cells (T4 at 0.4 um, T1 at 0.3 um) at ss_cold | within 2 mV for each lobe and side, where the two lobes or sides differ by more than 20 mV | `tests/test_check_benches.py` |
 | read delay | C dV / I, with the stack current and one cell's RBL load from `tests/cases/read_hand.sp` at ss_cold | 1.517 ns against 1.475 ns, accepted within 15 % | `tests/test_read_estimate.py` |
-| read delay | the read bench `tests/cases/read.sp` on the extracted 16x16 at ss_cold, in `build/signoff/sram8t/spec/values.csv` | 1.517 ns against 1.717 ns (ratio 0.884), accepted from 0.80 to 1.05 because Merbit's column has no precharge device, read buffer or precharge kick (`doc/arrays.md`, Read delay) | `make crosscheck` in `make test` |
-| sigma/mean of 40 samples | signoff's sigma/mean of the same rows | ratio 0.95 to 1.11 on the tree committed as c0d0f7f (0.92 to 1.27 on the hand sizing), accepted between 0.614 and 1.628 | `make crosscheck` in `make test` |
+| read delay | the read bench `tests/cases/read.sp` on the extracted 16x16 at ss_cold, in `build/signoff/sram8t/spec/values.csv` | 1.517 ns against 1.718 ns (ratio 0.883), accepted from 0.80 to 1.05 because Merbit's column has no precharge device, read buffer or precharge kick (`doc/arrays.md`, Read delay) | `make crosscheck` in `make test` |
+| sigma/mean of 40 samples | signoff's sigma/mean of the same rows | ratio 0.948 to 1.199 in the two-core `.ci/run` of 84149d4 (0.92 to 1.27 on the hand sizing), accepted between 0.614 and 1.628 | `make crosscheck` in `make test` |
 | mu/sigma bound, tail quantile | hand calculations on small data sets, and the bound's 90 % point checked on 400,000 noncentral t values drawn from normal and chi-square numbers | bound 2.199 for the values 10, 12, 14, 16 and 18, within 0.002 | `tests/test_estimate.py` |
 
 The sigma/mean comparison cannot be tight, because the two runs draw their samples apart: signoff
 on the extracted netlist, whose devices come in another order, and Merbit on the schematic. The
-means agree within 4 %. The ratio of two sample sigmas of n1 and n2 samples from one distribution
+means agree within 4.1 % (write margin at ss_cold, 184.6 against 192.5 mV, in the two-core
+`.ci/run` of 84149d4). The ratio of two sample sigmas of n1 and n2 samples from one distribution
 is the square root of an F(n1 - 1, n2 - 1) variate, and `merbit crosscheck` accepts its two-sided
 99.7 % range, 1/1.63 to 1.63 for 40 and 40 samples. A factor of 2 in the spread falls outside, and a
 run without the mismatch library, whose sigma is zero, fails as unreadable. Both spreads must come

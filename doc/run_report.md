@@ -1,4 +1,117 @@
-# Run report: the bitcell through sign-off
+# Run report
+
+## Whole `.ci/run` on the arrays, and the budget on two cores
+
+Two runs of `.ci/run` on clean clones with an empty HOME (`env -i`, `CI=true`):
+
+- 8 cores: commit c574ce3, nothing else running on the machine;
+- 2 cores: commit 84149d4 under `taskset -c 0,1`, while `make size-0v65` ran on cores 2 to 7.
+  84149d4 differs from c574ce3 only in pytest printing its ten slowest tests.
+
+Both ended with rc 0, 281 pytest cases passed, `signoff run` gave SIGNOFF OPEN with only the pending
+rows open (decoder and macro not built), and `merbit crosscheck` passed. The signoff figures of the
+two runs agree (for example `read_delay` 1.718 ns at ss_cold, `array_leakage` 8.413 nA).
+
+| Phase | 8 cores (c574ce3) | 2 cores (84149d4) |
+| --- | --- | --- |
+| interpreter, apt, tools | 0 s | 0 s |
+| virtual environment | 39 s | 31 s |
+| `make test` | 611 s | 1574 s |
+| of which pytest (`-n` one worker a core) | 213 s | 354 s |
+| of which `merbit check`, 220 runs | 13.3 s | 53.0 s |
+| of which signoff drc | 9.7 s | 10.1 s |
+| of which signoff lvs and pex (one figure each in `report.json`) | 5.1 and 5.2 s | 13.0 and 13.0 s |
+| of which the spec check of `signoff run` | 359.1 s | 1125.3 s |
+| of which the faults check of `signoff run` (four faults) | 18.3 s | 34.4 s |
+| total | 650 s (10.8 min) | 1605 s (26.8 min) |
+
+The times inside `make test` are those that pytest, `merbit check` and signoff's `report.json`
+print. signoff runs some of its checks side by side, so they add up to a little more than the
+phase. No Debian package was missing, so the apt phase installed nothing.
+
+### Where the two-core time goes
+
+The spec check ran 10 read, 10 write_array, 10 pattern, one leak and one rbl_cap run on the
+extracted 16x16, and 390 runs of the cell benches. From the times of each run's deck and log in
+`build/signoff/sram8t/spec/` of the two-core run, in seconds of one core:
+
+| Bench | Runs | Core-seconds | One run |
+| --- | --- | --- | --- |
+| pattern | 10 | 1016 | 96.2 to 110.5 s (ss_cold 103.2 s) |
+| write_array | 10 | 880 | 81.6 to 94.1 s |
+| read | 10 | 149 | 14.4 to 16.0 s |
+| rbl_cap, leak | 2 | 35 | 21.4 and 13.3 s |
+| hold, write, disturb | 390 | 145 | about 0.4 s |
+| all | 422 | 2225 | |
+
+2225 core-seconds on two cores is 1112 s, against the 1125 s the check took, so the check keeps
+both cores busy. The pattern and write_array benches are 85 % of it. The 8-core run took 2458
+core-seconds for the same runs (pattern 109.6 to 124.2 s a run), 8 % more a run than on two
+cores, and 359 s.
+
+pytest's slowest tests in the two-core run (`--durations=10`):
+
+| Test | Time |
+| --- | --- |
+| `test_size.py`, the tiny search (module fixture) | 157.2 s |
+| `test_pattern.py`, clean run on the schematic 16x16 | 84.3 s |
+| `test_pattern.py`, one bit written wrong | 84.1 s |
+| `test_write_array.py`, T1 of r0c0 weakened | 77.3 s |
+| `test_write_array.py`, T2 of r15c15 weakened | 75.5 s |
+| `test_read_bench.py`, module fixture and four runs | 23.8 s and 12.4 to 12.8 s |
+
+The write-array test of the bench's choice is two sweeps of about 76 s, not one of 160 s. Each
+sweeps the write bit lines of the schematic 16x16 from VDD to -0.3 V in 1 mV steps, as the bench
+does. `--dist loadscope` keeps a module's tests on one worker, so its two runs follow each other,
+while the other worker takes the pattern module; on two cores the four long simulations and the
+search fill the two workers about evenly, and pytest took 354 s of wall time for 281 cases.
+
+### Budget on two cores
+
+Projections for the blocks to come, each from a measured run of a comparable deck:
+
+- The decode bench with a lumped load: `tests/cases/budget_decode_proxy.sp`, a stand-in typed by
+  `tests/cases/budget_decode_proxy.py` with 344 devices (an AND decoder and two drivers a row),
+  each of the 32 lines on a four-segment RC ladder with the extracted WWL's 38.4 fF and coupling
+  to its pair, and the decode bench's 340 ns of stimulus with a 0.2 ns maximum step. One run at
+  ss_cold, alone on core 0, took 21.3 s. The real bench is taken at twice that.
+- The decode bench with the extracted 16x16 as load: the pattern run at ss_cold took 103.2 s for
+  160 ns, 0.645 s a nanosecond, so 340 ns cost about 220 s and ten corners about 18 min on two
+  cores. This is why the decode bench takes a lumped load, shown within 5 % of the array once
+  outside CI.
+- The co-simulation: the pattern's 32 cycles through the decoder, drivers and periphery, about 20 %
+  more devices than the extracted 16x16, on a cycle of about 7 ns (224 ns): 0.645 s/ns x 1.2 x
+  224 ns, about 175 s a corner; three corners on two cores are two rounds, about 6 min.
+- The long read at ff_hot, 0.8 and 1.2 V, and again under the keeper fault: 243 s a run on the
+  schematic 16x16 with a 0.2 ns step (the plan's time budget), four runs on two cores, 8 min.
+- The faults of the decoder and the macro: a copy re-runs only the item a fault names, so a decoder
+  fault costs one decode item (about 1 min with the lumped load) and a macro fault one cosim item
+  (about 6 min).
+- DRC, LVS and extraction of the decoder and the macro: the four cells of today take 23 s on two
+  cores, and the macro is about 1.2 times the 16x16; taken as 1 min.
+
+| Step | 2 cores | Source |
+| --- | --- | --- |
+| whole `.ci/run` today | 26.8 min | measured, 84149d4 |
+| decode bench, ten corners, lumped load | 4 min | proxy 21.3 s a run, taken twice |
+| decode fault | 1 min | as above |
+| co-simulation, three corners | 6 min | pattern run, 0.645 s/ns |
+| macro fault | 6 min | as above |
+| long read, four runs | 8 min | plan's figure of 243 s a run |
+| DRC, LVS, extraction of decoder and macro | 1 min | today's checks |
+| pytest of the new blocks (one schematic run each of decode, cosim) | 3 min | about one pattern test a block |
+| projected total | about 55 min | |
+| left of 60 min | about 5 min | |
+
+The projection leaves little room on two cores. The levers, in order, are the ones the plan names:
+a longer maximum step in the quiet phases of the co-simulation and the long read (a held read, a
+settled precharge), then the write_array bench's 1 mV sweep step over its whole range, which is
+880 of the 2225 core-seconds of today's spec check. No corner is dropped. On 8 cores the same
+projection is about 20 min.
+
+## Earlier runs
+
+### The bitcell through sign-off
 
 All figures on this page but the last section come from two runs of `.ci/run` on clean clones of
 commit 13e2bc6, each with
@@ -8,7 +121,7 @@ signoff/sram8t.toml` gave SIGNOFF OPEN. The clones have no `../shared`, so the l
 applicable there; `signoff run signoff/sram8t.toml --only lock` in the project's own checkout at
 13e2bc6 passed it.
 
-## Verdict and figures (8-core run)
+### Verdict and figures (8-core run)
 
 | Item | Figure | Limit | Where |
 | --- | --- | --- | --- |
@@ -28,7 +141,7 @@ failed because their benches do not exist yet; each stands in `signoff/pending`.
 `rbl_leak` and `disturb` are listed in `signoff/sram8t.toml` but no row uses them, so `signoff run`
 does not run them; `doc/macro.md` gives their figures from `signoff sim`.
 
-## Wall time of each check
+### Wall time of each check
 
 Seconds as `report.json` records them.
 
@@ -43,7 +156,7 @@ Seconds as `report.json` records them.
 The spec check ran 340 ngspice runs: each of the two benches at the ten corners, with 40 samples at
 ss_cold and at ss_hot, and with 40 samples at ss_cold and ss_hot at 0.65 V for the stretch rows.
 
-## Wall time of one bench run on the extracted cell
+### Wall time of one bench run on the extracted cell
 
 Each run's saved command (`build/signoff/sram8t/spec/BENCH/RUN/run.log.cmd`) was run again three
 times by hand in the 8-core clone, one at a time:
@@ -56,7 +169,7 @@ times by hand in the 8-core clone, one at a time:
 So one run takes about 0.16 s, most of it reading the models, and 340 runs take 54 s of one core;
 the spec check's 17.3 s on 8 cores and 60.3 s on 2 cores agree with that.
 
-## Whole `.ci/run`
+### Whole `.ci/run`
 
 | Phase | 8 cores | `taskset -c 0,1` |
 | --- | --- | --- |
@@ -70,7 +183,7 @@ that lacks some of them it also takes the time of `apt-get update` and the insta
 measurements replace the plan's estimates of the time budget for this block; the arrays, decoder
 and macro will add their own.
 
-## Whole `.ci/run` with merbit check
+### Whole `.ci/run` with merbit check
 
 CI now also runs `merbit check` (180 ngspice runs of Merbit's own decks) and `merbit crosscheck`.
 These figures come from two runs of `.ci/run` on clean clones of commit 55f0fd9, each with an empty
@@ -86,7 +199,7 @@ rc 0, 117 pytest cases passed, `signoff run` gave SIGNOFF OPEN and the crosschec
 | of which the faults check of `signoff run` | 8.3 s | 9.6 s |
 | total | 84 s | 174 s |
 
-## Whole `.ci/run` with merbit size's tests and the disturb rows
+### Whole `.ci/run` with merbit size's tests and the disturb rows
 
 CI now also runs the tests of the ratios, the search and a tiny `merbit size` (population 4, two
 generations, two corners, 8 samples), Merbit's check of the disturb rows (220 runs in all) and

@@ -170,8 +170,9 @@ population of 16 over 10 generations. We pick among the feasible candidates of l
 greatest least slack and then the faster read. Every feasible point already meets the read-delay row
 with its guard band at every corner, so a faster point costs area that no row asks for. The front
 holds only the fastest of the candidates of least area, so the pick need not lie on it. The fronts in `doc/sizing_front.png` and
-`doc/sizing_front_0v65.png` were drawn again from their runs' JSON by `merbit front` at commit
-9f1319d, so that each carries its run's command and commit in its title.
+`doc/sizing_front_0v65.png` come from the runs at 26c036c and 84149d4 that wrote the reports, and
+each carries its run's command and commit in its title. The second was drawn again from its run's
+JSON by `merbit front`, so that its long title wraps instead of running off the figure.
 
 ## Disturb margin
 
@@ -200,47 +201,45 @@ at every corner and in every stage-2 sample.
 
 ## Figures after extraction
 
-`signoff run` in `make test` on the tree committed as c0d0f7f, on the extracted cell. DRC, LVS and
-extraction of the cell and the 2x2 tile passed, and the `write_access_shrunk` fault was caught.
+`signoff run` in the clean-clone `.ci/run` of c574ce3 on 8 cores, on the extracted cell. DRC, LVS
+and extraction of the cell, the 2x2 tile and both arrays passed, and every fault was caught.
 
 | Row | Figure | Limit | Where |
 | --- | --- | --- | --- |
-| `hold_snm` | 304.05 mV | at least 120 mV | ff_hot |
-| `write_margin` | 165.89 mV | at least 120 mV | sf_cold |
-| `hold_snm_mu_sigma` | 0.0191 | at most 0.25 | ss_cold, 40 samples |
-| `write_margin_mu_sigma` | 0.0891 | at most 0.25 | ss_cold, 40 samples |
+| `hold_snm` | 303.98 mV | at least 120 mV | ff_hot |
+| `write_margin` | 151.59 mV | at least 120 mV | sf_cold |
+| `hold_snm_mu_sigma` | 0.0211 | at most 0.25 | ss_cold, 40 samples |
+| `write_margin_mu_sigma` | 0.0967 | at most 0.25 | ss_cold, 40 samples |
 | `cell_area` | 10.4904 um2 | at most 12 um2 | bounding box |
-| own `disturb_snm` | 111.64 mV | at least 20 mV | fs_hot |
-| own `disturb_snm_samples` | 76.95 mV | at least 20 mV | fs_hot, sample 32 of 40 |
-| stretch `hold_snm_mu_sigma_0v65` | 0.0228, met | at most 0.25 | ss_cold at 0.65 V |
-| stretch `write_margin_mu_sigma_0v65` | 0.1379, met | at most 0.25 | ss_cold at 0.65 V |
+| own `disturb_snm` | 112.47 mV | at least 20 mV | fs_hot |
+| own `disturb_snm_samples` | 77.10 mV | at least 20 mV | fs_hot, sample 32 of 40 |
+| stretch `hold_snm_mu_sigma_0v65` | 0.0270, met | at most 0.25 | ss_cold at 0.65 V |
+| stretch `write_margin_mu_sigma_0v65` | 0.1476, met | at most 0.25 | ss_cold at 0.65 V |
 
-Every corner of hold, write and disturb lies within 0.74 mV of the schematic figures in
-`doc/sizing_report.md`, so the 20 mV guard band was far more than extraction took.
+The worst corners lie within 0.1 mV of the schematic figures of `merbit check` in the same run
+(304.0, 151.5 and 112.5 mV), so the 20 mV guard band was far more than extraction took.
 
 ## Stretch rows at 0.65 V
 
-The committed sizes hold both stretch rows at 0.65 V, with sigma/mean 0.1379 for the write margin
-at ss_cold after extraction (table above). They also meet every constraint of the search with its
-mismatch stage at 0.65 V: `merbit judge --vdd-min 0.65` at commit 30fc7fa gives a lower 90 % bound
-of mu/sigma of 4.50 for the write margin at sf_cold (least sample 53.5 mV, seed 25) and a least
-disturb sample of 56.8 mV at fs_hot.
+The committed sizes hold both stretch rows at 0.65 V, with sigma/mean 0.1476 for the write margin
+at ss_cold after extraction (table above). They do not meet every constraint of the search with its
+mismatch stage at 0.65 V: `merbit judge design/sram8t.toml --vdd-min 0.65 --mu-sigma 4` at commit
+84149d4 gives a lower 90 % bound of mu/sigma of 3.48 for the write margin at sf_cold (least sample
+37.6 mV, seed 24), below the 4 it asks. sf_cold is not a corner of the stretch rows, which are
+specified at ss, so the rows hold while the search's own bound does not. The same command on the
+earlier sizes, T3/T5 at 0.185 um and the rest as committed, which draw the same 10.4904 um2, gives
+4.50 (least sample 53.5 mV, seed 25) and meets every constraint.
 
 `make size-0v65` ran the search with its mismatch stage at 0.65 V (`doc/sizing_report_0v65.md`,
-commit ec26f72, 45.2 minutes under `taskset -c 2-7`). Its pick has T1/T2 at 0.30/0.155 um, T3/T5 at
-0.15/0.14 um, T4/T6 at 0.29/0.13 um and T7/T8 at 0.30/0.145 um, and a cell of 10.68 um2, 1.8 % more
-than the committed one. Its start point (T3/T5 at 0.15/0.13 um) missed the write bound at sf_cold
-at 0.65 V (about 3.0), and within its budget of 160 candidates the search never tried the wider
-pull-ups of the committed sizes, so it ended on a larger cell than a feasible point it did not
-reach. The committed sizes stay as they are, because they hold every binding row and the 0.65 V
-rows in the smaller cell.
-
-Both reports were written before two changes to `layout/bitcell.py` made for the arrays. The cell
-height is now rounded up to 20 nm, so that the half-height strap row and its supply bands stay on
-the 5 nm grid, and a gate length of an odd multiple of 5 nm now puts its extra 5 nm on one side
-instead of drawing edges off the grid. The committed sizes draw the same 10.49 um2 cell as before.
-Other sizings can come out up to about 0.07 um2 larger, the 0.65 V pick among them (10.74 um2 with
-the present generator), so a new `make size` need not repeat the reports' fronts exactly.
+commit 84149d4, 43.7 minutes under `taskset -c 2-7`). Its pick has T1/T2 at 0.31/0.145 um, T3/T5 at
+0.16/0.145 um, T4/T6 at 0.30/0.13 um and T7/T8 at 0.31/0.13 um, and a cell of 10.5896 um2, 0.9 %
+more than the committed one, with a write bound of 4.91 at sf_cold at 0.65 V. It was the only
+feasible candidate of that area, so the report has no runner-up. The search's start point (T3/T5 at
+0.15/0.13 um) missed the write bound at 0.65 V, and within its budget of 160 candidates the search
+never tried the 0.185 um pull-ups, so it again ended on a larger cell than a feasible 10.49 um2 point
+it did not reach (case 26 of `doc/design_review.rst`). At ec26f72, before the mended generator and
+the read load of 0.926 fF a cell, the same search picked 10.6756 um2. The committed sizes stay the
+0.8 V search's pick, because the specification's rows at 0.65 V are stretch rows and they hold.
 
 ## Run time
 
@@ -249,6 +248,7 @@ the present generator), so a new `make size` need not repeat the reports' fronts
 | `make size` at 26c036c, nothing else running but a few seconds of unit tests | 8 | 35.9 min (search 34.5 min) | 974 |
 | `make size` at ed4dd23, nothing else running | 8 | 34.7 min (search 33.4 min) | 986 |
 | `make size` at ec26f72 in a clean clone, `taskset -c 0,1` | 2 | 137.4 min (search 134.5 min) | 245 |
+| `make size-0v65` at 84149d4, `taskset -c 2-7`, with the two-core `.ci/run` and `make mc1000` on cores 0 and 1 | 6 | 43.7 min (search 42.3 min) | 766 |
 | `make size-0v65` at ec26f72, `taskset -c 2-7` | 6 | 45.2 min (search 43.9 min) | 749 |
 
 The runs at ed4dd23 and ec26f72 came before the read load of 0.926 fF a cell, so they searched
@@ -282,7 +282,8 @@ stopped at 0 V, Q is still at 0.696 V and the figure is -296 mV.
 ## Planted fault
 
 `tests/faults/write_access_shrunk.patch` sets T1/T2 to 0.15/1.0 um in `design/sram8t.toml`. On the
-schematic it gives 224.5 mV at ss_cold and 111.6 mV at ss_hot, so `spec:write_margin` fails at ss,
-and the ff and sf corners at 125 C print -34.3 and -46.4 mV. At 0.15/0.13 um the cell still writes
-with 175.5 mV at ss_cold, which is why the patch lengthens the devices as well. Both figures come
-from `merbit check` on the patched and the narrowed sizes (`--rows write_margin`) at commit ec26f72.
+schematic it gives 211.5 mV at ss_cold and 108.6 mV at ss_hot, so `spec:write_margin` fails at ss,
+and the ff and sf corners at 125 C print -47.3 and -58.4 mV. At 0.15/0.13 um the cell still writes
+with 169.5 mV at ss_cold, which is why the patch lengthens the devices as well. Both figures come
+from `merbit check --rows write_margin` on the patched and the narrowed sizes, with the other
+devices as committed in a59b886.
