@@ -93,9 +93,13 @@ of 4. For large runs the
 estimator also gives the empirical 0.1 % quantile of the bad tail next to the Gaussian fit's.
 
 `make mc1000` runs 1000 samples at ss_cold and ss_hot. Its report, `doc/mc1000.md`, gives the
-figures of each corner and the histograms. At ss_cold (run at commit 863c141) the hold SNM has
-sigma/mean 0.0189 and the write margin 0.0954, and the empirical 0.1 % quantiles lie within 3.1 mV
-of the Gaussian fit's, slightly lower, so the tails are a little heavier than Gaussian.
+figures of each corner and the histograms. At ss_cold (run at commit 2ab27be, on the present sizes)
+the hold SNM has sigma/mean 0.0212 and the write margin 0.1027. The empirical 0.1 % quantiles lie
+within 3.7 mV of the Gaussian fit's: for the hold SNM they are lower (322.7 against 326.4 mV at
+ss_cold), a tail a little heavier than Gaussian, and for the write margin higher (130.5 against
+128.3 mV), a lighter one. Mean minus 4 sigma of the write margin at ss_cold is 110.7 mV and the
+least of the 1000 samples 124.5 mV (seed 634), both far above 0 mV, where a cell no longer writes;
+the 120 mV of `write_margin` is a corner row and is not asked of the tail.
 
 ## Agreement with signoff
 
@@ -121,8 +125,10 @@ from the row's own sample count, since fewer samples widen the range. Every line
 values.csv must be on the layout netlist, and a row given twice at one corner is refused rather than
 read twice. A swapped lobe or side
 is caught by the lopsided cells above, not here. On the hand sizing the hold ratios were 1.23 to 1.27, from one draw of
-40 seeds seen at four correlated corners, and on the present sizes they are 1.07 to 1.11. On the present sizes the 1000-sample run puts the hold sigma at
-ss_cold at 6.63 mV, against Merbit's 7.17 mV of 40 samples.
+40 seeds seen at four correlated corners, and on the present sizes they are 1.11 to 1.20 (two-core
+`.ci/run` of 84149d4). The 1000-sample run at 2ab27be puts the hold sigma at ss_cold at 7.39 mV,
+against Merbit's 8.33 mV and signoff's 7.36 mV of 40 samples, so Merbit's draw of 40 seeds happens to
+sit high.
 
 ## Run time
 
