@@ -316,6 +316,17 @@ def test_built_arrays_pass(built, size, rows, strap_rows):
     assert len(result.straps) == strap_rows
 
 
+def middle_straps(top, strap):
+    """The strap instances in the middle third of the array's height."""
+    extent = top.bbox()
+    low = extent.bottom + extent.height() / 3
+    high = extent.bottom + 2 * extent.height() / 3
+    middle = [inst for inst in top.each_inst()
+              if inst.cell_index == strap.cell_index() and low < inst.bbox().center().y < high]
+    assert middle, "no sram8t_strap placed in the middle third of the array"
+    return middle
+
+
 def test_built_array_without_middle_straps_fails(built, tmp_path):
     layout = db.Layout()
     layout.read(str(built / "sram8t_array_16x16.gds"))
@@ -323,12 +334,7 @@ def test_built_array_without_middle_straps_fails(built, tmp_path):
     strap = layout.cell("sram8t_strap")
     assert strap is not None, "no cell named sram8t_strap"
 
-    extent = top.bbox()
-    low = extent.bottom + extent.height() / 3
-    high = extent.bottom + 2 * extent.height() / 3
-    middle = [inst for inst in top.each_inst()
-              if inst.cell_index == strap.cell_index() and low < inst.bbox().center().y < high]
-    assert middle, "no sram8t_strap placed in the middle third of the array"
+    middle = middle_straps(top, strap)
     for inst in middle:
         inst.delete()
 
@@ -346,12 +352,7 @@ def test_built_array_without_middle_strap_activ_and_upper_labels_fails(built, tm
     bare.copy_tree(strap)
     bare.clear(layout.find_layer(1, 0))
 
-    extent = top.bbox()
-    low = extent.bottom + extent.height() / 3
-    high = extent.bottom + 2 * extent.height() / 3
-    middle = [inst for inst in top.each_inst()
-              if inst.cell_index == strap.cell_index() and low < inst.bbox().center().y < high]
-    assert middle, "no sram8t_strap placed in the middle third of the array"
+    middle = middle_straps(top, strap)
     for inst in middle:
         inst.cell_index = bare.cell_index()
 
