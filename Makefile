@@ -14,7 +14,7 @@ SHELL := /bin/bash
 # test runs its steps in order, each on the output of the one before
 .NOTPARALLEL:
 
-.PHONY: test size size-0v65 venv cells layouts straps pytest check signoff crosscheck check-estimate mc1000 perf clean
+.PHONY: test size size-0v65 venv cells layouts straps pytest check signoff crosscheck check-estimate mc1000 perf crossings clean
 
 test: cells layouts straps pytest check signoff crosscheck
 
@@ -74,6 +74,10 @@ check-estimate: venv
 
 mc1000: venv
 	$(PYTHON) -m merbit mc design/sram8t.toml --samples 1000 --seed 1 --report doc/mc1000.md --plot doc/mc1000.png
+
+# outside CI: the benches at 1.2 V, on scaled wiring and with wire resistance (doc/crossings.md)
+crossings: cells layouts
+	$(PYTHON) -m merbit crossings
 
 perf: venv
 	$(PYTHON) -m merbit perf design/sram8t.toml --json build/merbit/perf.json

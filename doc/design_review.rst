@@ -709,3 +709,52 @@ pass after.
        354 s. The two-core projection with the blocks to come is about 55 min, so the margin stays
        thin; the levers are named in ``doc/run_report.md``.
      - ``doc/run_report.md``, both runs and the projections.
+
+Crossing runs
+-------------
+
+``make crossings`` (``doc/crossings.md``) ran every bench of the cell and the 16x16 at 1.2 V at all
+ten corners, the mismatch rows at 1.2 V, the array benches on wiring capacitance raised by 15 % at
+ss_cold and sf_cold and lowered by 15 % and to kpex's 0.71 at ff_hot, and the read on the 16x16
+extracted with R and C. Every row held at 1.2 V and on the scaled wiring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 73
+     - At the hot corners' own 125 C and 1.2 V the 16x16 draws 2.615 uA at ff_hot, above the
+       2 uA of the stretch row ``array_leakage``, which the specification sets at tt and 27 C.
+     - low
+     - Not mended. The row holds where it is specified (8.41 nA). Less subthreshold leakage at
+       ff_hot needs longer channels on every device, which costs cell area that no row asks for.
+     - ``signoff/pending`` (``merbit:crossing:leak_125c``); ``make crossings``, run ``leak_hot``.
+   * - 74
+     - ``read_delay`` at ss_cold has 14 % of margin and 0.69 % of delay for each 1 % of wiring
+       capacitance. It fails at about 1.24 times Magic's wiring, and reads 1.895 ns at 1.15.
+     - medium
+     - No mend at the chosen factor. Magic's RBL15 is 1.27 times the hand figure and 1.40 times
+       kpex's, so the true load is more likely below Magic's figure than above it. A layout change
+       that adds RBL wiring shows first in ``rbl_load_taken``, which allows 2 %.
+     - ``make crossings``, runs ``wiring_high`` and ``read_1.20`` to ``read_1.30``.
+   * - 75
+     - CI extracts capacitance only. With Magic's R and C netlist the read at ss_cold is
+       1.7223 ns against 1.7177 ns (+0.27 %, 4.6 ps), about half of it in the VDD and VSS meshes.
+       A review run of that netlist had not finished within 30 minutes; here it took about 200 s on
+       one core, with the deck's own KLU option.
+     - low
+     - None needed. CI keeps the capacitance-only netlist; the R and C read stays in
+       ``make crossings``.
+     - ``make crossings``, runs ``rc_read`` and ``rc_signals``.
+   * - 76
+     - The write margin in the array is a DC sweep, so the wiring crossings cannot move it; its
+       figure there repeats the nominal one.
+     - low
+     - None. The array's capacitance matters to writes in the pattern bench, which runs on every
+       factor with no error.
+     - ``make crossings``, runs ``wiring_high``, ``wiring_low`` and ``wiring_kpex``.

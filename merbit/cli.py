@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from merbit import check, crosscheck, decks, montecarlo, perf, ratios, search, sizing
+from merbit import check, crosscheck, crossings, decks, montecarlo, perf, ratios, search, sizing
 from merbit.design import DesignError, load_sizes
 from merbit.estimate import EstimateError
 from merbit.run import Runner, RunError
@@ -218,6 +218,25 @@ def command_judge(args):
     return 0 if candidate.feasible else 1
 
 
+def command_crossings(args):
+    commit = montecarlo.commit()
+    started = time.perf_counter()
+    jobs = args.jobs or len(os.sched_getaffinity(0))
+    spec, results = crossings.run_all(args.folder, jobs)
+    folder = Path(args.folder)
+    info = {"command": "make crossings", "commit": commit, "jobs": jobs,
+            "minutes": (time.perf_counter() - started) / 60,
+            "commands": {r.run.name: crossings.command(r.run, folder / r.run.name, jobs) for r in results},
+            "rc_counts": crossings.network_counts(folder / "rc_read" / "netlists" / f"{crossings.ARRAY}.spice")}
+    Path(args.page).write_text(crossings.page(results, spec, info))
+    for result in results:
+        missed = [row[0] for row in result.rows if not row[1].startswith("met")]
+        print(f"merbit crossings: {result.run.name} in {result.seconds:.0f} s"
+              + (f", missed {', '.join(missed)}" if missed else ""))
+    print(f"merbit crossings: wrote {args.page}")
+    return 0
+
+
 def command_front(args):
     path = Path(args.json)
     if not path.is_file():
@@ -306,6 +325,12 @@ def main(argv=None):
     sub.add_argument("--jobs", type=int)
     sub.add_argument("--sim", default="build/sim/judge")
     sub.set_defaults(run=command_judge)
+
+    sub = commands.add_parser("crossings", help="the benches at 1.2 V, with mismatch, on scaled wiring and with R, through signoff sim")
+    sub.add_argument("--folder", default="build/crossings")
+    sub.add_argument("--page", default="doc/crossings.md")
+    sub.add_argument("--jobs", type=int, default=None)
+    sub.set_defaults(run=command_crossings)
 
     sub = commands.add_parser("front", help="draw the front of a merbit size run again from its JSON")
     sub.add_argument("--json", default="build/merbit/size.json")

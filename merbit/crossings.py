@@ -1,0 +1,407 @@
+"""Crossing runs of the cell and the 16x16 through signoff sim, and their page doc/crossings.md."""
+
+import dataclasses
+import os
+import re
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+from merbit.spec import load_spec
+
+CONFIG = "signoff/sram8t.toml"
+CAP_CONFIG = "signoff/crossings_cap.toml"
+RC_CONFIG = "signoff/crossings_rc.toml"
+ARRAY = "sram8t_array_16x16"
+
+HIGH_SUPPLY = 1.2
+SUPPLY_BENCHES = ("hold", "write", "disturb", "rbl_leak", "read", "write_array", "leak", "pattern")
+MISMATCH = (("hold", "ff_hot"), ("write", "sf_cold"), ("disturb", "fs_hot"))
+MISMATCH_SAMPLES = 40
+# The leakage row is specified at 27 C, which replaces each corner's own temperature, so the hot
+# corners run once more at theirs.
+HOT = 125
+
+# The kit's capacitor corners move a capacitor by 10 %. Back-end wiring is taken at 15 %, raised
+# at the slow corners and lowered at the fast one.
+WIRING = 0.15
+WIRING_BENCHES = ("read", "write_array", "pattern")
+WIRING_HIGH = ("ss_cold", "sf_cold")
+WIRING_LOW = ("ff_hot",)
+# RBL15 of the 16x16 has 12.29 fF in kpex's extraction against 17.25 fF in Magic's, so the fast
+# corner also runs with Magic's wiring scaled down to kpex's
+KPEX_RATIO = 0.71
+# the read delay at ss_cold on more wiring, to find where read_delay fails
+READ_SWEEP = (1.20, 1.25, 1.30)
+
+# the R and C netlist of rc_read with VDD and VSS shorted, to tell the supplies' part of its delay
+SHORTED = "rc_supplies_shorted"
+SUPPLIES = ("VDD", "VSS")
+
+# the figure each bench is tabled by; the rows of the specification name the others
+SHOWN = {"hold": ("snm_mv",), "write": ("margin_mv",), "disturb": ("snm_mv",),
+         "rbl_leak": ("leak1_na", "leak0_na"), "read": ("delay_ns",), "write_array": ("margin_mv",),
+         "leak": ("array_ua",), "pattern": ("errors",)}
+
+RUN_LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?P<at>(?: \w+=[^\s:]+)*)(?P<mismatch> mismatch)?: "
+                      r"(?P<values>\S.*)$")
+ROW_LINE = re.compile(r"^row (?P<name>\w+), (?P<status>[^:]+): (?P<text>.+)$")
+PAIR = re.compile(r"^(?P<key>\w+)=(?P<value>\S+?)(?:\(sigma (?P<sigma>[^)]+)\))?$")
+SPREAD = re.compile(r"^(?P<low>[-+0-9.eE]+)\.\.(?P<high>[-+0-9.eE]+)$")
+CLOSING = "Not a sign-off."
+
+
+class CrossingError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass
+class Run:
+    name: str
+    benches: tuple
+    corners: tuple
+    config: str = CONFIG
+    at: tuple = ()
+    samples: int = 0
+    netlist: str = ""   # a folder of build/crossings with a changed netlist of the 16x16
+
+    @property
+    def scale(self):
+        return self.netlist.removeprefix("cap_")
+
+
+@dataclasses.dataclass
+class Result:
+    run: Run
+    figures: dict       # (bench, corner) -> {key: value}
+    spreads: dict       # (bench, corner) -> {key: (low, high, sigma)}
+    rows: list          # (name, status, text) as signoff printed them
+    status: int
+    seconds: float
+
+
+def _number(text, line):
+    try:
+        return float(text)
+    except ValueError:
+        raise CrossingError(f"signoff sim printed a figure that is not a number: {line!r}") from None
+
+
+def parse(text):
+    """Figures, mismatch spreads and row verdicts from what signoff sim printed."""
+    figures, spreads, rows = {}, {}, []
+    closed = False
+    for line in text.splitlines():
+        line = line.strip()
+        if not line:
+            continue
+        if line.startswith(CLOSING):
+            closed = True
+            continue
+        row = ROW_LINE.match(line)
+        if row:
+            rows.append((row["name"], row["status"], row["text"]))
+            continue
+        run = RUN_LINE.match(line)
+        if not run:
+            raise CrossingError(f"signoff sim printed a line we cannot read: {line!r}")
+        key = (run["bench"], run["corner"])
+        for pair in run["values"].split(", "):
+            found = PAIR.match(pair)
+            if not found:
+                raise CrossingError(f"signoff sim printed a figure we cannot read: {line!r}")
+            if run["mismatch"]:
+                spread = SPREAD.match(found["value"])
+                if not spread or found["sigma"] is None:
+                    raise CrossingError(f"signoff sim printed a spread we cannot read: {line!r}")
+                spreads.setdefault(key, {})[found["key"]] = (
+                    _number(spread["low"], line), _number(spread["high"], line), _number(found["sigma"], line))
+            else:
+                # a bench that measures one figure several times prints its least and greatest
+                spread = SPREAD.match(found["value"])
+                value = ((_number(spread["low"], line), _number(spread["high"], line)) if spread
+                         else _number(found["value"], line))
+                figures.setdefault(key, {})[found["key"]] = value
+    if not closed:
+        raise CrossingError("signoff sim did not finish its output")
+    if not figures and not spreads:
+        raise CrossingError("signoff sim printed no figure")
+    return figures, spreads, rows
+
+
+def scale_wiring(source, target, factor):
+    """A copy of an extracted netlist with every wiring capacitor (Cw...) multiplied by factor."""
+    if factor <= 0:
+        raise CrossingError(f"a wiring factor must be positive, not {factor}")
+    lines = Path(source).read_text().splitlines()
+    scaled = 0
+    out = []
+    for line in lines:
+        if line[:1] in "Cc":
+            parts = line.split()
+            if len(parts) != 4 or not parts[0].lower().startswith("cw"):
+                raise CrossingError(f"{source}: a capacitor that is not a wiring capacitor: {line!r}")
+            try:
+                value = float(parts[3])
+            except ValueError:
+                raise CrossingError(f"{source}: a capacitor without a plain value: {line!r}") from None
+            line = f"{parts[0]} {parts[1]} {parts[2]} {value * factor:.6g}"
+            scaled += 1
+        out.append(line)
+    if not scaled:
+        raise CrossingError(f"{source} holds no wiring capacitor to scale")
+    Path(target).parent.mkdir(parents=True, exist_ok=True)
+    Path(target).write_text("\n".join(out) + "\n")
+    return scaled
+
+
+def short_nets(source, target, nets):
+    """A copy of an extracted netlist with the resistance of the named nets shorted: every node of
+    such a net (NET or NET__...) becomes NET, and resistors and capacitors left between one node go."""
+    pattern = re.compile(r"^(%s)(__\S*)?$" % "|".join(re.escape(net) for net in nets))
+    shorted = 0
+    out = []
+    for line in Path(source).read_text().splitlines():
+        if line[:1] not in "RrCcXx":
+            out.append(line)
+            continue
+        parts = line.split()
+        ends = 3 if line[:1] in "RrCc" else None
+        nodes = [pattern.sub(r"\1", token) for token in parts[1:ends]] if ends else None
+        if ends:
+            if len(parts) != 4:
+                raise CrossingError(f"{source}: a two-terminal element we cannot read: {line!r}")
+            if nodes[0] == nodes[1] and pattern.match(nodes[0]):
+                shorted += line[:1] in "Rr"
+                continue
+            out.append(" ".join([parts[0], *nodes, parts[3]]))
+        else:
+            out.append(" ".join(pattern.sub(r"\1", token) if "=" not in token else token for token in parts))
+    if not shorted:
+        raise CrossingError(f"{source} holds no resistor on {', '.join(nets)}")
+    Path(target).parent.mkdir(parents=True, exist_ok=True)
+    Path(target).write_text("\n".join(out) + "\n")
+    return shorted
+
+
+def plan(corners):
+    """The runs of make crossings, in order."""
+    high = f"{1 + WIRING:.2f}"
+    low = f"{1 - WIRING:.2f}"
+    supply = (f"vdd={HIGH_SUPPLY:g}",)
+    runs = [Run("supply", SUPPLY_BENCHES, tuple(corners), at=supply),
+            Run("leak_hot", ("leak",), tuple(name for name, corner in corners.items() if corner.temp == HOT),
+                at=supply + (f"temp={HOT:g}",)),
+            Run("mismatch", tuple(bench for bench, _ in MISMATCH), tuple(corner for _, corner in MISMATCH),
+                at=supply, samples=MISMATCH_SAMPLES),
+            Run("wiring_high", WIRING_BENCHES, WIRING_HIGH, config=CAP_CONFIG, netlist=f"cap_{high}"),
+            Run("wiring_low", WIRING_BENCHES, WIRING_LOW, config=CAP_CONFIG, netlist=f"cap_{low}"),
+            Run("wiring_kpex", WIRING_BENCHES, WIRING_LOW, config=CAP_CONFIG, netlist=f"cap_{KPEX_RATIO:.2f}")]
+    runs.append(Run("read_1.00", ("read",), ("ss_cold",)))
+    runs += [Run(f"read_{factor:.2f}", ("read",), ("ss_cold",), config=CAP_CONFIG, netlist=f"cap_{factor:.2f}")
+             for factor in READ_SWEEP]
+    runs.append(Run("rc_read", ("read",), ("ss_cold",), config=RC_CONFIG))
+    runs.append(Run("rc_signals", ("read",), ("ss_cold",), config=CAP_CONFIG, netlist=SHORTED))
+    return runs
+
+
+def command(run, out, jobs):
+    line = ["signoff", "sim", run.config, *run.benches, "--corner", ",".join(run.corners),
+            "--out", str(out), "-j", str(jobs), "--samples", str(run.samples)]
+    for setting in run.at:
+        line += ["--at", setting]
+    if run.netlist:
+        line += ["-D", f"netlist={run.netlist}"]
+    return line
+
+
+def simulate(run, folder, jobs):
+    out = Path(folder) / run.name
+    started = time.perf_counter()
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    done = subprocess.run(command(run, out, jobs), capture_output=True, text=True, env=env)
+    seconds = time.perf_counter() - started
+    Path(folder, f"{run.name}.out").write_text(done.stdout + done.stderr)
+    try:
+        figures, spreads, rows = parse(done.stdout)
+    except CrossingError as err:
+        raise CrossingError(f"{run.name}: {err} (exit status {done.returncode}, "
+                            f"output in {folder}/{run.name}.out)") from None
+    missed = [row for row in rows if not row[1].startswith("met")]
+    if done.returncode and not missed:
+        raise CrossingError(f"{run.name}: signoff sim ended with status {done.returncode} and no row missed")
+    return Result(run, figures, spreads, rows, done.returncode, seconds)
+
+
+def prepare(folder):
+    """The Magic netlist of the 16x16 with its wiring scaled for each factor that the plan names."""
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    done = subprocess.run(["signoff", "extract", CONFIG, ARRAY], capture_output=True, text=True, env=env)
+    extracted = Path("build/extracted") / f"{ARRAY}.spice"
+    if done.returncode or not extracted.is_file():
+        raise CrossingError(f"signoff extract failed: {done.stdout}{done.stderr}")
+    source = Path(folder) / f"{ARRAY}_c.spice"
+    shutil.copyfile(extracted, source)
+    factors = {f"{1 + WIRING:.2f}", f"{1 - WIRING:.2f}", f"{KPEX_RATIO:.2f}"} | {f"{f:.2f}" for f in READ_SWEEP}
+    for factor in sorted(factors):
+        scale_wiring(source, Path(folder) / f"cap_{factor}" / f"{ARRAY}.spice", float(factor))
+    return source
+
+
+def fail_point(points, limit):
+    """The wiring factor at which the read delay reaches its limit, between the two points that
+    straddle it (linear), or None where no pair does."""
+    points = sorted(points)
+    for (f0, d0), (f1, d1) in zip(points, points[1:]):
+        if (d0 - limit) * (d1 - limit) <= 0 and d1 != d0:
+            return f0 + (limit - d0) * (f1 - f0) / (d1 - d0)
+    return None
+
+
+def read_delay(result, corner="ss_cold"):
+    value = result.figures.get(("read", corner), {}).get("delay_ns")
+    if value is None:
+        raise CrossingError(f"{result.run.name}: no read delay at {corner}")
+    return value
+
+
+def _fmt(value):
+    return f"{value:.4g}"
+
+
+def page(results, spec, info):
+    """doc/crossings.md from the results of every run."""
+    by_name = {result.run.name: result for result in results}
+    lines = ["# Crossing runs", "",
+             f"Generated by `{info['command']}` (`merbit/crossings.py`) at commit {info['commit']}, {info['jobs']} cores, "
+             f"{info['minutes']:.1f} minutes. Run it again rather than edit this file.", "",
+             "Every figure comes from `signoff sim`, on the netlists that `signoff` extracts with Magic. "
+             "A row's verdict is the one `signoff sim` printed. Where a run sets the supply, the rows "
+             "specified at another supply (the 0.65 V stretch rows) are left out, since the run replaces "
+             "their supply and they would repeat the rows above them.", ""]
+    supplies = {row.name: float(row.at["vdd"]) for row in spec.rows.values() if "vdd" in row.at}
+
+    def verdicts(result, title):
+        supply = [float(setting[4:]) for setting in result.run.at if setting.startswith("vdd=")]
+        kept = [row for row in result.rows
+                if not (supply and row[0] in supplies and supplies[row[0]] != supply[0])]
+        out = [f"| {title} row | Verdict | Figure, limit and where |", "| --- | --- | --- |"]
+        out += [f"| `{name}` | {status} | {text} |" for name, status, text in kept]
+        return out + [""]
+
+    supply = by_name["supply"]
+    lines += [f"## Every bench at {HIGH_SUPPLY:g} V", "",
+              f"`{' '.join(info['commands']['supply'])}`, {supply.seconds:.0f} s.", ""]
+    head = [f"{bench} {key}" for bench in supply.run.benches for key in SHOWN[bench]]
+    lines += ["| Corner | " + " | ".join(head) + " |", "|" + " --- |" * (len(head) + 1)]
+    for corner in supply.run.corners:
+        cells = []
+        for bench in supply.run.benches:
+            for key in SHOWN[bench]:
+                value = supply.figures.get((bench, corner), {}).get(key)
+                cells.append("no figure" if value is None else _fmt(value))
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    lines += [""] + verdicts(supply, f"{HIGH_SUPPLY:g} V")
+
+    hot = by_name["leak_hot"]
+    lines += [f"## Leakage at {HIGH_SUPPLY:g} V and {HOT:g} C", "",
+              "The leak bench above runs at the 27 C of its row at every corner, so each process gives "
+              f"one figure twice. `{' '.join(info['commands']['leak_hot'])}` runs it at the hot corners' own "
+              f"temperature, {hot.seconds:.0f} s.", "", "| Corner | leak array_ua |", "| --- | --- |"]
+    for corner in hot.run.corners:
+        value = hot.figures.get(("leak", corner), {}).get("array_ua")
+        lines.append(f"| {corner} | {'no figure' if value is None else _fmt(value)} |")
+    lines += [""] + verdicts(hot, f"{HOT:g} C")
+
+    mismatch = by_name["mismatch"]
+    lines += [f"## Mismatch at {HIGH_SUPPLY:g} V", "",
+              f"`{' '.join(info['commands']['mismatch'])}`, {mismatch.seconds:.0f} s. Each bench ran "
+              f"{MISMATCH_SAMPLES} samples at every corner of the run; the table gives the corner asked "
+              "of each bench.", "",
+              "| Bench | Corner | Figure | Least sample | Greatest sample | Sigma |", "| --- | --- | --- | --- | --- | --- |"]
+    for bench, corner in MISMATCH:
+        key = SHOWN[bench][0]
+        spread = mismatch.spreads.get((bench, corner), {}).get(key)
+        if spread is None:
+            raise CrossingError(f"mismatch: no spread of {bench}.{key} at {corner}")
+        lines.append(f"| {bench} | {corner} | {key} | {_fmt(spread[0])} | {_fmt(spread[1])} | {_fmt(spread[2])} |")
+    lines += [""] + verdicts(mismatch, "mismatch")
+
+    lines += ["## Wiring capacitance", "",
+              f"Every wiring capacitor of the extracted 16x16 is multiplied by {1 + WIRING:.2f} at "
+              f"{' and '.join(WIRING_HIGH)} and by {1 - WIRING:.2f} at {' and '.join(WIRING_LOW)}, at 0.8 V, and by "
+              f"{KPEX_RATIO:.2f}, the ratio of kpex's to Magic's RBL15, at {' and '.join(WIRING_LOW)} once more. The "
+              "devices' own junction capacitance is left as the kit models it.", ""]
+    lines += ["| Factor | Corner | read delay_ns | write_array margin_mv | pattern errors |", "| --- | --- | --- | --- | --- |"]
+    for name in ("wiring_high", "wiring_low", "wiring_kpex"):
+        result = by_name[name]
+        for corner in result.run.corners:
+            cells = []
+            for bench in WIRING_BENCHES:
+                value = result.figures.get((bench, corner), {}).get(SHOWN[bench][0])
+                cells.append("no figure" if value is None else _fmt(value))
+            lines.append(f"| {result.run.scale} | {corner} | " + " | ".join(cells) + " |")
+    lines += [""]
+    for name in ("wiring_high", "wiring_low", "wiring_kpex"):
+        lines += [f"`{' '.join(info['commands'][name])}`, {by_name[name].seconds:.0f} s.", ""]
+        lines += verdicts(by_name[name], f"factor {by_name[name].run.scale}")
+
+    delay_row = spec.rows["read_delay"]
+    nominal = read_delay(by_name["read_1.00"])
+    points = [(1.0, nominal), (1 + WIRING, read_delay(by_name["wiring_high"]))]
+    points += [(float(by_name[f"read_{f:.2f}"].run.scale), read_delay(by_name[f"read_{f:.2f}"])) for f in READ_SWEEP]
+    lines += ["## Read delay against wiring capacitance", "",
+              f"ss_cold, 0.8 V. Factor 1.00 is the read of `signoff sim {CONFIG} read --corner ss_cold` in the "
+              "same run.", "", "| Factor | Delay (ns) |", "| --- | --- |"]
+    lines += [f"| {factor:.2f} | {delay:.4f} |" for factor, delay in sorted(points)]
+    found = fail_point(points, delay_row.upper)
+    where = ("no pair of points straddles the limit" if found is None else
+             f"the delay reaches {delay_row.upper:g} ns at a factor of {found:.3f}, "
+             f"{100 * (found - 1):.1f} % more wiring capacitance than Magic extracts")
+    lines += ["", f"Interpolated linearly between the two points around the limit, {where}.", ""]
+
+    rc = by_name["rc_read"]
+    rc_delay = read_delay(rc)
+    shorted = by_name["rc_signals"]
+    shorted_delay = read_delay(shorted)
+    lines += ["## Read with wire resistance", "",
+              f"`{' '.join(info['commands']['rc_read'])}`, {rc.seconds:.0f} s, on the 16x16 extracted by Magic "
+              f"with resistance ({info['rc_counts']}).", "",
+              "| Netlist | Delay at ss_cold (ns) |", "| --- | --- |",
+              f"| capacitance only | {nominal:.4f} |",
+              f"| resistance and capacitance | {rc_delay:.4f} |",
+              f"| the same with the resistance of {' and '.join(SUPPLIES)} shorted | {shorted_delay:.4f} |",
+              "", f"Resistance moves the delay by {100 * (rc_delay / nominal - 1):+.2f} % "
+              f"({1000 * (rc_delay - nominal):+.1f} ps), of which the supply nets take "
+              f"{1000 * (rc_delay - shorted_delay):+.1f} ps and the other nets {1000 * (shorted_delay - nominal):+.1f} ps. "
+              f"The second run is `{' '.join(info['commands']['rc_signals'])}`, {shorted.seconds:.0f} s."]
+    lines += [""] + verdicts(rc, "R and C")
+    return "\n".join(lines).rstrip() + "\n"
+
+
+def run_all(folder="build/crossings", jobs=None):
+    jobs = jobs or len(os.sched_getaffinity(0))
+    spec = load_spec(CONFIG)
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    prepare(folder)
+    results = []
+    for run in plan(spec.corners):
+        if run.netlist == SHORTED:
+            short_nets(folder / "rc_read" / "netlists" / f"{ARRAY}.spice", folder / SHORTED / f"{ARRAY}.spice",
+                       SUPPLIES)
+        results.append(simulate(run, folder, jobs))
+    return spec, results
+
+
+def network_counts(path):
+    """Resistors and capacitors of a netlist, as text for the page."""
+    text = Path(path).read_text().splitlines()
+    resistors = sum(1 for line in text if line[:1] in "Rr")
+    capacitors = sum(1 for line in text if line[:1] in "Cc")
+    if not resistors:
+        raise CrossingError(f"{path} holds no resistor, so it was not extracted with resistance")
+    return f"{resistors} resistors and {capacitors} capacitors"

@@ -1,0 +1,291 @@
+"""merbit crossings: what it reads from signoff sim, the scaled netlists and the page."""
+
+import os
+import stat
+
+import pytest
+
+from merbit import crossings
+from merbit.crossings import CrossingError, Result, Run
+from merbit.spec import load_spec
+
+SUPPLY_TEXT = """\
+hold tt_cold vdd=1.2: snm_left_mv=504.89, snm_right_mv=504.89, snm_mv=504.89
+write sf_cold vdd=1.2: flip=0.35636, margin0_mv=356.36, margin1_mv=356.36, margin_mv=356.36
+write sf_cold vdd=1.2 mismatch: flip=0.32037..0.41932(sigma 0.0209), margin_mv=320.37..398.33(sigma 18.1)
+row write_margin, met: 356.3558 mV (at least 120) at sf_cold vdd=1.2; 3 values from 356.36 to 534.82
+row read_delay, missed: 2.072827 ns (at most 2) at ss_cold
+Not a sign-off. Extracted netlists; runs in build/crossings/x/spec
+"""
+
+NETLIST = """\
+* sram8t_array_16x16, extracted by Magic
+.subckt sram8t_array_16x16 A B VDD VSS
+X0 A B VSS VSS sg13_lv_nmos ad=65.99999f pd=0.74u as=77.24999f ps=0.815u w=0.3u l=0.13u
+Cw0 A B 2.0e-16
+Cw1 A VSS 1.0e-15
+.ends sram8t_array_16x16
+"""
+
+
+# reading signoff sim's output
+
+def test_figures_spreads_and_rows_are_read():
+    figures, spreads, rows = crossings.parse(SUPPLY_TEXT)
+    assert figures[("hold", "tt_cold")]["snm_mv"] == 504.89
+    assert figures[("write", "sf_cold")]["margin_mv"] == 356.36
+    assert spreads[("write", "sf_cold")]["margin_mv"] == (320.37, 398.33, 18.1)
+    assert rows == [("write_margin", "met", "356.3558 mV (at least 120) at sf_cold vdd=1.2; 3 values from 356.36 to 534.82"),
+                    ("read_delay", "missed", "2.072827 ns (at most 2) at ss_cold")]
+
+
+def test_range_on_a_plain_line_is_kept_as_least_and_greatest():
+    text = "write_array ss_hot vdd=1.2: flip=0.45469..0.45470, margin_mv=454.69\nNot a sign-off.\n"
+    figures, spreads, _ = crossings.parse(text)
+    assert figures[("write_array", "ss_hot")] == {"flip": (0.45469, 0.4547), "margin_mv": 454.69}
+    assert spreads == {}
+
+
+def test_line_without_supply_is_read():
+    figures, _, _ = crossings.parse("read ss_cold: delay_ns=1.7177\nNot a sign-off.\n")
+    assert figures[("read", "ss_cold")]["delay_ns"] == 1.7177
+
+
+@pytest.mark.parametrize("line", [
+    "hold tt_cold vdd=1.2 snm_mv=504.89",           # no colon
+    "hold tt_cold vdd=1.2: snm_mv=lots",            # not a number
+    "hold tt_cold vdd=1.2: snm_mv",                 # no value
+    "write sf_cold mismatch: margin_mv=320.37",      # a spread without its range and sigma
+    "ERROR: ngspice stopped",
+])
+def test_unreadable_line_fails(line):
+    with pytest.raises(CrossingError):
+        crossings.parse(SUPPLY_TEXT + line + "\n")
+
+
+def test_output_cut_off_fails():
+    with pytest.raises(CrossingError, match="did not finish"):
+        crossings.parse(SUPPLY_TEXT.replace("Not a sign-off.", "row x, met: 1"))
+
+
+def test_output_without_figures_fails():
+    with pytest.raises(CrossingError, match="no figure"):
+        crossings.parse("row read_delay, met: 1.7 ns\nNot a sign-off.\n")
+    with pytest.raises(CrossingError):
+        crossings.parse("")
+
+
+# scaled wiring
+
+def test_wiring_scaled_and_devices_kept(tmp_path):
+    source = tmp_path / "a.spice"
+    source.write_text(NETLIST)
+    assert crossings.scale_wiring(source, tmp_path / "b" / "a.spice", 1.15) == 2
+    out = (tmp_path / "b" / "a.spice").read_text().splitlines()
+    assert "Cw0 A B 2.3e-16" in out
+    assert "Cw1 A VSS 1.15e-15" in out
+    assert [line for line in out if line.startswith("X0")] == [NETLIST.splitlines()[2]]
+
+
+def test_wiring_lowered(tmp_path):
+    source = tmp_path / "a.spice"
+    source.write_text(NETLIST)
+    crossings.scale_wiring(source, tmp_path / "c.spice", 0.85)
+    assert "Cw1 A VSS 8.5e-16" in (tmp_path / "c.spice").read_text()
+
+
+@pytest.mark.parametrize("extra", ["C9 A B 1f", "Cw2 A B", "Cw3 A B one"])
+def test_capacitor_that_cannot_be_scaled_fails(tmp_path, extra):
+    source = tmp_path / "a.spice"
+    source.write_text(NETLIST.replace(".ends", extra + "\n.ends"))
+    with pytest.raises(CrossingError):
+        crossings.scale_wiring(source, tmp_path / "b.spice", 1.15)
+
+
+def test_netlist_without_wiring_fails(tmp_path):
+    source = tmp_path / "a.spice"
+    source.write_text("\n".join(line for line in NETLIST.splitlines() if not line.startswith("Cw")))
+    with pytest.raises(CrossingError, match="no wiring"):
+        crossings.scale_wiring(source, tmp_path / "b.spice", 1.15)
+
+
+def test_missing_netlist_or_bad_factor_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        crossings.scale_wiring(tmp_path / "none.spice", tmp_path / "b.spice", 1.15)
+    source = tmp_path / "a.spice"
+    source.write_text(NETLIST)
+    with pytest.raises(CrossingError):
+        crossings.scale_wiring(source, tmp_path / "b.spice", 0)
+
+
+def test_resistor_count_needs_resistors(tmp_path):
+    path = tmp_path / "a.spice"
+    path.write_text(NETLIST)
+    with pytest.raises(CrossingError, match="no resistor"):
+        crossings.network_counts(path)
+    path.write_text(NETLIST.replace(".ends", "Rw0 A A_1 12.5\n.ends"))
+    assert crossings.network_counts(path) == "1 resistors and 2 capacitors"
+
+
+# where the read delay reaches its limit
+
+def test_fail_point_between_the_straddling_points():
+    points = [(1.0, 1.7), (1.2, 1.9), (1.3, 2.1)]
+    assert crossings.fail_point(points, 2.0) == pytest.approx(1.25)
+    assert crossings.fail_point(list(reversed(points)), 2.0) == pytest.approx(1.25)
+
+
+def test_fail_point_just_past_and_not_reached():
+    assert crossings.fail_point([(1.0, 1.7), (1.3, 2.0001)], 2.0) == pytest.approx(1.3, abs=1e-3)
+    assert crossings.fail_point([(1.0, 1.7), (1.3, 1.9999)], 2.0) is None
+
+
+# running signoff sim
+
+@pytest.fixture
+def fake_signoff(tmp_path, monkeypatch):
+    """A signoff on PATH that prints $FAKE_TEXT and exits with $FAKE_STATUS."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "signoff"
+    script.write_text('#!/bin/sh\nprintf "%s" "$FAKE_TEXT"\nexit "$FAKE_STATUS"\n')
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    return tmp_path
+
+
+def test_missed_row_with_status_one_is_a_result(fake_signoff, monkeypatch):
+    monkeypatch.setenv("FAKE_TEXT", SUPPLY_TEXT)
+    monkeypatch.setenv("FAKE_STATUS", "1")
+    result = crossings.simulate(Run("x", ("read",), ("ss_cold",)), fake_signoff, 1)
+    assert result.status == 1
+    assert ("read_delay", "missed", "2.072827 ns (at most 2) at ss_cold") in result.rows
+
+
+def test_failed_status_without_missed_row_fails(fake_signoff, monkeypatch):
+    monkeypatch.setenv("FAKE_TEXT", SUPPLY_TEXT.replace("missed", "met"))
+    monkeypatch.setenv("FAKE_STATUS", "2")
+    with pytest.raises(CrossingError, match="status 2"):
+        crossings.simulate(Run("x", ("read",), ("ss_cold",)), fake_signoff, 1)
+
+
+def test_crashed_signoff_fails(fake_signoff, monkeypatch):
+    monkeypatch.setenv("FAKE_TEXT", "Traceback (most recent call last):\n")
+    monkeypatch.setenv("FAKE_STATUS", "1")
+    with pytest.raises(CrossingError, match="cannot read"):
+        crossings.simulate(Run("x", ("read",), ("ss_cold",)), fake_signoff, 1)
+
+
+# the page
+
+def results_for_page(corners, rc_delay=1.7223):
+    def result(run, figures, rows=(), spreads=None):
+        return Result(run, figures, spreads or {}, list(rows), 0, 1.0)
+
+    out = []
+    for run in crossings.plan(corners):
+        figures = {}
+        for bench in run.benches:
+            for corner in run.corners:
+                figures[(bench, corner)] = {key: 1.0 for key in crossings.SHOWN[bench]}
+        if run.name == "supply":
+            rows = [("hold_snm", "met", "423.6 mV (at least 120) at ff_hot vdd=1.2"),
+                    ("hold_snm_mu_sigma_0v65", "met", "0.019 at fs_hot vdd=1.2"),
+                    ("array_leakage", "met", "0.0711 uA (at most 2) at ff_cold temp=27 vdd=1.2")]
+            out.append(result(run, figures, rows))
+        elif run.name == "mismatch":
+            spreads = {(bench, corner): {crossings.SHOWN[bench][0]: (100.0, 200.0, 9.0)}
+                       for bench, corner in crossings.MISMATCH}
+            out.append(result(run, figures, spreads=spreads))
+        else:
+            delays = {"read_1.00": 1.7177, "wiring_high": 1.8951, "read_1.20": 1.95, "read_1.25": 2.01,
+                      "read_1.30": 2.0728, "rc_read": rc_delay, "rc_signals": 1.7200}
+            if run.name in delays:
+                figures[("read", "ss_cold")]["delay_ns"] = delays[run.name]
+            out.append(result(run, figures))
+    return out
+
+
+def page_info(results):
+    return {"command": "make crossings", "commit": "abc1234", "jobs": 8, "minutes": 1.0,
+            "commands": {r.run.name: crossings.command(r.run, "build/crossings/" + r.run.name, 8) for r in results},
+            "rc_counts": "1 resistors and 2 capacitors"}
+
+
+def test_page_names_run_rows_and_fail_point():
+    spec = load_spec("signoff/sram8t.toml")
+    results = results_for_page(spec.corners)
+    text = crossings.page(results, spec, page_info(results))
+    assert "at commit abc1234" in text
+    assert "| `hold_snm` | met | 423.6 mV (at least 120) at ff_hot vdd=1.2 |" in text
+    assert "hold_snm_mu_sigma_0v65" not in text
+    assert "| `array_leakage` | met |" in text
+    assert "a factor of 1.242" in text
+    assert "| resistance and capacitance | 1.7223 |" in text
+    assert "Resistance moves the delay by +0.27 % (+4.6 ps), of which the supply nets take +2.3 ps" in text
+
+
+def test_page_without_a_mismatch_spread_fails():
+    spec = load_spec("signoff/sram8t.toml")
+    results = results_for_page(spec.corners)
+    next(r for r in results if r.run.name == "mismatch").spreads.clear()
+    with pytest.raises(CrossingError, match="no spread"):
+        crossings.page(results, spec, page_info(results))
+
+
+def test_page_without_a_read_delay_fails():
+    spec = load_spec("signoff/sram8t.toml")
+    results = results_for_page(spec.corners)
+    next(r for r in results if r.run.name == "read_1.25").figures.clear()
+    with pytest.raises(CrossingError, match="no read delay"):
+        crossings.page(results, spec, page_info(results))
+
+
+def test_page_without_the_resistance_read_fails():
+    spec = load_spec("signoff/sram8t.toml")
+    results = results_for_page(spec.corners)
+    next(r for r in results if r.run.name == "rc_read").figures.clear()
+    with pytest.raises(CrossingError, match="rc_read: no read delay"):
+        crossings.page(results, spec, page_info(results))
+
+
+def test_hot_leakage_runs_at_the_hot_corners_with_both_settings():
+    spec = load_spec("signoff/sram8t.toml")
+    run = next(run for run in crossings.plan(spec.corners) if run.name == "leak_hot")
+    assert run.corners == ("tt_hot", "ss_hot", "ff_hot", "sf_hot", "fs_hot")
+    line = crossings.command(run, "out", 2)
+    assert line[line.index("--at") + 1] == "vdd=1.2"
+    assert line[len(line) - line[::-1].index("--at")] == "temp=125"
+
+
+RC_NETLIST = """\
+.subckt sram8t_array_16x16 RBL15 VDD VSS
+X0 RBL15 q VSS__label48xt1 VSS sg13_lv_nmos w=0.3u l=0.13u
+Rw0 VSS VSS__label48xt1 12.5
+Rw1 VSS__label48xt1 VSS__label48xt2 6.0e8
+Rw2 RBL15 RBL15__label3xt1 40
+Cw0 VSS__label48xt2 RBL15__label3xt1 1.0e-16
+Cw1 VSS__label48xt1 VSS 2.0e-16
+.ends sram8t_array_16x16
+"""
+
+
+def test_supply_resistance_shorted_and_signal_resistance_kept(tmp_path):
+    source = tmp_path / "rc.spice"
+    source.write_text(RC_NETLIST)
+    assert crossings.short_nets(source, tmp_path / "s.spice", ("VDD", "VSS")) == 2
+    out = (tmp_path / "s.spice").read_text().splitlines()
+    assert "X0 RBL15 q VSS VSS sg13_lv_nmos w=0.3u l=0.13u" in out
+    assert "Rw2 RBL15 RBL15__label3xt1 40" in out
+    assert "Cw0 VSS RBL15__label3xt1 1.0e-16" in out
+    assert not [line for line in out if line.startswith(("Rw0", "Rw1", "Cw1"))]
+
+
+def test_shorting_a_net_without_resistance_fails(tmp_path):
+    source = tmp_path / "rc.spice"
+    source.write_text(RC_NETLIST)
+    with pytest.raises(CrossingError, match="no resistor on WWL0"):
+        crossings.short_nets(source, tmp_path / "s.spice", ("WWL0",))
+    source.write_text(RC_NETLIST.replace("Rw2 RBL15 RBL15__label3xt1 40", "Rw2 RBL15 40"))
+    with pytest.raises(CrossingError, match="cannot read"):
+        crossings.short_nets(source, tmp_path / "s.spice", ("VSS",))

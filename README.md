@@ -41,6 +41,7 @@ Other targets:
 | `make size-0v65` | the search with its mismatch stage at 0.65 V, report in `doc/sizing_report_0v65.md` |
 | `make mc1000` | 1000 mismatch samples at ss_cold and ss_hot, report in `doc/mc1000.md` |
 | `make perf` | time per sample through `merbit.run` against bare `ngspice -b` |
+| `make crossings` | outside CI: every bench at 1.2 V, the mismatch rows at 1.2 V, the array benches on wiring capacitance raised and lowered, and the read extracted with wire resistance, page in `doc/crossings.md` |
 
 `doc/check.md` explains how Merbit gets its figures and how far they agree with `signoff`.
 

@@ -383,3 +383,35 @@ The whole `.ci/run` on a clean clone with an empty HOME took 650 s on 8 cores at
 pytest took 213 s and the spec check of `signoff run` 359 s. Under `taskset -c 0,1` it took 1605 s
 at 84149d4, with pytest at 354 s and the spec check at 1125 s (`doc/run_report.md`). The test of
 the write bench's choice runs two sweeps of about 76 s each on the schematic.
+
+## Crossings
+
+The corners of the specification all sit at 0.8 V, but the arrays must work anywhere in its range.
+`make crossings` runs every bench of the cell and of the 16x16 once at 1.2 V at all ten corners, the
+mismatch rows at 1.2 V, the array benches on raised and lowered wiring capacitance, and the read on
+the 16x16 extracted with wire resistance, all through `signoff sim`, and writes `doc/crossings.md`
+from that run. It is not part of CI, and it takes about 17 minutes on 8 cores.
+
+Our blocks hold no kit passives, so the passive that moves against the transistors is the extracted
+wiring. The kit's capacitor corners (`cornerCAP.lib`, `cap_wcs` and `cap_bcs`) move a capacitor by
+10 %, and the kit gives no corner for its back-end. We take 15 %: every wiring capacitor of Magic's
+netlist is multiplied by 1.15 at ss_cold and sf_cold and by 0.85 at ff_hot. The devices' junction
+and gate capacitance stays as the models give it. The spread between extractors is larger than
+this. On RBL15 Magic gives 17.25 fF, kpex 12.29 fF and the hand figure 13.6 fF (Bit-line and
+word-line capacitance, above), so Magic is the highest of the three. Raising it by 15 % puts RBL15
+1.46 times above the hand figure, a wide margin on the slow side. Lowering it by 15 % still leaves
+it above both kpex and the hand figure, so ff_hot also runs at 0.71, kpex's ratio to Magic.
+
+The read delay at ss_cold rises by 0.69 % for each 1 % of wiring capacitance, and `read_delay`
+reaches its 2 ns at about 1.24 times Magic's wiring. At 1.15 it reads 1.895 ns. The other figures
+barely move with the wiring: the write margin in the array is a DC sweep, and the pattern reads
+every bit at every factor.
+
+Resistance moves the read delay at ss_cold by a quarter of a percent, about half of it in the VDD
+and VSS meshes and half in the word line, bit line and the cells' own nets. CI therefore keeps the
+capacitance-only extraction. The read on Magic's R and C netlist (about 15,000 resistors and 35,000
+capacitors) takes some 200 s on one core with KLU, which `tests/cases/read.sp` selects.
+
+At 1.2 V every row holds at every corner. The one miss of the crossings is leakage at the hot
+corners' own 125 C, which the leakage row does not ask: at ff_hot the 16x16 draws 2.6 uA against the
+2.0 uA that the specification sets at tt and 27 C (`signoff/pending`).
