@@ -259,11 +259,16 @@ def fail_point(points, limit):
     return None
 
 
-def read_delay(result, corner="ss_cold"):
-    value = result.figures.get(("read", corner), {}).get("delay_ns")
+def figure(result, bench, corner, key):
+    """A figure the page tables; one that a bench did not print fails the page."""
+    value = result.figures.get((bench, corner), {}).get(key)
     if value is None:
-        raise CrossingError(f"{result.run.name}: no read delay at {corner}")
+        raise CrossingError(f"{result.run.name}: no {bench}.{key} at {corner}")
     return value
+
+
+def read_delay(result, corner="ss_cold"):
+    return figure(result, "read", corner, "delay_ns")
 
 
 def _fmt(value):
@@ -299,8 +304,7 @@ def page(results, spec, info):
         cells = []
         for bench in supply.run.benches:
             for key in SHOWN[bench]:
-                value = supply.figures.get((bench, corner), {}).get(key)
-                cells.append("no figure" if value is None else _fmt(value))
+                cells.append(_fmt(figure(supply, bench, corner, key)))
         lines.append(f"| {corner} | " + " | ".join(cells) + " |")
     lines += [""] + verdicts(supply, f"{HIGH_SUPPLY:g} V")
 
@@ -310,8 +314,7 @@ def page(results, spec, info):
               f"one figure twice. `{' '.join(info['commands']['leak_hot'])}` runs it at the hot corners' own "
               f"temperature, {hot.seconds:.0f} s.", "", "| Corner | leak array_ua |", "| --- | --- |"]
     for corner in hot.run.corners:
-        value = hot.figures.get(("leak", corner), {}).get("array_ua")
-        lines.append(f"| {corner} | {'no figure' if value is None else _fmt(value)} |")
+        lines.append(f"| {corner} | {_fmt(figure(hot, 'leak', corner, 'array_ua'))} |")
     lines += [""] + verdicts(hot, f"{HOT:g} C")
 
     mismatch = by_name["mismatch"]
@@ -339,8 +342,7 @@ def page(results, spec, info):
         for corner in result.run.corners:
             cells = []
             for bench in WIRING_BENCHES:
-                value = result.figures.get((bench, corner), {}).get(SHOWN[bench][0])
-                cells.append("no figure" if value is None else _fmt(value))
+                cells.append(_fmt(figure(result, bench, corner, SHOWN[bench][0])))
             lines.append(f"| {result.run.scale} | {corner} | " + " | ".join(cells) + " |")
     lines += [""]
     for name in ("wiring_high", "wiring_low", "wiring_kpex"):

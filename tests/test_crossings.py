@@ -225,27 +225,29 @@ def test_page_names_run_rows_and_fail_point():
     assert "Resistance moves the delay by +0.27 % (+4.6 ps), of which the supply nets take +2.3 ps" in text
 
 
-def test_page_without_a_mismatch_spread_fails():
-    spec = load_spec("signoff/sram8t.toml")
-    results = results_for_page(spec.corners)
+def _drop_spreads(results):
     next(r for r in results if r.run.name == "mismatch").spreads.clear()
-    with pytest.raises(CrossingError, match="no spread"):
-        crossings.page(results, spec, page_info(results))
 
 
-def test_page_without_a_read_delay_fails():
+def _drop_figures(name):
+    return lambda results: next(r for r in results if r.run.name == name).figures.clear()
+
+
+def _drop_rbl_leak(results):
+    del next(r for r in results if r.run.name == "supply").figures[("rbl_leak", "ff_hot")]["leak0_na"]
+
+
+@pytest.mark.parametrize("drop, message", [
+    (_drop_spreads, "no spread"),
+    (_drop_figures("read_1.25"), "read_1.25: no read.delay_ns at ss_cold"),
+    (_drop_figures("rc_read"), "rc_read: no read.delay_ns"),
+    (_drop_rbl_leak, "supply: no rbl_leak.leak0_na at ff_hot"),
+])
+def test_page_with_a_figure_missing_fails(drop, message):
     spec = load_spec("signoff/sram8t.toml")
     results = results_for_page(spec.corners)
-    next(r for r in results if r.run.name == "read_1.25").figures.clear()
-    with pytest.raises(CrossingError, match="no read delay"):
-        crossings.page(results, spec, page_info(results))
-
-
-def test_page_without_the_resistance_read_fails():
-    spec = load_spec("signoff/sram8t.toml")
-    results = results_for_page(spec.corners)
-    next(r for r in results if r.run.name == "rc_read").figures.clear()
-    with pytest.raises(CrossingError, match="rc_read: no read delay"):
+    drop(results)
+    with pytest.raises(CrossingError, match=message):
         crossings.page(results, spec, page_info(results))
 
 
@@ -289,3 +291,4 @@ def test_shorting_a_net_without_resistance_fails(tmp_path):
     source.write_text(RC_NETLIST.replace("Rw2 RBL15 RBL15__label3xt1 40", "Rw2 RBL15 40"))
     with pytest.raises(CrossingError, match="cannot read"):
         crossings.short_nets(source, tmp_path / "s.spice", ("VSS",))
+
