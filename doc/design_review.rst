@@ -745,7 +745,7 @@ extracted with R and C. Every row held at 1.2 V and on the scaled wiring.
    * - 75
      - CI extracts capacitance only. With Magic's R and C netlist the read at ss_cold is
        1.7224 ns against 1.7177 ns (+0.27 %, 4.7 ps) in the run at be0995d, 2.7 ps of it in the VDD
-       and VSS meshes (1.7223 ns in two earlier runs of the same netlist).
+       and VSS meshes (1.7223 or 1.7224 ns in four earlier runs of the same netlist).
        A review run of that netlist had not finished within 30 minutes; here it took about 200 s on
        one core, with the deck's own KLU option.
      - low
