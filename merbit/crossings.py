@@ -19,9 +19,6 @@ HIGH_SUPPLY = 1.2
 SUPPLY_BENCHES = ("hold", "write", "disturb", "rbl_leak", "read", "write_array", "leak", "pattern")
 MISMATCH = (("hold", "ff_hot"), ("write", "sf_cold"), ("disturb", "fs_hot"))
 MISMATCH_SAMPLES = 40
-# The leakage row is specified at 27 C, which replaces each corner's own temperature, so the hot
-# corners run once more at theirs.
-HOT = 125
 
 # The kit's capacitor corners move a capacitor by 10 %. Back-end wiring is taken at 15 %, raised
 # at the slow corners and lowered at the fast one.
@@ -167,17 +164,16 @@ def short_nets(source, target, nets):
             out.append(line)
             continue
         parts = line.split()
-        ends = 3 if line[:1] in "RrCc" else None
-        nodes = [pattern.sub(r"\1", token) for token in parts[1:ends]] if ends else None
-        if ends:
-            if len(parts) != 4:
-                raise CrossingError(f"{source}: a two-terminal element we cannot read: {line!r}")
-            if nodes[0] == nodes[1] and pattern.match(nodes[0]):
-                shorted += line[:1] in "Rr"
-                continue
-            out.append(" ".join([parts[0], *nodes, parts[3]]))
-        else:
-            out.append(" ".join(pattern.sub(r"\1", token) if "=" not in token else token for token in parts))
+        if line[:1] in "Xx":
+            out.append(" ".join(token if "=" in token else pattern.sub(r"\1", token) for token in parts))
+            continue
+        if len(parts) != 4:
+            raise CrossingError(f"{source}: a two-terminal element we cannot read: {line!r}")
+        nodes = [pattern.sub(r"\1", token) for token in parts[1:3]]
+        if nodes[0] == nodes[1] and pattern.match(nodes[0]):
+            shorted += line[:1] in "Rr"
+            continue
+        out.append(" ".join([parts[0], *nodes, parts[3]]))
     if not shorted:
         raise CrossingError(f"{source} holds no resistor on {', '.join(nets)}")
     Path(target).parent.mkdir(parents=True, exist_ok=True)
@@ -190,9 +186,12 @@ def plan(corners):
     high = f"{1 + WIRING:.2f}"
     low = f"{1 - WIRING:.2f}"
     supply = (f"vdd={HIGH_SUPPLY:g}",)
+    # The leakage row has a temperature of its own, which replaces each corner's, so the hottest
+    # corners run once more at theirs.
+    hot = max(corner.temp for corner in corners.values())
     runs = [Run("supply", SUPPLY_BENCHES, tuple(corners), at=supply),
-            Run("leak_hot", ("leak",), tuple(name for name, corner in corners.items() if corner.temp == HOT),
-                at=supply + (f"temp={HOT:g}",)),
+            Run("leak_hot", ("leak",), tuple(name for name, corner in corners.items() if corner.temp == hot),
+                at=supply + (f"temp={hot:g}",)),
             Run("mismatch", tuple(bench for bench, _ in MISMATCH), tuple(corner for _, corner in MISMATCH),
                 at=supply, samples=MISMATCH_SAMPLES),
             Run("wiring_high", WIRING_BENCHES, WIRING_HIGH, config=CAP_CONFIG, netlist=f"cap_{high}"),
@@ -228,24 +227,26 @@ def simulate(run, folder, jobs):
     except CrossingError as err:
         raise CrossingError(f"{run.name}: {err} (exit status {done.returncode}, "
                             f"output in {folder}/{run.name}.out)") from None
+    if not rows:
+        raise CrossingError(f"{run.name}: signoff sim judged no row (output in {folder}/{run.name}.out)")
     missed = [row for row in rows if not row[1].startswith("met")]
     if done.returncode and not missed:
         raise CrossingError(f"{run.name}: signoff sim ended with status {done.returncode} and no row missed")
     return Result(run, figures, spreads, rows, done.returncode, seconds)
 
 
-def prepare(folder):
-    """The Magic netlist of the 16x16 with its wiring scaled for each factor that the plan names."""
+def prepare(folder, runs):
+    """The Magic netlist of the 16x16 with its wiring scaled for each cap_ netlist of the runs."""
     env = dict(os.environ, PDK="ihp-sg13g2")
-    done = subprocess.run(["signoff", "extract", CONFIG, ARRAY], capture_output=True, text=True, env=env)
     extracted = Path("build/extracted") / f"{ARRAY}.spice"
+    extracted.unlink(missing_ok=True)
+    done = subprocess.run(["signoff", "extract", CONFIG, ARRAY], capture_output=True, text=True, env=env)
     if done.returncode or not extracted.is_file():
         raise CrossingError(f"signoff extract failed: {done.stdout}{done.stderr}")
     source = Path(folder) / f"{ARRAY}_c.spice"
     shutil.copyfile(extracted, source)
-    factors = {f"{1 + WIRING:.2f}", f"{1 - WIRING:.2f}", f"{KPEX_RATIO:.2f}"} | {f"{f:.2f}" for f in READ_SWEEP}
-    for factor in sorted(factors):
-        scale_wiring(source, Path(folder) / f"cap_{factor}" / f"{ARRAY}.spice", float(factor))
+    for netlist in sorted({run.netlist for run in runs if run.netlist.startswith("cap_")}):
+        scale_wiring(source, Path(folder) / netlist / f"{ARRAY}.spice", float(netlist.removeprefix("cap_")))
     return source
 
 
@@ -309,13 +310,15 @@ def page(results, spec, info):
     lines += [""] + verdicts(supply, f"{HIGH_SUPPLY:g} V")
 
     hot = by_name["leak_hot"]
-    lines += [f"## Leakage at {HIGH_SUPPLY:g} V and {HOT:g} C", "",
-              "The leak bench above runs at the 27 C of its row at every corner, so each process gives "
+    hot_temp = next(setting[5:] for setting in hot.run.at if setting.startswith("temp="))
+    row_temp = spec.rows["array_leakage"].at["temp"]
+    lines += [f"## Leakage at {HIGH_SUPPLY:g} V and {hot_temp} C", "",
+              f"The leak bench above runs at the {row_temp:g} C of its row at every corner, so each process gives "
               f"one figure twice. `{' '.join(info['commands']['leak_hot'])}` runs it at the hot corners' own "
               f"temperature, {hot.seconds:.0f} s.", "", "| Corner | leak array_ua |", "| --- | --- |"]
     for corner in hot.run.corners:
         lines.append(f"| {corner} | {_fmt(figure(hot, 'leak', corner, 'array_ua'))} |")
-    lines += [""] + verdicts(hot, f"{HOT:g} C")
+    lines += [""] + verdicts(hot, f"{hot_temp} C")
 
     mismatch = by_name["mismatch"]
     lines += [f"## Mismatch at {HIGH_SUPPLY:g} V", "",
@@ -382,16 +385,16 @@ def page(results, spec, info):
     return "\n".join(lines).rstrip() + "\n"
 
 
-def run_all(folder="build/crossings", jobs=None):
-    jobs = jobs or len(os.sched_getaffinity(0))
+def run_all(folder, jobs):
     spec = load_spec(CONFIG)
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    prepare(folder)
+    runs = plan(spec.corners)
+    prepare(folder, runs)
     results = []
-    for run in plan(spec.corners):
+    for run in runs:
         if run.netlist == SHORTED:
             short_nets(folder / "rc_read" / "netlists" / f"{ARRAY}.spice", folder / SHORTED / f"{ARRAY}.spice",
                        SUPPLIES)

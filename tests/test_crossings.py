@@ -292,3 +292,10 @@ def test_shorting_a_net_without_resistance_fails(tmp_path):
     with pytest.raises(CrossingError, match="cannot read"):
         crossings.short_nets(source, tmp_path / "s.spice", ("VSS",))
 
+
+
+def test_run_that_judges_no_row_fails(fake_signoff, monkeypatch):
+    monkeypatch.setenv("FAKE_TEXT", "read ss_cold: delay_ns=1.7177\nNot a sign-off.\n")
+    monkeypatch.setenv("FAKE_STATUS", "0")
+    with pytest.raises(CrossingError, match="judged no row"):
+        crossings.simulate(Run("x", ("read",), ("ss_cold",)), fake_signoff, 1)
