@@ -14,7 +14,8 @@ SHELL := /bin/bash
 # test runs its steps in order, each on the output of the one before
 .NOTPARALLEL:
 
-.PHONY: test size size-0v65 venv cells layouts straps pytest check signoff crosscheck check-estimate mc1000 perf crossings clean
+.PHONY: test size size-decoder size-0v65 decode-load venv cells layouts straps pytest check signoff crosscheck \
+	check-estimate mc1000 perf crossings clean
 
 test: cells layouts straps pytest check signoff crosscheck
 
@@ -29,10 +30,22 @@ venv:
 	$(PYTHON) -m pip install -q -e . --no-deps && \
 	echo "$$want" > $(VENV)/.installed
 
-# The search rewrites design/sram8t.toml, so schematic and layout are typed and drawn again after it.
+# The searches rewrite design/sram8t.toml and design/dec4to16.toml, so schematics, layouts and the
+# decode decks are typed and drawn again after them. The decoder is sized on the new cell's gates.
 size: venv
 	$(PYTHON) -m merbit size --vdd-min 0.8 --mu-sigma 4
+	$(PYTHON) -m merbit size-decoder
 	$(MAKE) cells layouts
+
+size-decoder: venv
+	$(PYTHON) -m merbit size-decoder
+	$(MAKE) cells
+
+# the decode bench's word-line loads from a fresh extraction of the 16x16, after its layout changes
+decode-load: cells layouts
+	$(SIGNOFF) extract signoff/sram8t.toml sram8t_array_16x16
+	$(PYTHON) -m merbit decode-load --source "Magic's extraction at commit $$(git rev-parse --short HEAD)"
+	$(MAKE) cells
 
 # the stretch rows at 0.65 V; the pick goes to build/, and design/ keeps the 0.8 V sizes
 size-0v65: venv
@@ -42,6 +55,8 @@ size-0v65: venv
 
 cells: venv
 	$(PYTHON) cells/make_cells.py
+	$(PYTHON) tests/cases/make_decode.py --load lumped
+	$(PYTHON) tests/cases/make_decode.py --load array
 
 layouts: venv
 	$(PYTHON) layout/bitcell.py --design design/sram8t.toml --out build/gds

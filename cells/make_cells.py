@@ -10,7 +10,10 @@ import jinja2
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from merbit.design import DesignError, load_sizes  # noqa: E402
+from merbit.design import DesignError, load_decoder_sizes, load_sizes  # noqa: E402
+
+DECODER = "sram8t_dec4to16"
+NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 
 # drain, gate, source, bulk
 CONNECTIONS = (
@@ -25,11 +28,94 @@ CONNECTIONS = (
 )
 
 
-def cell_netlist(sizes, source):
+def _template(name):
     env = jinja2.Environment(loader=jinja2.FileSystemLoader(ROOT / "cells" / "templates"),
                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    template = env.get_template("sram8t_cell.spice.j2")
-    return template.render(devices=CONNECTIONS, sizes=sizes, source=source)
+    return env.get_template(name)
+
+
+def cell_netlist(sizes, source):
+    return _template("sram8t_cell.spice.j2").render(devices=CONNECTIONS, sizes=sizes, source=source)
+
+
+def gate(kind, name, y, inputs, size, supply="VDD", ground="VSS", bulk=None):
+    """Devices (name, drain, gate, source, bulk, model, w, fingers) of a static CMOS gate.
+
+    The first input drives the device next to the output in a series stack. `bulk` is the PMOS
+    bulk, the supply by default.
+    """
+    bulk = bulk or supply
+    count = 1 if kind == "inv" else int(kind[-1])
+    if len(inputs) != count:
+        raise ValueError(f"{kind} {name} needs {count} inputs, not {len(inputs)}")
+    n = (NMOS, size.n, size.fingers_n)
+    p = (PMOS, size.p, size.fingers_p)
+    series = [y] + [f"{name}_s{k}" for k in range(1, count)]
+    devices = []
+    if kind in ("inv", "nand2", "nand3"):
+        for k, net in enumerate(inputs):
+            devices.append((f"{name}_p{k}", y, net, supply, bulk, *p))
+        for k, net in enumerate(inputs):
+            below = series[k + 1] if k + 1 < count else ground
+            devices.append((f"{name}_n{k}", series[k], net, below, ground, *n))
+    elif kind == "nor2":
+        for k, net in enumerate(inputs):
+            above = series[k + 1] if k + 1 < count else supply
+            devices.append((f"{name}_p{k}", series[k], net, above, bulk, *p))
+        for k, net in enumerate(inputs):
+            devices.append((f"{name}_n{k}", y, net, ground, ground, *n))
+    else:
+        raise ValueError(f"unknown gate kind '{kind}'")
+    return devices
+
+
+def decoder_ports():
+    lines = []
+    for r in range(16):
+        lines += [f"WWL{r}", f"RWL{r}"]
+    return ["A0", "A1", "A2", "A3", "WE", "RE"] + lines + ["VDD", "VSS", "VRWL"]
+
+
+def decoder_groups(sizes):
+    """(comment, devices) of every gate of the AND decoder and its word-line drivers."""
+    g = sizes.gates
+    groups = []
+    for bit in (3, 2):
+        groups.append((f"complement of A{bit}", gate("inv", f"ia{bit}", f"a{bit}_b", [f"A{bit}"], g["address_msb"])))
+    for bit in (1, 0):
+        groups.append((f"complement of A{bit}", gate("inv", f"ia{bit}", f"a{bit}_b", [f"A{bit}"], g["address_lsb"])))
+    # m<k> is high when A3 A2 = k
+    for k in range(4):
+        a3 = "a3_b" if k & 2 else "A3"
+        a2 = "a2_b" if k & 1 else "A2"
+        groups.append((f"product {k} of A3 A2", gate("nor2", f"m{k}", f"m{k}", [a3, a2], g["msb"])))
+    for r in range(16):
+        a1 = "A1" if r & 2 else "a1_b"
+        a0 = "A0" if r & 1 else "a0_b"
+        row = gate("nand3", f"r{r}", f"r{r}_b", [f"m{r >> 2}", a1, a0], g["row"])
+        row += gate("inv", f"sel{r}", f"sel{r}", [f"r{r}_b"], g["select"])
+        groups.append((f"row {r}", row))
+        for kind, enable, driver, gate_name in (("WWL", "WE", "write_driver", "write_gate"),
+                                                ("RWL", "RE", "read_driver", "read_gate")):
+            stages = sizes.drivers[driver]
+            net = f"{kind.lower()}{r}_g"
+            devices = gate("nand2", net, net, [f"sel{r}", enable], g[gate_name])
+            for k, stage in enumerate(stages):
+                last = k == len(stages) - 1
+                out = f"{kind}{r}" if last else f"{kind.lower()}{r}_d{k}"
+                # the read driver's last stage sits on VRWL, its NWell too
+                supply = "VRWL" if last and kind == "RWL" else "VDD"
+                devices += gate("inv", f"{kind.lower()}{r}_d{k}", out, [net], stage, supply=supply)
+                net = out
+            groups.append((f"{kind}{r} = row {r} AND {enable}", devices))
+    return groups
+
+
+def decoder_netlist(sizes, source):
+    groups = decoder_groups(sizes)
+    count = sum(len(devices) for _, devices in groups)
+    return _template("sram8t_dec4to16.spice.j2").render(name=DECODER, ports=decoder_ports(), groups=groups,
+                                                         length=sizes.length, count=count, source=source)
 
 
 def array_ports(rows, columns):
@@ -90,11 +176,13 @@ def ring_array_netlist(rows, columns):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--design", default="design/sram8t.toml")
+    parser.add_argument("--decoder", default="design/dec4to16.toml")
     parser.add_argument("--out", default="cells")
     args = parser.parse_args(argv)
 
     try:
         sizes = load_sizes(args.design)
+        decoder = load_decoder_sizes(args.decoder)
     except DesignError as err:
         print(f"make_cells: {err}", file=sys.stderr)
         return 1
@@ -103,6 +191,7 @@ def main(argv=None):
     out.mkdir(parents=True, exist_ok=True)
     (out / "sram8t_cell.spice").write_text(cell_netlist(sizes, args.design))
     (out / "sram8t_array_2x2.spice").write_text(array_netlist("sram8t_array_2x2", 2, 2))
+    (out / f"{DECODER}.spice").write_text(decoder_netlist(decoder, args.decoder))
     for size in (8, 16):
         (out / f"sram8t_array_{size}x{size}.spice").write_text(ring_array_netlist(size, size))
     return 0

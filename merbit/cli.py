@@ -7,7 +7,8 @@ import sys
 import time
 from pathlib import Path
 
-from merbit import check, crosscheck, crossings, decks, montecarlo, perf, ratios, search, sizing
+from merbit import (check, crosscheck, crossings, decks, decoder, decoder_sizing, montecarlo, perf, ratios, search,
+                    sizing, wordlines)
 from merbit.design import DesignError, load_sizes
 from merbit.estimate import EstimateError
 from merbit.run import Runner, RunError
@@ -237,6 +238,40 @@ def command_crossings(args):
     return 0
 
 
+def command_size_decoder(args):
+    spec = load_spec(args.limits)
+    corners = tuple(args.corners.split(",")) if args.corners else ()
+    for name in corners:
+        spec.corner(name)
+    settings = decoder.Settings(population=args.population, generations=args.generations, seed=args.seed,
+                                corners=corners)
+    words = sys.argv[1:] if args.argv is None else args.argv
+    command = "merbit " + " ".join(words)
+    revision = decoder.commit()
+    runner = Runner(folder=args.sim, jobs=args.jobs, keep=False)
+
+    def say(text):
+        print(f"merbit size-decoder: {text}", file=sys.stderr, flush=True)
+
+    result = decoder_sizing.run(spec, settings, runner, cell_design=args.design, progress=say)
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(decoder.design_text(result.chosen.sizes, command, revision))
+    info = {"command": command, "commit": revision, "cores": runner.jobs, "out": args.out}
+    Path(args.report).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.report).write_text(decoder_sizing.markdown(result, info))
+    print(f"merbit size-decoder: picked candidate {result.chosen.index}, {result.chosen.area:.3f} um2, wrote "
+          f"{out} and {args.report} in {result.seconds / 60:.1f} min")
+    return 0
+
+
+def command_decode_load(args):
+    text = decoder.load_text(args.extracted, args.source or args.extracted)
+    Path(args.out).write_text(text)
+    print(f"merbit decode-load: wrote {args.out}")
+    return 0
+
+
 def command_front(args):
     path = Path(args.json)
     if not path.is_file():
@@ -314,6 +349,25 @@ def main(argv=None):
     sub.add_argument("--json", default="build/merbit/size.json")
     sub.set_defaults(run=command_size)
 
+    sub = commands.add_parser("size-decoder", help="size the decoder and word-line drivers: logical effort, then pymoo")
+    sub.add_argument("--design", default="design/sram8t.toml", help="the cell, whose gates load the word lines")
+    sub.add_argument("--limits", default=LIMITS)
+    sub.add_argument("--population", type=int, default=16)
+    sub.add_argument("--generations", type=int, default=8)
+    sub.add_argument("--corners", help="comma-separated corners of the search (default: all of the specification)")
+    sub.add_argument("--seed", type=int, default=1)
+    sub.add_argument("--jobs", type=int)
+    sub.add_argument("--sim", default="build/sim/size_decoder")
+    sub.add_argument("--out", default="design/dec4to16.toml")
+    sub.add_argument("--report", default="doc/decoder_report.md")
+    sub.set_defaults(run=command_size_decoder)
+
+    sub = commands.add_parser("decode-load", help="word-line wiring of an extracted 16x16 for the decode bench")
+    sub.add_argument("extracted", nargs="?", default="build/extracted/sram8t_array_16x16.spice")
+    sub.add_argument("--source", help="words for the table's first line (default: the netlist's path)")
+    sub.add_argument("--out", default=str(decoder.LOAD_FILE.relative_to(decks.ROOT)))
+    sub.set_defaults(run=command_decode_load)
+
     sub = commands.add_parser("judge", help="both stages of the search on one sizing, with every constraint")
     sub.add_argument("design", nargs="?", default="design/sram8t.toml")
     sub.add_argument("--vdd-min", type=float)
@@ -342,6 +396,6 @@ def main(argv=None):
     try:
         return args.run(args)
     except (SpecError, DesignError, RunError, EstimateError, check.CheckError,
-            crosscheck.CrosscheckError, search.SearchError, RuntimeError) as err:
+            crosscheck.CrosscheckError, search.SearchError, RuntimeError, wordlines.MeasureError) as err:
         print(f"merbit {args.command}: {err}", file=sys.stderr)
         return 2

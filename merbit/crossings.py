@@ -5,6 +5,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import time
 from pathlib import Path
 
@@ -13,10 +14,13 @@ from merbit.spec import load_spec
 CONFIG = "signoff/sram8t.toml"
 CAP_CONFIG = "signoff/crossings_cap.toml"
 RC_CONFIG = "signoff/crossings_rc.toml"
+DECODE_CONFIG = "signoff/crossings_decode.toml"
+# signoff/crossings_decode.toml reads the scaled decode decks from here
+DECODE_DECKS = Path("build/crossings")
 ARRAY = "sram8t_array_16x16"
 
 HIGH_SUPPLY = 1.2
-SUPPLY_BENCHES = ("hold", "write", "disturb", "rbl_leak", "read", "write_array", "leak", "pattern")
+SUPPLY_BENCHES = ("hold", "write", "disturb", "rbl_leak", "read", "write_array", "leak", "pattern", "decode")
 MISMATCH = (("hold", "ff_hot"), ("write", "sf_cold"), ("disturb", "fs_hot"))
 MISMATCH_SAMPLES = 40
 
@@ -29,6 +33,9 @@ WIRING_LOW = ("ff_hot",)
 # RBL15 of the 16x16 has 12.29 fF in kpex's extraction against 17.25 fF in Magic's, so the fast
 # corner also runs with Magic's wiring scaled down to kpex's
 KPEX_RATIO = 0.71
+# The same-row coupling glitch grows with the word lines' edge rate, so the decoder also gets the
+# raised wiring at the fast corners, where its function glitch is largest.
+DECODE_GLITCH = ("ff_hot", "sf_hot")
 # the read delay at ss_cold on more wiring, to find where read_delay fails
 READ_SWEEP = (1.20, 1.25, 1.30)
 
@@ -39,7 +46,8 @@ SUPPLIES = ("VDD", "VSS")
 # the figure each bench is tabled by; the rows of the specification name the others
 SHOWN = {"hold": ("snm_mv",), "write": ("margin_mv",), "disturb": ("snm_mv",),
          "rbl_leak": ("leak1_na", "leak0_na"), "read": ("delay_ns",), "write_array": ("margin_mv",),
-         "leak": ("array_ua",), "pattern": ("errors",)}
+         "leak": ("array_ua",), "pattern": ("errors",),
+         "decode": ("delay_ns", "function_glitch_mv", "wrong_lines")}
 
 RUN_LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?P<at>(?: \w+=[^\s:]+)*)(?P<mismatch> mismatch)?: "
                       r"(?P<values>\S.*)$")
@@ -62,10 +70,11 @@ class Run:
     at: tuple = ()
     samples: int = 0
     netlist: str = ""   # a folder of build/crossings with a changed netlist of the 16x16
+    wiring: str = ""    # factor on the decode deck's lumped wiring
 
     @property
     def scale(self):
-        return self.netlist.removeprefix("cap_")
+        return self.wiring or self.netlist.removeprefix("cap_")
 
 
 @dataclasses.dataclass
@@ -197,6 +206,10 @@ def plan(corners):
             Run("wiring_high", WIRING_BENCHES, WIRING_HIGH, config=CAP_CONFIG, netlist=f"cap_{high}"),
             Run("wiring_low", WIRING_BENCHES, WIRING_LOW, config=CAP_CONFIG, netlist=f"cap_{low}"),
             Run("wiring_kpex", WIRING_BENCHES, WIRING_LOW, config=CAP_CONFIG, netlist=f"cap_{KPEX_RATIO:.2f}")]
+    runs += [Run("decode_high", ("decode",), WIRING_HIGH, config=DECODE_CONFIG, wiring=high),
+             Run("decode_glitch", ("decode",), DECODE_GLITCH, config=DECODE_CONFIG, wiring=high),
+             Run("decode_low", ("decode",), WIRING_LOW, config=DECODE_CONFIG, wiring=low),
+             Run("decode_kpex", ("decode",), WIRING_LOW, config=DECODE_CONFIG, wiring=f"{KPEX_RATIO:.2f}")]
     runs.append(Run("read_1.00", ("read",), ("ss_cold",)))
     runs += [Run(f"read_{factor:.2f}", ("read",), ("ss_cold",), config=CAP_CONFIG, netlist=f"cap_{factor:.2f}")
              for factor in READ_SWEEP]
@@ -212,6 +225,8 @@ def command(run, out, jobs):
         line += ["--at", setting]
     if run.netlist:
         line += ["-D", f"netlist={run.netlist}"]
+    if run.wiring:
+        line += ["-D", f"wiring={run.wiring}"]
     return line
 
 
@@ -247,6 +262,12 @@ def prepare(folder, runs):
     shutil.copyfile(extracted, source)
     for netlist in sorted({run.netlist for run in runs if run.netlist.startswith("cap_")}):
         scale_wiring(source, Path(folder) / netlist / f"{ARRAY}.spice", float(netlist.removeprefix("cap_")))
+    for wiring in sorted({run.wiring for run in runs if run.wiring}):
+        deck = DECODE_DECKS / f"decode_{wiring}" / "decode.sp"
+        done = subprocess.run([sys.executable, "tests/cases/make_decode.py", "--wiring", wiring, "--out", str(deck)],
+                              capture_output=True, text=True)
+        if done.returncode or not deck.is_file():
+            raise CrossingError(f"the decode deck at wiring x{wiring} was not typed: {done.stderr.strip()}")
     return source
 
 
@@ -351,6 +372,26 @@ def page(results, spec, info):
     for name in ("wiring_high", "wiring_low", "wiring_kpex"):
         lines += [f"`{' '.join(info['commands'][name])}`, {by_name[name].seconds:.0f} s.", ""]
         lines += verdicts(by_name[name], f"factor {by_name[name].run.scale}")
+
+    lines += ["## Decoder on scaled wiring", "",
+              "The decode bench's lumped wiring and coupling capacitance (the word lines of the extracted 16x16) "
+              "is scaled by the same factors at the same corners, and raised at "
+              f"{' and '.join(DECODE_GLITCH)} as well, where the coupled glitch is largest. The cells' gates "
+              "on each line are not scaled.", "",
+              "| Factor | Corner | decode delay_ns | decode function_glitch_mv | decode wrong_lines |",
+              "| --- | --- | --- | --- | --- |"]
+    decode_runs = ("decode_high", "decode_glitch", "decode_low", "decode_kpex")
+    for name in decode_runs:
+        result = by_name[name]
+        for corner in result.run.corners:
+            cells = [_fmt(figure(result, "decode", corner, key)) for key in SHOWN["decode"]]
+            lines.append(f"| {result.run.scale} | {corner} | " + " | ".join(cells) + " |")
+    lines += [""]
+    for name in decode_runs:
+        lines += [f"`{' '.join(info['commands'][name])}`, {by_name[name].seconds:.0f} s.", ""]
+        lines += verdicts(by_name[name], f"factor {by_name[name].run.scale}")
+    lines += ["The decoder has no layout yet, so its run with wire resistance waits for it "
+              "(`merbit:crossing:decoder_rc` in `signoff/pending`).", ""]
 
     delay_row = spec.rows["read_delay"]
     nominal = read_delay(by_name["read_1.00"])

@@ -60,13 +60,18 @@ def read_toml(path, what, error=DesignError):
         raise error(f"{path}: not valid TOML ({err})") from None
 
 
-def load_sizes(path):
-    path = Path(path)
-    data = read_toml(path, "design file")
-
+def read_sizes_file(path, what):
+    """A sizes file's table, once it names a kit that Merbit supports."""
+    data = read_toml(path, what)
     if "kit" not in data:
         raise DesignError(f"{path}: no kit given")
     check_kit(data["kit"])
+    return data
+
+
+def load_sizes(path):
+    path = Path(path)
+    data = read_sizes_file(path, "design file")
 
     unknown = [key for key in data if key != "kit" and key not in DEVICES]
     if unknown:
@@ -97,3 +102,98 @@ def load_sizes(path):
         if (devices[a].w, devices[a].l) != (devices[b].w, devices[b].l):
             raise DesignError(f"{path}: {a} and {b} are drawn as a pair and must have equal sizes")
     return devices
+
+
+# gates of sram8t_dec4to16, each one size for all its copies
+DECODER_GATES = {
+    "address_msb": "inv",   # complements of A3 and A2
+    "address_lsb": "inv",   # complements of A1 and A0
+    "msb": "nor2",          # the four products of A3 and A2
+    "row": "nand3",
+    "select": "inv",
+    "write_gate": "nand2",  # row AND WE
+    "read_gate": "nand2",   # row AND RE
+}
+DRIVERS = ("write_driver", "read_driver")
+MAX_FINGERS = 16
+
+
+@dataclass(frozen=True)
+class Gate:
+    kind: str
+    n: float
+    p: float
+    fingers_n: int
+    fingers_p: int
+
+
+@dataclass(frozen=True)
+class DecoderSizes:
+    length: float
+    finger_n: float
+    finger_p: float
+    gates: dict      # name -> Gate
+    drivers: dict    # write_driver, read_driver -> tuple of inverter Gates, the last on the line
+
+    def all_gates(self):
+        items = list(self.gates.items())
+        for name in DRIVERS:
+            items += [(f"{name}{k}", gate) for k, gate in enumerate(self.drivers[name])]
+        return items
+
+
+def _gate(path, where, entry, kind, finger_n, finger_p):
+    if not isinstance(entry, dict) or set(entry) != {"n", "p", "fingers_n", "fingers_p"}:
+        raise DesignError(f"{path}: {where} needs exactly n, p, fingers_n and fingers_p")
+    for key in ("n", "p"):
+        value = entry[key]
+        if not isinstance(value, (int, float)) or isinstance(value, bool):
+            raise DesignError(f"{path}: {where}.{key} is not a number")
+        if not _on_grid(value):
+            raise DesignError(f"{path}: {where}.{key} = {value} is off the 5 nm grid")
+    for key, width, limit in (("fingers_n", entry["n"], finger_n), ("fingers_p", entry["p"], finger_p)):
+        count = entry[key]
+        if not isinstance(count, int) or isinstance(count, bool) or not 1 <= count <= MAX_FINGERS:
+            raise DesignError(f"{path}: {where}.{key} = {count!r} is not a finger count from 1 to {MAX_FINGERS}")
+        if not _on_grid(width / count):
+            raise DesignError(f"{path}: {where} has {count} fingers of {width / count:.5f} um, off the 5 nm grid")
+        if width / count < MIN_WIDTH - 1e-9:
+            raise DesignError(f"{path}: {where} has fingers of {width / count:.3f} um, below {MIN_WIDTH} um")
+        if width / count > limit + 1e-9:
+            raise DesignError(f"{path}: {where} has fingers of {width / count:.3f} um, wider than the "
+                              f"{limit} um that the row pitch holds")
+    return Gate(kind, float(entry["n"]), float(entry["p"]), entry["fingers_n"], entry["fingers_p"])
+
+
+def load_decoder_sizes(path):
+    path = Path(path)
+    data = read_sizes_file(path, "decoder sizes file")
+    known = {"kit", "length", "finger_n", "finger_p", *DECODER_GATES, *DRIVERS}
+    unknown = sorted(set(data) - known)
+    if unknown:
+        raise DesignError(f"{path}: unknown entry {', '.join(unknown)}")
+    missing = sorted(known - set(data))
+    if missing:
+        raise DesignError(f"{path}: no {', '.join(missing)}")
+    values = {}
+    for key in ("length", "finger_n", "finger_p"):
+        value = data[key]
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not _on_grid(value):
+            raise DesignError(f"{path}: {key} = {value!r} is no length on the 5 nm grid")
+        values[key] = float(value)
+    if not MIN_LENGTH - 1e-9 <= values["length"] <= MAX_LENGTH + 1e-9:
+        raise DesignError(f"{path}: length = {values['length']} is outside {MIN_LENGTH} to {MAX_LENGTH} um")
+    for key in ("finger_n", "finger_p"):
+        if values[key] < MIN_WIDTH - 1e-9:
+            raise DesignError(f"{path}: {key} = {values[key]} is below {MIN_WIDTH} um")
+    gates = {name: _gate(path, name, data[name], kind, values["finger_n"], values["finger_p"])
+             for name, kind in DECODER_GATES.items()}
+    drivers = {}
+    for name in DRIVERS:
+        stages = data[name]
+        if not isinstance(stages, list) or len(stages) % 2 != 1:
+            raise DesignError(f"{path}: {name} needs an odd number of [[{name}]] inverters, so that the "
+                              "line is the row AND the enable")
+        drivers[name] = tuple(_gate(path, f"{name}[{k}]", entry, "inv", values["finger_n"], values["finger_p"])
+                              for k, entry in enumerate(stages))
+    return DecoderSizes(values["length"], values["finger_n"], values["finger_p"], gates, drivers)

@@ -56,7 +56,12 @@ def kit_spiceinit():
 
 
 def read_raw(path, job):
-    """Every trace of a raw file as numpy arrays, keyed by lower-case name; the axis is 'axis'."""
+    """Every trace of a raw file as numpy arrays, keyed by lower-case name; the axis is 'axis'.
+
+    job is the Job that wrote it, or words that name the run in errors.
+    """
+    if isinstance(job, str):
+        job = _Named(job)
     if not path.is_file():
         raise RunError(f"{job.describe()}: ngspice wrote no {path.name}")
     try:
@@ -73,6 +78,14 @@ def read_raw(path, job):
     if not all(np.all(np.isfinite(values)) for values in traces.values()):
         raise RunError(f"{job.describe()}: {path.name} holds values that are not finite")
     return traces
+
+
+@dataclass
+class _Named:
+    words: str
+
+    def describe(self):
+        return self.words
 
 
 def without_recovered_stepping(log):
@@ -136,7 +149,7 @@ class Runner:
             shutil.rmtree(folder)
         folder.mkdir(parents=True)
         shutil.copy(self.spiceinit, folder / ".spiceinit")
-        (folder / "sram8t_cell.spice").write_text(job.cell)
+        (folder / job.cell_file).write_text(job.cell)
         (folder / "run.sp").write_text(job.text)
         return folder
 

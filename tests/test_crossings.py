@@ -299,3 +299,28 @@ def test_run_that_judges_no_row_fails(fake_signoff, monkeypatch):
     monkeypatch.setenv("FAKE_STATUS", "0")
     with pytest.raises(CrossingError, match="judged no row"):
         crossings.simulate(Run("x", ("read",), ("ss_cold",)), fake_signoff, 1)
+
+
+def test_decoder_runs_scale_the_deck_wiring_at_the_wiring_corners():
+    spec = load_spec("signoff/sram8t.toml")
+    runs = {run.name: run for run in crossings.plan(spec.corners)}
+    assert "decode" in runs["supply"].benches
+    assert (runs["decode_high"].wiring, runs["decode_high"].corners) == ("1.15", ("ss_cold", "sf_cold"))
+    assert (runs["decode_low"].wiring, runs["decode_low"].corners) == ("0.85", ("ff_hot",))
+    assert (runs["decode_glitch"].wiring, runs["decode_glitch"].corners) == ("1.15", ("ff_hot", "sf_hot"))
+    assert runs["decode_kpex"].wiring == "0.71"
+    line = crossings.command(runs["decode_high"], "out", 2)
+    assert line[2] == "signoff/crossings_decode.toml"
+    assert line[line.index("-D") + 1] == "wiring=1.15"
+
+
+def test_page_tables_the_decoder_on_scaled_wiring():
+    spec = load_spec("signoff/sram8t.toml")
+    results = results_for_page(spec.corners)
+    text = crossings.page(results, spec, page_info(results))
+    assert "| 1.15 | sf_cold | 1 | 1 | 1 |" in text
+    assert "| 1.15 | sf_hot | 1 | 1 | 1 |" in text
+    assert "| 0.71 | ff_hot | 1 | 1 | 1 |" in text
+    next(r for r in results if r.run.name == "decode_low").figures.clear()
+    with pytest.raises(CrossingError, match="decode_low: no decode.delay_ns at ff_hot"):
+        crossings.page(results, spec, page_info(results))

@@ -236,3 +236,26 @@ def export(design, layout):
         text_layer = [pin.layer[0], "text"]
         shapes(text_layer).insert(db.Text(pin.netname, db.Trans(int((x0 + x1) // 2), int((y0 + y1) // 2))))
     return top
+
+
+def row_pitch(design=DESIGN):
+    """Height in nm of one core row of the arrays, which is the bitcell's own height."""
+    sizes = bitcell.load_sizes(design)
+    _, _, geometry = bitcell.build(sizes)
+    return geometry.height
+
+
+def gate_fingers_height(pitch):
+    """Height in nm left for one NMOS and one PMOS finger in a logic row of the given pitch.
+
+    The row keeps half the Activ spacing at each edge, as the bitcell does, and between the two
+    devices the N+ and P+ clearances to the NWell edge, whose gap also holds the poly contacts.
+    """
+    rules = bitcell
+    gap = rules.NWELL_NPLUS + rules.NWELL_PPLUS
+    if gap < rules.PAD + 2 * rules.POLY_CONT_ACTIV:
+        raise GeometryError(f"the well gap of {gap} nm cannot hold a poly contact")
+    left = pitch - 2 * rules.EDGE - gap
+    if left < 2 * rules.PAD:
+        raise GeometryError(f"a row pitch of {pitch} nm leaves {left} nm for the two fingers")
+    return left

@@ -49,6 +49,7 @@ class Job:
     outputs: tuple
     meta: dict = field(default_factory=dict, compare=False, hash=False)
     group: str = ""
+    cell_file: str = "sram8t_cell.spice"
 
     @property
     def folder_name(self):
@@ -71,7 +72,7 @@ def kit_models():
     return folder
 
 
-def _make_cells():
+def make_cells():
     spec = importlib.util.spec_from_file_location("make_cells", ROOT / "cells" / "make_cells.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
@@ -80,12 +81,12 @@ def _make_cells():
 
 def cell_netlist(design):
     """The schematic of sram8t_cell typed from a sizes file, exactly as cells/make_cells.py types it."""
-    return _make_cells().cell_netlist(load_sizes(design), str(design))
+    return make_cells().cell_netlist(load_sizes(design), str(design))
 
 
 def netlist_of(devices, source="sizes of a candidate"):
     """The same schematic for sizes held in memory, as a Device dict of merbit.design."""
-    return _make_cells().cell_netlist(devices, source)
+    return make_cells().cell_netlist(devices, source)
 
 
 def common(corner, seed=None):

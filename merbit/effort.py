@@ -1,0 +1,287 @@
+"""Logical effort of the kit's INV, NAND2, NAND3 and NOR2, measured by simulation, and path sizing from it."""
+
+import importlib.util
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from merbit import decks, margins
+from merbit.design import GRID, MAX_FINGERS, MIN_WIDTH, Gate
+from merbit.run import RunError
+
+LENGTH = 0.13
+UNIT_N = 0.30
+GATES = ("inv", "nand2", "nand3", "nor2")
+FANOUTS = (1, 2, 3, 4, 5)
+# the gate under test has the input width of this many unit inverters, so its own parasitics
+# and the wiring of a real gate are of the same order
+SCALE = 4
+FO4 = 4
+EDGE_NS = 0.05
+STEP_EDGE_NS = 0.005
+START_NS = 0.5
+WIDTH_NS = 4.0
+STEP_NS = 0.002
+STOP_NS = 9.0
+
+
+class EffortError(RuntimeError):
+    pass
+
+
+def snap(value):
+    return round(max(MIN_WIDTH, round(value / GRID) * GRID), 3)
+
+
+def fingers(width, limit):
+    """Fingers needed for a device of this total width when no finger may be wider than `limit`."""
+    if width <= 0 or limit <= 0:
+        raise EffortError(f"a width of {width} um cannot be folded under {limit} um")
+    count = math.ceil(width / limit - 1e-9)
+    # every finger keeps the kit's least width
+    if width / count < MIN_WIDTH - 1e-9:
+        raise EffortError(f"{width} um in {count} fingers leaves fingers below {MIN_WIDTH} um")
+    return count
+
+
+@dataclass(frozen=True)
+class Limits:
+    """Widest NMOS and PMOS finger that a logic row of the array's pitch holds, in um."""
+    n: float
+    p: float
+    pitch: float
+
+    @classmethod
+    def from_pitch(cls, pitch_nm, fingers_nm, beta):
+        """The fingers' height shared between NMOS and PMOS as the unit inverter shares it."""
+        n = math.floor(fingers_nm / (1 + beta) / (GRID * 1000)) * GRID
+        return cls(round(n, 3), round(fingers_nm / 1000 - n, 3), pitch_nm / 1000)
+
+    def fold(self, n, p):
+        return fingers(n, self.n), fingers(p, self.p)
+
+    def gate(self, kind, n, p):
+        """A gate of about these widths, held to MAX_FINGERS fingers, each finger on the 5 nm grid."""
+        widths = []
+        for width, limit in ((n, self.n), (p, self.p)):
+            width = min(width, math.floor(MAX_FINGERS * limit / GRID + 1e-9) * GRID)
+            count = fingers(width, limit)
+            finger = round(width / count / GRID) * GRID
+            if finger > limit + 1e-9:
+                finger -= GRID
+            widths.append((round(max(finger, MIN_WIDTH) * count, 3), count))
+        (n, fn), (p, fp) = widths
+        return Gate(kind, n, p, fn, fp)
+
+
+def layout_limits(beta):
+    """Finger limits from the array generator's row pitch."""
+    spec = importlib.util.spec_from_file_location("sg13g2", decks.ROOT / "layout" / "sg13g2" / "__init__.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    pitch = module.row_pitch()
+    return Limits.from_pitch(pitch, module.gate_fingers_height(pitch), beta)
+
+
+def reference(gate, unit_n, unit_p):
+    """Per-input NMOS and PMOS widths of a gate with the unit inverter's drive."""
+    if gate == "inv":
+        return unit_n, unit_p
+    kind, inputs = gate[:-1], int(gate[-1])
+    if kind == "nand":
+        return inputs * unit_n, unit_p
+    if kind == "nor":
+        return unit_n, inputs * unit_p
+    raise EffortError(f"unknown gate '{gate}'")
+
+
+@dataclass(frozen=True)
+class Parameters:
+    """Measured at one corner: tau and FO4 in ns, the inverter's parasitic delay, g and p of each gate."""
+    where: str
+    vdd: float
+    beta: float
+    unit_n: float
+    unit_p: float
+    tau_ns: float
+    fo4_ns: float
+    effort: dict
+    parasitic: dict
+    delays: dict      # gate -> {fanout: delay in ns}
+
+    @property
+    def p_inv(self):
+        return self.parasitic["inv"]
+
+
+def dut_job(corner, gate, fanout, unit_n, unit_p, limits, shaped=True):
+    """The gate under test at SCALE unit inputs, driving an inverter of SCALE x fanout units.
+
+    Its input comes from a unit inverter, or with `shaped` false from a step of STEP_EDGE_NS.
+    """
+    n, p = reference(gate, unit_n, unit_p)
+    n, p = snap(SCALE * n), snap(SCALE * p)
+    count = 1 if gate == "inv" else int(gate[-1])
+    idle = "0" if gate.startswith("nor") else "vdd"
+    size = limits.gate(gate, n, p)
+    n, p = size.n, size.p
+    devices = decks.make_cells().gate(gate, "dut", "y", ["a"] + [idle] * (count - 1), size, supply="vdd", ground="0")
+    dut = [(d, g, s, b, model, f"{w:g}", ng) for _, d, g, s, b, model, w, ng in devices]
+
+    def inverter(units):
+        size = limits.gate("inv", units * unit_n, units * unit_p)
+        return {"n": f"{size.n:g}", "p": f"{size.p:g}", "fingers_n": size.fingers_n, "fingers_p": size.fingers_p}
+
+    period = 2 * WIDTH_NS + 2 * EDGE_NS
+    text = decks.render("effort.sp.j2", gate=gate, fanout=fanout, where=corner.name, length=LENGTH,
+                        shape=inverter(1) if shaped else None, dut=dut, load=inverter(SCALE * fanout),
+                        start=START_NS, edge=EDGE_NS if shaped else STEP_EDGE_NS, width=WIDTH_NS, period=period, step=STEP_NS, stop=STOP_NS,
+                        **decks.common(corner))
+    return decks.Job("effort", corner.name, None, text, "", ("effort.raw",),
+                     {"vdd": corner.vdd, "gate": gate, "fanout": fanout, "input_width": n + p},
+                     group=f"{gate}_fo{fanout}" + ("" if shaped else "_step"))
+
+
+def gate_delay(result):
+    """Mean of the rising and falling 50 % delays from the gate's input to its output, in ns."""
+    vdd = result.job.meta["vdd"]
+    wave = result.traces["effort.raw"]
+    time, a, y = wave["axis"], wave["v(a)"], wave["v(y)"]
+    # the input falls first (the shaping stage inverts the source), then rises
+    fall_in = margins.crossing(time, a, vdd / 2, rising=False)
+    rise_in = margins.crossing(time, a, vdd / 2, rising=True, after=fall_in)
+    if fall_in is None or rise_in is None:
+        raise RunError(f"{result.job.describe()}: the gate's input never switched")
+    rise_out = margins.crossing(time, y, vdd / 2, rising=True, after=fall_in)
+    fall_out = margins.crossing(time, y, vdd / 2, rising=False, after=rise_in)
+    if rise_out is None or fall_out is None or rise_out > rise_in:
+        raise RunError(f"{result.job.describe()}: the {result.job.meta['gate']} did not follow its input")
+    return 0.5 * ((rise_out - fall_in) + (fall_out - rise_in)) * 1e9
+
+
+def line_fit(points):
+    """(slope, intercept) of the least-squares line through (x, y) points."""
+    x = np.array([p[0] for p in points], dtype=float)
+    y = np.array([p[1] for p in points], dtype=float)
+    if x.size < 2 or np.ptp(x) == 0:
+        raise EffortError("a line needs two points at different fanouts")
+    slope, intercept = np.polyfit(x, y, 1)
+    return float(slope), float(intercept)
+
+
+def parameters_from(where, vdd, beta, unit_n, unit_p, delays, widths):
+    """tau, p_inv, and g and p of each gate from delays against fanout at equal input width.
+
+    delays: gate -> {fanout: ns}; widths: gate -> drawn width of the switching input. A gate's logical effort is its slope over the inverter's, scaled by how much
+    wider its drawn input came out than the inverter's after rounding.
+    """
+    for gate in GATES:
+        if gate not in delays:
+            raise EffortError(f"no delays of {gate}")
+    fits = {gate: line_fit(sorted(delays[gate].items())) for gate in GATES}
+    tau, intercept = fits["inv"]
+    if not tau > 0:
+        raise EffortError(f"the inverter's delay does not rise with fanout (slope {tau:g} ns)")
+    effort, parasitic = {}, {}
+    inverter_width = widths["inv"]
+    for gate in GATES:
+        slope, offset = fits[gate]
+        effort[gate] = slope / tau * widths[gate] / inverter_width
+        parasitic[gate] = offset / tau
+    fo4 = delays["inv"].get(FO4)
+    if fo4 is None:
+        raise EffortError(f"no inverter delay at fanout {FO4}")
+    return Parameters(where, vdd, beta, unit_n, unit_p, tau, fo4, effort, parasitic,
+                      {gate: dict(sorted(values.items())) for gate, values in delays.items()})
+
+
+def measure(corner, runner, beta, limits, unit_n=UNIT_N):
+    """Runs every gate at every fanout at one corner and fits the parameters."""
+    unit_p = snap(beta * unit_n)
+    jobs = [dut_job(corner, gate, fanout, unit_n, unit_p, limits) for gate in GATES for fanout in FANOUTS]
+    delays, widths = {}, {}
+    for result in runner.run_all(jobs):
+        meta = result.job.meta
+        delays.setdefault(meta["gate"], {})[meta["fanout"]] = gate_delay(result)
+        widths[meta["gate"]] = meta["input_width"]
+    return parameters_from(corner.name, corner.vdd, beta, unit_n, unit_p, delays, widths)
+
+
+DRIVE_NAMES = ("n_on", "n_high", "n_low", "p_on", "p_high", "p_low")
+RAMP_START_NS = 0.2
+RAMP_END_NS = 1.2
+DRIVE_STOP_NS = 3.0
+
+
+@dataclass(frozen=True)
+class Drive:
+    """Drain currents of 1 um devices in A and the unit inverter's input capacitance in F."""
+    where: str
+    vdd: float
+    currents: dict
+    unit_n: float
+    unit_p: float
+    input_f: float
+
+    @property
+    def beta(self):
+        return self.currents["n_on"] / self.currents["p_on"]
+
+    def hand_fo4_ns(self):
+        """FO4 delay after an input step as C dV / I, mean of the two edges.
+
+        The load is four inputs plus as much again of the inverter's own drains, and it swings half
+        the supply on the mean of the device's currents at the full and at half the drain voltage.
+        """
+        load = (FO4 + 1) * self.input_f
+        fall = load * self.vdd / 2 / (self.step_current("n") * self.unit_n)
+        rise = load * self.vdd / 2 / (self.step_current("p") * self.unit_p)
+        return 0.5 * (fall + rise) * 1e9
+
+    def step_current(self, kind):
+        return 0.5 * (self.currents[f"{kind}_on"] + self.currents[f"{kind}_high"])
+
+
+def drive_job(corner, unit_n=UNIT_N, unit_p=None):
+    unit_p = unit_p if unit_p is not None else 2 * unit_n
+    text = decks.render("drive.sp.j2", where=corner.name, length=LENGTH, unit_n=f"{unit_n:g}",
+                        unit_p=f"{unit_p:g}", ramp_start=RAMP_START_NS, ramp_end=RAMP_END_NS,
+                        step=STEP_NS, stop=DRIVE_STOP_NS, half=f"{corner.vdd / 2:g}",
+                        **decks.common(corner))
+    return decks.Job("drive", corner.name, None, text, "", ("drive.raw",),
+                     {"vdd": corner.vdd, "unit_n": unit_n, "unit_p": unit_p})
+
+
+def drive_of(result):
+    currents = {}
+    for name in DRIVE_NAMES:
+        found = [line for line in result.log.splitlines() if line.strip().startswith(f"merbit_{name} =")]
+        if len(found) != 1:
+            raise RunError(f"{result.job.describe()}: the log has no single line for merbit_{name}")
+        try:
+            currents[name] = float(found[0].split("=", 1)[1])
+        except ValueError:
+            raise RunError(f"{result.job.describe()}: '{found[0].strip()}' is no number") from None
+        if not currents[name] > 0:
+            raise RunError(f"{result.job.describe()}: merbit_{name} = {currents[name]:g} A is not a drain current")
+    wave = result.traces["drive.raw"]
+    charge = np.trapezoid(wave["i(vmeter)"], wave["axis"])
+    vdd = result.job.meta["vdd"]
+    if not charge > 0:
+        raise RunError(f"{result.job.describe()}: the inverter's input took no charge ({charge:g} C)")
+    return Drive(result.job.where, vdd, currents, result.job.meta["unit_n"], result.job.meta["unit_p"],
+                 charge / vdd)
+
+
+def measure_drive(corner, runner, unit_n=UNIT_N):
+    """Currents first at a 2:1 inverter, then the input charge again at the measured beta."""
+    first = drive_of(runner.run_all([drive_job(corner, unit_n)])[0])
+    unit_p = snap(first.beta * unit_n)
+    return drive_of(runner.run_all([drive_job(corner, unit_n, unit_p)])[0])
+
+
+def step_fo4(corner, runner, unit_n, unit_p, limits):
+    """The inverter's FO4 delay after an input step, in ns."""
+    result = runner.run_all([dut_job(corner, "inv", FO4, unit_n, unit_p, limits, shaped=False)])[0]
+    return gate_delay(result)

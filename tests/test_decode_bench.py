@@ -1,0 +1,173 @@
+"""The decoder on the kit: measured gate parameters against a simulated path, the planted fault, the post
+step of the signoff bench and a tiny search."""
+
+import importlib.util
+import os
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from merbit import decks, decoder, effort, wordlines
+from merbit.cli import main
+from merbit.design import load_decoder_sizes, load_sizes
+from merbit.run import Runner
+from merbit.spec import load_spec
+
+from conftest import ROOT
+
+SPEC = load_spec(ROOT / "signoff" / "sram8t.toml")
+CORNER = SPEC.corner(decoder.CORNER)
+DESIGN = ROOT / "design" / "dec4to16.toml"
+FAULTS = ROOT / "tests" / "faults"
+# address 4 and 5 in both the decode and the function phase
+AROUND_ROW_4 = wordlines.Schedule((0, 5, 4), (4, 5))
+
+
+@pytest.fixture(scope="module")
+def measured(tmp_path_factory):
+    runner = Runner(folder=tmp_path_factory.mktemp("effort"))
+    drive = effort.measure_drive(CORNER, runner)
+    limits = effort.layout_limits(drive.beta)
+    parameters = effort.measure(CORNER, runner, drive.beta, limits)
+    step = effort.step_fo4(CORNER, runner, parameters.unit_n, parameters.unit_p, limits)
+    ground, coupling = decoder.load_table()
+    loads = decoder.row_loads(ground, coupling, load_sizes(ROOT / "design" / "sram8t.toml"), drive)
+    path, _ = decoder.best_path(parameters, loads)
+    start = decoder.start_sizes(parameters, loads, limits, path)
+    bench = decoder.make_bench(wordlines.SHORT, limits)
+    simulated = decoder.check_pick(SPEC, runner, bench, start, (CORNER.name,), group="start")[CORNER.name]
+    return drive, parameters, step, path, simulated
+
+
+def test_gate_efforts_lie_between_the_inverter_and_twice_the_textbook(measured):
+    _, parameters, *_ = measured
+    g = parameters.effort
+    assert 1.0 < g["nand2"] < g["nand3"]
+    assert 1.0 < g["nor2"]
+    assert g["nand2"] < 2 * 4 / 3 and g["nand3"] < 2 * 5 / 3 and g["nor2"] < 2 * 5 / 3
+
+
+def test_predicted_path_delay_against_the_simulated_path(measured):
+    # the decoder's delay from a simulated decoder sized by logical effort, within a quarter of the
+    # prediction, which a factor of 2 in tau or in any stage's effort would break
+    *_, path, simulated = measured
+    assert 0.8 < simulated.delay_ns / path.delay_ns < 1.25
+
+
+def test_hand_fo4_against_a_simulated_step(measured):
+    # C dV / I counts the drains as much again as the inputs and takes no input slope, so it
+    # comes out above the simulated step; a factor of 2 either way leaves the band
+    drive, _, step, *_ = measured
+    assert 0.5 < step / drive.hand_fo4_ns() < 0.9
+
+
+def run_decoder(tmp_path, netlist, corner="tt_hot", schedule=AROUND_ROW_4):
+    runner = Runner(folder=tmp_path)
+    sizes = load_decoder_sizes(DESIGN)
+    bench = decoder.bench_for(sizes, schedule)
+    job = decoder.bench_job(bench, netlist, SPEC.corner(corner))
+    result = runner.run_all([job])[0]
+    return decoder.figures_of(result, schedule), result
+
+
+def patched_cells(tmp_path, patch):
+    """cells/make_cells.py of a copy with a planted fault applied."""
+    copy = tmp_path / "copy"
+    (copy / "cells").mkdir(parents=True)
+    shutil.copy(ROOT / "cells" / "make_cells.py", copy / "cells")
+    shutil.copytree(ROOT / "cells" / "templates", copy / "cells" / "templates")
+    subprocess.run(["patch", "-p1", "-i", str(FAULTS / patch)], cwd=copy, check=True, capture_output=True)
+    spec = importlib.util.spec_from_file_location("patched", copy / "cells" / "make_cells.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_planted_row_swap_gives_wrong_lines(tmp_path, make_cells):
+    patched = patched_cells(tmp_path, "decoder_swapped_rows.patch")
+    sizes = load_decoder_sizes(DESIGN)
+    clean, _ = run_decoder(tmp_path / "clean", make_cells.decoder_netlist(sizes, "clean"))
+    swapped, _ = run_decoder(tmp_path / "swapped", patched.decoder_netlist(sizes, "fault"))
+    assert clean.wrong_lines == 0
+    # rows 4 and 5 each miss their own address and rise for the other's, on both lines and enables
+    assert swapped.wrong_lines == 8
+    assert any(text.startswith("WWL4 at") and "address 0100" in text for text in swapped.wrong)
+
+
+def test_planted_read_on_write_enable_is_seen_on_the_same_row(tmp_path):
+    patched = patched_cells(tmp_path, "decoder_read_on_we.patch")
+    netlist = patched.decoder_netlist(load_decoder_sizes(DESIGN), "fault")
+    found, _ = run_decoder(tmp_path / "run", netlist, schedule=wordlines.Schedule((8, 9), (9,)))
+    assert found.wrong_lines == 2
+    low, high = sorted(found.wrong)
+    assert low.startswith("RWL9 at ") and low.endswith(" mV at the end of RE for address 1001")
+    assert high.startswith("RWL9 at ") and high.endswith(" mV while WE pulses for address 1001")
+
+
+def post(folder, vdd="0.8", **extra):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=vdd, **extra)
+    return subprocess.run([sys.executable, str(ROOT / "tests" / "cases" / "decode_post.py")], cwd=ROOT,
+                          env=environment, capture_output=True, text=True)
+
+
+def test_post_step_fails_without_its_raw_file(tmp_path):
+    done = post(tmp_path)
+    assert done.returncode != 0
+    assert "decode.raw" in done.stderr
+
+
+def test_post_step_fails_without_its_folder():
+    environment = {k: v for k, v in os.environ.items() if k != "SIGNOFF_DIR"}
+    done = subprocess.run([sys.executable, str(ROOT / "tests" / "cases" / "decode_post.py")], cwd=ROOT,
+                          env=environment, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "SIGNOFF_DIR" in done.stderr
+
+
+def test_post_step_fails_on_a_run_shorter_than_the_bench(tmp_path, make_cells):
+    _, result = run_decoder(tmp_path / "short", make_cells.decoder_netlist(load_decoder_sizes(DESIGN), "short"))
+    done = post(result.folder)
+    assert done.returncode != 0
+    assert "before the stimulus ends" in done.stderr
+
+
+@pytest.fixture(scope="module")
+def tiny(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("tiny")
+    runner = Runner(folder=folder, keep=False)
+    sizes = load_decoder_sizes(DESIGN)
+    bench = decoder.bench_for(sizes, wordlines.SHORT)
+    settings = decoder.Settings(population=3, generations=1, corners=("ss_cold", "sf_hot"))
+    return decoder.search(SPEC, settings, runner, bench, sizes), settings
+
+
+def test_tiny_search_judges_every_candidate(tiny):
+    outcome, settings = tiny
+    assert len(outcome.candidates) == 3
+    assert outcome.runs == 3 * 2
+    for candidate in outcome.candidates:
+        assert set(candidate.corners) == {"ss_cold", "sf_hot"}
+        assert len(candidate.constraints) == 4
+    # the committed sizes are the first candidate and meet the search's constraints
+    assert outcome.candidates[0].feasible
+    chosen, _ = decoder.pick(outcome.candidates, outcome.target, settings)
+    assert chosen.feasible
+
+
+def test_size_decoder_fails_on_a_missing_cell_design(tmp_path, capsys):
+    status = main(["size-decoder", "--design", str(tmp_path / "absent.toml"), "--sim", str(tmp_path / "sim"),
+                   "--out", str(tmp_path / "dec.toml"), "--report", str(tmp_path / "report.md")])
+    assert status != 0
+    assert "absent.toml" in capsys.readouterr().err
+    assert not (tmp_path / "dec.toml").exists()
+
+
+def test_size_decoder_fails_on_a_nokit_limits_file(tmp_path, capsys):
+    limits = tmp_path / "limits.toml"
+    limits.write_text((ROOT / "signoff" / "sram8t.limits.toml").read_text().replace("ihp-sg13g2", "nokit"))
+    status = main(["size-decoder", "--limits", str(limits), "--sim", str(tmp_path / "sim"),
+                   "--out", str(tmp_path / "dec.toml"), "--report", str(tmp_path / "report.md")])
+    assert status != 0
+    assert "unknown kit 'nokit'" in capsys.readouterr().err

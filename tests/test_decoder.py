@@ -1,0 +1,325 @@
+"""Decoder sizes file, typed schematic, logical-effort arithmetic, the search's picks and the bench decks."""
+
+import importlib.util
+import re
+import subprocess
+
+import pytest
+
+from merbit import decoder, effort, wordlines
+from merbit.design import DesignError, Gate, load_decoder_sizes
+from merbit.spec import load_spec
+
+from conftest import ROOT
+
+DESIGN = ROOT / "design" / "dec4to16.toml"
+CASES = ROOT / "tests" / "cases"
+
+
+def edited(tmp_path, old, new, count=1):
+    text = DESIGN.read_text()
+    assert old in text
+    path = tmp_path / "dec4to16.toml"
+    path.write_text(text.replace(old, new, count))
+    return path
+
+
+# sizes file
+
+def test_committed_sizes_load():
+    sizes = load_decoder_sizes(DESIGN)
+    assert set(sizes.gates) == {"address_msb", "address_lsb", "msb", "row", "select", "write_gate", "read_gate"}
+    assert len(sizes.drivers["write_driver"]) % 2 == 1
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('kit = "ihp-sg13g2"', 'kit = "nokit"', "unknown kit 'nokit'"),
+    ("[row]", "[row\n", "not valid TOML"),
+    ("[row]", "[rows]", "unknown entry rows"),
+    ("fingers_n = 1\n", "fingers_n = 0\n", "is not a finger count"),
+    ("finger_n = 0.615", "finger_n = 0.2", "wider than the 0.2 um that the row pitch holds"),
+    ("n = 0.300", "n = 0.302", "off the 5 nm grid"),
+])
+def test_broken_sizes_fail_with_a_message(tmp_path, old, new, message):
+    with pytest.raises(DesignError, match=re.escape(message)):
+        load_decoder_sizes(edited(tmp_path, old, new))
+
+
+def test_missing_sizes_file_fails(tmp_path):
+    with pytest.raises(DesignError, match="decoder sizes file not found"):
+        load_decoder_sizes(tmp_path / "absent.toml")
+
+
+def test_even_driver_count_is_refused(tmp_path):
+    text = DESIGN.read_text()
+    block = text[text.index("[[write_driver]]"):text.index("\n\n", text.index("[[write_driver]]"))]
+    path = tmp_path / "dec4to16.toml"
+    path.write_text(text.replace(block, block + "\n" + block))
+    with pytest.raises(DesignError, match="odd number of \\[\\[write_driver\\]\\] inverters"):
+        load_decoder_sizes(path)
+
+
+def test_make_cells_fails_on_a_nokit_decoder_file(tmp_path, capsys, make_cells):
+    path = edited(tmp_path, 'kit = "ihp-sg13g2"', 'kit = "nokit"')
+    status = make_cells.main(["--decoder", str(path), "--out", str(tmp_path / "cells")])
+    assert status != 0
+    assert "unknown kit 'nokit'" in capsys.readouterr().err
+
+
+# typed schematic
+
+def devices(text):
+    return [line.split() for line in text.splitlines() if line.startswith("X")]
+
+
+def test_core_has_the_152_devices_of_table_b6(make_cells):
+    sizes = load_decoder_sizes(DESIGN)
+    groups = make_cells.decoder_groups(sizes)
+    core = [d for comment, found in groups if not re.match(r"[WR]WL\d+ = ", comment) for d in found]
+    assert len(core) == 152
+    drivers = len(sizes.drivers["write_driver"]) + len(sizes.drivers["read_driver"])
+    assert sum(len(found) for _, found in groups) == 152 + 16 * (2 * 4 + 2 * drivers)
+
+
+def test_committed_schematic_is_what_the_script_types(make_cells):
+    typed = make_cells.decoder_netlist(load_decoder_sizes(DESIGN), "design/dec4to16.toml")
+    assert typed == (ROOT / "cells" / "sram8t_dec4to16.spice").read_text()
+
+
+def test_each_row_takes_its_own_address(make_cells):
+    groups = dict(make_cells.decoder_groups(load_decoder_sizes(DESIGN)))
+    for row in range(16):
+        inputs = [d[2] for d in groups[f"row {row}"] if d[0].startswith(f"r{row}_n")]
+        msb = f"m{row >> 2}"
+        a1 = "A1" if row & 2 else "a1_b"
+        a0 = "A0" if row & 1 else "a0_b"
+        assert inputs == [msb, a1, a0]
+
+
+def test_read_driver_last_stage_sits_on_vrwl(make_cells):
+    sizes = load_decoder_sizes(DESIGN)
+    text = make_cells.decoder_netlist(sizes, "test")
+    last = len(sizes.drivers["read_driver"]) - 1
+    pmos = [d for d in devices(text) if d[0] == f"Xrwl3_d{last}_p0"]
+    assert pmos and pmos[0][1] == "RWL3" and pmos[0][3] == "VRWL" and pmos[0][4] == "VRWL"
+    write = [d for d in devices(text) if d[0] == f"Xwwl3_d{len(sizes.drivers['write_driver']) - 1}_p0"]
+    assert write[0][3] == "VDD"
+
+
+def test_committed_decks_are_what_the_script_types():
+    spec = importlib.util.spec_from_file_location("make_decode", CASES / "make_decode.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    for load, deck in module.DECKS.items():
+        assert module.text(load) == deck.read_text(), deck.name
+
+
+def test_committed_load_table_is_that_of_the_extracted_16x16():
+    done = subprocess.run(["signoff", "extract", "signoff/sram8t.toml", "sram8t_array_16x16"], cwd=ROOT,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    fresh = decoder.load_text(ROOT / "build" / "extracted" / "sram8t_array_16x16.spice", "this test")
+    committed = decoder.LOAD_FILE.read_text()
+    assert fresh.split("\n", 1)[1] == committed.split("\n", 1)[1]
+
+
+# logical effort arithmetic
+
+def test_fit_recovers_effort_and_parasitic():
+    tau, p_inv = 0.025, 7.9
+    true = {"inv": (1.0, p_inv), "nand2": (1.38, 10.0), "nand3": (1.74, 12.1), "nor2": (1.73, 11.1)}
+    delays = {gate: {h: tau * (g * h + p) for h in effort.FANOUTS} for gate, (g, p) in true.items()}
+    widths = {gate: 3.2 for gate in true}
+    found = effort.parameters_from("ss_cold", 0.8, 1.67, 0.3, 0.5, delays, widths)
+    assert found.tau_ns == pytest.approx(tau)
+    for gate, (g, p) in true.items():
+        assert found.effort[gate] == pytest.approx(g)
+        assert found.parasitic[gate] == pytest.approx(p)
+    assert found.fo4_ns == pytest.approx(tau * (4 + p_inv))
+
+
+def test_fit_takes_a_wider_drawn_input_into_the_effort():
+    delays = {gate: {h: 0.025 * (h + 8) for h in effort.FANOUTS} for gate in effort.GATES}
+    widths = dict.fromkeys(effort.GATES, 3.2)
+    widths["nand2"] = 6.4
+    assert effort.parameters_from("x", 0.8, 1.7, 0.3, 0.5, delays, widths).effort["nand2"] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda d: d.pop("nor2"), "no delays of nor2"),
+    (lambda d: d.__setitem__("inv", {h: 0.3 - 0.01 * h for h in effort.FANOUTS}), "does not rise"),
+    (lambda d: d.__setitem__("nand3", {1: 0.3}), "two points"),
+])
+def test_fit_refuses_missing_or_wrong_delays(damage, message):
+    delays = {gate: {h: 0.025 * (h + 8) for h in effort.FANOUTS} for gate in effort.GATES}
+    damage(delays)
+    with pytest.raises(effort.EffortError, match=message):
+        effort.parameters_from("x", 0.8, 1.7, 0.3, 0.5, delays, dict.fromkeys(effort.GATES, 3.2))
+
+
+def parameters(tau=0.025):
+    return effort.Parameters("ss_cold", 0.8, 1.67, 0.3, 0.5, tau, tau * 12, {"inv": 1.0, "nand2": 1.4, "nand3": 1.75,
+                             "nor2": 1.75}, {"inv": 8.0, "nand2": 10.0, "nand3": 12.0, "nor2": 11.0}, {})
+
+
+LOADS = decoder.Loads(60.0, 42.0, 1.8, 21.0, 9.7)
+
+
+def test_path_by_hand():
+    path = decoder.path_for(parameters(), LOADS, 1)
+    electrical = (60.0 / 1.8) / 0.8
+    branching = 8 * (1 + 42.0 / 60.0)
+    effort_ = 1.75 * 1.75 * 1.4
+    assert path.path_effort == pytest.approx(electrical * branching * effort_)
+    assert path.stage_effort == pytest.approx((electrical * branching * effort_) ** (1 / 6))
+    assert path.parasitic == pytest.approx(8 * 3 + 11 + 12 + 10)
+    assert path.delay_ns == pytest.approx(0.025 * (6 * path.stage_effort + path.parasitic))
+
+
+def test_best_path_takes_the_least_delay():
+    best, paths = decoder.best_path(parameters(), LOADS)
+    assert best.delay_tau == min(path.delay_tau for path in paths)
+    # a large parasitic delay favours few stages
+    assert best.drivers == 1
+
+
+def test_start_sizes_fit_the_row_and_follow_the_load():
+    limits = effort.Limits(0.615, 1.035, 2.48)
+    path = decoder.path_for(parameters(), LOADS, 1)
+    sizes = decoder.start_sizes(parameters(), LOADS, limits, path)
+    for name, gate in sizes.all_gates():
+        assert gate.n / gate.fingers_n <= limits.n + 1e-9, name
+        assert gate.p / gate.fingers_p <= limits.p + 1e-9, name
+    write, read = sizes.drivers["write_driver"][-1], sizes.drivers["read_driver"][-1]
+    assert write.n / read.n == pytest.approx(60.0 / 42.0, rel=0.02)
+    # the last stage drives the line with the stage effort
+    assert (write.n + write.p) * 1.8 * path.stage_effort == pytest.approx(60.0, rel=0.02)
+
+
+def test_skew_widens_the_device_of_the_rising_line():
+    limits = effort.Limits(0.615, 1.035, 2.48)
+    path = decoder.path_for(parameters(), LOADS, 1)
+    plain = decoder.start_sizes(parameters(), LOADS, limits, path)
+    skewed = decoder.start_sizes(parameters(), LOADS, limits, path, skew=decoder.skew_for(1))
+    assert skewed.gates["msb"].p > plain.gates["msb"].p and skewed.gates["msb"].n < plain.gates["msb"].n
+    assert skewed.gates["row"].n > plain.gates["row"].n
+    assert skewed.drivers["write_driver"][0].p > plain.drivers["write_driver"][0].p
+
+
+def test_finger_limits_from_the_array_pitch():
+    limits = effort.Limits.from_pitch(2480, 1650, 1.67)
+    assert limits.n + limits.p == pytest.approx(1.65)
+    assert limits.p / limits.n == pytest.approx(1.67, rel=0.02)
+    assert effort.fingers(1.3, 0.615) == 3
+    with pytest.raises(effort.EffortError):
+        effort.fingers(0.2, 0.05)
+
+
+# the search's target and picks
+
+SPEC = load_spec(ROOT / "signoff" / "sram8t.toml")
+
+
+def test_target_is_read_from_the_specification():
+    target = decoder.target_of(SPEC)
+    assert target.delay_ns == 3.0
+    assert target.stretch_ns == 1.5
+    assert target.wrong_lines == 0
+
+
+def figures(delay, glitch=40.0, low=800.0, wrong=0, energy=80.0):
+    found = wordlines.Figures(delay_ns=delay, function_glitch_mv=glitch, selected_low_mv=low, wrong_lines=wrong)
+    found.energy_fj = {(0, 15): energy}
+    return found
+
+
+def candidate(index, area, corners):
+    return decoder.Candidate(index, (index,), None, area, corners=corners)
+
+
+@pytest.mark.parametrize("delay, met", [(2.999, True), (3.001, False)])
+def test_full_bench_delay_just_either_side_of_the_limit(delay, met):
+    target = decoder.target_of(SPEC)
+    assert decoder.holds({"ss_cold": figures(delay), "tt_hot": figures(1.0)}, target) is met
+
+
+@pytest.mark.parametrize("delay, met", [(3.0 / 1.1 - 1e-4, True), (3.0 / 1.1 + 1e-4, False)])
+def test_search_delay_guard_just_either_side(delay, met):
+    target, settings = decoder.target_of(SPEC), decoder.Settings()
+    found = decoder.judge(candidate(0, 10.0, {"ss_cold": figures(delay)}), target, settings, 0.8)
+    assert found.feasible is met
+
+
+@pytest.mark.parametrize("glitch, met", [(72.7, True), (72.8, False)])
+def test_search_glitch_guard_just_either_side(glitch, met):
+    target, settings = decoder.target_of(SPEC), decoder.Settings()
+    found = decoder.judge(candidate(0, 10.0, {"sf_hot": figures(1.0, glitch=glitch)}), target, settings, 0.8)
+    assert found.feasible is met
+
+
+@pytest.mark.parametrize("order", [("ss_cold", "ff_hot"), ("ff_hot", "ss_cold")])
+def test_worst_corner_in_either_order(order):
+    values = {"ss_cold": figures(2.1, glitch=30.0), "ff_hot": figures(0.7, glitch=70.0)}
+    corners = {name: values[name] for name in order}
+    assert decoder.worst_corner(corners, "delay_ns") == ("ss_cold", 2.1)
+    assert decoder.worst_corner(corners, "function_glitch_mv") == ("ff_hot", 70.0)
+
+
+@pytest.mark.parametrize("first", [0, 1])
+def test_pick_takes_the_least_area_in_either_order(first):
+    target, settings = decoder.target_of(SPEC), decoder.Settings()
+    small = candidate(0, 50.0, {"ss_cold": figures(2.0)})
+    large = candidate(1, 60.0, {"ss_cold": figures(1.8)})
+    pool = [small, large] if first == 0 else [large, small]
+    for c in pool:
+        decoder.judge(c, target, settings, 0.8)
+    assert decoder.pick(pool, target, settings) == (small, "binding")
+
+
+def test_pick_takes_the_stretch_delay_within_the_area_factor():
+    target, settings = decoder.target_of(SPEC), decoder.Settings(stretch_area=1.5)
+    small = candidate(0, 50.0, {"ss_cold": figures(2.0)})
+    fast = candidate(1, 74.0, {"ss_cold": figures(1.3)})
+    costly = candidate(2, 76.0, {"ss_cold": figures(1.2)})
+    for c in (small, fast, costly):
+        decoder.judge(c, target, settings, 0.8)
+    assert decoder.pick([small, costly, fast], target, settings) == (fast, "stretch")
+    assert decoder.pick([small, costly], target, settings) == (small, "binding")
+
+
+def test_pick_refuses_when_nothing_is_feasible():
+    target, settings = decoder.target_of(SPEC), decoder.Settings()
+    c = decoder.judge(candidate(0, 50.0, {"ss_cold": figures(2.0, wrong=1)}), target, settings, 0.8)
+    with pytest.raises(decoder.DecoderError, match="no candidate"):
+        decoder.pick([c], target, settings)
+
+
+def test_variables_cover_the_start_and_give_it_back():
+    sizes = load_decoder_sizes(DESIGN)
+    variables = decoder.variables_for(sizes, 3.0)
+    key = decoder.key_of(sizes, variables, sizes)
+    for variable, steps in zip(variables, key):
+        assert variable.low <= steps <= variable.high
+    again = decoder.sizes_of(sizes, variables, key)
+    for (name, gate), (_, back) in zip(sizes.all_gates(), again.all_gates()):
+        assert (back.n, back.fingers_n) == (gate.n, gate.fingers_n), name
+        assert back.p == pytest.approx(gate.p, abs=0.006), name
+
+
+def test_area_counts_every_device():
+    sizes = load_decoder_sizes(DESIGN)
+    one = decoder.DecoderSizes(0.13, 0.615, 1.035, {k: Gate(g.kind, 0.3, 0.5, 1, 1) for k, g in sizes.gates.items()},
+                               {k: tuple(Gate("inv", 0.3, 0.5, 1, 1) for _ in v) for k, v in sizes.drivers.items()})
+    drivers = len(sizes.drivers["write_driver"]) + len(sizes.drivers["read_driver"])
+    count = 152 + 16 * (8 + 2 * drivers)
+    assert decoder.area_um2(one) == pytest.approx(count / 2 * 0.8 * 0.13)
+
+
+def test_hand_fo4_by_c_dv_over_i():
+    drive = effort.Drive("ss_cold", 0.8, {"n_on": 50e-6, "n_high": 40e-6, "n_low": 1e-8, "p_on": 30e-6,
+                                          "p_high": 24e-6, "p_low": 1e-8}, 0.3, 0.5, 1.5e-15)
+    load = 5 * 1.5e-15
+    fall = load * 0.4 / (45e-6 * 0.3)
+    rise = load * 0.4 / (27e-6 * 0.5)
+    assert drive.hand_fo4_ns() == pytest.approx(0.5 * (fall + rise) * 1e9)
+    assert drive.beta == pytest.approx(50 / 30)

@@ -1,13 +1,15 @@
 # Merbit
 
-Merbit sizes an 8T SRAM bitcell on IHP SG13G2 and proves the chosen sizes on laid-out blocks. The
-sizes live in `design/sram8t.toml`. From that one file we type out the schematics of the cell and
+Merbit sizes an 8T SRAM bitcell and its word-line path on IHP SG13G2 and proves the chosen sizes on
+laid-out blocks. The cell's sizes live in `design/sram8t.toml`, those of the AND 4-to-16 decoder and
+its word-line drivers in `design/dec4to16.toml`. From that one file we type out the schematics of the cell and
 its 8x8 and 16x16 arrays, draw their layouts with our own generators (the arrays placed and routed
 with laygo2), and hand both to `signoff`, which runs the kit's DRC, LVS and the benches at every
 corner of the specification in `signoff/sram8t.limits.toml`. On the extracted 16x16 array the
 benches measure the read delay, the write margin of its corner cells, its hold leakage and a
-32-cycle write-and-read pattern (`doc/arrays.md`). Only the kit's `sg13_lv_nmos` and
-`sg13_lv_pmos` devices are used.
+32-cycle write-and-read pattern (`doc/arrays.md`). The decoder is held on its schematic until its
+layout is drawn, with each word line on a lumped load taken from the extracted 16x16
+(`doc/decoder.md`). Only the kit's `sg13_lv_nmos` and `sg13_lv_pmos` devices are used.
 
 ## Getting started
 
@@ -18,22 +20,27 @@ the pinned `requirements.txt` with `python3` (3.11 or newer; give another with
 kit.
 
 ```
-make size       # Merbit chooses the sizes, then types the schematic and draws the layout
+make size       # Merbit sizes the cell and then the decoder, types the schematics and draws the layouts
 make test       # rebuilds cells and layouts, runs pytest, merbit check, signoff and the crosscheck
 ```
 
 `make size` runs `merbit size --vdd-min 0.8 --mu-sigma 4`. It starts from the ratio equations,
 searches the sizes with pymoo over the ten corners and with mismatch, and writes
 `design/sram8t.toml`, `doc/sizing_report.md` and the front in `doc/sizing_front.png`. It takes
-36 minutes on 8 cores, and an earlier search took 2 hours 17 minutes on 2 (`doc/sizing.md`). `make test` does not run
-the search. It checks the committed sizes, so it can run on its own.
+36 minutes on 8 cores, and an earlier search took 2 hours 17 minutes on 2 (`doc/sizing.md`). It
+then runs `merbit size-decoder`, which measures the gates' logical effort on the kit at ss_cold,
+sizes the decoder and drivers by logical effort for the new cell's word-line loads, refines them
+with pymoo over the ten corners and writes `design/dec4to16.toml` and `doc/decoder_report.md`.
+`make test` does not run the searches. It checks the committed sizes, so it can run on its own.
 
 Other targets:
 
 | Target | What it does |
 | --- | --- |
 | `make check` | Merbit simulates the committed sizes at every corner and with mismatch, figures in `build/merbit/check.json` |
-| `make cells layouts` | types the schematics and draws the layouts from `design/sram8t.toml` |
+| `make cells layouts` | types the schematics and the decode decks, and draws the layouts, from `design/` |
+| `make size-decoder` | the decoder's sizing alone, on the committed cell |
+| `make decode-load` | takes the decode bench's word-line loads again from a fresh extraction of the 16x16 |
 | `make straps` | the strap-row check on both arrays (`layout/checks/straps.py`), part of `make test` |
 | `make signoff` | runs `signoff run signoff/sram8t.toml`, output in `build/signoff.out` |
 | `make crosscheck` | compares Merbit's sigma/mean, and its read delay at ss_cold, with signoff's, after both have run |
@@ -41,7 +48,7 @@ Other targets:
 | `make size-0v65` | the search with its mismatch stage at 0.65 V, report in `doc/sizing_report_0v65.md` |
 | `make mc1000` | 1000 mismatch samples at ss_cold and ss_hot, report in `doc/mc1000.md` |
 | `make perf` | time per sample through `merbit.run` against bare `ngspice -b` |
-| `make crossings` | outside CI: every bench at 1.2 V, the mismatch rows at 1.2 V, the array benches on wiring capacitance raised and lowered, and the read extracted with wire resistance, page in `doc/crossings.md` |
+| `make crossings` | outside CI: every bench at 1.2 V, the mismatch rows at 1.2 V, the array benches and the decode bench on wiring capacitance raised and lowered, and the read extracted with wire resistance, page in `doc/crossings.md` |
 
 `doc/check.md` explains how Merbit gets its figures and how far they agree with `signoff`.
 
@@ -73,8 +80,8 @@ installation, which needs `g++`.
 
 | Folder | Contents |
 | --- | --- |
-| `merbit/` | the sizing tool: limits reader, ngspice decks and batch runner, margins, estimator, ratio equations, search, `merbit check` and `merbit size` |
-| `design/` | chosen sizes, `sram8t.toml`, written by `merbit size` |
+| `merbit/` | the sizing tool: limits reader, ngspice decks and batch runner, margins, estimator, ratio equations, search, `merbit check` and `merbit size`, and for the decoder logical effort (`effort.py`), the decode figures (`wordlines.py`) and its sizing (`decoder.py`) |
+| `design/` | chosen sizes, `sram8t.toml` written by `merbit size` and `dec4to16.toml` written by `merbit size-decoder` |
 | `cells/` | schematics typed out from `design/`, with the script and template that type them |
 | `layout/` | layout generators: `bitcell.py` for the cell, its dummy and strap cells and the 2x2 tile, `array.py` for the 8x8 and 16x16 arrays, `sg13g2/` the laygo2 technology, `checks/straps.py` the strap-row check |
 | `tests/` | pytest unit tests, `cases/` with the hand-written benches that `signoff` runs, `faults/` with planted faults |
