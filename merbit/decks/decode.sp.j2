@@ -5,6 +5,9 @@
 .include sram8t_dec4to16.spice
 {%- endif %}
 .param vdd={{ vdd }}
+{%- if load == "array" %}
+.option klu
+{%- endif %}
 
 * decoder and read-line supplies apart, so that the energy is the decoder's alone
 vdd vdd 0 {vdd}
@@ -46,6 +49,7 @@ xg_{{ line }}_{{ name }} bit {{ line }} {{ source }} 0 sg13_lv_nmos w={{ w }}u l
 
 .control
 set num_threads=1
+save v(a0) v(a1) v(a2) v(a3) v(we) v(re){% for line in lines %} v({{ line }}){% endfor %} i(vdd) i(vrwl)
 tran {{ step }}n {{ stop }}n 0 {{ max_step }}n
 write decode.raw v(a0) v(a1) v(a2) v(a3) v(we) v(re){% for line in lines %} v({{ line }}){% endfor %} i(vdd) i(vrwl)
 {%- if models %}
