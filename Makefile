@@ -71,9 +71,11 @@ straps: venv
 pytest: venv
 	$(PYTHON) -m pytest -q -n $(CORES) --dist loadscope --durations=10 tests
 
-# Merbit's corners and 40 mismatch samples at each ss corner, on the schematic
+# Merbit's corners and 40 mismatch samples at each ss corner, on the schematic; then the decode bench
+# on the decoder's schematic at every corner, which signoff holds open until the decoder is laid out
 check: venv
 	$(PYTHON) -m merbit check design/sram8t.toml --json build/merbit/check.json
+	$(PYTHON) -m merbit check-decoder design/dec4to16.toml --json build/merbit/decoder_check.json
 
 signoff:
 	@command -v $(SIGNOFF) >/dev/null || { echo "signoff: command not found on PATH" >&2; exit 127; }

@@ -1,6 +1,7 @@
 """Command line of Merbit."""
 
 import argparse
+import dataclasses
 import json
 import os
 import sys
@@ -9,7 +10,7 @@ from pathlib import Path
 
 from merbit import (check, crosscheck, crossings, decks, decoder, decoder_sizing, montecarlo, perf, ratios, search,
                     sizing, wordlines)
-from merbit.design import DesignError, load_sizes
+from merbit.design import DesignError, load_decoder_sizes, load_sizes
 from merbit.estimate import EstimateError
 from merbit.run import Runner, RunError
 from merbit.spec import SpecError, load_spec
@@ -265,6 +266,25 @@ def command_size_decoder(args):
     return 0
 
 
+def command_check_decoder(args):
+    spec = load_spec(args.limits)
+    target = decoder.target_of(spec)
+    sizes = load_decoder_sizes(args.design)
+    runner = Runner(folder=args.sim, jobs=args.jobs)
+    bench = decoder.bench_for(sizes, wordlines.FULL, args.cell)
+    corners = decoder.check_pick(spec, runner, bench, sizes, group="check")
+    print(decoder.check_table(corners, target))
+    if args.json:
+        Path(args.json).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.json).write_text(json.dumps({name: dataclasses.asdict(found) | {"delays": None, "energy_fj": {
+            f"{a:04b}_{b:04b}": value for (a, b), value in found.energy_fj.items()}}
+            for name, found in corners.items()}, indent=1) + "\n")
+    if not decoder.holds(corners, target):
+        print(f"merbit check-decoder: {args.design} misses a decoder row on the schematic", file=sys.stderr)
+        return 1
+    return 0
+
+
 def command_decode_load(args):
     text = decoder.load_text(args.extracted, args.source or args.extracted)
     Path(args.out).write_text(text)
@@ -361,6 +381,15 @@ def main(argv=None):
     sub.add_argument("--out", default="design/dec4to16.toml")
     sub.add_argument("--report", default="doc/decoder_report.md")
     sub.set_defaults(run=command_size_decoder)
+
+    sub = commands.add_parser("check-decoder", help="the full decode bench at every corner on a decoder's sizes")
+    sub.add_argument("design", nargs="?", default="design/dec4to16.toml")
+    sub.add_argument("--cell", default="design/sram8t.toml", help="the cell, whose gates load the word lines")
+    sub.add_argument("--limits", default=LIMITS)
+    sub.add_argument("--jobs", type=int)
+    sub.add_argument("--sim", default="build/sim/check_decoder")
+    sub.add_argument("--json", help="write every corner's figures to this file")
+    sub.set_defaults(run=command_check_decoder)
 
     sub = commands.add_parser("decode-load", help="word-line wiring of an extracted 16x16 for the decode bench")
     sub.add_argument("extracted", nargs="?", default="build/extracted/sram8t_array_16x16.spice")

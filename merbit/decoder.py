@@ -674,6 +674,21 @@ def check_pick(spec, runner, bench, sizes, corners=None, group="pick"):
     return {job.where: figures_of(result, bench.schedule) for job, result in zip(jobs, runner.run_all(jobs))}
 
 
+def check_table(figures, target):
+    """Each corner's figures and the verdict of the two binding rows."""
+    lines = [f"{'corner':10s} {'delay ns':>9s} {'enable ns':>10s} {'glitch mV':>10s} {'wrong':>6s}  worst transition"]
+    for name, found in figures.items():
+        lines.append(f"{name:10s} {found.delay_ns:9.4f} {found.enable_ns:10.4f} {found.function_glitch_mv:10.2f} "
+                     f"{found.wrong_lines:6d}  {found.delay_at}")
+    delay_where, delay = worst_corner(figures, "delay_ns")
+    wrong_where, wrong = worst_corner(figures, "wrong_lines")
+    lines.append(f"decoder_delay: {delay:.4f} ns at {delay_where}, at most {target.delay_ns:g}: "
+                 + ("met" if delay <= target.delay_ns else "MISSED"))
+    lines.append(f"decoder_wrong_lines: {wrong} at {wrong_where}, at most {target.wrong_lines:g}: "
+                 + ("met" if wrong <= target.wrong_lines else "MISSED"))
+    return "\n".join(lines)
+
+
 def holds(figures, target):
     return all(f.delay_ns <= target.delay_ns and f.wrong_lines <= target.wrong_lines for f in figures.values())
 

@@ -323,3 +323,10 @@ def test_hand_fo4_by_c_dv_over_i():
     rise = load * 0.4 / (27e-6 * 0.5)
     assert drive.hand_fo4_ns() == pytest.approx(0.5 * (fall + rise) * 1e9)
     assert drive.beta == pytest.approx(50 / 30)
+
+
+@pytest.mark.parametrize("delay, word", [(2.999, "met"), (3.001, "MISSED")])
+def test_check_table_gives_the_verdict_either_side_of_the_limit(delay, word):
+    text = decoder.check_table({"tt_hot": figures(1.0), "ss_cold": figures(delay)}, decoder.target_of(SPEC))
+    assert f"decoder_delay: {delay:.4f} ns at ss_cold, at most 3: {word}" in text
+    assert "decoder_wrong_lines: 0 at tt_hot, at most 0: met" in text
