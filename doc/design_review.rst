@@ -3,8 +3,9 @@ Design review
 
 The table keeps every failing case found in the reviews of the plan, with what was done about it
 and the test or run that covers it. "This block" means the bitcell, its 2x2 tile and the 8x8 and
-16x16 arrays, which are built and signed off in CI. A case whose part is not built yet names the block that will cover it
-and stands in ``signoff/pending`` until then.
+16x16 arrays, which are built and signed off in CI. The decoder is built and held on its schematic
+until it is laid out. A case whose part is not built yet names the block that will cover it and
+stands in ``signoff/pending`` until then.
 
 Review of the plan
 ------------------
@@ -123,7 +124,8 @@ bitcell, so each rule is written into the block's description and the case is pe
      - A is stable from a decode time before WE or RE rises until the word lines are low, and
        every read needs its own precharge. The Verilog model flags a violation
        (``doc/macro.md``).
-     - Later block: the decode and cosim benches and the Verilog model.
+     - The decode bench prints the peak of a multi-bit change with both enables high as
+       ``decode.glitch_mv`` (case 80). Later block: the cosim bench and the Verilog model.
    * - 12
      - At the end of a write the bit lines return high while WWL is still high, and a cell with
        strong T1/T2 and weak T4/T6 can flip back.
@@ -759,3 +761,149 @@ extracted with R and C. Every row held at 1.2 V and on the scaled wiring.
      - None. The array's capacitance matters to writes in the pattern bench, which runs on every
        factor with no error.
      - ``make crossings``, runs ``wiring_high``, ``wiring_low`` and ``wiring_kpex``.
+
+Cases found while building the decoder
+--------------------------------------
+
+``sram8t_dec4to16`` and its drivers on the schematic, the decode bench on the lumped load of the
+extracted 16x16, and ``merbit size-decoder`` (``doc/decoder.md``, ``doc/decoder_report.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 77
+     - Case 12 of the shared review: a WE pulse on row n couples through the 18.23 fF between
+       WWL n and RWL n and lifts RWL n, which the specification counts as a wrong line above
+       80 mV. The logical-effort start reached 76.5 mV at sf_hot.
+     - high
+     - The bench keeps every coupling of Magic's netlist on the lumped load, and the search holds
+       the function glitch under 10 % of VDD with a 10 % guard (72.7 mV). The pick holds RWL with
+       a wider read-driver NMOS, worst 62.6 mV at sf_cold. The count is the specification's.
+     - ``signoff run`` item ``decoder_wrong_lines`` on the schematic at all ten corners;
+       ``merbit check-decoder`` in ``make check``; ``make crossings`` runs ``decode_glitch`` with
+       the wiring raised 15 % at ff_hot and sf_hot.
+   * - 78
+     - Case 10 of the shared review: the decode time sets the macro's cycle, and the array
+       pattern's 5 ns does not carry over.
+     - high
+     - ``decode.delay_ns``, ``decode.release_ns`` and ``decode.enable_ns`` are printed at every
+       corner and tabled in ``doc/decoder.md`` as the inputs of the macro's timing budget (1.950,
+       1.823 and 0.697 ns at ss_cold).
+     - The decode bench; the budget itself is the macro's (pending ``merbit:macro:*``).
+   * - 79
+     - Each enable pin carries 16 NAND2 inputs (55.6 to 98.8 fF). Driven by a 1.2/2.0 um inverter,
+       WE fell so slowly at ss_cold that WWL's tail reached into the following RE pulse at 342 mV,
+       three wrong lines.
+     - medium
+     - The bench drives the enables with 4.8/8.0 um inverters and the address pins with
+       1.2/2.0 um, fixed in um whatever the decoder's sizes. The macro must drive WE and RE at
+       least as hard, which its timing budget will state.
+     - The decode bench's function phase; ``doc/decoder.md`` (Decode bench).
+   * - 80
+     - A multi-bit address change passes through other addresses for a moment. With both enables
+       high a candidate of the trial search lifted RWL2 to 837 mV in 0000 to 0011 at sf_hot.
+     - medium
+     - This is why the port rule keeps A stable while an enable is high (case 11). The decode
+       phase prints the peak as ``decode.glitch_mv`` and counts nothing, since the specification's
+       count is taken with one enable pulsing after the address settles. The pick's peak is
+       25.2 mV (sf_hot).
+     - The decode bench's decode phase; the Verilog model later (pending ``merbit:view:verilog``).
+   * - 81
+     - At ss_cold 0.8 V the inverter's parasitic delay is 7.9 tau, so the six stages' parasitic
+       delay alone is 1.426 ns, and logical effort puts the path's minimum at 1.975 ns for a
+       unit-inverter input, over the 1.5 ns of the stretch row.
+     - low
+     - Four tries are reported. An input stage of four unit inverters with skewed gates gives
+       1.395 ns at ss_cold with 1.84 times the pick's area, past the sizer's stated factor of
+       1.5, and the pick stays at 60.5 um2.
+     - ``signoff/pending`` (``merbit:stretch:decoder_delay_fast``); ``doc/decoder_report.md``.
+   * - 82
+     - The decode deck with the extracted 16x16 as load had not finished after 30 minutes at
+       ss_cold.
+     - low
+     - The array variant runs with KLU and both decks save only the vectors the figures need. It
+       took about 4 minutes, and the lumped load came within 2 % of it in delay and glitch at
+       ss_cold and sf_cold.
+     - ``signoff sim signoff/decode_array.toml decode_array``, runs in ``doc/decoder.md``.
+   * - 83
+     - The hand FO4 from C dV / I (0.194 ns) lies 55 % above the simulated FO4 after an input
+       step (0.125 ns), because it counts the drains as much again as the inputs.
+     - low
+     - None. The test band, simulated over hand between 0.5 and 0.9, still fails on a factor of
+       2 either way. The logical-effort prediction of the whole path is 1.975 ns against 1.913 ns
+       simulated for the start.
+     - ``tests/test_decode_bench.py``.
+
+Review of the decoder
+---------------------
+
+One reviewer who had no part in the change read the uncommitted decoder work in full (the new
+modules, decks, scripts, configurations, the fault and the diffs of the changed files), ran the
+fast tests, and ran two short decode stimuli of its own at ss_cold and at ff_hot with the wiring
+raised 15 %. The reviewer did not run the full bench, signoff or the array variant.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 84
+     - ``signoff/pending`` kept the decoder rows with the words "not built yet". Since a failing
+       item under a pending row is open rather than failed, a decoder that missed a row on the
+       schematic would not fail CI.
+     - high
+     - signoff holds a row met on the schematic open until the layout exists, so the rows stay
+       listed with the schematic's figures. ``merbit check-decoder`` runs the full bench at every
+       corner in ``make check`` and fails CI on a missed row. The R and C crossing row was added.
+     - ``make check``; ``tests/test_decoder.py`` (the verdict just either side of 3 ns).
+   * - 85
+     - The crossings raised the wiring only at the slow corners, but the coupled glitch is largest
+       at the fast ones: RWL15 reached 73 mV at ff_hot with the wiring raised 15 %.
+     - medium
+     - ``make crossings`` gains ``decode_glitch``, the wiring raised 15 % at ff_hot and sf_hot.
+     - ``make crossings`` (``doc/crossings.md``).
+   * - 86
+     - The bench's pin drivers were sized from the decoder's own input stage, so a larger input
+       stage brought a stronger bench driver, and nothing charges the search for the load on the
+       address pins (A0 carries eight NAND3 inputs directly).
+     - medium
+     - The drivers are fixed in um. The report prints each pin's gate capacitance. The search still
+       has no bound on the pins' load; the macro's address drivers will be sized for it.
+     - ``doc/decoder_report.md``; the listed weakness stands for the macro's periphery.
+   * - 87
+     - Only a device's total width was held to the 5 nm grid, so fingers such as 1.865 um in four
+       could not be drawn equal.
+     - low
+     - Every finger lies on the grid: the sizer rounds each width to a multiple of its finger
+       count, and the sizes file refuses a finger off the grid.
+     - ``tests/test_decoder.py`` (sizes file, start sizes).
+   * - 88
+     - A candidate was called a stretch pick from the short stimulus alone.
+     - low
+     - The full bench checks the pick's delay against the stretch limit, and the report says when
+       only the short stimulus met it.
+     - ``merbit/decoder_sizing.py``; the committed run reached the binding limit only.
+   * - 89
+     - The planted row swap trips three clauses at once, and no planted case needs the same-row
+       clause alone.
+     - low
+     - A second planted case feeds row 9's read NAND2 from WE. Only the same-row clause and the
+       selected line's level see it, and it gives two wrong lines at tt_hot.
+     - ``tests/test_decode_bench.py`` with ``tests/faults/decoder_read_on_we.patch``.
+   * - 90
+     - Logical effort is measured on the input next to the output, the fastest one, so the start
+       is optimistic for the A1 and A0 inputs lower in the NAND3 stack.
+     - low
+     - None. The search and the full bench measure every transition, and the worst one is the MSB
+       path that the prediction follows (1.975 ns predicted, 1.913 ns simulated for the start).
+     - The decode bench's 27 decode steps.

@@ -1,18 +1,15 @@
 """Sizing of sram8t_dec4to16 and its word-line drivers: a logical-effort start from gate parameters
 measured on the kit at ss_cold, then a pymoo search over the ten corners on the decode bench."""
 
-import dataclasses
 import math
 import subprocess
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 from merbit import decks, effort, wordlines
-from merbit.design import (DECODER_GATES, DRIVERS, GRID, MAX_FINGERS, MIN_WIDTH, DecoderSizes, DesignError, Gate,
-                           load_sizes, read_toml)
+from merbit.design import DECODER_GATES, DRIVERS, GRID, MAX_FINGERS, MIN_WIDTH, DecoderSizes, load_sizes, read_toml
 from merbit.run import RunError
 
 CORNER = "ss_cold"
@@ -412,7 +409,7 @@ def sizes_of(start, variables, x):
     return DecoderSizes(start.length, start.finger_n, start.finger_p, gates, drivers)
 
 
-def key_of(start, variables, sizes):
+def key_of(variables, sizes):
     x = []
     for variable in variables:
         x.append(int(round(getattr(_gate_of(sizes, variable.name), variable.part) / GRID)))
@@ -613,7 +610,7 @@ def search(spec, settings, runner, bench, start, progress=None):
                      f"{len(feasible)} feasible, least feasible area "
                      + (f"{best:.3f} um2" if best is not None else "none yet"))
 
-    start_key = key_of(start, variables, start)
+    start_key = key_of(variables, start)
     algorithm = NSGA2(pop_size=settings.population, sampling=first_population(start_key, variables, settings),
                       crossover=SBX(prob=0.9, eta=15, vtype=float, repair=RoundingRepair()),
                       mutation=PM(eta=20, vtype=float, repair=RoundingRepair()), eliminate_duplicates=True)

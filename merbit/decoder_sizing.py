@@ -4,7 +4,7 @@ import time
 from dataclasses import dataclass, field
 
 from merbit import decoder, effort, wordlines
-from merbit.design import DECODER_GATES, DRIVERS, load_sizes
+from merbit.design import load_sizes
 
 # a pick that fails the full bench gives way to the next, at most this many times
 PICK_TRIES = 4

@@ -9,7 +9,7 @@ import sys
 
 import pytest
 
-from merbit import decks, decoder, effort, wordlines
+from merbit import decoder, effort, wordlines
 from merbit.cli import main
 from merbit.design import load_decoder_sizes, load_sizes
 from merbit.run import Runner

@@ -297,7 +297,7 @@ def test_pick_refuses_when_nothing_is_feasible():
 def test_variables_cover_the_start_and_give_it_back():
     sizes = load_decoder_sizes(DESIGN)
     variables = decoder.variables_for(sizes, 3.0)
-    key = decoder.key_of(sizes, variables, sizes)
+    key = decoder.key_of(variables, sizes)
     for variable, steps in zip(variables, key):
         assert variable.low <= steps <= variable.high
     again = decoder.sizes_of(sizes, variables, key)

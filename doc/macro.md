@@ -20,8 +20,11 @@ A change of A while WE is high can select another row for a moment (A0 falling b
 passes through row 0000), and that row is then written with D. A change of A while RE is high moves
 the read to a row whose RBL has already been discharged, and since PRE_N must stay high the new row
 can never pull RBL back. The behavioural model in `views/sram8t_macro_16x16.v` will report both as
-violations. The decode bench will count a word-line pulse of another row during an enable as a
-wrong line, not only report its peak.
+violations. The decode bench counts a word-line pulse of another row during an enable as a
+wrong line, not only its peak, and prints the peak of a multi-bit address change with both enables
+high as `decode.glitch_mv` (`doc/decoder.md`). Its per-corner decode and enable times are the
+address setup and the enable-to-line entries of the timing budget, and it drives WE and RE with
+4.8/8.0 um inverters, which the macro's enable drivers must match or exceed.
 
 ## RBL keeper
 
