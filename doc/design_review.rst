@@ -839,14 +839,24 @@ extracted 16x16, and ``merbit size-decoder`` (``doc/decoder.md``, ``doc/decoder_
        2 either way. The logical-effort prediction of the whole path is 1.975 ns against 1.913 ns
        simulated for the start.
      - ``tests/test_decode_bench.py``.
+   * - 84
+     - The decoder adds 606 s to ``.ci/run`` on two cores (2211 s at 99b9b7e). Its planted fault
+       reruns the decode bench at all ten corners, about 4.5 minutes where the budget had taken
+       one, so the macro's benches would bring the two-core run to about 60 of the 60 minutes.
+     - medium
+     - Not mended yet. The levers are a longer maximum step in the quiet phases of the decode,
+       cosim and long-read benches and the write_array bench's sweep step (``doc/run_report.md``);
+       no corner is dropped and no fault is taken out.
+     - ``doc/run_report.md``, the two runs at 99b9b7e.
 
 Review of the decoder
 ---------------------
 
-One reviewer who had no part in the change read the uncommitted decoder work in full (the new
-modules, decks, scripts, configurations, the fault and the diffs of the changed files), ran the
-fast tests, and ran two short decode stimuli of its own at ss_cold and at ff_hot with the wiring
-raised 15 %. The reviewer did not run the full bench, signoff or the array variant.
+One reviewer who had no part in the change read the uncommitted decoder work: the new modules,
+decks, scripts, configurations and the fault in full, the diffs of the changed files, and the
+typed schematic, the decode deck and the new tests in part. It ran the fast tests and two short
+decode stimuli of its own, at ss_cold and at ff_hot with the wiring raised 15 %. It did not run the
+full bench, signoff or the array variant.
 
 .. list-table::
    :header-rows: 1
@@ -857,7 +867,7 @@ raised 15 %. The reviewer did not run the full bench, signoff or the array varia
      - Severity
      - Fix or reason for none
      - Covered by
-   * - 84
+   * - 85
      - ``signoff/pending`` kept the decoder rows with the words "not built yet". Since a failing
        item under a pending row is open rather than failed, a decoder that missed a row on the
        schematic would not fail CI.
@@ -866,13 +876,13 @@ raised 15 %. The reviewer did not run the full bench, signoff or the array varia
        listed with the schematic's figures. ``merbit check-decoder`` runs the full bench at every
        corner in ``make check`` and fails CI on a missed row. The R and C crossing row was added.
      - ``make check``; ``tests/test_decoder.py`` (the verdict just either side of 3 ns).
-   * - 85
+   * - 86
      - The crossings raised the wiring only at the slow corners, but the coupled glitch is largest
        at the fast ones: RWL15 reached 73 mV at ff_hot with the wiring raised 15 %.
      - medium
      - ``make crossings`` gains ``decode_glitch``, the wiring raised 15 % at ff_hot and sf_hot.
      - ``make crossings`` (``doc/crossings.md``).
-   * - 86
+   * - 87
      - The bench's pin drivers were sized from the decoder's own input stage, so a larger input
        stage brought a stronger bench driver, and nothing charges the search for the load on the
        address pins (A0 carries eight NAND3 inputs directly).
@@ -880,27 +890,27 @@ raised 15 %. The reviewer did not run the full bench, signoff or the array varia
      - The drivers are fixed in um. The report prints each pin's gate capacitance. The search still
        has no bound on the pins' load; the macro's address drivers will be sized for it.
      - ``doc/decoder_report.md``; the listed weakness stands for the macro's periphery.
-   * - 87
+   * - 88
      - Only a device's total width was held to the 5 nm grid, so fingers such as 1.865 um in four
        could not be drawn equal.
      - low
      - Every finger lies on the grid: the sizer rounds each width to a multiple of its finger
        count, and the sizes file refuses a finger off the grid.
      - ``tests/test_decoder.py`` (sizes file, start sizes).
-   * - 88
+   * - 89
      - A candidate was called a stretch pick from the short stimulus alone.
      - low
      - The full bench checks the pick's delay against the stretch limit, and the report says when
        only the short stimulus met it.
      - ``merbit/decoder_sizing.py``; the committed run reached the binding limit only.
-   * - 89
+   * - 90
      - The planted row swap trips three clauses at once, and no planted case needs the same-row
        clause alone.
      - low
      - A second planted case feeds row 9's read NAND2 from WE. Only the same-row clause and the
        selected line's level see it, and it gives two wrong lines at tt_hot.
      - ``tests/test_decode_bench.py`` with ``tests/faults/decoder_read_on_we.patch``.
-   * - 90
+   * - 91
      - Logical effort is measured on the input next to the output, the fastest one, so the start
        is optimistic for the A1 and A0 inputs lower in the NAND3 stack.
      - low

@@ -37,7 +37,7 @@ Other targets:
 
 | Target | What it does |
 | --- | --- |
-| `make check` | Merbit simulates the committed sizes at every corner and with mismatch, figures in `build/merbit/check.json` |
+| `make check` | Merbit simulates the committed cell at every corner and with mismatch (`build/merbit/check.json`), then the decoder's decode bench at every corner (`merbit check-decoder`, `build/merbit/decoder_check.json`) |
 | `make cells layouts` | types the schematics and the decode decks, and draws the layouts, from `design/` |
 | `make size-decoder` | the decoder's sizing alone, on the committed cell |
 | `make decode-load` | takes the decode bench's word-line loads again from a fresh extraction of the 16x16 |
@@ -54,7 +54,7 @@ Other targets:
 
 `bash .ci/run` does what CI does. It installs the Debian packages it needs, builds `.venv` through
 `make venv`, runs `make test`, and prints `signoff/pending` and the time of each phase. pytest runs
-one worker a core (pytest-xdist). The whole run took 11 minutes on 8 cores and 27 minutes on 2
+one worker a core (pytest-xdist). The whole run took 15 minutes on 8 cores and 37 minutes on 2
 (`doc/run_report.md`).
 
 ## Sign-off

@@ -38,9 +38,9 @@ Each row then has two drivers. WWL n is `sel n` AND WE, a NAND2 and an inverter,
 included, so the read-path study can raise RWL above VDD (the layout will need a separate NWell
 for these PMOS devices). With one inverter in each driver the decoder has 344 devices.
 
-The stage count comes from logical effort (below). The bench measures at ss_cold 0.8 V an inverter
-with a parasitic delay of about 8 tau, because the devices barely conduct until the input is well
-past half the supply. With parasitics this large the best stage effort is about 3.6 rather than 4,
+The stage count comes from logical effort (below). Measured at ss_cold 0.8 V, an inverter has a
+parasitic delay of about 8 tau, because the devices barely conduct until the input is well past
+half the supply. With parasitics this large the best stage effort is about 3.6 rather than 4,
 and the path from A3 to WWL, which already has five fixed stages (inverter, NOR2, NAND3, inverter,
 NAND2), wants one more and not three. Logical effort predicts 1.975 ns with one driver inverter,
 2.352 ns with three and 2.763 ns with five (`doc/decoder_report.md`).
@@ -69,7 +69,7 @@ NAND2), wants one more and not three. Logical effort predicts 1.975 ns with one 
 4. It runs the full bench on the pick at every corner, and then four tries toward the stretch row.
 
 Widths are folded into fingers no wider than what a logic row of the array's pitch holds. The pitch
-(2.48 um) comes from the array generator (`layout/sg13g2/row_pitch`), and the row keeps half the
+(2.48 um) comes from the array generator (`row_pitch()` in `layout/sg13g2`), and the row keeps half the
 Activ spacing at each edge and the two NWell clearances between NMOS and PMOS, which leaves
 1.65 um for one NMOS and one PMOS finger, shared as the unit inverter shares its width
 (0.615 um and 1.035 um). Every finger lies on the 5 nm grid and no device has more than 16
@@ -109,7 +109,7 @@ decoder's supplies VDD and VRWL have their own sources, and the energy is what t
 The address pins are driven by inverters of 1.2/2.0 um and the enables by inverters of 4.8/8.0 um,
 from sources with 50 ps edges. These sizes are fixed whatever the decoder's own sizes, so a larger
 input stage costs the bench's driver a slower edge. The enables get the larger driver because each
-carries 16 NAND2 inputs (about 70 to 100 fF). With a 1.2/2.0 um driver on WE a first run at ss_cold
+carries 16 NAND2 inputs (88 fF on WE and 56 fF on RE for the committed sizes). With a 1.2/2.0 um driver on WE a first run at ss_cold
 left WWL's falling tail inside the following RE pulse, at 342 mV.
 
 Each word line carries the wiring and coupling of the extracted 16x16 as lumped capacitors: its
@@ -131,7 +131,8 @@ The bench has two phases.
 - Function: for each of the 16 addresses the address changes with both enables low, WE pulses for
   2.5 ns 3.5 ns later, and RE pulses 1.5 ns after WE has fallen. `decode.wrong_lines` counts a
   selected line below 90 % of VDD at the end of its pulse, and any other line, the same row's other
-  line included, above 10 % of VDD at any time from the address change to the next pulse.
+  line included, above 10 % of VDD at any time in its enable's part of the slot (from the address
+  change to the start of the RE pulse for WE, from there to the next address change for RE).
   `decode.function_glitch_mv` is the highest such peak and `decode.selected_low_mv` the lowest
   selected line. `decode.enable_ns` is the enable at 50 % to the selected line at 50 %, on both
   edges, worst case.
@@ -158,8 +159,7 @@ load at 0.8 V. `signoff run` simulates the same deck and prints the same figures
 | fs_cold | 1.230 | 1.228 | 0.468 | 40.4 | 0 | 72.1 |
 | fs_hot | 0.935 | 0.896 | 0.361 | 48.1 | 0 | 73.8 |
 
-The worst delay is the 0000 to 1111 transition at every corner, on RWL15 (WWL15 is within a few
-picoseconds), because A3 and A2 both change and the new MSB product must rise through the NOR2's
+The worst delay is the 0000 to 1111 transition on RWL15 at every corner, because A3 and A2 both change and the new MSB product must rise through the NOR2's
 series PMOS. `decoder_delay` holds with 1.54 times margin. The worst function glitch is the RWL of
 the row whose WWL is pulsing (RWL7 for address 0111, RWL0 for 0000), through the 18.23 fF between
 the two lines. No line is wrong at any corner, and every selected line reaches VDD.
@@ -173,7 +173,8 @@ release time after the address changes.
 
 `tests/cases/decode_array.sp`, typed from the same template, loads the decoder with the extracted
 16x16 itself (its bit lines held at VDD), and `signoff/decode_array.toml` runs it through
-`signoff sim` outside CI. Runs on the sizes committed in df06a77, ss_cold at that commit and sf_cold at 99b9b7e, which changes no deck:
+`signoff sim` outside CI. Both runs are on the sizes committed in df06a77, ss_cold at that commit
+and sf_cold at 99b9b7e, which changes no deck.
 
 | Figure | ss_cold, lumped | ss_cold, array | sf_cold, lumped | sf_cold, array |
 | --- | --- | --- | --- | --- |
@@ -208,14 +209,13 @@ four-times-minimum inverter on each line, no wires). This is a comparison, not a
 
 At 1.2 V (`make crossings`, run `supply`) the same transitions take 0.16 to 3.1 fJ without a change
 and 166 to 229 fJ with one at tt_cold and tt_hot (1111 to 0000: 220.6 and 228.6 fJ), about 2.3 times
-the 0.8 V figures, close to the square of the supply ratio (2.25). Every row holds there as well:
+the 0.8 V figures, close to the square of the supply ratio (2.25). Both decoder rows hold there as well:
 no wrong line at any corner (the 10 % count scales with the supply), and the delay is 0.441 ns at
 worst (ss_hot), so `decoder_delay_fast` is met at 1.2 V.
 
 Our figures are five to eight times the document's because each transition charges a WWL and an
 RWL of the array (about 59 and 42 fF, C V squared about 65 fJ at 0.8 V) where the document's lines
-carry one small inverter. The order is the same as the document's: no change costs almost nothing,
-and the transitions that let a line go through the NAND3's pull-ups (1111 to 0000, 0011 to 1100)
+carry one small inverter. In both, no change costs almost nothing and 1111 to 0000 and 0011 to 1100
 cost the most.
 
 Table B.7 gives the AND decoder's delay 28 % slower at its slow corner and 22 % faster at its fast
@@ -242,8 +242,8 @@ The last one meets 1.5 ns at ss_cold, with 1.84 times the pick's gate area and f
 address pins' input stage, and its other corners and its function phase were not run. The sizer
 takes the stretch delay only where it costs at most 1.5 times the least feasible area, so the pick
 stays at 60.5 um2 and the row stands in `signoff/pending` with its figure. The larger input stage
-moves load onto whatever drives A3 and A2 in the macro, and skewing every stage slows each line's
-release, so the trade belongs with the macro's timing budget.
+moves load onto whatever drives A3 and A2 in the macro, and skewing every stage narrows the devices
+that let each line go, so the trade belongs with the macro's timing budget.
 
 ## Planted faults
 

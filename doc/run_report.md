@@ -1,6 +1,44 @@
 # Run report
 
-## Whole `.ci/run` on the arrays, and the budget on two cores
+## Whole `.ci/run` with the decoder
+
+Two runs of `.ci/run` on clean clones of commit 99b9b7e with an empty HOME (`env -i`, `CI=true`):
+one on all 8 cores with nothing else running, one under `taskset -c 0,1` while `make crossings`
+ran on cores 2 to 7. Both ended with rc 0, 389 pytest cases passed, `merbit check-decoder` met both
+decoder rows, `signoff run` gave SIGNOFF OPEN with only pending rows open, and `merbit crosscheck`
+passed.
+
+| Phase | 8 cores | 2 cores |
+| --- | --- | --- |
+| virtual environment | 36 s | 36 s |
+| `make test` | 882 s | 2174 s |
+| of which pytest | 183 s | 413 s |
+| of which `merbit check`, 220 runs | 14 s | 53 s |
+| of which `merbit check-decoder`, 10 runs | 51 s | 132 s |
+| of which signoff drc, lvs, pex | 10, 5, 5 s | 12, 14, 14 s |
+| of which the spec check of `signoff run` | 364 s | 1284 s |
+| of which the faults check (five faults) | 263 s | 283 s |
+| total | 918 s (15.3 min) | 2211 s (36.9 min) |
+
+The times of `merbit check-decoder` come from the files it wrote, the others from what pytest,
+`merbit check` and signoff's `report.json` print.
+
+Against the two-core run at 84149d4 (1605 s) the decoder added 606 s: 132 s for
+`merbit check-decoder`, 159 s in the spec check (ten decode runs of 24 to 27 s each), 249 s in the
+faults check and 59 s in pytest. The row-swap fault reruns the decode bench at all ten corners, and
+signoff ran those runs with five of them at 50 to 56 s, so the fault costs about 4.5 minutes on two
+cores, where the projection below had taken one. The new pytest cases (`test_decode_bench.py`, the
+tiny decoder search 43 s and the gate parameters 20 s among them) fit beside the long pattern and
+write-array tests.
+
+The projection for what is still to come, taken from the table below with the decoder now
+measured, is the co-simulation (6 min), its fault (6 min), the long read (8 min), the macro's drawn
+checks (1 min) and their pytest cases (2 min), 23 minutes on top of 36.9, so about 60 of the 60
+minutes on two cores. The levers named below are needed before the macro's benches land: a longer
+maximum step in quiet phases (the decode bench runs at 0.1 ns, the pattern at 0.2 ns), and the
+write_array bench's 1 mV sweep.
+
+## Earlier: whole `.ci/run` on the arrays, and the budget on two cores
 
 Two runs of `.ci/run` on clean clones with an empty HOME (`env -i`, `CI=true`):
 
