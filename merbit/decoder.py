@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from merbit import decks, effort, wordlines
+from merbit import decks, effort, estimate, wordlines
 from merbit.design import DECODER_GATES, DRIVERS, GRID, MAX_FINGERS, MIN_WIDTH, DecoderSizes, load_sizes, read_toml
 from merbit.run import RunError
 
@@ -692,12 +692,10 @@ def holds(figures, target):
 
 def worst_corner(figures, attribute, sense="max"):
     """(corner, value) of the worst corner; ties go to the first."""
-    pick = None
-    for name, found in figures.items():
-        value = getattr(found, attribute)
-        bad = value if sense == "max" else -value
-        if pick is None or bad > pick[2]:
-            pick = (name, value, bad)
-    if pick is None:
+    if not figures:
         raise DecoderError("no corners to pick from")
-    return pick[0], pick[1]
+    values = {name: getattr(found, attribute) for name, found in figures.items()}
+    try:
+        return estimate.worst(values, sense, attribute)
+    except estimate.EstimateError as err:
+        raise DecoderError(str(err)) from None

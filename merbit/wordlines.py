@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from merbit import margins
+from merbit import estimate, margins
 
 ROWS = 16
 BITS = 4
@@ -333,17 +333,14 @@ def _energy(time, traces, start, end, vdd):
 
 def _greatest(values):
     """(key, value) of the greatest value; ties go to the first key."""
-    if not values:
-        raise MeasureError("nothing to pick from")
-    pick = None
-    for key, value in values.items():
-        if math.isnan(value):
-            raise MeasureError(f"{key} has no value")
-        if pick is None or value > pick[1]:
-            pick = (key, value)
-    return pick
+    try:
+        return estimate.worst(values, "max", "decode figure")
+    except estimate.EstimateError as err:
+        raise MeasureError(str(err)) from None
 
 
 def _least(values):
-    key, value = _greatest({k: -v for k, v in values.items()})
-    return key, -value
+    try:
+        return estimate.worst(values, "min", "decode figure")
+    except estimate.EstimateError as err:
+        raise MeasureError(str(err)) from None
