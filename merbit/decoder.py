@@ -48,6 +48,8 @@ def load_table(path=LOAD_FILE):
     missing = [name for name in wordlines.line_nets() if name not in ground]
     if missing:
         raise DecoderError(f"{path}: no wiring for {', '.join(missing)}")
+    if not coupling:
+        raise DecoderError(f"{path}: no coupling between word lines")
     return ground, coupling
 
 
@@ -478,6 +480,7 @@ class Evaluator:
             raise DecoderError("the search's guard on the glitch needs one supply at every corner")
         self.vdd = supplies.pop()
         self.cache = {}
+        self.by_index = {}
         self.failures = []
         self.runs = 0
         self.progress = progress
@@ -490,6 +493,7 @@ class Evaluator:
             sizes = sizes_of(self.start, self.variables, key)
             candidate = Candidate(len(self.cache), key, sizes, area_um2(sizes))
             self.cache[key] = candidate
+            self.by_index[candidate.index] = candidate
             fresh.append(candidate)
         jobs = []
         for candidate in fresh:
@@ -499,7 +503,7 @@ class Evaluator:
         results = self.runner.run_all(jobs, keep_going=True)
         failed = 0
         for job, result in zip(jobs, results):
-            candidate = self.cache_by_index(int(job.group.removeprefix("candidate")))
+            candidate = self.by_index[int(job.group.removeprefix("candidate"))]
             try:
                 if isinstance(result, RunError):
                     raise result
@@ -514,12 +518,6 @@ class Evaluator:
         for candidate in fresh:
             judge(candidate, self.target, self.settings, self.vdd)
         return [self.cache[key] for key in keys]
-
-    def cache_by_index(self, index):
-        for candidate in self.cache.values():
-            if candidate.index == index:
-                return candidate
-        raise DecoderError(f"no candidate {index}")
 
 
 def first_population(start_key, variables, settings):
@@ -687,6 +685,8 @@ def check_table(figures, target):
 
 
 def holds(figures, target):
+    if not figures:
+        raise DecoderError("no corners to judge")
     return all(f.delay_ns <= target.delay_ns and f.wrong_lines <= target.wrong_lines for f in figures.values())
 
 

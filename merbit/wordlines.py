@@ -76,16 +76,6 @@ class Schedule:
         """(start ns, address) of every function slot."""
         return [(self.function_start + k * SLOT, address) for k, address in enumerate(self.function)]
 
-    def address_at(self, time):
-        address = self.decode[0]
-        for start, _, end in self.steps():
-            if start <= time:
-                address = end
-        for start, value in self.slots():
-            if start <= time:
-                address = value
-        return address
-
     def bit_points(self, bit):
         """PWL (ns, level 0 or 1) of one address bit."""
         points = [(0.0, (self.decode[0] >> bit) & 1)]
@@ -242,6 +232,8 @@ def measure(waves, schedule, vdd):
     """
     if not vdd > 0:
         raise MeasureError(f"a supply of {vdd!r} V")
+    if not schedule.steps() or not schedule.slots():
+        raise MeasureError("the stimulus needs at least one decode step and one function slot")
     time, traces = _traces(waves, schedule)
     half = vdd / 2
     out = Figures()

@@ -330,3 +330,16 @@ def test_check_table_gives_the_verdict_either_side_of_the_limit(delay, word):
     text = decoder.check_table({"tt_hot": figures(1.0), "ss_cold": figures(delay)}, decoder.target_of(SPEC))
     assert f"decoder_delay: {delay:.4f} ns at ss_cold, at most 3: {word}" in text
     assert "decoder_wrong_lines: 0 at tt_hot, at most 0: met" in text
+
+
+def test_judging_no_corners_fails():
+    with pytest.raises(decoder.DecoderError, match="no corners"):
+        decoder.holds({}, decoder.target_of(SPEC))
+
+
+def test_load_table_without_coupling_fails(tmp_path):
+    text = decoder.LOAD_FILE.read_text()
+    path = tmp_path / "load.toml"
+    path.write_text("coupling = []\n" + text[:text.index("[[coupling]]")])
+    with pytest.raises(decoder.DecoderError, match="no coupling"):
+        decoder.load_table(path)

@@ -161,3 +161,9 @@ def test_load_table_refuses_a_line_without_wiring(tmp_path):
     path.write_text("C1 WWL0 VSS 10f\n")
     with pytest.raises(MeasureError, match="no wiring capacitance on RWL0"):
         wordlines.load_table(path)
+
+
+def test_stimulus_without_a_function_slot_fails():
+    schedule = Schedule((0, 15), ())
+    with pytest.raises(MeasureError, match="one function slot"):
+        measure(ideal(schedule), schedule, VDD)
