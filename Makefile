@@ -14,8 +14,8 @@ SHELL := /bin/bash
 # test runs its steps in order, each on the output of the one before
 .NOTPARALLEL:
 
-.PHONY: test size size-decoder size-0v65 decode-load venv cells layouts straps pytest check signoff crosscheck \
-	check-estimate mc1000 perf crossings clean
+.PHONY: test size size-decoder size-0v65 decode-load venv cells layouts straps pytest check check-decoder signoff \
+	crosscheck check-estimate mc1000 perf crossings pictures clean
 
 test: cells layouts straps pytest check signoff crosscheck
 
@@ -35,16 +35,19 @@ venv:
 size: venv
 	$(PYTHON) -m merbit size --vdd-min 0.8 --mu-sigma 4
 	$(PYTHON) -m merbit size-decoder
-	$(MAKE) cells layouts
+	$(MAKE) decode-load
 
+# the decoder drawn from its new sizes is extracted again, so the wiring table follows its layout
 size-decoder: venv
 	$(PYTHON) -m merbit size-decoder
-	$(MAKE) cells
+	$(MAKE) decode-load
 
-# the decode bench's word-line loads from a fresh extraction of the 16x16, after its layout changes
+# the decode bench's word-line loads from a fresh extraction of the 16x16, and the decoder's own wiring
+# for Merbit's runs on its schematic, after either layout changes
 decode-load: cells layouts
-	$(SIGNOFF) extract signoff/sram8t.toml sram8t_array_16x16
+	$(SIGNOFF) extract signoff/sram8t.toml sram8t_array_16x16 sram8t_dec4to16
 	$(PYTHON) -m merbit decode-load --source "Magic's extraction at commit $$(git rev-parse --short HEAD)"
+	$(PYTHON) -m merbit decoder-wiring --source "Magic's extraction at commit $$(git rev-parse --short HEAD)"
 	$(MAKE) cells
 
 # the stretch rows at 0.65 V; the pick goes to build/, and design/ keeps the 0.8 V sizes
@@ -61,6 +64,7 @@ cells: venv
 layouts: venv
 	$(PYTHON) layout/bitcell.py --design design/sram8t.toml --out build/gds
 	$(PYTHON) layout/array.py --design design/sram8t.toml --out build/gds
+	$(PYTHON) layout/decoder.py --sizes design/dec4to16.toml --design design/sram8t.toml --out build/gds
 
 # the one layout check of our own; DRC, LVS and extraction are signoff's
 straps: venv
@@ -71,10 +75,12 @@ straps: venv
 pytest: venv
 	$(PYTHON) -m pytest -q -n $(CORES) --dist loadscope --durations=10 tests
 
-# Merbit's corners and 40 mismatch samples at each ss corner, on the schematic; then the decode bench
-# on the decoder's schematic at every corner, which signoff holds open until the decoder is laid out
+# Merbit's corners and 40 mismatch samples at each ss corner, on the schematic
 check: venv
 	$(PYTHON) -m merbit check design/sram8t.toml --json build/merbit/check.json
+
+# the decode bench on the decoder's schematic at every corner, which signoff runs on its extraction
+check-decoder: venv
 	$(PYTHON) -m merbit check-decoder design/dec4to16.toml --json build/merbit/decoder_check.json
 
 signoff:
@@ -95,6 +101,10 @@ mc1000: venv
 # outside CI: the benches at 1.2 V, on scaled wiring and with wire resistance (doc/crossings.md)
 crossings: cells layouts
 	$(PYTHON) -m merbit crossings
+
+# the layout pictures of the documents
+pictures: layouts
+	$(PYTHON) layout/render.py build/gds/sram8t_dec4to16.gds doc/decoder_layout.png --width 420
 
 perf: venv
 	$(PYTHON) -m merbit perf design/sram8t.toml --json build/merbit/perf.json

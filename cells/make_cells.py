@@ -2,6 +2,7 @@
 """Types out the cell schematics from the sizes in design/."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -48,6 +49,14 @@ def gate(kind, name, y, inputs, size, supply="VDD", ground="VSS", bulk=None):
     count = 1 if kind == "inv" else int(kind[-1])
     if len(inputs) != count:
         raise ValueError(f"{kind} {name} needs {count} inputs, not {len(inputs)}")
+    if kind != "inv" and size.fingers_n > 1:
+        # a stacked gate of several fingers is drawn as one-finger units, each with its own stack
+        units = size.fingers_n
+        unit = type(size)(size.kind, round(size.n / units, 3), round(size.p / units, 3), 1, 1)
+        devices = []
+        for j in range(units):
+            devices += gate(kind, f"{name}_u{j}", y, inputs, unit, supply, ground, bulk)
+        return devices
     n = (NMOS, size.n, size.fingers_n)
     p = (PMOS, size.p, size.fingers_p)
     series = [y] + [f"{name}_s{k}" for k in range(1, count)]
@@ -111,11 +120,22 @@ def decoder_groups(sizes):
     return groups
 
 
-def decoder_netlist(sizes, source):
+def decoder_netlist(sizes, source, wiring=()):
+    """The decoder's netlist; Merbit's own benches add the capacitors (net, net, fF) of its extraction."""
     groups = decoder_groups(sizes)
     count = sum(len(devices) for _, devices in groups)
+    nets = {net for _, devices in groups for device in devices for net in device[1:5]} | set(decoder_ports())
+    # A stack's inner node is renamed once its gate is split into units, and the extraction cannot name
+    # the inner nodes of units that lie in parallel, so their few aF are left out. Any other net must
+    # exist.
+    kept = [(a, b, ff) for a, b, ff in wiring or () if {a, b} <= nets]
+    unknown = sorted({net for a, b, _ in wiring or () for net in (a, b)} - nets)
+    strange = [net for net in unknown if not re.fullmatch(r".+_s\d|net_[\w]+", net)]
+    if strange:
+        raise ValueError(f"the wiring table names nets the decoder does not have: {', '.join(strange[:5])}")
     return _template("sram8t_dec4to16.spice.j2").render(name=DECODER, ports=decoder_ports(), groups=groups,
-                                                         length=sizes.length, count=count, source=source)
+                                                         length=sizes.length, count=count, source=source,
+                                                         wiring=kept)
 
 
 def array_ports(rows, columns):

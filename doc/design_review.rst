@@ -3,8 +3,8 @@ Design review
 
 The table keeps every failing case found in the reviews of the plan, with what was done about it
 and the test or run that covers it. "This block" means the bitcell, its 2x2 tile and the 8x8 and
-16x16 arrays, which are built and signed off in CI. The decoder is built and held on its schematic
-until it is laid out. A case whose part is not built yet names the block that will cover it and
+16x16 arrays, which are built and signed off in CI. The decoder is laid out and signed off on its
+extracted netlist. A case whose part is not built yet names the block that will cover it and
 stands in ``signoff/pending`` until then.
 
 Review of the plan
@@ -917,3 +917,186 @@ full bench, signoff or the array variant.
      - None. The search and the full bench measure every transition, and the worst one is the MSB
        path that the prediction follows (1.975 ns predicted, 1.913 ns simulated for the start).
      - The decode bench's 27 decode steps.
+
+Decoder layout
+--------------
+
+Cases found while drawing ``sram8t_dec4to16`` on the array's row pitch and taking it through
+``signoff``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 92
+     - The sizer's finger budget kept only half the Activ spacing at each row edge. Mirrored rows
+       put their gates' end caps face to face there, so the 0.615/1.035 um fingers of the first
+       sizing could not be drawn.
+     - high
+     - Each edge keeps an end cap and half the poly space, which leaves 1.32 um (0.49/0.83 um).
+       The decoder was sized again (``make size-decoder``, 31.4 min).
+     - ``tests/test_decoder.py`` (finger budget), ``tests/test_decoder_layout.py`` (row plan),
+       drc of ``sram8t_dec4to16``.
+   * - 93
+     - A NAND2 folded into several fingers per stacked device cannot be drawn in one row: every
+       input's poly runs straight through NMOS and PMOS, and the stack's inner nodes would have to
+       be joined across the output straps.
+     - medium
+     - A stacked gate of several fingers is drawn as one-finger units side by side, each with its
+       own stack, and the schematic types the units too. The sizes file refuses unequal NMOS and
+       PMOS counts. A first resizing held every stack to one finger, which left the NOR2 products
+       too weak for the address lines' wiring (below).
+     - ``tests/test_decoder.py`` (units, row gates); lvs of ``sram8t_dec4to16``.
+   * - 94
+     - The implant of a well was left out after its last tie (the loop's closing segment was
+       skipped), so the read drivers' PMOS became N+ in the VRWL well and Magic joined every RWL to
+       VRWL. The kit's DRC passes N+ Activ in an NWell, since that is a tie.
+     - high
+     - The closing segment is drawn. Found by LVS on a trial layout before the sizing finished.
+     - lvs of ``sram8t_dec4to16`` in ``signoff run``.
+   * - 95
+     - Where a row's VDD edge faces a strap-row gap and no mirrored row, pSD.i (0.3 um past the
+       PMOS gates) and NW.c fail at the edge.
+     - low
+     - pSD reaches 30 nm and the NWell 40 nm past the row edge.
+     - drc of ``sram8t_dec4to16``.
+   * - 96
+     - The Metal2 stubs of two mirrored rows up to their top Metal3 track meet at the shared VDD
+       edge, 130 nm apart.
+     - medium
+     - The top track's via takes its Metal2 end caps to the sides. The generator also checks every
+       pair of stubs for Mn.b before drawing.
+     - drc of ``sram8t_dec4to16``; ``check_stubs`` in ``layout/decoder.py``.
+   * - 97
+     - The read drivers' PMOS sit on VRWL and need a well of their own, 1.8 um (NW.b1) from the VDD
+       well in every row.
+     - low
+     - None. The gap costs 3.8 um of every row's width and holds the ties and the WE and RE lines.
+     - drc of ``sram8t_dec4to16``.
+   * - 98
+     - A cell 40 nm shorter than today's leaves the decoder rows too low for the committed fingers
+       and, with narrower fingers, four Metal3 tracks where the product rows need five.
+     - low
+     - The generator refuses with the reason. A shorter cell needs the sizer run again and a
+       product row split in two.
+     - ``tests/test_decoder_layout.py`` (shorter cell).
+   * - 99
+     - A short between a row's WWL and RWL, or between neighbouring lines, would pass the schematic
+       benches unseen.
+     - high
+     - A planted fault shorts WWL5 and RWL5 at the decoder's edge and must fail
+       ``lvs:sram8t_dec4to16``.
+     - ``[[fault]]`` with ``tests/faults/decoder_wordlines_shorted.patch``.
+   * - 100
+     - With the layout signed off, ``merbit check-decoder`` in ``make check`` simulated the schematic
+       at ten corners a second time.
+     - low
+     - It left ``make check`` and stays as ``make check-decoder``. CI no longer simulates the
+       decoder's schematic, only its extraction.
+     - ``signoff run`` (decode bench on the extracted decoder).
+   * - 101
+     - The sizer saw no wiring inside the decoder. On the first layout the address and product lines
+       carried 13 to 38 fF of Metal2 and Metal3 each (A0 37.6 fF against 14.2 fF of gates, m3
+       24.4 fF against 5.5 fF), and the extracted decode bench missed both rows at ss_cold (three
+       selected lines that never rose) and took 4.60 ns at tt_cold against 1.54 ns on the
+       schematic.
+     - high
+     - Merbit's own decode runs add every capacitor of the decoder's last extraction to its
+       schematic (``merbit/decks/decoder_wiring.toml``, written by ``make decode-load``), the lines
+       end at their last via, and the decoder was sized again on that model.
+     - The decode bench on the extracted decoder in ``signoff run``;
+       ``tests/test_decoder.py`` (wiring table against a fresh extraction).
+   * - 102
+     - With the extraction's capacitors on the schematic, the first layout's sizes gave 4.03 ns at
+       tt_cold against 4.60 ns extracted (12 % short), the rest being the devices' own diffusion,
+       which the schematic's devices estimate and the extraction measures.
+     - medium
+     - The search's delay guard went from 10 % to 20 %, so the pick leaves room for it.
+     - ``tests/test_decoder.py`` (guard either side); the extracted table in ``doc/decoder.md``.
+
+Review of the decoder layout
+----------------------------
+
+A reviewer with no part in the decoder's layout read its diffs (the generators, the sizing changes,
+the configurations and the documents) and summed the wiring table. The reviewer ran no tool.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 103
+     - The wiring table of one layout served the sizing of the next, and nothing extracted the
+       decoder again after a sizing.
+     - high
+     - ``make size-decoder`` and ``make size`` end with ``make decode-load``, which extracts the
+       new layout and writes the table again, and the test of the table fails until it matches.
+       The sizing and the extracted figures are compared at ss_cold in ``doc/decoder.md``.
+     - ``tests/test_decoder.py`` (wiring table against a fresh extraction).
+   * - 104
+     - The extraction was 14 % slower than the schematic with its wiring (4.60 against 4.03 ns),
+       measured at tt_cold only, so a 20 % guard leaves little for a stale table or other corners.
+     - high
+     - The ratio is measured again on the committed layout at ss_cold, with the diffusion's part
+       taken apart by ``tools/decode_without_wiring.sh`` (``doc/decoder.md``).
+     - The extracted decode bench in ``signoff run``.
+   * - 105
+     - True and complement address lines run side by side, so a change of A0 sees its neighbours
+       swing the other way.
+     - medium
+     - The lines sit two Metal2 pitches apart and the Metal3 tracks keep overlapping nets off
+       neighbouring tracks where they can, which took A0 from 37.6 to 24.3 fF. The order is kept.
+     - ``make decode-load`` (the table's totals).
+   * - 106
+     - The product lines run from the rows under the array to the top rows, and a NOR2's series
+       PMOS drives them.
+     - medium
+     - None in this layout. Moving m2 and m3 above the array, or a NAND2 and inverter per product,
+       is left for a later layout.
+     - The extracted decode bench.
+   * - 107
+     - The stated pin loads counted gates only, while the lines' wiring is larger.
+     - medium
+     - ``doc/decoder.md`` gives both.
+     - ``doc/decoder.md`` (Layout).
+   * - 108
+     - The planted fault is a Metal3 short; no test places the decoder against the array, so a pin
+       off in x or a well too close to the array's would pass until the macro.
+     - low
+     - A test places the decoder left of the 16x16 and checks that each word line meets the
+       array's on Metal3 and that the wells keep NW.b1. A shifted pin or a merged well has no
+       planted fault.
+     - ``tests/test_decoder_layout.py`` (abutment).
+   * - 109
+     - The distance from a PMOS to its well's tie is not checked by the generator.
+     - low
+     - None. The kit's LU.a runs in ``signoff``'s DRC.
+     - drc of ``sram8t_dec4to16``.
+   * - 110
+     - VDD and VSS reach the drivers over up to 20 um of the rows' Metal1 rails, whose drop the
+       capacitance-only extraction does not see.
+     - low
+     - None now. The R and C crossing runs the decoder with wire resistance.
+     - ``make crossings`` (``rc_decode``).
+   * - 111
+     - Capacitors on a stack's inner nodes are left out without a word once the gate is split into
+       units, and the start sizes would ignore the wiring of a product line the table lacks.
+     - low
+     - Only inner nodes of stacks may be left out (a few aF each), and a product or complement
+       line without a capacitor in the table now stops the sizing.
+     - ``tests/test_decoder.py`` (netlist with wiring).
+   * - 112
+     - WE drives the device next to VSS in the write NAND2, the slower input for the enable time.
+     - low
+     - None. The row's select is the later input on the decode path, which sets the binding row.
+     - ``decode.enable_ns`` in the extracted bench.
+

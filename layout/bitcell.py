@@ -13,56 +13,8 @@ sys.path.insert(0, str(ROOT))
 
 from merbit.design import DesignError, load_sizes  # noqa: E402
 
-# GDS layers of SG13G2 (layer, datatype)
-LAYERS = {
-    "Activ": (1, 0),
-    "GatPoly": (5, 0),
-    "Cont": (6, 0),
-    "Metal1": (8, 0),
-    "Metal1.pin": (8, 2),
-    "Metal1.text": (8, 25),
-    "Metal2": (10, 0),
-    "Metal2.pin": (10, 2),
-    "Metal2.text": (10, 25),
-    "pSD": (14, 0),
-    "Via1": (19, 0),
-    "Via2": (29, 0),
-    "Metal3": (30, 0),
-    "Metal3.pin": (30, 2),
-    "Metal3.text": (30, 25),
-    "NWell": (31, 0),
-    "prBoundary": (189, 4),
-}
+from layout.sg13g2.rules import *  # noqa: E402,F401,F403
 
-# design rules used below, in nm
-CONT = 160
-CONT_ACTIV = 70          # Cnt.c
-CONT_POLY = 70           # Cnt.d
-POLY_CONT_ACTIV = 140    # Cnt.e
-CONT_GATE = 110          # Cnt.f
-POLY_ACTIV = 70          # Gat.d
-POLY_SPACE = 180         # Gat.b
-ENDCAP = 180             # Gat.c
-ACTIV_SPACE = 210        # Act.b
-M1_SPACE = 180           # M1.b
-M1_END = 50              # M1.c1
-VIA = 190                # V1.a, Vn.a
-VIA_SPACE = 220          # V1.b
-MAGIC_VIA_GAP = 230      # above the gap that Magic's GDS input closes between cuts
-M2_SPACE = 210           # Mn.b
-NWELL_NPLUS = 310        # NW.d
-NWELL_PPLUS = 310        # NW.c
-NWELL_TIE = 240          # NW.e
-PSD_PPLUS_NWELL = 180    # pSD.c
-PSD_PGATE = 300          # pSD.i
-PSD_NGATE = 300          # pSD.j
-NWELL_PTAP = 240         # NW.f
-M1_WIDE_SPACE = 220      # M1.e
-VIA_END = 50             # V1.c1
-VIA_SIDE = 10            # V1.c
-
-PAD = CONT + 2 * CONT_ACTIV          # square Activ or poly around one contact
-EDGE = ACTIV_SPACE // 2              # Activ kept this far inside the pitch, so mirrors keep Act.b
 RAIL = 160
 BAR = 240                # Metal1 jog from a word-line contact to its via stack
 M1_BAR_LENGTH = 400      # keeps M1.d with BAR

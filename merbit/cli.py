@@ -271,8 +271,9 @@ def command_check_decoder(args):
     target = decoder.target_of(spec)
     sizes = load_decoder_sizes(args.design)
     runner = Runner(folder=args.sim, jobs=args.jobs)
-    bench = decoder.bench_for(sizes, wordlines.FULL, args.cell)
-    corners = decoder.check_pick(spec, runner, bench, sizes, group="check")
+    bench = decoder.bench_for(sizes, wordlines.FULL, args.cell, wiring=args.wiring or None)
+    names = tuple(args.corners.split(",")) if args.corners else None
+    corners = decoder.check_pick(spec, runner, bench, sizes, corners=names, group="check")
     print(decoder.check_table(corners, target))
     if args.json:
         Path(args.json).parent.mkdir(parents=True, exist_ok=True)
@@ -289,6 +290,13 @@ def command_decode_load(args):
     text = decoder.load_text(args.extracted, args.source or args.extracted)
     Path(args.out).write_text(text)
     print(f"merbit decode-load: wrote {args.out}")
+    return 0
+
+
+def command_decoder_wiring(args):
+    text = decoder.wiring_text(args.extracted, args.source or args.extracted)
+    Path(args.out).write_text(text)
+    print(f"merbit decoder-wiring: wrote {args.out}")
     return 0
 
 
@@ -389,6 +397,9 @@ def main(argv=None):
     sub.add_argument("--jobs", type=int)
     sub.add_argument("--sim", default="build/sim/check_decoder")
     sub.add_argument("--json", help="write every corner's figures to this file")
+    sub.add_argument("--wiring", default=str(decoder.WIRING_FILE.relative_to(decks.ROOT)),
+                     help="the decoder's own capacitors added to its schematic (\"\" for none)")
+    sub.add_argument("--corners", help="comma-separated corners (default: all of the specification)")
     sub.set_defaults(run=command_check_decoder)
 
     sub = commands.add_parser("decode-load", help="word-line wiring of an extracted 16x16 for the decode bench")
@@ -396,6 +407,12 @@ def main(argv=None):
     sub.add_argument("--source", help="words for the table's first line (default: the netlist's path)")
     sub.add_argument("--out", default=str(decoder.LOAD_FILE.relative_to(decks.ROOT)))
     sub.set_defaults(run=command_decode_load)
+
+    sub = commands.add_parser("decoder-wiring", help="write the decoder's own wiring per net from its extracted netlist")
+    sub.add_argument("extracted", nargs="?", default="build/extracted/sram8t_dec4to16.spice")
+    sub.add_argument("--source", help="words for the table's first line (default: the netlist's path)")
+    sub.add_argument("--out", default=str(decoder.WIRING_FILE.relative_to(decks.ROOT)))
+    sub.set_defaults(run=command_decoder_wiring)
 
     sub = commands.add_parser("judge", help="both stages of the search on one sizing, with every constraint")
     sub.add_argument("design", nargs="?", default="design/sram8t.toml")

@@ -214,6 +214,7 @@ def plan(corners):
     runs += [Run(f"read_{factor:.2f}", ("read",), ("ss_cold",), config=CAP_CONFIG, netlist=f"cap_{factor:.2f}")
              for factor in READ_SWEEP]
     runs.append(Run("rc_read", ("read",), ("ss_cold",), config=RC_CONFIG))
+    runs.append(Run("rc_decode", ("decode",), ("ss_cold",), config=RC_CONFIG))
     runs.append(Run("rc_signals", ("read",), ("ss_cold",), config=CAP_CONFIG, netlist=SHORTED))
     return runs
 
@@ -374,8 +375,8 @@ def page(results, spec, info):
         lines += verdicts(by_name[name], f"factor {by_name[name].run.scale}")
 
     lines += ["## Decoder on scaled wiring", "",
-              "The decode bench's lumped wiring and coupling capacitance (the word lines of the extracted 16x16) "
-              "is scaled by the same factors at the same corners, and raised at "
+              "On the extracted decoder, the decode bench's lumped wiring and coupling capacitance (the word "
+              "lines of the extracted 16x16) is scaled by the same factors at the same corners, and raised at "
               f"{' and '.join(DECODE_GLITCH)} as well, where the coupled glitch is largest. The cells' gates "
               "on each line are not scaled.", "",
               "| Factor | Corner | decode delay_ns | decode function_glitch_mv | decode wrong_lines |",
@@ -390,8 +391,14 @@ def page(results, spec, info):
     for name in decode_runs:
         lines += [f"`{' '.join(info['commands'][name])}`, {by_name[name].seconds:.0f} s.", ""]
         lines += verdicts(by_name[name], f"factor {by_name[name].run.scale}")
-    lines += ["The decoder has no layout yet, so its run with wire resistance waits for it "
-              "(`merbit:crossing:decoder_rc` in `signoff/pending`).", ""]
+    decode_rc = by_name["rc_decode"]
+    lines += ["With wire resistance, at ss_cold on the decoder extracted by Magic with R and C and the "
+              "lumped word-line load of the decode bench:", "",
+              "| Corner | decode delay_ns | decode function_glitch_mv | decode wrong_lines |", "| --- | --- | --- | --- |",
+              "| ss_cold | " + " | ".join(_fmt(figure(decode_rc, "decode", "ss_cold", key)) for key in SHOWN["decode"])
+              + " |", "",
+              f"`{' '.join(info['commands']['rc_decode'])}`, {decode_rc.seconds:.0f} s.", ""]
+    lines += verdicts(decode_rc, "R and C")
 
     delay_row = spec.rows["read_delay"]
     nominal = read_delay(by_name["read_1.00"])

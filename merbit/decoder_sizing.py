@@ -49,7 +49,7 @@ def run(spec, settings, runner, cell_design="design/sram8t.toml", progress=print
     limits = effort.layout_limits(drive.beta)
     parameters = effort.measure(corner, runner, drive.beta, limits)
     step_fo4 = effort.step_fo4(corner, runner, parameters.unit_n, parameters.unit_p, limits)
-    loads = decoder.row_loads(ground, coupling, cell, drive)
+    loads = decoder.row_loads(ground, coupling, cell, drive, decoder.load_wiring())
     path, paths = decoder.best_path(parameters, loads)
     start = decoder.start_sizes(parameters, loads, limits, path)
     progress(f"logical effort: {path.stages} stages, stage effort {path.stage_effort:.2f}, "

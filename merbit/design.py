@@ -116,6 +116,9 @@ DECODER_GATES = {
 }
 DRIVERS = ("write_driver", "read_driver")
 MAX_FINGERS = 16
+# Each input of these gates is one poly line through its NMOS and PMOS in the decoder rows, so a
+# gate of several fingers is that many one-finger gates side by side, each with its own stack.
+STACKED = ("nand2", "nand3", "nor2")
 
 
 @dataclass(frozen=True)
@@ -162,6 +165,9 @@ def _gate(path, where, entry, kind, finger_n, finger_p):
         if width / count > limit + 1e-9:
             raise DesignError(f"{path}: {where} has fingers of {width / count:.3f} um, wider than the "
                               f"{limit} um that the row pitch holds")
+    if kind in STACKED and entry["fingers_n"] != entry["fingers_p"]:
+        raise DesignError(f"{path}: {where} is a {kind} of {entry['fingers_n']} NMOS and {entry['fingers_p']} PMOS "
+                          "fingers, but the decoder rows draw a stacked gate as whole one-finger units")
     return Gate(kind, float(entry["n"]), float(entry["p"]), entry["fingers_n"], entry["fingers_p"])
 
 

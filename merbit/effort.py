@@ -1,13 +1,14 @@
 """Logical effort of the kit's INV, NAND2, NAND3 and NOR2, measured by simulation, and path sizing from it."""
 
-import importlib.util
+import importlib
 import math
+import sys
 from dataclasses import dataclass
 
 import numpy as np
 
 from merbit import decks, margins
-from merbit.design import GRID, MAX_FINGERS, MIN_WIDTH, Gate
+from merbit.design import GRID, MAX_FINGERS, MIN_WIDTH, STACKED, Gate
 from merbit.run import RunError
 
 LENGTH = 0.13
@@ -74,12 +75,25 @@ class Limits:
         (n, fn), (p, fp) = widths
         return Gate(kind, n, p, fn, fp)
 
+    def row_gate(self, kind, n, p):
+        """A gate as a decoder row draws it: a stacked gate is a number of one-finger units."""
+        if kind not in STACKED:
+            return self.gate(kind, n, p)
+        n = min(n, math.floor(MAX_FINGERS * self.n / GRID + 1e-9) * GRID)
+        p = min(p, math.floor(MAX_FINGERS * self.p / GRID + 1e-9) * GRID)
+        units = max(fingers(n, self.n), fingers(p, self.p))
+        widths = []
+        for width, limit in ((n, self.n), (p, self.p)):
+            finger = min(max(round(width / units / GRID) * GRID, MIN_WIDTH), math.floor(limit / GRID + 1e-9) * GRID)
+            widths.append(round(finger * units, 3))
+        return Gate(kind, widths[0], widths[1], units, units)
+
 
 def layout_limits(beta):
     """Finger limits from the array generator's row pitch."""
-    spec = importlib.util.spec_from_file_location("sg13g2", decks.ROOT / "layout" / "sg13g2" / "__init__.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
+    if str(decks.ROOT) not in sys.path:
+        sys.path.insert(0, str(decks.ROOT))
+    module = importlib.import_module("layout.sg13g2")
     pitch = module.row_pitch()
     return Limits.from_pitch(pitch, module.gate_fingers_height(pitch), beta)
 

@@ -1,6 +1,7 @@
 """Stimulus of the decode bench and the word-line figures measured from its waveforms."""
 
 import math
+from pathlib import Path
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -137,6 +138,28 @@ def load_table(extracted):
     if empty:
         raise MeasureError(f"the netlist has no wiring capacitance on {', '.join(empty)}")
     return ground, coupling
+
+
+def capacitors(extracted):
+    """Every capacitor of an extracted netlist as (net, net, fF), in the netlist's order."""
+    scale = {"": 1e15, "f": 1.0, "a": 1e-3, "p": 1e3}
+    found = []
+    for line in Path(extracted).read_text().splitlines():
+        parts = line.split()
+        if not parts or not parts[0].upper().startswith("C"):
+            continue
+        if len(parts) < 4:
+            raise MeasureError(f"capacitor line '{line.strip()}' has no value")
+        value = parts[3].lower()
+        number = value.rstrip("fap")
+        try:
+            farads = float(number) * scale[value[len(number):]]
+        except (ValueError, KeyError):
+            raise MeasureError(f"capacitor line '{line.strip()}' has no value in F") from None
+        found.append((parts[1], parts[2], farads))
+    if not found:
+        raise MeasureError(f"{extracted} holds no capacitor")
+    return found
 
 
 @dataclass

@@ -78,6 +78,9 @@ def patched_cells(tmp_path, patch):
     (copy / "cells").mkdir(parents=True)
     shutil.copy(ROOT / "cells" / "make_cells.py", copy / "cells")
     shutil.copytree(ROOT / "cells" / "templates", copy / "cells" / "templates")
+    # a fault may plant the same change in the layout generator, which the schematic does not need
+    (copy / "layout").mkdir()
+    shutil.copy(ROOT / "layout" / "decoder.py", copy / "layout")
     subprocess.run(["patch", "-p1", "-i", str(FAULTS / patch)], cwd=copy, check=True, capture_output=True)
     spec = importlib.util.spec_from_file_location("patched", copy / "cells" / "make_cells.py")
     module = importlib.util.module_from_spec(spec)

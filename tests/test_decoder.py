@@ -6,7 +6,7 @@ import subprocess
 
 import pytest
 
-from merbit import decoder, effort, wordlines
+from merbit import decks, decoder, effort, wordlines
 from merbit.design import DesignError, Gate, load_decoder_sizes
 from merbit.spec import load_spec
 
@@ -36,13 +36,45 @@ def test_committed_sizes_load():
     ('kit = "ihp-sg13g2"', 'kit = "nokit"', "unknown kit 'nokit'"),
     ("[row]", "[row\n", "not valid TOML"),
     ("[row]", "[rows]", "unknown entry rows"),
-    ("fingers_n = 1\n", "fingers_n = 0\n", "is not a finger count"),
-    ("finger_n = 0.615", "finger_n = 0.2", "wider than the 0.2 um that the row pitch holds"),
-    ("n = 0.300", "n = 0.302", "off the 5 nm grid"),
+    ("fingers_n = 9\n", "fingers_n = 0\n", "is not a finger count"),
+    ("finger_n = 0.490", "finger_n = 0.2", "wider than the 0.2 um that the row pitch holds"),
+    ("n = 3.600", "n = 3.602", "off the 5 nm grid"),
 ])
 def test_broken_sizes_fail_with_a_message(tmp_path, old, new, message):
     with pytest.raises(DesignError, match=re.escape(message)):
         load_decoder_sizes(edited(tmp_path, old, new))
+
+
+def test_stacked_gate_of_unequal_units_is_refused(tmp_path):
+    text = DESIGN.read_text()
+    start = text.index("[write_gate]")
+    end = text.index("\n\n", start)
+    block = "[write_gate]\nn = 0.400\np = 0.400\nfingers_n = 2\nfingers_p = 1"
+    path = tmp_path / "dec4to16.toml"
+    path.write_text(text[:start] + block + text[end:])
+    with pytest.raises(DesignError, match="nand2 of 2 NMOS and 1 PMOS fingers"):
+        load_decoder_sizes(path)
+
+
+def test_row_gates_fold_stacks_into_whole_units():
+    limits = effort.Limits(0.49, 0.83, 2.48)
+    nand = limits.row_gate("nand2", 1.65, 1.38)
+    assert (nand.fingers_n, nand.fingers_p) == (4, 4)
+    assert nand.n / 4 <= 0.49 and nand.p / 4 <= 0.83
+    assert nand.n == pytest.approx(1.64) and nand.p == pytest.approx(1.38)
+    # the PMOS may set the count
+    nor = limits.row_gate("nor2", 0.2, 1.7)
+    # each unit keeps the least width
+    assert (nor.n, nor.p, nor.fingers_n, nor.fingers_p) == (0.45, 1.695, 3, 3)
+    inverter = limits.row_gate("inv", 1.47, 1.66)
+    assert (inverter.fingers_n, inverter.fingers_p) == (3, 2)
+
+
+def test_finger_budget_keeps_the_end_caps_of_mirrored_rows():
+    limits = effort.layout_limits(1.672)
+    assert limits.pitch == pytest.approx(2.48)
+    # 2480 nm less two end caps with half a poly space each and the 620 nm well gap
+    assert limits.n + limits.p == pytest.approx(1.32)
 
 
 def test_missing_sizes_file_fails(tmp_path):
@@ -75,10 +107,13 @@ def devices(text):
 def test_core_has_the_152_devices_of_table_b6(make_cells):
     sizes = load_decoder_sizes(DESIGN)
     groups = make_cells.decoder_groups(sizes)
-    core = [d for comment, found in groups if not re.match(r"[WR]WL\d+ = ", comment) for d in found]
+    # a stacked gate of several units counts once, as the table counts gates
+    first = [d for comment, found in groups for d in found if "_u" not in d[0] or "_u0_" in d[0]]
+    core = [d for comment, found in groups if not re.match(r"[WR]WL\d+ = ", comment) for d in found
+            if "_u" not in d[0] or "_u0_" in d[0]]
     assert len(core) == 152
     drivers = len(sizes.drivers["write_driver"]) + len(sizes.drivers["read_driver"])
-    assert sum(len(found) for _, found in groups) == 152 + 16 * (2 * 4 + 2 * drivers)
+    assert len(first) == 152 + 16 * (2 * 4 + 2 * drivers)
 
 
 def test_committed_schematic_is_what_the_script_types(make_cells):
@@ -89,7 +124,7 @@ def test_committed_schematic_is_what_the_script_types(make_cells):
 def test_each_row_takes_its_own_address(make_cells):
     groups = dict(make_cells.decoder_groups(load_decoder_sizes(DESIGN)))
     for row in range(16):
-        inputs = [d[2] for d in groups[f"row {row}"] if d[0].startswith(f"r{row}_n")]
+        inputs = [d[2] for d in groups[f"row {row}"] if d[0].startswith((f"r{row}_n", f"r{row}_u0_n"))]
         msb = f"m{row >> 2}"
         a1 = "A1" if row & 2 else "a1_b"
         a0 = "A0" if row & 1 else "a0_b"
@@ -121,6 +156,52 @@ def test_committed_load_table_is_that_of_the_extracted_16x16():
     fresh = decoder.load_text(ROOT / "build" / "extracted" / "sram8t_array_16x16.spice", "this test")
     committed = decoder.LOAD_FILE.read_text()
     assert fresh.split("\n", 1)[1] == committed.split("\n", 1)[1]
+
+
+def test_committed_wiring_table_is_that_of_the_extracted_decoder():
+    done = subprocess.run(["signoff", "extract", "signoff/sram8t.toml", "sram8t_dec4to16"], cwd=ROOT,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    fresh = decoder.wiring_text(ROOT / "build" / "extracted" / "sram8t_dec4to16.spice", "this test")
+    committed = decoder.WIRING_FILE.read_text()
+    assert fresh.split("\n", 1)[1] == committed.split("\n", 1)[1]
+
+
+def test_wiring_table_reads_every_capacitor(tmp_path):
+    path = tmp_path / "decoder.spice"
+    path.write_text("* made up\nCw0 A0 A1 4.7e-15\nCw1 sel3 VSS 2.5f\nC2 m0 wwl0_g 300a\nX1 a b c d sg13_lv_nmos\n")
+    text = decoder.wiring_text(path, "a made-up netlist")
+    table = tmp_path / "wiring.toml"
+    table.write_text(text)
+    assert decoder.load_wiring(table) == [("A0", "A1", 4.7), ("sel3", "VSS", 2.5), ("m0", "wwl0_g", 0.3)]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no capacitors"),
+    ("capacitors = []\n", "no capacitors"),
+    ('capacitors = [["A0", "A1"]]\n', "is no capacitor"),
+    ('capacitors = [["A0", "A1", -1.0]]\n', "is no capacitor"),
+    ("capacitors = [\n", "not valid TOML"),
+])
+def test_garbled_wiring_table_fails(tmp_path, text, message):
+    path = tmp_path / "wiring.toml"
+    path.write_text(text)
+    with pytest.raises(decoder.DecoderError, match=message):
+        decoder.load_wiring(path)
+
+
+def test_netlist_with_wiring_refuses_an_unknown_net_and_leaves_renamed_stack_nodes():
+    sizes = load_decoder_sizes(DESIGN)
+    cells = decks.make_cells()
+    text = cells.decoder_netlist(sizes, "test", [("A0", "A1", 4.7), ("r3_s1", "VSS", 0.01)])
+    assert "Cw0 A0 A1 4.70000f" in text
+    assert text.index("Cw0") < text.index(".ends")
+    with pytest.raises(ValueError, match="nets the decoder does not have: nowhere"):
+        cells.decoder_netlist(sizes, "test", [("A0", "nowhere", 1.0)])
+    units = decoder.DecoderSizes(sizes.length, sizes.finger_n, sizes.finger_p,
+                                 {**sizes.gates, "row": Gate("nand3", 0.6, 0.4, 2, 2)}, sizes.drivers)
+    text = cells.decoder_netlist(units, "test", [("A0", "A1", 4.7), ("r3_s1", "VSS", 0.01)])
+    assert "r3_s1" not in text and "r3_u1_s1" in text
 
 
 # logical effort arithmetic
@@ -197,7 +278,8 @@ def test_start_sizes_fit_the_row_and_follow_the_load():
 
 
 def test_skew_widens_the_device_of_the_rising_line():
-    limits = effort.Limits(0.615, 1.035, 2.48)
+    # fingers wide enough that no stacked device meets its one-finger limit
+    limits = effort.Limits(2.0, 3.0, 2.48)
     path = decoder.path_for(parameters(), LOADS, 1)
     plain = decoder.start_sizes(parameters(), LOADS, limits, path)
     skewed = decoder.start_sizes(parameters(), LOADS, limits, path, skew=decoder.skew_for(1))
@@ -243,7 +325,7 @@ def test_full_bench_delay_just_either_side_of_the_limit(delay, met):
     assert decoder.holds({"ss_cold": figures(delay), "tt_hot": figures(1.0)}, target) is met
 
 
-@pytest.mark.parametrize("delay, met", [(3.0 / 1.1 - 1e-4, True), (3.0 / 1.1 + 1e-4, False)])
+@pytest.mark.parametrize("delay, met", [(3.0 / 1.2 - 1e-4, True), (3.0 / 1.2 + 1e-4, False)])
 def test_search_delay_guard_just_either_side(delay, met):
     target, settings = decoder.target_of(SPEC), decoder.Settings()
     found = decoder.judge(candidate(0, 10.0, {"ss_cold": figures(delay)}), target, settings, 0.8)
@@ -279,8 +361,8 @@ def test_pick_takes_the_least_area_in_either_order(first):
 def test_pick_takes_the_stretch_delay_within_the_area_factor():
     target, settings = decoder.target_of(SPEC), decoder.Settings(stretch_area=1.5)
     small = candidate(0, 50.0, {"ss_cold": figures(2.0)})
-    fast = candidate(1, 74.0, {"ss_cold": figures(1.3)})
-    costly = candidate(2, 76.0, {"ss_cold": figures(1.2)})
+    fast = candidate(1, 74.0, {"ss_cold": figures(1.2)})
+    costly = candidate(2, 76.0, {"ss_cold": figures(1.1)})
     for c in (small, fast, costly):
         decoder.judge(c, target, settings, 0.8)
     assert decoder.pick([small, costly, fast], target, settings) == (fast, "stretch")

@@ -14,26 +14,11 @@ ROOT = Path(__file__).resolve().parents[2]
 LIBRARY = "sram8t"
 DESIGN = ROOT / "design" / "sram8t.toml"
 
+from . import devices, rules
+
 # laygo2 [name, purpose] to GDS (layer, datatype)
-LAYERS = {
-    ("Activ", "drawing"): (1, 0),
-    ("GatPoly", "drawing"): (5, 0),
-    ("Cont", "drawing"): (6, 0),
-    ("Metal1", "drawing"): (8, 0),
-    ("Metal1", "pin"): (8, 2),
-    ("Metal1", "text"): (8, 25),
-    ("Metal2", "drawing"): (10, 0),
-    ("Metal2", "pin"): (10, 2),
-    ("Metal2", "text"): (10, 25),
-    ("pSD", "drawing"): (14, 0),
-    ("Via1", "drawing"): (19, 0),
-    ("Via2", "drawing"): (29, 0),
-    ("Metal3", "drawing"): (30, 0),
-    ("Metal3", "pin"): (30, 2),
-    ("Metal3", "text"): (30, 25),
-    ("NWell", "drawing"): (31, 0),
-    ("prBoundary", "boundary"): (189, 4),
-}
+LAYERS = {(name, {"pin": "pin", "text": "text"}.get(kind, "boundary" if name == "prBoundary" else "drawing")): spec
+          for key, spec in rules.LAYERS.items() for name, _, kind in [key.partition(".")]}
 
 # routing pitches and widths of the kit's digital flow, in nm
 PITCH = {"Metal1": 420, "Metal2": 480, "Metal3": 420}
@@ -228,6 +213,11 @@ def export(design, layout):
             raise GeometryError(f"instance {instance.name} refers to {instance.cellname}, which is not drawn")
         x, y = (int(v) for v in instance.xy)
         top.insert(db.CellInstArray(cell.cell_index(), db.Trans(transforms[instance.transform], x, y)))
+    mirrors = {"R0": (1, 1), "MX": (1, -1), "MY": (-1, 1), "R180": (-1, -1)}
+    for instance in design.virtual_instances.values():
+        sign = np.array(mirrors[instance.transform])
+        for element in instance.native_elements.values():
+            rectangle(np.asarray(element.xy) * sign + np.asarray(instance.xy), element.layer)
     for rect in design.rects.values():
         rectangle(rect.xy, rect.layer, rect.hextension, rect.vextension)
     for pin in design.pins.values():
@@ -248,14 +238,14 @@ def row_pitch(design=DESIGN):
 def gate_fingers_height(pitch):
     """Height in nm left for one NMOS and one PMOS finger in a logic row of the given pitch.
 
-    The row keeps half the Activ spacing at each edge, as the bitcell does, and between the two
-    devices the N+ and P+ clearances to the NWell edge, whose gap also holds the poly contacts.
+    Between the two devices sit the N+ and P+ clearances to the NWell edge, whose gap also holds the
+    poly bars and their contacts.
     """
-    rules = bitcell
+    margin = devices.ROW_MARGIN
     gap = rules.NWELL_NPLUS + rules.NWELL_PPLUS
     if gap < rules.PAD + 2 * rules.POLY_CONT_ACTIV:
         raise GeometryError(f"the well gap of {gap} nm cannot hold a poly contact")
-    left = pitch - 2 * rules.EDGE - gap
+    left = pitch - 2 * margin - gap
     if left < 2 * rules.PAD:
         raise GeometryError(f"a row pitch of {pitch} nm leaves {left} nm for the two fingers")
     return left

@@ -5,9 +5,8 @@
 .include sram8t_dec4to16.spice
 {%- endif %}
 .param vdd={{ vdd }}
-{%- if load == "array" %}
+* KLU gives the same figures as the default solver here in a third of the time
 .option klu
-{%- endif %}
 
 * decoder and read-line supplies apart, so that the energy is the decoder's alone
 vdd vdd 0 {vdd}

@@ -1,0 +1,243 @@
+import re
+import shutil
+import subprocess
+import sys
+
+import klayout.db as db
+import numpy as np
+import pytest
+
+from conftest import ROOT
+from layout.sg13g2 import devices
+from merbit.design import DRIVERS
+from test_arrays import load
+
+decoder = load("decoder_generator", "layout/decoder.py")
+
+ROW = devices.LogicRow(2480, 490, 830)
+HEIGHT = "self.height = -(-height // 20) * 20"
+WORD_LINE = re.compile(r"[WR]WL\d+")
+
+# decoder sizes that load and fit the committed cell's row: n, p, fingers_n, fingers_p
+GATES = {
+    "address_msb": (0.300, 0.500, 1, 1),
+    "address_lsb": (0.840, 1.390, 2, 2),
+    "msb": (0.270, 0.830, 1, 1),
+    "row": (0.440, 0.245, 1, 1),
+    "select": (0.700, 1.160, 2, 2),
+    "write_gate": (0.490, 0.830, 1, 1),
+    "read_gate": (0.490, 0.830, 1, 1),
+    "write_driver": (2.700, 5.810, 6, 7),
+    "read_driver": (2.940, 2.900, 6, 5),
+}
+
+
+def write_sizes(path, finger_n=0.490, finger_p=0.830, **changes):
+    lines = ['kit = "ihp-sg13g2"', "length = 0.130", f"finger_n = {finger_n}", f"finger_p = {finger_p}"]
+    for name, (n, p, fingers_n, fingers_p) in {**GATES, **changes}.items():
+        header = f"[[{name}]]" if name in DRIVERS else f"[{name}]"
+        lines += ["", header, f"n = {n}", f"p = {p}", f"fingers_n = {fingers_n}", f"fingers_p = {fingers_p}"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.fixture(scope="module")
+def plan():
+    return decoder.array_plan(ROOT / "design" / "sram8t.toml")
+
+
+def drawn_gates(instance):
+    """(width, length) in nm of every gate, GatPoly over Activ."""
+    regions = {"Activ": db.Region(), "GatPoly": db.Region()}
+    for element in instance.native_elements.values():
+        if element.layer[0] in regions:
+            regions[element.layer[0]].insert(db.Box(*(int(v) for v in np.asarray(element.xy).ravel())))
+    gates = (regions["Activ"] & regions["GatPoly"]).merged()
+    return sorted((polygon.bbox().height(), polygon.bbox().width()) for polygon in gates.each())
+
+
+def word_line_labels(gds):
+    layout = db.Layout()
+    layout.read(str(gds))
+    labels = {}
+    for shape in layout.top_cell().shapes(layout.layer(30, 25)).each():
+        if shape.is_text() and WORD_LINE.fullmatch(shape.text.string):
+            labels[shape.text.string] = shape.text.trans.disp.y
+    return labels
+
+
+def generator_copy(tmp_path, change):
+    """The generators and the cell's sizes under tmp_path, with the cell height changed by change nm."""
+    tree = tmp_path / "tree"
+    for part in ("layout", "merbit"):
+        shutil.copytree(ROOT / part, tree / part, ignore=shutil.ignore_patterns("__pycache__"))
+    (tree / "design").mkdir()
+    shutil.copy(ROOT / "design" / "sram8t.toml", tree / "design")
+    bitcell = tree / "layout" / "bitcell.py"
+    text = bitcell.read_text()
+    assert text.count(HEIGHT) == 1
+    bitcell.write_text(text.replace(HEIGHT, f"{HEIGHT} + ({change})"))
+    return tree
+
+
+def run(tree, script, *args):
+    # a subprocess, so that the copy's layout and merbit packages are the ones imported
+    command = [sys.executable, str(tree / "layout" / script), *map(str, args)]
+    return subprocess.run(command, cwd=tree, capture_output=True, text=True, timeout=300)
+
+
+# transistor templates
+
+@pytest.mark.parametrize("device", ["sg13_lv_nmos", "sg13_lv_pmos"])
+@pytest.mark.parametrize("w, l, nf", [(1200, 130, 3), (900, 150, 2)])
+def test_template_draws_each_finger(device, w, l, nf):
+    template = devices.transistor_template(device, ROW)
+    instance = template.generate(name="m0", params={"w": w, "l": l, "nf": nf})
+    assert drawn_gates(instance) == [(w // nf, l)] * nf
+
+
+def test_fingers_below_the_kit_minimum_are_refused():
+    template = devices.transistor_template("sg13_lv_nmos", ROW)
+    with pytest.raises(devices.DeviceError, match="fingers of 140 nm are below the kit's least width of 150 nm"):
+        template.generate(name="m0", params={"w": 280, "l": 130, "nf": 2})
+
+
+def test_unknown_device_is_refused():
+    with pytest.raises(devices.DeviceError, match="unknown device 'nokit_nmos'"):
+        devices.transistor_template("nokit_nmos", ROW)
+
+
+@pytest.mark.parametrize("device, w, limit", [("sg13_lv_nmos", 600, 490), ("sg13_lv_pmos", 900, 830)])
+def test_fingers_wider_than_the_row_are_refused(device, w, limit):
+    template = devices.transistor_template(device, ROW)
+    with pytest.raises(devices.DeviceError, match=f"wider than the {limit} nm the row holds"):
+        template.generate(name="m0", params={"w": w, "l": 130, "nf": 1})
+
+
+# logic row
+
+def test_row_refuses_fingers_beyond_the_pitch():
+    with pytest.raises(devices.DeviceError, match="700 and 900 nm do not fit a row pitch of 2480 nm"):
+        devices.LogicRow(2480, 700, 900).check()
+
+
+def test_row_holds_fingers_that_fit():
+    devices.LogicRow(2480, 490, 830).check()
+
+
+# word-line pins against the array
+
+def test_word_line_pins_sit_on_the_array_pins(tmp_path, plan):
+    sizes = decoder.load_decoder_sizes(write_sizes(tmp_path / "sizes.toml"))
+    _, design = decoder.build(sizes, plan)
+    pins = {pin.netname: int(np.asarray(pin.xy)[:, 1].sum()) // 2
+            for pin in design.pins.values() if WORD_LINE.fullmatch(pin.netname)}
+    assert len(pins) == 32
+    assert pins == plan.pins
+
+
+def test_word_line_pins_follow_a_taller_cell(tmp_path, plan):
+    tree = generator_copy(tmp_path, 40)
+    sizes = write_sizes(tmp_path / "sizes.toml")
+    out = tmp_path / "out"
+    design = tree / "design" / "sram8t.toml"
+    for script, args in (("array.py", ["--size", 16]), ("decoder.py", ["--sizes", sizes])):
+        result = run(tree, script, "--design", design, "--out", out, *args)
+        assert result.returncode == 0, result.stderr
+
+    array_pins = word_line_labels(out / "sram8t_array_16x16.gds")
+    decoder_pins = word_line_labels(out / "sram8t_dec4to16.gds")
+    assert len(decoder_pins) == 32
+    assert decoder_pins == array_pins
+    assert all(decoder_pins[name] > y for name, y in plan.pins.items())
+
+
+def test_shorter_cell_leaves_no_room_for_the_fingers(tmp_path, plan):
+    tree = generator_copy(tmp_path, -40)
+    sizes = write_sizes(tmp_path / "sizes.toml")
+    result = run(tree, "decoder.py", "--sizes", sizes, "--design", tree / "design" / "sram8t.toml",
+                 "--out", tmp_path / "out")
+    assert result.returncode == 1
+    assert f"decoder: fingers of 490 and 830 nm do not fit a row pitch of {plan.pitch - 40} nm" in result.stderr
+    assert not (tmp_path / "out" / "sram8t_dec4to16.gds").exists()
+
+
+# garbled sizes
+
+@pytest.mark.parametrize("changes, message", [
+    ({"write_gate": (0.980, 0.830, 2, 1)}, "write_gate is a nand2 of 2 NMOS and 1 PMOS fingers"),
+    ({"finger_n": 0.700, "finger_p": 0.900}, "fingers of 700 and 900 nm do not fit a row pitch"),
+])
+def test_decoder_refuses_garbled_sizes(tmp_path, capsys, changes, message):
+    sizes = write_sizes(tmp_path / "sizes.toml", **changes)
+    out = tmp_path / "out"
+    assert decoder.main(["--sizes", str(sizes), "--design", str(ROOT / "design" / "sram8t.toml"),
+                         "--out", str(out)]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("decoder: ") and message in error
+    assert not (out / "sram8t_dec4to16.gds").exists()
+
+
+def test_stacked_gate_of_two_fingers_is_two_units(tmp_path, plan):
+    sizes = decoder.load_decoder_sizes(write_sizes(tmp_path / "sizes.toml", write_gate=(0.980, 1.660, 2, 2)))
+    built, _ = decoder.build(sizes, plan)
+    row = next(r for r in built.rows if r.name == "row0")
+    write = [p for p in row.placed if p.gate.kind == "nand2" and p.nets.get("B") == "WE"]
+    assert len(write) == 2
+    assert write[1].x == write[0].x + write[0].gate.width
+    assert [d[1:3] for d in write[0].gate.devices].count((490, 1)) == 2
+
+
+def test_stubs_keep_the_metal2_space():
+    half = decoder.STUB // 2
+    reach = 2 * half + 210
+    decoder.check_stubs("row", [(0, 0, 900, "a", half), (reach, 0, 900, "b", half)], [])
+    with pytest.raises(decoder.DecoderError, match="stubs of a and b"):
+        decoder.check_stubs("row", [(0, 0, 900, "a", half), (reach - 5, 0, 900, "b", half)], [])
+    # stubs one above the other clear each other by Mn.b in y
+    decoder.check_stubs("row", [(0, 0, 900, "a", half), (0, 1110, 1900, "b", half)], [])
+    with pytest.raises(decoder.DecoderError, match="runs into a line"):
+        decoder.check_stubs("row", [(0, 0, 900, "a", half)], [reach - 5])
+
+
+def test_tracks_take_fixed_nets_first_and_refuse_an_overflow():
+    ends = {"x": [("pad", 0, 0), ("pad", 5000, 1)], "y": [("pad", 100, 0), ("edge", 9000, -1)]}
+    tracks = decoder.assign_tracks("row", ends, {"y": 0}, {}, 2)
+    assert tracks == {"y": 0, "x": 1}
+    crowded = {f"n{k}": [("pad", 0, 0), ("pad", 5000, 1)] for k in range(3)}
+    with pytest.raises(decoder.DecoderError, match="do not fit 2 Metal3 tracks"):
+        decoder.assign_tracks("row", crowded, {}, {}, 2)
+    # two nets on one track keep Mn.b between their ends
+    apart = {"a": [("pad", 0, 0), ("pad", 1000, 1)], "b": [("pad", 1000 + 2 * decoder.VIA_REACH + 210, 2), ("pad", 3000, 3)]}
+    assert set(decoder.assign_tracks("row", apart, {}, {}, 1).values()) == {0}
+    apart["b"][0] = ("pad", 1000 + 2 * decoder.VIA_REACH + 205, 2)
+    with pytest.raises(decoder.DecoderError):
+        decoder.assign_tracks("row", apart, {}, {}, 1)
+
+
+def test_decoder_abuts_the_array(tmp_path, plan):
+    """Placed left of the 16x16, every word line meets the array's on Metal3, and the wells keep NW.b1."""
+    sizes = write_sizes(tmp_path / "sizes.toml")
+    out = tmp_path / "out"
+    assert decoder.main(["--sizes", str(sizes), "--design", str(ROOT / "design" / "sram8t.toml"),
+                         "--out", str(out)]) == 0
+    array_gds = out / "sram8t_array_16x16.gds"
+    assert run(ROOT, "array.py", "--size", 16, "--design", ROOT / "design" / "sram8t.toml",
+               "--out", out).returncode == 0
+    regions, labels = {}, {}
+    for name, gds in (("decoder", out / "sram8t_dec4to16.gds"), ("array", array_gds)):
+        layout = db.Layout()
+        layout.read(str(gds))
+        top = layout.top_cell()
+        shift = db.Trans(plan.left - top.bbox().right, 0) if name == "decoder" else db.Trans()
+        regions[name] = {layer: db.Region(top.begin_shapes_rec(layout.layer(layer, 0))).transformed(shift)
+                         for layer in (30, 31)}
+        labels[name] = {shape.text.string: shift * shape.text.trans.disp
+                        for shape in top.shapes(layout.layer(30, 25)).each()
+                        if shape.is_text() and WORD_LINE.fullmatch(shape.text.string)}
+    metal3 = (regions["decoder"][30] + regions["array"][30]).merged()
+    for net, point in labels["decoder"].items():
+        joined = metal3.interacting(db.Region(db.Box(point, point).enlarged(1)))
+        assert joined.interacting(db.Region(db.Box(labels["array"][net], labels["array"][net]).enlarged(1))).count() == 1, net
+    gap = regions["decoder"][31].separation_check(regions["array"][31], 1800)
+    assert gap.count() == 0

@@ -2,14 +2,14 @@
 
 Merbit sizes an 8T SRAM bitcell and its word-line path on IHP SG13G2 and proves the chosen sizes on
 laid-out blocks. The cell's sizes live in `design/sram8t.toml`, those of the AND 4-to-16 decoder and
-its word-line drivers in `design/dec4to16.toml`. From that one file we type out the schematics of the cell and
-its 8x8 and 16x16 arrays, draw their layouts with our own generators (the arrays placed and routed
-with laygo2), and hand both to `signoff`, which runs the kit's DRC, LVS and the benches at every
+its word-line drivers in `design/dec4to16.toml`. From these files we type out the schematics of the cell,
+its 8x8 and 16x16 arrays and the decoder, draw their layouts with our own generators (the arrays and
+the decoder placed and routed with laygo2), and hand both to `signoff`, which runs the kit's DRC, LVS and the benches at every
 corner of the specification in `signoff/sram8t.limits.toml`. On the extracted 16x16 array the
 benches measure the read delay, the write margin of its corner cells, its hold leakage and a
-32-cycle write-and-read pattern (`doc/arrays.md`). The decoder is held on its schematic until its
-layout is drawn, with each word line on a lumped load taken from the extracted 16x16
-(`doc/decoder.md`). Only the kit's `sg13_lv_nmos` and `sg13_lv_pmos` devices are used.
+32-cycle write-and-read pattern (`doc/arrays.md`). The decoder is laid out on the array's row pitch
+and its decode bench runs on its extracted netlist, with each word line on a lumped load taken from
+the extracted 16x16 (`doc/decoder.md`). Only the kit's `sg13_lv_nmos` and `sg13_lv_pmos` devices are used.
 
 ## Getting started
 
@@ -37,8 +37,10 @@ Other targets:
 
 | Target | What it does |
 | --- | --- |
-| `make check` | Merbit simulates the committed cell at every corner and with mismatch (`build/merbit/check.json`), then the decoder's decode bench at every corner (`merbit check-decoder`, `build/merbit/decoder_check.json`) |
+| `make check` | Merbit simulates the committed cell at every corner and with mismatch (`build/merbit/check.json`) |
+| `make check-decoder` | the decoder's decode bench on its schematic at every corner (`merbit check-decoder`, `build/merbit/decoder_check.json`), which signoff runs on the extracted decoder |
 | `make cells layouts` | types the schematics and the decode decks, and draws the layouts, from `design/` |
+| `make pictures` | renders the decoder's GDS to `doc/decoder_layout.png` (`layout/render.py`) |
 | `make size-decoder` | the decoder's sizing alone, on the committed cell |
 | `make decode-load` | takes the decode bench's word-line loads again from a fresh extraction of the 16x16 |
 | `make straps` | the strap-row check on both arrays (`layout/checks/straps.py`), part of `make test` |
@@ -83,7 +85,7 @@ installation, which needs `g++`.
 | `merbit/` | the sizing tool: limits reader, ngspice decks and batch runner, margins, estimator, ratio equations, search, `merbit check` and `merbit size`, and for the decoder logical effort (`effort.py`), the decode figures (`wordlines.py`) and its sizing (`decoder.py`) |
 | `design/` | chosen sizes, `sram8t.toml` written by `merbit size` and `dec4to16.toml` written by `merbit size-decoder` |
 | `cells/` | schematics typed out from `design/`, with the script and template that type them |
-| `layout/` | layout generators: `bitcell.py` for the cell, its dummy and strap cells and the 2x2 tile, `array.py` for the 8x8 and 16x16 arrays, `sg13g2/` the laygo2 technology, `checks/straps.py` the strap-row check |
+| `layout/` | layout generators: `bitcell.py` for the cell, its dummy and strap cells and the 2x2 tile, `array.py` for the 8x8 and 16x16 arrays, `gates.py` and `decoder.py` for the decoder, `sg13g2/` the laygo2 technology (rule values, grids, cell templates and the transistor templates of the logic rows), `checks/straps.py` the strap-row check, `render.py` the pictures |
 | `tests/` | pytest unit tests, `cases/` with the hand-written benches that `signoff` runs, `faults/` with planted faults |
 | `signoff/` | sign-off configuration, the copied limits and `pending` |
 | `doc/` | sizing notes (`sizing.md`) and the search's report (`sizing_report.md`), cell layout (`bitcell.md`), arrays (`arrays.md`), periphery rules (`macro.md`), review table (`design_review.rst`), run times (`run_report.md`), Merbit's evaluation (`check.md`, `mc1000.md`) |

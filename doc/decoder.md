@@ -5,8 +5,9 @@ the 16x16 array. Its core is the AND decoder of Design Techniques and Tradeoffs 
 Memories, Appendix B.2.4 (Figure B.13), and each row adds a write and a read word-line driver. The
 sizes are chosen by `merbit size-decoder` and kept in `design/dec4to16.toml`, from which
 `cells/make_cells.py` types the schematic `cells/sram8t_dec4to16.spice` through the template
-`cells/templates/sram8t_dec4to16.spice.j2`. The block has no layout yet, so `signoff` holds its rows
-on the schematic.
+`cells/templates/sram8t_dec4to16.spice.j2`. `layout/decoder.py` draws it from the same file with
+laygo2, one logic row on each core row of the 16x16 array, and `signoff` runs the decode bench on
+its extracted netlist.
 
 ## Ports
 
@@ -30,20 +31,20 @@ arrives last, so it drives the NMOS next to the output in the NAND3 stack.
 
 That core has 152 devices, the AND row of Table B.6: 48 pull-ups and 48 pull-downs in the NAND3
 gates, 32 in the row inverters, 8 in the address inverters and 16 in the NOR2 gates. Our count
-matches it device for device. The document drives a pipeline register from each line, so it has no
+matches it device for device, with one unit of each stacked gate counted. The document drives a pipeline register from each line, so it has no
 drivers, and its 152 devices are the whole decoder.
 
 Each row then has two drivers. WWL n is `sel n` AND WE, a NAND2 and an inverter, and RWL n is
 `sel n` AND RE in the same way. In the read driver the last inverter sits on VRWL, its PMOS bulk
-included, so the read-path study can raise RWL above VDD (the layout will need a separate NWell
-for these PMOS devices). With one inverter in each driver the decoder has 344 devices.
+included, so the read-path study can raise RWL above VDD. Its PMOS devices sit in an NWell of their
+own (below). With one inverter in each driver the decoder has 344 devices.
 
 The stage count comes from logical effort (below). Measured at ss_cold 0.8 V, an inverter has a
-parasitic delay of about 8 tau, because the devices barely conduct until the input is well past
+parasitic delay of about 7.5 tau, because the devices barely conduct until the input is well past
 half the supply. With parasitics this large the best stage effort is about 3.6 rather than 4,
 and the path from A3 to WWL, which already has five fixed stages (inverter, NOR2, NAND3, inverter,
-NAND2), wants one more and not three. Logical effort predicts 1.975 ns with one driver inverter,
-2.352 ns with three and 2.763 ns with five (`doc/decoder_report.md`).
+NAND2), wants one more and not three. Logical effort predicts 1.988 ns with one driver inverter,
+2.359 ns with three and 2.766 ns with five (`doc/decoder_report_one_finger.md`).
 
 ## Sizing
 
@@ -56,49 +57,155 @@ NAND2), wants one more and not three. Logical effort predicts 1.975 ns with one 
 2. It sizes the decoder by logical effort for the path from A3, through its complement inverter of
    one unit inverter (0.3/0.5 um, the stated input load), to the heaviest WWL. The loads are the
    extracted 16x16's word-line wiring and coupling (`merbit/decks/wordline_load.toml`, typed by
-   `merbit decode-load` from Magic's netlist) and the gates of the 18 cells on each line. Every gate
+   `merbit decode-load` from Magic's netlist) and the gates of the 18 cells on each line, and on the
+   product and complement lines the decoder's own wiring (below). Every gate
    gets the path's stage effort, sized back from the lines, and the read driver takes the same
    stage effort for its lighter load.
 3. It searches the widths with NSGA-II (pymoo) around that start, on a short stimulus at all ten
-   corners. It minimises gate area and decode energy under the worst corner's delay with a 10 %
-   guard for extraction (2.727 ns), the function-phase glitch under 10 % of VDD with the same guard,
-   and no wrong line. Each NMOS width may go from a third to three times its start, the PMOS follows
+   corners. It minimises gate area and decode energy under the worst corner's delay with a 20 %
+   guard for the devices' own diffusion in the layout (2.5 ns), the function-phase glitch under
+   10 % of VDD with a 10 % guard, and no wrong line. Each NMOS width may go from a third to three times its start, the PMOS follows
    in the start's ratio, and the last stage of each driver has its PMOS free, so the search can trade
    the write line's edge rate against the read line's holding strength. The 1.5 ns of the stretch
    row is the target where it costs at most 1.5 times the least feasible area.
 4. It runs the full bench on the pick at every corner, and then four tries toward the stretch row.
 
 Widths are folded into fingers no wider than what a logic row of the array's pitch holds. The pitch
-(2.48 um) comes from the array generator (`row_pitch()` in `layout/sg13g2`), and the row keeps half the
-Activ spacing at each edge and the two NWell clearances between NMOS and PMOS, which leaves
-1.65 um for one NMOS and one PMOS finger, shared as the unit inverter shares its width
-(0.615 um and 1.035 um). Every finger lies on the 5 nm grid and no device has more than 16
-fingers.
+(2.48 um) comes from the array generator (`row_pitch()` in `layout/sg13g2`). The rows are mirrored,
+so the poly end caps of two rows meet at every row edge, and each edge keeps an end cap and half
+the poly space (270 nm). Between the NMOS and the PMOS sit the two NWell clearances (620 nm). That
+leaves 1.32 um for one NMOS and one PMOS finger, shared as the unit inverter shares its width
+(0.49 um and 0.83 um). The layout runs each input of a NAND2, NAND3 or NOR2 as one poly line through
+its NMOS and PMOS, so such a gate of several fingers is drawn as that many one-finger gates side by
+side, each with its own stack, and the schematic types it the same way (devices `_u0`, `_u1` and so
+on, with equal NMOS and PMOS counts). Every finger lies on the 5 nm grid and no device has more than
+16 fingers.
 
-The committed sizes come from the run at commit abcbcdc (`make size-decoder`, 25.5 min on 8
-cores, 1280 search runs, `doc/decoder_report.md`). Widths are in um and all lengths are 0.13 um.
+Every decode run of Merbit's (the search, the full bench on the pick, `merbit check-decoder`) adds
+to the schematic each capacitor of the decoder's last extraction, couplings between its nets
+included (`merbit/decks/decoder_wiring.toml`, typed by `merbit decoder-wiring` in
+`make decode-load`). The schematic alone knows none of the wiring, and the address and product lines
+carry far more of it than of gates (below). Only the capacitors on the inner nodes of stacks are left
+out where the units of the sizes in question name them differently, a few aF each.
+`make size-decoder` extracts the new layout and writes the table again, and `tests/test_decoder.py`
+fails when the committed table no longer matches a fresh extraction of the committed layout.
+
+### How the committed sizes were found
+
+The sizes went through four rounds before the decoder met its rows on its extraction.
+
+1. The first sizing (commit abcbcdc, 60.49 um2 of gates, 1.950 ns on the schematic at ss_cold) kept
+   only half the Activ spacing at each row edge, which allowed 1.65 um of fingers, and folded the
+   write NAND2's stack into three fingers. Neither could be drawn.
+2. `make size-decoder` with the budget above and every stacked device at one finger (216a77d with the
+   layout's changes, 31.4 min on 6 cores) picked 42.01 um2 at 2.418 ns on the schematic. Its layout
+   passed DRC and LVS, but the decode bench on its extraction missed both rows at ss_cold, where the
+   selected WWL4, WWL8 and WWL12 never rose, and took 4.60 ns at tt_cold against 1.54 ns on the
+   schematic. The address and product lines carried 13 to 38 fF of wiring each against 5 to 14 fF of
+   gates, and the NOR2's series PMOS had to raise a product line through all of it.
+3. With the extraction's capacitors on the schematic, the same sizes gave 4.03 ns at tt_cold, and
+   `merbit size-decoder` was run twice on that model with stacked gates allowed several units. Both
+   starts simulated far too slow at ss_cold (4.58 ns and 4.37 ns), and both first generations (160
+   runs each, 15 to 20 minutes) found no feasible candidate, so both runs were stopped for time.
+4. The committed sizes were then set by hand from the stage delays of the slow path at ss_cold,
+   read from the internal nodes of one run. With the lines' wiring, the complement inverter of A3 and
+   A2 at the stated input load took 0.9 ns to pull its line down and the NOR2 1.3 ns to raise its
+   product, against 0.3 to 0.6 ns for each later stage. Nine variants widened the complement
+   inverters, the NOR2's PMOS (eight units), the NAND3, the select inverter, the NAND2 gates and the
+   read driver's PMOS, each checked at ss_cold on the wiring of the layout before it (2.81 ns down to
+   2.53 ns). On the wiring of its own, wider layout the pick gives 3.20 ns on the schematic and
+   2.908 ns on its extraction (below). The complement inverter of A3 and A2 is no longer the stated
+   input load of one unit inverter.
+
+The committed sizes are in `design/dec4to16.toml`, whose header says how they were set. Widths are
+in um and all lengths are 0.13 um. A stacked gate's fingers are its units.
 
 | Gate | NMOS | PMOS | Fingers (N / P) |
 | --- | --- | --- | --- |
-| address complement, A3 and A2 | 0.300 | 0.500 | 1 / 1 |
-| address complement, A1 and A0 | 0.840 | 1.390 | 2 / 2 |
-| NOR2, MSB products | 0.270 | 0.905 | 1 / 1 |
-| NAND3, row | 0.440 | 0.245 | 1 / 1 |
-| select inverter | 0.700 | 1.160 | 2 / 2 |
-| write NAND2 | 1.650 | 1.380 | 3 / 2 |
-| read NAND2 | 1.050 | 0.875 | 2 / 1 |
-| write driver inverter (WWL) | 2.700 | 5.820 | 5 / 6 |
-| read driver inverter (RWL, on VRWL) | 2.875 | 2.895 | 5 / 3 |
+| address complement, A3 and A2 | 3.600 | 6.030 | 9 / 9 |
+| address complement, A1 and A0 | 2.940 | 6.640 | 6 / 8 |
+| NOR2, MSB products | 1.200 | 6.640 | 8 / 8 |
+| NAND3, row | 1.470 | 0.825 | 3 / 3 |
+| select inverter | 2.050 | 3.450 | 5 / 5 |
+| write NAND2 | 1.470 | 2.250 | 3 / 3 |
+| read NAND2 | 1.470 | 2.250 | 3 / 3 |
+| write driver inverter (WWL) | 3.430 | 6.600 | 7 / 8 |
+| read driver inverter (RWL, on VRWL) | 2.450 | 3.320 | 5 / 4 |
 
-The devices add up to 60.49 um2 of gate area, 9 % less than the logical-effort start (66.68 um2).
-The search moved width out of the write NAND2 and the read driver's PMOS and into the read
-driver's NMOS, which holds RWL low while WWL rises beside it. The read driver ends up nearly
-symmetric (2.875/2.895 um) where logical effort gave 2.40/4.00 um. This lowered the worst function
-glitch from 76.5 mV (the start, sf_hot) to 62.6 mV (sf_cold), under the search's guarded 72.7 mV,
-and left the delay at 1.950 ns against the start's 1.913 ns.
+The devices add up to 102.7 um2 of gate area, 2.4 times the one-finger pick and 1.7 times the first
+sizing. Much of it drives wiring. On the committed layout the lines carry, in fF:
 
-The pins load their drivers with 5.7 fF (A3, A2), 13.9 fF (A1, A0), 87.5 fF (WE) and 55.6 fF (RE)
-of gate capacitance. A1 and A0 drive eight NAND3 inputs each directly.
+| Net | Gates | Wiring |
+| --- | --- | --- |
+| A3, A2 (pins) | 45.7 | 21.2, 24.1 |
+| A1, A0 (pins) | 50.4 | 36.1, 46.8 |
+| a1_b, a0_b | 33.1 | 35.1, 42.5 |
+| m0 to m3 | 16.6 | 34.6 to 37.3 |
+| WE, RE (pins) | 107.4 | 76.9, 67.2 |
+
+The gates are the committed widths at the unit inverter's 1.805 fF/um, and the wiring is every
+capacitor of Magic's extraction that touches the net (`make decode-load`).
+
+## Layout
+
+![sram8t_dec4to16](decoder_layout.png)
+
+The decoder is 52.80 um wide and 58.32 um tall (3079.3 um2). Its right edge abuts the left edge of
+the 16x16, and its 32 word lines leave that edge on Metal3 at the heights of the array's word-line
+pins, so they run straight into them. The picture is `make pictures` (`layout/render.py`) on the
+GDS that `make layouts` draws from the committed sizes.
+
+From the left, every core row has the same columns:
+
+| Columns (um) | Contents |
+| --- | --- |
+| 0.2 to 1.7 | VSS and VDD spines on Metal2, 0.62 um wide, each with a pair of vias on its own rails |
+| 2.3 to 13.1 | twelve address lines on Metal2, 0.96 um apart: A3, A2, their complements, m0 to m3, A1, a1_b, A0, a0_b |
+| 13.9 to 15.0 | a ptap on VSS and an ntap on VDD |
+| 15.0 to 44.6 | NAND3 (three units), select inverter, write NAND2 (three units), write driver, read NAND2 (three units) |
+| 44.6 to 48.4 | an ntap on VDD, the 1.8 um between the VDD and VRWL wells (NW.b1) with a ptap and the WE and RE lines, an ntap on VRWL |
+| 48.4 to 51.5 | the read driver in the VRWL well |
+| 51.7 to 52.3 | the VRWL spine |
+
+Each logic row is one core row of the array high (2.48 um) and is mirrored like it, so two rows share
+a rail. Its NMOS devices hang from the top of a 0.49 um band over the VSS rail and its PMOS devices
+stand on the bottom of a 0.83 um band under the VDD rail. The 620 nm between them holds the NWell
+edge, the poly bars that join a gate's fingers, the gate pads and a Metal1 lane along which one gate's
+output reaches the next gate's input. A gate of several inputs runs each input as one poly line
+through both devices, with its pad beside the line or jogged out past the output strap. Other
+connections run on five Metal3 tracks a row: the two at the array's word-line heights (0.46 and
+0.97 um over the row's VSS edge) and three more on the kit's 0.42 um pitch, with Metal2 stubs down
+to the pads. A core row uses all five, a complement row four and a product row three. All of a row's gates fit one cell height, so no two
+rows share a double height.
+
+The rows sit where the array's row plan puts its core rows, strap rows included, so the decoder's
+rows leave the 1.24 um gaps beside the strap rows empty. The address complements of A3 and A2 sit in
+the row beside the array's bottom dummy row, those of A1 and A0 beside the top one, and each NOR2
+product of eight units in a row of its own under the array, m3 nearest to it because its line runs
+up to the top rows. The row plan, the pitch and the pin heights come from
+`layout/array.py` itself (`array_plan()` in `layout/decoder.py`), never from typed numbers, and
+`tests/test_decoder_layout.py` draws a copy with a 40 nm taller cell to see the pins move with the
+array's.
+
+The ties follow the array's rules: ptaps on VSS, ntaps on VDD or VRWL for the well they sit in. Each
+row has a tie pair at the start of its gates, and each core row another VDD ntap, a ptap and the
+VRWL ntap in the gap between the wells, so every PMOS is within 16 um of an ntap of its own well,
+inside LU.a's 20 um, which the kit's DRC checks. The array's strap-row check does not cover the decoder.
+
+The gates cover 103 um2 of the 3079 um2. Each core row takes 131 um2, the address lines and spines
+13.9 um of the width, and the four product rows under the array 524 um2. The address lines sit two
+Metal2 pitches apart and the Metal3 tracks keep nets that overlap off neighbouring tracks where they
+can, since on the kit's pitch the lines' coupling to each other was the largest part of their
+wiring.
+
+The generator is built from laygo2 templates in `layout/sg13g2/`: `devices.py` holds the
+`sg13_lv_nmos` and `sg13_lv_pmos` templates (width, length, fingers, which diffusion columns take
+contacts, column pitch), the ties and the row's vertical plan, and `rules.py` the rule values, which
+the bitcell generator reads too. `layout/gates.py` builds INV, NAND2, NAND3 and NOR2 from the
+templates, and `layout/decoder.py` places the gates, assigns the Metal3 tracks and draws the rails,
+wells, implant and pins. The gates, stubs and tracks are laid at computed positions rather than on
+laygo2's routing grids, since the tracks follow the array's word-line heights and the pads follow
+the devices' contact pitch.
 
 ## Decode bench
 
@@ -109,8 +216,9 @@ decoder's supplies VDD and VRWL have their own sources, and the energy is what t
 The address pins are driven by inverters of 1.2/2.0 um and the enables by inverters of 4.8/8.0 um,
 from sources with 50 ps edges. These sizes are fixed whatever the decoder's own sizes, so a larger
 input stage costs the bench's driver a slower edge. The enables get the larger driver because each
-carries 16 NAND2 inputs (88 fF on WE and 56 fF on RE for the committed sizes). With a 1.2/2.0 um driver on WE a first run at ss_cold
-left WWL's falling tail inside the following RE pulse, at 342 mV.
+carries 16 NAND2 inputs (35 fF on WE and 34 fF on RE for the committed sizes, 88 fF and 56 fF for
+the first sizing). With a 1.2/2.0 um driver on WE a first run at ss_cold of the first sizing left WWL's
+falling tail inside the following RE pulse, at 342 mV.
 
 Each word line carries the wiring and coupling of the extracted 16x16 as lumped capacitors: its
 own wiring to the array's still nets (supplies and bit lines), and every line-to-line coupling of
@@ -141,40 +249,68 @@ The post step `tests/cases/decode_post.py` reads the run's waveforms and prints 
 `merbit.wordlines`, the same code the sizer uses. It fails the run when the waveforms are missing,
 ragged or shorter than the stimulus.
 
-## Results at every corner
+## Results on the extracted decoder
 
-`merbit check-decoder` at commit 99b9b7e (part of `make check`), the full stimulus on the lumped
-load at 0.8 V. `signoff run` simulates the same deck and prints the same figures.
+`signoff run` runs the decode bench on Magic's extraction of the committed layout (capacitance
+only), the full stimulus on the lumped word-line load at 0.8 V. These are its figures from the run
+at commit 216a77d with this layout's changes in the working tree (`make signoff`, 8 cores).
 
 | Corner | Delay (ns) | Release (ns) | Enable (ns) | Function glitch (mV) | Wrong lines | Mean energy (fJ) |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt_cold | 1.252 | 1.142 | 0.463 | 51.3 | 0 | 71.9 |
-| tt_hot | 0.931 | 0.844 | 0.352 | 54.3 | 0 | 74.0 |
-| ss_cold | 1.950 | 1.823 | 0.697 | 45.2 | 0 | 69.9 |
-| ss_hot | 1.318 | 1.242 | 0.500 | 53.6 | 0 | 70.5 |
-| ff_cold | 0.847 | 0.760 | 0.322 | 46.8 | 0 | 73.9 |
-| ff_hot | 0.670 | 0.619 | 0.262 | 61.0 | 0 | 83.8 |
-| sf_cold | 1.323 | 1.111 | 0.472 | 62.6 | 0 | 71.6 |
-| sf_hot | 0.941 | 0.822 | 0.353 | 60.2 | 0 | 75.2 |
-| fs_cold | 1.230 | 1.228 | 0.468 | 40.4 | 0 | 72.1 |
-| fs_hot | 0.935 | 0.896 | 0.361 | 48.1 | 0 | 73.8 |
+| tt_cold | 1.814 | 1.580 | 0.609 | 53.8 | 0 | 171.0 |
+| tt_hot | 1.278 | 1.138 | 0.442 | 57.6 | 0 | 174.5 |
+| ss_cold | 2.908 | 2.564 | 0.961 | 49.3 | 0 | 170.5 |
+| ss_hot | 1.912 | 1.710 | 0.645 | 54.5 | 0 | 170.3 |
+| ff_cold | 1.177 | 1.036 | 0.400 | 57.0 | 0 | 171.4 |
+| ff_hot | 0.893 | 0.788 | 0.314 | 62.8 | 0 | 189.8 |
+| sf_cold | 2.013 | 1.534 | 0.636 | 64.9 | 0 | 171.3 |
+| sf_hot | 1.335 | 1.121 | 0.448 | 63.3 | 0 | 177.1 |
+| fs_cold | 1.846 | 1.689 | 0.605 | 43.8 | 0 | 170.8 |
+| fs_hot | 1.301 | 1.197 | 0.443 | 52.2 | 0 | 173.5 |
 
-The worst delay is the 0000 to 1111 transition on RWL15 at every corner, because A3 and A2 both change and the new MSB product must rise through the NOR2's
-series PMOS. `decoder_delay` holds with 1.54 times margin. The worst function glitch is the RWL of
+Both rows hold. `decoder_delay` is met with 3 % to spare at ss_cold (2.908 ns against 3 ns), and no
+line is wrong at any corner. The worst delay is the 0000 to 1111 transition on WWL15 at every corner
+but sf, where it is 0011 to 1100 on WWL12: A3 and A2 change, and the new MSB product must rise
+through the NOR2's series PMOS and the wiring of its line. The worst function glitch is the RWL of
 the row whose WWL is pulsing (RWL7 for address 0111, RWL0 for 0000), through the 18.23 fF between
-the two lines. No line is wrong at any corner, and every selected line reaches VDD.
+the two lines, at most 64.9 mV (sf_cold) against the 80 mV of a wrong line. The energy is 2.4 times
+the first sizing's on the schematic, since each step now also swings the lines' wiring and the
+larger gates.
 
 The macro's timing budget (doc/macro.md) takes two of these figures per corner. The address must
-be stable one decode time before an enable rises (1.950 ns at ss_cold), and the enable reaches the
-line in `decode.enable_ns` (0.697 ns at ss_cold, rising or falling). A word line is let go in the
+be stable one decode time before an enable rises (2.908 ns at ss_cold), and the enable reaches the
+line in `decode.enable_ns` (0.961 ns at ss_cold, rising or falling). A word line is let go in the
 release time after the address changes.
+
+## Extracted against the schematic
+
+At ss_cold the same bench gives, for the committed sizes:
+
+| Netlist | Delay (ns) | Enable (ns) | Run |
+| --- | --- | --- | --- |
+| schematic alone | 1.874 | 0.785 | `merbit check-decoder --wiring "" --corners ss_cold` |
+| schematic with every capacitor of the extraction | 3.200 | 1.070 | `merbit check-decoder` |
+| extraction without its capacitors | NOWIRE_DELAY | NOWIRE_ENABLE | `tools/decode_without_wiring.sh ss_cold` |
+| extraction | 2.908 | 0.961 | `signoff run` |
+
+The wiring is most of the difference. The decoder's own wiring adds 1.33 ns to the schematic's
+1.874 ns, above all on the address, complement and product lines, which are four times the height
+of a row long and carry 21 to 47 fF each (Sizing). The word lines' own Metal3 inside the decoder
+adds only 4 to 5 fF to the 60 fF that the array puts on each. The devices' diffusion goes the other
+way: the schematic's devices estimate the drain and source areas of every finger on its own, while
+the layout shares each diffusion between two fingers, so the extraction without its capacitors is
+faster than the schematic alone, and the full extraction is DIFFUSION_GAP faster than the schematic
+with the same capacitors. On the first layout, whose stacks were all single fingers, the extraction was 14 % slower
+than the schematic with its wiring (4.60 against 4.03 ns at tt_cold), which is why the search's
+guard was set to 20 %.
 
 ## Lumped load against the extracted array
 
 `tests/cases/decode_array.sp`, typed from the same template, loads the decoder with the extracted
 16x16 itself (its bit lines held at VDD), and `signoff/decode_array.toml` runs it through
-`signoff sim` outside CI. Both runs are on the sizes committed in df06a77, ss_cold at that commit
-and sf_cold at 99b9b7e, which changes no deck.
+`signoff sim` outside CI. Both runs are on the schematic of the first sizing (df06a77, ss_cold at
+that commit and sf_cold at 99b9b7e). The lumped load is the array's alone, so this comparison was not
+repeated for the extracted decoder.
 
 | Figure | ss_cold, lumped | ss_cold, array | sf_cold, lumped | sf_cold, array |
 | --- | --- | --- | --- | --- |
@@ -191,68 +327,59 @@ in 30 minutes.
 
 ## Energy and spread beside the reference
 
-The bench prints the energy of every transition of Table B.5 in the decode phase. At tt 0.8 V
-(`merbit check-decoder`, 99b9b7e), set beside the AND column of Table B.5 (1.0 V, 65 nm, a
+The bench prints the energy of every transition of Table B.5 in the decode phase. At tt 0.8 V on
+the extracted decoder (`signoff run` above), set beside the AND column of Table B.5 (1.0 V, 65 nm, a
 four-times-minimum inverter on each line, no wires). This is a comparison, not a pass mark.
 
 | Transition | tt_cold (fJ) | tt_hot (fJ) | Table B.5, AND (fJ) |
 | --- | --- | --- | --- |
-| 0000 to 0000 | 0.1 | 1.6 | 1 |
-| 0000 to 0011 | 70.4 | 72.1 | 9 |
-| 0011 to 0000 | 82.2 | 84.3 | 11 |
-| 0000 to 1100 | 74.4 | 76.4 | 6 |
-| 1100 to 0000 | 79.0 | 80.9 | 9 |
-| 0000 to 1111 | 74.3 | 76.2 | 11 |
-| 1111 to 0000 | 94.7 | 97.5 | 15 |
-| 0011 to 1100 | 88.9 | 91.7 | 15 |
-| 1100 to 0011 | 82.9 | 85.4 | 14 |
+| 0000 to 0000 | 0.2 | 2.6 | 1 |
+| 0000 to 0011 | 103.7 | 108.0 | 9 |
+| 0011 to 0000 | 188.9 | 192.0 | 11 |
+| 0000 to 1100 | 139.5 | 141.6 | 6 |
+| 1100 to 0000 | 216.7 | 220.7 | 9 |
+| 0000 to 1111 | 132.4 | 133.3 | 11 |
+| 1111 to 0000 | 311.2 | 315.7 | 15 |
+| 0011 to 1100 | 228.4 | 231.5 | 15 |
+| 1100 to 0011 | 217.7 | 224.7 | 14 |
 
-At 1.2 V (`make crossings`, run `supply`) the same transitions take 0.16 to 3.1 fJ without a change
-and 166 to 229 fJ with one at tt_cold and tt_hot (1111 to 0000: 220.6 and 228.6 fJ), about 2.3 times
-the 0.8 V figures, close to the square of the supply ratio (2.25). Both decoder rows hold there as well:
-no wrong line at any corner (the 10 % count scales with the supply), and the delay is 0.441 ns at
-worst (ss_hot), so `decoder_delay_fast` is met at 1.2 V.
-
-Our figures are five to eight times the document's because each transition charges a WWL and an
-RWL of the array (about 59 and 42 fF, C V squared about 65 fJ at 0.8 V) where the document's lines
-carry one small inverter. In both, no change costs almost nothing and 1111 to 0000 and 0011 to 1100
-cost the most.
+Our figures are ten to twenty times the document's. Each transition charges a WWL and an RWL of the
+array (about 59 and 42 fF, C V squared about 65 fJ at 0.8 V) where the document's lines carry one
+small inverter, and on top of that the decoder's own address and product lines and the gates sized
+to drive them. In both, no change costs almost nothing and 1111 to 0000 and 0011 to 1100 cost the
+most. The figures at 1.2 V are in `doc/crossings.md`.
 
 Table B.7 gives the AND decoder's delay 28 % slower at its slow corner and 22 % faster at its fast
-corner than nominal. Ours spreads more at 0.8 V: ss_cold is 56 % slower than tt_cold and ff_cold
-32 % faster; ss_hot is 42 % slower than tt_hot and ff_hot 28 % faster. Near the threshold voltage
+corner than nominal. Ours spreads more at 0.8 V: ss_cold is 60 % slower than tt_cold and ff_cold
+35 % faster; ss_hot is 50 % slower than tt_hot and ff_hot 30 % faster. Near the threshold voltage
 the drive follows the process corner more steeply than at the document's 1.0 V.
 
 ## Stretch row
 
-`decoder_delay_fast` asks for 1.5 ns at every corner and is missed at ss_cold (1.950 ns). For the
-stated input load of one unit inverter, logical effort puts the minimum of this path at 1.975 ns
-at ss_cold, of which 1.426 ns is the parasitic delay of its six stages alone, so no sizing of this
-input stage and stage count reaches 1.5 ns by logical effort. `merbit size-decoder` then tries four
-changes at ss_cold (`doc/decoder_report.md`, run at abcbcdc):
-
-| Attempt | Simulated at ss_cold (ns) | Gate area (um2) |
-| --- | --- | --- |
-| address complement inverter of 4 unit inverters | 1.585 | 104.8 |
-| 3 inverters in each driver (8 stages) | 2.211 | 79.6 |
-| each stage skewed 1.5 times toward the rising line | 1.627 | 70.8 |
-| the larger input stage and the skew together | 1.395 | 111.3 |
-
-The last one meets 1.5 ns at ss_cold, with 1.84 times the pick's gate area and four times the
-address pins' input stage, and its other corners and its function phase were not run. The sizer
-takes the stretch delay only where it costs at most 1.5 times the least feasible area, so the pick
-stays at 60.5 um2 and the row stands in `signoff/pending` with its figure. The larger input stage
-moves load onto whatever drives A3 and A2 in the macro, and skewing every stage narrows the devices
-that let each line go, so the trade belongs with the macro's timing budget.
+`decoder_delay_fast` asks for 1.5 ns at every corner and is missed at ss_cold, where the extracted
+decoder takes STRETCH_FIGURE. Without the wiring, logical effort already put the minimum of this path at
+1.988 ns at ss_cold for the stated input load, of which 1.42 ns is the parasitic delay of its six
+stages (`doc/decoder_report_one_finger.md`). The four tries of the first sizing toward the stretch
+row reached 1.395 ns at ss_cold on the schematic alone (`doc/decoder_report.md`, abcbcdc), and those
+of the one-finger sizing 2.217 ns at best. With the lines' wiring, the hand sizing spent 2.4 times the
+one-finger pick's gate area to bring the slow path from 4.4 ns to 2.9 ns, and its last variants
+gained under 0.1 ns each. The row stands in `signoff/pending` with its figure. A layout that shortens
+the product lines (products above and below the array) and drives them from an inverter (a NAND2
+and inverter per product) is the next step toward it.
 
 ## Planted faults
 
-`tests/faults/decoder_swapped_rows.patch` swaps the A0 polarity of rows 4 and 5 in the script that
-types the schematic. It is a `[[fault]]` of `signoff/sram8t.toml` that must fail
-`spec:decoder_wrong_lines`, and `tests/test_decode_bench.py` runs it at tt_hot, where it gives 8
-wrong lines. `tests/faults/decoder_read_on_we.patch` feeds row 9's read NAND2 from WE, which only
+`tests/faults/decoder_swapped_rows.patch` swaps the A0 polarity of rows 4 and 5, in the script that
+types the schematic and in the layout generator alike, so that LVS still matches and the decode
+bench on the extraction must find the fault. It is a `[[fault]]` of `signoff/sram8t.toml` that must
+fail `spec:decoder_wrong_lines`, and `tests/test_decode_bench.py` runs its schematic half at tt_hot,
+where it gives 8 wrong lines. `tests/faults/decoder_read_on_we.patch` feeds row 9's read NAND2 from WE, which only
 the same-row clause and the selected-line level see. It runs in pytest only, at tt_hot, and gives 2
 wrong lines.
+
+`tests/faults/decoder_wordlines_shorted.patch` draws the Metal3 of RWL5 down over the track of
+WWL5, from the read driver to the decoder's edge. It is a `[[fault]]` that must fail
+`lvs:sram8t_dec4to16`, where netgen reports the ports WWL5 and RWL5 shorted.
 
 ## Runs
 
