@@ -1099,4 +1099,28 @@ the configurations and the documents) and summed the wiring table. The reviewer 
      - low
      - None. The row's select is the later input on the decode path, which sets the binding row.
      - ``decode.enable_ns`` in the extracted bench.
+   * - 113
+     - ``merbit size-decoder`` on the schematic with the decoder's wiring found no feasible
+       candidate in the first generation of two runs, whose starts by logical effort left the
+       address and product lines far too weakly driven, so the committed sizes are not the
+       search's.
+     - high
+     - The sizes were set by hand from the stage delays of the slow path and checked by
+       ``merbit check-decoder`` and on the extraction. Logical effort for a path with wire loads
+       on its middle stages, and a search seeded from a sizes file, are left for the sizer.
+     - The extracted decode bench in ``signoff run``; listed in ``doc/decoder.md``.
+   * - 114
+     - The decoder of the committed sizes has 1408 devices and 1798 capacitors once extracted, and
+       one decode run took five to eight minutes, which the two-core budget cannot take twenty
+       times (the rows and the row-swap fault).
+     - high
+     - The decode deck runs with KLU, which gave the same figures in a third of the time.
+     - ``doc/run_report.md`` (CI times).
+   * - 115
+     - The planted row swap changed only the schematic's script. With the decoder laid out, signoff
+       simulates the extraction, which the patch left unchanged.
+     - high
+     - The patch swaps the rows in the layout generator too, so LVS matches and the decode bench
+       on the extraction must see the wrong lines.
+     - ``[[fault]]`` with ``tests/faults/decoder_swapped_rows.patch`` (build ``make cells layouts``).
 

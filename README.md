@@ -2,14 +2,15 @@
 
 Merbit sizes an 8T SRAM bitcell and its word-line path on IHP SG13G2 and proves the chosen sizes on
 laid-out blocks. The cell's sizes live in `design/sram8t.toml`, those of the AND 4-to-16 decoder and
-its word-line drivers in `design/dec4to16.toml`. From these files we type out the schematics of the cell,
-its 8x8 and 16x16 arrays and the decoder, draw their layouts with our own generators (the arrays and
-the decoder placed and routed with laygo2), and hand both to `signoff`, which runs the kit's DRC, LVS and the benches at every
-corner of the specification in `signoff/sram8t.limits.toml`. On the extracted 16x16 array the
-benches measure the read delay, the write margin of its corner cells, its hold leakage and a
-32-cycle write-and-read pattern (`doc/arrays.md`). The decoder is laid out on the array's row pitch
-and its decode bench runs on its extracted netlist, with each word line on a lumped load taken from
-the extracted 16x16 (`doc/decoder.md`). Only the kit's `sg13_lv_nmos` and `sg13_lv_pmos` devices are used.
+its word-line drivers in `design/dec4to16.toml`. From these files we type out the schematics of the
+cell, its 8x8 and 16x16 arrays and the decoder, draw their layouts with our own generators (the
+arrays and the decoder placed and routed with laygo2), and hand both to `signoff`, which runs the
+kit's DRC, LVS and the benches at every corner of the specification in `signoff/sram8t.limits.toml`.
+On the extracted 16x16 array the benches measure the read delay, the write margin of its corner
+cells, its hold leakage and a 32-cycle write-and-read pattern (`doc/arrays.md`). The decoder is laid
+out on the array's row pitch and its decode bench runs on its extracted netlist, with each word line
+on a lumped load taken from the extracted 16x16 (`doc/decoder.md`). Only the kit's `sg13_lv_nmos`
+and `sg13_lv_pmos` devices are used.
 
 ## Getting started
 
@@ -26,12 +27,15 @@ make test       # rebuilds cells and layouts, runs pytest, merbit check, signoff
 
 `make size` runs `merbit size --vdd-min 0.8 --mu-sigma 4`. It starts from the ratio equations,
 searches the sizes with pymoo over the ten corners and with mismatch, and writes
-`design/sram8t.toml`, `doc/sizing_report.md` and the front in `doc/sizing_front.png`. It takes
-36 minutes on 8 cores, and an earlier search took 2 hours 17 minutes on 2 (`doc/sizing.md`). It
-then runs `merbit size-decoder`, which measures the gates' logical effort on the kit at ss_cold,
-sizes the decoder and drivers by logical effort for the new cell's word-line loads, refines them
-with pymoo over the ten corners and writes `design/dec4to16.toml` and `doc/decoder_report.md`.
-`make test` does not run the searches. It checks the committed sizes, so it can run on its own.
+`design/sram8t.toml`, `doc/sizing_report.md` and the front in `doc/sizing_front.png`. It takes 36
+minutes on 8 cores, and an earlier search took 2 hours 17 minutes on 2 (`doc/sizing.md`). It then
+runs `merbit size-decoder`, which measures the gates' logical effort on the kit at ss_cold, sizes
+the decoder and drivers by logical effort for the new cell's word-line loads, refines them with
+pymoo over the ten corners and writes `design/dec4to16.toml` and `doc/decoder_report.md`, and
+`make decode-load` then extracts the new layout for the decoder's own wiring. The committed decoder sizes
+were set by hand after that search found no feasible candidate on the extracted wiring
+(`doc/decoder.md`). `make test` does not run the searches. It checks the committed sizes, so it can
+run on its own.
 
 Other targets:
 

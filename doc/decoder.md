@@ -31,8 +31,8 @@ arrives last, so it drives the NMOS next to the output in the NAND3 stack.
 
 That core has 152 devices, the AND row of Table B.6: 48 pull-ups and 48 pull-downs in the NAND3
 gates, 32 in the row inverters, 8 in the address inverters and 16 in the NOR2 gates. Our count
-matches it device for device, with one unit of each stacked gate counted. The document drives a pipeline register from each line, so it has no
-drivers, and its 152 devices are the whole decoder.
+matches it device for device, with one unit of each stacked gate counted. The document drives a
+pipeline register from each line, so it has no drivers, and its 152 devices are the whole decoder.
 
 Each row then has two drivers. WWL n is `sel n` AND WE, a NAND2 and an inverter, and RWL n is
 `sel n` AND RE in the same way. In the read driver the last inverter sits on VRWL, its PMOS bulk
@@ -64,10 +64,11 @@ NAND2), wants one more and not three. Logical effort predicts 1.988 ns with one 
 3. It searches the widths with NSGA-II (pymoo) around that start, on a short stimulus at all ten
    corners. It minimises gate area and decode energy under the worst corner's delay with a 20 %
    guard for the devices' own diffusion in the layout (2.5 ns), the function-phase glitch under
-   10 % of VDD with a 10 % guard, and no wrong line. Each NMOS width may go from a third to three times its start, the PMOS follows
-   in the start's ratio, and the last stage of each driver has its PMOS free, so the search can trade
-   the write line's edge rate against the read line's holding strength. The 1.5 ns of the stretch
-   row is the target where it costs at most 1.5 times the least feasible area.
+   10 % of VDD with a 10 % guard, and no wrong line. Each NMOS width may go from a third to three
+   times its start, the PMOS follows in the start's ratio, and the last stage of each driver has
+   its PMOS free, so the search can trade the write line's edge rate against the read line's
+   holding strength. The 1.5 ns of the stretch row is the target where it costs at most 1.5 times
+   the least feasible area.
 4. It runs the full bench on the pick at every corner, and then four tries toward the stretch row.
 
 Widths are folded into fingers no wider than what a logic row of the array's pitch holds. The pitch
@@ -167,16 +168,16 @@ From the left, every core row has the same columns:
 | 48.4 to 51.5 | the read driver in the VRWL well |
 | 51.7 to 52.3 | the VRWL spine |
 
-Each logic row is one core row of the array high (2.48 um) and is mirrored like it, so two rows share
-a rail. Its NMOS devices hang from the top of a 0.49 um band over the VSS rail and its PMOS devices
-stand on the bottom of a 0.83 um band under the VDD rail. The 620 nm between them holds the NWell
-edge, the poly bars that join a gate's fingers, the gate pads and a Metal1 lane along which one gate's
-output reaches the next gate's input. A gate of several inputs runs each input as one poly line
-through both devices, with its pad beside the line or jogged out past the output strap. Other
-connections run on five Metal3 tracks a row: the two at the array's word-line heights (0.46 and
-0.97 um over the row's VSS edge) and three more on the kit's 0.42 um pitch, with Metal2 stubs down
-to the pads. A core row uses all five, a complement row four and a product row three. All of a row's gates fit one cell height, so no two
-rows share a double height.
+Each logic row is one core row of the array high (2.48 um) and is mirrored like it, so two rows
+share a rail. Its NMOS devices hang from the top of a 0.49 um band over the VSS rail and its PMOS
+devices stand on the bottom of a 0.83 um band under the VDD rail. The 620 nm between them holds the
+NWell edge, the poly bars that join a gate's fingers, the gate pads and a Metal1 lane along which
+one gate's output reaches the next gate's input. A gate of several inputs runs each input as one
+poly line through both devices, with its pad beside the line or jogged out past the output strap.
+Other connections run on five Metal3 tracks a row: the two at the array's word-line heights (0.46
+and 0.97 um over the row's VSS edge) and three more on the kit's 0.42 um pitch, with Metal2 stubs
+down to the pads. A core row uses all five, a complement row four and a product row three. All of a
+row's gates fit one cell height, so no two rows share a double height.
 
 The rows sit where the array's row plan puts its core rows, strap rows included, so the decoder's
 rows leave the 1.24 um gaps beside the strap rows empty. The address complements of A3 and A2 sit in
@@ -290,7 +291,7 @@ At ss_cold the same bench gives, for the committed sizes:
 | --- | --- | --- | --- |
 | schematic alone | 1.874 | 0.785 | `merbit check-decoder --wiring "" --corners ss_cold` |
 | schematic with every capacitor of the extraction | 3.200 | 1.070 | `merbit check-decoder` |
-| extraction without its capacitors | NOWIRE_DELAY | NOWIRE_ENABLE | `tools/decode_without_wiring.sh ss_cold` |
+| extraction without its capacitors | 1.583 | 0.678 | `tools/decode_without_wiring.sh ss_cold` |
 | extraction | 2.908 | 0.961 | `signoff run` |
 
 The wiring is most of the difference. The decoder's own wiring adds 1.33 ns to the schematic's
@@ -298,11 +299,12 @@ The wiring is most of the difference. The decoder's own wiring adds 1.33 ns to t
 of a row long and carry 21 to 47 fF each (Sizing). The word lines' own Metal3 inside the decoder
 adds only 4 to 5 fF to the 60 fF that the array puts on each. The devices' diffusion goes the other
 way: the schematic's devices estimate the drain and source areas of every finger on its own, while
-the layout shares each diffusion between two fingers, so the extraction without its capacitors is
-faster than the schematic alone, and the full extraction is DIFFUSION_GAP faster than the schematic
-with the same capacitors. On the first layout, whose stacks were all single fingers, the extraction was 14 % slower
-than the schematic with its wiring (4.60 against 4.03 ns at tt_cold), which is why the search's
-guard was set to 20 %.
+the layout shares each diffusion between two fingers. The extraction without its capacitors is
+therefore 0.29 ns faster than the schematic alone, and the full extraction 0.29 ns (9 %) faster than
+the schematic with the same capacitors. On the first layout, where most devices had one finger and
+nothing to share, the extraction was 14 % slower than the schematic with its wiring (4.60 against
+4.03 ns at tt_cold), which is why the search's guard was set to 20 %. Both comparisons catch a factor
+of two in either the wiring or the devices' own capacitance.
 
 ## Lumped load against the extracted array
 
@@ -357,7 +359,7 @@ the drive follows the process corner more steeply than at the document's 1.0 V.
 ## Stretch row
 
 `decoder_delay_fast` asks for 1.5 ns at every corner and is missed at ss_cold, where the extracted
-decoder takes STRETCH_FIGURE. Without the wiring, logical effort already put the minimum of this path at
+decoder takes 2.908 ns. Without the wiring, logical effort already put the minimum of this path at
 1.988 ns at ss_cold for the stated input load, of which 1.42 ns is the parasitic delay of its six
 stages (`doc/decoder_report_one_finger.md`). The four tries of the first sizing toward the stretch
 row reached 1.395 ns at ss_cold on the schematic alone (`doc/decoder_report.md`, abcbcdc), and those
@@ -373,9 +375,9 @@ and inverter per product) is the next step toward it.
 types the schematic and in the layout generator alike, so that LVS still matches and the decode
 bench on the extraction must find the fault. It is a `[[fault]]` of `signoff/sram8t.toml` that must
 fail `spec:decoder_wrong_lines`, and `tests/test_decode_bench.py` runs its schematic half at tt_hot,
-where it gives 8 wrong lines. `tests/faults/decoder_read_on_we.patch` feeds row 9's read NAND2 from WE, which only
-the same-row clause and the selected-line level see. It runs in pytest only, at tt_hot, and gives 2
-wrong lines.
+where it gives 8 wrong lines. `tests/faults/decoder_read_on_we.patch` feeds row 9's read NAND2 from
+WE, which only the same-row clause and the selected-line level see. It runs in pytest only, at
+tt_hot, and gives 2 wrong lines.
 
 `tests/faults/decoder_wordlines_shorted.patch` draws the Metal3 of RWL5 down over the track of
 WWL5, from the read driver to the decoder's edge. It is a `[[fault]]` that must fail
@@ -383,10 +385,19 @@ WWL5, from the read driver to the decoder's edge. It is a `[[fault]]` that must 
 
 ## Runs
 
+"216a77d+" below is commit 216a77d with this layout's changes in the working tree. The decoder's
+sizes, layout and decks in it are those of commit 13b4514.
+
 | Run | Commit | What it gave |
 | --- | --- | --- |
-| `make size-decoder`, 8 cores, 25.5 min | abcbcdc | the sizes, `doc/decoder_report.md` (its decks gained a `save` line during the run, which changes no figure) |
-| `merbit check-decoder`, 8 cores, 51 s | 99b9b7e | the table of results at every corner and the energies at tt |
-| `.ci/run` on a clean clone, 8 cores, 918 s | 99b9b7e | `signoff run`: both decoder rows met on the schematic and held open for the layout, `decoder_delay_fast` missed at 1.9498 ns (ss_cold), the row-swap fault caught with 8 wrong lines at every corner |
-| `signoff sim signoff/decode_array.toml decode_array`, ss_cold 4.0 min and sf_cold 4.1 min | df06a77, 99b9b7e | the lumped load against the extracted array |
-| `make crossings` on 6 cores, 22.6 min | 99b9b7e, with uncommitted documents | the decoder at 1.2 V and on scaled wiring (`doc/crossings.md`): both decoder rows held at 1.2 V at every corner, and on wiring x1.15 the worst function glitch is 69.1 mV (sf_hot) and the worst delay 1.958 ns (ss_cold) |
+| `make size-decoder`, 8 cores, 25.5 min | abcbcdc | the first sizing, `doc/decoder_report.md` |
+| `merbit size-decoder --jobs 6`, 31.4 min | 216a77d+ | the one-finger sizing, `doc/decoder_report_one_finger.md` |
+| `make signoff` on the one-finger layout, 8 cores | 216a77d+ | drc, lvs, pex passed; the decode bench missed both rows at ss_cold and took 4.60 ns at tt_cold |
+| `merbit check-decoder` with the first wiring table, 8 cores, 64 s | 216a77d+ | 4.025 ns at tt_cold for the one-finger sizes |
+| `merbit size-decoder --jobs 8`, twice, stopped after one generation (about 20 min each) | 216a77d+ | no feasible candidate on the wiring model |
+| `merbit check-decoder --corners ss_cold` on nine hand variants, one core each | 216a77d+ | 2.81 ns down to 2.53 ns, the committed sizes last |
+| `merbit check-decoder`, 8 cores, 6.2 min | 216a77d+ | the committed sizes on the wiring of their own layout, 3.200 ns at ss_cold |
+| `make signoff`, 8 cores (spec check 498 s) | 216a77d+ | the table of results on the extracted decoder and the energies |
+| `merbit check-decoder --wiring "" --corners ss_cold` and `tools/decode_without_wiring.sh ss_cold` | 216a77d+ | the parts of the difference between schematic and extraction |
+| `signoff sim signoff/decode_array.toml decode_array`, ss_cold 4.0 min and sf_cold 4.1 min | df06a77, 99b9b7e | the lumped load against the extracted array, on the first sizing |
+| `make crossings` on 6 cores | 13b4514 | the decoder at 1.2 V, on scaled wiring and with wire resistance (`doc/crossings.md`) |
