@@ -306,6 +306,15 @@ nothing to share, the extraction was 14 % slower than the schematic with its wir
 4.03 ns at tt_cold), which is why the search's guard was set to 20 %. Both comparisons catch a factor
 of two in either the wiring or the devices' own capacitance.
 
+## With wire resistance
+
+`make crossings` runs the decode bench once more at ss_cold on the decoder extracted by Magic with
+R and C (`signoff/crossings_rc.toml`, run `rc_decode`). The delay comes out at 2.945 ns against
+2.908 ns with capacitance only (1.3 % more), the enable time at 0.982 ns against 0.961 ns, and no
+line is wrong, so both rows hold with the wires' resistance too. The rails and the address lines are
+short and wide enough that their resistance hardly shows. The run and the decoder's figures at
+1.2 V and on scaled word-line wiring are in `doc/crossings.md`.
+
 ## Lumped load against the extracted array
 
 `tests/cases/decode_array.sp`, typed from the same template, loads the decoder with the extracted
