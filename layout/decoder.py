@@ -288,10 +288,7 @@ class Decoder:
                     self.local_box(row, "pSD", start, lr.well_y, h0, lr.p_bottom + lr.finger_p + rules.PSD_PGATE)
                 start = h1
         for kind, x0, x1 in row.taps:
-            shapes = devices.tap_shapes(lr, "ntap" if kind == "ntap" else "ptap", x0, x1)
-            if kind == "ptap_high":
-                shapes = _ptap_high(lr, x0, x1)
-            for element in shapes:
+            for element in devices.tap_shapes(lr, kind, x0, x1):
                 (ex0, ey0), (ex1, ey1) = np.asarray(element.xy)
                 self.local_box(row, element.layer[0], ex0, ey0, ex1, ey1)
 
@@ -445,25 +442,6 @@ class Decoder:
 def _named(item, k):
     item.name = f"v{k}"
     return item
-
-
-def _ptap_high(row, x0, x1):
-    """A substrate tie in the PMOS band of the gap between the VDD and VRWL wells, tied down to VSS."""
-    y0, y1 = row.p_bottom, row.p_bottom + row.finger_p
-    shapes = [rect("pSD", x0 - rules.PSD_TIE, y0 - rules.PSD_TIE, x1 + rules.PSD_TIE, y1 + rules.PSD_TIE),
-              rect("Activ", x0, y0, x1, y1)]
-    step = rules.CONT + rules.CONT_SPACE
-    columns = max(1, (x1 - x0 - 2 * rules.CONT_ACTIV + rules.CONT_SPACE) // step)
-    count = max(1, (y1 - y0 - 2 * rules.CONT_ACTIV + rules.CONT_SPACE) // step)
-    cx0 = ((x0 + x1) // 2 - ((columns - 1) * step + rules.CONT) // 2) // 5 * 5
-    cy0 = ((y0 + y1) // 2 - ((count - 1) * step + rules.CONT) // 2) // 5 * 5
-    for i in range(columns):
-        for j in range(count):
-            shapes.append(rect("Cont", cx0 + i * step, cy0 + j * step, cx0 + i * step + rules.CONT,
-                               cy0 + j * step + rules.CONT))
-    top = cy0 + (count - 1) * step + rules.CONT + rules.M1_END
-    shapes.append(rect("Metal1", cx0 - rules.M1_END, 0, cx0 + (columns - 1) * step + rules.CONT + rules.M1_END, top))
-    return shapes
 
 
 def assign_tracks(name, ends, fixed, allowed, count):

@@ -213,12 +213,16 @@ def transistor_template(device, row):
 
 
 def tap_shapes(row, kind, x0, x1):
-    """A ptap on the NMOS band or an ntap on the PMOS band between x0 and x1, tied to its rail by Metal1."""
+    """A tie between x0 and x1, joined to its rail by Metal1: a ptap on the NMOS band, an ntap on the
+    PMOS band, or a ptap_high on the PMOS band's height where a gap between two wells leaves room."""
     shapes = []
     if kind == "ptap":
         # the implant keeps pSD.b from its mirror image and from the PMOS band's
         y0 = (rules.PSD_WIDTH + 1) // 2 + rules.PSD_TIE
         y1 = row.well_y - rules.PSD_WIDTH - rules.PSD_TIE
+    elif kind == "ptap_high":
+        y0, y1 = row.p_bottom, row.p_bottom + row.finger_p
+    if kind in ("ptap", "ptap_high"):
         shapes.append(rect("pSD", x0 - rules.PSD_TIE, y0 - rules.PSD_TIE, x1 + rules.PSD_TIE, y1 + rules.PSD_TIE))
     elif kind == "ntap":
         y0, y1 = row.p_bottom, row.p_bottom + row.finger_p
@@ -237,7 +241,7 @@ def tap_shapes(row, kind, x0, x1):
     # Metal1 from the contacts to the rail
     m0 = cx0 - rules.M1_END
     m1 = cx0 + (columns - 1) * step + rules.CONT + rules.M1_END
-    if kind == "ptap":
+    if kind != "ntap":
         shapes.append(rect("Metal1", m0, 0, m1, cy0 + (rows - 1) * step + rules.CONT + rules.M1_END))
     else:
         shapes.append(rect("Metal1", m0, cy0 - rules.M1_END, m1, row.pitch))
