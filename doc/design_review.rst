@@ -1123,4 +1123,11 @@ the configurations and the documents) and summed the wiring table. The reviewer 
      - The patch swaps the rows in the layout generator too, so LVS matches and the decode bench
        on the extraction must see the wrong lines.
      - ``[[fault]]`` with ``tests/faults/decoder_swapped_rows.patch`` (build ``make cells layouts``).
+   * - 116
+     - On two cores ``.ci/run`` no longer ends within 60 minutes: the spec check took 1746 s and the
+       row-swap fault's ten decode runs were still going after 53 minutes.
+     - high
+     - None yet. The levers are a longer maximum step in the decode bench outside the edges, the
+       row-swap fault at the corners where its wrong lines show, and a smaller decoder.
+     - ``doc/run_report.md``; six cores took 33.4 minutes.
 

@@ -60,8 +60,8 @@ Other targets:
 
 `bash .ci/run` does what CI does. It installs the Debian packages it needs, builds `.venv` through
 `make venv`, runs `make test`, and prints `signoff/pending` and the time of each phase. pytest runs
-one worker a core (pytest-xdist). The whole run took 15 minutes on 8 cores and 37 minutes on 2
-(`doc/run_report.md`).
+one worker a core (pytest-xdist). With the decoder laid out the whole run took 33 minutes on 6 cores,
+and on 2 cores it no longer ends within 60 minutes (`doc/run_report.md`).
 
 ## Sign-off
 

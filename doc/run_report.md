@@ -1,5 +1,46 @@
 # Run report
 
+## Whole `.ci/run` with the decoder laid out
+
+Clean clones with an empty HOME (`env -i`, `CI=true`), run at the same time on separate cores while
+nothing else ran: commit f8ee72f under `taskset -c 2-7` (six cores), and commit cf9c9fc under
+`taskset -c 0,1`. The two commits differ only in documents, the crossings page and one pending row
+of the project's own. The six-core run ended with rc 0, 422 pytest cases passed and one listed miss
+(xfail), `signoff run` gave SIGNOFF OPEN with only pending rows open, and `merbit crosscheck`
+passed. The two-core run was stopped during the faults check, 53 minutes after it began, to free its
+cores for a clean-clone run of the last commit on all eight cores, so its total is not known. The
+last five minutes of the six-core run's faults check shared their cores with that run.
+
+| Phase | 6 cores (f8ee72f) | 2 cores (cf9c9fc) |
+| --- | --- | --- |
+| virtual environment | 33 s | not recorded |
+| `make test` | 1973 s | stopped |
+| of which pytest | 236 s | 496 s |
+| of which `merbit check`, 220 runs | 21 s | 54 s |
+| of which signoff drc, lvs, pex | 12, 5, 5 s | 11, 16, 16 s |
+| of which the spec check of `signoff run` | 608 s | 1746 s |
+| of which the faults check (six faults) | 1096 s | more than 800 s, stopped |
+| total | 2006 s (33.4 min) | more than 3180 s (53 min) |
+
+Commit 0b0cb31, the last before this report (the same decoder, GDS unchanged), then ran on a clean
+clone on all eight cores with nothing else running: rc 0, 422 pytest cases passed and one listed
+miss, SIGNOFF OPEN with only pending rows open, crosscheck passed. It took 1850 s (30.8 min), of
+which pytest 241 s, the spec check 493 s and the faults check 1053 s, the row-swap fault's ten decode
+runs two at a time most of it.
+
+`merbit check-decoder` left `make check` (doc/design_review.rst, row 100), and the decoder's rows
+are now judged on its extraction. Against the run at 99b9b7e on two cores, the spec check grew from
+1284 s to 1746 s: the ten decode runs on the extracted decoder (1408 devices and 1798 capacitors)
+take two to three minutes each on a core even with KLU, against 24 to 27 s for the schematic. The
+row-swap fault now builds the layout too and runs the ten decode runs again. pytest grew by 83 s,
+most of it the tiny decoder search on the larger decoder (146 s in its fixture).
+
+The two-core run no longer fits the 60 minutes: it reached the faults check after 39 minutes, and
+after 53 minutes the row-swap fault's ten decode runs were still going. The levers, none applied
+yet, are the decode bench's maximum step of 0.1 ns outside the edges, running the row-swap fault at
+the corners where its wrong lines show rather than all ten, and a smaller decoder (doc/decoder.md,
+Stretch row). The macro's benches will need the same levers.
+
 ## Whole `.ci/run` with the decoder
 
 Two runs of `.ci/run` on clean clones of commit 99b9b7e with an empty HOME (`env -i`, `CI=true`):
