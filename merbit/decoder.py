@@ -47,11 +47,21 @@ def load_table(path=LOAD_FILE):
         coupling = [(entry["a"].lower(), entry["b"].lower(), float(entry["ff"])) for entry in data["coupling"]]
     except (KeyError, TypeError, ValueError, AttributeError) as err:
         raise DecoderError(f"{path}: not a word-line load table ({err})") from None
-    missing = [name for name in wordlines.line_nets() if name not in ground]
+    lines = wordlines.line_nets()
+    missing = [name for name in lines if name not in ground]
     if missing:
         raise DecoderError(f"{path}: no wiring for {', '.join(missing)}")
     if not coupling:
         raise DecoderError(f"{path}: no coupling between word lines")
+    # every word line crosses 18 cells of wiring, so a zero is a broken table, not a light line
+    empty = [name for name in lines if not (math.isfinite(ground[name]) and ground[name] > 0)]
+    if empty:
+        raise DecoderError(f"{path}: no positive wiring capacitance on {', '.join(empty)}")
+    for a, b, farads in coupling:
+        if a not in lines or b not in lines or a == b:
+            raise DecoderError(f"{path}: coupling between {a} and {b} is not between two word lines")
+        if not (math.isfinite(farads) and farads > 0):
+            raise DecoderError(f"{path}: coupling of {farads:g} fF between {a} and {b}")
     return ground, coupling
 
 

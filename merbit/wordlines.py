@@ -178,7 +178,7 @@ class Figures:
     enable_ns: float = math.nan
     enable_at: str = ""
     energy_fj: dict = field(default_factory=dict)
-    delays: dict = field(default_factory=dict)   # (from, to, kind) -> ns
+    delays: dict = field(default_factory=dict)   # (step start ns, from, to, kind) -> ns
 
     def energy_mean(self):
         if not self.energy_fj:
@@ -263,7 +263,7 @@ def measure(waves, schedule, vdd):
     lines = [(kind, row) for row in range(ROWS) for kind in KINDS]
 
     # decode phase: WE and RE high, so both lines of the addressed row follow the address
-    delays, releases, glitches = {}, {}, {}
+    delays, releases, glitches, energies = {}, {}, {}, {}
     for start, before, after in schedule.steps():
         end = start + DECODE_STEP
         changed = [b for b in range(BITS) if (before >> b) & 1 != (after >> b) & 1]
@@ -279,37 +279,45 @@ def measure(waves, schedule, vdd):
             for kind in KINDS:
                 rise = _cross(time, traces[line_name(kind, after)], half, True, origin, end)
                 fall = _cross(time, traces[line_name(kind, before)], half, False, origin, end)
-                delays[(before, after, kind)] = math.inf if rise is None else rise - origin
-                releases[(before, after, kind)] = math.inf if fall is None else fall - origin
+                delays[(start, before, after, kind)] = math.inf if rise is None else rise - origin
+                releases[(start, before, after, kind)] = math.inf if fall is None else fall - origin
         for kind, row in lines:
             if row in (before, after):
                 continue
-            glitches[(before, after, kind, row)] = _peak(time, traces[line_name(kind, row)], start, end)
-        energy = _energy(time, traces, start, end, vdd)
+            glitches[(start, before, after, kind, row)] = _peak(time, traces[line_name(kind, row)], start, end)
         if (before, after) in TABLE_B5:
-            out.energy_fj[(before, after)] = energy
+            energies[(start, before, after)] = _energy(time, traces, start, end, vdd)
     if delays:
-        (before, after, kind), out.delay_ns = _greatest(delays)
-        out.delay_at = f"{before:04b} to {after:04b}, {line_name(kind, after).upper()}"
+        (start, before, after, kind), out.delay_ns = _greatest(delays)
+        out.delay_at = f"{before:04b} to {after:04b} at {start:g} ns, {line_name(kind, after).upper()}"
         out.release_ns = _greatest(releases)[1]
         out.delays = delays
     if glitches:
-        (before, after, kind, row), peak = _greatest(glitches)
+        (start, before, after, kind, row), peak = _greatest(glitches)
         out.glitch_mv = peak * 1e3
-        out.glitch_at = f"{line_name(kind, row).upper()} in {before:04b} to {after:04b}"
+        out.glitch_at = f"{line_name(kind, row).upper()} in {before:04b} to {after:04b} at {start:g} ns"
+    # a transition that the stimulus repeats keeps its greater energy
+    for (start, before, after), energy in energies.items():
+        out.energy_fj[(before, after)] = max(energy, out.energy_fj.get((before, after), -math.inf))
 
-    # function phase: one enable at a time, every other line must stay low
+    # function phase: one enable at a time, every other line must stay low, and the selected line
+    # must be back low by the end of its enable's part of the slot
     peaks, lows, enables = {}, {}, {}
     for start, address in schedule.slots():
         for kind in KINDS:
             up, down = (WE_UP, WE_DOWN) if kind == "wwl" else (RE_UP, RE_DOWN)
             first, last = (start, start + RE_UP) if kind == "wwl" else (start + RE_UP, start + SLOT)
+            name = line_name(kind, address).upper()
             selected = traces[line_name(kind, address)]
             level = _level(time, selected, start + down)
-            lows[(address, kind)] = level
+            lows[(start, address, kind)] = level
             if level < SELECTED * vdd:
-                out.wrong.append(f"{line_name(kind, address).upper()} at {level * 1e3:.0f} mV at the end of "
+                out.wrong.append(f"{name} at {level * 1e3:.0f} mV at the end of "
                                  f"{ENABLE[kind].upper()} for address {address:04b}")
+            left = _level(time, selected, last)
+            if left > OTHERS * vdd:
+                out.wrong.append(f"{name} still at {left * 1e3:.0f} mV {last - start - down:g} ns after "
+                                 f"{ENABLE[kind].upper()} falls for address {address:04b}")
             enable = traces[ENABLE[kind]]
             on = _cross(time, enable, half, True, start + up - EDGE, start + down)
             off = _cross(time, enable, half, False, start + down - EDGE, last)
@@ -317,24 +325,24 @@ def measure(waves, schedule, vdd):
                 raise MeasureError(f"{ENABLE[kind].upper()} does not pulse in the slot at {start:g} ns")
             line_on = _cross(time, selected, half, True, on, last)
             line_off = _cross(time, selected, half, False, off, last)
-            enables[(address, kind, "on")] = math.inf if line_on is None else line_on - on
-            enables[(address, kind, "off")] = math.inf if line_off is None else line_off - off
+            enables[(start, address, kind, "on")] = math.inf if line_on is None else line_on - on
+            enables[(start, address, kind, "off")] = math.inf if line_off is None else line_off - off
             for other_kind, row in lines:
                 if (other_kind, row) == (kind, address):
                     continue
                 peak = _peak(time, traces[line_name(other_kind, row)], first, last)
-                peaks[(address, kind, other_kind, row)] = peak
+                peaks[(start, address, kind, other_kind, row)] = peak
                 if peak > OTHERS * vdd:
                     out.wrong.append(f"{line_name(other_kind, row).upper()} at {peak * 1e3:.0f} mV while "
                                      f"{ENABLE[kind].upper()} pulses for address {address:04b}")
     out.wrong_lines = len(out.wrong)
     if peaks:
-        (address, kind, other_kind, row), peak = _greatest(peaks)
+        (start, address, kind, other_kind, row), peak = _greatest(peaks)
         out.function_glitch_mv = peak * 1e3
         out.function_glitch_at = (f"{line_name(other_kind, row).upper()} while {ENABLE[kind].upper()} pulses "
                                   f"for address {address:04b}")
         out.selected_low_mv = _least(lows)[1] * 1e3
-        (address, kind, edge), out.enable_ns = _greatest(enables)
+        (start, address, kind, edge), out.enable_ns = _greatest(enables)
         out.enable_at = f"{ENABLE[kind].upper()} {'rising' if edge == 'on' else 'falling'}, address {address:04b}"
     return out
 

@@ -425,3 +425,42 @@ def test_load_table_without_coupling_fails(tmp_path):
     path.write_text("coupling = []\n" + text[:text.index("[[coupling]]")])
     with pytest.raises(decoder.DecoderError, match="no coupling"):
         decoder.load_table(path)
+
+
+def damaged_load_table(tmp_path, old, new):
+    text = decoder.LOAD_FILE.read_text()
+    assert old in text
+    path = tmp_path / "load.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("WWL3 = 13.4622", "WWL3 = 0.0", "no positive wiring capacitance on wwl3"),
+    ("RWL9 = 12.4376", "RWL9 = -0.5", "no positive wiring capacitance on rwl9"),
+    ("RWL9 = 12.4376", "RWL9 = nan", "no positive wiring capacitance on rwl9"),
+    ("ff = 18.2292", "ff = -18.2292", "coupling of -18.2292 fF between wwl0 and rwl0"),
+    ("ff = 18.2292", "ff = 0.0", "coupling of 0 fF between wwl0 and rwl0"),
+    ('b = "RWL0"', 'b = "WWL0"', "not between two word lines"),
+    ('b = "RWL0"', 'b = "VDD"', "not between two word lines"),
+])
+def test_load_table_refuses_empty_or_negative_wiring(tmp_path, old, new, message):
+    with pytest.raises(decoder.DecoderError, match=message):
+        decoder.load_table(damaged_load_table(tmp_path, old, new))
+
+
+def test_load_table_with_every_line_empty_and_negative_coupling_fails(tmp_path):
+    text = decoder.LOAD_FILE.read_text()
+    head, tail = text.split("[[coupling]]", 1)
+    head = "\n".join(line.split("=")[0] + "= 0.0" if "=" in line else line for line in head.splitlines())
+    path = tmp_path / "load.toml"
+    path.write_text(head + "\n[[coupling]]" + tail.replace("ff = 18.2292", "ff = -18.0"))
+    with pytest.raises(decoder.DecoderError, match="no positive wiring"):
+        decoder.load_table(path)
+
+
+def test_committed_load_table_is_accepted_with_its_light_lines():
+    ground, coupling = decoder.load_table()
+    least = min(ground.values())
+    assert 12.0 < least < 12.5
+    assert min(farads for _, _, farads in coupling) == pytest.approx(0.0102, abs=1e-4)

@@ -70,7 +70,8 @@ def test_worst_transition_and_line_are_picked_in_either_order(slow):
     found = measure(ideal(delays=delays), SHORT, VDD)
     assert found.delay_ns == pytest.approx(1.7 - wordlines.EDGE / 2, abs=0.02)
     before, after, kind = slow
-    assert found.delay_at == f"{before:04b} to {after:04b}, {line_name(kind, after).upper()}"
+    start = next(t for t, a, b in SHORT.steps() if (a, b) == (before, after))
+    assert found.delay_at == f"{before:04b} to {after:04b} at {start:g} ns, {line_name(kind, after).upper()}"
 
 
 @pytest.mark.parametrize("level, wrong", [(0.079, 0), (0.081, 1)])
@@ -98,6 +99,52 @@ def test_selected_line_just_either_side_of_ninety_percent(level, wrong):
     assert found.selected_low_mv == pytest.approx(level * 1e3, abs=0.01)
 
 
+def late_in_one_step(schedule, step_start, row, lateness):
+    """Ideal waveforms, with both lines of `row` selected `lateness` ns late in one decode step only."""
+    waves = ideal(schedule)
+    time = waves["time"] * 1e9
+    for kind in KINDS:
+        late = (time >= step_start) & (time < step_start + lateness)
+        waves[line_name(kind, row)][late] = 0.0
+    return waves
+
+
+@pytest.mark.parametrize("late_step", [0, 1])
+def test_a_repeated_transition_is_measured_at_each_step(late_step):
+    # 1111 to 0000 is stepped at 80 and 115 ns, 0000 to 0011 at 90 and 120 ns
+    full = wordlines.FULL
+    repeats = [start for start, before, after in full.steps() if (before, after) == (15, 0)]
+    assert repeats == [80.0, 115.0]
+    start = repeats[late_step]
+    found = measure(late_in_one_step(full, start, 0, 4.1), full, VDD)
+    assert found.delay_ns == pytest.approx(4.1 - wordlines.EDGE / 2, abs=0.02)
+    assert found.delay_at == f"1111 to 0000 at {start:g} ns, WWL0"
+    assert len([key for key in found.delays if key[1:3] == (15, 0)]) == 4
+
+
+@pytest.mark.parametrize("slot, kind", [(-1, "rwl"), (-1, "wwl"), (0, "rwl")])
+def test_selected_line_left_high_after_its_enable_is_a_wrong_line(slot, kind):
+    waves = ideal()
+    start, address = SHORT.slots()[slot]
+    time = waves["time"] * 1e9
+    down = wordlines.WE_DOWN if kind == "wwl" else wordlines.RE_DOWN
+    last = start + (wordlines.RE_UP if kind == "wwl" else wordlines.SLOT)
+    waves[line_name(kind, address)][(time >= start + down) & (time <= last + 0.5)] = VDD
+    found = measure(waves, SHORT, VDD)
+    assert found.wrong_lines >= 1
+    assert any(f"{line_name(kind, address).upper()} still at 800 mV" in wrong for wrong in found.wrong)
+
+
+@pytest.mark.parametrize("level, wrong", [(0.079, 0), (0.081, 1)])
+def test_last_selected_line_just_either_side_of_ten_percent_at_the_slot_end(level, wrong):
+    waves = ideal()
+    start, address = SHORT.slots()[-1]
+    time = waves["time"] * 1e9
+    tail = (time >= start + wordlines.RE_DOWN + ENABLE) & (time <= start + wordlines.SLOT + 0.5)
+    waves[line_name("rwl", address)][tail] = level
+    assert measure(waves, SHORT, VDD).wrong_lines == wrong
+
+
 def test_swapped_rows_are_counted():
     waves = ideal()
     waves["wwl0"], waves["wwl1"] = waves["wwl1"].copy(), waves["wwl0"].copy()
@@ -119,6 +166,17 @@ def test_energy_is_the_supply_power_over_each_step():
     # 1 uA at 0.8 V for a 5 ns step
     assert found.energy_fj[(0, 15)] == pytest.approx(1e-6 * VDD * wordlines.DECODE_STEP * 1e-9 * 1e15, rel=0.01)
     assert (15, 0) in found.energy_fj and (0, 3) in found.energy_fj
+
+
+@pytest.mark.parametrize("hungry", [0, 1])
+def test_a_repeated_transition_keeps_its_greater_energy(hungry):
+    full = wordlines.FULL
+    waves = ideal(full)
+    time = waves["time"] * 1e9
+    start = [t for t, before, after in full.steps() if (before, after) == (15, 0)][hungry]
+    waves["vdd_current"][(time >= start) & (time < start + wordlines.DECODE_STEP)] = 2e-6
+    found = measure(waves, full, VDD)
+    assert found.energy_fj[(15, 0)] == pytest.approx(2e-6 * VDD * wordlines.DECODE_STEP * 1e-9 * 1e15, rel=0.01)
 
 
 @pytest.mark.parametrize("damage, message", [
