@@ -384,7 +384,11 @@ class Decoder:
                                    x + M1_VIA[0] // 2, lr.lane_y + M1_VIA[1] // 2)
                 self.local_box(row, "Metal2", x - STUB // 2, low, x + STUB // 2, high)
                 stubs.append((x, low, high, net, half))
-        check_stubs(row.name, stubs, [x for x in self.bus.values()] + list(self.enable_x) + [self.vrwl_x])
+        metal2 = sg13g2.WIDTH["Metal2"]
+        lines = [(net, x, metal2) for net, x in self.bus.items()]
+        lines += [("WE", self.enable_x[0], metal2), ("RE", self.enable_x[1], metal2)]
+        lines += [("VSS", sg13g2.SPINE_VSS, SPINE), ("VDD", sg13g2.SPINE_VDD, SPINE), ("VRWL", self.vrwl_x, SPINE)]
+        check_stubs(row.name, stubs, lines)
 
     def via(self, row, layer, x, y):
         pitch = self.plan.pitch
@@ -488,14 +492,30 @@ def assign_tracks(name, ends, fixed, allowed, count):
 
 
 def check_stubs(name, stubs, lines):
-    """Metal2 stubs keep Mn.b from each other and from the full-height lines."""
+    """Metal2 stubs keep Mn.b from each other and from the full-height lines, each (net, x, width)."""
+    if not isinstance(stubs, list) or not isinstance(lines, list) or not lines:
+        raise DecoderError(f"{name}: no Metal2 lines to keep the stubs from")
+    for stub in stubs:
+        if not _well_formed(stub, 5, 3) or not stub[1] < stub[2] or stub[4] <= 0:
+            raise DecoderError(f"{name}: garbled Metal2 stub {stub!r}")
+    for line in lines:
+        if not _well_formed(line, 3, 0) or line[2] <= 0:
+            raise DecoderError(f"{name}: garbled Metal2 line {line!r}")
+
     for (x0, a0, a1, n0, h0), (x1, b0, b1, n1, h1) in itertools.combinations(stubs, 2):
         if n0 != n1 and abs(x0 - x1) < h0 + h1 + rules.M2_SPACE and a0 < b1 + rules.M2_SPACE and b0 < a1 + rules.M2_SPACE:
             raise DecoderError(f"{name}: the Metal2 stubs of {n0} and {n1} at x = {x0} and {x1} nm collide")
     for x, _, _, net, half in stubs:
-        for line in lines:
-            if abs(x - line) < half + STUB // 2 + rules.M2_SPACE:
-                raise DecoderError(f"{name}: the Metal2 stub of {net} at x = {x} nm runs into a line at {line} nm")
+        for line, centre, width in lines:
+            if abs(x - centre) < half + width / 2 + rules.M2_SPACE:
+                raise DecoderError(f"{name}: the Metal2 stub of {net} at x = {x} nm runs into the line {line} "
+                                   f"at {centre} nm")
+
+
+def _well_formed(item, size, net):
+    """A tuple of size numbers, but for the net name at index net."""
+    return (isinstance(item, tuple) and len(item) == size and isinstance(item[net], str)
+            and all(isinstance(value, (int, float)) for k, value in enumerate(item) if k != net))
 
 
 def _local(y, plan, r):

@@ -8,7 +8,8 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
-from layout.sg13g2 import devices
+from layout import sg13g2
+from layout.sg13g2 import devices, rules
 from merbit.design import DRIVERS
 from test_arrays import load
 
@@ -190,14 +191,54 @@ def test_stacked_gate_of_two_fingers_is_two_units(tmp_path, plan):
 
 def test_stubs_keep_the_metal2_space():
     half = decoder.STUB // 2
-    reach = 2 * half + 210
-    decoder.check_stubs("row", [(0, 0, 900, "a", half), (reach, 0, 900, "b", half)], [])
+    reach = 2 * half + rules.M2_SPACE
+    line = [("A0", 10 * reach, sg13g2.WIDTH["Metal2"])]
+    decoder.check_stubs("row", [(0, 0, 900, "a", half), (reach, 0, 900, "b", half)], line)
     with pytest.raises(decoder.DecoderError, match="stubs of a and b"):
-        decoder.check_stubs("row", [(0, 0, 900, "a", half), (reach - 5, 0, 900, "b", half)], [])
+        decoder.check_stubs("row", [(0, 0, 900, "a", half), (reach - 5, 0, 900, "b", half)], line)
     # stubs one above the other clear each other by Mn.b in y
-    decoder.check_stubs("row", [(0, 0, 900, "a", half), (0, 1110, 1900, "b", half)], [])
-    with pytest.raises(decoder.DecoderError, match="runs into a line"):
-        decoder.check_stubs("row", [(0, 0, 900, "a", half)], [reach - 5])
+    decoder.check_stubs("row", [(0, 0, 900, "a", half), (0, 900 + rules.M2_SPACE, 1900, "b", half)], line)
+    with pytest.raises(decoder.DecoderError, match="stubs of a and b"):
+        decoder.check_stubs("row", [(0, 0, 900, "a", half), (0, 895 + rules.M2_SPACE, 1900, "b", half)], line)
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_stubs_keep_the_metal2_space_from_each_line_by_its_width(side):
+    half = decoder.STUB // 2
+    spine = decoder.SPINE
+    bus = sg13g2.WIDTH["Metal2"]
+    clear = spine // 2 + half + rules.M2_SPACE
+    decoder.check_stubs("row", [(side * clear, 0, 900, "a", half)], [("VRWL", 0, spine)])
+    with pytest.raises(decoder.DecoderError, match="stub of a at x = .* runs into the line VRWL at 0 nm"):
+        decoder.check_stubs("row", [(side * (clear - 5), 0, 900, "a", half)], [("VRWL", 0, spine)])
+    # 420 nm from the VRWL spine's centre leaves 10 nm of Metal2 between them
+    with pytest.raises(decoder.DecoderError, match="runs into the line VRWL"):
+        decoder.check_stubs("row", [(side * 420, 0, 900, "a", half)], [("VRWL", 0, spine)])
+
+    # a narrow line and a wide one either side of the stub, in both orders
+    narrow = bus // 2 + half + rules.M2_SPACE
+    lines = [("A0", -side * narrow, bus), ("VRWL", side * clear, spine)]
+    decoder.check_stubs("row", [(0, 0, 900, "a", half)], lines)
+    decoder.check_stubs("row", [(0, 0, 900, "a", half)], lines[::-1])
+    lines = [("A0", -side * narrow, bus), ("VRWL", side * (clear - 5), spine)]
+    for order in (lines, lines[::-1]):
+        with pytest.raises(decoder.DecoderError, match="runs into the line VRWL"):
+            decoder.check_stubs("row", [(0, 0, 900, "a", half)], order)
+
+
+@pytest.mark.parametrize("stubs, lines, message", [
+    ([(0, 0, 900, "a", 100)], [], "no Metal2 lines"),
+    ([(0, 0, 900, "a", 100)], None, "no Metal2 lines"),
+    ([(0, 0, 900, "a", 100)], [5000], "garbled Metal2 line 5000"),
+    ([(0, 0, 900, "a", 100)], [("VRWL", 5000)], "garbled Metal2 line"),
+    ([(0, 0, 900, "a", 100)], [("VRWL", 5000, 0)], "garbled Metal2 line"),
+    ([(0, 900, 0, "a", 100)], [("VRWL", 5000, 620)], "garbled Metal2 stub"),
+    ([(0, 0, 900, "a")], [("VRWL", 5000, 620)], "garbled Metal2 stub"),
+    ([(0, 0, 900, "a", "100")], [("VRWL", 5000, 620)], "garbled Metal2 stub"),
+])
+def test_stubs_refuse_garbled_shapes(stubs, lines, message):
+    with pytest.raises(decoder.DecoderError, match=message):
+        decoder.check_stubs("row", stubs, lines)
 
 
 def test_tracks_take_fixed_nets_first_and_refuse_an_overflow():
