@@ -38,6 +38,7 @@ TRACK_WIDTH = sg13g2.WIDTH["Metal3"]
 LINE_WIDTH = sg13g2.bitcell.WORD_LINE
 PIN_LENGTH = 500
 VIA_PAIR = (rules.VIA + rules.VIA_SPACE) // 2                     # offset of each via of a pair
+END_KINDS = ("pad", "lane", "strap", "bus", "edge")
 SPINE = 2 * VIA_PAIR + rules.VIA + 2 * rules.METAL_VIA_SIDE + 10  # a supply spine on Metal2
 
 
@@ -342,15 +343,8 @@ class Decoder:
         stubs = []
         for net, points in ends.items():
             track = self.tracks[tracks[net]]
-            # only the word lines take the array's width; a narrow net couples less to its neighbour
-            width = LINE_WIDTH if net.startswith(("WWL", "RWL")) else TRACK_WIDTH
-            xs = [x for _, x, _ in points]
-            x0 = min(xs) - VIA_REACH
-            x1 = max(xs) + VIA_REACH
-            if any(kind == "edge" for kind, _, _ in points):
-                x1 = self.right
-            if x1 - x0 < rules.M2_AREA // width:
-                x1 = x0 + rules.M2_AREA // width + 5
+            width = track_width(net)
+            x0, x1 = track_extent(row.name, net, points, self.right)
             self.local_box(row, "Metal3", x0, track - width // 2, x1, track + width // 2)
             for kind, x, _ in points:
                 if kind == "edge":
@@ -448,13 +442,35 @@ def _named(item, k):
     return item
 
 
+def track_width(net):
+    # only the word lines take the array's width; a narrow net couples less to its neighbour
+    return LINE_WIDTH if net.startswith(("WWL", "RWL")) else TRACK_WIDTH
+
+
+def track_extent(name, net, points, right=float("inf")):
+    """x0 and x1 of a net's Metal3 as drawn: past its outer vias, to the right edge, and at least M3.d."""
+    if not points:
+        raise DecoderError(f"{name}: net {net} has no ends")
+    for point in points:
+        if not (isinstance(point, tuple) and len(point) == 3 and point[0] in END_KINDS
+                and isinstance(point[1], (int, float))):
+            raise DecoderError(f"{name}: net {net} has a garbled end {point!r}")
+    xs = [x for _, x, _ in points]
+    x0, x1 = min(xs) - VIA_REACH, max(xs) + VIA_REACH
+    if any(kind == "edge" for kind, _, _ in points):
+        x1 = right
+    length = rules.M2_AREA // track_width(net)
+    if x1 - x0 < length:
+        x1 = x0 + length + 5
+    return x0, x1
+
+
 def assign_tracks(name, ends, fixed, allowed, count):
     """Metal3 track of each net, so that no two nets on a track come closer than Mn.b."""
-    spans = {net: (min(x for _, x, _ in pts) - VIA_REACH, max(x for _, x, _ in pts) + VIA_REACH)
-             for net, pts in ends.items()}
-    for net, pts in ends.items():
-        if any(kind == "edge" for kind, _, _ in pts):
-            spans[net] = (spans[net][0], float("inf"))
+    spans = {net: track_extent(name, net, pts) for net, pts in ends.items()}
+    for net, tracks in [(net, [t]) for net, t in fixed.items()] + list(allowed.items()):
+        if net in spans and any(not 0 <= t < count for t in tracks):
+            raise DecoderError(f"{name}: net {net} is held to tracks {list(tracks)} of a row of {count}")
     order = sorted(spans, key=lambda net: (net not in fixed, spans[net][0]))
     chosen = {}
 

@@ -249,11 +249,65 @@ def test_tracks_take_fixed_nets_first_and_refuse_an_overflow():
     with pytest.raises(decoder.DecoderError, match="do not fit 2 Metal3 tracks"):
         decoder.assign_tracks("row", crowded, {}, {}, 2)
     # two nets on one track keep Mn.b between their ends
-    apart = {"a": [("pad", 0, 0), ("pad", 1000, 1)], "b": [("pad", 1000 + 2 * decoder.VIA_REACH + 210, 2), ("pad", 3000, 3)]}
+    reach = decoder.VIA_REACH
+    apart = {"a": [("pad", 0, 0), ("pad", 1000, 1)], "b": [("pad", 1000 + 2 * reach + rules.M2_SPACE, 2), ("pad", 3000, 3)]}
     assert set(decoder.assign_tracks("row", apart, {}, {}, 1).values()) == {0}
-    apart["b"][0] = ("pad", 1000 + 2 * decoder.VIA_REACH + 205, 2)
+    apart["b"][0] = ("pad", 1000 + 2 * reach + rules.M2_SPACE - 5, 2)
     with pytest.raises(decoder.DecoderError):
         decoder.assign_tracks("row", apart, {}, {}, 1)
+
+
+def short_pair(gap, short_first=True):
+    """A net too short for M3.d and a long one, gap nm apart between their outer vias' Metal3."""
+    reach = decoder.VIA_REACH
+    short = [("pad", 0, 0), ("pad", 100, 1)]
+    if short_first:
+        start = 100 + reach + gap + reach
+        return {"short": short, "long": [("pad", start, 2), ("pad", start + 3000, 3)]}
+    long = [("pad", -3000 - gap - 2 * reach, 2), ("pad", -gap - 2 * reach, 3)]
+    return {"long": long, "short": short}
+
+
+def test_short_net_is_drawn_to_the_metal3_area():
+    x0, x1 = decoder.track_extent("row", "short", short_pair(310)["short"])
+    assert x0 == -decoder.VIA_REACH
+    assert (x1 - x0) * sg13g2.WIDTH["Metal3"] >= rules.M2_AREA
+    assert x1 > 100 + decoder.VIA_REACH
+
+
+def test_tracks_are_judged_on_the_drawn_metal3():
+    # 310 nm between the vias' Metal3, which the short net's growth to M3.d would overlap
+    with pytest.raises(decoder.DecoderError, match="do not fit 1 Metal3 tracks"):
+        decoder.assign_tracks("row", short_pair(310), {}, {}, 1)
+    tracks = decoder.assign_tracks("row", short_pair(310), {}, {}, 2)
+    assert tracks["short"] != tracks["long"]
+
+    # just past the drawn end, and Mn.b from it
+    ends = short_pair(310)
+    _, end = decoder.track_extent("row", "short", ends["short"])
+    drawn = end - (100 + decoder.VIA_REACH)
+    assert set(decoder.assign_tracks("row", short_pair(drawn + rules.M2_SPACE), {}, {}, 1).values()) == {0}
+    with pytest.raises(decoder.DecoderError, match="do not fit 1 Metal3 tracks"):
+        decoder.assign_tracks("row", short_pair(drawn + rules.M2_SPACE - 5), {}, {}, 1)
+
+
+def test_short_net_after_a_long_one_grows_away_from_it():
+    ends = short_pair(rules.M2_SPACE, short_first=False)
+    assert set(decoder.assign_tracks("row", ends, {}, {}, 1).values()) == {0}
+    with pytest.raises(decoder.DecoderError, match="do not fit 1 Metal3 tracks"):
+        decoder.assign_tracks("row", short_pair(rules.M2_SPACE - 5, short_first=False), {}, {}, 1)
+
+
+@pytest.mark.parametrize("ends, fixed, message", [
+    ({"a": []}, {}, "net a has no ends"),
+    ({"a": [("pad", 0, 0), ("via", 900, 1)]}, {}, "net a has a garbled end"),
+    ({"a": [("pad", 0, 0), ("pad", None, 1)]}, {}, "net a has a garbled end"),
+    ({"a": [("pad", 0, 0), ("pad", 900)]}, {}, "net a has a garbled end"),
+    ({"a": [("pad", 0, 0), ("pad", 900, 1)]}, {"a": 2}, "net a is held to tracks \\[2\\] of a row of 2"),
+])
+def test_tracks_refuse_garbled_ends(ends, fixed, message):
+    with pytest.raises(decoder.DecoderError, match=message):
+        decoder.assign_tracks("row", ends, fixed, {}, 2)
 
 
 def test_decoder_abuts_the_array(tmp_path, plan):
