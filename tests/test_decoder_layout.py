@@ -250,7 +250,8 @@ def test_tracks_take_fixed_nets_first_and_refuse_an_overflow():
         decoder.assign_tracks("row", crowded, {}, {}, 2)
     # two nets on one track keep Mn.b between their ends
     reach = decoder.VIA_REACH
-    apart = {"a": [("pad", 0, 0), ("pad", 1000, 1)], "b": [("pad", 1000 + 2 * reach + rules.M2_SPACE, 2), ("pad", 3000, 3)]}
+    apart = {"a": [("pad", 0, 0), ("pad", 1000, 1)],
+             "b": [("pad", 1000 + 2 * reach + rules.M2_SPACE, 2), ("pad", 3000, 3)]}
     assert set(decoder.assign_tracks("row", apart, {}, {}, 1).values()) == {0}
     apart["b"][0] = ("pad", 1000 + 2 * reach + rules.M2_SPACE - 5, 2)
     with pytest.raises(decoder.DecoderError):
