@@ -451,10 +451,23 @@ def run_all(folder, jobs):
 
 
 def network_counts(path):
-    """Resistors and capacitors of a netlist, as text for the page."""
-    text = Path(path).read_text().splitlines()
-    resistors = sum(1 for line in text if line[:1] in "Rr")
-    capacitors = sum(1 for line in text if line[:1] in "Cc")
-    if not resistors:
+    """Resistors and capacitors of a netlist extracted with R and C, as text for the page."""
+    path = Path(path)
+    if not path.is_file():
+        raise CrossingError(f"{path} is missing, so the netlist of the R and C read cannot be counted")
+
+    # A blank line has no first letter, and "" is in every string, so look it up in a dict.
+    counts = {"R": 0, "C": 0}
+    for line in path.read_text().splitlines():
+        kind = line[:1].upper()
+        if kind not in counts:
+            continue
+        if len(line.split()) < 4:
+            raise CrossingError(f"{path}: an element we cannot read: {line!r}")
+        counts[kind] += 1
+
+    if not counts["R"]:
         raise CrossingError(f"{path} holds no resistor, so it was not extracted with resistance")
-    return f"{resistors} resistors and {capacitors} capacitors"
+    if not counts["C"]:
+        raise CrossingError(f"{path} holds no capacitor, so it was not extracted with capacitance")
+    return f"{counts['R']} resistors and {counts['C']} capacitors"

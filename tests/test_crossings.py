@@ -127,6 +127,36 @@ def test_resistor_count_needs_resistors(tmp_path):
     assert crossings.network_counts(path) == "1 resistors and 2 capacitors"
 
 
+def test_blank_lines_are_no_elements(tmp_path):
+    path = tmp_path / "a.spice"
+    path.write_text(NETLIST.replace("\n", "\n\n"))
+    with pytest.raises(CrossingError, match="no resistor"):
+        crossings.network_counts(path)
+    path.write_text(NETLIST.replace(".ends", "Rw0 A A_1 12.5\n\n  \n.ends").replace("\n", "\n\n"))
+    assert crossings.network_counts(path) == "1 resistors and 2 capacitors"
+
+
+def test_resistors_without_capacitors_fail(tmp_path):
+    path = tmp_path / "a.spice"
+    path.write_text("\n".join(line for line in NETLIST.splitlines() if not line.startswith("Cw"))
+                    .replace(".ends", "Rw0 A A_1 12.5\n.ends"))
+    with pytest.raises(CrossingError, match="no capacitor"):
+        crossings.network_counts(path)
+
+
+@pytest.mark.parametrize("extra", ["Rw0 A A_1", "Rw0", "Cw9 A"])
+def test_garbled_element_in_the_count_fails(tmp_path, extra):
+    path = tmp_path / "a.spice"
+    path.write_text(NETLIST.replace(".ends", f"Rw1 A A_1 12.5\n{extra}\n.ends"))
+    with pytest.raises(CrossingError, match="cannot read"):
+        crossings.network_counts(path)
+
+
+def test_count_of_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(CrossingError, match="missing"):
+        crossings.network_counts(tmp_path / "none.spice")
+
+
 # where the read delay reaches its limit
 
 def test_fail_point_between_the_straddling_points():
