@@ -1,6 +1,7 @@
 """Crossing runs of the cell and the 16x16 through signoff sim, and their page doc/crossings.md."""
 
 import dataclasses
+import math
 import os
 import re
 import shutil
@@ -273,12 +274,32 @@ def prepare(folder, runs):
 
 
 def fail_point(points, limit):
-    """The wiring factor at which the read delay reaches its limit, between the two points that
-    straddle it (linear), or None where no pair does."""
+    """Where the read delay first passes its limit as the wiring grows, as the factors (low, high).
+    Where the first point past the limit has a delay, the two are one factor, interpolated linearly
+    from the point below it. None where every point meets the limit."""
+    if not points:
+        raise CrossingError("the read sweep has no point")
+    factors = [factor for factor, _ in points]
+    if len(set(factors)) != len(factors):
+        raise CrossingError(f"the read sweep has a wiring factor twice: {sorted(factors)}")
+    for factor, delay in points:
+        if math.isnan(delay) or delay <= 0:
+            raise CrossingError(f"the read at wiring factor {factor:.2f} has no delay to compare: {delay}")
+
     points = sorted(points)
-    for (f0, d0), (f1, d1) in zip(points, points[1:]):
-        if (d0 - limit) * (d1 - limit) <= 0 and d1 != d0:
-            return f0 + (limit - d0) * (f1 - f0) / (d1 - d0)
+    for index, (factor, delay) in enumerate(points):
+        if delay <= limit:
+            continue
+        if not index:
+            raise CrossingError(f"the read delay is past {limit:g} ns at the least factor of the sweep, "
+                                f"{factor:.2f}, so the sweep holds no point where it meets the limit")
+        below, below_delay = points[index - 1]
+        # A read that never completed has no delay to interpolate into, so the row is only known
+        # to fail somewhere between the two factors.
+        if math.isinf(delay):
+            return below, factor
+        found = below + (limit - below_delay) * (factor - below) / (delay - below_delay)
+        return found, found
     return None
 
 
@@ -407,12 +428,23 @@ def page(results, spec, info):
     lines += ["## Read delay against wiring capacitance", "",
               f"ss_cold, 0.8 V. Factor 1.00 is the read of `signoff sim {CONFIG} read --corner ss_cold` in the "
               "same run.", "", "| Factor | Delay (ns) |", "| --- | --- |"]
-    lines += [f"| {factor:.2f} | {delay:.4f} |" for factor, delay in sorted(points)]
+    lines += [f"| {factor:.2f} | " + (f"{delay:.4f}" if math.isfinite(delay) else "never completed") + " |"
+              for factor, delay in sorted(points)]
     found = fail_point(points, delay_row.upper)
-    where = ("no pair of points straddles the limit" if found is None else
-             f"the delay reaches {delay_row.upper:g} ns at a factor of {found:.3f}, "
-             f"{100 * (found - 1):.1f} % more wiring capacitance than Magic extracts")
-    lines += ["", f"Interpolated linearly between the two points around the limit, {where}.", ""]
+    if found is None:
+        where = (f"The delay meets {delay_row.upper:g} ns at every factor up to "
+                 f"{max(factor for factor, _ in points):.2f}.")
+    elif found[0] == found[1]:
+        where = (f"Interpolated linearly between the two points around the limit, the delay reaches "
+                 f"{delay_row.upper:g} ns at a factor of {found[0]:.3f}, {100 * (found[0] - 1):.1f} % more "
+                 "wiring capacitance than Magic extracts.")
+    else:
+        where = (f"The read never completed at a factor of {found[1]:.2f}, so there is no delay to interpolate "
+                 f"into. The delay meets {delay_row.upper:g} ns at {found[0]:.2f} and fails between factors "
+                 f"{found[0]:.2f} and {found[1]:.2f}, "
+                 f"{100 * (found[0] - 1):.0f} to {100 * (found[1] - 1):.0f} % more wiring capacitance than "
+                 "Magic extracts.")
+    lines += ["", where, ""]
 
     rc = by_name["rc_read"]
     rc_delay = read_delay(rc)

@@ -161,13 +161,51 @@ def test_count_of_a_missing_netlist_fails(tmp_path):
 
 def test_fail_point_between_the_straddling_points():
     points = [(1.0, 1.7), (1.2, 1.9), (1.3, 2.1)]
-    assert crossings.fail_point(points, 2.0) == pytest.approx(1.25)
-    assert crossings.fail_point(list(reversed(points)), 2.0) == pytest.approx(1.25)
+    assert crossings.fail_point(points, 2.0) == pytest.approx((1.25, 1.25))
+    assert crossings.fail_point(list(reversed(points)), 2.0) == pytest.approx((1.25, 1.25))
 
 
 def test_fail_point_just_past_and_not_reached():
-    assert crossings.fail_point([(1.0, 1.7), (1.3, 2.0001)], 2.0) == pytest.approx(1.3, abs=1e-3)
+    assert crossings.fail_point([(1.0, 1.7), (1.3, 2.0001)], 2.0) == pytest.approx((1.3, 1.3), abs=1e-3)
     assert crossings.fail_point([(1.0, 1.7), (1.3, 1.9999)], 2.0) is None
+    assert crossings.fail_point([(1.0, 1.7), (1.3, 2.0)], 2.0) is None
+
+
+SWEEP_WITHOUT_READ = [(1.0, 1.7177), (1.15, 1.8951), (1.2, 1.95), (1.25, float("inf")), (1.3, float("inf"))]
+
+
+def test_read_that_never_completes_gives_a_bound():
+    assert crossings.fail_point(SWEEP_WITHOUT_READ, 2.0) == (1.2, 1.25)
+    assert crossings.fail_point(list(reversed(SWEEP_WITHOUT_READ)), 2.0) == (1.2, 1.25)
+
+
+def test_bound_just_past_the_limit():
+    assert crossings.fail_point([(1.0, 1.7), (1.2, 2.0), (1.25, float("inf"))], 2.0) == (1.2, 1.25)
+    low, high = crossings.fail_point([(1.0, 1.7), (1.2, 2.0001), (1.25, float("inf"))], 2.0)
+    assert low == high == pytest.approx(1.2, abs=1e-3)
+
+
+def test_first_factor_past_the_limit_is_taken_in_either_order():
+    points = [(1.0, 1.7), (1.1, 2.3), (1.2, 1.9), (1.3, float("inf"))]
+    assert crossings.fail_point(points, 2.0) == pytest.approx((1.05, 1.05))
+    assert crossings.fail_point(list(reversed(points)), 2.0) == pytest.approx((1.05, 1.05))
+    points = [(1.0, 1.7), (1.1, float("inf")), (1.2, 1.9), (1.3, 2.3)]
+    assert crossings.fail_point(points, 2.0) == (1.0, 1.1)
+    assert crossings.fail_point(list(reversed(points)), 2.0) == (1.0, 1.1)
+
+
+@pytest.mark.parametrize("points, message", [
+    ([], "no point"),
+    ([(1.0, 1.7), (1.2, float("nan"))], "no delay"),
+    ([(1.0, 1.7), (1.2, -0.1)], "no delay"),
+    ([(1.0, 1.7), (1.2, float("-inf"))], "no delay"),
+    ([(1.0, 1.7), (1.2, 1.9), (1.2, 2.1)], "twice"),
+    ([(1.0, 2.0001), (1.2, 2.1)], "least factor"),
+    ([(1.0, float("inf")), (1.2, 1.9)], "least factor"),
+])
+def test_sweep_that_cannot_place_the_fail_point_fails(points, message):
+    with pytest.raises(CrossingError, match=message):
+        crossings.fail_point(points, 2.0)
 
 
 # running signoff sim
@@ -253,6 +291,29 @@ def test_page_names_run_rows_and_fail_point():
     assert "a factor of 1.242" in text
     assert "| resistance and capacitance | 1.7223 |" in text
     assert "Resistance moves the delay by +0.27 % (+4.6 ps), of which the supply nets take +2.3 ps" in text
+
+
+def test_page_bounds_a_read_that_never_completes():
+    spec = load_spec("signoff/sram8t.toml")
+    results = results_for_page(spec.corners)
+    for result in results:
+        if result.run.name in ("read_1.25", "read_1.30"):
+            result.figures[("read", "ss_cold")]["delay_ns"] = float("inf")
+    text = crossings.page(results, spec, page_info(results))
+    assert "| 1.20 | 1.9500 |" in text
+    assert "| 1.25 | never completed |" in text
+    assert "fails between factors 1.20 and 1.25, 20 to 25 % more wiring capacitance" in text
+    assert "a factor of 1.200" not in text
+
+
+def test_page_with_the_read_met_at_every_factor():
+    spec = load_spec("signoff/sram8t.toml")
+    results = results_for_page(spec.corners)
+    for result in results:
+        if result.run.name in ("read_1.25", "read_1.30"):
+            result.figures[("read", "ss_cold")]["delay_ns"] = 1.99
+    text = crossings.page(results, spec, page_info(results))
+    assert "The delay meets 2 ns at every factor up to 1.30." in text
 
 
 def _drop_spreads(results):
