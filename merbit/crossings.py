@@ -81,8 +81,8 @@ class Run:
 @dataclasses.dataclass
 class Result:
     run: Run
-    figures: dict       # (bench, corner) -> {key: value}
-    spreads: dict       # (bench, corner) -> {key: (low, high, sigma)}
+    figures: dict       # (bench, corner, settings) -> {key: value}
+    spreads: dict       # (bench, corner, settings) -> {key: (low, high, sigma)}
     rows: list          # (name, status, text) as signoff printed them
     status: int
     seconds: float
@@ -95,8 +95,25 @@ def _number(text, line):
         raise CrossingError(f"signoff sim printed a figure that is not a number: {line!r}") from None
 
 
+def _setting(value):
+    try:
+        return float(value)
+    except (TypeError, ValueError):
+        return value
+
+
+def settings(text):
+    """The settings of a printed run (" temp=125.0 vdd=1.2") as (name, value) pairs in name order.
+    Numbers are floats, so that temp=125 and temp=125.0 are one setting."""
+    pairs = dict(word.split("=", 1) for word in text.split())
+    if len(pairs) != len(text.split()):
+        raise CrossingError(f"a setting is given twice: {text.strip()!r}")
+    return tuple(sorted((name, _setting(value)) for name, value in pairs.items()))
+
+
 def parse(text):
-    """Figures, mismatch spreads and row verdicts from what signoff sim printed."""
+    """Figures, mismatch spreads and row verdicts from what signoff sim printed, each bench and
+    corner under the settings it ran at."""
     figures, spreads, rows = {}, {}, []
     closed = False
     for line in text.splitlines():
@@ -113,23 +130,32 @@ def parse(text):
         run = RUN_LINE.match(line)
         if not run:
             raise CrossingError(f"signoff sim printed a line we cannot read: {line!r}")
-        key = (run["bench"], run["corner"])
+        try:
+            key = (run["bench"], run["corner"], settings(run["at"]))
+        except CrossingError as err:
+            raise CrossingError(f"signoff sim printed a line we cannot read: {line!r} ({err})") from None
+        table = spreads if run["mismatch"] else figures
+        if key in table:
+            raise CrossingError(f"signoff sim printed {run['bench']} at {run['corner']}{run['at']} twice: {line!r}")
+        table[key] = {}
         for pair in run["values"].split(", "):
             found = PAIR.match(pair)
             if not found:
                 raise CrossingError(f"signoff sim printed a figure we cannot read: {line!r}")
+            if found["key"] in table[key]:
+                raise CrossingError(f"signoff sim printed {found['key']} twice on one line: {line!r}")
             if run["mismatch"]:
                 spread = SPREAD.match(found["value"])
                 if not spread or found["sigma"] is None:
                     raise CrossingError(f"signoff sim printed a spread we cannot read: {line!r}")
-                spreads.setdefault(key, {})[found["key"]] = (
+                spreads[key][found["key"]] = (
                     _number(spread["low"], line), _number(spread["high"], line), _number(found["sigma"], line))
             else:
                 # a bench that measures one figure several times prints its least and greatest
                 spread = SPREAD.match(found["value"])
                 value = ((_number(spread["low"], line), _number(spread["high"], line)) if spread
                          else _number(found["value"], line))
-                figures.setdefault(key, {})[found["key"]] = value
+                figures[key][found["key"]] = value
     if not closed:
         raise CrossingError("signoff sim did not finish its output")
     if not figures and not spreads:
@@ -303,12 +329,34 @@ def fail_point(points, limit):
     return None
 
 
-def figure(result, bench, corner, key):
+def _pick(table, name, bench, corner, key, at, what):
+    """The value of key for bench at corner, at the settings that at (name -> value) names. A run
+    that printed the bench and corner at several settings must be given the one the page wants."""
+    wanted = {setting: _setting(value) for setting, value in (at or {}).items()}
+    found = {where: values[key] for (printed, place, where), values in table.items()
+             if (printed, place) == (bench, corner) and key in values
+             and all(dict(where).get(setting) == value for setting, value in wanted.items())}
+    asked = "".join(f" {text}" for text in _shown(wanted.items()))
+    if not found:
+        raise CrossingError(f"{name}: no {what}{bench}.{key} at {corner}{asked}")
+    if len(found) > 1:
+        printed = "; ".join(" ".join(_shown(where)) for where in found)
+        raise CrossingError(f"{name}: {bench}.{key} at {corner}{asked} was printed at {len(found)} settings "
+                            f"({printed}), so the page must name one")
+    return next(iter(found.values()))
+
+
+def _shown(pairs):
+    return [f"{name}={value:g}" if isinstance(value, float) else f"{name}={value}" for name, value in pairs]
+
+
+def figure(result, bench, corner, key, at=None):
     """A figure the page tables; one that a bench did not print fails the page."""
-    value = result.figures.get((bench, corner), {}).get(key)
-    if value is None:
-        raise CrossingError(f"{result.run.name}: no {bench}.{key} at {corner}")
-    return value
+    return _pick(result.figures, result.run.name, bench, corner, key, at, "")
+
+
+def spread_of(result, bench, corner, key, at=None):
+    return _pick(result.spreads, result.run.name, bench, corner, key, at, "spread of ")
 
 
 def read_delay(result, corner="ss_cold"):
@@ -358,9 +406,12 @@ def page(results, spec, info):
     lines += [f"## Leakage at {HIGH_SUPPLY:g} V and {hot_temp} C", "",
               f"The leak bench above runs at the {row_temp:g} C of its row at every corner, so each process gives "
               f"one figure twice. `{' '.join(info['commands']['leak_hot'])}` runs it at the hot corners' own "
-              f"temperature, {hot.seconds:.0f} s.", "", "| Corner | leak array_ua |", "| --- | --- |"]
+              f"temperature, {hot.seconds:.0f} s. The table gives both figures of each hot corner.", "",
+              f"| Corner | leak array_ua at {row_temp:g} C | leak array_ua at {hot_temp} C |", "| --- | --- | --- |"]
     for corner in hot.run.corners:
-        lines.append(f"| {corner} | {_fmt(figure(hot, 'leak', corner, 'array_ua'))} |")
+        row_figure = figure(supply, "leak", corner, "array_ua", at={"temp": row_temp})
+        hot_figure = figure(hot, "leak", corner, "array_ua", at={"temp": hot_temp})
+        lines.append(f"| {corner} | {_fmt(row_figure)} | {_fmt(hot_figure)} |")
     lines += [""] + verdicts(hot, f"{hot_temp} C")
 
     mismatch = by_name["mismatch"]
@@ -371,10 +422,8 @@ def page(results, spec, info):
               "| Bench | Corner | Figure | Least sample | Greatest sample | Sigma |", "| --- | --- | --- | --- | --- | --- |"]
     for bench, corner in MISMATCH:
         key = SHOWN[bench][0]
-        spread = mismatch.spreads.get((bench, corner), {}).get(key)
-        if spread is None:
-            raise CrossingError(f"mismatch: no spread of {bench}.{key} at {corner}")
-        lines.append(f"| {bench} | {corner} | {key} | {_fmt(spread[0])} | {_fmt(spread[1])} | {_fmt(spread[2])} |")
+        low, high, sigma = spread_of(mismatch, bench, corner, key)
+        lines.append(f"| {bench} | {corner} | {key} | {_fmt(low)} | {_fmt(high)} | {_fmt(sigma)} |")
     lines += [""] + verdicts(mismatch, "mismatch")
 
     lines += ["## Wiring capacitance", "",

@@ -28,13 +28,16 @@ Cw1 A VSS 1.0e-15
 """
 
 
+AT_1V2 = (("vdd", 1.2),)
+
+
 # reading signoff sim's output
 
 def test_figures_spreads_and_rows_are_read():
     figures, spreads, rows = crossings.parse(SUPPLY_TEXT)
-    assert figures[("hold", "tt_cold")]["snm_mv"] == 504.89
-    assert figures[("write", "sf_cold")]["margin_mv"] == 356.36
-    assert spreads[("write", "sf_cold")]["margin_mv"] == (320.37, 398.33, 18.1)
+    assert figures[("hold", "tt_cold", AT_1V2)]["snm_mv"] == 504.89
+    assert figures[("write", "sf_cold", AT_1V2)]["margin_mv"] == 356.36
+    assert spreads[("write", "sf_cold", AT_1V2)]["margin_mv"] == (320.37, 398.33, 18.1)
     assert rows == [("write_margin", "met", "356.3558 mV (at least 120) at sf_cold vdd=1.2; 3 values from 356.36 to 534.82"),
                     ("read_delay", "missed", "2.072827 ns (at most 2) at ss_cold")]
 
@@ -42,13 +45,13 @@ def test_figures_spreads_and_rows_are_read():
 def test_range_on_a_plain_line_is_kept_as_least_and_greatest():
     text = "write_array ss_hot vdd=1.2: flip=0.45469..0.45470, margin_mv=454.69\nNot a sign-off.\n"
     figures, spreads, _ = crossings.parse(text)
-    assert figures[("write_array", "ss_hot")] == {"flip": (0.45469, 0.4547), "margin_mv": 454.69}
+    assert figures[("write_array", "ss_hot", AT_1V2)] == {"flip": (0.45469, 0.4547), "margin_mv": 454.69}
     assert spreads == {}
 
 
 def test_line_without_supply_is_read():
     figures, _, _ = crossings.parse("read ss_cold: delay_ns=1.7177\nNot a sign-off.\n")
-    assert figures[("read", "ss_cold")]["delay_ns"] == 1.7177
+    assert figures[("read", "ss_cold", ())]["delay_ns"] == 1.7177
 
 
 @pytest.mark.parametrize("line", [
@@ -61,6 +64,51 @@ def test_line_without_supply_is_read():
 def test_unreadable_line_fails(line):
     with pytest.raises(CrossingError):
         crossings.parse(SUPPLY_TEXT + line + "\n")
+
+
+LEAK_COLD = "leak tt_hot temp=27.0 vdd=1.2: early_ua=0.0087782, late_ua=0.0087782, array_ua=0.0087782"
+LEAK_HOT = "leak tt_hot temp=125.0 vdd=1.2: early_ua=0.42377, late_ua=0.42377, array_ua=0.42377"
+LEAK_ROW = "row array_leakage, met: 0.4237748 uA (at most 2) at tt_hot temp=125.0 vdd=1.2; 2 values from 0.0087782 to 0.42377"
+
+
+@pytest.mark.parametrize("lines", [(LEAK_COLD, LEAK_HOT), (LEAK_HOT, LEAK_COLD)])
+def test_one_bench_and_corner_at_two_settings_keeps_both(lines):
+    text = "\n".join([*lines, LEAK_ROW, "Not a sign-off."])
+    figures, _, _ = crossings.parse(text)
+    assert sorted(values["array_ua"] for key, values in figures.items() if key[:2] == ("leak", "tt_hot")) == [
+        0.0087782, 0.42377]
+    kept = {key[2]: values["array_ua"] for key, values in figures.items() if key[:2] == ("leak", "tt_hot")}
+    assert kept == {(("temp", 27.0), ("vdd", 1.2)): 0.0087782, (("temp", 125.0), ("vdd", 1.2)): 0.42377}
+
+    result = Result(Run("x", ("leak",), ("tt_hot",)), figures, {}, [], 0, 1.0)
+    assert crossings.figure(result, "leak", "tt_hot", "array_ua", at={"temp": 27}) == 0.0087782
+    assert crossings.figure(result, "leak", "tt_hot", "array_ua", at={"temp": "125", "vdd": 1.2}) == 0.42377
+    with pytest.raises(CrossingError, match="2 settings"):
+        crossings.figure(result, "leak", "tt_hot", "array_ua")
+    with pytest.raises(CrossingError, match="no leak.array_ua at tt_hot temp=85"):
+        crossings.figure(result, "leak", "tt_hot", "array_ua", at={"temp": 85})
+
+
+def test_spreads_at_two_settings_keep_both():
+    text = ("write sf_cold vdd=0.65 mismatch: margin_mv=120.5..180.25(sigma 11.2)\n"
+            "write sf_cold vdd=1.2 mismatch: margin_mv=320.37..398.33(sigma 18.1)\nNot a sign-off.\n")
+    _, spreads, _ = crossings.parse(text)
+    result = Result(Run("x", ("write",), ("sf_cold",)), {}, spreads, [], 0, 1.0)
+    assert crossings.spread_of(result, "write", "sf_cold", "margin_mv", at={"vdd": 0.65}) == (120.5, 180.25, 11.2)
+    assert crossings.spread_of(result, "write", "sf_cold", "margin_mv", at={"vdd": 1.2}) == (320.37, 398.33, 18.1)
+    with pytest.raises(CrossingError, match="2 settings"):
+        crossings.spread_of(result, "write", "sf_cold", "margin_mv")
+
+
+@pytest.mark.parametrize("lines, message", [
+    ((LEAK_HOT, LEAK_HOT), "twice"),
+    ((LEAK_HOT, LEAK_HOT.replace("temp=125.0", "temp=125")), "twice"),
+    (("leak tt_hot temp=125.0 vdd=1.2: array_ua=0.42377, array_ua=0.5",), "twice on one line"),
+    (("leak tt_hot temp=27 temp=125 vdd=1.2: array_ua=0.42377",), "cannot read"),
+])
+def test_repeated_bench_corner_and_setting_fails(lines, message):
+    with pytest.raises(CrossingError, match=message):
+        crossings.parse("\n".join([*lines, LEAK_ROW, "Not a sign-off."]))
 
 
 def test_output_cut_off_fails():
@@ -246,6 +294,20 @@ def test_crashed_signoff_fails(fake_signoff, monkeypatch):
 
 # the page
 
+def settings_of(run, bench):
+    """The settings signoff sim prints for a bench of a planned run; the leak row adds its own 27 C."""
+    at = " ".join(run.at)
+    if bench == "leak" and "temp=" not in at:
+        at += " temp=27"
+    return crossings.settings(at)
+
+
+def set_read_delay(results, names, delay):
+    for result in results:
+        if result.run.name in names:
+            result.figures[("read", "ss_cold", ())]["delay_ns"] = delay
+
+
 def results_for_page(corners, rc_delay=1.7223):
     def result(run, figures, rows=(), spreads=None):
         return Result(run, figures, spreads or {}, list(rows), 0, 1.0)
@@ -255,21 +317,21 @@ def results_for_page(corners, rc_delay=1.7223):
         figures = {}
         for bench in run.benches:
             for corner in run.corners:
-                figures[(bench, corner)] = {key: 1.0 for key in crossings.SHOWN[bench]}
+                figures[(bench, corner, settings_of(run, bench))] = {key: 1.0 for key in crossings.SHOWN[bench]}
         if run.name == "supply":
             rows = [("hold_snm", "met", "423.6 mV (at least 120) at ff_hot vdd=1.2"),
                     ("hold_snm_mu_sigma_0v65", "met", "0.019 at fs_hot vdd=1.2"),
                     ("array_leakage", "met", "0.0711 uA (at most 2) at ff_cold temp=27 vdd=1.2")]
             out.append(result(run, figures, rows))
         elif run.name == "mismatch":
-            spreads = {(bench, corner): {crossings.SHOWN[bench][0]: (100.0, 200.0, 9.0)}
+            spreads = {(bench, corner, AT_1V2): {crossings.SHOWN[bench][0]: (100.0, 200.0, 9.0)}
                        for bench, corner in crossings.MISMATCH}
             out.append(result(run, figures, spreads=spreads))
         else:
             delays = {"read_1.00": 1.7177, "wiring_high": 1.8951, "read_1.20": 1.95, "read_1.25": 2.01,
                       "read_1.30": 2.0728, "rc_read": rc_delay, "rc_signals": 1.7200}
             if run.name in delays:
-                figures[("read", "ss_cold")]["delay_ns"] = delays[run.name]
+                figures[("read", "ss_cold", ())]["delay_ns"] = delays[run.name]
             out.append(result(run, figures))
     return out
 
@@ -296,9 +358,7 @@ def test_page_names_run_rows_and_fail_point():
 def test_page_bounds_a_read_that_never_completes():
     spec = load_spec("signoff/sram8t.toml")
     results = results_for_page(spec.corners)
-    for result in results:
-        if result.run.name in ("read_1.25", "read_1.30"):
-            result.figures[("read", "ss_cold")]["delay_ns"] = float("inf")
+    set_read_delay(results, ("read_1.25", "read_1.30"), float("inf"))
     text = crossings.page(results, spec, page_info(results))
     assert "| 1.20 | 1.9500 |" in text
     assert "| 1.25 | never completed |" in text
@@ -309,11 +369,27 @@ def test_page_bounds_a_read_that_never_completes():
 def test_page_with_the_read_met_at_every_factor():
     spec = load_spec("signoff/sram8t.toml")
     results = results_for_page(spec.corners)
-    for result in results:
-        if result.run.name in ("read_1.25", "read_1.30"):
-            result.figures[("read", "ss_cold")]["delay_ns"] = 1.99
+    set_read_delay(results, ("read_1.25", "read_1.30"), 1.99)
     text = crossings.page(results, spec, page_info(results))
     assert "The delay meets 2 ns at every factor up to 1.30." in text
+
+
+def test_page_tables_leakage_at_both_temperatures():
+    spec = load_spec("signoff/sram8t.toml")
+    results = results_for_page(spec.corners)
+    supply = next(r for r in results if r.run.name == "supply")
+    hot = next(r for r in results if r.run.name == "leak_hot")
+    supply.figures[("leak", "tt_hot", (("temp", 27.0), ("vdd", 1.2)))]["array_ua"] = 0.008413
+    hot.figures[("leak", "tt_hot", (("temp", 125.0), ("vdd", 1.2)))]["array_ua"] = 0.423
+    text = crossings.page(results, spec, page_info(results))
+    assert "| Corner | leak array_ua at 27 C | leak array_ua at 125 C |" in text
+    assert "| tt_hot | 0.008413 | 0.423 |" in text
+
+    # the table at 1.2 V has one leak column, so a second temperature there fails the page
+    supply.figures[("leak", "tt_hot", (("temp", 125.0), ("vdd", 1.2)))] = {"array_ua": 0.5}
+    with pytest.raises(CrossingError, match=r"supply: leak.array_ua at tt_hot was printed at 2 settings "
+                                            r"\(temp=27 vdd=1.2; temp=125 vdd=1.2\)"):
+        crossings.page(results, spec, page_info(results))
 
 
 def _drop_spreads(results):
@@ -325,7 +401,7 @@ def _drop_figures(name):
 
 
 def _drop_rbl_leak(results):
-    del next(r for r in results if r.run.name == "supply").figures[("rbl_leak", "ff_hot")]["leak0_na"]
+    del next(r for r in results if r.run.name == "supply").figures[("rbl_leak", "ff_hot", AT_1V2)]["leak0_na"]
 
 
 @pytest.mark.parametrize("drop, message", [
