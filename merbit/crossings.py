@@ -90,9 +90,12 @@ class Result:
 
 def _number(text, line):
     try:
-        return float(text)
+        value = float(text)
     except ValueError:
-        raise CrossingError(f"signoff sim printed a figure that is not a number: {line!r}") from None
+        value = math.nan
+    if math.isnan(value):
+        raise CrossingError(f"signoff sim printed a figure that is not a number: {line!r}")
+    return value
 
 
 def _setting(value):

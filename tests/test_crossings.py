@@ -57,6 +57,8 @@ def test_line_without_supply_is_read():
 @pytest.mark.parametrize("line", [
     "hold tt_cold vdd=1.2 snm_mv=504.89",           # no colon
     "hold tt_cold vdd=1.2: snm_mv=lots",            # not a number
+    "hold tt_cold vdd=1.2: snm_mv=nan",
+    "write sf_cold vdd=1.2 mismatch: margin_mv=320.37..398.33(sigma nan)",
     "hold tt_cold vdd=1.2: snm_mv",                 # no value
     "write sf_cold mismatch: margin_mv=320.37",      # a spread without its range and sigma
     "ERROR: ngspice stopped",
@@ -109,6 +111,11 @@ def test_spreads_at_two_settings_keep_both():
 def test_repeated_bench_corner_and_setting_fails(lines, message):
     with pytest.raises(CrossingError, match=message):
         crossings.parse("\n".join([*lines, LEAK_ROW, "Not a sign-off."]))
+
+
+def test_read_that_never_completed_is_kept_as_infinite():
+    figures, _, _ = crossings.parse("read ss_cold: delay_ns=inf\nNot a sign-off.\n")
+    assert figures[("read", "ss_cold", ())]["delay_ns"] == float("inf")
 
 
 def test_output_cut_off_fails():
