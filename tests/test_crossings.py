@@ -54,17 +54,18 @@ def test_line_without_supply_is_read():
     assert figures[("read", "ss_cold", ())]["delay_ns"] == 1.7177
 
 
-@pytest.mark.parametrize("line", [
-    "hold tt_cold vdd=1.2 snm_mv=504.89",           # no colon
-    "hold tt_cold vdd=1.2: snm_mv=lots",            # not a number
-    "hold tt_cold vdd=1.2: snm_mv=nan",
-    "write sf_cold vdd=1.2 mismatch: margin_mv=320.37..398.33(sigma nan)",
-    "hold tt_cold vdd=1.2: snm_mv",                 # no value
-    "write sf_cold mismatch: margin_mv=320.37",      # a spread without its range and sigma
-    "ERROR: ngspice stopped",
+# each at a bench and corner that SUPPLY_TEXT has not printed, so that no line fails as a repeat
+@pytest.mark.parametrize("line, message", [
+    ("hold ff_hot vdd=1.2 snm_mv=504.89", "line we cannot read"),          # no colon
+    ("hold ff_hot vdd=1.2: snm_mv=lots", "not a number"),
+    ("hold ff_hot vdd=1.2: snm_mv=nan", "not a number"),
+    ("write ss_cold vdd=1.2 mismatch: margin_mv=320.37..398.33(sigma nan)", "not a number"),
+    ("hold ff_hot vdd=1.2: snm_mv", "figure we cannot read"),             # no value
+    ("write ss_cold mismatch: margin_mv=320.37", "spread we cannot read"),  # without its range and sigma
+    ("ERROR: ngspice stopped", "line we cannot read"),
 ])
-def test_unreadable_line_fails(line):
-    with pytest.raises(CrossingError):
+def test_unreadable_line_fails(line, message):
+    with pytest.raises(CrossingError, match=message):
         crossings.parse(SUPPLY_TEXT + line + "\n")
 
 
