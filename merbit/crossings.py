@@ -49,6 +49,7 @@ SHOWN = {"hold": ("snm_mv",), "write": ("margin_mv",), "disturb": ("snm_mv",),
          "rbl_leak": ("leak1_na", "leak0_na"), "read": ("delay_ns",), "write_array": ("margin_mv",),
          "leak": ("array_ua",), "pattern": ("errors",),
          "decode": ("delay_ns", "function_glitch_mv", "wrong_lines")}
+FULL_DECODE = ("delay_ns", "release_ns", "enable_ns", "glitch_mv", "function_glitch_mv", "wrong_lines", "energy_fj")
 
 RUN_LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?P<at>(?: \w+=[^\s:]+)*)(?P<mismatch> mismatch)?: "
                       r"(?P<values>\S.*)$")
@@ -174,7 +175,7 @@ def scale_wiring(source, target, factor):
     scaled = 0
     out = []
     for line in lines:
-        if line[:1] in "Cc":
+        if line[:1] and line[:1] in "Cc":
             parts = line.split()
             if len(parts) != 4 or not parts[0].lower().startswith("cw"):
                 raise CrossingError(f"{source}: a capacitor that is not a wiring capacitor: {line!r}")
@@ -199,7 +200,7 @@ def short_nets(source, target, nets):
     shorted = 0
     out = []
     for line in Path(source).read_text().splitlines():
-        if line[:1] not in "RrCcXx":
+        if not line[:1] or line[:1] not in "RrCcXx":
             out.append(line)
             continue
         parts = line.split()
@@ -236,7 +237,9 @@ def plan(corners):
             Run("wiring_high", WIRING_BENCHES, WIRING_HIGH, config=CAP_CONFIG, netlist=f"cap_{high}"),
             Run("wiring_low", WIRING_BENCHES, WIRING_LOW, config=CAP_CONFIG, netlist=f"cap_{low}"),
             Run("wiring_kpex", WIRING_BENCHES, WIRING_LOW, config=CAP_CONFIG, netlist=f"cap_{KPEX_RATIO:.2f}")]
-    runs += [Run("decode_high", ("decode",), WIRING_HIGH, config=DECODE_CONFIG, wiring=high),
+    # CI runs the decode bench's short form, so the full stimulus runs here at every corner
+    runs += [Run("decode_full", ("decode",), tuple(corners), config=DECODE_CONFIG, wiring=f"{1:.2f}"),
+             Run("decode_high", ("decode",), WIRING_HIGH, config=DECODE_CONFIG, wiring=high),
              Run("decode_glitch", ("decode",), DECODE_GLITCH, config=DECODE_CONFIG, wiring=high),
              Run("decode_low", ("decode",), WIRING_LOW, config=DECODE_CONFIG, wiring=low),
              Run("decode_kpex", ("decode",), WIRING_LOW, config=DECODE_CONFIG, wiring=f"{KPEX_RATIO:.2f}")]
@@ -295,7 +298,8 @@ def prepare(folder, runs):
         scale_wiring(source, Path(folder) / netlist / f"{ARRAY}.spice", float(netlist.removeprefix("cap_")))
     for wiring in sorted({run.wiring for run in runs if run.wiring}):
         deck = DECODE_DECKS / f"decode_{wiring}" / "decode.sp"
-        done = subprocess.run([sys.executable, "tests/cases/make_decode.py", "--wiring", wiring, "--out", str(deck)],
+        done = subprocess.run([sys.executable, "tests/cases/make_decode.py", "--wiring", wiring, "--stimulus", "full",
+                               "--out", str(deck)],
                               capture_output=True, text=True)
         if done.returncode or not deck.is_file():
             raise CrossingError(f"the decode deck at wiring x{wiring} was not typed: {done.stderr.strip()}")
@@ -446,6 +450,18 @@ def page(results, spec, info):
     for name in ("wiring_high", "wiring_low", "wiring_kpex"):
         lines += [f"`{' '.join(info['commands'][name])}`, {by_name[name].seconds:.0f} s.", ""]
         lines += verdicts(by_name[name], f"factor {by_name[name].run.scale}")
+
+    full = by_name["decode_full"]
+    keys = FULL_DECODE
+    lines += ["## Full decode bench", "",
+              "CI's signoff run takes the short form of the decode bench (the transitions that were worst at some "
+              "corner, and every address in the function phase). Here the full stimulus, every address and every "
+              "transition of Table B.5, runs on the extracted decoder at every corner.", "",
+              "| Corner | " + " | ".join(f"decode {key}" for key in keys) + " |", "|" + " --- |" * (len(keys) + 1)]
+    for corner in full.run.corners:
+        lines.append(f"| {corner} | " + " | ".join(_fmt(figure(full, "decode", corner, key)) for key in keys) + " |")
+    lines += ["", f"`{' '.join(info['commands']['decode_full'])}`, {full.seconds:.0f} s.", ""]
+    lines += verdicts(full, "full decode")
 
     lines += ["## Decoder on scaled wiring", "",
               "On the extracted decoder, the decode bench's lumped wiring and coupling capacitance (the word "

@@ -145,10 +145,8 @@ class Bench:
         wiring scales the lumped wiring and coupling capacitance, not the cells' gates.
         """
         drivers = {name: _inverter(n, p, self.limits) for name, (n, p) in DRIVERS_UM.items()}
-        sources = [(f"a{bit}", wordlines.pwl(_inverted(self.schedule.bit_points(bit))), drivers["address"])
-                   for bit in range(4)]
-        sources += [(pin, wordlines.pwl(_inverted(self.schedule.enable_points(kind))), drivers["enable"])
-                    for kind, pin in wordlines.ENABLE.items()]
+        sources = [(pin, points, drivers["address" if pin.startswith("a") else "enable"])
+                   for pin, points in stimulus_points(self.schedule)]
         lines = wordlines.line_nets()
         values = dict(models=None, process=None, temp=None, vdd="0.8")
         if corner is not None:
@@ -164,6 +162,24 @@ class Bench:
 
 def _inverted(points):
     return [(t, 1 - level) for t, level in points]
+
+
+def stimulus_points(schedule):
+    """(pin, PWL points) of the sources behind the pin drivers, which carry the complement."""
+    found = [(f"a{bit}", wordlines.pwl(_inverted(schedule.bit_points(bit)))) for bit in range(wordlines.BITS)]
+    found += [(pin, wordlines.pwl(_inverted(schedule.enable_points(kind)))) for kind, pin in wordlines.ENABLE.items()]
+    return found
+
+
+def stimulus_of(deck):
+    """The name of the stimulus in wordlines.STIMULI whose sources a decode deck carries."""
+    text = " ".join(deck.lower().split())
+    found = [name for name, schedule in wordlines.STIMULI.items()
+             if all(f"vs_{pin} s_{pin} 0 pwl({points.lower()})" in text for pin, points in stimulus_points(schedule))]
+    if len(found) != 1:
+        raise DecoderError("the deck carries the sources of no known decode stimulus" if not found else
+                           f"the deck carries the sources of several stimuli ({', '.join(found)})")
+    return found[0]
 
 
 def make_bench(schedule, limits, cell_design="design/sram8t.toml", table=LOAD_FILE, wiring=WIRING_FILE):

@@ -99,6 +99,18 @@ class Schedule:
 FULL = Schedule(tuple(table_b5_sequence()), tuple(range(ROWS)))
 SHORT = Schedule(SHORT_DECODE, SHORT_FUNCTION)
 
+# Transitions that were worst at some corner of the full bench on the extracted decoder
+# (doc/decoder.md): for the delay 0000 to 1111 and 0011 to 1100, for the release of the old line
+# 0000 to 0001, 0100 to 0101 and 1100 to 1101, and for the decode phase's glitch also 1100 to 0011,
+# 0000 to 0011 and 1011 to 1100.
+WORST_TRANSITIONS = ((0, 15), (3, 12), (0, 1), (4, 5), (12, 13), (12, 3), (0, 3), (11, 12))
+
+# The short form of the signoff bench that CI runs. Its decode phase steps through the worst
+# transitions and a few links between them; its function phase is the full one, so every address is
+# selected and left unselected under each enable alone.
+SHORT_FORM = Schedule((0, 1, 4, 5, 11, 12, 13, 0, 15, 0, 3, 12, 3), FULL.function)
+STIMULI = {"full": FULL, "short": SHORT_FORM}
+
 
 def pwl(points):
     """A PWL source's points with the high level on the deck's vdd parameter."""

@@ -2,10 +2,12 @@
 
 import os
 import stat
+import subprocess
+import sys
 
 import pytest
 
-from merbit import crossings
+from merbit import crossings, decoder
 from merbit.crossings import CrossingError, Result, Run
 from merbit.spec import load_spec
 
@@ -325,7 +327,8 @@ def results_for_page(corners, rc_delay=1.7223):
         figures = {}
         for bench in run.benches:
             for corner in run.corners:
-                figures[(bench, corner, settings_of(run, bench))] = {key: 1.0 for key in crossings.SHOWN[bench]}
+                keys = crossings.FULL_DECODE if run.name == "decode_full" else crossings.SHOWN[bench]
+                figures[(bench, corner, settings_of(run, bench))] = {key: 1.0 for key in keys}
         if run.name == "supply":
             rows = [("hold_snm", "met", "423.6 mV (at least 120) at ff_hot vdd=1.2"),
                     ("hold_snm_mu_sigma_0v65", "met", "0.019 at fs_hot vdd=1.2"),
@@ -499,3 +502,36 @@ def test_page_tables_the_decoder_on_scaled_wiring():
     next(r for r in results if r.run.name == "decode_low").figures.clear()
     with pytest.raises(CrossingError, match="decode_low: no decode.delay_ns at ff_hot"):
         crossings.page(results, spec, page_info(results))
+
+
+def test_full_decode_bench_runs_at_every_corner_on_the_full_stimulus(tmp_path):
+    spec = load_spec("signoff/sram8t.toml")
+    runs = {run.name: run for run in crossings.plan(spec.corners)}
+    full = runs["decode_full"]
+    assert (full.config, full.wiring, full.corners) == (crossings.DECODE_CONFIG, "1.00", tuple(spec.corners))
+    deck = tmp_path / "decode.sp"
+    done = subprocess.run([sys.executable, "tests/cases/make_decode.py", "--wiring", full.wiring, "--stimulus", "full",
+                           "--out", str(deck)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert decoder.stimulus_of(deck.read_text()) == "full"
+
+
+def test_page_tables_the_full_decode_bench_at_every_corner():
+    spec = load_spec("signoff/sram8t.toml")
+    results = results_for_page(spec.corners)
+    text = crossings.page(results, spec, page_info(results))
+    assert "## Full decode bench" in text
+    for corner in spec.corners:
+        assert f"| {corner} | 1 | 1 | 1 | 1 | 1 | 1 | 1 |" in text
+    full = next(r for r in results if r.run.name == "decode_full")
+    del full.figures[("decode", "fs_hot", ())]["release_ns"]
+    with pytest.raises(CrossingError, match="decode_full: no decode.release_ns at fs_hot"):
+        crossings.page(results, spec, page_info(results))
+
+
+def test_blank_lines_are_kept_and_not_read_as_elements(tmp_path):
+    source = tmp_path / "rc.spice"
+    source.write_text(RC_NETLIST.replace("Rw2 RBL15", "\nRw2 RBL15").replace("Cw1 ", "\n\nCw1 "))
+    assert crossings.short_nets(source, tmp_path / "s.spice", ("VDD", "VSS")) == 2
+    assert crossings.scale_wiring(source, tmp_path / "w.spice", 1.15) == 2
+    assert (tmp_path / "w.spice").read_text().count("\n\n") == 2

@@ -117,9 +117,31 @@ def post(folder, vdd="0.8", **extra):
 
 
 def test_post_step_fails_without_its_raw_file(tmp_path):
+    shutil.copy(ROOT / "tests" / "cases" / "decode.sp", tmp_path / "run.sp")
     done = post(tmp_path)
     assert done.returncode != 0
     assert "decode.raw" in done.stderr
+
+
+def test_post_step_fails_without_the_run_deck(tmp_path):
+    done = post(tmp_path)
+    assert done.returncode != 0
+    assert "run.sp" in done.stderr
+
+
+@pytest.mark.parametrize("deck, stimulus", [("decode.sp", "short"), ("decode_array.sp", "full")])
+def test_each_committed_deck_carries_its_stimulus(deck, stimulus):
+    assert decoder.stimulus_of((ROOT / "tests" / "cases" / deck).read_text()) == stimulus
+
+
+def test_a_deck_of_another_stimulus_is_refused():
+    text = (ROOT / "tests" / "cases" / "decode.sp").read_text()
+    start = text.index("vs_we s_we 0 pwl(")
+    # one enable edge moved by a picosecond
+    garbled = text[:start] + text[start:].replace("n {vdd}", "n {vdd} ", 1).replace("n 0 ", "001n 0 ", 1)
+    assert garbled != text
+    with pytest.raises(decoder.DecoderError, match="no known decode stimulus"):
+        decoder.stimulus_of(garbled)
 
 
 def test_post_step_fails_without_its_folder():
@@ -132,6 +154,8 @@ def test_post_step_fails_without_its_folder():
 
 def test_post_step_fails_on_a_run_shorter_than_the_bench(tmp_path, make_cells):
     _, result = run_decoder(tmp_path / "short", make_cells.decoder_netlist(load_decoder_sizes(DESIGN), "short"))
+    # the deck of the full bench beside the waveforms of a shorter run
+    shutil.copy(ROOT / "tests" / "cases" / "decode_array.sp", result.folder / "run.sp")
     done = post(result.folder)
     assert done.returncode != 0
     assert "before the stimulus ends" in done.stderr

@@ -200,6 +200,17 @@ def test_full_schedule_has_every_address_and_every_transition_of_table_b5():
     assert sorted(address for _, address in full.slots()) == list(range(16))
 
 
+def test_short_form_keeps_the_worst_transitions_and_the_whole_function_phase():
+    short, full = wordlines.SHORT_FORM, wordlines.FULL
+    full_pairs = {(before, after) for _, before, after in full.steps()}
+    short_pairs = {(before, after) for _, before, after in short.steps()}
+    assert set(wordlines.WORST_TRANSITIONS) <= full_pairs
+    assert set(wordlines.WORST_TRANSITIONS) <= short_pairs
+    assert short.function == full.function
+    assert short.slots()[0][0] < full.slots()[0][0] and short.stop < full.stop
+    assert wordlines.STIMULI == {"full": full, "short": short}
+
+
 def test_load_table_reads_wiring_and_coupling(tmp_path):
     lines = ["* made up", ".subckt sram8t_array_16x16 WWL0 RWL0 VDD VSS"]
     for row in range(16):

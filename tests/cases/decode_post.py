@@ -18,13 +18,22 @@ def main():
     except (KeyError, ValueError) as err:
         print(f"decode_post: SIGNOFF_DIR and SIGNOFF_VDD must be set ({err})", file=sys.stderr)
         return 1
+
+    # the run's own deck says which stimulus drove it, so the full and the short form share this step
     try:
-        figures = decoder.read_figures(folder / "decode.raw", wordlines.FULL, vdd, f"decode run in {folder}")
+        stimulus = decoder.stimulus_of((folder / "run.sp").read_text())
+        figures = decoder.read_figures(folder / "decode.raw", wordlines.STIMULI[stimulus], vdd,
+                                       f"decode run in {folder}")
+    except OSError as err:
+        print(f"decode_post: cannot read the run's deck ({err})", file=sys.stderr)
+        return 1
     except (decoder.DecoderError, RunError) as err:
         print(f"decode_post: {err}", file=sys.stderr)
         return 1
+
     for line in figures.printed():
         print(line)
+    print(f"* stimulus: {stimulus}")
     for label, where in (("worst delay", figures.delay_at), ("worst function glitch", figures.function_glitch_at)):
         print(f"* {label}: {where}")
     for wrong in figures.wrong:
