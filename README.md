@@ -9,7 +9,9 @@ kit's DRC, LVS and the benches at every corner of the specification in `signoff/
 On the extracted 16x16 array the benches measure the read delay, the write margin of its corner
 cells, its hold leakage and a 32-cycle write-and-read pattern (`doc/arrays.md`). The decoder is laid
 out on the array's row pitch and its decode bench runs on its extracted netlist, with each word line
-on a lumped load taken from the extracted 16x16 (`doc/decoder.md`). Only the kit's `sg13_lv_nmos`
+on a lumped load taken from the extracted 16x16 (`doc/decoder.md`). CI runs a short form of the decode
+bench (every address in the function phase, and the transitions that were worst at some corner), and
+`make crossings` runs the full bench at every corner. Only the kit's `sg13_lv_nmos`
 and `sg13_lv_pmos` devices are used.
 
 ## Getting started
@@ -54,7 +56,7 @@ Other targets:
 | `make size-0v65` | the search with its mismatch stage at 0.65 V, report in `doc/sizing_report_0v65.md` |
 | `make mc1000` | 1000 mismatch samples at ss_cold and ss_hot, report in `doc/mc1000.md` |
 | `make perf` | time per sample through `merbit.run` against bare `ngspice -b` |
-| `make crossings` | outside CI: every bench at 1.2 V, the mismatch rows at 1.2 V, the array benches and the decode bench on wiring capacitance raised and lowered, and the read extracted with wire resistance, page in `doc/crossings.md` |
+| `make crossings` | outside CI: the full decode bench at every corner, every bench at 1.2 V, the mismatch rows at 1.2 V, the array benches and the decode bench on wiring capacitance raised and lowered, and the read extracted with wire resistance, page in `doc/crossings.md` |
 
 `doc/check.md` explains how Merbit gets its figures and how far they agree with `signoff`.
 

@@ -232,16 +232,21 @@ WWL this is 38.4 fF of wiring and coupling and 21.0 fF of gates.
 The bench has two phases.
 
 - Decode: WE and RE are high, and the address steps every 5 ns through all 16 values and then
-  through every transition of Table B.5. `decode.delay_ns` is the worst, over transitions and both
-  line kinds, of the earliest changed address pin at 50 % to the newly selected line at 50 %.
-  `decode.release_ns` is the same for the line that is let go. `decode.glitch_mv` is the peak of
-  every other line in a step. A multi-bit change passes through other addresses for a moment, so this
-  peak can reach VDD, which is why the port rule forbids an address change during an enable.
+  through every transition of Table B.5. `decode.delay_ns` is the worst, over steps and both
+  line kinds, of the earliest changed address pin at 50 % to the newly selected line at 50 %. A
+  transition that the stimulus repeats (1111 to 0000 at 80 and 115 ns, 0000 to 0011 at 90 and
+  120 ns) is measured at each step. `decode.release_ns` is the same for the line that is let go.
+  `decode.glitch_mv` is the peak of every other line in a step. A multi-bit change passes through
+  other addresses for a moment, so this peak can be large, which is why the port rule forbids an
+  address change during an enable.
 - Function: for each of the 16 addresses the address changes with both enables low, WE pulses for
   2.5 ns 3.5 ns later, and RE pulses 1.5 ns after WE has fallen. `decode.wrong_lines` counts a
-  selected line below 90 % of VDD at the end of its pulse, and any other line, the same row's other
-  line included, above 10 % of VDD at any time in its enable's part of the slot (from the address
-  change to the start of the RE pulse for WE, from there to the next address change for RE).
+  selected line below 90 % of VDD at the end of its pulse, a selected line still above 10 % of VDD
+  at the end of its enable's part of the slot (1.5 ns after the enable falls), and any other line,
+  the same row's other line included, above 10 % of VDD at any time in its enable's part of the slot
+  (from the address change to the start of the RE pulse for WE, from there to the next address
+  change for RE). The second clause is what sees a line left high in the last slot, where no
+  following slot would.
   `decode.function_glitch_mv` is the highest such peak and `decode.selected_low_mv` the lowest
   selected line. `decode.enable_ns` is the enable at 50 % to the selected line at 50 %, on both
   edges, worst case.
@@ -249,6 +254,32 @@ The bench has two phases.
 The post step `tests/cases/decode_post.py` reads the run's waveforms and prints the figures with
 `merbit.wordlines`, the same code the sizer uses. It fails the run when the waveforms are missing,
 ragged or shorter than the stimulus.
+
+### Short form in CI
+
+One run of the full bench on the extracted decoder takes 130 to 160 s of a core, and CI runs it at
+ten corners twice (the rows, then the planted row swap), which the two-core budget cannot carry. So
+`signoff/sram8t.toml` runs a short form, `tests/cases/decode.sp`, and `make crossings` runs the
+full bench at every corner (`doc/crossings.md`). `make_decode.py` types the short form on the
+lumped load and the full bench on the array load, and `--stimulus` picks either for a deck of its
+own. The post step reads the run's deck and measures with the stimulus whose sources it finds
+there, so a deck and its measurement cannot disagree.
+
+The short form keeps the function phase whole, all 16 addresses with WE and then RE alone, so every
+address is selected and left unselected under each enable and the same-row clause is checked on
+every row. Its decode phase steps through 0000, 0001, 0100, 0101, 1011, 1100, 1101, 0000, 1111,
+0000, 0011, 1100 and 0011. This holds every transition that was worst at some corner of the full
+bench (`wordlines.WORST_TRANSITIONS`): 0000 to 1111 and 0011 to 1100 for the delay, 0000 to 0001,
+0100 to 0101 and 1100 to 1101 for the release, and 1100 to 0011, 0000 to 0011 and 1011 to 1100 for
+the decode phase's glitch. The stimulus is 251 ns long against 321 ns, yet the ten corners took 667 s
+against 739 s on two cores, because the function phase, which both forms share, is most of the work.
+A longer maximum step gains little and costs accuracy. At ss_cold, run two at a time on two cores,
+the full bench took 152 s with today's 0.1 ns, 139 s with 0.25 ns, 133 s with 0.5 ns and 101 s with
+2 ns, and the delay moved by +1.0 %, +2.7 % and +2.7 %, past the 1 % a step change may move it.
+Most of a run is the devices' evaluation in Newton iterations while lines switch (92 % of the
+analysis time in ngspice's own count), and there the 0.1 ns step is what holds the accuracy, so the
+bench keeps 0.1 ns. A tighter truncation error (trtol 1) with a longer step took more iterations,
+and Gear integration the same number.
 
 ## Results on the extracted decoder
 
@@ -282,6 +313,62 @@ The macro's timing budget (doc/macro.md) takes two of these figures per corner. 
 be stable one decode time before an enable rises (2.908 ns at ss_cold), and the enable reaches the
 line in `decode.enable_ns` (0.961 ns at ss_cold, rising or falling). A word line is let go in the
 release time after the address changes.
+
+### Measurement mended
+
+The measurement used to key each decode step by its transition, so a transition that the stimulus
+repeats kept only its second step's figures, and a selected line left high after its enable in the
+last slot was counted nowhere. Both are mended (`tests/test_wordlines.py` has the cases). The full
+bench was run again at every corner on the committed layout (`signoff sim signoff/sram8t.toml decode`
+at commit de538c5 with the mended `merbit/wordlines.py` of 1af668f, 2 cores, 11.8 min), and each
+run's waveforms were measured by both versions of the code:
+
+| Corner | Delay (ns), old / new | Release (ns), old / new | Glitch (mV), old / new | Wrong lines, old / new | Mean energy (fJ), old / new |
+| --- | --- | --- | --- | --- | --- |
+| tt_cold | 1.8141 / 1.8141 | 1.5803 / 1.5803 | 16.68 / 16.68 | 0 / 0 | 170.97 / 171.05 |
+| tt_hot | 1.2779 / 1.2779 | 1.1383 / 1.1383 | 18.78 / 18.78 | 0 / 0 | 174.45 / 174.48 |
+| ss_cold | 2.9081 / 2.9081 | 2.5636 / 2.5636 | 14.81 / 14.81 | 0 / 0 | 170.51 / 170.59 |
+| ss_hot | 1.9117 / 1.9117 | 1.7098 / 1.7098 | 17.43 / 17.43 | 0 / 0 | 170.28 / 170.32 |
+| ff_cold | 1.1775 / 1.1775 | 1.0357 / 1.0357 | 17.46 / 17.46 | 0 / 0 | 171.44 / 171.48 |
+| ff_hot | 0.8926 / 0.8926 | 0.7882 / 0.7882 | 20.18 / 20.18 | 0 / 0 | 189.76 / 189.79 |
+| sf_cold | 2.0131 / 2.0131 | 1.5343 / 1.5343 | 18.56 / 18.56 | 0 / 0 | 171.29 / 171.36 |
+| sf_hot | 1.3353 / 1.3353 | 1.1210 / 1.1210 | 20.41 / 20.41 | 0 / 0 | 177.12 / 177.16 |
+| fs_cold | 1.8462 / 1.8462 | 1.6894 / 1.6894 | 14.11 / 14.11 | 0 / 0 | 170.78 / 170.85 |
+| fs_hot | 1.3009 / 1.3009 | 1.1966 / 1.1966 | 16.83 / 16.83 | 0 / 0 | 173.54 / 173.58 |
+
+On the committed decoder the mend changes no figure that a row judges, because the worst transitions
+are not the repeated ones and no line is left high. The mean energy grows by at most 0.08 fJ, since
+a repeated transition now keeps the greater of its two energies.
+
+### Short form against the full bench
+
+Both forms at every corner at commit 660a37d, the short form through
+`signoff sim signoff/sram8t.toml decode` (2 cores, 667 s) and the full bench through
+`signoff sim signoff/crossings_decode.toml decode -D wiring=1.00` on the deck that
+`make_decode.py --wiring 1.00 --stimulus full` types (2 cores, 739 s):
+
+| Corner | Delay (ns), full / short | Release (ns), full / short | Enable (ns), full / short | Glitch (mV), full / short | Function glitch (mV), full / short | Wrong lines, full / short |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt_cold | 1.8141 / 1.8139 | 1.5803 / 1.5803 | 0.6091 / 0.6091 | 16.68 / 16.68 | 53.81 / 53.81 | 0 / 0 |
+| tt_hot | 1.2779 / 1.2770 | 1.1383 / 1.1376 | 0.4420 / 0.4420 | 18.78 / 18.78 | 57.63 / 57.63 | 0 / 0 |
+| ss_cold | 2.9081 / 2.9077 | 2.5636 / 2.5636 | 0.9607 / 0.9607 | 14.81 / 14.81 | 49.26 / 49.26 | 0 / 0 |
+| ss_hot | 1.9117 / 1.9106 | 1.7098 / 1.7073 | 0.6455 / 0.6455 | 17.43 / 17.43 | 54.49 / 54.49 | 0 / 0 |
+| ff_cold | 1.1775 / 1.1777 | 1.0357 / 1.0357 | 0.3996 / 0.3996 | 17.46 / 17.66 | 56.98 / 56.98 | 0 / 0 |
+| ff_hot | 0.8926 / 0.8924 | 0.7882 / 0.7881 | 0.3136 / 0.3136 | 20.18 / 20.06 | 62.77 / 62.77 | 0 / 0 |
+| sf_cold | 2.0131 / 2.0131 | 1.5343 / 1.5347 | 0.6359 / 0.6359 | 18.56 / 18.60 | 64.91 / 64.91 | 0 / 0 |
+| sf_hot | 1.3353 / 1.3353 | 1.1210 / 1.1209 | 0.4480 / 0.4480 | 20.41 / 20.42 | 63.30 / 63.30 | 0 / 0 |
+| fs_cold | 1.8462 / 1.8454 | 1.6894 / 1.6894 | 0.6051 / 0.6051 | 14.11 / 14.11 | 43.81 / 43.81 | 0 / 0 |
+| fs_hot | 1.3010 / 1.2996 | 1.1966 / 1.1927 | 0.4432 / 0.4432 | 16.83 / 16.80 | 52.22 / 52.22 | 0 / 0 |
+
+The function phase is the same in both, and so are its figures. The decode phase's delay and
+release agree within 0.33 %, the short form's worst delay being the same transition as the full
+bench's at every corner. Its glitch agrees within 1.2 %, since the short form reaches some
+transitions from other addresses. The planted row swap is a `[[fault]]` of `signoff/sram8t.toml`,
+so CI's faults check runs it on the short form. The planted read NAND2 on WE
+(`tests/faults/decoder_read_on_we.patch`) gave 2 wrong lines on the short form, RWL9 at 825 mV while
+WE pulses for address 1001 and RWL9 at 0 mV at the end of RE, in
+`signoff sim signoff/sram8t.toml decode --schematic --corner tt_hot` on a copy of 660a37d with the
+patch applied and `make cells` run again.
 
 ## Extracted against the schematic
 
@@ -382,11 +469,11 @@ and inverter per product) is the next step toward it.
 
 `tests/faults/decoder_swapped_rows.patch` swaps the A0 polarity of rows 4 and 5, in the script that
 types the schematic and in the layout generator alike, so that LVS still matches and the decode
-bench on the extraction must find the fault. It is a `[[fault]]` of `signoff/sram8t.toml` that must
+bench's short form on the extraction must find the fault. It is a `[[fault]]` of `signoff/sram8t.toml` that must
 fail `spec:decoder_wrong_lines`, and `tests/test_decode_bench.py` runs its schematic half at tt_hot,
 where it gives 8 wrong lines. `tests/faults/decoder_read_on_we.patch` feeds row 9's read NAND2 from
 WE, which only the same-row clause and the selected-line level see. It runs in pytest only, at
-tt_hot, and gives 2 wrong lines.
+tt_hot, and gives 2 wrong lines, as it does on the short form (Short form against the full bench).
 
 `tests/faults/decoder_wordlines_shorted.patch` draws the Metal3 of RWL5 down over the track of
 WWL5, from the read driver to the decoder's edge. It is a `[[fault]]` that must fail
@@ -410,3 +497,7 @@ sizes, layout and decks in it are those of commit 13b4514.
 | `merbit check-decoder --wiring "" --corners ss_cold` and `tools/decode_without_wiring.sh ss_cold` | 216a77d+ | the parts of the difference between schematic and extraction |
 | `signoff sim signoff/decode_array.toml decode_array`, ss_cold 4.0 min and sf_cold 4.1 min | df06a77, 99b9b7e | the lumped load against the extracted array, on the first sizing |
 | `make crossings` on 6 cores | 13b4514 | the decoder at 1.2 V, on scaled wiring and with wire resistance (`doc/crossings.md`) |
+| `signoff sim signoff/sram8t.toml decode`, 2 cores, 11.8 min | de538c5 with 1af668f's measurement | the full bench measured by the old and the mended code |
+| `signoff sim signoff/sram8t.toml decode --corner ss_cold` with the maximum step at 0.1, 0.25, 0.5 and 2 ns, two at a time on 2 cores | de538c5 | the step's effect on time and delay |
+| `signoff sim signoff/sram8t.toml decode` and `signoff sim signoff/crossings_decode.toml decode -D wiring=1.00`, 2 cores, 667 s and 739 s | 660a37d | the short form against the full bench |
+| `signoff sim signoff/sram8t.toml decode --schematic --corner tt_hot` with the read-on-WE patch | 660a37d | the short form sees that planted fault |
