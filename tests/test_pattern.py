@@ -1,5 +1,6 @@
 """The array pattern bench: its deck against its script, and runs on the schematic 16x16."""
 
+import bisect
 import importlib.util
 import re
 import shutil
@@ -12,6 +13,9 @@ from test_write_bench import ROOT, corner, figure, run_write_bench, sizes_with
 CASES = ROOT / "tests" / "cases"
 DECK = CASES / "pattern.sp"
 NUMBER = r"\d+(?:\.\d+)?"
+
+# wrdata prints nine digits, so a time near 160 ns is rounded to 1 fs
+LANDING = 1e-5
 
 # ss_cold reads slowest, so its reads of 1 come closest to the sampling time. Each run takes
 # about 100 s on one core.
@@ -81,6 +85,44 @@ def deck_reads(text):
             for cycle, bits, moment in found]
 
 
+def missed_corners(sources, times):
+    """(node, time) of every corner, in ns, that no time point of a run lands on."""
+    missed = []
+    for node, points in sorted(sources.items()):
+        for moment, _ in points:
+            index = bisect.bisect_left(times, moment - LANDING)
+            if index == len(times) or times[index] > moment + LANDING:
+                missed.append((node, moment))
+    return missed
+
+
+def run_sources(folder, text):
+    """Time points, in ns, of the deck's sources alone on resistors under the deck's own tran line."""
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        pytest.fail("ngspice is not on PATH")
+    netlist = text.split("\n.control\n")[0].replace("\n+ ", " ").splitlines()
+    controlled = [line.split()[0] for line in netlist if line[:1] in ("b", "e", "f", "g", "h")]
+    assert not controlled, f"controlled sources {controlled} set no breakpoints of their own"
+    tran = re.findall(r"(?m)^tran .*$", text)
+    assert len(tran) == 1, f"{len(tran)} tran lines in the deck"
+
+    sources = [line for line in netlist if line.startswith("v")]
+    loads = [f"r{line.split()[1]} {line.split()[1]} 0 1k" for line in sources]
+    (folder / "sources.sp").write_text("\n".join(
+        ["* pattern.sp sources on resistors"]
+        + [line for line in netlist if line.startswith(".param ")] + sources + loads
+        + [".control", tran[0], "wrdata times.txt v(vdd)", ".endc", ".end"]) + "\n")
+    done = subprocess.run([ngspice, "-b", "sources.sp"], cwd=folder, capture_output=True,
+                          text=True, timeout=120)
+    written = folder / "times.txt"
+    if done.returncode != 0 or not written.exists():
+        pytest.fail(f"ngspice failed (exit {done.returncode}): {done.stdout[-2000:]}{done.stderr}")
+    times = [float(line.split()[0]) * 1e9 for line in written.read_text().splitlines()]
+    assert times == sorted(times) and times[-1] == pytest.approx(160.0), "time points garbled"
+    return len(sources), times
+
+
 def test_committed_deck_is_what_the_script_types(make_pattern):
     assert DECK.read_text() == make_pattern.deck()
 
@@ -123,6 +165,37 @@ def test_every_read_expects_the_word_last_written_to_its_row():
         seen |= {(row, c, bit) for c, bit in enumerate(expected)}
 
     assert seen == {(row, c, bit) for row in (0, 15) for c in range(16) for bit in (0, 1)}
+
+
+def test_every_corner_of_every_source_is_a_time_point(tmp_path):
+    text = DECK.read_text()
+    count, times = run_sources(tmp_path, text)
+    sources = deck_sources(text)
+    assert count == len(sources), "a source the deck parser does not read"
+
+    # the precharge of the last read is switched back on after the run ends
+    within = {node: tuple(point for point in points if point[0] <= times[-1])
+              for node, points in sources.items()}
+    assert sum(map(len, sources.values())) - sum(map(len, within.values())) == 1
+    assert missed_corners(within, times) == []
+
+
+def test_a_corner_off_the_time_points_is_missed():
+    sources = {"wwl0": ((0.0, 0), (0.6, 0), (0.65, 1))}
+    assert missed_corners(sources, [0.0, 0.6, 0.65, 1.0]) == []
+    assert missed_corners(sources, [0.0, 0.6 + LANDING / 2, 0.65, 1.0]) == []
+    assert missed_corners(sources, [0.0, 0.6 + 2 * LANDING, 0.65, 1.0]) == [("wwl0", 0.6)]
+    assert missed_corners(sources, [0.0, 0.6]) == [("wwl0", 0.65)]
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("\n.control\n", "\nepre copy 0 pre_n 0 1\n.control\n", 1),
+     "controlled sources"),
+    (lambda text: re.sub(r"(?m)^tran .*\n", "", text), "0 tran lines"),
+])
+def test_a_deck_the_check_cannot_judge_is_refused(tmp_path, edit, message):
+    with pytest.raises(AssertionError, match=message):
+        run_sources(tmp_path, edit(DECK.read_text()))
 
 
 def run_pattern(tmp_path, deck):

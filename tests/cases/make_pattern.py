@@ -22,6 +22,11 @@ RWL_UP = 1.2
 SAMPLE = 4.7
 RWL_DOWN = 4.8
 
+# Every edge is a corner of a PWL source, which ngspice takes as a breakpoint, so no edge is
+# stepped over. At 2 ns the limit no longer binds, and the truncation error alone sets the step
+# (doc/arrays.md, Pattern).
+MAX_STEP = 2.0
+
 
 def checkerboard():
     return "checkerboard", tuple(1 - c % 2 for c in range(COLUMNS))
@@ -199,7 +204,7 @@ def deck():
         "set num_threads=1",
         "save " + " ".join(f"dout{c}" for c in range(COLUMNS))
         + " " + " ".join(f"rbl{c}" for c in range(COLUMNS)),
-        f"tran 10p {time(stop)} 0 0.2n",
+        f"tran 10p {time(stop)} 0 {time(MAX_STEP)}",
         "",
         "* A failed measure leaves the sample at -1, and the counts are then not printed. Each meas",
         "* goes to /dev/null, or its value would be read as a figure of the bench.",
