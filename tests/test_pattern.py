@@ -17,8 +17,8 @@ NUMBER = r"\d+(?:\.\d+)?"
 # wrdata prints nine digits, so a time near 160 ns is rounded to 1 fs
 LANDING = 1e-5
 
-# ss_cold reads slowest, so its reads of 1 come closest to the sampling time. Each run takes
-# about 100 s on one core.
+# ss_cold reads slowest, so its reads of 1 come closest to the sampling time. Each run took
+# 100 to 110 s on one core of a loaded machine (doc/arrays.md, Pattern).
 CORNER = "ss_cold"
 TIMEOUT = 600
 

@@ -338,7 +338,7 @@ from one word to the next, so twelve different columns are singled out, both edg
 them. Every read starts from a fresh precharge, which lets go 0.2 ns before
 RWL rises, and the output of each column's read buffer is sampled 0.1 ns before RWL falls, 3.5 ns
 after it rose. Rows 1 to 14 hold 1, so every read of 0 also sees 14 leaking cells on its bit line.
-The run uses a maximum step of 0.2 ns and 50 ps edges.
+The edges take 50 ps.
 
 Every corner read back all 256 bits without error in the same run (`pattern.errors = 0`).
 `tests/test_pattern.py` runs the deck on the schematic at ss_cold, once as committed and once with
@@ -346,6 +346,64 @@ Every corner read back all 256 bits without error in the same run (`pattern.erro
 its old value. The clean run reports 0 and the patched run exactly 1, in cycle 19, row 0,
 column 9. The test also reads the committed deck's sources and checks that each read expects the
 word last written to its row, and that the deck is what `tests/cases/make_pattern.py` types.
+
+The transient runs with a maximum step of 2 ns. Every edge of the deck is a corner of a PWL source,
+and ngspice sets a breakpoint at each corner, so a time point falls on the start and on the end of
+every edge whatever the limit. The deck has no controlled source, which would copy an edge without
+a breakpoint of its own. `tests/test_pattern.py` runs the deck's sources alone on resistors under
+the deck's own tran line and checks that a time point lies on every corner up to the end of the
+run. At 2 ns the limit no longer binds: 5 ns gave the same number of time points and the same
+sampled levels at ss_cold and at ff_hot.
+
+The longer limit saves less than one might expect. After each breakpoint ngspice restarts with a
+tenth of the gap to the next one, and the deck has eight breakpoints a cycle, so most of the 2019
+time points of a run at 0.2 ns follow an edge. The truncation error also lets the step grow while
+RBL discharges slowly in a read at ss_cold, and not only where nothing switches. The table gives,
+for one run at ss_cold, the Newton iterations and the largest change of a sampled level over the
+256 reads against a run at 0.05 ns. These runs took the deck that `signoff sim` wrote at de538c5
+with only its tran line changed, and echoed dout and RBL at every sampling point.
+
+| Maximum step | Newton iterations | dout | RBL |
+| --- | --- | --- | --- |
+| 0.2 ns | 6641 | 1.3 mV | 1.0 mV |
+| 0.5 ns | 5804 | 2.2 mV | 8.5 mV |
+| 1 ns | 5656 | 17.3 mV | 14.3 mV |
+| 2 ns | 5523 | 3.0 mV | 13.6 mV |
+
+Every sampled dout stayed at least 0.38 V away from VDD/2 at every step, so no bit came near
+changing. We kept 2 ns, the largest saving, because the bench judges only the bits.
+
+Both steps ran at all ten corners on the extracted 16x16 through `signoff sim
+signoff/sram8t.toml pattern`, at de538c5 (0.2 ns) and at 3c171a3 (2 ns), each under
+`taskset -c 2,3`, so two corners ran side by side while other jobs loaded the machine. Both gave
+`errors = 0` and `read_bits = 256`, with no error in any of the 16 read cycles, at every corner, so
+every sampled bit is the same. The bench prints no delay or level. Because the load of the machine
+drifted between the two runs, the decks that `signoff sim` wrote at 3c171a3 were then run directly
+with ngspice, with each tran line and the two side by side on cores 2 and 3, and with dout and RBL
+echoed at every sampling point. The `signoff sim` times are from each run's deck and log, the
+others are the wall time of each ngspice process. The last two columns give the largest change of
+a sampled level over the 256 reads between the two steps, and every sampled dout stayed at least
+0.39 V away from VDD/2.
+
+| Corner | `signoff sim`, 0.2 ns | `signoff sim`, 2 ns | side by side, 0.2 ns | side by side, 2 ns | Newton iterations | dout | RBL |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt_cold | 130.7 s | 124.7 s | 128.3 s | 115.1 s | 6632 / 5527 | 4.9 mV | 6.5 mV |
+| tt_hot | 128.4 s | 131.3 s | 139.1 s | 121.1 s | 6538 / 5502 | 1.4 mV | 8.1 mV |
+| ss_cold | 147.1 s | 132.2 s | 134.0 s | 109.1 s | 6641 / 5523 | 2.6 mV | 12.5 mV |
+| ss_hot | 157.3 s | 129.3 s | 130.1 s | 108.7 s | 6551 / 5449 | 5.7 mV | 19.5 mV |
+| ff_cold | 155.1 s | 131.2 s | 142.2 s | 113.1 s | 6519 / 5473 | 3.0 mV | 3.5 mV |
+| ff_hot | 142.2 s | 133.8 s | 152.3 s | 136.1 s | 6413 / 5446 | 4.0 mV | 1.2 mV |
+| sf_cold | 139.1 s | 130.4 s | 144.3 s | 132.5 s | 6684 / 5553 | 0.9 mV | 8.2 mV |
+| sf_hot | 141.2 s | 127.2 s | 150.2 s | 133.1 s | 6570 / 5510 | 3.4 mV | 7.6 mV |
+| fs_cold | 135.3 s | 119.7 s | 135.9 s | 117.2 s | 6610 / 5483 | 6.4 mV | 20.4 mV |
+| fs_hot | 131.9 s | 130.6 s | 129.5 s | 108.7 s | 6454 / 5401 | 4.2 mV | 11.8 mV |
+
+A run at 2 ns takes 15 to 17 % fewer Newton iterations and 8 to 21 % less time side by side. On
+the loaded machine every run took longer than the 96 to 124 s of the 0.2 ns runs in Bench run
+times. The whole `signoff sim` took 710 s at 0.2 ns and 658 s at 2 ns. `tests/test_pattern.py` was run
+the same way, the two commits side by side on the schematic at ss_cold: the clean run took 129.2 s
+at 0.2 ns and 100.8 s at 2 ns, and the run with the planted bit 141.3 s and 109.7 s. The planted
+run still counts exactly one error, in cycle 19, row 0, column 9.
 
 ### Bench run times
 
