@@ -5,9 +5,19 @@
 .param vlow=-0.3
 .csparam half={vdd/2}
 
-* corner 0 is r0c0, corner 1 is r15c15; side 0 writes 0 (Q = 1 held, WBL swept), side 1 writes 1
-.param corner=0
-.param side=0
+* pass 0 writes 0 into r0c0 and 1 into r15c15, pass 1 the opposite
+.param pass=0
+
+* Each sweep takes coarse steps of v(s) and then fine ones from its last coarse point that still
+* holds the old value, so coarse must divide 1 and fine must divide coarse. The flip is
+* interpolated between the same two fine points (2.2 mV apart) as in a sweep in fine steps from end
+* to end, which whole=N runs in sweep N (1 to 4) as a check of the coarse search.
+.param coarse=0.05
+.param fine=0.002
+.param whole=0
+.csparam coarse={coarse}
+.csparam fine={fine}
+.csparam whole={whole}
 
 vdd vdd 0 {vdd}
 xarr wwl0 rwl0 wwl1 rwl1 wwl2 rwl2 wwl3 rwl3 wwl4 rwl4 wwl5 rwl5 wwl6 rwl6 wwl7 rwl7 wwl8 rwl8
@@ -17,9 +27,10 @@ xarr wwl0 rwl0 wwl1 rwl1 wwl2 rwl2 wwl3 rwl3 wwl4 rwl4 wwl5 rwl5 wwl6 rwl6 wwl7 
 + rbl11 wbl12 wblb12 rbl12 wbl13 wblb13 rbl13 wbl14 wblb14 rbl14 wbl15 wblb15 rbl15 vdd 0
 + sram8t_array_16x16
 
-* only the word line of the chosen corner's row is high
-ewwl0 wwl0 0 vol='vdd*(1 - corner)'
-ewwl15 wwl15 0 vol='vdd*corner'
+* only the word line of the selected cell's row is high, r0c0 at v(cell) = 0 and r15c15 at 1
+vcell cell 0 0
+ewwl0 wwl0 0 vol='vdd*(1 - v(cell))'
+ewwl15 wwl15 0 vol='vdd*v(cell)'
 vwwl1 wwl1 0 0
 vwwl2 wwl2 0 0
 vwwl3 wwl3 0 0
@@ -51,12 +62,15 @@ vrwl13 rwl13 0 0
 vrwl14 rwl14 0 0
 vrwl15 rwl15 0 0
 
-* bit-line sweep from vdd down to vlow as v(s) runs from 0 to 1, on the chosen corner's column
-vsweep s 0 0
-ewbl0 wbl0 0 vol='vdd - (1 - corner)*(1 - side)*v(s)*(vdd - vlow)'
-ewblb0 wblb0 0 vol='vdd - (1 - corner)*side*v(s)*(vdd - vlow)'
-ewbl15 wbl15 0 vol='vdd - corner*(1 - side)*v(s)*(vdd - vlow)'
-ewblb15 wblb15 0 vol='vdd - corner*side*v(s)*(vdd - vlow)'
+* bit-line sweep from vdd down to vlow as v(s) runs from 0 to 1, on the selected cell's column;
+* v(s) takes coarse steps up to point v(knee) of the sweep and fine steps after it
+vstep step 0 0
+vknee knee 0 0
+es s 0 vol='coarse*min(v(step), v(knee)) + fine*max(v(step) - v(knee), 0)'
+ewbl0 wbl0 0 vol='vdd - (1 - v(cell))*(1 - pass)*v(s)*(vdd - vlow)'
+ewblb0 wblb0 0 vol='vdd - (1 - v(cell))*pass*v(s)*(vdd - vlow)'
+ewbl15 wbl15 0 vol='vdd - v(cell)*pass*v(s)*(vdd - vlow)'
+ewblb15 wblb15 0 vol='vdd - v(cell)*(1 - pass)*v(s)*(vdd - vlow)'
 vwbl1 wbl1 0 {vdd}
 vwblb1 wblb1 0 {vdd}
 vwbl2 wbl2 0 {vdd}
@@ -102,8 +116,12 @@ vrbl13 rbl13 0 {vdd}
 vrbl14 rbl14 0 {vdd}
 vrbl15 rbl15 0 {vdd}
 
-.nodeset v(xarr.q_r0c0)={(1 - side)*vdd} v(xarr.qb_r0c0)={side*vdd}
-+ v(xarr.q_r15c15)={(1 - side)*vdd} v(xarr.qb_r15c15)={side*vdd}
+* Every dc starts afresh from these nodesets at v(s) = 0 and each later point from the one before,
+* so the fine steps reach the flip along the held value and never start on the written one, which
+* is stable there as well. The two sweeps of a pass share the nodesets, so the netlist is loaded
+* twice and not four times.
+.nodeset v(xarr.q_r0c0)={(1 - pass)*vdd} v(xarr.qb_r0c0)={pass*vdd}
++ v(xarr.q_r15c15)={pass*vdd} v(xarr.qb_r15c15)={(1 - pass)*vdd}
 
 * KLU: Sparse 1.3 takes some 6 s a factorisation on the extracted array with its 9585 coupling
 * capacitors, KLU under a millisecond (doc/arrays.md, Solver).
@@ -112,54 +130,73 @@ vrbl15 rbl15 0 {vdd}
 .control
 set num_threads=1
 
-* r0c0, write 0 and write 1
-dc vsweep 0 1 0.002
-if vecmin(v(xarr.q_r0c0)) lt half
-  meas dc flip find v(wbl0) when v(xarr.q_r0c0)=$&half fall=1
-  let margin_mv = 1000*flip
-else
-  let margin_mv = 1000*(half - v(xarr.q_r0c0)[length(v(xarr.q_r0c0)) - 1])
-end
-set r0c0_write0 = $&margin_mv
+* each sweep's name, the storage node that it pulls down and the bit line that it sweeps
+set names = ( r0c0_write0 r15c15_write1 r0c0_write1 r15c15_write0 )
+set nodes = ( xarr.q_r0c0 xarr.qb_r15c15 xarr.qb_r0c0 xarr.q_r15c15 )
+set lines = ( wbl0 wblb15 wblb0 wbl15 )
+let steps = 1/coarse
+set coarse_steps = $&steps
+let steps = coarse/fine
+set window_steps = $&steps
+let steps = 1/fine
+set fine_steps = $&steps
 
-alterparam side=1
-reset
-dc vsweep 0 1 0.002
-if vecmin(v(xarr.qb_r0c0)) lt half
-  meas dc flip find v(wblb0) when v(xarr.qb_r0c0)=$&half fall=1
-  let margin_mv = 1000*flip
-else
-  let margin_mv = 1000*(half - v(xarr.qb_r0c0)[length(v(xarr.qb_r0c0)) - 1])
-end
-set r0c0_write1 = $&margin_mv
+foreach sweep 1 2 3 4
+  if $sweep eq 3
+    alterparam pass=1
+    reset
+  end
+  let cell = 1 - $sweep % 2
+  alter vcell dc=$&cell
+  set node = $nodes[$sweep]
+  set line = $lines[$sweep]
+  set found = 0
 
-* r15c15, write 1 and write 0
-alterparam corner=1
-reset
-dc vsweep 0 1 0.002
-if vecmin(v(xarr.qb_r15c15)) lt half
-  meas dc flip find v(wblb15) when v(xarr.qb_r15c15)=$&half fall=1
-  let margin_mv = 1000*flip
-else
-  let margin_mv = 1000*(half - v(xarr.qb_r15c15)[length(v(xarr.qb_r15c15)) - 1])
-end
-set r15c15_write1 = $&margin_mv
+  * coarse steps over the whole range
+  if whole ne $sweep
+    alter vknee dc=$coarse_steps
+    dc vstep 0 $coarse_steps 1
+    if v($node)[0] ge half and vecmin(v($node)) lt half
+      let k = 1
+      while v($node)[k] ge half
+        let k = k + 1
+      end
 
-alterparam side=0
-reset
-dc vsweep 0 1 0.002
-if vecmin(v(xarr.q_r15c15)) lt half
-  meas dc flip find v(wbl15) when v(xarr.q_r15c15)=$&half fall=1
-  let margin_mv = 1000*flip
-else
-  let margin_mv = 1000*(half - v(xarr.q_r15c15)[length(v(xarr.q_r15c15)) - 1])
+      * the same coarse steps up to point k - 1, then fine steps up to point k
+      let knee = k - 1
+      let last = knee + $window_steps
+      set knee = $&knee
+      set last = $&last
+      alter vknee dc=$knee
+      dc vstep 0 $last 1
+      if vecmin(v($node)[0,$knee]) ge half and vecmin(v($node)) lt half
+        set found = 1
+      end
+    end
+  end
+
+  * Fine steps from end to end when the cell is never written or does not hold at the start, and
+  * when the second sweep does not hold up to point k - 1 and flip before point k, as after a
+  * coarse step that wrote the cell early.
+  if $found eq 0
+    alter vknee dc=0
+    dc vstep 0 $fine_steps 1
+  end
+
+  if vecmin(v($node)) lt half
+    meas dc flip find v($line) when v($node)=$&half fall=1
+    let margin_mv = 1000*flip
+  else
+    let margin_mv = 1000*(half - v($node)[length(v($node)) - 1])
+  end
+  set $names[$sweep] = $&margin_mv
 end
 
 * the worst of the four
-let r15c15_write0_mv = margin_mv
-let r15c15_write1_mv = $r15c15_write1
 let r0c0_write0_mv = $r0c0_write0
 let r0c0_write1_mv = $r0c0_write1
+let r15c15_write0_mv = $r15c15_write0
+let r15c15_write1_mv = $r15c15_write1
 let margin_mv = r0c0_write0_mv
 if r0c0_write1_mv lt margin_mv
   let margin_mv = r0c0_write1_mv
