@@ -304,10 +304,64 @@ diffusions. r0c0 and r15c15 agree within 1 uV at sf_cold. The rerun therefore sh
 keeps its margin when it is placed and wired in the array, and that the array's bit lines reach its
 corner cells, not that the array adds anything to the margin.
 
-The figure is the least of four sweeps. `tests/test_write_array.py` checks the choice on the
-schematic at sf_cold. It gives one corner cell a narrower and shorter access device (0.15/0.13 um),
-T1 of r0c0 in one run and T2 of r15c15 in the other, so that the first or the last of the four
-sweeps is the weak one, and it expects the bench's figure to be that sweep both times.
+The figure is the least of four sweeps, r0c0 and r15c15 each writing 0 and 1. A sweep runs in two
+parts. The first takes the bit line from VDD to -0.3 V in 20 coarse steps of 55 mV and finds the
+first point where the storage node is below VDD/2. The second repeats the same coarse steps up to
+the point before it and goes on from there to that point in 25 steps of 2.2 mV, which is 0.002 of
+the 1.1 V sweep and the step of the whole sweep that the deck ran before. The flip is therefore
+interpolated between the same two points of 2.2 mV as in the whole sweep, and the figure is the
+same. Both parts start from the nodesets at VDD and follow the held value from point to point. We
+do not start the fine steps next to the flip from a nodeset, because the cell is bistable there
+and such a start can land on the written value.
+
+The deck falls back to the whole sweep in 2.2 mV steps in three cases. The coarse sweep may find no
+flip, when the cell is never written and the margin is negative. The cell may not hold at VDD. Or
+the second part may not hold up to the point before the flip and then flip before the next, as
+after a coarse step that writes the cell early. `.param whole=N` makes sweep N (1 to 4) a whole
+sweep. r0c0 writing 0 and r15c15 writing 1 share one set of nodesets and the other two sweeps share
+another, so the deck loads the netlist twice where it loaded it four times, at about 5 s a load.
+
+We compared the deck of de538c5 with the deck of 64f747d once on the extracted 16x16 at all ten
+corners, two runs at a time under `taskset -c 0,1` while other jobs ran on the other six cores:
+
+```
+signoff sim build/ws_main/write_array_main.toml write_array -j 2 --out build/ws/cmp_main
+signoff sim signoff/sram8t.toml write_array -j 2 --out build/ws/cmp_new
+```
+
+`build/ws_main/write_array_main.toml` includes `signoff/sram8t.limits.toml`, has the library and
+the two cell entries of `signoff/sram8t.toml` and one bench, `write_array`, on a copy of the deck of
+de538c5 in `build/ws_main/`. The time of a run is the wall time from its deck to the end of its log.
+
+| Corner | margin_mv, de538c5 | margin_mv, 64f747d | Run, de538c5 | Run, 64f747d |
+| --- | --- | --- | --- | --- |
+| tt_cold | 207.1430 | 207.1430 | 115.5 s | 50.5 s |
+| tt_hot | 266.5960 | 266.5960 | 113.6 s | 56.0 s |
+| ss_cold | 196.1140 | 196.1140 | 103.0 s | 51.8 s |
+| ss_hot | 253.3369 | 253.3370 | 111.0 s | 49.0 s |
+| ff_cold | 218.1895 | 218.1900 | 105.7 s | 41.5 s |
+| ff_hot | 277.6398 | 277.6400 | 126.9 s | 49.2 s |
+| sf_cold | 152.1700 | 152.1700 | 116.7 s | 40.4 s |
+| sf_hot | 209.4350 | 209.4350 | 126.5 s | 49.5 s |
+| fs_cold | 266.4847 | 266.4850 | 135.1 s | 76.3 s |
+| fs_hot | 323.7480 | 323.7480 | 128.9 s | 45.9 s |
+| all | | | 1183 s | 510 s |
+
+Each of the four figures of every corner agrees within 0.001 mV, which is the rounding of the
+figures that the deck passes from one sweep to the next as text. The ten runs took 616 s and 266 s
+of wall time. A step across the flip sometimes needs ngspice's gmin stepping, about 6 s each time,
+and this sets most of the spread. The deck of de538c5 needed it 6 times in 40 sweeps, the new deck
+12 times in 40 second parts and never in a coarse sweep (4 times at fs_cold).
+
+`tests/test_write_array.py` checks the choice of the least figure on the schematic at sf_cold. It
+gives one corner cell a narrower and shorter access device (0.15/0.13 um), T1 of r0c0 in one run
+and T2 of r15c15 in the other, so that the first or the last of the four figures that the deck
+compares is the weak one, and it expects the bench's figure to be that one both times. With T1 of
+r0c0 weakened it runs the bench again with `whole=1` and expects the same four figures within
+0.01 mV, with the first sweep a whole one and no whole sweep in the other run. A last test gives
+r0c0 a T1 of 0.15/1.0 um and stops the sweep at 0.1 V at sf_hot, so that r0c0 is never written.
+It expects that sweep to fall back to the whole sweep and the bench to print a negative figure for
+it.
 
 The hold butterfly stays on the extracted cell. It needs both storage nodes forced from outside
 with the cell's feedback broken, and only the cell's own ports allow that. In the array Q and QB are
