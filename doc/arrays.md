@@ -321,7 +321,7 @@ after a coarse step that writes the cell early. `.param whole=N` makes sweep N (
 sweep. r0c0 writing 0 and r15c15 writing 1 share one set of nodesets and the other two sweeps share
 another, so the deck loads the netlist twice where it loaded it four times, at about 5 s a load.
 
-We compared the deck of de538c5 with the deck of 64f747d once on the extracted 16x16 at all ten
+We compared the deck of de538c5 with the deck of e17cfc0 once on the extracted 16x16 at all ten
 corners, two runs at a time under `taskset -c 0,1` while other jobs ran on the other six cores:
 
 ```
@@ -333,7 +333,7 @@ signoff sim signoff/sram8t.toml write_array -j 2 --out build/ws/cmp_new
 the two cell entries of `signoff/sram8t.toml` and one bench, `write_array`, on a copy of the deck of
 de538c5 in `build/ws_main/`. The time of a run is the wall time from its deck to the end of its log.
 
-| Corner | margin_mv, de538c5 | margin_mv, 64f747d | Run, de538c5 | Run, 64f747d |
+| Corner | margin_mv, de538c5 | margin_mv, e17cfc0 | Run, de538c5 | Run, e17cfc0 |
 | --- | --- | --- | --- | --- |
 | tt_cold | 207.1430 | 207.1430 | 115.5 s | 50.5 s |
 | tt_hot | 266.5960 | 266.5960 | 113.6 s | 56.0 s |
@@ -428,11 +428,11 @@ Every sampled dout stayed at least 0.38 V away from VDD/2 at every step, so no b
 changing. We kept 2 ns, the largest saving, because the bench judges only the bits.
 
 Both steps ran at all ten corners on the extracted 16x16 through `signoff sim
-signoff/sram8t.toml pattern`, at de538c5 (0.2 ns) and at 3c171a3 (2 ns), each under
+signoff/sram8t.toml pattern`, at de538c5 (0.2 ns) and at d83e4de (2 ns), each under
 `taskset -c 2,3`, so two corners ran side by side while other jobs loaded the machine. Both gave
 `errors = 0` and `read_bits = 256`, with no error in any of the 16 read cycles, at every corner, so
 every sampled bit is the same. The bench prints no delay or level. Because the load of the machine
-drifted between the two runs, the decks that `signoff sim` wrote at 3c171a3 were then run directly
+drifted between the two runs, the decks that `signoff sim` wrote at d83e4de were then run directly
 with ngspice, with each tran line and the two side by side on cores 2 and 3, and with dout and RBL
 echoed at every sampling point. The `signoff sim` times are from each run's deck and log, the
 others are the wall time of each ngspice process. The last two columns give the largest change of
