@@ -1,9 +1,11 @@
 """merbit size on the real kit, in a tiny search, and its refusals."""
 
+import functools
 import json
 
 import pytest
 
+from merbit import ratios
 from merbit.cli import main
 from merbit.design import load_sizes
 
@@ -21,8 +23,14 @@ def outputs(folder):
 @pytest.fixture(scope="module")
 def tiny(tmp_path_factory):
     folder = tmp_path_factory.mktemp("size")
-    status = main(["size", "--limits", str(CONFIG), "--population", "4", "--generations", "2",
-                   "--corners", "ss_cold,sf_cold", "--samples", "8"] + outputs(folder))
+    # The ratio start runs on the small grid of test_ratios, which picks the same cell as the full grid
+    # at these two corners. The full grid costs over a minute and is left to make size.
+    small = functools.partial(ratios.start_point, access_widths=(0.15, 0.30), access_lengths=(0.13, 0.14, 0.16),
+                              read_widths=(0.15, 0.30))
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(ratios, "start_point", small)
+        status = main(["size", "--limits", str(CONFIG), "--population", "4", "--generations", "2",
+                       "--corners", "ss_cold,sf_cold", "--samples", "8"] + outputs(folder))
     return status, folder
 
 
