@@ -23,6 +23,9 @@ DESIGN = ROOT / "design" / "dec4to16.toml"
 FAULTS = ROOT / "tests" / "faults"
 # address 4 and 5 in both the decode and the function phase
 AROUND_ROW_4 = wordlines.Schedule((0, 5, 4), (4, 5))
+# The tiny search runs one decode step and one function slot, a third of the sizer's stimulus. The
+# step from 0000 to 1111 is a transition of Table B.5 and the slowest of the committed sizes at ss_cold.
+TINY = wordlines.Schedule((0, 15), (0,))
 
 
 @pytest.fixture(scope="module")
@@ -166,7 +169,7 @@ def tiny(tmp_path_factory):
     folder = tmp_path_factory.mktemp("tiny")
     runner = Runner(folder=folder, keep=False)
     sizes = load_decoder_sizes(DESIGN)
-    bench = decoder.bench_for(sizes, wordlines.SHORT)
+    bench = decoder.bench_for(sizes, TINY)
     settings = decoder.Settings(population=3, generations=1, corners=("ss_cold", "sf_hot"))
     return decoder.search(SPEC, settings, runner, bench, sizes), settings
 
