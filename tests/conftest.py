@@ -23,3 +23,24 @@ def make_cells():
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+# Modules whose benches run for minutes, longest first. With --dist loadscope, pytest-xdist hands out
+# the modules with the most tests first, which leaves these few long ones to the end of the run, where
+# one worker runs them while the others have nothing left. They go first instead, and the short
+# modules fill in around them.
+LONG_MODULES = ("test_pattern.py", "test_write_array.py", "test_decode_bench.py", "test_size.py",
+                "test_read_bench.py", "test_leak.py")
+
+
+def pytest_configure(config):
+    if getattr(config.option, "dist", "no") == "loadscope":
+        config.option.loadscopereorder = False
+
+
+def pytest_collection_modifyitems(items):
+    def rank(item):
+        name = item.path.name
+        return LONG_MODULES.index(name) if name in LONG_MODULES else len(LONG_MODULES)
+
+    items.sort(key=rank)
