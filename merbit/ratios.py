@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from merbit import decks
-from merbit.check import sizes_area
+from merbit.check import _bitcell, sizes_area
 from merbit.design import DEVICES, GRID, MIN_LENGTH, MIN_WIDTH, Device
 from merbit.run import Runner
 from merbit.estimate import worst as estimate_worst
@@ -288,6 +288,7 @@ def start_point(spec, runner, corners=None, settings=None,
     # access devices: worst corner of each candidate's bound, then the smallest cell that meets the guard
     passing = []
     best = None
+    generator = _bitcell()
     for n, (w, l) in enumerate(candidates):
         bounds = {name: figures[name][0][n].bound_mv for name in names}
         where, worst = estimate_worst(bounds, "min", f"bound of {w:g}/{l:g} um")
@@ -295,7 +296,7 @@ def start_point(spec, runner, corners=None, settings=None,
             best = ((w, l), worst, where)
         if worst >= guard_mv:
             for r in tried:
-                area = sizes_area(cell_devices((w, l), widths[r]))
+                area = sizes_area(cell_devices((w, l), widths[r]), generator)
                 passing.append((round(area, 6), round(w * l, 6), widths[r], l, w, n, r, area))
     if not passing:
         (w, l), worst, where = best
