@@ -1131,3 +1131,84 @@ the configurations and the documents) and summed the wiring table. The reviewer 
        row-swap fault at the corners where its wrong lines show, and a smaller decoder.
      - ``doc/run_report.md``; six cores took 33.4 minutes.
 
+
+Own checks on bad input, and the two-core budget
+------------------------------------------------
+
+Each of cases 117 to 124 was reproduced on main at de538c5 by a small probe that called the
+project's function on made-up waveforms, tables, shapes or netlists, and each has a test that fails
+on that code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 117
+     - The decode measurement keyed each step by its transition, so where the full stimulus repeats
+       one (1111 to 0000 at 80 and 115 ns, 0000 to 0011 at 90 and 120 ns) the second step's figures
+       replaced the first's. Row 0 selected 3.5 ns late at 80 ns only gave 0.595 ns.
+     - high
+     - Every step is keyed by its start as well, so every edge of every step is measured (4.07 ns
+       for that case). A transition that repeats keeps the greater of its energies. On the
+       committed decoder no judged figure moved at any corner.
+     - ``tests/test_wordlines.py`` (a repeated transition late in either step); the table in
+       ``doc/decoder.md`` (Measurement mended).
+   * - 118
+     - A selected line left high after its enable fell in the last function slot (RWL15 after RE)
+       counted no wrong line and no glitch, while the same fault one slot earlier counted two.
+     - high
+     - A selected line still above 10 % of VDD at the end of its enable's part of the slot is a
+       wrong line, in every slot.
+     - ``tests/test_wordlines.py`` (the last slot's WWL and RWL, just either side of 10 %).
+   * - 119
+     - ``decoder.load_table`` accepted a table with every line at 0 fF and a coupling of -18 fF.
+     - medium
+     - Every line needs a positive, finite wiring capacitance, and every coupling must be
+       positive and between two different word lines.
+     - ``tests/test_decoder.py`` (load tables with empty, negative or misplaced entries).
+   * - 120
+     - ``check_stubs`` took every Metal2 line as wide as a stub, so a stub 420 nm from the centre of
+       the 620 nm VRWL spine passed with a real gap of 10 nm against the 210 nm of Mn.b.
+     - medium
+     - Lines are passed with their own widths, and the VDD and VSS spines are checked too. The
+       committed decoder's least gap is 365 nm, and its GDS is unchanged (XOR of 0 shapes).
+     - ``tests/test_decoder_layout.py`` (just either side of Mn.b, both sides of a line, narrow
+       and wide lines in both orders).
+   * - 121
+     - ``assign_tracks`` judged two short nets 310 nm apart free to share a Metal3 track, and
+       ``route_row`` then drew them overlapping by 25 nm after growing one to the M3.d area.
+     - medium
+     - Tracks are assigned on the extent that ``route_row`` draws (``track_extent``). The fault
+       patch that shorts WWL5 and RWL5 was redone against the new code.
+     - ``tests/test_decoder_layout.py`` (the 310 nm case, a short net after a long one);
+       ``[[fault]]`` ``decoder_wordlines_shorted``.
+   * - 122
+     - ``crossings.network_counts`` counted a blank line as a resistor and a capacitor, so a
+       capacitance-only netlist with blank lines passed as extracted with resistance.
+       ``scale_wiring`` and ``short_nets`` refused such a netlist for the same reason.
+     - medium
+     - Blank lines are no elements. A netlist without resistors or capacitors, or with a garbled
+       element, fails.
+     - ``tests/test_crossings.py`` (blank lines in each of the three).
+   * - 123
+     - ``crossings.fail_point`` interpolated into an infinite read delay at 1.25 times the wiring
+       and gave 1.2, where the read still meets 2 ns.
+     - medium
+     - A read that never completes bounds the fail between its factor and the last one that
+       meets. A sweep with no delay, a repeated factor or a miss at its least factor fails. In a
+       real run signoff prints no delay for a read that never completes, so ``make crossings``
+       then stops with that run named rather than reaching the bound.
+     - ``tests/test_crossings.py`` (fail point cases).
+   * - 124
+     - ``crossings.parse`` kept only the second of one bench and corner printed at two ``--at``
+       settings (the leak at 27 C and 125 C).
+     - medium
+     - Figures are kept under their settings, and a look-up that matches two settings fails. The
+       hot leakage table gives 27 C beside 125 C.
+     - ``tests/test_crossings.py``; the printed format from
+       ``signoff sim signoff/sram8t.toml leak --corner tt_hot --schematic --at vdd=1.2 --at temp=27,125``.
