@@ -459,6 +459,14 @@ the same way, the two commits side by side on the schematic at ss_cold: the clea
 at 0.2 ns and 100.8 s at 2 ns, and the run with the planted bit 141.3 s and 109.7 s. The planted
 run still counts exactly one error, in cycle 19, row 0, column 9.
 
+The solver's settings were tried once more at 98e877c on the deck that `signoff sim
+signoff/sram8t.toml pattern --corner ss_cold` wrote, run directly with ngspice, five variants side by
+side on cores 3 to 7 while a two-core `.ci/run` took cores 0 and 1: today's deck 115.4 s, Gear
+integration 116.6 s, a maximum step of 5 ns 111.4 s, a tighter truncation error (trtol 1) 140.8 s,
+and a relative tolerance of 0.003 instead of 0.001 97.0 s, all five with 256 bits read and no
+error. Only the looser tolerance saves time, and it loosens every node's accuracy rather than the
+step where nothing switches, so the deck keeps ngspice's default tolerance.
+
 ### Bench run times
 
 Each run is one ngspice process on one thread. We ran the 31 decks that the `signoff run` of the

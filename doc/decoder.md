@@ -370,6 +370,38 @@ WE pulses for address 1001 and RWL9 at 0 mV at the end of RE, in
 `signoff sim signoff/sram8t.toml decode --schematic --corner tt_hot` on a copy of 660a37d with the
 patch applied and `make cells` run again.
 
+### Short form at 1.2 V
+
+`make crossings` runs the decoder at 1.2 V on the short form, since it takes signoff's deck as CI
+does. Both forms ran at 1.2 V at every corner on commit 98e877c, the short form through
+`signoff sim signoff/sram8t.toml decode --at vdd=1.2` (6 cores, 273 s) and the full bench through
+`signoff sim signoff/crossings_decode.toml decode -D wiring=1.00 --at vdd=1.2` on the deck that
+`make_decode.py --wiring 1.00 --stimulus full` types (6 cores, about 350 s):
+
+| Corner | Full delay (ns) | Short delay (ns) | Short against full (%) | Full's worst step | Short's worst step |
+| --- | --- | --- | --- | --- | --- |
+| tt_cold | 0.46591 | 0.47088 | +1.07 | 0000 to 1111 at 110 ns | 0000 to 1111 at 40 ns |
+| tt_hot | 0.48381 | 0.47916 | -0.96 | 0000 to 1111 at 110 ns | 0000 to 1111 at 40 ns |
+| ss_cold | 0.58640 | 0.59049 | +0.70 | 0000 to 1111 at 110 ns | 0001 to 0100 at 10 ns |
+| ss_hot | 0.59725 | 0.60223 | +0.83 | 0000 to 1111 at 110 ns | 0001 to 0100 at 10 ns |
+| ff_cold | 0.37107 | 0.37450 | +0.92 | 0000 to 1111 at 110 ns | 0001 to 0100 at 10 ns |
+| ff_hot | 0.38584 | 0.39248 | +1.72 | 0000 to 1111 at 110 ns | 0001 to 0100 at 10 ns |
+| sf_cold | 0.46042 | 0.46053 | +0.02 | 0000 to 1111 at 110 ns | 0000 to 1111 at 40 ns |
+| sf_hot | 0.46908 | 0.47254 | +0.74 | 1011 to 1100 at 60 ns | 0001 to 0100 at 10 ns |
+| fs_cold | 0.47194 | 0.47273 | +0.17 | 0000 to 1100 at 100 ns | 0000 to 1111 at 40 ns |
+| fs_hot | 0.49283 | 0.49336 | +0.11 | 0000 to 1111 at 110 ns | 0000 to 1111 at 40 ns |
+
+The full bench's figures are those of the crossing page at f8ee72f, before the measurement was
+mended, to the fourth digit, so at 1.2 V too the mend moved nothing. The two forms differ by up to
+1.7 %, more than the 0.11 % at 0.8 V, for two reasons. At five corners the short form's slowest step
+is the link 0001 to 0100, which the full bench never takes: bit 0 falls as bit 2 rises, and there
+at 1.2 V that step is slower than 0000 to 1111. Where both take 0000 to 1111 as their slowest, they reach it
+from different addresses (1101 in the short form, 1100 in the full bench), and the internal nodes'
+charge left by the step before moves the delay by up to 1 %. At tt_hot this puts the short form
+0.96 % below the full bench, the one corner where it reads low. Both forms meet the 3 ns row by a
+factor of five at 1.2 V, and no line is wrong in either; the short form's worst transitions were
+chosen at 0.8 V, where the rows are judged.
+
 ## Extracted against the schematic
 
 At ss_cold the same bench gives, for the committed sizes:
@@ -501,3 +533,4 @@ sizes, layout and decks in it are those of commit 13b4514.
 | `signoff sim signoff/sram8t.toml decode --corner ss_cold` with the maximum step at 0.1, 0.25, 0.5 and 2 ns, two at a time on 2 cores | de538c5 | the step's effect on time and delay |
 | `signoff sim signoff/sram8t.toml decode` and `signoff sim signoff/crossings_decode.toml decode -D wiring=1.00`, 2 cores, 667 s and 739 s | 660a37d | the short form against the full bench |
 | `signoff sim signoff/sram8t.toml decode --schematic --corner tt_hot` with the read-on-WE patch | 660a37d | the short form sees that planted fault |
+| `signoff sim signoff/sram8t.toml decode --at vdd=1.2` and `signoff sim signoff/crossings_decode.toml decode -D wiring=1.00 --at vdd=1.2`, 6 cores, 273 s and about 350 s | 98e877c | the short form against the full bench at 1.2 V |
