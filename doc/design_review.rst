@@ -1137,7 +1137,7 @@ Own checks on bad input, and the two-core budget
 
 Each of cases 117 to 124 was reproduced on main at de538c5 by a small probe that called the
 project's function on made-up waveforms, tables, shapes or netlists, and each has a test that fails
-on that code.
+on that code. Rows 125 to 131 are the levers of the two-core budget and what is left of it.
 
 .. list-table::
    :header-rows: 1
@@ -1212,3 +1212,71 @@ on that code.
        hot leakage table gives 27 C beside 125 C.
      - ``tests/test_crossings.py``; the printed format from
        ``signoff sim signoff/sram8t.toml leak --corner tt_hot --schematic --at vdd=1.2 --at temp=27,125``.
+   * - 125
+     - The write_array bench swept each write bit line from VDD to -0.3 V in 2.2 mV steps, about
+       118 s a run, 1183 core-seconds at ten corners.
+     - medium
+     - A coarse sweep in 55 mV steps finds the flip, and 25 steps of 2.2 mV then end at it, so the
+       flip is interpolated between the same two points. The ten corners gave the same figures
+       within 0.001 mV in 510 core-seconds. A cell that is never written, or that flips early,
+       falls back to the whole sweep.
+     - ``tests/test_write_array.py`` (the coarse search against the whole sweep, a cell never
+       written); the comparison in ``doc/arrays.md``.
+   * - 126
+     - The pattern bench ran with a maximum step of 0.2 ns, most of whose time points follow the
+       edges, where the step limit does not bind.
+     - low
+     - The maximum step is 2 ns. Every edge is a corner of a PWL source, so a time point lands on
+       it. The ten corners gave the same 256 bits with no error, 8 to 21 % less time a run. Gear
+       integration, a 5 ns step and a tighter truncation error gained nothing more, and a looser
+       relative tolerance was not taken.
+     - ``tests/test_pattern.py`` (a time point on every corner of every source); the tables in
+       ``doc/arrays.md``.
+   * - 127
+     - A longer maximum step in the decode bench moved its delay by +1.0 % at 0.25 ns and +2.7 %
+       at 0.5 ns, past the 1 % allowed, and Gear integration or a tighter truncation error
+       gave no saving.
+     - medium
+     - The decode bench keeps 0.1 ns. CI runs the short form instead (251 ns against 321 ns), which
+       keeps the function phase whole and every transition that was worst at some corner. The
+       ten corners took 667 s against 739 s on two cores, and the figures agree within 0.33 % for
+       delay and release and 1.2 % for the glitch. Both decoder faults are caught on it. The full
+       bench runs at every corner in ``make crossings``.
+     - ``tests/test_wordlines.py`` (the short form keeps every worst transition, and every
+       address under each enable); the tables in ``doc/decoder.md``; ``[[fault]]``
+       ``decoder_swapped_rows``.
+   * - 128
+     - pytest's two tiny searches took 188 s and 156 s in their fixtures on eight cores.
+     - low
+     - The tiny cell search starts from the ratio equations on a small grid, and the tiny decoder
+       search runs one decode step (0000 to 1111) and one function slot. The modules with
+       minute-long benches are handed out first. In the quiet two-core run at 2560f84 the
+       fixtures took 118 s and 62 s, and pytest 400 s against 496 s before.
+     - ``tests/test_size.py``, ``tests/test_decode_bench.py``; ``doc/run_report.md``.
+   * - 129
+     - At 1.2 V the short form's decode delay differs from the full bench's by -0.96 % (tt_hot) to
+       +1.72 % (ff_hot), against at most 0.11 % at 0.8 V. Its worst transitions were chosen at
+       0.8 V.
+     - low
+     - None. At five corners its slowest step is a link the full bench never takes (0001 to
+       0100), and the same step reached from another address moves by up to 1 %. Both forms meet
+       the 3 ns row by a factor of five at 1.2 V, with no wrong line.
+     - ``doc/decoder.md`` (Short form at 1.2 V), run at 98e877c.
+   * - 130
+     - signoff's faults check runs every fault's copy with ``-j 1``. The row swap's ten decode
+       runs then follow one another on one core, 1128 s in the two-core run at 2560f84, while the
+       other core waits once the five short faults are done. On eight cores the phase took
+       1046 s.
+     - high
+     - None in the project, since signoff is not edited. The cost of a decode run sets this phase,
+       so a smaller decoder is the lever (issue 25).
+     - ``run.log.cmd`` of each fault in ``build/signoff/sram8t/faults/``; ``doc/run_report.md``.
+   * - 131
+     - After the levers of rows 125 to 128, ``.ci/run`` still takes 3251 s on two cores, against
+       the 1800 s that leave room for the macro's benches. This follows row 116.
+     - high
+     - Unmet, and listed in ``signoff/pending`` as ``merbit:budget:two_core_ci`` with its figure.
+       No corner, sample, row, bench or fault was given up. What remains is the spec check's
+       pattern and decode runs and the serial row swap (row 130). The smaller decoder of issue 25
+       shortens both decode parts.
+     - ``doc/run_report.md`` (the clean-clone runs of 2560f84 on two and on eight cores).

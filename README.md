@@ -62,8 +62,9 @@ Other targets:
 
 `bash .ci/run` does what CI does. It installs the Debian packages it needs, builds `.venv` through
 `make venv`, runs `make test`, and prints `signoff/pending` and the time of each phase. pytest runs
-one worker a core (pytest-xdist). With the decoder laid out the whole run took 33 minutes on 6 cores,
-and on 2 cores it no longer ends within 60 minutes (`doc/run_report.md`).
+one worker a core (pytest-xdist). On a clean clone of 2560f84 the whole run took 1741 s on 8 cores
+and 3251 s (54 minutes) on 2, against a budget of 30 minutes on 2 that is not met yet
+(`doc/run_report.md`).
 
 ## Sign-off
 

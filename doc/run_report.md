@@ -1,6 +1,107 @@
 # Run report
 
-## Whole `.ci/run` with the decoder laid out
+## Whole `.ci/run` after the two-core levers
+
+Two runs of `.ci/run` on clean clones of commit 2560f84 with an empty HOME (`env -i`, `CI=true`),
+one after the other with nothing else running on the machine: first under `taskset -c 0,1`, then on
+all eight cores. Both ended with rc 0, 501 pytest cases passed and one listed miss (xfail),
+`signoff run` gave SIGNOFF OPEN with only pending rows open, every fault was caught, and
+`merbit crosscheck` passed. The times inside `make test` are the ones that pytest, `merbit check`
+and signoff print.
+
+| Phase | 8 cores | 2 cores |
+| --- | --- | --- |
+| virtual environment | 46 s | 33 s |
+| `make test` | 1694 s | 3218 s |
+| of which pytest | 195 s | 401 s |
+| of which `merbit check`, 220 runs | 16 s | 53 s |
+| of which signoff drc, lvs, pex | 12, 5, 5 s | 17, 16, 15 s |
+| of which the spec check of `signoff run` | 421 s | 1601 s |
+| of which the faults check (six faults) | 1046 s | 1151 s |
+| total | 1741 s | 3251 s |
+
+On two cores the run takes 54 minutes, against the 30 minutes that would leave room for the
+macro's benches. That budget is not met, and `signoff/pending` lists it as
+`merbit:budget:two_core_ci` with this figure.
+
+### Where the two-core time goes
+
+The spec check kept both cores busy: the runs in `build/signoff/sram8t/spec/` took 3168 seconds of
+one core, which is 1584 s on two against the 1601 s of the check. From the times of each run's deck
+and log:
+
+| Bench | Runs | Core-seconds | One run |
+| --- | --- | --- | --- |
+| decode (short form, extracted decoder) | 10 | 1193 | 104 to 144 s |
+| pattern | 10 | 1139 | 106 to 132 s |
+| write_array | 10 | 453 | 33 to 59 s |
+| read | 10 | 180 | 16.5 to 19.1 s |
+| hold, write, disturb | 390 | 164 | about 0.4 s |
+| rbl_cap, leak | 2 | 39 | 23 and 16 s |
+| all | 432 | 3168 | |
+
+The decode and pattern benches are 74 % of it.
+
+The faults check is the row swap. The other five faults were done 70 s after the check began,
+and the row swap's ten decode runs then followed one another on one core for 18.8 minutes
+(97 to 131 s a run, 1128 s for the ten) while the other core waited. signoff starts every fault's
+copy with `-j 1` (the `run.log.cmd` of each fault), so this phase takes about the same time on two
+cores as on eight (1151 s against 1046 s). signoff writes the decks of two corners at once and runs them in turn, so the
+second deck's file is about 115 s older than its run, which made these runs look twice as long at
+the hot corners in the times of deck and log. Run by itself on a free core, the faulted tt_hot deck
+took 101 s, the same as the clean one.
+
+pytest took 401 s for 501 cases. Its slowest parts were the tiny cell search (118 s in its module
+fixture), the two pattern runs (91 and 85 s), the tiny decoder search (62 s) and the write-array
+runs (35 to 53 s each).
+
+### The levers and what each gave
+
+| Lever | Before | After | Where measured |
+| --- | --- | --- | --- |
+| write_array: coarse sweep of 55 mV, then 2.2 mV steps up to the flip | 1183 core-s, ten corners | 510 core-s, the same figures within 0.001 mV | `doc/arrays.md`, de538c5 against e17cfc0 |
+| pattern: maximum step 2 ns instead of 0.2 ns | 710 s for ten corners on two cores | 658 s, the same 256 bits at every corner | `doc/arrays.md`, de538c5 against d83e4de, machine loaded |
+| decode: a longer maximum step | 152 s at 0.1 ns, ss_cold | 139 s at 0.25 ns, with the delay 1.0 % off; not taken | `doc/decoder.md` |
+| decode: short form in CI, full bench in `make crossings` | 739 s for ten corners on two cores | 667 s, delay within 0.33 % | `doc/decoder.md`, 660a37d |
+| pytest: smaller tiny searches, long modules handed out first | 188 s and 156 s in the two fixtures on eight cores; pytest 496 s on two | 118 s and 62 s on two cores; pytest 401 s | issue figures; cf9c9fc against 2560f84 |
+
+Against the two-core run of cf9c9fc (the section below) the spec check went from 1746 s to 1601 s,
+pytest from 496 s to 401 s and `merbit check` from 54 s to 53 s. That run's faults check was
+stopped after more than 800 s, with the row swap's full decode runs still going. Solver settings
+gave nothing on top. For the pattern bench Gear integration and a 5 ns step took as long as today's
+deck, and only a looser relative tolerance saved time (16 %), which the bench does not take
+(`doc/arrays.md`). The decode bench behaved the same way (`doc/decoder.md`).
+
+### What is left
+
+Even with both cores working through the faults check, the run would take about 2730 s. Every
+decode run appears twice, ten in the spec check and ten in the row swap, and at today's 104 to
+144 s a run the two cost about 1730 s on two cores. A decoder that runs at half the cost would save
+about 860 s and leave about 2390 s, still above 1800 s. The pattern bench's 32 cycles on the
+extracted 16x16 take 570 s on two cores by themselves. The smaller decoder of issue 25 is the next
+lever, and signoff's faults check could use both cores if it started a fault's runs side by side.
+Neither is in this commit.
+
+### The macro's benches at the measured rates
+
+On two cores a decode run costs 0.41 to 0.57 s per ns of stimulus and a pattern run 0.66 to 0.83 s
+per ns. The co-simulation runs the array, the decoder and about a tenth more in the periphery, so
+1.2 to 1.5 s per ns, over 32 cycles of about 7 ns (224 ns).
+
+| Step | 2 cores | 8 cores | Source |
+| --- | --- | --- | --- |
+| whole `.ci/run` today | 3251 s | 1741 s | measured, 2560f84 |
+| co-simulation, three corners | 530 to 690 s (two rounds of 264 to 345 s) | 150 to 350 s, beside the other runs of the spec check | rates above |
+| long read at ff_hot, 0.8 and 1.2 V | 243 s (one round) | included in the row above | the plan's 243 s a run |
+| faults: a co-simulation fault (three runs in a row) and the keeper fault (two long reads in a row) beside the row swap | 160 to 400 s more | none, they run beside the row swap | `-j 1` a fault, two faults at a time on two cores |
+| DRC, LVS and extraction of the macro | 60 s | 20 s | today's checks of five cells |
+| pytest of the new blocks | 180 s | 90 s | about two pattern runs |
+| projected total | 4420 to 4820 s (74 to 80 min) | 2000 to 2200 s (33 to 37 min) | |
+
+The macro's benches do not fit in 60 minutes on two cores at today's rates. On eight cores they add
+five to eight minutes, since the faults there run side by side and the row swap stays the longest.
+
+## Earlier: whole `.ci/run` with the decoder laid out
 
 Clean clones with an empty HOME (`env -i`, `CI=true`), run at the same time on separate cores while
 nothing else ran: commit f8ee72f under `taskset -c 2-7` (six cores), and commit cf9c9fc under
@@ -41,7 +142,7 @@ yet, are the decode bench's maximum step of 0.1 ns outside the edges, running th
 the corners where its wrong lines show rather than all ten, and a smaller decoder (doc/decoder.md,
 Stretch row). The macro's benches will need the same levers.
 
-## Whole `.ci/run` with the decoder
+## Earlier: whole `.ci/run` with the decoder
 
 Two runs of `.ci/run` on clean clones of commit 99b9b7e with an empty HOME (`env -i`, `CI=true`):
 one on all 8 cores with nothing else running, one under `taskset -c 0,1` while `make crossings`
