@@ -1240,8 +1240,9 @@ on that code. Rows 125 to 131 are the levers of the two-core budget and what is 
      - The decode bench keeps 0.1 ns. CI runs the short form instead (251 ns against 321 ns), which
        keeps the function phase whole and every transition that was worst at some corner. The
        ten corners took 667 s against 739 s on two cores, and the figures agree within 0.33 % for
-       delay and release and 1.2 % for the glitch. Both decoder faults are caught on it. The full
-       bench runs at every corner in ``make crossings``.
+       delay and release and 1.2 % for the glitch. CI's planted row swap gives 8 wrong lines on
+       it, and a read NAND2 planted on WE gave 2. The full bench runs at every corner in
+       ``make crossings``.
      - ``tests/test_wordlines.py`` (the short form keeps every worst transition, and every
        address under each enable); the tables in ``doc/decoder.md``; ``[[fault]]``
        ``decoder_swapped_rows``.
