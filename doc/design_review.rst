@@ -1264,10 +1264,10 @@ on that code. Rows 125 to 131 are the levers of the two-core budget and what is 
        the 3 ns row by a factor of five at 1.2 V, with no wrong line.
      - ``doc/decoder.md`` (Short form at 1.2 V), run at 98e877c.
    * - 130
-     - signoff's faults check runs every fault's copy with ``-j 1``. The row swap's ten decode
-       runs then follow one another on one core, 1128 s in the two-core run at 2560f84, while the
-       other core waits once the five short faults are done. On eight cores the phase took
-       1046 s.
+     - signoff's faults check reruns a fault's check in its copy with ``-j 1``. The row swap's
+       ten decode runs then follow one another on one core, 1128 s in the two-core run at 2560f84,
+       while the other core waits once the five short faults are done. On eight cores the phase
+       took 1046 s.
      - high
      - None in the project, since signoff is not edited. The cost of a decode run sets this phase,
        so a smaller decoder is the lever (issue 25).

@@ -42,14 +42,14 @@ and log:
 
 The decode and pattern benches are 74 % of it.
 
-The faults check is the row swap. The other five faults were done 70 s after the check began,
-and the row swap's ten decode runs then followed one another on one core for 18.8 minutes
-(97 to 131 s a run, 1128 s for the ten) while the other core waited. signoff starts every fault's
-copy with `-j 1` (the `run.log.cmd` of each fault), so this phase takes about the same time on two
-cores as on eight (1151 s against 1046 s). signoff writes the decks of two corners at once and runs
-them in turn, so the second deck's file is about 115 s older than its run, which made these runs
-look twice as long at the hot corners in the times of deck and log. Run by itself on a free core, the faulted tt_hot deck
-took 101 s, the same as the clean one.
+The faults check is the row swap. The other five faults were done 70 s after the check began, and
+the row swap's ten decode runs then followed one another on one core for 18.8 minutes (97 to 131 s a
+run, 1128 s for the ten) while the other core waited. signoff reruns a fault's check in its copy
+with `-j 1` (the `run.log.cmd` of each of the five faults that rerun one), so this phase takes about
+the same time on two cores as on eight (1151 s against 1046 s). signoff writes the decks of two
+corners at once and runs them in turn, so the second deck's file is about 115 s older than its run,
+which made these runs look twice as long at the hot corners in the times of deck and log. Run by
+itself on a free core, the faulted tt_hot deck took 101 s, the same as the clean one.
 
 pytest took 401 s for 501 cases. Its slowest parts were the tiny cell search (118 s in its module
 fixture), the two pattern runs (91 and 85 s), the tiny decoder search (62 s) and the write-array
