@@ -11,7 +11,7 @@ import jinja2
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from merbit.design import DesignError, load_decoder_sizes, load_sizes  # noqa: E402
+from merbit.design import PRODUCT_SLICES, DesignError, load_decoder_sizes, load_sizes  # noqa: E402
 
 DECODER = "sram8t_dec4to16"
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
@@ -85,6 +85,21 @@ def decoder_ports():
     return ["A0", "A1", "A2", "A3", "WE", "RE"] + lines + ["VDD", "VSS", "VRWL"]
 
 
+def product_slice(sizes, k, j):
+    """Slice j of product k: a NOR2 of the true or complement lines, or a NAND2 of the others and an inverter."""
+    g = sizes.gates
+    name = f"m{k}_{j}"
+    if sizes.product == "nor2":
+        a3 = "a3_b" if k & 2 else "A3"
+        a2 = "a2_b" if k & 1 else "A2"
+        return gate("nor2", name, f"m{k}", [a3, a2], g["msb"])
+    a3 = "A3" if k & 2 else "a3_b"
+    a2 = "A2" if k & 1 else "a2_b"
+    inner = f"m{k}_b{j}"
+    return gate("nand2", name, inner, [a3, a2], g["msb"]) + gate("inv", f"{name}_i", f"m{k}", [inner],
+                                                                   g["msb_inverter"])
+
+
 def decoder_groups(sizes):
     """(comment, devices) of every gate of the AND decoder and its word-line drivers."""
     g = sizes.gates
@@ -93,11 +108,12 @@ def decoder_groups(sizes):
         groups.append((f"complement of A{bit}", gate("inv", f"ia{bit}", f"a{bit}_b", [f"A{bit}"], g["address_msb"])))
     for bit in (1, 0):
         groups.append((f"complement of A{bit}", gate("inv", f"ia{bit}", f"a{bit}_b", [f"A{bit}"], g["address_lsb"])))
-    # m<k> is high when A3 A2 = k
+    # m<k> is high when A3 A2 = k, from one slice beside each of rows 4k to 4k+3
     for k in range(4):
-        a3 = "a3_b" if k & 2 else "A3"
-        a2 = "a2_b" if k & 1 else "A2"
-        groups.append((f"product {k} of A3 A2", gate("nor2", f"m{k}", f"m{k}", [a3, a2], g["msb"])))
+        devices = []
+        for j in range(PRODUCT_SLICES):
+            devices += product_slice(sizes, k, j)
+        groups.append((f"product {k} of A3 A2", devices))
     for r in range(16):
         a1 = "A1" if r & 2 else "a1_b"
         a0 = "A0" if r & 1 else "a0_b"

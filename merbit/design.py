@@ -115,10 +115,29 @@ DECODER_GATES = {
     "read_gate": "nand2",   # row AND RE
 }
 DRIVERS = ("write_driver", "read_driver")
+# The product gate of A3 and A2 is either the NOR2 of the true or complement lines, or a NAND2 of the
+# opposite lines followed by an inverter. Its sizes are those of one slice: a product serves four rows
+# and has one slice beside each of them, the slices' outputs joined on its line.
+PRODUCTS = {"nor2": ("msb",), "nand2": ("msb", "msb_inverter")}
+PRODUCT_SLICES = 4
 MAX_FINGERS = 16
 # Each input of these gates is one poly line through its NMOS and PMOS in the decoder rows, so a
 # gate of several fingers is that many one-finger gates side by side, each with its own stack.
 STACKED = ("nand2", "nand3", "nor2")
+
+
+def decoder_gates(product="nor2"):
+    """Gate name -> kind for a decoder with the given product gate."""
+    if product not in PRODUCTS:
+        raise DesignError(f"no product gate {product!r}")
+    if product == "nor2":
+        return dict(DECODER_GATES)
+    gates = {}
+    for name, kind in DECODER_GATES.items():
+        gates[name] = "nand2" if name == "msb" else kind
+        if name == "msb":
+            gates["msb_inverter"] = "inv"
+    return gates
 
 
 @dataclass(frozen=True)
@@ -137,6 +156,7 @@ class DecoderSizes:
     finger_p: float
     gates: dict      # name -> Gate
     drivers: dict    # write_driver, read_driver -> tuple of inverter Gates, the last on the line
+    product: str = "nor2"
 
     def all_gates(self):
         items = list(self.gates.items())
@@ -174,11 +194,15 @@ def _gate(path, where, entry, kind, finger_n, finger_p):
 def load_decoder_sizes(path):
     path = Path(path)
     data = read_sizes_file(path, "decoder sizes file")
-    known = {"kit", "length", "finger_n", "finger_p", *DECODER_GATES, *DRIVERS}
+    product = data.get("product", "nor2")
+    if product not in PRODUCTS:
+        raise DesignError(f"{path}: product = {product!r} is none of {', '.join(PRODUCTS)}")
+    kinds = decoder_gates(product)
+    known = {"kit", "product", "length", "finger_n", "finger_p", *kinds, *DRIVERS}
     unknown = sorted(set(data) - known)
     if unknown:
         raise DesignError(f"{path}: unknown entry {', '.join(unknown)}")
-    missing = sorted(known - set(data))
+    missing = sorted(known - set(data) - {"product"})
     if missing:
         raise DesignError(f"{path}: no {', '.join(missing)}")
     values = {}
@@ -193,7 +217,7 @@ def load_decoder_sizes(path):
         if values[key] < MIN_WIDTH - 1e-9:
             raise DesignError(f"{path}: {key} = {values[key]} is below {MIN_WIDTH} um")
     gates = {name: _gate(path, name, data[name], kind, values["finger_n"], values["finger_p"])
-             for name, kind in DECODER_GATES.items()}
+             for name, kind in kinds.items()}
     drivers = {}
     for name in DRIVERS:
         stages = data[name]
@@ -202,4 +226,4 @@ def load_decoder_sizes(path):
                               "line is the row AND the enable")
         drivers[name] = tuple(_gate(path, f"{name}[{k}]", entry, "inv", values["finger_n"], values["finger_p"])
                               for k, entry in enumerate(stages))
-    return DecoderSizes(values["length"], values["finger_n"], values["finger_p"], gates, drivers)
+    return DecoderSizes(values["length"], values["finger_n"], values["finger_p"], gates, drivers, product)

@@ -7,7 +7,7 @@ import subprocess
 import pytest
 
 from merbit import decks, decoder, effort, wordlines
-from merbit.design import DesignError, Gate, load_decoder_sizes
+from merbit.design import DecoderSizes, DesignError, Gate, load_decoder_sizes
 from merbit.spec import load_spec
 
 from conftest import ROOT
@@ -107,13 +107,38 @@ def devices(text):
 def test_core_has_the_152_devices_of_table_b6(make_cells):
     sizes = load_decoder_sizes(DESIGN)
     groups = make_cells.decoder_groups(sizes)
-    # a stacked gate of several units counts once, as the table counts gates
-    first = [d for comment, found in groups for d in found if "_u" not in d[0] or "_u0_" in d[0]]
-    core = [d for comment, found in groups if not re.match(r"[WR]WL\d+ = ", comment) for d in found
-            if "_u" not in d[0] or "_u0_" in d[0]]
-    assert len(core) == 152
+    # a stacked gate of several units, or a product of four slices, counts once, as the table counts gates
+
+    def once(device):
+        return ("_u" not in device[0] or "_u0_" in device[0]) and not re.match(r"m\d_[1-9]", device[0])
+
+    first = [d for comment, found in groups for d in found if once(d)]
+    core = [d for comment, found in groups if not re.match(r"[WR]WL\d+ = ", comment) for d in found if once(d)]
+    # a NAND2 and an inverter take two devices more than a NOR2 for each of the four products
+    expected = 152 if sizes.product == "nor2" else 160
+    assert len(core) == expected
     drivers = len(sizes.drivers["write_driver"]) + len(sizes.drivers["read_driver"])
-    assert len(first) == 152 + 16 * (2 * 4 + 2 * drivers)
+    assert len(first) == expected + 16 * (2 * 4 + 2 * drivers)
+
+
+def test_product_slices_share_only_the_product_line(make_cells, tmp_path):
+    for product in ("nor2", "nand2"):
+        sizes = load_decoder_sizes(DESIGN)
+        gates = dict(sizes.gates)
+        if product == "nand2":
+            gates["msb"] = Gate("nand2", 0.3, 0.83, 1, 1)
+            gates["msb_inverter"] = Gate("inv", 0.49, 0.83, 1, 1)
+        sizes = DecoderSizes(sizes.length, sizes.finger_n, sizes.finger_p, gates, sizes.drivers, product)
+        found = dict(make_cells.decoder_groups(sizes))["product 2 of A3 A2"]
+        assert {d[1] for d in found if d[1] in {"m0", "m1", "m2", "m3"}} == {"m2"}
+        gated = {d[2] for d in found}
+        if product == "nor2":
+            # m2 is high for A3 A2 = 10: NOR2 of a3_b and A2
+            assert gated == {"a3_b", "A2"}
+        else:
+            assert {"A3", "a2_b"} <= gated and {f"m2_b{j}" for j in range(4)} <= gated
+        slices = {d[0].split("_")[1] for d in found}
+        assert slices == {"0", "1", "2", "3"}
 
 
 def test_committed_schematic_is_what_the_script_types(make_cells):
@@ -393,7 +418,8 @@ def test_area_counts_every_device():
     one = decoder.DecoderSizes(0.13, 0.615, 1.035, {k: Gate(g.kind, 0.3, 0.5, 1, 1) for k, g in sizes.gates.items()},
                                {k: tuple(Gate("inv", 0.3, 0.5, 1, 1) for _ in v) for k, v in sizes.drivers.items()})
     drivers = len(sizes.drivers["write_driver"]) + len(sizes.drivers["read_driver"])
-    count = 152 + 16 * (8 + 2 * drivers)
+    # each of the four NOR2 products is four slices, 48 devices more than one gate each
+    count = 152 + 48 + 16 * (8 + 2 * drivers)
     assert decoder.area_um2(one) == pytest.approx(count / 2 * 0.8 * 0.13)
 
 
