@@ -242,27 +242,29 @@ def command_crossings(args):
 def command_size_decoder(args):
     spec = load_spec(args.limits)
     corners = tuple(args.corners.split(",")) if args.corners else ()
-    for name in corners:
-        spec.corner(name)
+    for key in corners:
+        spec.corner(decoder.split_key(key)[0])
     settings = decoder.Settings(population=args.population, generations=args.generations, seed=args.seed,
                                 corners=corners)
     words = sys.argv[1:] if args.argv is None else args.argv
     command = "merbit " + " ".join(words)
     revision = decoder.commit()
-    runner = Runner(folder=args.sim, jobs=args.jobs, keep=False)
+    jobs = Runner(folder=args.sim, jobs=args.jobs, keep=False).jobs
 
     def say(text):
         print(f"merbit size-decoder: {text}", file=sys.stderr, flush=True)
 
-    result = decoder_sizing.run(spec, settings, runner, cell_design=args.design, progress=say)
+    result = decoder_sizing.run(spec, settings, jobs, cell_design=args.design, sizes_path=args.out, folder=args.sim,
+                                rounds=args.rounds, progress=say)
+    chosen = result.last.chosen
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(decoder.design_text(result.chosen.sizes, command, revision))
-    info = {"command": command, "commit": revision, "cores": runner.jobs, "out": args.out}
+    out.write_text(decoder.design_text(chosen.sizes, command, revision))
+    info = {"command": command, "commit": revision, "cores": jobs, "out": args.out, "target_ns": settings.target_ns}
     Path(args.report).parent.mkdir(parents=True, exist_ok=True)
     Path(args.report).write_text(decoder_sizing.markdown(result, info))
-    print(f"merbit size-decoder: picked candidate {result.chosen.index}, {result.chosen.area:.3f} um2, wrote "
-          f"{out} and {args.report} in {result.seconds / 60:.1f} min")
+    print(f"merbit size-decoder: picked candidate {chosen.index} of round {result.last.number}, {chosen.area:.3f} "
+          f"um2, wrote {out} and {args.report} in {result.seconds / 60:.1f} min")
     return 0
 
 
@@ -380,9 +382,11 @@ def main(argv=None):
     sub = commands.add_parser("size-decoder", help="size the decoder and word-line drivers: logical effort, then pymoo")
     sub.add_argument("--design", default="design/sram8t.toml", help="the cell, whose gates load the word lines")
     sub.add_argument("--limits", default=LIMITS)
-    sub.add_argument("--population", type=int, default=16)
-    sub.add_argument("--generations", type=int, default=8)
-    sub.add_argument("--corners", help="comma-separated corners of the search (default: all of the specification)")
+    sub.add_argument("--population", type=int, default=decoder.Settings.population)
+    sub.add_argument("--generations", type=int, default=decoder.Settings.generations)
+    sub.add_argument("--rounds", type=int, default=decoder_sizing.ROUNDS,
+                     help="rounds of drawing, extraction and sizing at most")
+    sub.add_argument("--corners", help="comma-separated corners of the search (default: those that bind on the start)")
     sub.add_argument("--seed", type=int, default=1)
     sub.add_argument("--jobs", type=int)
     sub.add_argument("--sim", default="build/sim/size_decoder")

@@ -9,8 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from merbit import decks, effort, estimate, wordlines
-from merbit.design import (DECODER_GATES, DRIVERS, GRID, MAX_FINGERS, MIN_WIDTH, STACKED, DecoderSizes, load_sizes,
-                           read_toml)
+from merbit.design import (DECODER_GATES, DRIVERS, GRID, MAX_FINGERS, MIN_WIDTH, PRODUCT_SLICES, STACKED, DecoderSizes,
+                           decoder_gates, load_sizes, read_toml)
 from merbit.run import RunError
 
 CORNER = "ss_cold"
@@ -27,9 +27,11 @@ LINE_CELLS = 18
 # the decoder's sizes. Each enable pin carries 16 NAND2 inputs, several times an address pin's load,
 # so it gets a larger driver.
 DRIVERS_UM = {"address": (1.2, 2.0), "enable": (4.8, 8.0)}
-# the address path starts at the complement inverter of A3 or A2, the stated input load
-INPUT_UNITS = 1
-DRIVER_CHOICES = (1, 3, 5)
+# Largest gate load on a pin in unit inverters, what the macro's input buffers are sized to drive: a
+# fanout of 8 from the bench's address driver (4 units) and of 6 from its enable driver (16 units).
+PIN_UNITS = {"address": 32, "enable": 96}
+# each pick is checked with every capacitor, the decoder's own and the word lines', this much larger
+WIRING_MARGIN = 1.15
 STEP_NS = 0.01
 MAX_STEP_NS = 0.1
 
@@ -215,10 +217,40 @@ def waves_of(traces):
     return {name: value for name, value in found.items() if value is not None}
 
 
-def bench_job(bench, netlist, corner, group="", load="lumped"):
-    text = bench.text(corner, load=load, title=f"merbit decode bench of {DECODER} at {corner.name}")
-    return decks.Job("decode", corner.name, None, text, netlist, ("decode.raw",), {"vdd": corner.vdd},
+def bench_job(bench, netlist, corner, group="", load="lumped", wiring=1.0):
+    """One decode run; wiring scales the word lines' lumped wiring, and names the run when it is not 1."""
+    where = corner.name if wiring == 1.0 else corner_key(corner.name, wiring)
+    text = bench.text(corner, load=load, title=f"merbit decode bench of {DECODER} at {where}", wiring=wiring)
+    return decks.Job("decode", where, None, text, netlist, ("decode.raw",), {"vdd": corner.vdd},
                      group=group, cell_file=f"{DECODER}.spice")
+
+
+def corner_key(name, wiring=1.0):
+    """A corner of the search, with the factor on every capacitor when it is not 1."""
+    return name if wiring == 1.0 else f"{name}@{wiring:g}"
+
+
+def split_key(key):
+    """(corner, factor) of a corner key."""
+    name, mark, factor = key.partition("@")
+    try:
+        value = float(factor) if mark else 1.0
+    except ValueError:
+        raise DecoderError(f"corner {key!r} has no number after @") from None
+    if not (math.isfinite(value) and value > 0):
+        raise DecoderError(f"corner {key!r} scales the wiring by {value:g}")
+    return name, value
+
+
+def scaled(wiring, factor):
+    """The decoder's own capacitors times a factor."""
+    if wiring is None:
+        return None
+    return [(a, b, ff * factor) for a, b, ff in wiring]
+
+
+def netlist_for(sizes, source, bench, factor=1.0):
+    return decks.make_cells().decoder_netlist(sizes, source, scaled(bench.wiring, factor))
 
 
 def figures_of(result, schedule):
@@ -238,144 +270,33 @@ class Loads:
     gate_per_um_ff: float
     write_gates_ff: float
     read_gates_ff: float
-    product_wire_ff: float = 0.0      # a product line m0..m3 inside the decoder
-    complement_wire_ff: float = 0.0   # the a0_b or a1_b line
 
 
-def row_loads(ground, coupling, cell, drive, wiring=()):
+def row_loads(ground, coupling, cell, drive):
     """The heaviest WWL and RWL: each line's own wiring, every coupling counted to a still neighbour."""
     per_um = drive.input_f * 1e15 / (drive.unit_n + drive.unit_p)
     write_gates = 2 * LINE_CELLS * cell["T1"].w * per_um * cell["T1"].l / LENGTH
     read_gates = LINE_CELLS * cell["T8"].w * per_um * cell["T8"].l / LENGTH
-    own = wiring
     wiring = dict(ground)
     for a, b, farads in coupling:
         wiring[a] += farads
         wiring[b] += farads
     write = max(value for name, value in wiring.items() if name.startswith("wwl"))
     read = max(value for name, value in wiring.items() if name.startswith("rwl"))
-    return Loads(write + write_gates, read + read_gates, per_um, write_gates, read_gates,
-                 _heaviest(own, [f"m{k}" for k in range(4)]), _heaviest(own, ["a0_b", "a1_b"]))
+    return Loads(write + write_gates, read + read_gates, per_um, write_gates, read_gates)
 
 
-def _heaviest(wiring, nets):
-    """The largest total of the decoder's own capacitors on one of the nets, in fF."""
-    if not wiring:
-        return 0.0
-    totals = {net: 0.0 for net in nets}
-    for a, b, ff in wiring:
-        for net in (a, b):
-            if net in totals:
-                totals[net] += ff
-    empty = sorted(net for net, value in totals.items() if value <= 0)
-    if empty:
-        raise DecoderError(f"the decoder's wiring table has no capacitor on {', '.join(empty)}")
-    return max(totals.values())
-
-
-@dataclass(frozen=True)
-class LogicalPath:
-    """The MSB path: INV, NOR2, NAND3, INV, NAND2 and the write driver's inverters into WWL."""
-    drivers: int
-    stages: int
-    effort: float       # G
-    branching: float    # B
-    electrical: float   # H
-    path_effort: float  # F
-    stage_effort: float
-    parasitic: float    # P in units of tau
-    delay_tau: float
-    delay_ns: float
-
-
-def path_for(parameters, loads, drivers, input_units=INPUT_UNITS):
-    g, p = parameters.effort, parameters.parasitic
-    unit_width = parameters.unit_n + parameters.unit_p
-    line_width = loads.write_ff / loads.gate_per_um_ff
-    electrical = line_width / (input_units * unit_width)
-    branching = 2 * 4 * (1 + loads.read_ff / loads.write_ff)
-    logical = g["nor2"] * g["nand3"] * g["nand2"]
-    stages = 5 + drivers
-    path_effort = logical * branching * electrical
-    stage_effort = path_effort ** (1 / stages)
-    parasitic = p["inv"] * (2 + drivers) + p["nor2"] + p["nand3"] + p["nand2"]
-    delay = stages * stage_effort + parasitic
-    return LogicalPath(drivers, stages, logical, branching, electrical, path_effort, stage_effort, parasitic, delay,
-                 delay * parameters.tau_ns)
-
-
-def best_path(parameters, loads, input_units=INPUT_UNITS, choices=DRIVER_CHOICES):
-    paths = [path_for(parameters, loads, k, input_units) for k in choices]
-    return min(paths, key=lambda path: (path.delay_tau, path.drivers)), paths
-
-
-def _sized(kind, input_width, parameters, limits, skew=1.0):
-    """A gate of the given input width (um), split between NMOS and PMOS as its reference is.
-
-    skew widens the device that pulls the output up (over 1) or down (under 1) at equal input width.
-    """
+def sized(kind, input_width, parameters, limits):
+    """A gate of the given input width (um), split between NMOS and PMOS as its reference is."""
     n_ref, p_ref = effort.reference(kind, parameters.unit_n, parameters.unit_p)
     scale = input_width / (n_ref + p_ref)
-    n = effort.snap(scale * n_ref / math.sqrt(skew))
-    p = effort.snap(scale * p_ref * math.sqrt(skew))
-    return limits.row_gate(kind, n, p)
+    return limits.row_gate(kind, effort.snap(scale * n_ref), effort.snap(scale * p_ref))
 
 
 def _fit(width, limit):
     """A width kept within what MAX_FINGERS fingers of the row's limit hold."""
     most = math.floor(MAX_FINGERS * limit / GRID) * GRID
     return round(min(width, most), 3)
-
-
-def start_sizes(parameters, loads, limits, path, input_units=INPUT_UNITS, skew=None):
-    """Sizes by logical effort: every gate takes the path's stage effort, sized back from the lines.
-
-    skew maps a gate name to its skew for the rising word line (None for none).
-    """
-    f, g = path.stage_effort, parameters.effort
-    per_um = loads.gate_per_um_ff
-    skew = skew or {}
-
-    def chain(load_ff, name):
-        width = load_ff / per_um
-        stages = []
-        for k in range(path.drivers):
-            width = width / f
-            stages.append(width)
-        stages.reverse()
-        gate_in = g["nand2"] * stages[0] / f
-        gates = tuple(_sized("inv", w, parameters, limits, skew.get(f"{name}{k}", 1.0)) for k, w in enumerate(stages))
-        return gates, gate_in
-
-    write_driver, write_in = chain(loads.write_ff, "write_driver")
-    read_driver, read_in = chain(loads.read_ff, "read_driver")
-    select_in = (write_in + read_in) / f
-    row_in = g["nand3"] * select_in / f
-    # the product and complement lines carry their wiring besides the NAND3 inputs
-    msb_in = g["nor2"] * (4 * row_in + loads.product_wire_ff / per_um) / f
-    lsb_in = (8 * row_in + loads.complement_wire_ff / per_um) / f
-    unit = parameters.unit_n + parameters.unit_p
-    widths = {"address_msb": input_units * unit, "address_lsb": lsb_in, "msb": msb_in, "row": row_in,
-              "select": select_in, "write_gate": write_in, "read_gate": read_in}
-    gates = {name: _sized(kind, widths[name], parameters, limits, skew.get(name, 1.0))
-             for name, kind in DECODER_GATES.items()}
-    return DecoderSizes(LENGTH, limits.n, limits.p, gates, {"write_driver": write_driver, "read_driver": read_driver})
-
-
-# the devices that pull toward the selected line's rising edge, stage by stage along the path:
-# A3 rises, its complement falls, the NOR2 rises, the NAND3 falls, the select rises, the NAND2 falls
-RISING_SKEW = {"address_msb": 1 / 1.5, "msb": 1.5, "row": 1 / 1.5, "select": 1.5, "write_gate": 1 / 1.5,
-               "read_gate": 1 / 1.5}
-
-
-def skew_for(drivers, factor=1.5):
-    skew = {name: (factor if value > 1 else 1 / factor) for name, value in RISING_SKEW.items()}
-    for name in DRIVERS:
-        for k in range(drivers):
-            # the last inverter raises the line, and the stages alternate back from it
-            rising = (drivers - 1 - k) % 2 == 0
-            skew[f"{name}{k}"] = factor if rising else 1 / factor
-    return skew
 
 
 def pin_loads(sizes, per_um_ff):
@@ -385,11 +306,18 @@ def pin_loads(sizes, per_um_ff):
     def width(gate):
         return gate.n + gate.p
 
-    msb = width(g["address_msb"]) + 2 * width(g["msb"])
+    msb = width(g["address_msb"]) + 2 * PRODUCT_SLICES * width(g["msb"])
     lsb = width(g["address_lsb"]) + 8 * width(g["row"])
     loads = {"A3": msb, "A2": msb, "A1": lsb, "A0": lsb, "WE": 16 * width(g["write_gate"]),
              "RE": 16 * width(g["read_gate"])}
     return {pin: value * per_um_ff for pin, value in loads.items()}
+
+
+def pin_bounds(parameters, per_um_ff):
+    """Largest gate load of each pin in fF, from PIN_UNITS unit inverters."""
+    unit = (parameters.unit_n + parameters.unit_p) * per_um_ff
+    return {pin: PIN_UNITS["address" if pin.startswith("A") else "enable"] * unit
+            for pin in ("A3", "A2", "A1", "A0", "WE", "RE")}
 
 
 def area_um2(sizes):
@@ -402,15 +330,19 @@ def area_um2(sizes):
 
 @dataclass(frozen=True)
 class Settings:
-    population: int = 16
-    generations: int = 8
+    population: int = 10
+    generations: int = 3
     seed: int = 1
-    corners: tuple = ()
-    # the schematic carries the extraction's wiring, and the layout's own diffusion adds about 12 %
-    delay_guard: float = 1.2
+    corners: tuple = ()         # corner keys of the search, a factor on the wiring after @
+    # The row's limit less the margin for WIRING_MARGIN times every capacitor (about 0.21 ns at
+    # ss_cold on the first extracted decoder), which the extraction must meet.
+    target_ns: float = 2.75
+    # extraction over model (schematic with the extraction's capacitors) at ss_cold, from the last round
+    ratio: float = 1.0
     glitch_guard: float = 1.1
     stretch_area: float = 1.5
     span: float = 3.0
+    pins: tuple = ()            # (pin, largest gate load in fF)
 
 
 @dataclass(frozen=True)
@@ -420,7 +352,12 @@ class Target:
     wrong_lines: float
 
     def search_delay(self, settings):
-        return self.delay_ns / settings.delay_guard
+        """The model's delay bound: the target over the measured ratio of extraction to model."""
+        if not (settings.ratio > 0 and math.isfinite(settings.ratio)):
+            raise DecoderError(f"a ratio of extraction to model of {settings.ratio}")
+        if settings.target_ns > self.delay_ns:
+            raise DecoderError(f"a delay target of {settings.target_ns:g} ns past the row's {self.delay_ns:g} ns")
+        return settings.target_ns / settings.ratio
 
 
 def target_of(spec):
@@ -456,8 +393,6 @@ def variables_for(start, span):
     """Each gate's NMOS width, and the PMOS of each driver's last stage on its own, around the start."""
     found = []
     for name, gate in start.all_gates():
-        if name == "address_msb":
-            continue
         parts = ["n", "p"] if name in (f"{d}{len(start.drivers[d]) - 1}" for d in DRIVERS) else ["n"]
         for part in parts:
             width = getattr(gate, part)
@@ -484,7 +419,7 @@ def sizes_of(start, variables, x):
 
     gates = {name: resized(name, gate) for name, gate in start.gates.items()}
     drivers = {d: tuple(resized(f"{d}{k}", gate) for k, gate in enumerate(start.drivers[d])) for d in DRIVERS}
-    return DecoderSizes(start.length, start.finger_n, start.finger_p, gates, drivers)
+    return DecoderSizes(start.length, start.finger_n, start.finger_p, gates, drivers, start.product)
 
 
 def key_of(variables, sizes):
@@ -515,11 +450,21 @@ class Candidate:
 
 
 CAP = 10.0
+CONSTRAINTS = 5
 
 
-def judge(candidate, target, settings, vdd):
+def pin_excess(sizes, settings, per_um_ff):
+    """The largest pin load over its bound, less 1: positive when a pin is overloaded."""
+    if not settings.pins:
+        return -1.0
+    loads = pin_loads(sizes, per_um_ff)
+    return max(loads[pin] / bound - 1 for pin, bound in settings.pins)
+
+
+def judge(candidate, target, settings, vdd, per_um_ff=None):
+    pins = pin_excess(candidate.sizes, settings, per_um_ff) if settings.pins else -1.0
     if candidate.failed or not candidate.corners:
-        candidate.constraints = (CAP,) * 4
+        candidate.constraints = (CAP,) * (CONSTRAINTS - 1) + (float(pins),)
         candidate.objectives = (candidate.area, 1e6)
         return candidate
     delay = candidate.worst("delay_ns")[1]
@@ -532,7 +477,8 @@ def judge(candidate, target, settings, vdd):
     g = [min(CAP, (delay - allowed_delay) / allowed_delay) if math.isfinite(delay) else CAP,
          (glitch - allowed_glitch) / allowed_glitch,
          (needed - low) / needed,
-         float(wrong - target.wrong_lines)]
+         float(wrong - target.wrong_lines),
+         pins]
     candidate.constraints = tuple(float(value) for value in g)
     energy = max(figures.energy_mean() for figures in candidate.corners.values())
     candidate.objectives = (candidate.area, energy)
@@ -542,16 +488,22 @@ def judge(candidate, target, settings, vdd):
 class Evaluator:
     """Runs the short decode bench of each new candidate at every corner and keeps every candidate."""
 
-    def __init__(self, spec, settings, runner, bench, start, variables, progress=None):
+    def __init__(self, spec, settings, runner, bench, start, variables, progress=None, per_um_ff=None):
         self.spec = spec
+        self.per_um_ff = per_um_ff
+        if settings.pins and not per_um_ff:
+            raise DecoderError("pin bounds need the gate capacitance per um")
         self.settings = settings
         self.runner = runner
         self.bench = bench
         self.start = start
         self.variables = variables
         self.target = target_of(spec)
-        self.corners = [spec.corner(name) for name in (settings.corners or spec.corners)]
-        supplies = {corner.vdd for corner in self.corners}
+        self.corners = []
+        for key in settings.corners or spec.corners:
+            name, factor = split_key(key)
+            self.corners.append((key, spec.corner(name), factor))
+        supplies = {corner.vdd for _, corner, _ in self.corners}
         if len(supplies) != 1:
             raise DecoderError("the search's guard on the glitch needs one supply at every corner")
         self.vdd = supplies.pop()
@@ -573,10 +525,16 @@ class Evaluator:
             fresh.append(candidate)
         jobs = []
         for candidate in fresh:
-            netlist = decks.make_cells().decoder_netlist(candidate.sizes, f"candidate {candidate.index}",
-                                                         self.bench.wiring)
-            jobs += [bench_job(self.bench, netlist, corner, group=f"candidate{candidate.index:04d}")
-                     for corner in self.corners]
+            # an overloaded pin is judged without a run
+            if self.settings.pins and pin_excess(candidate.sizes, self.settings, self.per_um_ff) > 0:
+                candidate.failed = "a pin's gate load is past its bound"
+                continue
+            netlists = {}
+            for key, corner, factor in self.corners:
+                if factor not in netlists:
+                    netlists[factor] = netlist_for(candidate.sizes, f"candidate {candidate.index}", self.bench, factor)
+                jobs.append(bench_job(self.bench, netlists[factor], corner, group=f"candidate{candidate.index:04d}",
+                                      wiring=factor))
         results = self.runner.run_all(jobs, keep_going=True)
         failed = 0
         for job, result in zip(jobs, results):
@@ -593,17 +551,24 @@ class Evaluator:
             raise DecoderError(f"{failed} of {len(jobs)} decode runs failed; the first: {self.failures[-failed]}")
         self.runs += len(jobs)
         for candidate in fresh:
-            judge(candidate, self.target, self.settings, self.vdd)
+            judge(candidate, self.target, self.settings, self.vdd, self.per_um_ff)
         return [self.cache[key] for key in keys]
 
 
-def first_population(start_key, variables, settings):
-    """The start, its near neighbours and draws over the whole range, from the search's own seed."""
+def first_population(seed_keys, variables, settings):
+    """The seeds, the first seed's near neighbours and draws over the whole range, from the search's own seed."""
     low = np.array([v.low for v in variables])
     high = np.array([v.high for v in variables])
     rng = np.random.default_rng(settings.seed)
-    start = np.clip(np.array(start_key), low, high)
-    rows, seen = [start], {tuple(start)}
+    if not seed_keys:
+        raise DecoderError("the search needs at least one seed")
+    rows, seen = [], set()
+    for key in seed_keys:
+        row = np.clip(np.array(key), low, high)
+        if tuple(row) not in seen and len(rows) < settings.population:
+            seen.add(tuple(row))
+            rows.append(row)
+    start = rows[0]
     while len(rows) < settings.population:
         if len(rows) < (settings.population + 1) // 2:
             row = np.clip(np.rint(start * rng.uniform(0.8, 1.25, size=len(low))).astype(int), low, high)
@@ -638,14 +603,15 @@ def pick(candidates, target, settings):
     order = sorted(feasible, key=lambda c: (c.area, c.objectives[1], c.index))
     least = order[0].area
     if target.stretch_ns is not None:
-        fast = [c for c in order if c.worst("delay_ns")[1] <= target.stretch_ns / settings.delay_guard
+        fast = [c for c in order if c.worst("delay_ns")[1] <= target.stretch_ns / settings.ratio
                 and c.area <= settings.stretch_area * least]
         if fast:
             return fast[0], "stretch"
     return order[0], "binding"
 
 
-def search(spec, settings, runner, bench, start, progress=None):
+def search(spec, settings, runner, bench, start, progress=None, seeds=(), per_um_ff=None):
+    """NSGA-II around the start; seeds (sizes) join the start in the first generation."""
     import time
 
     from pymoo.algorithms.moo.nsga2 import NSGA2
@@ -659,13 +625,13 @@ def search(spec, settings, runner, bench, start, progress=None):
     if settings.population < 2 or settings.generations < 1:
         raise DecoderError("the search needs a population of at least 2 and at least one generation")
     variables = variables_for(start, settings.span)
-    evaluator = Evaluator(spec, settings, runner, bench, start, variables, progress)
+    evaluator = Evaluator(spec, settings, runner, bench, start, variables, progress, per_um_ff)
     low = np.array([v.low for v in variables])
     high = np.array([v.high for v in variables])
 
     class Sizing(Problem):
         def __init__(self):
-            super().__init__(n_var=len(variables), n_obj=2, n_ieq_constr=4, xl=low, xu=high, vtype=int)
+            super().__init__(n_var=len(variables), n_obj=2, n_ieq_constr=CONSTRAINTS, xl=low, xu=high, vtype=int)
 
         def _evaluate(self, x, out, *args, **kwargs):
             keys = [tuple(int(v) for v in row) for row in np.rint(x).astype(int)]
@@ -685,11 +651,15 @@ def search(spec, settings, runner, bench, start, progress=None):
                      f"{len(feasible)} feasible, least feasible area "
                      + (f"{best:.3f} um2" if best is not None else "none yet"))
 
-    start_key = key_of(variables, start)
-    algorithm = NSGA2(pop_size=settings.population, sampling=first_population(start_key, variables, settings),
+    keys = [key_of(variables, start)] + [key_of(variables, sizes) for sizes in seeds]
+    algorithm = NSGA2(pop_size=settings.population, sampling=first_population(keys, variables, settings),
                       crossover=SBX(prob=0.9, eta=15, vtype=float, repair=RoundingRepair()),
                       mutation=PM(eta=20, vtype=float, repair=RoundingRepair()), eliminate_duplicates=True)
     minimize(Sizing(), algorithm, ("n_gen", settings.generations), seed=settings.seed, callback=report, verbose=False)
+    if not any(c.feasible for c in evaluator.cache.values()):
+        raise DecoderError(f"the search ended with no feasible candidate in {evaluator.runs} runs at "
+                           f"{', '.join(key for key, _, _ in evaluator.corners)}; the start and the seeds miss the "
+                           f"bound of {evaluator.target.search_delay(settings):.3f} ns, the glitch or a pin bound")
     return Outcome(settings, evaluator.target, list(evaluator.cache.values()), evaluator.runs,
                    time.perf_counter() - started, evaluator.failures, generations)
 
@@ -699,7 +669,8 @@ def search(spec, settings, runner, bench, start, progress=None):
 GATE_NOTES = {
     "address_msb": "complements of A3 and A2, the stated input load",
     "address_lsb": "complements of A1 and A0",
-    "msb": "NOR2, the four products of A3 and A2",
+    "msb": "NOR2, one of the four slices of each product of A3 and A2",
+    "msb_inverter": "inverter after the product NAND2, one of the four slices of each product",
     "row": "NAND3 of a row",
     "select": "inverter after the NAND3",
     "write_gate": "NAND2 of the row and WE",
@@ -716,10 +687,16 @@ def _gate_text(gate):
 def design_text(sizes, command, commit):
     lines = [f"# Sizes of {DECODER}, widths in um. Written by {command} at commit {commit}.",
              "# Fingers are at most finger_n and finger_p wide, what a logic row of the array's pitch holds.",
-             'kit = "ihp-sg13g2"', f"length = {sizes.length:.3f}", f"finger_n = {sizes.finger_n:.3f}",
-             f"finger_p = {sizes.finger_p:.3f}"]
-    for name in DECODER_GATES:
-        lines += ["", f"# {GATE_NOTES[name]}", f"[{name}]"] + _gate_text(sizes.gates[name])
+             'kit = "ihp-sg13g2"', f'product = "{sizes.product}"', f"length = {sizes.length:.3f}",
+             f"finger_n = {sizes.finger_n:.3f}", f"finger_p = {sizes.finger_p:.3f}"]
+    if sizes.ratio is not None:
+        lines += ["# the last round's delay of the extraction over the schematic with its capacitors at ss_cold;",
+                  "# the search's delay bound was the target over it", f"ratio = {sizes.ratio:.4f}"]
+    for name in decoder_gates(sizes.product):
+        note = GATE_NOTES[name]
+        if name == "msb" and sizes.product == "nand2":
+            note = "NAND2, one of the four slices of each product of A3 and A2"
+        lines += ["", f"# {note}", f"[{name}]"] + _gate_text(sizes.gates[name])
     for name in DRIVERS:
         lines += ["", f"# {GATE_NOTES[name]}"]
         for gate in sizes.drivers[name]:
@@ -739,11 +716,30 @@ def commit():
 
 
 def check_pick(spec, runner, bench, sizes, corners=None, group="pick"):
-    """The full decode bench at every corner: corner -> Figures."""
-    netlist = decks.make_cells().decoder_netlist(sizes, group, bench.wiring)
+    """The decode bench at every corner key (a factor on every capacitor after @): key -> Figures."""
     names = corners or tuple(spec.corners)
-    jobs = [bench_job(bench, netlist, spec.corner(name), group=group) for name in names]
+    netlists, jobs = {}, []
+    for key in names:
+        name, factor = split_key(key)
+        if factor not in netlists:
+            netlists[factor] = netlist_for(sizes, group, bench, factor)
+        jobs.append(bench_job(bench, netlists[factor], spec.corner(name), group=group, wiring=factor))
     return {job.where: figures_of(result, bench.schedule) for job, result in zip(jobs, runner.run_all(jobs))}
+
+
+def binding_corners(figures, spread=0.03):
+    """Corners where the delay or the function glitch is within spread of its worst, and any with a wrong line."""
+    if not figures:
+        raise DecoderError("no corners to pick from")
+    found = []
+    for attribute in ("delay_ns", "function_glitch_mv"):
+        _, worst = worst_corner(figures, attribute)
+        if not math.isfinite(worst):
+            found += [name for name, f in figures.items() if not math.isfinite(getattr(f, attribute))]
+            continue
+        found += [name for name, f in figures.items() if getattr(f, attribute) >= worst * (1 - spread)]
+    found += [name for name, f in figures.items() if f.wrong_lines > 0]
+    return tuple(dict.fromkeys(name for name in figures if name in found))
 
 
 def check_table(figures, target):

@@ -1,22 +1,58 @@
-"""merbit size-decoder: gate parameters, the logical-effort start, the search, the check of the pick and the report."""
+"""merbit size-decoder: rounds of drawing, extraction, a wire-aware logical-effort start, the search and its checks."""
 
+import dataclasses
+import shutil
+import subprocess
+import sys
 import time
 from dataclasses import dataclass, field
+from pathlib import Path
 
-from merbit import decoder, effort, wordlines
-from merbit.design import load_sizes
+from merbit import decks, decoder, effort, wire_effort, wordlines
+from merbit.design import DRIVERS, PRODUCTS, load_sizes
+from merbit.run import Runner
 
-# a pick that fails the full bench gives way to the next, at most this many times
-PICK_TRIES = 4
+ROUNDS = 2
+# a search whose pick fails a check runs once more with the failed corners
+PASSES = 2
+# driver inverters a row the start may take
+DRIVER_CHOICES = (1, 3)
+EXTRACTED = Path("build/extracted") / f"{decoder.DECODER}.spice"
 
 
 @dataclass
-class Attempt:
-    name: str
-    predicted_ns: float
-    simulated_ns: float
-    area: float
-    note: str
+class Start:
+    """The model's least area under the bound and least delay for one product gate and driver count."""
+    product: str
+    drivers: int
+    least_area: wire_effort.Solution
+    least_delay: wire_effort.Solution
+    sizes: object
+    fastest: object
+    simulated_ns: float = float("nan")      # sizes, full bench at ss_cold on the round's wiring
+    fastest_ns: float = float("nan")
+
+
+@dataclass
+class Round:
+    number: int
+    drawn: object
+    width_um: float = 0.0
+    height_um: float = 0.0
+    model_ns: float = 0.0
+    extracted_ns: float = 0.0
+    ratio: float = 1.0
+    bound_ns: float = 0.0
+    starts: list = field(default_factory=list)
+    start: Start = None
+    start_corners: dict = field(default_factory=dict)
+    passes: list = field(default_factory=list)     # (corner keys, Outcome, pick, its checks, failed keys)
+    chosen: object = None
+    checks: dict = field(default_factory=dict)
+    failed: tuple = ()
+    change: int = 0
+    runs: int = 0
+    seconds: float = 0.0
 
 
 @dataclass
@@ -26,104 +62,242 @@ class Sizing:
     parameters: effort.Parameters
     limits: effort.Limits
     loads: decoder.Loads
-    path: decoder.LogicalPath
-    paths: list
-    start: object
-    start_ss: wordlines.Figures
-    outcome: decoder.Outcome
-    chosen: decoder.Candidate
-    reached: str
-    corners: dict
-    tried: list = field(default_factory=list)
-    attempts: list = field(default_factory=list)
+    pins: dict
+    rounds: list = field(default_factory=list)
+    attempts: list = field(default_factory=list)    # Start of every product and driver count, simulated
+    converged: bool = False
     seconds: float = 0.0
 
+    @property
+    def last(self):
+        return self.rounds[-1]
 
-def run(spec, settings, runner, cell_design="design/sram8t.toml", progress=print):
+
+def _run(command, what):
+    done = subprocess.run(command, capture_output=True, text=True, cwd=decks.ROOT)
+    if done.returncode != 0:
+        tail = (done.stderr or done.stdout).strip().splitlines()[-5:]
+        raise decoder.DecoderError(f"{what} failed: {' / '.join(tail) or f'exit {done.returncode}'}")
+    return done.stdout
+
+
+def draw_and_extract(sizes, folder, cell_design):
+    """Types and draws the sizes, extracts the layout with signoff and returns its capacitors and netlist."""
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "dec4to16.toml"
+    path.write_text(decoder.design_text(sizes, "merbit size-decoder (a round's sizes)", decoder.commit()))
+    _run([sys.executable, "cells/make_cells.py", "--decoder", str(path)], "typing the schematic")
+    drawn = _run([sys.executable, "layout/decoder.py", "--sizes", str(path), "--design", cell_design,
+                  "--out", "build/gds"], "drawing the decoder")
+    _run([shutil.which("signoff") or "signoff", "extract", "signoff/sram8t.toml", decoder.DECODER],
+         "signoff extract")
+    extracted = decks.ROOT / EXTRACTED
+    shutil.copy(extracted, folder / EXTRACTED.name)
+    table = folder / "decoder_wiring.toml"
+    table.write_text(decoder.wiring_text(extracted, f"the extraction of round {folder.name}"))
+    width, height = _extent(drawn)
+    return decoder.load_wiring(table), (folder / EXTRACTED.name).read_text(), width, height
+
+
+def _extent(text):
+    """Width and height in um from the generator's last line."""
+    for line in text.splitlines():
+        parts = line.split()
+        if len(parts) >= 4 and parts[0] == decoder.DECODER and parts[2] == "x":
+            return float(parts[1]), float(parts[3])
+    raise decoder.DecoderError("the decoder generator printed no size")
+
+
+def model_for(sizing, wiring, product, drivers):
+    wires, pins = wire_effort.wire_loads(wiring, product, (drivers, drivers))
+    loads = sizing.loads
+    return wire_effort.Model(sizing.parameters, loads.gate_per_um_ff, loads.write_ff, loads.read_ff, wires, pins,
+                             product, (drivers, drivers))
+
+
+def starts_for(sizing, wiring, bound_ns):
+    found = []
+    bounds = wire_effort.Bounds(sizing.pins["A3"], sizing.pins["WE"])
+    for product in PRODUCTS:
+        for drivers in DRIVER_CHOICES:
+            model = model_for(sizing, wiring, product, drivers)
+            fast = wire_effort.least_delay(model, sizing.limits, bounds, effort.LENGTH)
+            small = wire_effort.least_area(model, sizing.limits, bounds, effort.LENGTH, bound_ns)
+            chosen = small if small.success else fast
+            found.append(Start(product, drivers, small, fast,
+                               wire_effort.sizes_from(model, chosen.widths, sizing.parameters, sizing.limits,
+                                                      effort.LENGTH),
+                               wire_effort.sizes_from(model, fast.widths, sizing.parameters, sizing.limits,
+                                                      effort.LENGTH)))
+    return found
+
+
+def simulate(spec, runner, bench, named, corner=decoder.CORNER):
+    """The full bench at one corner for each (name, sizes): name -> Figures."""
+    jobs = []
+    for name, sizes in named:
+        netlist = decoder.netlist_for(sizes, name, bench)
+        jobs.append(decoder.bench_job(bench, netlist, spec.corner(corner), group=name))
+    return {job.group: decoder.figures_of(result, bench.schedule) for job, result in zip(jobs, runner.run_all(jobs))}
+
+
+def extracted_delay(spec, runner, bench, netlist):
+    job = decoder.bench_job(bench, netlist, spec.corner(decoder.CORNER), group="extracted")
+    return decoder.figures_of(runner.run_all([job])[0], bench.schedule)
+
+
+def fails(figures, limit_ns, target, vdd):
+    return not (figures.delay_ns <= limit_ns and figures.wrong_lines <= target.wrong_lines
+                and figures.function_glitch_mv <= wordlines.OTHERS * vdd * 1e3)
+
+
+def fingers_change(a, b):
+    """The largest change of a finger count between two sizes, gate by gate; a new product gate counts as many."""
+    if a.product != b.product:
+        return 99
+    first, second = dict(a.all_gates()), dict(b.all_gates())
+    if set(first) != set(second):
+        return 99
+    return max(max(abs(first[n].fingers_n - second[n].fingers_n), abs(first[n].fingers_p - second[n].fingers_p))
+               for n in first)
+
+
+def size_round(spec, settings, sizing, number, drawn, folder, jobs, cell_design, progress):
     started = time.perf_counter()
+    result = Round(number, drawn)
+    wiring, extracted, result.width_um, result.height_um = draw_and_extract(drawn, folder, cell_design)
+    progress(f"round {number}: drew {result.width_um:.2f} x {result.height_um:.2f} um and extracted it")
+    runner = Runner(folder=folder / "sim", jobs=jobs, keep=False)
+    full = decoder.make_bench(wordlines.FULL, sizing.limits, cell_design, wiring=None)
+    full = dataclasses.replace(full, wiring=wiring)
+    short = dataclasses.replace(full, schedule=wordlines.SHORT)
+    target = decoder.target_of(spec)
+    vdd = spec.corner(decoder.CORNER).vdd
+
+    # the ratio of extraction to model on the drawn sizes
+    model = simulate(spec, runner, full, [("drawn", drawn)])["drawn"]
+    actual = extracted_delay(spec, runner, full, extracted)
+    result.model_ns, result.extracted_ns = model.delay_ns, actual.delay_ns
+    result.ratio = actual.delay_ns / model.delay_ns
+    settings = dataclasses.replace(settings, ratio=result.ratio)
+    result.bound_ns = target.search_delay(settings)
+    progress(f"round {number}: {actual.delay_ns:.3f} ns extracted against {model.delay_ns:.3f} ns on the model, "
+             f"ratio {result.ratio:.3f}, bound {result.bound_ns:.3f} ns")
+
+    # both product gates, one driver inverter; the faster at equal or lower area is kept
+    result.starts = starts_for(sizing, wiring, result.bound_ns)
+    plain = [s for s in result.starts if s.drivers == 1]
+    found = simulate(spec, runner, full, [(f"start_{s.product}", s.sizes) for s in plain])
+    for start in plain:
+        start.simulated_ns = found[f"start_{start.product}"].delay_ns
+    meeting = [s for s in plain if s.simulated_ns <= result.bound_ns]
+    if meeting:
+        result.start = min(meeting, key=lambda s: (decoder.area_um2(s.sizes), s.simulated_ns))
+    else:
+        result.start = min(plain, key=lambda s: (s.simulated_ns, decoder.area_um2(s.sizes)))
+    start = result.start
+    progress(f"round {number}: start with the {start.product} product, {start.simulated_ns:.3f} ns at "
+             f"{decoder.CORNER} ({start.least_area.delay_ns:.3f} ns predicted), "
+             f"{decoder.area_um2(start.sizes):.2f} um2")
+
+    # the search's corners are those that bind on the start
+    result.start_corners = decoder.check_pick(spec, runner, short, start.sizes, group="start")
+    corners = decoder.binding_corners(result.start_corners)
+    seeds = [start.fastest]
+    for attempt in range(PASSES):
+        run_settings = dataclasses.replace(settings, corners=corners)
+        progress(f"round {number}, pass {attempt + 1}: search at {', '.join(corners)}")
+        outcome = decoder.search(spec, run_settings, Runner(folder=folder / f"search{attempt + 1}", jobs=jobs,
+                                                            keep=False),
+                                 short, start.sizes, progress, seeds=seeds, per_um_ff=sizing.loads.gate_per_um_ff)
+        chosen, reached = decoder.pick(outcome.candidates, outcome.target, run_settings)
+        delay_corners = tuple(name for name in corners if "@" not in name)
+        keys = tuple(spec.corners) + tuple(decoder.corner_key(name, decoder.WIRING_MARGIN) for name in delay_corners)
+        progress(f"round {number}: full bench on candidate {chosen.index} ({chosen.area:.3f} um2) at "
+                 f"{len(keys)} corners")
+        checks = decoder.check_pick(spec, runner, full, chosen.sizes, keys, group=f"pick{number}_{attempt + 1}")
+        failed = tuple(key for key, figures in checks.items()
+                       if fails(figures, (target.delay_ns if "@" in key else settings.target_ns) / result.ratio,
+                                target, vdd))
+        result.passes.append((corners, outcome, chosen, reached, checks, failed))
+        result.chosen, result.checks, result.failed = chosen, checks, failed
+        if not failed:
+            break
+        corners = tuple(dict.fromkeys(corners + failed))
+        seeds = [c.sizes for c in sorted(outcome.feasible(), key=lambda c: c.area)[:run_settings.population // 2]]
+    result.chosen.sizes = dataclasses.replace(result.chosen.sizes, ratio=round(result.ratio, 4))
+    result.change = fingers_change(drawn, result.chosen.sizes)
+    result.runs = sum(p[1].runs for p in result.passes)
+    result.seconds = time.perf_counter() - started
+    return result
+
+
+def run(spec, settings, jobs, cell_design="design/sram8t.toml", sizes_path="design/dec4to16.toml",
+        folder="build/sim/size_decoder", rounds=ROUNDS, progress=print):
+    from merbit.design import load_decoder_sizes
+
+    started = time.perf_counter()
+    folder = Path(folder)
     cell = load_sizes(cell_design)
-    ground, coupling = decoder.load_table()
+    runner = Runner(folder=folder / "parameters", jobs=jobs, keep=False)
     corner = spec.corner(decoder.CORNER)
     progress(f"gate parameters at {corner.name}")
     drive = effort.measure_drive(corner, runner)
     limits = effort.layout_limits(drive.beta)
     parameters = effort.measure(corner, runner, drive.beta, limits)
     step_fo4 = effort.step_fo4(corner, runner, parameters.unit_n, parameters.unit_p, limits)
-    loads = decoder.row_loads(ground, coupling, cell, drive, decoder.load_wiring())
-    path, paths = decoder.best_path(parameters, loads)
-    start = decoder.start_sizes(parameters, loads, limits, path)
-    progress(f"logical effort: {path.stages} stages, stage effort {path.stage_effort:.2f}, "
-             f"{path.delay_ns:.3f} ns predicted at {corner.name}")
+    ground, coupling = decoder.load_table()
+    loads = decoder.row_loads(ground, coupling, cell, drive)
+    pins = decoder.pin_bounds(parameters, loads.gate_per_um_ff)
+    settings = dataclasses.replace(settings, pins=tuple(pins.items()))
+    sizing = Sizing(drive, step_fo4, parameters, limits, loads, pins)
 
-    full = decoder.make_bench(wordlines.FULL, limits, cell_design)
-    short = decoder.make_bench(wordlines.SHORT, limits, cell_design)
-    start_ss = decoder.check_pick(spec, runner, full, start, (corner.name,), group="start")[corner.name]
-    progress(f"the start simulates to {start_ss.delay_ns:.3f} ns at {corner.name}")
-
-    outcome = decoder.search(spec, settings, runner, short, start, progress)
-    target = outcome.target
-    remaining = list(outcome.candidates)
-    tried = []
-    for _ in range(PICK_TRIES):
-        chosen, reached = decoder.pick(remaining, target, settings)
-        progress(f"full bench on candidate {chosen.index} ({chosen.area:.3f} um2) at every corner")
-        corners = decoder.check_pick(spec, runner, full, chosen.sizes, group=f"pick{chosen.index:04d}")
-        if decoder.holds(corners, target):
-            # the search saw the stretch delay on the short stimulus only
-            if reached == "stretch" and decoder.worst_corner(corners, "delay_ns")[1] > target.stretch_ns:
-                reached = "stretch on the short stimulus only"
+    drawn = load_decoder_sizes(sizes_path)
+    for number in range(1, rounds + 1):
+        done = size_round(spec, settings, sizing, number, drawn, folder / f"round{number}", jobs, cell_design,
+                          progress)
+        sizing.rounds.append(done)
+        progress(f"round {number}: picked {done.chosen.area:.3f} um2, fingers change by up to {done.change}")
+        if number > 1 and done.change <= 1:
+            sizing.converged = True
             break
-        tried.append(chosen.index)
-        remaining = [c for c in remaining if c is not chosen]
-    else:
-        raise decoder.DecoderError(f"none of the {PICK_TRIES} best candidates holds the full bench "
-                                   f"(candidates {', '.join(map(str, tried))})")
+        drawn = done.chosen.sizes
 
-    sizing = Sizing(drive, step_fo4, parameters, limits, loads, path, paths, start, start_ss, outcome, chosen,
-                    reached, corners, tried)
-    sizing.attempts = attempts(spec, runner, full, parameters, loads, limits, path, chosen, corners)
+    # toward the stretch row: the model's least delay of each product and driver count at ss_cold
+    last = sizing.last
+    runner = Runner(folder=folder / "attempts", jobs=jobs, keep=False)
+    wiring = decoder.load_wiring(folder / f"round{last.number}" / "decoder_wiring.toml")
+    bench = dataclasses.replace(decoder.make_bench(wordlines.FULL, limits, cell_design, wiring=None), wiring=wiring)
+    sizing.attempts = last.starts
+    found = simulate(spec, runner, bench, [(f"fastest_{s.product}_{s.drivers}", s.fastest) for s in last.starts])
+    for start in last.starts:
+        start.fastest_ns = found[f"fastest_{start.product}_{start.drivers}"].delay_ns
     sizing.seconds = time.perf_counter() - started
     return sizing
-
-
-def attempts(spec, runner, bench, parameters, loads, limits, path, chosen, corners):
-    """Tries toward the stretch delay at ss_cold: a larger input load, another stage count, skewed gates, and
-    the first and the last together."""
-    corner = decoder.CORNER
-    wider, _ = decoder.best_path(parameters, loads, input_units=4 * decoder.INPUT_UNITS)
-    longer = decoder.path_for(parameters, loads, 3 if path.drivers == 1 else 1)
-    tries = [("input load x4", wider, decoder.start_sizes(parameters, loads, limits, wider,
-                                                          input_units=4 * decoder.INPUT_UNITS),
-              f"address complement inverter of {4 * decoder.INPUT_UNITS} unit inverters"),
-             (f"{longer.stages} stages", longer, decoder.start_sizes(parameters, loads, limits, longer),
-              f"{longer.drivers} inverters in each driver"),
-             ("skewed gates", path, decoder.start_sizes(parameters, loads, limits, path,
-                                                        skew=decoder.skew_for(path.drivers)),
-              "each stage's device for the rising word line 1.5 times wider, the other 1.5 times narrower; "
-              "logical effort does not model the skew"),
-             ("both", wider, decoder.start_sizes(parameters, loads, limits, wider, input_units=4 * decoder.INPUT_UNITS,
-                                                 skew=decoder.skew_for(wider.drivers)),
-              "the larger input load and the skew together")]
-    found = []
-    for name, logical, sizes, note in tries:
-        figures = decoder.check_pick(spec, runner, bench, sizes, (corner,), group=name.replace(" ", "_"))[corner]
-        found.append(Attempt(name, logical.delay_ns, figures.delay_ns, decoder.area_um2(sizes), note))
-    return found
 
 
 def _ns(value):
     return "never" if value == float("inf") else f"{value:.3f}"
 
 
+def _gate_rows(sizes, other=None):
+    lines = ["| Gate | NMOS (um) | PMOS (um) | Fingers | Drawn before (um) |", "| --- | --- | --- | --- | --- |"]
+    before = dict(other.all_gates()) if other is not None else {}
+    for name, gate in sizes.all_gates():
+        old = before.get(name)
+        lines.append(f"| {name} | {gate.n:.3f} | {gate.p:.3f} | {gate.fingers_n} / {gate.fingers_p} | "
+                     + (f"{old.n:.3f} / {old.p:.3f} |" if old else "none |"))
+    return lines
+
+
 def markdown(sizing, info):
-    p, d, loads, path = sizing.parameters, sizing.drive, sizing.loads, sizing.path
-    outcome, chosen = sizing.outcome, sizing.chosen
-    target = outcome.target
+    p, d, loads = sizing.parameters, sizing.drive, sizing.loads
     corner = decoder.CORNER
-    lines = [f"# Decoder sizing report", "",
+    last = sizing.last
+    chosen = last.chosen
+    lines = ["# Decoder sizing report", "",
              f"Written by `{info['command']}` at commit {info['commit']} on {info['cores']} cores in "
-             f"{sizing.seconds / 60:.1f} min, {outcome.runs} search runs. The sizes are in "
-             f"`{info['out']}`.", "",
+             f"{sizing.seconds / 60:.1f} min. The sizes are in `{info['out']}`, those of round {last.number}.", "",
              f"## Gate parameters at {corner}", "",
              f"Measured on the kit's devices at {p.vdd:g} V: each gate with the input width of {effort.SCALE} unit "
              f"inverters ({p.unit_n:g}/{p.unit_p:g} um, the PMOS from the measured drive ratio "
@@ -134,88 +308,72 @@ def markdown(sizing, info):
     for gate in effort.GATES:
         lines.append(f"| {gate.upper()} | {p.effort[gate]:.3f} | {p.parasitic[gate]:.2f} | "
                      f"{p.delays[gate][1]:.4f} | {p.delays[gate][effort.FO4]:.4f} |")
-    lines += ["", f"tau = {p.tau_ns * 1e3:.2f} ps and FO4 = {p.fo4_ns:.4f} ns. The inverter's parasitic delay of "
-              f"{p.p_inv:.2f} tau holds the slope of its input: at {p.vdd:g} V the devices barely conduct until "
-              "the input is well past half the supply.", "",
-              f"Hand check of FO4 as C dV / I after an input step: the unit inverter takes "
-              f"{d.input_f * 1e15:.3f} fF at its input, so five inputs' worth ({(effort.FO4 + 1) * d.input_f * 1e15:.2f} fF) "
-              f"swing {p.vdd / 2:g} V on the mean of the on currents at full and half drain voltage "
-              f"({d.step_current('n') * 1e6:.1f} uA/um NMOS, {d.step_current('p') * 1e6:.1f} uA/um PMOS): "
-              f"{d.hand_fo4_ns():.4f} ns, against {sizing.step_fo4_ns:.4f} ns simulated with the same step "
-              f"(ratio {sizing.step_fo4_ns / d.hand_fo4_ns():.2f}).", "",
-              "## Path and stage count", "",
-              f"The critical path runs from A3 through its complement inverter (the stated input load, "
-              f"{decoder.INPUT_UNITS} unit inverter), a NOR2, a NAND3, the select inverter, the write NAND2 and the "
-              f"write driver into WWL. The heaviest WWL carries {loads.write_ff:.1f} fF "
-              f"({loads.write_gates_ff:.1f} fF of gates, the rest wiring and coupling of the extracted 16x16), the "
-              f"heaviest RWL {loads.read_ff:.1f} fF ({loads.read_gates_ff:.1f} fF of gates). Gate capacitance is "
-              f"taken at {loads.gate_per_um_ff:.3f} fF/um from the unit inverter's input charge.", "",
-              f"H = {path.electrical:.1f}, B = {path.branching:.2f} (2 NOR2 inputs, 4 NAND3 inputs, and the read "
-              f"NAND2 beside the write one), G = {path.effort:.3f}, F = {path.path_effort:.0f}.", "",
-              "| Driver inverters | Stages | Stage effort | P (tau) | Predicted delay (ns) |",
-              "| --- | --- | --- | --- | --- |"]
-    for other in sizing.paths:
-        mark = " (chosen)" if other.drivers == path.drivers else ""
-        lines.append(f"| {other.drivers}{mark} | {other.stages} | {other.stage_effort:.2f} | {other.parasitic:.1f} | "
-                     f"{other.delay_ns:.3f} |")
-    lines += ["", f"The logical-effort start simulates to {sizing.start_ss.delay_ns:.3f} ns at {corner} on the full "
-              f"bench ({sizing.start_ss.delay_at}), against {path.delay_ns:.3f} ns predicted.", "",
-              "## Search", "",
-              f"NSGA-II, population {outcome.settings.population}, {outcome.settings.generations} generations, seed "
-              f"{outcome.settings.seed}, over each gate's NMOS width from 1/{outcome.settings.span:g} to "
-              f"{outcome.settings.span:g} times the start (the PMOS in the start's ratio, the last driver "
-              "stages' PMOS free), on the short stimulus at every corner. It minimises gate area and the "
-              "decode energy under the worst corner's delay with a "
-              f"{(outcome.settings.delay_guard - 1) * 100:.0f} % guard ({target.search_delay(outcome.settings):.3f} ns), "
-              f"the function glitch under {wordlines.OTHERS * 100:.0f} % of VDD with the same guard, and no wrong line.",
-              "", f"{len(outcome.candidates)} candidates, {len(outcome.feasible())} feasible, "
-              f"{len(outcome.failures)} failed runs."]
-    if sizing.reached == "stretch":
-        lines.append(f"The pick meets the stretch target of {target.stretch_ns:g} ns with its guard within "
-                     f"{outcome.settings.stretch_area:g} times the least feasible area, on the full stimulus too.")
-    elif sizing.reached != "binding":
-        lines.append(f"The pick met the stretch target of {target.stretch_ns:g} ns with its guard on the short "
-                     "stimulus within the area factor, but not on the full stimulus below.")
-    else:
-        lines.append(f"No feasible candidate reaches the stretch target of {target.stretch_ns:g} ns (with its "
-                     f"guard) within {outcome.settings.stretch_area:g} times the least feasible area, so the pick is "
-                     f"the least area that meets {target.delay_ns:g} ns.")
-    if sizing.tried:
-        lines.append(f"Candidates {', '.join(map(str, sizing.tried))} were picked first and failed the full bench.")
+    lines += ["", f"tau = {p.tau_ns * 1e3:.2f} ps and FO4 = {p.fo4_ns:.4f} ns. Hand check of FO4 as C dV / I after "
+              f"an input step: {d.hand_fo4_ns():.4f} ns, against {sizing.step_fo4_ns:.4f} ns simulated with the "
+              f"same step (ratio {sizing.step_fo4_ns / d.hand_fo4_ns():.2f}).", "",
+              f"The heaviest WWL carries {loads.write_ff:.1f} fF of the array ({loads.write_gates_ff:.1f} fF of "
+              f"gates) and the heaviest RWL {loads.read_ff:.1f} fF ({loads.read_gates_ff:.1f} fF of gates), before "
+              f"the decoder's own wiring. Gate capacitance is {loads.gate_per_um_ff:.3f} fF/um. A pin may carry at "
+              f"most {sizing.pins['A3']:.1f} fF of gates on an address ({decoder.PIN_UNITS['address']} unit "
+              f"inverters) and {sizing.pins['WE']:.1f} fF on an enable ({decoder.PIN_UNITS['enable']}).", "",
+              "## Rounds", "",
+              "Each round draws the sizes it starts from, extracts them with signoff, takes the decoder's own "
+              "wiring from that extraction, measures the ratio of the extraction's delay to the model's (the "
+              f"schematic with every extracted capacitor) at {corner} on the full bench, and sizes with the "
+              f"target of {info['target_ns']:g} ns over that ratio as the bound.", "",
+              "| Round | Drawn (um) | Extracted (ns) | Model (ns) | Ratio | Bound (ns) | Product | Search corners "
+              "| Runs | Minutes | Pick (um2) | Largest finger change |",
+              "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    for r in sizing.rounds:
+        corners = "; ".join(", ".join(p[0]) for p in r.passes)
+        lines.append(f"| {r.number} | {r.width_um:.2f} x {r.height_um:.2f} | {r.extracted_ns:.3f} | "
+                     f"{r.model_ns:.3f} | {r.ratio:.3f} | {r.bound_ns:.3f} | {r.start.product} | {corners} | "
+                     f"{r.runs} | {r.seconds / 60:.1f} | {r.chosen.area:.3f} | {r.change} |")
+    lines += ["", "The rounds " + ("converged: the last pick's fingers are within one of the sizes it was drawn "
+                                   "from." if sizing.converged else
+                                   f"stopped at {len(sizing.rounds)}; the last pick was not drawn and extracted "
+                                   "again before these sizes were written."), ""]
+    for r in sizing.rounds:
+        lines += [f"## Round {r.number}", "",
+                  "The model's start for each product gate and driver count, on this round's wiring. "
+                  "Predicted is the model's worst path, simulated the full bench at "
+                  f"{corner} on the model.", "",
+                  "| Product | Driver inverters | Least delay, predicted (ns) | Least area under the bound (um2) "
+                  "| Its delay, predicted (ns) | Simulated (ns) |", "| --- | --- | --- | --- | --- | --- |"]
+        for s in r.starts:
+            simulated = _ns(s.simulated_ns) if s.simulated_ns == s.simulated_ns else "not run"
+            area = f"{s.least_area.area_um2:.2f}" if s.least_area.success else "none meets the bound"
+            lines.append(f"| {s.product} | {s.drivers} | {s.least_delay.delay_ns:.3f} | {area} | "
+                         f"{s.least_area.delay_ns:.3f} | {simulated} |")
+        lines += ["", f"The {r.start.product} start was kept"
+                  + (" (it meets the bound at the lesser area)." if r.start.simulated_ns <= r.bound_ns
+                     else " (no start meets the bound in simulation, so the faster)."), ""]
+        for corners, outcome, pick, reached, checks, failed in r.passes:
+            feasible = outcome.feasible()
+            first = outcome.generations[0]["feasible"] if outcome.generations else 0
+            lines += [f"Search at {', '.join(corners)}: NSGA-II, population {outcome.settings.population}, "
+                      f"{outcome.settings.generations} generations, seed {outcome.settings.seed}, "
+                      f"{len(outcome.candidates)} candidates, {len(feasible)} feasible ({first} in the first "
+                      f"generation), {outcome.runs} runs in {outcome.seconds / 60:.1f} min. Candidate {pick.index} "
+                      f"({pick.area:.3f} um2) was picked ({reached}).", "",
+                      "| Corner | Delay (ns) | Worst transition | Function glitch (mV) | Wrong lines | Energy (fJ) |",
+                      "| --- | --- | --- | --- | --- | --- |"]
+            for key, figures in checks.items():
+                lines.append(f"| {key} | {_ns(figures.delay_ns)} | {figures.delay_at} | "
+                             f"{figures.function_glitch_mv:.1f} | {figures.wrong_lines} | "
+                             f"{figures.energy_mean():.1f} |")
+            lines += ["", ("Failed: " + ", ".join(failed) + ".") if failed else "Every corner holds.", ""]
     pins = decoder.pin_loads(chosen.sizes, loads.gate_per_um_ff)
-    lines += ["", f"Candidate {chosen.index}: {chosen.area:.3f} um2 of gate area (the start has "
-              f"{decoder.area_um2(sizing.start):.3f} um2). Its pins load their drivers with "
-              + ", ".join(f"{pin} {value:.1f} fF" for pin, value in pins.items())
-              + " of gate capacitance; the bench drives the address pins with "
-              f"{decoder.DRIVERS_UM['address'][0]:g}/{decoder.DRIVERS_UM['address'][1]:g} um inverters and the "
-              f"enables with {decoder.DRIVERS_UM['enable'][0]:g}/{decoder.DRIVERS_UM['enable'][1]:g} um.", "",
-              "| Gate | NMOS (um) | PMOS (um) | Fingers | Start NMOS / PMOS (um) |", "| --- | --- | --- | --- | --- |"]
-    start = dict(sizing.start.all_gates())
-    for name, gate in chosen.sizes.all_gates():
-        first = start[name]
-        lines.append(f"| {name} | {gate.n:.3f} | {gate.p:.3f} | {gate.fingers_n} / {gate.fingers_p} | "
-                     f"{first.n:.3f} / {first.p:.3f} |")
-    lines += ["", "## Corners", "",
-              f"The full stimulus ({len(wordlines.FULL.decode)} decode steps, {len(wordlines.FULL.function)} "
-              "function slots) at every corner on the pick.", "",
-              "| Corner | Delay (ns) | Worst transition and line | Enable (ns) | Function glitch (mV) | Where | "
-              "Wrong lines | Energy (fJ) |", "| --- | --- | --- | --- | --- | --- | --- | --- |"]
-    for name, figures in sizing.corners.items():
-        lines.append(f"| {name} | {_ns(figures.delay_ns)} | {figures.delay_at} | {_ns(figures.enable_ns)} | "
-                     f"{figures.function_glitch_mv:.1f} | {figures.function_glitch_at} | {figures.wrong_lines} | "
-                     f"{figures.energy_mean():.1f} |")
-    where, delay = decoder.worst_corner(sizing.corners, "delay_ns")
-    glitch_where, glitch = decoder.worst_corner(sizing.corners, "function_glitch_mv")
-    lines += ["", f"Worst delay {delay:.3f} ns at {where} ({sizing.corners[where].delay_at}); logical effort "
-              f"predicts {path.delay_ns:.3f} ns at {corner} for the start. Worst function glitch "
-              f"{glitch:.1f} mV at {glitch_where}.", "",
-              "## Stretch row", "",
-              f"For the stated input load the logical-effort minimum of the path is {path.delay_ns:.3f} ns at "
-              f"{corner}, of which the parasitic delay of its {path.stages} stages is "
-              f"{path.parasitic * p.tau_ns:.3f} ns.", "",
-              "| Attempt | What changed | Predicted (ns) | Simulated at ss_cold (ns) | Gate area (um2) |",
+    lines += ["## Sizes", "", f"Candidate {chosen.index} of round {last.number}, {chosen.area:.3f} um2 of gate area, "
+              f"{chosen.sizes.product} product gate. Its pins carry "
+              + ", ".join(f"{pin} {value:.1f} fF" for pin, value in pins.items()) + " of gates.", ""]
+    lines += _gate_rows(chosen.sizes, last.drawn)
+    lines += ["", "## Stretch row", "",
+              "The model's least delay of each product gate and driver count, on the last round's wiring, "
+              f"simulated at {corner} on the model.", "",
+              "| Product | Driver inverters | Predicted (ns) | Simulated (ns) | Gate area (um2) |",
               "| --- | --- | --- | --- | --- |"]
-    for attempt in sizing.attempts:
-        lines.append(f"| {attempt.name} | {attempt.note} | {attempt.predicted_ns:.3f} | {_ns(attempt.simulated_ns)} | "
-                     f"{attempt.area:.1f} |")
+    for s in sizing.attempts:
+        lines.append(f"| {s.product} | {s.drivers} | {s.least_delay.delay_ns:.3f} | {_ns(s.fastest_ns)} | "
+                     f"{decoder.area_um2(s.fastest):.1f} |")
     return "\n".join(lines) + "\n"

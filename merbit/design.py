@@ -157,6 +157,7 @@ class DecoderSizes:
     gates: dict      # name -> Gate
     drivers: dict    # write_driver, read_driver -> tuple of inverter Gates, the last on the line
     product: str = "nor2"
+    ratio: float = None   # extraction over model at ss_cold, from the sizing round that wrote them
 
     def all_gates(self):
         items = list(self.gates.items())
@@ -198,11 +199,11 @@ def load_decoder_sizes(path):
     if product not in PRODUCTS:
         raise DesignError(f"{path}: product = {product!r} is none of {', '.join(PRODUCTS)}")
     kinds = decoder_gates(product)
-    known = {"kit", "product", "length", "finger_n", "finger_p", *kinds, *DRIVERS}
+    known = {"kit", "product", "ratio", "length", "finger_n", "finger_p", *kinds, *DRIVERS}
     unknown = sorted(set(data) - known)
     if unknown:
         raise DesignError(f"{path}: unknown entry {', '.join(unknown)}")
-    missing = sorted(known - set(data) - {"product"})
+    missing = sorted(known - set(data) - {"product", "ratio"})
     if missing:
         raise DesignError(f"{path}: no {', '.join(missing)}")
     values = {}
@@ -226,4 +227,9 @@ def load_decoder_sizes(path):
                               "line is the row AND the enable")
         drivers[name] = tuple(_gate(path, f"{name}[{k}]", entry, "inv", values["finger_n"], values["finger_p"])
                               for k, entry in enumerate(stages))
-    return DecoderSizes(values["length"], values["finger_n"], values["finger_p"], gates, drivers, product)
+    ratio = data.get("ratio")
+    if ratio is not None and (not isinstance(ratio, (int, float)) or isinstance(ratio, bool)
+                              or not 0 < ratio < 10 or ratio != ratio):
+        raise DesignError(f"{path}: ratio = {ratio!r} is no ratio of two delays")
+    return DecoderSizes(values["length"], values["finger_n"], values["finger_p"], gates, drivers, product,
+                        None if ratio is None else float(ratio))

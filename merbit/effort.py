@@ -1,5 +1,6 @@
 """Logical effort of the kit's INV, NAND2, NAND3 and NOR2, measured by simulation, and path sizing from it."""
 
+import dataclasses
 import importlib
 import math
 import sys
@@ -123,38 +124,51 @@ class Parameters:
     effort: dict
     parasitic: dict
     delays: dict      # gate -> {fanout: delay in ns}
+    edges: dict = None    # gate, or gate_far for its input farthest from the output -> Edge
 
     @property
     def p_inv(self):
         return self.parasitic["inv"]
 
 
-def dut_job(corner, gate, fanout, unit_n, unit_p, limits, shaped=True):
+def dut_job(corner, gate, fanout, unit_n, unit_p, limits, shaped=True, chain=False, switching=0):
     """The gate under test at SCALE unit inputs, driving an inverter of SCALE x fanout units.
 
-    Its input comes from a unit inverter, or with `shaped` false from a step of STEP_EDGE_NS.
+    Its input comes from a unit inverter, or with `shaped` false from a step of STEP_EDGE_NS. With
+    `chain` the driving inverter is SCALE / fanout units, so the input edge is that of a stage at the
+    same fanout, as in a chain. `switching` is the input that switches, 0 being next to the output.
     """
     n, p = reference(gate, unit_n, unit_p)
     n, p = snap(SCALE * n), snap(SCALE * p)
     count = 1 if gate == "inv" else int(gate[-1])
     idle = "0" if gate.startswith("nor") else "vdd"
-    size = limits.gate(gate, n, p)
+    size = limits.row_gate(gate, n, p)
     n, p = size.n, size.p
-    devices = decks.make_cells().gate(gate, "dut", "y", ["a"] + [idle] * (count - 1), size, supply="vdd", ground="0")
+    inputs = [idle] * count
+    if switching is None:
+        inputs = ["a"] * count
+    else:
+        inputs[switching] = "a"
+    devices = decks.make_cells().gate(gate, "dut", "y", inputs, size, supply="vdd", ground="0")
     dut = [(d, g, s, b, model, f"{w:g}", ng) for _, d, g, s, b, model, w, ng in devices]
 
     def inverter(units):
         size = limits.gate("inv", units * unit_n, units * unit_p)
-        return {"n": f"{size.n:g}", "p": f"{size.p:g}", "fingers_n": size.fingers_n, "fingers_p": size.fingers_p}
+        return {"n": f"{size.n:g}", "p": f"{size.p:g}", "fingers_n": size.fingers_n, "fingers_p": size.fingers_p,
+                "width": size.n + size.p}
 
     period = 2 * WIDTH_NS + 2 * EDGE_NS
+    shape = (inverter(SCALE / fanout) if chain else inverter(1)) if shaped else None
+    load = inverter(SCALE * fanout)
     text = decks.render("effort.sp.j2", gate=gate, fanout=fanout, where=corner.name, length=LENGTH,
-                        shape=inverter(1) if shaped else None, dut=dut, load=inverter(SCALE * fanout),
+                        shape=shape, dut=dut, load=load,
                         start=START_NS, edge=EDGE_NS if shaped else STEP_EDGE_NS, width=WIDTH_NS, period=period, step=STEP_NS, stop=STOP_NS,
                         **decks.common(corner))
     return decks.Job("effort", corner.name, None, text, "", ("effort.raw",),
-                     {"vdd": corner.vdd, "gate": gate, "fanout": fanout, "input_width": n + p},
-                     group=f"{gate}_fo{fanout}" + ("" if shaped else "_step"))
+                     {"vdd": corner.vdd, "gate": gate, "fanout": fanout, "input_width": n + p, "switching": switching,
+                      "chain": chain, "shape_width": shape["width"] if shape else None, "load_width": load["width"]},
+                     group=f"{gate}_fo{fanout}" + ("" if shaped else "_step") + ("_chain" if chain else "")
+                     + ("_all" if switching is None else f"_in{switching}" if switching else ""))
 
 
 def gate_delay(result):
@@ -172,6 +186,33 @@ def gate_delay(result):
     if rise_out is None or fall_out is None or rise_out > rise_in:
         raise RunError(f"{result.job.describe()}: the {result.job.meta['gate']} did not follow its input")
     return 0.5 * ((rise_out - fall_in) + (fall_out - rise_in)) * 1e9
+
+
+def transition(time, wave, vdd, rising, after):
+    """20 % to 80 % time in ns of the first edge of a sense after a time; None if it is not complete."""
+    low, high = (0.2 * vdd, 0.8 * vdd) if rising else (0.8 * vdd, 0.2 * vdd)
+    first = margins.crossing(time, wave, low, rising, after=after)
+    if first is None:
+        return None
+    last = margins.crossing(time, wave, high, rising, after=first)
+    return None if last is None else (last - first) * 1e9
+
+
+def gate_timing(result):
+    """(delay, input transition, output transition) in ns, each the mean of the two edges."""
+    delay = gate_delay(result)
+    vdd = result.job.meta["vdd"]
+    wave = result.traces["effort.raw"]
+    time, a, y = wave["axis"], wave["v(a)"], wave["v(y)"]
+    fall_in = margins.crossing(time, a, vdd / 2, rising=False)
+    rise_in = margins.crossing(time, a, vdd / 2, rising=True, after=fall_in)
+    # each input edge is looked for from well before its own 50 % point
+    back = 1.5e-9
+    edges = [transition(time, a, vdd, False, max(0.0, fall_in - back)), transition(time, a, vdd, True, rise_in - back),
+             transition(time, y, vdd, True, fall_in), transition(time, y, vdd, False, rise_in)]
+    if any(edge is None for edge in edges):
+        raise RunError(f"{result.job.describe()}: an edge of the gate's input or output did not complete")
+    return delay, 0.5 * (edges[0] + edges[1]), 0.5 * (edges[2] + edges[3])
 
 
 def line_fit(points):
@@ -210,16 +251,76 @@ def parameters_from(where, vdd, beta, unit_n, unit_p, delays, widths):
                       {gate: dict(sorted(values.items())) for gate, values in delays.items()})
 
 
+# the input of each gate that lies farthest from its output in the series stack
+FAR_INPUT = {"nand2": 1, "nand3": 2, "nor2": 1}
+
+
+@dataclass(frozen=True)
+class Edge:
+    """A stage's delay and output transition in ns, each linear in its electrical effort H and its
+    input transition s: delay = a H + b s + c, transition = d H + e s + f."""
+    a: float
+    b: float
+    c: float
+    d: float
+    e: float
+    f: float
+
+    def delay(self, electrical, slew):
+        return self.a * electrical + self.b * slew + self.c
+
+    def slew(self, electrical, slew):
+        return self.d * electrical + self.e * slew + self.f
+
+
+def plane_fit(points, what):
+    """(x, y, z) of the least-squares plane value = x H + y s + z through (H, s, value) points."""
+    rows = np.array([[h, s, 1.0] for h, s, _ in points], dtype=float)
+    values = np.array([v for _, _, v in points], dtype=float)
+    if len(points) < 3 or np.linalg.matrix_rank(rows) < 3:
+        raise EffortError(f"{what}: the runs do not separate the stage's own effort from its input edge")
+    (x, y, z), *_ = np.linalg.lstsq(rows, values, rcond=None)
+    if not (x > 0 and y >= 0):
+        raise EffortError(f"{what}: a fit of {x:.4g} ns on the load and {y:.4g} on the input edge, which a gate "
+                          "cannot have")
+    return float(x), float(y), float(z)
+
+
+def edges_from(points):
+    """Edge of each gate and far input from {key: [(H, input transition, delay, output transition)]}."""
+    if "inv" not in points:
+        raise EffortError("no delays of the inverter")
+    found = {}
+    for key, runs in points.items():
+        a, b, c = plane_fit([(h, s, d) for h, s, d, _ in runs], f"{key} delay")
+        d, e, f = plane_fit([(h, s, t) for h, s, _, t in runs], f"{key} transition")
+        found[key] = Edge(a, b, c, d, e, f)
+    return found
+
+
 def measure(corner, runner, beta, limits, unit_n=UNIT_N):
-    """Runs every gate at every fanout at one corner and fits the parameters."""
+    """Runs every gate at every fanout at one corner and fits the parameters.
+
+    Each gate runs twice at each fanout: after a unit inverter, and after an inverter at the same
+    fanout as a chain would drive it. The second set separates a stage's own effort from the edge at
+    its input, which at this supply moves the delay as much as the load does.
+    """
     unit_p = snap(beta * unit_n)
-    jobs = [dut_job(corner, gate, fanout, unit_n, unit_p, limits) for gate in GATES for fanout in FANOUTS]
-    delays, widths = {}, {}
+    cases = [(gate, 0) for gate in GATES] + list(FAR_INPUT.items())
+    jobs = [dut_job(corner, gate, fanout, unit_n, unit_p, limits, chain=chain, switching=switching)
+            for gate, switching in cases for chain in (False, True) for fanout in FANOUTS]
+    delays, widths, points = {}, {}, {}
     for result in runner.run_all(jobs):
         meta = result.job.meta
-        delays.setdefault(meta["gate"], {})[meta["fanout"]] = gate_delay(result)
-        widths[meta["gate"]] = meta["input_width"]
-    return parameters_from(corner.name, corner.vdd, beta, unit_n, unit_p, delays, widths)
+        delay, slew_in, slew_out = gate_timing(result)
+        key = meta["gate"] + ("_far" if meta["switching"] else "")
+        electrical = meta["load_width"] / meta["input_width"]
+        points.setdefault(key, []).append((electrical, slew_in, delay, slew_out))
+        if not meta["switching"] and not meta["chain"]:
+            delays.setdefault(meta["gate"], {})[meta["fanout"]] = delay
+            widths[meta["gate"]] = meta["input_width"]
+    found = parameters_from(corner.name, corner.vdd, beta, unit_n, unit_p, delays, widths)
+    return dataclasses.replace(found, edges=edges_from(points))
 
 
 DRIVE_NAMES = ("n_on", "n_high", "n_low", "p_on", "p_high", "p_low")

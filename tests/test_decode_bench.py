@@ -9,7 +9,7 @@ import sys
 
 import pytest
 
-from merbit import decoder, effort, wordlines
+from merbit import decoder, effort, wire_effort, wordlines
 from merbit.cli import main
 from merbit.design import load_decoder_sizes, load_sizes
 from merbit.run import Runner
@@ -37,12 +37,17 @@ def measured(tmp_path_factory):
     step = effort.step_fo4(CORNER, runner, parameters.unit_n, parameters.unit_p, limits)
     ground, coupling = decoder.load_table()
     loads = decoder.row_loads(ground, coupling, load_sizes(ROOT / "design" / "sram8t.toml"), drive)
-    path, _ = decoder.best_path(parameters, loads)
-    start = decoder.start_sizes(parameters, loads, limits, path)
-    # logical effort knows the word lines but not the decoder's own wiring, so neither does this run
-    bench = decoder.make_bench(wordlines.SHORT, limits, wiring=None)
-    simulated = decoder.check_pick(SPEC, runner, bench, start, (CORNER.name,), group="start")[CORNER.name]
-    return drive, parameters, step, path, simulated
+    sizes = load_decoder_sizes(DESIGN)
+    wiring = decoder.load_wiring()
+    counts = tuple(len(sizes.drivers[name]) for name in ("write_driver", "read_driver"))
+    wires, pins = wire_effort.wire_loads(wiring, sizes.product, counts)
+    model = wire_effort.Model(parameters, loads.gate_per_um_ff, loads.write_ff, loads.read_ff, wires, pins,
+                              sizes.product, counts)
+    predicted = model.delay_ns(model.widths_of(sizes))
+    # the committed sizes on the same wiring as the model's, the capacitors of their last extraction
+    bench = decoder.bench_for(sizes, wordlines.SHORT)
+    simulated = decoder.check_pick(SPEC, runner, bench, sizes, (CORNER.name,), group="committed")[CORNER.name]
+    return drive, parameters, step, predicted, simulated
 
 
 def test_gate_efforts_lie_between_the_inverter_and_twice_the_textbook(measured):
@@ -53,11 +58,11 @@ def test_gate_efforts_lie_between_the_inverter_and_twice_the_textbook(measured):
     assert g["nand2"] < 2 * 4 / 3 and g["nand3"] < 2 * 5 / 3 and g["nor2"] < 2 * 5 / 3
 
 
-def test_predicted_path_delay_against_the_simulated_path(measured):
-    # the decoder's delay from a simulated decoder sized by logical effort, within a quarter of the
-    # prediction, which a factor of 2 in tau or in any stage's effort would break
-    *_, path, simulated = measured
-    assert 0.8 < simulated.delay_ns / path.delay_ns < 1.25
+def test_predicted_decoder_delay_against_the_bench(measured):
+    # the wire-aware model of the committed sizes within a quarter of the decode bench at ss_cold on the
+    # same wiring, which a factor of 2 in any coefficient, in the wiring or in the load would break
+    *_, predicted, simulated = measured
+    assert 0.8 < simulated.delay_ns / predicted < 1.25
 
 
 def test_hand_fo4_against_a_simulated_step(measured):
@@ -170,7 +175,7 @@ def tiny(tmp_path_factory):
     runner = Runner(folder=folder, keep=False)
     sizes = load_decoder_sizes(DESIGN)
     bench = decoder.bench_for(sizes, TINY)
-    settings = decoder.Settings(population=3, generations=1, corners=("ss_cold", "sf_hot"))
+    settings = decoder.Settings(population=3, generations=1, corners=("ss_cold", "sf_hot"), ratio=sizes.ratio or 1.0)
     return decoder.search(SPEC, settings, runner, bench, sizes), settings
 
 
@@ -180,7 +185,7 @@ def test_tiny_search_judges_every_candidate(tiny):
     assert outcome.runs == 3 * 2
     for candidate in outcome.candidates:
         assert set(candidate.corners) == {"ss_cold", "sf_hot"}
-        assert len(candidate.constraints) == 4
+        assert len(candidate.constraints) == decoder.CONSTRAINTS
 
 
 @pytest.mark.xfail(strict=True, reason="the committed sizes were set by hand: on the schematic with their "
@@ -191,6 +196,15 @@ def test_committed_sizes_meet_the_search_constraints(tiny):
     assert outcome.candidates[0].feasible
     chosen, _ = decoder.pick(outcome.candidates, outcome.target, settings)
     assert chosen.feasible
+
+
+def test_a_search_that_ends_with_no_feasible_candidate_fails(tmp_path):
+    sizes = load_decoder_sizes(DESIGN)
+    bench = decoder.bench_for(sizes, TINY)
+    # a target of a fifth of the committed delay, which no candidate near them reaches
+    settings = decoder.Settings(population=2, generations=1, corners=("tt_hot",), target_ns=0.2)
+    with pytest.raises(decoder.DecoderError, match="no feasible candidate"):
+        decoder.search(SPEC, settings, Runner(folder=tmp_path, keep=False), bench, sizes)
 
 
 def test_size_decoder_fails_on_a_missing_cell_design(tmp_path, capsys):

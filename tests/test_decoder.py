@@ -263,56 +263,6 @@ def test_fit_refuses_missing_or_wrong_delays(damage, message):
         effort.parameters_from("x", 0.8, 1.7, 0.3, 0.5, delays, dict.fromkeys(effort.GATES, 3.2))
 
 
-def parameters(tau=0.025):
-    return effort.Parameters("ss_cold", 0.8, 1.67, 0.3, 0.5, tau, tau * 12, {"inv": 1.0, "nand2": 1.4, "nand3": 1.75,
-                             "nor2": 1.75}, {"inv": 8.0, "nand2": 10.0, "nand3": 12.0, "nor2": 11.0}, {})
-
-
-LOADS = decoder.Loads(60.0, 42.0, 1.8, 21.0, 9.7)
-
-
-def test_path_by_hand():
-    path = decoder.path_for(parameters(), LOADS, 1)
-    electrical = (60.0 / 1.8) / 0.8
-    branching = 8 * (1 + 42.0 / 60.0)
-    effort_ = 1.75 * 1.75 * 1.4
-    assert path.path_effort == pytest.approx(electrical * branching * effort_)
-    assert path.stage_effort == pytest.approx((electrical * branching * effort_) ** (1 / 6))
-    assert path.parasitic == pytest.approx(8 * 3 + 11 + 12 + 10)
-    assert path.delay_ns == pytest.approx(0.025 * (6 * path.stage_effort + path.parasitic))
-
-
-def test_best_path_takes_the_least_delay():
-    best, paths = decoder.best_path(parameters(), LOADS)
-    assert best.delay_tau == min(path.delay_tau for path in paths)
-    # a large parasitic delay favours few stages
-    assert best.drivers == 1
-
-
-def test_start_sizes_fit_the_row_and_follow_the_load():
-    limits = effort.Limits(0.615, 1.035, 2.48)
-    path = decoder.path_for(parameters(), LOADS, 1)
-    sizes = decoder.start_sizes(parameters(), LOADS, limits, path)
-    for name, gate in sizes.all_gates():
-        assert gate.n / gate.fingers_n <= limits.n + 1e-9, name
-        assert gate.p / gate.fingers_p <= limits.p + 1e-9, name
-    write, read = sizes.drivers["write_driver"][-1], sizes.drivers["read_driver"][-1]
-    assert write.n / read.n == pytest.approx(60.0 / 42.0, rel=0.02)
-    # the last stage drives the line with the stage effort
-    assert (write.n + write.p) * 1.8 * path.stage_effort == pytest.approx(60.0, rel=0.02)
-
-
-def test_skew_widens_the_device_of_the_rising_line():
-    # fingers wide enough that no stacked device meets its one-finger limit
-    limits = effort.Limits(2.0, 3.0, 2.48)
-    path = decoder.path_for(parameters(), LOADS, 1)
-    plain = decoder.start_sizes(parameters(), LOADS, limits, path)
-    skewed = decoder.start_sizes(parameters(), LOADS, limits, path, skew=decoder.skew_for(1))
-    assert skewed.gates["msb"].p > plain.gates["msb"].p and skewed.gates["msb"].n < plain.gates["msb"].n
-    assert skewed.gates["row"].n > plain.gates["row"].n
-    assert skewed.drivers["write_driver"][0].p > plain.drivers["write_driver"][0].p
-
-
 def test_finger_limits_from_the_array_pitch():
     limits = effort.Limits.from_pitch(2480, 1650, 1.67)
     assert limits.n + limits.p == pytest.approx(1.65)
@@ -350,11 +300,119 @@ def test_full_bench_delay_just_either_side_of_the_limit(delay, met):
     assert decoder.holds({"ss_cold": figures(delay), "tt_hot": figures(1.0)}, target) is met
 
 
-@pytest.mark.parametrize("delay, met", [(3.0 / 1.2 - 1e-4, True), (3.0 / 1.2 + 1e-4, False)])
-def test_search_delay_guard_just_either_side(delay, met):
-    target, settings = decoder.target_of(SPEC), decoder.Settings()
+@pytest.mark.parametrize("delay, met", [(2.75 / 0.9 - 1e-4, True), (2.75 / 0.9 + 1e-4, False)])
+def test_search_delay_bound_is_the_target_over_the_ratio(delay, met):
+    target, settings = decoder.target_of(SPEC), decoder.Settings(target_ns=2.75, ratio=0.9)
     found = decoder.judge(candidate(0, 10.0, {"ss_cold": figures(delay)}), target, settings, 0.8)
     assert found.feasible is met
+
+
+@pytest.mark.parametrize("ratio, target_ns, message", [(0.0, 2.75, "ratio"), (float("nan"), 2.75, "ratio"),
+                                                       (-0.9, 2.75, "ratio"), (0.9, 3.01, "past the row")])
+def test_search_bound_refuses_a_broken_ratio_or_target(ratio, target_ns, message):
+    with pytest.raises(decoder.DecoderError, match=message):
+        decoder.target_of(SPEC).search_delay(decoder.Settings(ratio=ratio, target_ns=target_ns))
+
+
+def pinned(sizes):
+    return decoder.Candidate(0, (0,), sizes, 10.0, corners={"ss_cold": figures(2.0)})
+
+
+@pytest.mark.parametrize("scale, met", [(1.001, True), (0.999, False)])
+def test_pin_bound_just_either_side(scale, met):
+    sizes = load_decoder_sizes(DESIGN)
+    loads = decoder.pin_loads(sizes, 1.805)
+    heaviest = max(loads.values())
+    # every pin bounded at the heaviest pin's load times the scale
+    settings = decoder.Settings(pins=tuple((pin, heaviest * scale) for pin in loads))
+    found = decoder.judge(pinned(sizes), decoder.target_of(SPEC), settings, 0.8, 1.805)
+    assert found.feasible is met
+    assert found.constraints[-1] == pytest.approx(1 / scale - 1)
+
+
+def test_pin_bounds_are_the_stated_unit_inverters():
+    parameters = effort.Parameters("ss_cold", 0.8, 1.67, 0.3, 0.5, 0.025, 0.3, {}, {}, {})
+    bounds = decoder.pin_bounds(parameters, 2.0)
+    assert bounds["A0"] == pytest.approx(decoder.PIN_UNITS["address"] * 0.8 * 2.0)
+    assert bounds["RE"] == pytest.approx(decoder.PIN_UNITS["enable"] * 0.8 * 2.0)
+
+
+@pytest.mark.parametrize("key, expected", [("ss_cold", ("ss_cold", 1.0)), ("sf_hot@1.15", ("sf_hot", 1.15))])
+def test_corner_keys_carry_the_wiring_factor(key, expected):
+    assert decoder.split_key(key) == expected
+    assert decoder.corner_key(*expected) == key
+
+
+@pytest.mark.parametrize("key", ["ss_cold@", "ss_cold@x", "ss_cold@0", "ss_cold@-1", "ss_cold@nan"])
+def test_garbled_corner_keys_fail(key):
+    with pytest.raises(decoder.DecoderError):
+        decoder.split_key(key)
+
+
+def spread(delays, glitches, wrong=None):
+    wrong = wrong or {}
+    return {name: figures(delays[name], glitch=glitches[name], wrong=wrong.get(name, 0)) for name in delays}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_binding_corners_in_either_order(order):
+    delays = {"ss_cold": 2.9, "sf_cold": 2.9 * 0.969, "tt_hot": 1.2, "sf_hot": 1.3}
+    glitches = {"ss_cold": 40.0, "sf_cold": 64.9, "tt_hot": 50.0, "sf_hot": 64.9 * 0.971}
+    names = list(delays) if order == 0 else list(reversed(delays))
+    found = decoder.binding_corners({n: spread(delays, glitches)[n] for n in names})
+    # sf_cold is 3.1 % under the worst delay, sf_hot 2.9 % under the worst glitch
+    assert set(found) == {"ss_cold", "sf_cold", "sf_hot"}
+    assert list(found) == [n for n in names if n in found]
+
+
+def test_binding_corners_take_a_corner_with_a_wrong_line():
+    delays = {"ss_cold": 2.9, "tt_hot": 1.2}
+    found = decoder.binding_corners(spread(delays, {"ss_cold": 60.0, "tt_hot": 10.0}, {"tt_hot": 1}))
+    assert found == ("ss_cold", "tt_hot")
+    with pytest.raises(decoder.DecoderError):
+        decoder.binding_corners({})
+
+
+def test_first_population_puts_every_seed_first():
+    sizes = load_decoder_sizes(DESIGN)
+    variables = decoder.variables_for(sizes, 3.0)
+    start = decoder.key_of(variables, sizes)
+    other = tuple(v.low for v in variables)
+    rows = decoder.first_population([start, other, start], variables, decoder.Settings(population=6))
+    assert tuple(rows[0]) == start and tuple(rows[1]) == other
+    assert len({tuple(r) for r in rows}) == 6
+    with pytest.raises(decoder.DecoderError, match="seed"):
+        decoder.first_population([], variables, decoder.Settings(population=6))
+
+
+def test_sizes_file_of_a_nand2_product_reads_back(tmp_path):
+    sizes = load_decoder_sizes(DESIGN)
+    gates = {**sizes.gates, "msb": Gate("nand2", 0.98, 0.83, 2, 2), "msb_inverter": Gate("inv", 0.98, 1.66, 2, 2)}
+    nand = DecoderSizes(sizes.length, sizes.finger_n, sizes.finger_p, gates, sizes.drivers, "nand2", 0.9123)
+    path = tmp_path / "dec.toml"
+    path.write_text(decoder.design_text(nand, "merbit size-decoder --test", "abc1234"))
+    back = load_decoder_sizes(path)
+    assert back == nand
+    assert "merbit size-decoder --test at commit abc1234" in path.read_text()
+
+
+@pytest.mark.parametrize("header, message", [
+    ('product = "nor3"', "none of"),
+    ("ratio = 0", "no ratio"),
+    ('ratio = "0.9"', "no ratio"),
+    ('product = "nand2"', "no msb_inverter"),
+])
+def test_sizes_file_with_a_wrong_product_or_ratio_fails(tmp_path, header, message):
+    sizes = load_decoder_sizes(DESIGN)
+    gates = {name: gate for name, gate in sizes.gates.items() if name != "msb_inverter"}
+    gates["msb"] = Gate("nor2", 0.3, 1.66, 2, 2)
+    nor = DecoderSizes(sizes.length, sizes.finger_n, sizes.finger_p, gates, sizes.drivers, "nor2")
+    text = decoder.design_text(nor, "test", "none")
+    lines = [line for line in text.splitlines() if not line.startswith(("product =", "ratio ="))]
+    path = tmp_path / "dec4to16.toml"
+    path.write_text("\n".join([lines[0], header] + lines[1:]) + "\n")
+    with pytest.raises(DesignError, match=message):
+        load_decoder_sizes(path)
 
 
 @pytest.mark.parametrize("glitch, met", [(72.7, True), (72.8, False)])
@@ -402,8 +460,10 @@ def test_pick_refuses_when_nothing_is_feasible():
 
 
 def test_variables_cover_the_start_and_give_it_back():
-    sizes = load_decoder_sizes(DESIGN)
-    variables = decoder.variables_for(sizes, 3.0)
+    committed = load_decoder_sizes(DESIGN)
+    variables = decoder.variables_for(committed, 3.0)
+    # folded as the search folds them, which a file set by hand need not be
+    sizes = decoder.sizes_of(committed, variables, decoder.key_of(variables, committed))
     key = decoder.key_of(variables, sizes)
     for variable, steps in zip(variables, key):
         assert variable.low <= steps <= variable.high
