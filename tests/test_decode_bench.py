@@ -126,6 +126,18 @@ def test_post_step_fails_without_its_raw_file(tmp_path):
     assert "decode.raw" in done.stderr
 
 
+@pytest.mark.parametrize("net, message", [("nosuchnet", "lacks (nosuchnet);"), ("a0_b", "decode.raw")])
+def test_post_step_fails_on_a_capacitor_beside_the_extracted_decoder(tmp_path, net, message):
+    # a net the extracted decoder has passes this check and fails only later, for want of a raw file
+    deck = (ROOT / "tests" / "cases" / "decode.sp").read_text()
+    (tmp_path / "run.sp").write_text(deck.replace("\n.control", f"\ncdec0 a0 xdec.{net} 0.3f\n.control"))
+    (tmp_path / "cells.spice").write_text(".subckt sram8t_dec4to16 A0 VDD VSS\nCw0 A0 a0_b 2e-15\n"
+                                          ".ends sram8t_dec4to16\n")
+    done = post(tmp_path)
+    assert done.returncode != 0
+    assert message in done.stderr
+
+
 def test_post_step_fails_without_the_run_deck(tmp_path):
     done = post(tmp_path)
     assert done.returncode != 0

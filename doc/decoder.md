@@ -265,6 +265,13 @@ lumped load and the full bench on the array load, and `--stimulus` picks either 
 own. The post step reads the run's deck and measures with the stimulus whose sources it finds
 there, so a deck and its measurement cannot disagree.
 
+The crossing runs on scaled wiring type their decks with `--scale-decoder`, which scales the
+decoder's own extracted capacitors by the `--wiring` factor as well as the word lines' load. The
+decoder under test stays the netlist that signoff extracts, and the deck adds (factor - 1) times each
+capacitor of `build/extracted/sram8t_dec4to16.spice` between the same nodes of `xdec`, an inner net
+being reached as `xdec.NET`. ngspice makes a new, floating node of an inner name it does not know and
+only warns, so the post step fails a run whose deck names a net that the run's extraction lacks.
+
 The short form keeps the function phase whole, all 16 addresses with WE and then RE alone, so every
 address is selected and left unselected under each enable and the same-row clause is checked on
 every row. Its decode phase steps through 0000, 0001, 0100, 0101, 1011, 1100, 1101, 0000, 1111,
