@@ -19,6 +19,7 @@ DECODE_CONFIG = "signoff/crossings_decode.toml"
 # signoff/crossings_decode.toml reads the scaled decode decks from here
 DECODE_DECKS = Path("build/crossings")
 ARRAY = "sram8t_array_16x16"
+DECODER = "sram8t_dec4to16"
 
 HIGH_SUPPLY = 1.2
 SUPPLY_BENCHES = ("hold", "write", "disturb", "rbl_leak", "read", "write_array", "leak", "pattern", "decode")
@@ -284,23 +285,35 @@ def simulate(run, folder, jobs):
     return Result(run, figures, spreads, rows, done.returncode, seconds)
 
 
+def decode_deck_command(wiring, deck, decoder_netlist):
+    """make_decode.py for the full decode deck at a wiring factor. A scaled deck also scales the
+    decoder's own extracted capacitors."""
+    line = [sys.executable, "tests/cases/make_decode.py", "--wiring", wiring, "--stimulus", "full", "--out", str(deck)]
+    if float(wiring) != 1.0:
+        line += ["--scale-decoder", "--extraction", str(decoder_netlist)]
+    return line
+
+
 def prepare(folder, runs):
-    """The Magic netlist of the 16x16 with its wiring scaled for each cap_ netlist of the runs."""
+    """The Magic netlist of the 16x16 with its wiring scaled for each cap_ netlist of the runs, and the
+    decode decks, typed from a fresh extraction of the decoder."""
     env = dict(os.environ, PDK="ihp-sg13g2")
-    extracted = Path("build/extracted") / f"{ARRAY}.spice"
-    extracted.unlink(missing_ok=True)
-    done = subprocess.run(["signoff", "extract", CONFIG, ARRAY], capture_output=True, text=True, env=env)
-    if done.returncode or not extracted.is_file():
+    extracted = {cell: Path("build/extracted") / f"{cell}.spice" for cell in (ARRAY, DECODER)}
+    for path in extracted.values():
+        path.unlink(missing_ok=True)
+    done = subprocess.run(["signoff", "extract", CONFIG, ARRAY, DECODER], capture_output=True, text=True, env=env)
+    if done.returncode or not all(path.is_file() for path in extracted.values()):
         raise CrossingError(f"signoff extract failed: {done.stdout}{done.stderr}")
     source = Path(folder) / f"{ARRAY}_c.spice"
-    shutil.copyfile(extracted, source)
+    shutil.copyfile(extracted[ARRAY], source)
+    decoder_netlist = Path(folder) / f"{DECODER}_c.spice"
+    shutil.copyfile(extracted[DECODER], decoder_netlist)
+
     for netlist in sorted({run.netlist for run in runs if run.netlist.startswith("cap_")}):
         scale_wiring(source, Path(folder) / netlist / f"{ARRAY}.spice", float(netlist.removeprefix("cap_")))
     for wiring in sorted({run.wiring for run in runs if run.wiring}):
         deck = DECODE_DECKS / f"decode_{wiring}" / "decode.sp"
-        done = subprocess.run([sys.executable, "tests/cases/make_decode.py", "--wiring", wiring, "--stimulus", "full",
-                               "--out", str(deck)],
-                              capture_output=True, text=True)
+        done = subprocess.run(decode_deck_command(wiring, deck, decoder_netlist), capture_output=True, text=True)
         if done.returncode or not deck.is_file():
             raise CrossingError(f"the decode deck at wiring x{wiring} was not typed: {done.stderr.strip()}")
     return source
@@ -466,8 +479,11 @@ def page(results, spec, info):
     lines += ["## Decoder on scaled wiring", "",
               "On the extracted decoder, the decode bench's lumped wiring and coupling capacitance (the word "
               "lines of the extracted 16x16) is scaled by the same factors at the same corners, and raised at "
-              f"{' and '.join(DECODE_GLITCH)} as well, where the coupled glitch is largest. The cells' gates "
-              "on each line are not scaled.", "",
+              f"{' and '.join(DECODE_GLITCH)} as well, where the coupled glitch is largest. The factor applies "
+              "to the decoder's own extracted capacitors as well. The decoder under test stays signoff's "
+              "extraction, and the deck adds (factor - 1) times each of its capacitors between the same nodes "
+              "of the instance, so a factor below 1 adds negative capacitors. The cells' gates on each line and "
+              "the devices' junction capacitance are not scaled.", "",
               "| Factor | Corner | decode delay_ns | decode function_glitch_mv | decode wrong_lines |",
               "| --- | --- | --- | --- | --- |"]
     decode_runs = ("decode_high", "decode_glitch", "decode_low", "decode_kpex")

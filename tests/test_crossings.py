@@ -1,5 +1,6 @@
 """merbit crossings: what it reads from signoff sim, the scaled netlists and the page."""
 
+import importlib.util
 import os
 import stat
 import subprocess
@@ -535,3 +536,117 @@ def test_blank_lines_are_kept_and_not_read_as_elements(tmp_path):
     assert crossings.short_nets(source, tmp_path / "s.spice", ("VDD", "VSS")) == 2
     assert crossings.scale_wiring(source, tmp_path / "w.spice", 1.15) == 2
     assert (tmp_path / "w.spice").read_text().count("\n\n") == 2
+
+
+# the decoder's own wiring in the scaled decode decks
+
+DECODER_PORTS = (["A0", "A1", "A2", "A3", "WE", "RE"] + [f"{kind}{row}" for row in range(16) for kind in ("WWL", "RWL")]
+                 + ["VDD", "VSS", "VRWL"])
+DECODER_NETLIST = f"""\
+* sram8t_dec4to16, extracted by Magic
+.subckt sram8t_dec4to16 {' '.join(DECODER_PORTS)}
+X0 VSS A0 a0_b VSS sg13_lv_nmos w=0.49u l=0.13u
+Cw0 A0 A1 8.0e-15
+Cw1 A0 a0_b 2.0e-15
+Cw2 m0 VSS 4.0e-16
+Cw3 WWL3 wwl3_g 1.0f
+Cw4 RWL15 VRWL 300a
+Cw5 net_16_565_12_88 wwl3_g 5.0e-18
+.ends sram8t_dec4to16
+"""
+# each capacitor above on the bench's nodes, with its value in fF
+ON_THE_BENCH = {"cdec0": ("a0", "a1", 8.0), "cdec1": ("a0", "xdec.a0_b", 2.0), "cdec2": ("xdec.m0", "0", 0.4),
+                "cdec3": ("wwl3", "xdec.wwl3_g", 1.0), "cdec4": ("rwl15", "vrwl", 0.3),
+                "cdec5": ("xdec.net_16_565_12_88", "xdec.wwl3_g", 0.005)}
+
+
+@pytest.fixture(scope="module")
+def make_decode():
+    spec = importlib.util.spec_from_file_location("make_decode", "tests/cases/make_decode.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def type_decode(make_decode, capsys, tmp_path, wiring, netlist=DECODER_NETLIST):
+    """make_decode.py's status and complaint, and the deck it was to write."""
+    extraction = tmp_path / "sram8t_dec4to16.spice"
+    if netlist is not None:
+        extraction.write_text(netlist)
+    deck = tmp_path / f"decode_{wiring}.sp"
+    status = make_decode.main(["--wiring", wiring, "--stimulus", "full", "--out", str(deck), "--scale-decoder",
+                               "--extraction", str(extraction)])
+    return status, capsys.readouterr().err, deck
+
+
+@pytest.mark.parametrize("wiring", ["1.15", "0.85"])
+def test_scaled_deck_adds_the_rest_of_every_decoder_capacitor_on_its_nodes(make_decode, capsys, tmp_path, wiring):
+    status, complaint, deck = type_decode(make_decode, capsys, tmp_path, wiring)
+    assert status == 0, complaint
+    added = {}
+    for line in deck.read_text().splitlines():
+        if line.startswith("cdec"):
+            name, a, b, value = line.split()
+            assert value.endswith("f")
+            added[name] = (a, b, float(value[:-1]))
+    assert set(added) == set(ON_THE_BENCH)
+    for name, (a, b, femtofarads) in ON_THE_BENCH.items():
+        assert added[name][:2] == (a, b)
+        assert added[name][2] == pytest.approx((float(wiring) - 1) * femtofarads, rel=1e-5)
+    # the decoder itself is still instantiated whole, for signoff to fill in with its extraction
+    assert deck.read_text().count(" sram8t_dec4to16\n") == 1
+
+
+def test_deck_at_factor_one_adds_nothing(make_decode, capsys, tmp_path):
+    status, complaint, deck = type_decode(make_decode, capsys, tmp_path, "1.00")
+    assert status == 0, complaint
+    plain = tmp_path / "plain.sp"
+    assert make_decode.main(["--wiring", "1.00", "--stimulus", "full", "--out", str(plain)]) == 0
+    assert "cdec" not in deck.read_text()
+    assert deck.read_text() == plain.read_text()
+
+
+@pytest.mark.parametrize("netlist, message", [
+    (None, "is missing"),
+    ("", "no subcircuit sram8t_dec4to16"),
+    (DECODER_NETLIST.replace(".subckt sram8t_dec4to16", ".subckt sram8t_array_16x16"), "no subcircuit"),
+    (DECODER_NETLIST.replace(" VRWL\n", "\n", 1), "has 40 ports, and the deck's xdec connects 41"),
+    (DECODER_NETLIST.replace("2.0e-15", "lots"), "has no value"),
+    (DECODER_NETLIST.replace("Cw2 m0 VSS 4.0e-16", "Cw2 m0 VSS"), "has no value"),
+    (DECODER_NETLIST.replace("Cw5 net_16_565_12_88", "Cw5 A0_B"), "differ only in case"),
+    ("\n".join(line for line in DECODER_NETLIST.splitlines() if not line.startswith("Cw")), "holds no capacitor"),
+])
+def test_missing_or_garbled_extraction_fails(make_decode, capsys, tmp_path, netlist, message):
+    for wiring in ("1.15", "1.00"):
+        status, complaint, deck = type_decode(make_decode, capsys, tmp_path, wiring, netlist=netlist)
+        assert status == 1
+        assert message in complaint
+        assert not deck.exists()
+
+
+def test_extraction_without_scaling_the_decoder_is_refused(make_decode, capsys, tmp_path):
+    status = make_decode.main(["--wiring", "1.15", "--out", str(tmp_path / "d.sp"),
+                               "--extraction", str(tmp_path / "x.spice")])
+    assert status == 1
+    assert "--scale-decoder" in capsys.readouterr().err
+
+
+def test_crossings_scale_the_decoder_on_every_scaled_decode_run():
+    spec = load_spec("signoff/sram8t.toml")
+    wirings = {run.wiring for run in crossings.plan(spec.corners) if run.wiring}
+    assert wirings == {"1.00", "1.15", "0.85", "0.71"}
+    for wiring in wirings:
+        line = crossings.decode_deck_command(wiring, "decode.sp", "build/crossings/sram8t_dec4to16_c.spice")
+        if wiring == "1.00":
+            assert "--scale-decoder" not in line
+        else:
+            assert line[line.index("--scale-decoder"):] == ["--scale-decoder", "--extraction",
+                                                            "build/crossings/sram8t_dec4to16_c.spice"]
+
+
+def test_page_says_the_factor_scales_the_decoder_as_well():
+    spec = load_spec("signoff/sram8t.toml")
+    results = results_for_page(spec.corners)
+    text = crossings.page(results, spec, page_info(results))
+    section = text[text.index("## Decoder on scaled wiring"):]
+    assert "The factor applies to the decoder's own extracted capacitors as well." in section
