@@ -23,9 +23,10 @@ from merbit.design import DesignError, load_decoder_sizes  # noqa: E402
 
 NAME = "sram8t_dec4to16"
 ROWS = 16
-# Address lines on Metal2 beside the supply spines. They run the decoder's height side by side, and on
-# the kit's pitch their coupling was three to six times their gates, so they sit two pitches apart.
-BUS = ["A3", "A2", "a3_b", "a2_b", "m0", "m1", "m2", "m3", "A1", "a1_b", "A0", "a0_b"]
+# Address lines on Metal2 beside the supply spines. They run side by side, and on the kit's pitch their
+# coupling was three to six times their gates, so they sit two pitches apart. A product line runs only
+# beside its own four rows, so m0 and m2 share a column, as do m1 and m3.
+BUS = ["A3", "A2", "a3_b", "a2_b", "m0 m2", "m1 m3", "A1", "a1_b", "A0", "a0_b"]
 BUS_PITCH = 2 * sg13g2.PITCH["Metal2"]
 BUS_X0 = 5 * sg13g2.PITCH["Metal2"]
 ROW_X0 = BUS_X0 + len(BUS) * BUS_PITCH
@@ -61,6 +62,7 @@ class ArrayPlan:
     slots: list              # (kind, core index, bottom y, height, flipped)
     pins: dict               # WWLr / RWLr -> centre y
     left: int                # x of the array's left boundary
+    bottom: int
     top: int
 
 
@@ -78,7 +80,8 @@ def array_plan(design):
             (_, y0), (_, y1) = np.asarray(pin.xy)
             pins[pin.netname] = int(y0 + y1) // 2
     boundary = np.asarray(drawn.rects["boundary"].xy)
-    return ArrayPlan(geometry.height, unit, slots, pins, int(boundary[0][0]), int(boundary[1][1]))
+    return ArrayPlan(geometry.height, unit, slots, pins, int(boundary[0][0]), int(boundary[0][1]),
+                     int(boundary[1][1]))
 
 
 @dataclass
@@ -119,7 +122,7 @@ class Decoder:
         if self.tracks[-1] + TRACK_WIDTH // 2 + rules.M2_SPACE // 2 > pitch:
             raise DecoderError(f"a row pitch of {pitch} nm holds no five Metal3 tracks")
         self.rows = []
-        self.bus = {net: BUS_X0 + k * BUS_PITCH for k, net in enumerate(BUS)}
+        self.bus = {net: BUS_X0 + k * BUS_PITCH for k, column in enumerate(BUS) for net in column.split()}
         self.right = 0
 
     def make(self, size, kind, **extra):
@@ -184,18 +187,32 @@ class Decoder:
         join = self.tracks[3]
         a1 = "A1" if r & 2 else "a1_b"
         a0 = "A0" if r & 1 else "a0_b"
-        chain = [(self.make(g["row"], "nand3", tap_y=join), {"A": f"m{r >> 2}", "B": a1, "C": a0, "Y": f"r{r}_b"}),
-                 (self.make(g["select"], "inv"), {"A": f"r{r}_b", "Y": f"sel{r}"}),
-                 (self.make(g["write_gate"], "nand2"), {"A": f"sel{r}", "B": "WE", "Y": f"wwl{r}_g"})]
+        chain = self.product_slice(r)
+        chain += [(self.make(g["row"], "nand3", tap_y=join), {"A": f"m{r >> 2}", "B": a1, "C": a0, "Y": f"r{r}_b"}),
+                  (self.make(g["select"], "inv"), {"A": f"r{r}_b", "Y": f"sel{r}"}),
+                  (self.make(g["write_gate"], "nand2"), {"A": f"sel{r}", "B": "WE", "Y": f"wwl{r}_g"})]
         chain += self.driver_chain(d["write_driver"], f"wwl{r}_g", f"WWL{r}", f"wwl{r}_d")
         chain.append((self.make(g["read_gate"], "nand2"), {"A": f"sel{r}", "B": "RE", "Y": f"rwl{r}_g"}))
         read = self.driver_chain(d["read_driver"], f"rwl{r}_g", f"RWL{r}", f"rwl{r}_d")
         chain += read[:-1]
         self.place_row(row, chain, read[-1:])
         row.fixed = {f"r{r}_b": 3, f"WWL{r}": 0, f"RWL{r}": 1}
-        # the NAND3's B and C pads sit beside its output columns, whose join runs above the gap
-        row.allowed = {a1: (0, 1), a0: (0, 1)}
+        # the NAND3's pads sit beside its output columns, whose join runs above the gap on track 3
+        row.allowed = {f"m{r >> 2}": (0, 1, 2), a1: (0, 1), a0: (0, 1)}
         return row
+
+    def product_slice(self, r):
+        """The slice of product m(r >> 2) that row r holds, ahead of its NAND3."""
+        g, k = self.sizes.gates, r >> 2
+        if self.sizes.product == "nor2":
+            a3 = "a3_b" if k & 2 else "A3"
+            a2 = "a2_b" if k & 1 else "A2"
+            return [(self.make(g["msb"], "nor2"), {"A": a3, "B": a2, "Y": f"m{k}"})]
+        a3 = "A3" if k & 2 else "a3_b"
+        a2 = "A2" if k & 1 else "a2_b"
+        inner = f"m{k}_b{r & 3}"
+        return [(self.make(g["msb"], "nand2"), {"A": a3, "B": a2, "Y": inner}),
+                (self.make(g["msb_inverter"], "inv"), {"A": inner, "Y": f"m{k}"})]
 
     def driver_chain(self, stages, start, end, prefix):
         chain, net = [], start
@@ -215,25 +232,21 @@ class Decoder:
         pitch = plan.pitch
         complement = {bit: (self.make(g["address_msb" if bit > 1 else "address_lsb"], "inv"),
                             {"A": f"A{bit}", "Y": f"a{bit}_b"}) for bit in range(4)}
-        nor = {k: (self.make(g["msb"], "nor2"),
-                   {"A": "a3_b" if k & 2 else "A3", "B": "a2_b" if k & 1 else "A2", "Y": f"m{k}"}) for k in range(4)}
         first, last = plan.slots[0], plan.slots[-1]
         if first[0] != "dummy" or last[0] != "dummy" or first[4] or last[4]:
             raise DecoderError("the array's row plan no longer starts and ends with an unflipped dummy row")
 
-        # Each product of A3 and A2 in a row of its own under the array, m3 nearest, since its line runs
-        # up to the top rows. The complements sit in the array's dummy rows.
-        for k in range(4):
-            base = -(4 - k) * pitch
-            self.rows.append(self.predecode_row(f"product{k}", base, k % 2 == 1, [nor[k]]))
+        # the complements in the array's dummy rows, the products' slices in the core rows
         self.rows.append(self.predecode_row("complements32", first[2], False, [complement[3], complement[2]]))
         for kind, index, base, height, flipped in plan.slots:
             if kind == "core":
                 if height != pitch:
                     raise DecoderError(f"core row {index} is {height} nm high, not the cell's {pitch} nm")
                 self.rows.append(self.core_row(index, base, flipped))
-        self.rows.append(self.predecode_row("complements10", last[2], False, [complement[1], complement[0]]))
-        self.bottom, self.top = -4 * pitch, plan.top
+        # The top row is mirrored, since an NWell reaches past its row's VDD edge and would stand out
+        # of the decoder's top edge.
+        self.rows.append(self.predecode_row("complements10", last[2], True, [complement[1], complement[0]]))
+        self.bottom, self.top = plan.bottom, plan.top
         self.vrwl_x = max(row.edge for row in self.rows) + rules.M2_SPACE + SPINE // 2
         self.right = self.vrwl_x + SPINE // 2 + rules.M2_SPACE
         self.right += -self.right % sg13g2.PITCH["Metal2"]

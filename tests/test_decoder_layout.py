@@ -33,13 +33,22 @@ GATES = {
 }
 
 
-def write_sizes(path, finger_n=0.490, finger_p=0.830, **changes):
+def write_sizes(path, finger_n=0.490, finger_p=0.830, product=None, **changes):
     lines = ['kit = "ihp-sg13g2"', "length = 0.130", f"finger_n = {finger_n}", f"finger_p = {finger_p}"]
+    if product:
+        lines.append(f'product = "{product}"')
     for name, (n, p, fingers_n, fingers_p) in {**GATES, **changes}.items():
         header = f"[[{name}]]" if name in DRIVERS else f"[{name}]"
         lines += ["", header, f"n = {n}", f"p = {p}", f"fingers_n = {fingers_n}", f"fingers_p = {fingers_p}"]
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def product_sizes(path, product):
+    """Sizes with the product gate of the given kind; a NAND2 slice takes a one-unit NAND2 and an inverter."""
+    if product == "nor2":
+        return write_sizes(path)
+    return write_sizes(path, product=product, msb=(0.490, 0.830, 1, 1), msb_inverter=(0.980, 1.660, 2, 2))
 
 
 @pytest.fixture(scope="module")
@@ -65,6 +74,28 @@ def word_line_labels(gds):
         if shape.is_text() and WORD_LINE.fullmatch(shape.text.string):
             labels[shape.text.string] = shape.text.trans.disp.y
     return labels
+
+
+def gds_gates(gds):
+    """(width, length) in nm of every drawn NMOS gate and every PMOS gate, the latter inside NWell."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    activ, poly, well = (db.Region(top.begin_shapes_rec(layout.layer(n, 0))) for n in (1, 5, 31))
+    gates = (activ & poly).merged()
+    pmos = gates.inside(well.merged())
+    nmos = gates - pmos
+
+    def sizes(region):
+        return sorted((polygon.bbox().height(), polygon.bbox().width()) for polygon in region.each())
+
+    return sizes(nmos), sizes(pmos)
+
+
+def core_slot(plan, r):
+    """Bottom and top y of core row r of the array."""
+    base, height = next((s[2], s[3]) for s in plan.slots if s[0] == "core" and s[1] == r)
+    return base, base + height
 
 
 def generator_copy(tmp_path, change):
@@ -161,6 +192,112 @@ def test_shorter_cell_leaves_no_room_for_the_fingers(tmp_path, plan):
     assert result.returncode == 1
     assert f"decoder: fingers of 490 and 830 nm do not fit a row pitch of {plan.pitch - 40} nm" in result.stderr
     assert not (tmp_path / "out" / "sram8t_dec4to16.gds").exists()
+
+
+# floorplan against the array
+
+def test_decoder_is_as_tall_as_the_array(tmp_path):
+    """Both edges meet the array's, and the address and enable pins sit on the bottom one."""
+    sizes = write_sizes(tmp_path / "sizes.toml")
+    out = tmp_path / "out"
+    design = ROOT / "design" / "sram8t.toml"
+    assert decoder.main(["--sizes", str(sizes), "--design", str(design), "--out", str(out)]) == 0
+    assert run(ROOT, "array.py", "--size", 16, "--design", design, "--out", out).returncode == 0
+    extents, boundaries, layouts = {}, {}, {}
+    for name in ("sram8t_dec4to16", "sram8t_array_16x16"):
+        layout = db.Layout()
+        layout.read(str(out / f"{name}.gds"))
+        top = layout.top_cell()
+        extents[name] = top.bbox()
+        boundaries[name] = db.Region(top.begin_shapes_rec(layout.layer(189, 4))).bbox()
+        layouts[name] = (layout, top)
+    array = boundaries["sram8t_array_16x16"]
+    for box in (extents["sram8t_dec4to16"], boundaries["sram8t_dec4to16"]):
+        assert (box.bottom, box.top) == (array.bottom, array.top)
+    assert extents["sram8t_dec4to16"].height() == extents["sram8t_array_16x16"].height()
+
+    layout, top = layouts["sram8t_dec4to16"]
+    # the label's own small box lies on the pin layer too
+    pins = [shape.bbox() for shape in top.shapes(layout.layer(10, 2)).each()
+            if shape.bbox().height() == decoder.PIN_LENGTH]
+    labels = {shape.text.string: shape.text.trans.disp for shape in top.shapes(layout.layer(10, 25)).each()
+              if shape.is_text()}
+    assert set(labels) == {"A0", "A1", "A2", "A3", "WE", "RE", "VDD", "VSS", "VRWL"}
+    assert len(pins) == len(labels)
+    assert all(pin.bottom == array.bottom for pin in pins)
+    for point in labels.values():
+        assert any(pin.contains(point) for pin in pins)
+
+
+@pytest.mark.parametrize("product", ["nor2", "nand2"])
+def test_each_core_row_holds_a_slice_of_its_own_product(tmp_path, plan, product):
+    sizes = decoder.load_decoder_sizes(product_sizes(tmp_path / "sizes.toml", product))
+    built, _ = decoder.build(sizes, plan)
+    assert {row.name for row in built.rows if not row.name.startswith("row")} == {"complements32", "complements10"}
+    holders = {k: set() for k in range(4)}
+    for row in built.rows:
+        if not row.name.startswith("row"):
+            continue
+        r = int(row.name[3:])
+        k = r >> 2
+        assert row.base == core_slot(plan, r)[0]
+        first = next(i for i, placed in enumerate(row.placed) if placed.gate.kind == "nand3")
+        head = row.placed[:first]
+        # the slice starts the row's gates and ends on the NAND3's A input
+        assert head and head[0].x == min(placed.x for placed in row.placed)
+        assert head[-1].nets["Y"] == row.placed[first].nets["A"] == f"m{k}"
+        a3 = "A3" if (k & 2) == (product == "nand2") * 2 else "a3_b"
+        a2 = "A2" if (k & 1) == (product == "nand2") else "a2_b"
+        if product == "nor2":
+            assert [placed.gate.kind for placed in head] == ["nor2"] * sizes.gates["msb"].fingers_n
+        else:
+            assert [placed.gate.kind for placed in head] == ["nand2"] * sizes.gates["msb"].fingers_n + ["inv"]
+            assert head[-1].nets["A"] == head[0].nets["Y"] == f"m{k}_b{r & 3}"
+        assert all((placed.nets["A"], placed.nets["B"]) == (a3, a2) for placed in head if placed.gate.kind != "inv")
+        for placed in row.placed:
+            if placed.nets.get("Y", "")[:1] == "m":
+                holders[int(placed.nets["Y"][1])].add(r)
+    assert holders == {k: set(range(4 * k, 4 * k + 4)) for k in range(4)}
+
+
+def test_product_line_runs_beside_its_own_rows_only(tmp_path, plan):
+    """m0 and m2 share a Metal2 column, as do m1 and m3, each line from its first row to its fourth."""
+    sizes = write_sizes(tmp_path / "sizes.toml")
+    out = tmp_path / "out"
+    assert decoder.main(["--sizes", str(sizes), "--design", str(ROOT / "design" / "sram8t.toml"),
+                         "--out", str(out)]) == 0
+    built, _ = decoder.build(decoder.load_decoder_sizes(sizes), plan)
+    assert built.bus["m0"] == built.bus["m2"] and built.bus["m1"] == built.bus["m3"]
+    assert len(set(built.bus.values())) == len(built.bus) - 2
+    layout = db.Layout()
+    layout.read(str(out / "sram8t_dec4to16.gds"))
+    top = layout.top_cell()
+    metal2 = db.Region(top.begin_shapes_rec(layout.layer(10, 0))).merged()
+    for low, high in (("m0", "m2"), ("m1", "m3")):
+        x = built.bus[low]
+        column = metal2.interacting(db.Region(db.Box(x - 1, plan.bottom, x + 1, plan.top)))
+        pieces = sorted((piece.bbox() for piece in column.each()), key=lambda box: box.bottom)
+        assert len(pieces) == 2, low
+        for net, box in zip((low, high), pieces):
+            k = int(net[1])
+            first, last = core_slot(plan, 4 * k), core_slot(plan, 4 * k + 3)
+            assert first[0] <= box.bottom < first[1] and last[0] < box.top <= last[1], net
+
+
+@pytest.mark.parametrize("product", ["nor2", "nand2"])
+def test_both_product_kinds_draw_the_schematic_devices(tmp_path, make_cells, product):
+    path = product_sizes(tmp_path / "sizes.toml", product)
+    out = tmp_path / "out"
+    assert decoder.main(["--sizes", str(path), "--design", str(ROOT / "design" / "sram8t.toml"),
+                         "--out", str(out)]) == 0
+    sizes = decoder.load_decoder_sizes(path)
+    expected = {"sg13_lv_nmos": [], "sg13_lv_pmos": []}
+    for _, found in make_cells.decoder_groups(sizes):
+        for *_, model, w, fingers in found:
+            expected[model] += [(round(w * 1000) // fingers, round(sizes.length * 1000))] * fingers
+    nmos, pmos = gds_gates(out / "sram8t_dec4to16.gds")
+    assert nmos == sorted(expected["sg13_lv_nmos"])
+    assert pmos == sorted(expected["sg13_lv_pmos"])
 
 
 # garbled sizes
