@@ -138,11 +138,12 @@ sizing. Much of it drives wiring. On the committed layout the lines carry, in fF
 
 | Net | Gates | Wiring |
 | --- | --- | --- |
-| A3, A2 (pins) | 45.7 | 21.2, 24.1 |
-| A1, A0 (pins) | 50.4 | 36.1, 46.8 |
-| a1_b, a0_b | 33.1 | 35.1, 42.5 |
-| m0 to m3 | 16.6 | 34.6 to 37.3 |
-| WE, RE (pins) | 107.4 | 76.9, 67.2 |
+| A3, A2 (pins) | 45.7 | 54.5, 54.0 |
+| A1, A0 (pins) | 50.4 | 41.8, 58.9 |
+| a3_b, a2_b | 28.3 | 50.2, 46.4 |
+| a1_b, a0_b | 33.1 | 42.5, 56.1 |
+| m0 to m3 | 16.6 | 35.7 to 37.7 |
+| WE, RE (pins) | 107.4 | 75.9, 66.3 |
 
 The gates are the committed widths at the unit inverter's 1.805 fF/um, and the wiring is every
 capacitor of Magic's extraction that touches the net (`make decode-load`).
@@ -151,9 +152,10 @@ capacitor of Magic's extraction that touches the net (`make decode-load`).
 
 ![sram8t_dec4to16](decoder_layout.png)
 
-The decoder is 52.80 um wide and 58.32 um tall (3079.3 um2). Its right edge abuts the left edge of
-the 16x16, and its 32 word lines leave that edge on Metal3 at the heights of the array's word-line
-pins, so they run straight into them. The picture is `make pictures` (`layout/render.py`) on the
+The decoder is 55.68 um wide and 48.36 um tall (2692.7 um2), exactly the height of the 16x16. Its
+bottom and top edges are the array's, and its right edge abuts the array's left edge. Its 32 word
+lines leave that edge on Metal3 at the heights of the array's word-line pins, so they run straight
+into them. The picture is `make pictures` (`layout/render.py`) on the
 GDS that `make layouts` draws from the committed sizes.
 
 From the left, every core row has the same columns:
@@ -161,12 +163,13 @@ From the left, every core row has the same columns:
 | Columns (um) | Contents |
 | --- | --- |
 | 0.2 to 1.7 | VSS and VDD spines on Metal2, 0.62 um wide, each with a pair of vias on its own rails |
-| 2.3 to 13.1 | twelve address lines on Metal2, 0.96 um apart: A3, A2, their complements, m0 to m3, A1, a1_b, A0, a0_b |
-| 13.9 to 15.0 | a ptap on VSS and an ntap on VDD |
-| 15.0 to 44.6 | NAND3 (three units), select inverter, write NAND2 (three units), write driver, read NAND2 (three units) |
-| 44.6 to 48.4 | an ntap on VDD, the 1.8 um between the VDD and VRWL wells (NW.b1) with a ptap and the WE and RE lines, an ntap on VRWL |
-| 48.4 to 51.5 | the read driver in the VRWL well |
-| 51.7 to 52.3 | the VRWL spine |
+| 2.3 to 11.1 | ten columns of address lines on Metal2, 0.96 um apart: A3, A2, their complements, m0 and m2, m1 and m3, A1, a1_b, A0, a0_b |
+| 12.0 to 13.1 | a ptap on VSS and an ntap on VDD |
+| 13.1 to 18.0 | the row's slice of its product, a NOR2 of two units |
+| 18.0 to 47.6 | NAND3 (three units), select inverter, write NAND2 (three units), write driver, read NAND2 (three units) |
+| 47.6 to 51.4 | an ntap on VDD, the 1.8 um between the VDD and VRWL wells (NW.b1) with a ptap and the WE and RE lines, an ntap on VRWL |
+| 51.4 to 54.5 | the read driver in the VRWL well |
+| 54.7 to 55.3 | the VRWL spine |
 
 Each logic row is one core row of the array high (2.48 um) and is mirrored like it, so two rows
 share a rail. Its NMOS devices hang from the top of a 0.49 um band over the VSS rail and its PMOS
@@ -176,28 +179,39 @@ one gate's output reaches the next gate's input. A gate of several inputs runs e
 poly line through both devices, with its pad beside the line or jogged out past the output strap.
 Other connections run on five Metal3 tracks a row: the two at the array's word-line heights (0.46
 and 0.97 um over the row's VSS edge) and three more on the kit's 0.42 um pitch, with Metal2 stubs
-down to the pads. A core row uses all five, a complement row four and a product row three. All of a
-row's gates fit one cell height, so no two rows share a double height.
+down to the pads. A core row uses all five and a complement row four. All of a row's gates fit one
+cell height, so no two rows share a double height.
 
 The rows sit where the array's row plan puts its core rows, strap rows included, so the decoder's
 rows leave the 1.24 um gaps beside the strap rows empty. The address complements of A3 and A2 sit in
-the row beside the array's bottom dummy row, those of A1 and A0 beside the top one, and each NOR2
-product of eight units in a row of its own under the array, m3 nearest to it because its line runs
-up to the top rows. The row plan, the pitch and the pin heights come from
-`layout/array.py` itself (`array_plan()` in `layout/decoder.py`), never from typed numbers, and
-`tests/test_decoder_layout.py` draws a copy with a 40 nm taller cell to see the pins move with the
-array's.
+the row beside the array's bottom dummy row, those of A1 and A0 beside the top one. The top row is
+mirrored, because an NWell reaches 40 nm past its row's VDD edge and would otherwise stand out of the
+decoder's top edge.
+
+Each product m0 to m3 is four slices, one at the start of each of its rows 4k to 4k+3, right after
+the tie pair. A slice is a NOR2 of the true or complement lines, or with `product = "nand2"` in the
+sizes a NAND2 of the opposite lines and an inverter. Its output joins the NAND3's A input of the same
+row and the product's Metal2 line, which runs over those four rows only, so m0 and m2 share one
+column and m1 and m3 another. A slice's output is kept on the lower three Metal3 tracks, since the
+NAND3's A pad lies beside the output strap that reaches up to the fourth.
+
+The row plan, the pitch and the pin heights come from `layout/array.py` itself (`array_plan()` in
+`layout/decoder.py`), never from typed numbers, and `tests/test_decoder_layout.py` draws a copy with
+a 40 nm taller cell to see the pins move with the array's.
 
 The ties follow the array's rules: ptaps on VSS, ntaps on VDD or VRWL for the well they sit in. Each
 row has a tie pair at the start of its gates, and each core row another VDD ntap, a ptap and the
-VRWL ntap in the gap between the wells, so every PMOS is within 16 um of an ntap of its own well,
+VRWL ntap in the gap between the wells, so every PMOS is within 18 um of an ntap of its own well,
 inside LU.a's 20 um, which the kit's DRC checks. The array's strap-row check does not cover the decoder.
 
-The gates cover 103 um2 of the 3079 um2. Each core row takes 131 um2, the address lines and spines
-13.9 um of the width, and the four product rows under the array 524 um2. The address lines sit two
-Metal2 pitches apart and the Metal3 tracks keep nets that overlap off neighbouring tracks where they
-can, since on the kit's pitch the lines' coupling to each other was the largest part of their
-wiring.
+The gates cover 103 um2 of the 2693 um2. Each core row takes 138 um2 and the address lines and spines
+12.0 um of the width. The address lines sit two Metal2 pitches apart and the Metal3 tracks keep nets
+that overlap off neighbouring tracks where they can, since on the kit's pitch the lines' coupling to
+each other was the largest part of their wiring. Every core row now runs the lines of A3 and A2 or
+their complements on Metal3 from the bus to its slice, beside its product line, which took their
+wiring from 20 to 25 fF with the product rows under the array to 46 to 55 fF. Putting these four
+lines nearest to the rows took 10 to 20 fF off each of them but added 9 to 15 fF to each of A1, A0
+and their complements, so the bus keeps its order.
 
 The generator is built from laygo2 templates in `layout/sg13g2/`: `devices.py` holds the
 `sg13_lv_nmos` and `sg13_lv_pmos` templates (width, length, fingers, which diffusion columns take
