@@ -359,6 +359,11 @@ class Target:
             raise DecoderError(f"a delay target of {settings.target_ns:g} ns past the row's {self.delay_ns:g} ns")
         return settings.target_ns / settings.ratio
 
+    def margin_delay(self, settings):
+        """The model's delay bound with every capacitor scaled: the row's limit over the ratio."""
+        self.search_delay(settings)
+        return self.delay_ns / settings.ratio
+
 
 def target_of(spec):
     """Limits of the decoder rows, read from the specification."""
@@ -467,14 +472,17 @@ def judge(candidate, target, settings, vdd, per_um_ff=None):
         candidate.constraints = (CAP,) * (CONSTRAINTS - 1) + (float(pins),)
         candidate.objectives = (candidate.area, 1e6)
         return candidate
-    delay = candidate.worst("delay_ns")[1]
+    # a corner with every capacitor scaled must meet the row itself, the others the target
+    over = []
+    for key, figures in candidate.corners.items():
+        allowed = target.margin_delay(settings) if "@" in key else target.search_delay(settings)
+        over.append((figures.delay_ns - allowed) / allowed if math.isfinite(figures.delay_ns) else CAP)
     glitch = candidate.worst("function_glitch_mv")[1] / 1e3
     low = candidate.worst("selected_low_mv", "min")[1] / 1e3
     wrong = candidate.worst("wrong_lines")[1]
-    allowed_delay = target.search_delay(settings)
     allowed_glitch = wordlines.OTHERS * vdd / settings.glitch_guard
     needed = wordlines.SELECTED * vdd
-    g = [min(CAP, (delay - allowed_delay) / allowed_delay) if math.isfinite(delay) else CAP,
+    g = [min(CAP, max(over)),
          (glitch - allowed_glitch) / allowed_glitch,
          (needed - low) / needed,
          float(wrong - target.wrong_lines),
@@ -656,12 +664,23 @@ def search(spec, settings, runner, bench, start, progress=None, seeds=(), per_um
                       crossover=SBX(prob=0.9, eta=15, vtype=float, repair=RoundingRepair()),
                       mutation=PM(eta=20, vtype=float, repair=RoundingRepair()), eliminate_duplicates=True)
     minimize(Sizing(), algorithm, ("n_gen", settings.generations), seed=settings.seed, callback=report, verbose=False)
-    if not any(c.feasible for c in evaluator.cache.values()):
-        raise DecoderError(f"the search ended with no feasible candidate in {evaluator.runs} runs at "
-                           f"{', '.join(key for key, _, _ in evaluator.corners)}; the start and the seeds miss the "
-                           f"bound of {evaluator.target.search_delay(settings):.3f} ns, the glitch or a pin bound")
-    return Outcome(settings, evaluator.target, list(evaluator.cache.values()), evaluator.runs,
-                   time.perf_counter() - started, evaluator.failures, generations)
+    outcome = Outcome(settings, evaluator.target, list(evaluator.cache.values()), evaluator.runs,
+                      time.perf_counter() - started, evaluator.failures, generations)
+    if not outcome.feasible():
+        error = DecoderError(f"the search ended with no feasible candidate in {evaluator.runs} runs at "
+                             f"{', '.join(key for key, _, _ in evaluator.corners)}; the start and the seeds miss the "
+                             f"bound of {evaluator.target.search_delay(settings):.3f} ns, the glitch or a pin bound")
+        error.outcome = outcome
+        raise error
+    return outcome
+
+
+def least_violation(candidates):
+    """The candidate whose constraints are missed by the least, summed; ties by area, then index."""
+    judged = [c for c in candidates if c.constraints]
+    if not judged:
+        raise DecoderError("no candidate was judged")
+    return min(judged, key=lambda c: (sum(max(0.0, g) for g in c.constraints), c.area, c.index))
 
 
 # sizes file and report

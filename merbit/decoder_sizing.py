@@ -43,10 +43,12 @@ class Round:
     extracted_ns: float = 0.0
     ratio: float = 1.0
     bound_ns: float = 0.0
+    target_ns: float = 0.0       # the target this round sized for, the row's limit when the first is out of reach
     starts: list = field(default_factory=list)
     start: Start = None
     start_corners: dict = field(default_factory=dict)
-    passes: list = field(default_factory=list)     # (corner keys, Outcome, pick, its checks, failed keys)
+    passes: list = field(default_factory=list)     # (corner keys, Outcome, pick, reached, checks, failed keys)
+    notes: list = field(default_factory=list)
     chosen: object = None
     checks: dict = field(default_factory=dict)
     failed: tuple = ()
@@ -184,8 +186,20 @@ def size_round(spec, settings, sizing, number, drawn, folder, jobs, cell_design,
     progress(f"round {number}: {actual.delay_ns:.3f} ns extracted against {model.delay_ns:.3f} ns on the model, "
              f"ratio {result.ratio:.3f}, bound {result.bound_ns:.3f} ns")
 
-    # both product gates, one driver inverter; the faster at equal or lower area is kept
+    # The model's least delay is the best a start can do, so a target under it is out of reach and the
+    # round sizes for the row's own limit instead, which the report lists as a miss.
+    result.target_ns = settings.target_ns
     result.starts = starts_for(sizing, wiring, result.bound_ns)
+    fastest = min(s.least_delay.delay_ns for s in result.starts)
+    if fastest > result.bound_ns:
+        result.notes.append(f"the model's least delay of {fastest:.3f} ns misses the bound of {result.bound_ns:.3f} ns "
+                            f"for the target of {settings.target_ns:g} ns, so the round sized for the row's "
+                            f"{target.delay_ns:g} ns")
+        settings = dataclasses.replace(settings, target_ns=target.delay_ns)
+        result.target_ns = target.delay_ns
+        result.bound_ns = target.search_delay(settings)
+        result.starts = starts_for(sizing, wiring, result.bound_ns)
+        progress(f"round {number}: {result.notes[-1]}")
     plain = [s for s in result.starts if s.drivers == 1]
     found = simulate(spec, runner, full, [(f"start_{s.product}", s.sizes) for s in plain])
     for start in plain:
@@ -207,18 +221,30 @@ def size_round(spec, settings, sizing, number, drawn, folder, jobs, cell_design,
     for attempt in range(PASSES):
         run_settings = dataclasses.replace(settings, corners=corners)
         progress(f"round {number}, pass {attempt + 1}: search at {', '.join(corners)}")
-        outcome = decoder.search(spec, run_settings, Runner(folder=folder / f"search{attempt + 1}", jobs=jobs,
-                                                            keep=False),
-                                 short, start.sizes, progress, seeds=seeds, per_um_ff=sizing.loads.gate_per_um_ff)
-        chosen, reached = decoder.pick(outcome.candidates, outcome.target, run_settings)
+        try:
+            outcome = decoder.search(spec, run_settings, Runner(folder=folder / f"search{attempt + 1}", jobs=jobs,
+                                                                keep=False),
+                                     short, start.sizes, progress, seeds=seeds, per_um_ff=sizing.loads.gate_per_um_ff)
+        except decoder.DecoderError as err:
+            outcome = getattr(err, "outcome", None)
+            result.notes.append(f"pass {attempt + 1} at {', '.join(corners)}: {err}")
+            progress(f"round {number}: {result.notes[-1]}")
+            if result.passes:
+                # the pick of the pass before stands, with the corners it failed
+                break
+            if outcome is None:
+                raise
+            chosen, reached = decoder.least_violation(outcome.candidates), "least violation"
+        else:
+            chosen, reached = decoder.pick(outcome.candidates, outcome.target, run_settings)
         delay_corners = tuple(name for name in corners if "@" not in name)
         keys = tuple(spec.corners) + tuple(decoder.corner_key(name, decoder.WIRING_MARGIN) for name in delay_corners)
         progress(f"round {number}: full bench on candidate {chosen.index} ({chosen.area:.3f} um2) at "
                  f"{len(keys)} corners")
         checks = decoder.check_pick(spec, runner, full, chosen.sizes, keys, group=f"pick{number}_{attempt + 1}")
         failed = tuple(key for key, figures in checks.items()
-                       if fails(figures, (target.delay_ns if "@" in key else settings.target_ns) / result.ratio,
-                                target, vdd))
+                       if fails(figures, (target.margin_delay(run_settings) if "@" in key
+                                          else target.search_delay(run_settings)), target, vdd))
         result.passes.append((corners, outcome, chosen, reached, checks, failed))
         result.chosen, result.checks, result.failed = chosen, checks, failed
         if not failed:
@@ -321,20 +347,23 @@ def markdown(sizing, info):
               "wiring from that extraction, measures the ratio of the extraction's delay to the model's (the "
               f"schematic with every extracted capacitor) at {corner} on the full bench, and sizes with the "
               f"target of {info['target_ns']:g} ns over that ratio as the bound.", "",
-              "| Round | Drawn (um) | Extracted (ns) | Model (ns) | Ratio | Bound (ns) | Product | Search corners "
-              "| Runs | Minutes | Pick (um2) | Largest finger change |",
-              "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+              "| Round | Drawn (um) | Extracted (ns) | Model (ns) | Ratio | Target (ns) | Bound (ns) | Product "
+              "| Search corners | Runs | Minutes | Pick (um2) | Largest finger change |",
+              "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
     for r in sizing.rounds:
         corners = "; ".join(", ".join(p[0]) for p in r.passes)
         lines.append(f"| {r.number} | {r.width_um:.2f} x {r.height_um:.2f} | {r.extracted_ns:.3f} | "
-                     f"{r.model_ns:.3f} | {r.ratio:.3f} | {r.bound_ns:.3f} | {r.start.product} | {corners} | "
+                     f"{r.model_ns:.3f} | {r.ratio:.3f} | {r.target_ns:g} | {r.bound_ns:.3f} | {r.start.product} | "
+                     f"{corners} | "
                      f"{r.runs} | {r.seconds / 60:.1f} | {r.chosen.area:.3f} | {r.change} |")
     lines += ["", "The rounds " + ("converged: the last pick's fingers are within one of the sizes it was drawn "
                                    "from." if sizing.converged else
                                    f"stopped at {len(sizing.rounds)}; the last pick was not drawn and extracted "
                                    "again before these sizes were written."), ""]
     for r in sizing.rounds:
-        lines += [f"## Round {r.number}", "",
+        lines += [f"## Round {r.number}", ""]
+        lines += [f"Note: {note}." for note in r.notes] + ([""] if r.notes else [])
+        lines += [
                   "The model's start for each product gate and driver count, on this round's wiring. "
                   "Predicted is the model's worst path, simulated the full bench at "
                   f"{corner} on the model.", "",

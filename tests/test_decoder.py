@@ -550,3 +550,21 @@ def test_committed_load_table_is_accepted_with_its_light_lines():
     least = min(ground.values())
     assert 12.0 < least < 12.5
     assert min(farads for _, _, farads in coupling) == pytest.approx(0.0102, abs=1e-4)
+
+
+@pytest.mark.parametrize("delay, met", [(3.0 / 0.9 - 1e-4, True), (3.0 / 0.9 + 1e-4, False)])
+def test_a_scaled_corner_is_held_to_the_row_over_the_ratio(delay, met):
+    target, settings = decoder.target_of(SPEC), decoder.Settings(target_ns=2.75, ratio=0.9)
+    corners = {"ss_cold": figures(2.75 / 0.9 - 0.01), "ss_cold@1.15": figures(delay)}
+    assert decoder.judge(candidate(0, 10.0, corners), target, settings, 0.8).feasible is met
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_least_violation_in_either_order(order):
+    target, settings = decoder.target_of(SPEC), decoder.Settings(target_ns=2.75, ratio=1.0)
+    near = decoder.judge(candidate(0, 60.0, {"ss_cold": figures(2.80)}), target, settings, 0.8)
+    far = decoder.judge(candidate(1, 40.0, {"ss_cold": figures(3.20)}), target, settings, 0.8)
+    pool = [near, far] if order == 0 else [far, near]
+    assert decoder.least_violation(pool) is near
+    with pytest.raises(decoder.DecoderError, match="judged"):
+        decoder.least_violation([candidate(2, 1.0, {})])
