@@ -25,8 +25,12 @@ NAME = "sram8t_dec4to16"
 ROWS = 16
 # Address lines on Metal2 beside the supply spines. They run side by side, and on the kit's pitch their
 # coupling was three to six times their gates, so they sit two pitches apart. A product line runs only
-# beside its own four rows, so m0 and m2 share a column, as do m1 and m3.
+# beside its own rows, m0 from the bottom dummy row to row 3 and m3 from row 12 to the top one, so m0
+# and m2 share a column, as do m1 and m3.
 BUS = ["A3", "A2", "a3_b", "a2_b", "m0 m2", "m1 m3", "A1", "a1_b", "A0", "a0_b"]
+# The slices of m0 and m3 sit beside the address complements in the dummy rows, those of m1 and m2 one
+# at the start of each of their own rows, so A3, A2 and their complements enter no core rows but 4 to 11.
+DUMMY_PRODUCTS = {0: "complements32", 3: "complements10"}
 BUS_PITCH = 2 * sg13g2.PITCH["Metal2"]
 BUS_X0 = 5 * sg13g2.PITCH["Metal2"]
 ROW_X0 = BUS_X0 + len(BUS) * BUS_PITCH
@@ -102,6 +106,7 @@ class RowPlan:
     split: int = None                               # VDD rail ends, VRWL rail begins
     fixed: dict = field(default_factory=dict)       # net -> track
     allowed: dict = field(default_factory=dict)     # net -> tracks it may take
+    tracks: list = None                             # local y of its Metal3 tracks, if not the decoder's
     edge: int = 0
 
     def y(self, local, pitch):
@@ -142,15 +147,19 @@ class Decoder:
             raise DecoderError(f"no layout for a {kind}")
         return [unit] * units
 
-    def place_row(self, row, chain, tail=()):
-        """Gates left to right after a tie column; a tail goes into a well of its own on VRWL."""
-        x = ROW_X0
+    def place_row(self, row, chain, tail=(), indent=0, keep_clear=()):
+        """Gates left to right after a tie column, each past the spans of keep_clear; a tail goes into a
+        well of its own on VRWL."""
+        x = ROW_X0 + indent
         row.taps.append(("ptap", x + 300, x + 300 + TAP))
         row.taps.append(("ntap", x + 300, x + 300 + TAP))
         well_x0 = x + 300 - rules.NWELL_TIE
         x += 2 * 300 + TAP
         for units, nets in chain:
             for gate in units:
+                for x0, x1 in keep_clear:
+                    if x < x1 and x0 < x + gate.width:
+                        x = x1
                 row.placed.append(Placed(gate, x, nets))
                 x += gate.width
         if not tail:
@@ -187,30 +196,33 @@ class Decoder:
         join = self.tracks[3]
         a1 = "A1" if r & 2 else "a1_b"
         a0 = "A0" if r & 1 else "a0_b"
-        chain = self.product_slice(r)
-        chain += [(self.make(g["row"], "nand3", tap_y=join), {"A": f"m{r >> 2}", "B": a1, "C": a0, "Y": f"r{r}_b"}),
+        k = r >> 2
+        chain = [] if k in DUMMY_PRODUCTS else self.product_slice(k, r & 3)
+        # a row without a slice leaves its column empty, so the well gap and the enables line up
+        indent = self.slice_width - sum(gate.width for units, _ in chain for gate in units)
+        chain += [(self.make(g["row"], "nand3", tap_y=join), {"A": f"m{k}", "B": a1, "C": a0, "Y": f"r{r}_b"}),
                   (self.make(g["select"], "inv"), {"A": f"r{r}_b", "Y": f"sel{r}"}),
                   (self.make(g["write_gate"], "nand2"), {"A": f"sel{r}", "B": "WE", "Y": f"wwl{r}_g"})]
         chain += self.driver_chain(d["write_driver"], f"wwl{r}_g", f"WWL{r}", f"wwl{r}_d")
         chain.append((self.make(g["read_gate"], "nand2"), {"A": f"sel{r}", "B": "RE", "Y": f"rwl{r}_g"}))
         read = self.driver_chain(d["read_driver"], f"rwl{r}_g", f"RWL{r}", f"rwl{r}_d")
         chain += read[:-1]
-        self.place_row(row, chain, read[-1:])
+        self.place_row(row, chain, read[-1:], indent)
         row.fixed = {f"r{r}_b": 3, f"WWL{r}": 0, f"RWL{r}": 1}
         # the NAND3's pads sit beside its output columns, whose join runs above the gap on track 3
-        row.allowed = {f"m{r >> 2}": (0, 1, 2), a1: (0, 1), a0: (0, 1)}
+        row.allowed = {f"m{k}": (0, 1, 2), a1: (0, 1), a0: (0, 1)}
         return row
 
-    def product_slice(self, r):
-        """The slice of product m(r >> 2) that row r holds, ahead of its NAND3."""
-        g, k = self.sizes.gates, r >> 2
+    def product_slice(self, k, j):
+        """Slice j of product m(k): a NOR2, or a NAND2 and an inverter with an inner net of its own."""
+        g = self.sizes.gates
         if self.sizes.product == "nor2":
             a3 = "a3_b" if k & 2 else "A3"
             a2 = "a2_b" if k & 1 else "A2"
             return [(self.make(g["msb"], "nor2"), {"A": a3, "B": a2, "Y": f"m{k}"})]
         a3 = "A3" if k & 2 else "a3_b"
         a2 = "A2" if k & 1 else "a2_b"
-        inner = f"m{k}_b{r & 3}"
+        inner = f"m{k}_b{j}"
         return [(self.make(g["msb"], "nand2"), {"A": a3, "B": a2, "Y": inner}),
                 (self.make(g["msb_inverter"], "inv"), {"A": inner, "Y": f"m{k}"})]
 
@@ -222,10 +234,30 @@ class Decoder:
             net = out
         return chain
 
-    def predecode_row(self, name, base, flipped, items):
+    def predecode_row(self, name, base, flipped, items, neighbour):
         row = RowPlan(name, base, flipped)
-        self.place_row(row, items)
+        # The top row takes seven lines past the bus, more than the five tracks of a row, so the dummy
+        # rows have more in the strap row's gap beside them.
+        row.tracks = self.tracks + self.spare_tracks(row, neighbour)
+        # the WE and RE lines cross the bottom row on their way up from their pins
+        keep_clear = []
+        if base < self.enable_top:
+            reach = sg13g2.WIDTH["Metal2"] // 2 + rules.M2_SPACE + max(STUB, M1_VIA[1]) // 2
+            keep_clear.append((self.enable_x[0] - reach, self.enable_x[1] + reach))
+        self.place_row(row, items, keep_clear=keep_clear)
         return row
+
+    def spare_tracks(self, row, neighbour):
+        """Tracks past a dummy row's VDD edge on the kit's pitch, short of the next logic row's tracks."""
+        pitch, step = self.plan.pitch, sg13g2.PITCH["Metal3"]
+        taken = [(neighbour.y(y, pitch), track_width("WWL" if k < 2 else "")) for k, y in enumerate(self.tracks)]
+        spare = []
+        for local in range(self.tracks[-1] + step, 2 * pitch, step):
+            y = row.y(local, pitch)
+            if any(abs(y - other) < (width + TRACK_WIDTH) // 2 + rules.M2_SPACE for other, width in taken):
+                break
+            spare.append(local)
+        return spare
 
     def build(self):
         plan, g = self.plan, self.sizes.gates
@@ -235,17 +267,27 @@ class Decoder:
         first, last = plan.slots[0], plan.slots[-1]
         if first[0] != "dummy" or last[0] != "dummy" or first[4] or last[4]:
             raise DecoderError("the array's row plan no longer starts and ends with an unflipped dummy row")
+        if [slot[0] for slot in (plan.slots[1], plan.slots[-2])] != ["strap", "strap"]:
+            raise DecoderError("the array's dummy rows no longer lie beside strap rows")
+        self.slice_width = sum(gate.width for units, _ in self.product_slice(1, 0) for gate in units)
 
-        # the complements in the array's dummy rows, the products' slices in the core rows
-        self.rows.append(self.predecode_row("complements32", first[2], False, [complement[3], complement[2]]))
+        # the core rows, m1 and m2 sliced into theirs
+        core = []
         for kind, index, base, height, flipped in plan.slots:
             if kind == "core":
                 if height != pitch:
                     raise DecoderError(f"core row {index} is {height} nm high, not the cell's {pitch} nm")
-                self.rows.append(self.core_row(index, base, flipped))
+                core.append(self.core_row(index, base, flipped))
+
+        # the complements and the slices of m0 and m3 in the array's dummy rows
+        bottom = [complement[3], complement[2]] + [item for j in range(4) for item in self.product_slice(0, j)]
+        top = [complement[1], complement[0]] + [item for j in range(4) for item in self.product_slice(3, j)]
+        self.enable_top = core[-1].base + pitch
+        self.rows.append(self.predecode_row(DUMMY_PRODUCTS[0], first[2], False, bottom, core[0]))
+        self.rows += core
         # The top row is mirrored, since an NWell reaches past its row's VDD edge and would stand out
         # of the decoder's top edge.
-        self.rows.append(self.predecode_row("complements10", last[2], True, [complement[1], complement[0]]))
+        self.rows.append(self.predecode_row(DUMMY_PRODUCTS[3], last[2], True, top, core[-1]))
         self.bottom, self.top = plan.bottom, plan.top
         self.vrwl_x = max(row.edge for row in self.rows) + rules.M2_SPACE + SPINE // 2
         self.right = self.vrwl_x + SPINE // 2 + rules.M2_SPACE
@@ -308,6 +350,7 @@ class Decoder:
 
     def route_row(self, row):
         pitch, lr = self.plan.pitch, self.row
+        row_tracks = row.tracks or self.tracks
         nets = {}
         for k, placed in enumerate(row.placed):
             for pin, net in placed.nets.items():
@@ -352,10 +395,10 @@ class Decoder:
                 raise DecoderError(f"{row.name}: net {net} has {len(points)} end")
             ends[net] = points
 
-        tracks = assign_tracks(row.name, ends, row.fixed, row.allowed, len(self.tracks))
+        tracks = assign_tracks(row.name, ends, row.fixed, row.allowed, len(row_tracks))
         stubs = []
         for net, points in ends.items():
-            track = self.tracks[tracks[net]]
+            track = row_tracks[tracks[net]]
             width = track_width(net)
             x0, x1 = track_extent(row.name, net, points, self.right)
             self.local_box(row, "Metal3", x0, track - width // 2, x1, track + width // 2)
@@ -393,7 +436,8 @@ class Decoder:
                 stubs.append((x, low, high, net, half))
         metal2 = sg13g2.WIDTH["Metal2"]
         lines = [(net, x, metal2) for net, x in self.bus.items()]
-        lines += [("WE", self.enable_x[0], metal2), ("RE", self.enable_x[1], metal2)]
+        if row.base < self.enable_top:
+            lines += [("WE", self.enable_x[0], metal2), ("RE", self.enable_x[1], metal2)]
         lines += [("VSS", sg13g2.SPINE_VSS, SPINE), ("VDD", sg13g2.SPINE_VDD, SPINE), ("VRWL", self.vrwl_x, SPINE)]
         check_stubs(row.name, stubs, lines)
 
@@ -435,12 +479,17 @@ class Decoder:
 
     def draw_bus(self):
         """Each line runs from its lowest via to its highest, and a pin's line from the bottom edge."""
+        drawn = []
         for net, x in list(self.bus.items()) + [("WE", self.enable_x[0]), ("RE", self.enable_x[1])]:
             if net not in self.reach:
                 raise DecoderError(f"the line {net} reaches no gate")
             pin = net[0] in "AWR"
             low = self.bottom if pin else min(self.reach[net]) - VIA_REACH
             high = max(self.reach[net]) + VIA_REACH
+            for other, other_x, other_low, other_high in drawn:
+                if other_x == x and low < other_high + rules.M2_SPACE and other_low < high + rules.M2_SPACE:
+                    raise DecoderError(f"the lines {other} and {net} overlap in their shared column")
+            drawn.append((net, x, low, high))
             self.box("Metal2", x - sg13g2.WIDTH["Metal2"] // 2, low, x + sg13g2.WIDTH["Metal2"] // 2, high)
             if pin:
                 self.pin(net, x, sg13g2.WIDTH["Metal2"])

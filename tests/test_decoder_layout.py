@@ -229,40 +229,116 @@ def test_decoder_is_as_tall_as_the_array(tmp_path):
         assert any(pin.contains(point) for pin in pins)
 
 
+def slice_inputs(k, product):
+    """The address lines a slice of product k takes: true or complement for a NOR2, the others for a NAND2."""
+    nand = product == "nand2"
+    a3 = "A3" if bool(k & 2) == nand else "a3_b"
+    a2 = "A2" if bool(k & 1) == nand else "a2_b"
+    return a3, a2
+
+
+def slice_gates(sizes, product):
+    if product == "nor2":
+        return ["nor2"] * sizes.gates["msb"].fingers_n
+    return ["nand2"] * sizes.gates["msb"].fingers_n + ["inv"]
+
+
+def product_rows(plan):
+    """Lowest and highest y of each product's line: m0 from the bottom edge to row 3, m3 from row 12 to
+    the top edge, m1 and m2 over their own rows."""
+    return {0: (plan.bottom, core_slot(plan, 3)[1]), 1: (core_slot(plan, 4)[0], core_slot(plan, 7)[1]),
+            2: (core_slot(plan, 8)[0], core_slot(plan, 11)[1]), 3: (core_slot(plan, 12)[0], plan.top)}
+
+
 @pytest.mark.parametrize("product", ["nor2", "nand2"])
-def test_each_core_row_holds_a_slice_of_its_own_product(tmp_path, plan, product):
+def test_each_slice_sits_where_the_placement_puts_it(tmp_path, plan, product):
+    """m0 and m3 beside the complements in the dummy rows, m1 and m2 one slice at the start of each own row."""
     sizes = decoder.load_decoder_sizes(product_sizes(tmp_path / "sizes.toml", product))
     built, _ = decoder.build(sizes, plan)
-    assert {row.name for row in built.rows if not row.name.startswith("row")} == {"complements32", "complements10"}
+    rows = {row.name: row for row in built.rows}
+    assert set(rows) == {"complements32", "complements10"} | {f"row{r}" for r in range(16)}
+    kinds = slice_gates(sizes, product)
     holders = {k: set() for k in range(4)}
-    for row in built.rows:
-        if not row.name.startswith("row"):
-            continue
-        r = int(row.name[3:])
+    inner = set()
+
+    # the dummy rows: both complements, then the four slices side by side
+    for name, bits, k in (("complements32", (3, 2), 0), ("complements10", (1, 0), 3)):
+        row = rows[name]
+        assert row.base == (plan.slots[0] if k == 0 else plan.slots[-1])[2]
+        assert [(placed.gate.kind, placed.nets["A"], placed.nets["Y"]) for placed in row.placed[:2]] == \
+            [("inv", f"A{bit}", f"a{bit}_b") for bit in bits]
+        slices = row.placed[2:]
+        assert [placed.gate.kind for placed in slices] == kinds * 4
+        assert all(b.x == a.x + a.gate.width for a, b in zip(row.placed, row.placed[1:]))
+        for j in range(4):
+            head = slices[j * len(kinds):(j + 1) * len(kinds)]
+            assert all((placed.nets["A"], placed.nets["B"]) == slice_inputs(k, product)
+                       for placed in head if placed.gate.kind != "inv")
+            assert head[-1].nets["Y"] == f"m{k}"
+            if product == "nand2":
+                assert head[-1].nets["A"] == head[0].nets["Y"] == f"m{k}_b{j}"
+                inner.add(head[0].nets["Y"])
+
+    # the core rows, each NAND3 in the same column whether or not a slice sits ahead of it
+    columns = set()
+    for r in range(16):
+        row = rows[f"row{r}"]
         k = r >> 2
         assert row.base == core_slot(plan, r)[0]
         first = next(i for i, placed in enumerate(row.placed) if placed.gate.kind == "nand3")
+        columns.add(row.placed[first].x)
+        assert row.placed[first].nets["A"] == f"m{k}"
         head = row.placed[:first]
-        # the slice starts the row's gates and ends on the NAND3's A input
-        assert head and head[0].x == min(placed.x for placed in row.placed)
-        assert head[-1].nets["Y"] == row.placed[first].nets["A"] == f"m{k}"
-        a3 = "A3" if (k & 2) == (product == "nand2") * 2 else "a3_b"
-        a2 = "A2" if (k & 1) == (product == "nand2") else "a2_b"
-        if product == "nor2":
-            assert [placed.gate.kind for placed in head] == ["nor2"] * sizes.gates["msb"].fingers_n
-        else:
-            assert [placed.gate.kind for placed in head] == ["nand2"] * sizes.gates["msb"].fingers_n + ["inv"]
+        if k in (0, 3):
+            assert head == []
+            continue
+        assert [placed.gate.kind for placed in head] == kinds
+        assert head[-1].nets["Y"] == f"m{k}"
+        assert all((placed.nets["A"], placed.nets["B"]) == slice_inputs(k, product)
+                   for placed in head if placed.gate.kind != "inv")
+        if product == "nand2":
             assert head[-1].nets["A"] == head[0].nets["Y"] == f"m{k}_b{r & 3}"
-        assert all((placed.nets["A"], placed.nets["B"]) == (a3, a2) for placed in head if placed.gate.kind != "inv")
+            inner.add(head[0].nets["Y"])
+    assert len(columns) == 1
+    assert inner == (set() if product == "nor2" else {f"m{k}_b{j}" for k in range(4) for j in range(4)})
+
+    for row in built.rows:
         for placed in row.placed:
-            if placed.nets.get("Y", "")[:1] == "m":
-                holders[int(placed.nets["Y"][1])].add(r)
-    assert holders == {k: set(range(4 * k, 4 * k + 4)) for k in range(4)}
+            if re.fullmatch(r"m\d", placed.nets["Y"]):
+                holders[int(placed.nets["Y"][1])].add(row.name)
+    assert holders == {0: {"complements32"}, 1: {f"row{r}" for r in range(4, 8)},
+                       2: {f"row{r}" for r in range(8, 12)}, 3: {"complements10"}}
 
 
-def test_product_line_runs_beside_its_own_rows_only(tmp_path, plan):
-    """m0 and m2 share a Metal2 column, as do m1 and m3, each line from its first row to its fourth."""
-    sizes = write_sizes(tmp_path / "sizes.toml")
+@pytest.mark.parametrize("product", ["nor2", "nand2"])
+def test_upper_address_lines_enter_only_the_sliced_rows(tmp_path, plan, product):
+    """A3, A2 and their complements reach rows 4 to 11 and the dummy rows only, the rows of their slices."""
+    sizes = decoder.load_decoder_sizes(product_sizes(tmp_path / "sizes.toml", product))
+    built, _ = decoder.build(sizes, plan)
+
+    def place(y):
+        if y < core_slot(plan, 0)[0]:
+            return "bottom"
+        if y >= core_slot(plan, 15)[1]:
+            return "top"
+        return next(r for r in range(16) if core_slot(plan, r)[0] <= y < core_slot(plan, r)[1])
+
+    for net in ("A3", "A2", "a3_b", "a2_b"):
+        expected = {"bottom"} | {r for r in range(4, 12) if net in slice_inputs(r >> 2, product)}
+        if net in slice_inputs(3, product):
+            expected.add("top")
+        assert {place(y) for y in built.reach[net]} == expected, net
+    # the lower lines still reach every row that decodes their value
+    for bit in (1, 0):
+        for net, value in ((f"A{bit}", 1), (f"a{bit}_b", 0)):
+            rows = {r for r in range(16) for y in built.reach[net] if core_slot(plan, r)[0] <= y < core_slot(plan, r)[1]}
+            assert rows == {r for r in range(16) if (r >> bit) & 1 == value}, net
+
+
+@pytest.mark.parametrize("product", ["nor2", "nand2"])
+def test_product_line_runs_beside_its_own_rows_only(tmp_path, plan, product):
+    """m0 and m2 share a Metal2 column, as do m1 and m3, each line over its own rows only."""
+    sizes = product_sizes(tmp_path / "sizes.toml", product)
     out = tmp_path / "out"
     assert decoder.main(["--sizes", str(sizes), "--design", str(ROOT / "design" / "sram8t.toml"),
                          "--out", str(out)]) == 0
@@ -273,6 +349,7 @@ def test_product_line_runs_beside_its_own_rows_only(tmp_path, plan):
     layout.read(str(out / "sram8t_dec4to16.gds"))
     top = layout.top_cell()
     metal2 = db.Region(top.begin_shapes_rec(layout.layer(10, 0))).merged()
+    spans = product_rows(plan)
     for low, high in (("m0", "m2"), ("m1", "m3")):
         x = built.bus[low]
         column = metal2.interacting(db.Region(db.Box(x - 1, plan.bottom, x + 1, plan.top)))
@@ -280,8 +357,33 @@ def test_product_line_runs_beside_its_own_rows_only(tmp_path, plan):
         assert len(pieces) == 2, low
         for net, box in zip((low, high), pieces):
             k = int(net[1])
-            first, last = core_slot(plan, 4 * k), core_slot(plan, 4 * k + 3)
-            assert first[0] <= box.bottom < first[1] and last[0] < box.top <= last[1], net
+            assert spans[k][0] <= box.bottom and box.top <= spans[k][1], net
+            # from the first row that the product serves to the last
+            first = core_slot(plan, 0)[0] if k == 0 else core_slot(plan, 4 * k)[1]
+            last = core_slot(plan, 15)[1] if k == 3 else core_slot(plan, 4 * k + 3)[0]
+            assert box.bottom < first and box.top > last, net
+
+
+def test_bottom_row_steps_over_the_enable_lines(tmp_path, plan):
+    """Wide complements push the slices of m0 across the WE and RE lines, which rise through that row."""
+    path = write_sizes(tmp_path / "sizes.toml", product="nand2", msb=(0.490, 0.830, 1, 1),
+                       msb_inverter=(0.980, 1.660, 2, 2), address_msb=(3.600, 6.030, 9, 9))
+    built, _ = decoder.build(decoder.load_decoder_sizes(path), plan)
+    row = next(row for row in built.rows if row.name == "complements32")
+    low, high = built.enable_x
+    reach = sg13g2.WIDTH["Metal2"] // 2 + rules.M2_SPACE
+    assert any(placed.x > high for placed in row.placed)
+    for placed in row.placed:
+        assert placed.x + placed.gate.width <= low - reach or placed.x >= high + reach
+    assert built.right > row.edge > max(other.edge for other in built.rows if other is not row)
+
+
+def test_shared_column_refuses_lines_that_overlap(tmp_path, plan, monkeypatch):
+    bus = ["A3 m0" if column == "A3" else "m2" if column == "m0 m2" else column for column in decoder.BUS]
+    monkeypatch.setattr(decoder, "BUS", bus)
+    sizes = decoder.load_decoder_sizes(write_sizes(tmp_path / "sizes.toml"))
+    with pytest.raises(decoder.DecoderError, match="the lines A3 and m0 overlap in their shared column"):
+        decoder.build(sizes, plan)
 
 
 @pytest.mark.parametrize("product", ["nor2", "nand2"])
