@@ -117,7 +117,7 @@ DECODER_GATES = {
 DRIVERS = ("write_driver", "read_driver")
 # The product gate of A3 and A2 is either the NOR2 of the true or complement lines, or a NAND2 of the
 # opposite lines followed by an inverter. Its sizes are those of one slice: a product serves four rows
-# and has one slice beside each of them, the slices' outputs joined on its line.
+# and has four slices, their outputs joined on its line.
 PRODUCTS = {"nor2": ("msb",), "nand2": ("msb", "msb_inverter")}
 PRODUCT_SLICES = 4
 MAX_FINGERS = 16

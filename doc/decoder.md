@@ -138,12 +138,12 @@ sizing. Much of it drives wiring. On the committed layout the lines carry, in fF
 
 | Net | Gates | Wiring |
 | --- | --- | --- |
-| A3, A2 (pins) | 45.7 | 54.5, 54.0 |
-| A1, A0 (pins) | 50.4 | 41.8, 58.9 |
-| a3_b, a2_b | 28.3 | 50.2, 46.4 |
-| a1_b, a0_b | 33.1 | 42.5, 56.1 |
-| m0 to m3 | 16.6 | 35.7 to 37.7 |
-| WE, RE (pins) | 107.4 | 75.9, 66.3 |
+| A3, A2 (pins) | 45.7 | 36.0, 41.4 |
+| A1, A0 (pins) | 50.4 | 42.1, 60.3 |
+| a3_b, a2_b | 28.3 | 35.4, 40.3 |
+| a1_b, a0_b | 33.1 | 44.4, 58.4 |
+| m0 to m3 | 16.6 | 35.1 to 37.7 |
+| WE, RE (pins) | 107.4 | 76.0, 66.3 |
 
 The gates are the committed widths at the unit inverter's 1.805 fF/um, and the wiring is every
 capacitor of Magic's extraction that touches the net (`make decode-load`).
@@ -152,20 +152,21 @@ capacitor of Magic's extraction that touches the net (`make decode-load`).
 
 ![sram8t_dec4to16](decoder_layout.png)
 
-The decoder is 55.68 um wide and 48.36 um tall (2692.7 um2), exactly the height of the 16x16. Its
-bottom and top edges are the array's, and its right edge abuts the array's left edge. Its 32 word
-lines leave that edge on Metal3 at the heights of the array's word-line pins, so they run straight
-into them. The picture is `make pictures` (`layout/render.py`) on the
-GDS that `make layouts` draws from the committed sizes.
+The decoder is 55.68 um wide and 48.36 um tall (2692.7 um2), exactly the height of the 16x16, which
+is 80.34 x 48.36 um (3885.2 um2). Its bottom and top edges are the array's, and its right edge abuts
+the array's left edge. Its 32 word lines leave that edge on Metal3 at the heights of the array's
+word-line pins, so they run straight into them. The picture is `make pictures` (`layout/render.py`)
+on the GDS that `make layouts` draws from the committed sizes.
 
-From the left, every core row has the same columns:
+From the left, the core rows have these columns:
 
 | Columns (um) | Contents |
 | --- | --- |
 | 0.2 to 1.7 | VSS and VDD spines on Metal2, 0.62 um wide, each with a pair of vias on its own rails |
 | 2.3 to 11.1 | ten columns of address lines on Metal2, 0.96 um apart: A3, A2, their complements, m0 and m2, m1 and m3, A1, a1_b, A0, a0_b |
-| 12.0 to 13.1 | a ptap on VSS and an ntap on VDD |
-| 13.1 to 18.0 | the row's slice of its product, a NOR2 of two units |
+| 12.0 to 13.1 | rows 4 to 11: a ptap on VSS and an ntap on VDD |
+| 13.1 to 18.0 | rows 4 to 11: the row's slice of m1 or m2, a NOR2 of two units |
+| 12.0 to 18.0 | rows 0 to 3 and 12 to 15: empty, then the ptap and ntap from 16.9 |
 | 18.0 to 47.6 | NAND3 (three units), select inverter, write NAND2 (three units), write driver, read NAND2 (three units) |
 | 47.6 to 51.4 | an ntap on VDD, the 1.8 um between the VDD and VRWL wells (NW.b1) with a ptap and the WE and RE lines, an ntap on VRWL |
 | 51.4 to 54.5 | the read driver in the VRWL well |
@@ -179,39 +180,80 @@ one gate's output reaches the next gate's input. A gate of several inputs runs e
 poly line through both devices, with its pad beside the line or jogged out past the output strap.
 Other connections run on five Metal3 tracks a row: the two at the array's word-line heights (0.46
 and 0.97 um over the row's VSS edge) and three more on the kit's 0.42 um pitch, with Metal2 stubs
-down to the pads. A core row uses all five and a complement row four. All of a row's gates fit one
-cell height, so no two rows share a double height.
+down to the pads. A core row uses all five. A dummy row has two or three more on the same pitch in
+the 1.24 um gap of the strap row beside it, since the top one carries seven lines past the bus. All
+of a row's gates fit one cell height, so no two rows share a double height.
 
 The rows sit where the array's row plan puts its core rows, strap rows included, so the decoder's
-rows leave the 1.24 um gaps beside the strap rows empty. The address complements of A3 and A2 sit in
-the row beside the array's bottom dummy row, those of A1 and A0 beside the top one. The top row is
-mirrored, because an NWell reaches 40 nm past its row's VDD edge and would otherwise stand out of the
-decoder's top edge.
+rows leave the 1.24 um gaps beside the strap rows free of gates. The address complements of A3 and
+A2 sit in the row beside the array's bottom dummy row, those of A1 and A0 beside the top one. The
+top row is mirrored, because an NWell reaches 40 nm past its row's VDD edge and would otherwise
+stand out of the decoder's top edge.
 
-Each product m0 to m3 is four slices, one at the start of each of its rows 4k to 4k+3, right after
-the tie pair. A slice is a NOR2 of the true or complement lines, or with `product = "nand2"` in the
-sizes a NAND2 of the opposite lines and an inverter. Its output joins the NAND3's A input of the same
-row and the product's Metal2 line, which runs over those four rows only, so m0 and m2 share one
-column and m1 and m3 another. A slice's output is kept on the lower three Metal3 tracks, since the
-NAND3's A pad lies beside the output strap that reaches up to the fourth.
+Each product m0 to m3 is four slices. A slice is a NOR2 of the true or complement lines, or with
+`product = "nand2"` in the sizes a NAND2 of the opposite lines and an inverter, whose inner net
+`m{k}_b{j}` is its own. The four slices of m0 sit side by side after the complements of A3 and A2 in
+the bottom dummy row, and those of m3 after the complements of A1 and A0 in the top one. The
+products m1 and m2 keep one slice at the start of each of their rows, 4 to 7 and 8 to 11, right
+after the tie pair, and the slice's output joins the NAND3's A input of the same row. A3, A2 and
+their complements therefore enter only rows 4 to 11 and the two dummy rows. Rows 0 to 3 and 12 to 15
+leave the slice's column empty, so that every row's NAND3, well gap and enable lines stay in line.
+The line of m0 runs from the bottom dummy row up through rows 0 to 3 and that of m3 from row 12 up
+to the top dummy row, so m0 and m2 still share one Metal2 column and m1 and m3 another. In a core
+row the product is kept on the lower three Metal3 tracks, since the NAND3's A pad lies beside the
+output strap that reaches up to the fourth. The WE and RE lines rise from their pins through the
+bottom dummy row. Its gates stop short of them with the committed sizes, and a gate that would reach
+them with larger ones is placed past them.
 
 The row plan, the pitch and the pin heights come from `layout/array.py` itself (`array_plan()` in
 `layout/decoder.py`), never from typed numbers, and `tests/test_decoder_layout.py` draws a copy with
 a 40 nm taller cell to see the pins move with the array's.
 
 The ties follow the array's rules: ptaps on VSS, ntaps on VDD or VRWL for the well they sit in. Each
-row has a tie pair at the start of its gates, and each core row another VDD ntap, a ptap and the
-VRWL ntap in the gap between the wells, so every PMOS is within 18 um of an ntap of its own well,
-inside LU.a's 20 um, which the kit's DRC checks. The array's strap-row check does not cover the decoder.
+row has a tie pair at the start of its gates and each dummy row an ntap at their end, and each core
+row another VDD ntap, a ptap and the VRWL ntap in the gap between the wells, so every PMOS is within
+18 um of an ntap of its own well, inside LU.a's 20 um, which the kit's DRC checks. The array's
+strap-row check does not cover the decoder.
 
-The gates cover 103 um2 of the 2693 um2. Each core row takes 138 um2 and the address lines and spines
-12.0 um of the width. The address lines sit two Metal2 pitches apart and the Metal3 tracks keep nets
-that overlap off neighbouring tracks where they can, since on the kit's pitch the lines' coupling to
-each other was the largest part of their wiring. Every core row now runs the lines of A3 and A2 or
-their complements on Metal3 from the bus to its slice, beside its product line, which took their
-wiring from 20 to 25 fF with the product rows under the array to 46 to 55 fF. Putting these four
-lines nearest to the rows took 10 to 20 fF off each of them but added 9 to 15 fF to each of A1, A0
-and their complements, so the bus keeps its order.
+The gates cover 103 um2 of the 2693 um2. Each core row takes 138 um2 and the address lines and
+spines 12.0 um of the width. The address lines sit two Metal2 pitches apart and the Metal3 tracks
+keep nets that overlap off neighbouring tracks where they can, since on the kit's pitch the lines'
+coupling to each other was the largest part of their wiring. With a slice in every core row
+(5627afa), the lines of A3, A2 and their complements ran on Metal3 into all 16 rows. Moving the
+slices of m0 and m3 into the dummy rows takes 13 to 18 fF off each of them. A1, A0 and their
+complements gain 0.3 to 2.3 fF, mostly as coupling to m0, m3, a3_b and a2_b, whose lines now run
+beside theirs in the top dummy row and across the empty slice column. The wiring of the long lines,
+in fF, with the product rows under the array (extracted at 216a77d+), with a slice in every core row
+(5627afa) and now (64b3f43):
+
+| Net | Product rows under the array | A slice in every core row | m0 and m3 in the dummy rows |
+| --- | --- | --- | --- |
+| A3 | 21.2 | 54.5 | 36.0 |
+| A2 | 24.1 | 54.0 | 41.4 |
+| a3_b | 20.5 | 50.2 | 35.4 |
+| a2_b | 24.5 | 46.4 | 40.3 |
+| A1 | 36.1 | 41.8 | 42.1 |
+| A0 | 46.8 | 58.9 | 60.3 |
+| a1_b | 35.1 | 42.5 | 44.4 |
+| a0_b | 42.5 | 56.1 | 58.4 |
+| m0 | 34.6 | 36.6 | 35.6 |
+| m1 | 35.6 | 35.7 | 35.7 |
+| m2 | 36.1 | 37.7 | 37.7 |
+| m3 | 37.3 | 35.7 | 35.1 |
+| WE | 76.9 | 75.9 | 76.0 |
+| RE | 67.2 | 66.3 | 66.3 |
+| all nets | 714.8 | 777.9 | 755.9 |
+
+The largest part of what A3, A2 and their complements now carry is their coupling in rows 4 to 11,
+where the two inputs of a slice run side by side with its product on Metal3 from the bus (10.6 fF
+between A3 and a2_b, 14.2 fF between A2 and a3_b, 8.9 fF and 11.8 fF to m1 and m2). On the schematic
+with each column's wiring (`merbit check-decoder --wiring`), the committed sizes take 3.20, 3.67 and
+3.56 ns at ss_cold and 2.02, 2.29 and 2.22 ns at tt_cold, the slowest step being 0000 to 1111 onto
+WWL15 in all three.
+
+With `product = "nand2"` and a one-unit NAND2 and an inverter of 0.98/1.66 um (two fingers) a slice,
+the decoder is 54.72 um wide (2646.3 um2), and on its own extraction A3, A2, a3_b and a2_b carry
+33.1, 40.1, 22.5 and 25.5 fF and each product line 29.6 to 30.9 fF.
 
 The generator is built from laygo2 templates in `layout/sg13g2/`: `devices.py` holds the
 `sg13_lv_nmos` and `sg13_lv_pmos` templates (width, length, fingers, which diffusion columns take
