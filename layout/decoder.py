@@ -25,15 +25,12 @@ NAME = "sram8t_dec4to16"
 ROWS = 16
 # Address lines on Metal2 beside the supply spines. They run side by side, and on the kit's pitch their
 # coupling was three to six times their gates, so they sit two pitches apart. A product line runs only
-# beside its own rows, m0 from the bottom dummy row to row 3 and m3 from row 12 to the top one, so m0
-# and m2 share a column, as do m1 and m3.
+# beside its own four rows, so m0 and m2 share a column, as do m1 and m3.
 BUS = ["A3", "A2", "a3_b", "a2_b", "m0 m2", "m1 m3", "A1", "a1_b", "A0", "a0_b"]
-# The slices of m0 and m3 sit beside the address complements in the dummy rows, those of m1 and m2 one
-# at the start of each of their own rows, so A3, A2 and their complements enter no core rows but 4 to 11.
-DUMMY_PRODUCTS = {0: "complements32", 3: "complements10"}
 BUS_PITCH = 2 * sg13g2.PITCH["Metal2"]
-BUS_X0 = 5 * sg13g2.PITCH["Metal2"]
-ROW_X0 = BUS_X0 + len(BUS) * BUS_PITCH
+# Each core row's product slice sits in a column between the spines and the bus, so A3, A2 and their
+# complements reach it from the nearest bus columns over a few um of Metal3.
+SLICE_X0 = 4 * sg13g2.PITCH["Metal2"]
 TAP = 460                # width of a tie's Activ
 VIA_HALF = rules.VIA // 2
 VIA_REACH = VIA_HALF + rules.VIA_END         # via centre to the end of the metal around it
@@ -127,7 +124,7 @@ class Decoder:
         if self.tracks[-1] + TRACK_WIDTH // 2 + rules.M2_SPACE // 2 > pitch:
             raise DecoderError(f"a row pitch of {pitch} nm holds no five Metal3 tracks")
         self.rows = []
-        self.bus = {net: BUS_X0 + k * BUS_PITCH for k, column in enumerate(BUS) for net in column.split()}
+        self.bus = {}
         self.right = 0
 
     def make(self, size, kind, **extra):
@@ -147,19 +144,26 @@ class Decoder:
             raise DecoderError(f"no layout for a {kind}")
         return [unit] * units
 
-    def place_row(self, row, chain, tail=(), indent=0, keep_clear=()):
-        """Gates left to right after a tie column, each past the spans of keep_clear; a tail goes into a
-        well of its own on VRWL."""
-        x = ROW_X0 + indent
-        row.taps.append(("ptap", x + 300, x + 300 + TAP))
-        row.taps.append(("ntap", x + 300, x + 300 + TAP))
-        well_x0 = x + 300 - rules.NWELL_TIE
-        x += 2 * 300 + TAP
-        for units, nets in chain:
+    def place_row(self, row, chain, tail=(), head=(), ties_after=0):
+        """Gates left to right after the bus, with a tie pair ahead of the chain's item ties_after. A head
+        goes into a well of its own left of the bus, against it, and a tail into a well of its own on
+        VRWL."""
+        if head:
+            x0 = self.slice_end - 2 * 300 - TAP - sum(gate.width for units, _ in head for gate in units)
+            x = self.place_ties(row, x0)
+            for units, nets in head:
+                for gate in units:
+                    row.placed.append(Placed(gate, x, nets))
+                    x += gate.width
+            row.wells.append(("VDD", x0 + 300 - rules.NWELL_TIE, x + rules.NWELL_TIE))
+        x = self.row_x0
+        well_x0 = x + 300 - rules.NWELL_TIE if ties_after == 0 else x + gates.SIDE - rules.NWELL_PPLUS
+        for k, (units, nets) in enumerate(chain):
+            if k == ties_after:
+                # between two gates the tie keeps Act.b from both
+                margin = 300 if k == 0 else gates.SIDE
+                x = self.place_ties(row, x, margin)
             for gate in units:
-                for x0, x1 in keep_clear:
-                    if x < x1 and x0 < x + gate.width:
-                        x = x1
                 row.placed.append(Placed(gate, x, nets))
                 x += gate.width
         if not tail:
@@ -190,6 +194,13 @@ class Decoder:
         row.edge = x
         return x
 
+    @staticmethod
+    def place_ties(row, x, margin=300):
+        """A ptap on VSS and an ntap on VDD one above the other; the x where the next gate may start."""
+        row.taps.append(("ptap", x + margin, x + margin + TAP))
+        row.taps.append(("ntap", x + margin, x + margin + TAP))
+        return x + 2 * margin + TAP
+
     def core_row(self, r, base, flipped):
         g, d = self.sizes.gates, self.sizes.drivers
         row = RowPlan(f"row{r}", base, flipped)
@@ -197,17 +208,16 @@ class Decoder:
         a1 = "A1" if r & 2 else "a1_b"
         a0 = "A0" if r & 1 else "a0_b"
         k = r >> 2
-        chain = [] if k in DUMMY_PRODUCTS else self.product_slice(k, r & 3)
-        # a row without a slice leaves its column empty, so the well gap and the enables line up
-        indent = self.slice_width - sum(gate.width for units, _ in chain for gate in units)
-        chain += [(self.make(g["row"], "nand3", tap_y=join), {"A": f"m{k}", "B": a1, "C": a0, "Y": f"r{r}_b"}),
+        chain = [(self.make(g["row"], "nand3", tap_y=join), {"A": f"m{k}", "B": a1, "C": a0, "Y": f"r{r}_b"}),
                   (self.make(g["select"], "inv"), {"A": f"r{r}_b", "Y": f"sel{r}"}),
                   (self.make(g["write_gate"], "nand2"), {"A": f"sel{r}", "B": "WE", "Y": f"wwl{r}_g"})]
         chain += self.driver_chain(d["write_driver"], f"wwl{r}_g", f"WWL{r}", f"wwl{r}_d")
         chain.append((self.make(g["read_gate"], "nand2"), {"A": f"sel{r}", "B": "RE", "Y": f"rwl{r}_g"}))
         read = self.driver_chain(d["read_driver"], f"rwl{r}_g", f"RWL{r}", f"rwl{r}_d")
         chain += read[:-1]
-        self.place_row(row, chain, read[-1:], indent)
+        # The tie pair follows the NAND3, so the lines of A1, A0 and the product end at its pads. Every
+        # PMOS of the row stays within LU.a of it or of the ntap at the well gap.
+        self.place_row(row, chain, read[-1:], self.product_slice(k, r & 3), ties_after=1)
         row.fixed = {f"r{r}_b": 3, f"WWL{r}": 0, f"RWL{r}": 1}
         # the NAND3's pads sit beside its output columns, whose join runs above the gap on track 3
         row.allowed = {f"m{k}": (0, 1, 2), a1: (0, 1), a0: (0, 1)}
@@ -234,17 +244,12 @@ class Decoder:
             net = out
         return chain
 
-    def predecode_row(self, name, base, flipped, items, neighbour):
+    def predecode_row(self, name, base, flipped, items, neighbour, head=()):
         row = RowPlan(name, base, flipped)
-        # The top row takes seven lines past the bus, more than the five tracks of a row, so the dummy
-        # rows have more in the strap row's gap beside them.
+        # The dummy rows have more tracks in the strap row's gap beside them, so their four lines can
+        # keep a track apart.
         row.tracks = self.tracks + self.spare_tracks(row, neighbour)
-        # the WE and RE lines cross the bottom row on their way up from their pins
-        keep_clear = []
-        if base < self.enable_top:
-            reach = sg13g2.WIDTH["Metal2"] // 2 + rules.M2_SPACE + max(STUB, M1_VIA[1]) // 2
-            keep_clear.append((self.enable_x[0] - reach, self.enable_x[1] + reach))
-        self.place_row(row, items, keep_clear=keep_clear)
+        self.place_row(row, items, head=head)
         return row
 
     def spare_tracks(self, row, neighbour):
@@ -269,9 +274,17 @@ class Decoder:
             raise DecoderError("the array's row plan no longer starts and ends with an unflipped dummy row")
         if [slot[0] for slot in (plan.slots[1], plan.slots[-2])] != ["strap", "strap"]:
             raise DecoderError("the array's dummy rows no longer lie beside strap rows")
-        self.slice_width = sum(gate.width for units, _ in self.product_slice(1, 0) for gate in units)
 
-        # the core rows, m1 and m2 sliced into theirs
+        # the slice column, then the bus, then every row's gates
+        width = max(sum(gate.width for units, _ in head for gate in units)
+                    for head in (self.product_slice(1, 0), [complement[2]]))
+        self.slice_end = SLICE_X0 + 2 * 300 + TAP + width
+        bus_x0 = self.slice_end + sg13g2.PITCH["Metal2"]
+        bus_x0 += -bus_x0 % sg13g2.PITCH["Metal2"]
+        self.bus = {net: bus_x0 + k * BUS_PITCH for k, column in enumerate(BUS) for net in column.split()}
+        self.row_x0 = bus_x0 + len(BUS) * BUS_PITCH
+
+        # the core rows, each with a slice of its product
         core = []
         for kind, index, base, height, flipped in plan.slots:
             if kind == "core":
@@ -279,15 +292,16 @@ class Decoder:
                     raise DecoderError(f"core row {index} is {height} nm high, not the cell's {pitch} nm")
                 core.append(self.core_row(index, base, flipped))
 
-        # the complements and the slices of m0 and m3 in the array's dummy rows
-        bottom = [complement[3], complement[2]] + [item for j in range(4) for item in self.product_slice(0, j)]
-        top = [complement[1], complement[0]] + [item for j in range(4) for item in self.product_slice(3, j)]
+        # The address complements in the array's dummy rows. The complement of A2 sits in the slice
+        # column, which is why that column is as wide as the wider of the two.
         self.enable_top = core[-1].base + pitch
-        self.rows.append(self.predecode_row(DUMMY_PRODUCTS[0], first[2], False, bottom, core[0]))
+        self.rows.append(self.predecode_row("complements32", first[2], False, [complement[3]], core[0],
+                                            [complement[2]]))
         self.rows += core
         # The top row is mirrored, since an NWell reaches past its row's VDD edge and would stand out
         # of the decoder's top edge.
-        self.rows.append(self.predecode_row(DUMMY_PRODUCTS[3], last[2], True, top, core[-1]))
+        self.rows.append(self.predecode_row("complements10", last[2], True, [complement[1], complement[0]],
+                                            core[-1]))
         self.bottom, self.top = plan.bottom, plan.top
         self.vrwl_x = max(row.edge for row in self.rows) + rules.M2_SPACE + SPINE // 2
         self.right = self.vrwl_x + SPINE // 2 + rules.M2_SPACE
@@ -370,7 +384,8 @@ class Decoder:
                 placed = row.placed[k]
                 gate = placed.gate
                 # a pad that starts the next gate joins an inverter's lane directly
-                following = [p for p in points if p[2] == k + 1 and row.placed[k + 1].gate.pads.get("A") is not None
+                following = [p for p in points if p[2] == k + 1 and row.placed[k + 1].x == placed.x + gate.width
+                             and row.placed[k + 1].gate.pads.get("A") is not None
                              and p[1] == row.placed[k + 1].x + row.placed[k + 1].gate.pads["A"]]
                 if gate.kind == "inv" and following:
                     self.local_box(row, "Metal1", placed.x + gate.lane[1], lr.lane_y - gates.HALF,

@@ -244,77 +244,98 @@ def slice_gates(sizes, product):
 
 
 def product_rows(plan):
-    """Lowest and highest y of each product's line: m0 from the bottom edge to row 3, m3 from row 12 to
-    the top edge, m1 and m2 over their own rows."""
-    return {0: (plan.bottom, core_slot(plan, 3)[1]), 1: (core_slot(plan, 4)[0], core_slot(plan, 7)[1]),
-            2: (core_slot(plan, 8)[0], core_slot(plan, 11)[1]), 3: (core_slot(plan, 12)[0], plan.top)}
+    """Lowest and highest y of the four core rows of each product."""
+    return {k: (core_slot(plan, 4 * k)[0], core_slot(plan, 4 * k + 3)[1]) for k in range(4)}
+
+
+def track_spans(monkeypatch, sizes, plan):
+    """The decoder and the x0, x1 of every net's Metal3 in every row, as drawn."""
+    spans = {}
+    extent = decoder.track_extent
+
+    def spy(name, net, points, right=float("inf")):
+        spans[name, net] = extent(name, net, points, right)
+        return spans[name, net]
+
+    monkeypatch.setattr(decoder, "track_extent", spy)
+    built, _ = decoder.build(sizes, plan)
+    return built, spans
 
 
 @pytest.mark.parametrize("product", ["nor2", "nand2"])
 def test_each_slice_sits_where_the_placement_puts_it(tmp_path, plan, product):
-    """m0 and m3 beside the complements in the dummy rows, m1 and m2 one slice at the start of each own row."""
+    """A slice of its product at the start of every core row, between the spines and the bus in a well
+    with ties of its own, then the NAND3 right after the bus."""
     sizes = decoder.load_decoder_sizes(product_sizes(tmp_path / "sizes.toml", product))
     built, _ = decoder.build(sizes, plan)
     rows = {row.name: row for row in built.rows}
     assert set(rows) == {"complements32", "complements10"} | {f"row{r}" for r in range(16)}
     kinds = slice_gates(sizes, product)
+    bus_left, bus_right = min(built.bus.values()), max(built.bus.values())
+    spine = sg13g2.SPINE_VDD + decoder.SPINE // 2
     holders = {k: set() for k in range(4)}
-    inner = set()
+    inner, columns = set(), set()
 
-    # the dummy rows: both complements, then the four slices side by side
-    for name, bits, k in (("complements32", (3, 2), 0), ("complements10", (1, 0), 3)):
-        row = rows[name]
-        assert row.base == (plan.slots[0] if k == 0 else plan.slots[-1])[2]
-        assert [(placed.gate.kind, placed.nets["A"], placed.nets["Y"]) for placed in row.placed[:2]] == \
-            [("inv", f"A{bit}", f"a{bit}_b") for bit in bits]
-        slices = row.placed[2:]
-        assert [placed.gate.kind for placed in slices] == kinds * 4
-        assert all(b.x == a.x + a.gate.width for a, b in zip(row.placed, row.placed[1:]))
-        for j in range(4):
-            head = slices[j * len(kinds):(j + 1) * len(kinds)]
-            assert all((placed.nets["A"], placed.nets["B"]) == slice_inputs(k, product)
-                       for placed in head if placed.gate.kind != "inv")
-            assert head[-1].nets["Y"] == f"m{k}"
-            if product == "nand2":
-                assert head[-1].nets["A"] == head[0].nets["Y"] == f"m{k}_b{j}"
-                inner.add(head[0].nets["Y"])
-
-    # the core rows, each NAND3 in the same column whether or not a slice sits ahead of it
-    columns = set()
     for r in range(16):
         row = rows[f"row{r}"]
         k = r >> 2
         assert row.base == core_slot(plan, r)[0]
         first = next(i for i, placed in enumerate(row.placed) if placed.gate.kind == "nand3")
-        columns.add(row.placed[first].x)
-        assert row.placed[first].nets["A"] == f"m{k}"
         head = row.placed[:first]
-        if k in (0, 3):
-            assert head == []
-            continue
         assert [placed.gate.kind for placed in head] == kinds
+        assert all(b.x == a.x + a.gate.width for a, b in zip(head, head[1:]))
+        start, end = head[0].x, head[-1].x + head[-1].gate.width
+        assert spine < start and end < bus_left
         assert head[-1].nets["Y"] == f"m{k}"
         assert all((placed.nets["A"], placed.nets["B"]) == slice_inputs(k, product)
                    for placed in head if placed.gate.kind != "inv")
         if product == "nand2":
             assert head[-1].nets["A"] == head[0].nets["Y"] == f"m{k}_b{r & 3}"
             inner.add(head[0].nets["Y"])
+
+        # the slice's own well and ties, within LU.a of its PMOS
+        wells = [(x0, x1) for net, x0, x1 in row.wells if x1 < bus_left]
+        assert len(wells) == 1 and wells[0][0] < start and end < wells[0][1]
+        ties = {kind: x0 for kind, x0, x1 in row.taps if x1 < start}
+        assert set(ties) == {"ptap", "ntap"} and wells[0][0] < ties["ntap"]
+        assert end - ties["ntap"] < rules.LATCH_UP
+
+        # the NAND3 follows the bus, and the row's tie pair follows the NAND3
+        nand3 = [placed for placed in row.placed if placed.gate.kind == "nand3"]
+        assert nand3[0].x == built.row_x0 > bus_right
+        assert nand3[0].nets["A"] == f"m{k}"
+        after = nand3[-1].x + nand3[-1].gate.width
+        following = row.placed[first + len(nand3)].x
+        assert sorted(kind for kind, x0, x1 in row.taps if after <= x0 and x1 <= following) == ["ntap", "ptap"]
+        columns.add((start, nand3[0].x))
     assert len(columns) == 1
     assert inner == (set() if product == "nor2" else {f"m{k}_b{j}" for k in range(4) for j in range(4)})
+
+    # the complements in the dummy rows, that of A2 in the slice column
+    bottom, top = rows["complements32"], rows["complements10"]
+    assert bottom.base == plan.slots[0][2] and top.base == plan.slots[-1][2]
+    assert [(placed.gate.kind, placed.nets["A"], placed.nets["Y"]) for placed in bottom.placed] == \
+        [("inv", "A2", "a2_b"), ("inv", "A3", "a3_b")]
+    assert [(placed.gate.kind, placed.nets["A"], placed.nets["Y"]) for placed in top.placed] == \
+        [("inv", "A1", "a1_b"), ("inv", "A0", "a0_b")]
+    assert spine < bottom.placed[0].x and bottom.placed[0].x + bottom.placed[0].gate.width < bus_left
+    assert all(placed.x == built.row_x0 + 2 * 300 + decoder.TAP for placed in (bottom.placed[1], top.placed[0]))
 
     for row in built.rows:
         for placed in row.placed:
             if re.fullmatch(r"m\d", placed.nets["Y"]):
                 holders[int(placed.nets["Y"][1])].add(row.name)
-    assert holders == {0: {"complements32"}, 1: {f"row{r}" for r in range(4, 8)},
-                       2: {f"row{r}" for r in range(8, 12)}, 3: {"complements10"}}
+    assert holders == {k: {f"row{r}" for r in range(4 * k, 4 * k + 4)} for k in range(4)}
 
 
 @pytest.mark.parametrize("product", ["nor2", "nand2"])
-def test_upper_address_lines_enter_only_the_sliced_rows(tmp_path, plan, product):
-    """A3, A2 and their complements reach rows 4 to 11 and the dummy rows only, the rows of their slices."""
+def test_address_lines_reach_their_gates_from_the_nearest_side(tmp_path, plan, product, monkeypatch):
+    """A3, A2 and their complements run on Metal3 in a core row only between the slice and their column,
+    left of the product and lower lines, and A1, A0 and their complements only from their column to
+    the NAND3."""
     sizes = decoder.load_decoder_sizes(product_sizes(tmp_path / "sizes.toml", product))
-    built, _ = decoder.build(sizes, plan)
+    built, spans = track_spans(monkeypatch, sizes, plan)
+    rows = {row.name: row for row in built.rows}
 
     def place(y):
         if y < core_slot(plan, 0)[0]:
@@ -324,15 +345,20 @@ def test_upper_address_lines_enter_only_the_sliced_rows(tmp_path, plan, product)
         return next(r for r in range(16) if core_slot(plan, r)[0] <= y < core_slot(plan, r)[1])
 
     for net in ("A3", "A2", "a3_b", "a2_b"):
-        expected = {"bottom"} | {r for r in range(4, 12) if net in slice_inputs(r >> 2, product)}
-        if net in slice_inputs(3, product):
-            expected.add("top")
-        assert {place(y) for y in built.reach[net]} == expected, net
-    # the lower lines still reach every row that decodes their value
+        expected = {r for r in range(16) if net in slice_inputs(r >> 2, product)}
+        assert {place(y) for y in built.reach[net]} == expected | {"bottom"}, net
+        for r in expected:
+            x0, x1 = spans[f"row{r}", net]
+            assert rows[f"row{r}"].placed[0].x <= x0 and x1 <= built.bus[net] + decoder.VIA_REACH, (net, r)
+            assert x1 < built.bus["m0"] - decoder.VIA_REACH - rules.M2_SPACE, (net, r)
     for bit in (1, 0):
         for net, value in ((f"A{bit}", 1), (f"a{bit}_b", 0)):
-            rows = {r for r in range(16) for y in built.reach[net] if core_slot(plan, r)[0] <= y < core_slot(plan, r)[1]}
-            assert rows == {r for r in range(16) if (r >> bit) & 1 == value}, net
+            rows_of = {r for r in range(16) for y in built.reach[net] if core_slot(plan, r)[0] <= y < core_slot(plan, r)[1]}
+            assert rows_of == {r for r in range(16) if (r >> bit) & 1 == value}, net
+            for r in rows_of:
+                nand3 = [placed for placed in rows[f"row{r}"].placed if placed.gate.kind == "nand3"]
+                x0, x1 = spans[f"row{r}", net]
+                assert x0 == built.bus[net] - decoder.VIA_REACH and x1 <= nand3[-1].x + nand3[-1].gate.width, (net, r)
 
 
 @pytest.mark.parametrize("product", ["nor2", "nand2"])
@@ -359,23 +385,19 @@ def test_product_line_runs_beside_its_own_rows_only(tmp_path, plan, product):
             k = int(net[1])
             assert spans[k][0] <= box.bottom and box.top <= spans[k][1], net
             # from the first row that the product serves to the last
-            first = core_slot(plan, 0)[0] if k == 0 else core_slot(plan, 4 * k)[1]
-            last = core_slot(plan, 15)[1] if k == 3 else core_slot(plan, 4 * k + 3)[0]
-            assert box.bottom < first and box.top > last, net
+            assert box.bottom < core_slot(plan, 4 * k)[1] and box.top > core_slot(plan, 4 * k + 3)[0], net
 
 
-def test_bottom_row_steps_over_the_enable_lines(tmp_path, plan):
-    """Wide complements push the slices of m0 across the WE and RE lines, which rise through that row."""
-    path = write_sizes(tmp_path / "sizes.toml", product="nand2", msb=(0.490, 0.830, 1, 1),
-                       msb_inverter=(0.980, 1.660, 2, 2), address_msb=(3.600, 6.030, 9, 9))
+def test_bottom_row_keeps_clear_of_the_enable_lines(tmp_path, plan):
+    """The WE and RE lines rise through the bottom row, whose gates stop short of them with the widest
+    complement a size may have."""
+    path = write_sizes(tmp_path / "sizes.toml", address_msb=(7.840, 13.280, 16, 16))
     built, _ = decoder.build(decoder.load_decoder_sizes(path), plan)
     row = next(row for row in built.rows if row.name == "complements32")
-    low, high = built.enable_x
     reach = sg13g2.WIDTH["Metal2"] // 2 + rules.M2_SPACE
-    assert any(placed.x > high for placed in row.placed)
-    for placed in row.placed:
-        assert placed.x + placed.gate.width <= low - reach or placed.x >= high + reach
-    assert built.right > row.edge > max(other.edge for other in built.rows if other is not row)
+    assert [placed.gate.kind for placed in row.placed] == ["inv", "inv"]
+    assert all(placed.x + placed.gate.width <= built.enable_x[0] - reach for placed in row.placed)
+    assert row.edge < built.enable_x[0]
 
 
 def test_shared_column_refuses_lines_that_overlap(tmp_path, plan, monkeypatch):
