@@ -138,12 +138,12 @@ sizing. Much of it drives wiring. On the committed layout the lines carry, in fF
 
 | Net | Gates | Wiring |
 | --- | --- | --- |
-| A3, A2 (pins) | 45.7 | 36.0, 41.4 |
-| A1, A0 (pins) | 50.4 | 42.1, 60.3 |
-| a3_b, a2_b | 28.3 | 35.4, 40.3 |
-| a1_b, a0_b | 33.1 | 44.4, 58.4 |
-| m0 to m3 | 16.6 | 35.1 to 37.7 |
-| WE, RE (pins) | 107.4 | 76.0, 66.3 |
+| A3, A2 (pins) | 45.7 | 17.0, 20.1 |
+| A1, A0 (pins) | 50.4 | 32.5, 42.7 |
+| a3_b, a2_b | 28.3 | 21.0, 22.8 |
+| a1_b, a0_b | 33.1 | 32.6, 38.9 |
+| m0 to m3 | 16.6 | 26.2 to 26.9 |
+| WE, RE (pins) | 107.4 | 75.9, 66.3 |
 
 The gates are the committed widths at the unit inverter's 1.805 fF/um, and the wiring is every
 capacitor of Magic's extraction that touches the net (`make decode-load`).
@@ -152,7 +152,7 @@ capacitor of Magic's extraction that touches the net (`make decode-load`).
 
 ![sram8t_dec4to16](decoder_layout.png)
 
-The decoder is 55.68 um wide and 48.36 um tall (2692.7 um2), exactly the height of the 16x16, which
+The decoder is 56.64 um wide and 48.36 um tall (2739.1 um2), exactly the height of the 16x16, which
 is 80.34 x 48.36 um (3885.2 um2). Its bottom and top edges are the array's, and its right edge abuts
 the array's left edge. Its 32 word lines leave that edge on Metal3 at the heights of the array's
 word-line pins, so they run straight into them. The picture is `make pictures` (`layout/render.py`)
@@ -163,14 +163,14 @@ From the left, the core rows have these columns:
 | Columns (um) | Contents |
 | --- | --- |
 | 0.2 to 1.7 | VSS and VDD spines on Metal2, 0.62 um wide, each with a pair of vias on its own rails |
-| 2.3 to 11.1 | ten columns of address lines on Metal2, 0.96 um apart: A3, A2, their complements, m0 and m2, m1 and m3, A1, a1_b, A0, a0_b |
-| 12.0 to 13.1 | rows 4 to 11: a ptap on VSS and an ntap on VDD |
-| 13.1 to 18.0 | rows 4 to 11: the row's slice of m1 or m2, a NOR2 of two units |
-| 12.0 to 18.0 | rows 0 to 3 and 12 to 15: empty, then the ptap and ntap from 16.9 |
-| 18.0 to 47.6 | NAND3 (three units), select inverter, write NAND2 (three units), write driver, read NAND2 (three units) |
-| 47.6 to 51.4 | an ntap on VDD, the 1.8 um between the VDD and VRWL wells (NW.b1) with a ptap and the WE and RE lines, an ntap on VRWL |
-| 51.4 to 54.5 | the read driver in the VRWL well |
-| 54.7 to 55.3 | the VRWL spine |
+| 2.4 to 8.1 | a ptap on VSS and an ntap on VDD, then the row's slice of its product, a NOR2 of two units, in an NWell of its own |
+| 8.5 to 17.4 | ten columns of address lines on Metal2, 0.96 um apart: A3, A2, their complements, m0 and m2, m1 and m3, A1, a1_b, A0, a0_b |
+| 18.2 to 26.1 | NAND3 (three units) |
+| 26.2 to 26.7 | a ptap on VSS and an ntap on VDD |
+| 26.8 to 48.6 | select inverter, write NAND2 (three units), write driver, read NAND2 (three units) |
+| 48.6 to 52.3 | an ntap on VDD, the 1.8 um between the VDD and VRWL wells (NW.b1) with a ptap and the WE and RE lines, an ntap on VRWL |
+| 52.4 to 55.4 | the read driver in the VRWL well |
+| 55.6 to 56.3 | the VRWL spine |
 
 Each logic row is one core row of the array high (2.48 um) and is mirrored like it, so two rows
 share a rail. Its NMOS devices hang from the top of a 0.49 um band over the VSS rail and its PMOS
@@ -181,79 +181,96 @@ poly line through both devices, with its pad beside the line or jogged out past 
 Other connections run on five Metal3 tracks a row: the two at the array's word-line heights (0.46
 and 0.97 um over the row's VSS edge) and three more on the kit's 0.42 um pitch, with Metal2 stubs
 down to the pads. A core row uses all five. A dummy row has two or three more on the same pitch in
-the 1.24 um gap of the strap row beside it, since the top one carries seven lines past the bus. All
-of a row's gates fit one cell height, so no two rows share a double height.
+the 1.24 um gap of the strap row beside it, so that its four lines can keep a track apart. All of a
+row's gates fit one cell height, so no two rows share a double height.
 
 The rows sit where the array's row plan puts its core rows, strap rows included, so the decoder's
 rows leave the 1.24 um gaps beside the strap rows free of gates. The address complements of A3 and
-A2 sit in the row beside the array's bottom dummy row, those of A1 and A0 beside the top one. The
-top row is mirrored, because an NWell reaches 40 nm past its row's VDD edge and would otherwise
-stand out of the decoder's top edge.
+A2 sit in the row beside the array's bottom dummy row, that of A2 in the slice column and that of A3
+right after the bus, and those of A1 and A0 after the bus in the row beside the top one. The top row
+is mirrored, because an NWell reaches 40 nm past its row's VDD edge and would otherwise stand out of
+the decoder's top edge.
 
-Each product m0 to m3 is four slices. A slice is a NOR2 of the true or complement lines, or with
+Each product m0 to m3 is four slices, one at the start of each of its own rows (m0 in rows 0 to 3,
+m3 in rows 12 to 15). A slice is a NOR2 of the true or complement lines, or with
 `product = "nand2"` in the sizes a NAND2 of the opposite lines and an inverter, whose inner net
-`m{k}_b{j}` is its own. The four slices of m0 sit side by side after the complements of A3 and A2 in
-the bottom dummy row, and those of m3 after the complements of A1 and A0 in the top one. The
-products m1 and m2 keep one slice at the start of each of their rows, 4 to 7 and 8 to 11, right
-after the tie pair, and the slice's output joins the NAND3's A input of the same row. A3, A2 and
-their complements therefore enter only rows 4 to 11 and the two dummy rows. Rows 0 to 3 and 12 to 15
-leave the slice's column empty, so that every row's NAND3, well gap and enable lines stay in line.
-The line of m0 runs from the bottom dummy row up through rows 0 to 3 and that of m3 from row 12 up
-to the top dummy row, so m0 and m2 still share one Metal2 column and m1 and m3 another. In a core
-row the product is kept on the lower three Metal3 tracks, since the NAND3's A pad lies beside the
-output strap that reaches up to the fourth. The WE and RE lines rise from their pins through the
-bottom dummy row. Its gates stop short of them with the committed sizes, and a gate that would reach
-them with larger ones is placed past them.
+`m{k}_b{j}` is its own. It sits between the spines and the bus, against the bus, with a tie pair of
+its own, and its output runs on Metal3 across the bus to the NAND3's A input of the same row. The
+slice column is as wide as the wider of a slice and the complement inverter of A2. Each product line
+runs over its own four rows only, so m0 and m2 share one Metal2 column and m1 and m3 another. In a
+core row the product is kept on the lower three Metal3 tracks, since the NAND3's A pad lies beside
+the output strap that reaches up to the fourth. The WE and RE lines rise from their pins through the
+bottom dummy row, whose two gates end well short of them.
 
 The row plan, the pitch and the pin heights come from `layout/array.py` itself (`array_plan()` in
 `layout/decoder.py`), never from typed numbers, and `tests/test_decoder_layout.py` draws a copy with
 a 40 nm taller cell to see the pins move with the array's.
 
-The ties follow the array's rules: ptaps on VSS, ntaps on VDD or VRWL for the well they sit in. Each
-row has a tie pair at the start of its gates and each dummy row an ntap at their end, and each core
-row another VDD ntap, a ptap and the VRWL ntap in the gap between the wells, so every PMOS is within
-18 um of an ntap of its own well, inside LU.a's 20 um, which the kit's DRC checks. The array's
+The ties follow the array's rules: ptaps on VSS, ntaps on VDD or VRWL for the well they sit in. The
+slice's well has a tie pair ahead of the slice, and the row's VDD well a tie pair after the NAND3.
+Each core row has another VDD ntap, a ptap and the VRWL ntap in the gap between the wells, and each
+dummy row a tie pair at the start of each of its wells and an ntap at the end of the last. Every PMOS is within
+11 um of an ntap of its own well, inside LU.a's 20 um, which the kit's DRC checks. The array's
 strap-row check does not cover the decoder.
 
-The gates cover 103 um2 of the 2693 um2. Each core row takes 138 um2 and the address lines and
-spines 12.0 um of the width. The address lines sit two Metal2 pitches apart and the Metal3 tracks
-keep nets that overlap off neighbouring tracks where they can, since on the kit's pitch the lines'
-coupling to each other was the largest part of their wiring. With a slice in every core row
-(5627afa), the lines of A3, A2 and their complements ran on Metal3 into all 16 rows. Moving the
-slices of m0 and m3 into the dummy rows takes 13 to 18 fF off each of them. A1, A0 and their
-complements gain 0.3 to 2.3 fF, mostly as coupling to m0, m3, a3_b and a2_b, whose lines now run
-beside theirs in the top dummy row and across the empty slice column. The wiring of the long lines,
-in fF, with the product rows under the array (extracted at 216a77d+), with a slice in every core row
-(5627afa) and now (64b3f43):
+The gates cover 103 um2 of the 2739 um2. Each core row takes 140 um2, and the spines, the slice
+column and the address lines take 18.2 um of the width. The address lines sit two Metal2 pitches
+apart and the Metal3 tracks keep nets that overlap off neighbouring tracks where they can, since on
+the kit's pitch the lines' coupling to each other was the largest part of their wiring.
 
-| Net | Product rows under the array | A slice in every core row | m0 and m3 in the dummy rows |
+The wiring of the long lines, in fF, with the product rows under the array (extracted at 216a77d+),
+with a slice in every core row right of the bus (972bee8, extracted at 5627afa), with m0 and m3 in
+the dummy rows (da9c3b5, extracted at 64b3f43) and with the slices left of the bus (extracted at
+2687b99):
+
+| Net | Products under the array | A slice in every core row | m0 and m3 in the dummy rows | Slices left of the bus |
+| --- | --- | --- | --- | --- |
+| A3 | 21.2 | 54.5 | 36.0 | 17.0 |
+| A2 | 24.1 | 54.0 | 41.4 | 20.1 |
+| a3_b | 20.5 | 50.2 | 35.4 | 21.0 |
+| a2_b | 24.5 | 46.4 | 40.3 | 22.8 |
+| A1 | 36.1 | 41.8 | 42.1 | 32.5 |
+| A0 | 46.8 | 58.9 | 60.3 | 42.7 |
+| a1_b | 35.1 | 42.5 | 44.4 | 32.6 |
+| a0_b | 42.5 | 56.1 | 58.4 | 38.9 |
+| m0 | 34.6 | 36.6 | 35.6 | 26.2 |
+| m1 | 35.6 | 35.7 | 35.7 | 26.6 |
+| m2 | 36.1 | 37.7 | 37.7 | 26.7 |
+| m3 | 37.3 | 35.7 | 35.1 | 26.9 |
+| WE | 76.9 | 75.9 | 76.0 | 75.9 |
+| RE | 67.2 | 66.3 | 66.3 | 66.3 |
+| all nets | 714.8 | 777.9 | 755.9 | 671.4 |
+
+With the slice right of the bus, the two inputs of a slice ran on Metal3 side by side with its
+product from the far-left bus columns across the bus, and the slice column lengthened every row's
+tracks of A1, A0 and the product by about 5 um. Left of the bus, the inputs of a slice reach it from
+the four nearest columns over 6 to 8 um of Metal3, away from the other lines, and the NAND3 again
+starts right after the bus. Placing the tie pair after the NAND3 shortens those tracks by another
+1 um. A3, A2 and a2_b are now lighter than with the products under the array and a3_b is within
+0.5 fF of it, while A1, A0 and their complements are 2.5 to 4.1 fF lighter.
+
+On the schematic with each floorplan's wiring (`merbit check-decoder --wiring`), the committed sizes
+take 3.20, 3.67, 3.56 and 3.05 ns at ss_cold and 2.02, 2.29, 2.22 and 1.94 ns at tt_cold, in the
+order of the table. The slowest step is 0000 to 1111 onto WWL15 in all four. Other placements were
+extracted and run the same way at ss_cold before this one was kept:
+
+| Placement | A2, a2_b (fF) | A0, a0_b (fF) | Delay at ss_cold (ns) |
 | --- | --- | --- | --- |
-| A3 | 21.2 | 54.5 | 36.0 |
-| A2 | 24.1 | 54.0 | 41.4 |
-| a3_b | 20.5 | 50.2 | 35.4 |
-| a2_b | 24.5 | 46.4 | 40.3 |
-| A1 | 36.1 | 41.8 | 42.1 |
-| A0 | 46.8 | 58.9 | 60.3 |
-| a1_b | 35.1 | 42.5 | 44.4 |
-| a0_b | 42.5 | 56.1 | 58.4 |
-| m0 | 34.6 | 36.6 | 35.6 |
-| m1 | 35.6 | 35.7 | 35.7 |
-| m2 | 36.1 | 37.7 | 37.7 |
-| m3 | 37.3 | 35.7 | 35.1 |
-| WE | 76.9 | 75.9 | 76.0 |
-| RE | 67.2 | 66.3 | 66.3 |
-| all nets | 714.8 | 777.9 | 755.9 |
+| slices of m1 and m2 left of the bus, m0 and m3 in the dummy rows | 21.3, 31.2 | 47.3, 45.3 | 3.145 |
+| a slice in every core row left of the bus | 21.6, 24.2 | 45.6, 41.6 | 3.101 |
+| the same, bus in the order A3, a3_b, A2, a2_b | 23.2, 24.2 | 45.6, 41.6 | 3.194 |
+| the same, bus in the order A0, a0_b, A1, a1_b | 21.6, 24.2 | 38.1, 38.2 | 3.116 |
+| a slice in every core row, the complement of A2 in the slice column | 20.1, 22.8 | 45.6, 41.6 | 3.092 |
+| the same, the tie pair after the NAND3 (committed) | 20.1, 22.8 | 42.7, 38.9 | 3.054 |
 
-The largest part of what A3, A2 and their complements now carry is their coupling in rows 4 to 11,
-where the two inputs of a slice run side by side with its product on Metal3 from the bus (10.6 fF
-between A3 and a2_b, 14.2 fF between A2 and a3_b, 8.9 fF and 11.8 fF to m1 and m2). On the schematic
-with each column's wiring (`merbit check-decoder --wiring`), the committed sizes take 3.20, 3.67 and
-3.56 ns at ss_cold and 2.02, 2.29 and 2.22 ns at tt_cold, the slowest step being 0000 to 1111 onto
-WWL15 in all three.
+The delay is most sensitive to the line of A2. Moving it one column away from the slices added
+1.6 fF to it and 0.09 ns to the delay, although a3_b came out 1.2 fF lighter. Swapping the lower
+pairs made A0 and a0_b 3 to 8 fF lighter and A1 and a1_b 6 to 10 fF heavier, and the delay rose by
+0.015 ns.
 
 With `product = "nand2"` and a one-unit NAND2 and an inverter of 0.98/1.66 um (two fingers) a slice,
-the decoder is 54.72 um wide (2646.3 um2), and on its own extraction A3, A2, a3_b and a2_b carry
-33.1, 40.1, 22.5 and 25.5 fF and each product line 29.6 to 30.9 fF.
+the decoder is as wide (56.64 um, 2739.1 um2), and on its own extraction A3, A2, a3_b and a2_b carry
+14.5, 17.1, 14.0 and 16.8 fF and each product line 21.6 to 22.3 fF.
 
 The generator is built from laygo2 templates in `layout/sg13g2/`: `devices.py` holds the
 `sg13_lv_nmos` and `sg13_lv_pmos` templates (width, length, fingers, which diffusion columns take
@@ -590,3 +607,5 @@ sizes, layout and decks in it are those of commit 13b4514.
 | `signoff sim signoff/sram8t.toml decode` and `signoff sim signoff/crossings_decode.toml decode -D wiring=1.00`, 2 cores, 667 s and 739 s | 660a37d | the short form against the full bench |
 | `signoff sim signoff/sram8t.toml decode --schematic --corner tt_hot` with the read-on-WE patch | 660a37d | the short form sees that planted fault |
 | `signoff sim signoff/sram8t.toml decode --at vdd=1.2` and `signoff sim signoff/crossings_decode.toml decode -D wiring=1.00 --at vdd=1.2`, 6 cores, 273 s and about 350 s | 98e877c | the short form against the full bench at 1.2 V |
+| `merbit check-decoder --wiring TABLE --corners ss_cold`, one core each, about 2 min, on the extraction of each placement | 2687b99 and its parent with the placements in the working tree | 3.145 ns down to 3.054 ns (Layout) |
+| `signoff run` on configurations that list only sram8t_dec4to16, `--only drc,lvs,pex`, 3 cores | 2687b99 | drc, lvs and pex passed for the NOR2 and NAND2 slices, drc and lvs for sizes of 1.5 times the committed fingers |
