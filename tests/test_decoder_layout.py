@@ -229,40 +229,142 @@ def test_decoder_is_as_tall_as_the_array(tmp_path):
         assert any(pin.contains(point) for pin in pins)
 
 
+def slice_inputs(k, product):
+    """The address lines a slice of product k takes: true or complement for a NOR2, the others for a NAND2."""
+    nand = product == "nand2"
+    a3 = "A3" if bool(k & 2) == nand else "a3_b"
+    a2 = "A2" if bool(k & 1) == nand else "a2_b"
+    return a3, a2
+
+
+def slice_gates(sizes, product):
+    if product == "nor2":
+        return ["nor2"] * sizes.gates["msb"].fingers_n
+    return ["nand2"] * sizes.gates["msb"].fingers_n + ["inv"]
+
+
+def product_rows(plan):
+    """Lowest and highest y of the four core rows of each product."""
+    return {k: (core_slot(plan, 4 * k)[0], core_slot(plan, 4 * k + 3)[1]) for k in range(4)}
+
+
+def track_spans(monkeypatch, sizes, plan):
+    """The decoder and the x0, x1 of every net's Metal3 in every row, as drawn."""
+    spans = {}
+    extent = decoder.track_extent
+
+    def spy(name, net, points, right=float("inf")):
+        spans[name, net] = extent(name, net, points, right)
+        return spans[name, net]
+
+    monkeypatch.setattr(decoder, "track_extent", spy)
+    built, _ = decoder.build(sizes, plan)
+    return built, spans
+
+
 @pytest.mark.parametrize("product", ["nor2", "nand2"])
-def test_each_core_row_holds_a_slice_of_its_own_product(tmp_path, plan, product):
+def test_each_slice_sits_where_the_placement_puts_it(tmp_path, plan, product):
+    """A slice of its product at the start of every core row, between the spines and the bus in a well
+    with ties of its own, then the NAND3 right after the bus."""
     sizes = decoder.load_decoder_sizes(product_sizes(tmp_path / "sizes.toml", product))
     built, _ = decoder.build(sizes, plan)
-    assert {row.name for row in built.rows if not row.name.startswith("row")} == {"complements32", "complements10"}
+    rows = {row.name: row for row in built.rows}
+    assert set(rows) == {"complements32", "complements10"} | {f"row{r}" for r in range(16)}
+    kinds = slice_gates(sizes, product)
+    bus_left, bus_right = min(built.bus.values()), max(built.bus.values())
+    spine = sg13g2.SPINE_VDD + decoder.SPINE // 2
     holders = {k: set() for k in range(4)}
-    for row in built.rows:
-        if not row.name.startswith("row"):
-            continue
-        r = int(row.name[3:])
+    inner, columns = set(), set()
+
+    for r in range(16):
+        row = rows[f"row{r}"]
         k = r >> 2
         assert row.base == core_slot(plan, r)[0]
         first = next(i for i, placed in enumerate(row.placed) if placed.gate.kind == "nand3")
         head = row.placed[:first]
-        # the slice starts the row's gates and ends on the NAND3's A input
-        assert head and head[0].x == min(placed.x for placed in row.placed)
-        assert head[-1].nets["Y"] == row.placed[first].nets["A"] == f"m{k}"
-        a3 = "A3" if (k & 2) == (product == "nand2") * 2 else "a3_b"
-        a2 = "A2" if (k & 1) == (product == "nand2") else "a2_b"
-        if product == "nor2":
-            assert [placed.gate.kind for placed in head] == ["nor2"] * sizes.gates["msb"].fingers_n
-        else:
-            assert [placed.gate.kind for placed in head] == ["nand2"] * sizes.gates["msb"].fingers_n + ["inv"]
+        assert [placed.gate.kind for placed in head] == kinds
+        assert all(b.x == a.x + a.gate.width for a, b in zip(head, head[1:]))
+        start, end = head[0].x, head[-1].x + head[-1].gate.width
+        assert spine < start and end < bus_left
+        assert head[-1].nets["Y"] == f"m{k}"
+        assert all((placed.nets["A"], placed.nets["B"]) == slice_inputs(k, product)
+                   for placed in head if placed.gate.kind != "inv")
+        if product == "nand2":
             assert head[-1].nets["A"] == head[0].nets["Y"] == f"m{k}_b{r & 3}"
-        assert all((placed.nets["A"], placed.nets["B"]) == (a3, a2) for placed in head if placed.gate.kind != "inv")
+            inner.add(head[0].nets["Y"])
+
+        # the slice's own well and ties, within LU.a of its PMOS
+        wells = [(x0, x1) for net, x0, x1 in row.wells if x1 < bus_left]
+        assert len(wells) == 1 and wells[0][0] < start and end < wells[0][1]
+        ties = {kind: x0 for kind, x0, x1 in row.taps if x1 < start}
+        assert set(ties) == {"ptap", "ntap"} and wells[0][0] < ties["ntap"]
+        assert end - ties["ntap"] < rules.LATCH_UP
+
+        # the NAND3 follows the bus, and the row's tie pair follows the NAND3
+        nand3 = [placed for placed in row.placed if placed.gate.kind == "nand3"]
+        assert nand3[0].x == built.row_x0 > bus_right
+        assert nand3[0].nets["A"] == f"m{k}"
+        after = nand3[-1].x + nand3[-1].gate.width
+        following = row.placed[first + len(nand3)].x
+        assert sorted(kind for kind, x0, x1 in row.taps if after <= x0 and x1 <= following) == ["ntap", "ptap"]
+        columns.add((start, nand3[0].x))
+    assert len(columns) == 1
+    assert inner == (set() if product == "nor2" else {f"m{k}_b{j}" for k in range(4) for j in range(4)})
+
+    # the complements in the dummy rows, that of A2 in the slice column
+    bottom, top = rows["complements32"], rows["complements10"]
+    assert bottom.base == plan.slots[0][2] and top.base == plan.slots[-1][2]
+    assert [(placed.gate.kind, placed.nets["A"], placed.nets["Y"]) for placed in bottom.placed] == \
+        [("inv", "A2", "a2_b"), ("inv", "A3", "a3_b")]
+    assert [(placed.gate.kind, placed.nets["A"], placed.nets["Y"]) for placed in top.placed] == \
+        [("inv", "A1", "a1_b"), ("inv", "A0", "a0_b")]
+    assert spine < bottom.placed[0].x and bottom.placed[0].x + bottom.placed[0].gate.width < bus_left
+    assert all(placed.x == built.row_x0 + 2 * 300 + decoder.TAP for placed in (bottom.placed[1], top.placed[0]))
+
+    for row in built.rows:
         for placed in row.placed:
-            if placed.nets.get("Y", "")[:1] == "m":
-                holders[int(placed.nets["Y"][1])].add(r)
-    assert holders == {k: set(range(4 * k, 4 * k + 4)) for k in range(4)}
+            if re.fullmatch(r"m\d", placed.nets["Y"]):
+                holders[int(placed.nets["Y"][1])].add(row.name)
+    assert holders == {k: {f"row{r}" for r in range(4 * k, 4 * k + 4)} for k in range(4)}
 
 
-def test_product_line_runs_beside_its_own_rows_only(tmp_path, plan):
-    """m0 and m2 share a Metal2 column, as do m1 and m3, each line from its first row to its fourth."""
-    sizes = write_sizes(tmp_path / "sizes.toml")
+@pytest.mark.parametrize("product", ["nor2", "nand2"])
+def test_address_lines_reach_their_gates_from_the_nearest_side(tmp_path, plan, product, monkeypatch):
+    """A3, A2 and their complements run on Metal3 in a core row only between the slice and their column,
+    left of the product and lower lines, and A1, A0 and their complements only from their column to
+    the NAND3."""
+    sizes = decoder.load_decoder_sizes(product_sizes(tmp_path / "sizes.toml", product))
+    built, spans = track_spans(monkeypatch, sizes, plan)
+    rows = {row.name: row for row in built.rows}
+
+    def place(y):
+        if y < core_slot(plan, 0)[0]:
+            return "bottom"
+        if y >= core_slot(plan, 15)[1]:
+            return "top"
+        return next(r for r in range(16) if core_slot(plan, r)[0] <= y < core_slot(plan, r)[1])
+
+    for net in ("A3", "A2", "a3_b", "a2_b"):
+        expected = {r for r in range(16) if net in slice_inputs(r >> 2, product)}
+        assert {place(y) for y in built.reach[net]} == expected | {"bottom"}, net
+        for r in expected:
+            x0, x1 = spans[f"row{r}", net]
+            assert rows[f"row{r}"].placed[0].x <= x0 and x1 <= built.bus[net] + decoder.VIA_REACH, (net, r)
+            assert x1 < built.bus["m0"] - decoder.VIA_REACH - rules.M2_SPACE, (net, r)
+    for bit in (1, 0):
+        for net, value in ((f"A{bit}", 1), (f"a{bit}_b", 0)):
+            rows_of = {r for r in range(16) for y in built.reach[net] if core_slot(plan, r)[0] <= y < core_slot(plan, r)[1]}
+            assert rows_of == {r for r in range(16) if (r >> bit) & 1 == value}, net
+            for r in rows_of:
+                nand3 = [placed for placed in rows[f"row{r}"].placed if placed.gate.kind == "nand3"]
+                x0, x1 = spans[f"row{r}", net]
+                assert x0 == built.bus[net] - decoder.VIA_REACH and x1 <= nand3[-1].x + nand3[-1].gate.width, (net, r)
+
+
+@pytest.mark.parametrize("product", ["nor2", "nand2"])
+def test_product_line_runs_beside_its_own_rows_only(tmp_path, plan, product):
+    """m0 and m2 share a Metal2 column, as do m1 and m3, each line over its own rows only."""
+    sizes = product_sizes(tmp_path / "sizes.toml", product)
     out = tmp_path / "out"
     assert decoder.main(["--sizes", str(sizes), "--design", str(ROOT / "design" / "sram8t.toml"),
                          "--out", str(out)]) == 0
@@ -273,6 +375,7 @@ def test_product_line_runs_beside_its_own_rows_only(tmp_path, plan):
     layout.read(str(out / "sram8t_dec4to16.gds"))
     top = layout.top_cell()
     metal2 = db.Region(top.begin_shapes_rec(layout.layer(10, 0))).merged()
+    spans = product_rows(plan)
     for low, high in (("m0", "m2"), ("m1", "m3")):
         x = built.bus[low]
         column = metal2.interacting(db.Region(db.Box(x - 1, plan.bottom, x + 1, plan.top)))
@@ -280,8 +383,29 @@ def test_product_line_runs_beside_its_own_rows_only(tmp_path, plan):
         assert len(pieces) == 2, low
         for net, box in zip((low, high), pieces):
             k = int(net[1])
-            first, last = core_slot(plan, 4 * k), core_slot(plan, 4 * k + 3)
-            assert first[0] <= box.bottom < first[1] and last[0] < box.top <= last[1], net
+            assert spans[k][0] <= box.bottom and box.top <= spans[k][1], net
+            # from the first row that the product serves to the last
+            assert box.bottom < core_slot(plan, 4 * k)[1] and box.top > core_slot(plan, 4 * k + 3)[0], net
+
+
+def test_bottom_row_keeps_clear_of_the_enable_lines(tmp_path, plan):
+    """The WE and RE lines rise through the bottom row, whose gates stop short of them with the widest
+    complement a size may have."""
+    path = write_sizes(tmp_path / "sizes.toml", address_msb=(7.840, 13.280, 16, 16))
+    built, _ = decoder.build(decoder.load_decoder_sizes(path), plan)
+    row = next(row for row in built.rows if row.name == "complements32")
+    reach = sg13g2.WIDTH["Metal2"] // 2 + rules.M2_SPACE
+    assert [placed.gate.kind for placed in row.placed] == ["inv", "inv"]
+    assert all(placed.x + placed.gate.width <= built.enable_x[0] - reach for placed in row.placed)
+    assert row.edge < built.enable_x[0]
+
+
+def test_shared_column_refuses_lines_that_overlap(tmp_path, plan, monkeypatch):
+    bus = ["A3 m0" if column == "A3" else "m2" if column == "m0 m2" else column for column in decoder.BUS]
+    monkeypatch.setattr(decoder, "BUS", bus)
+    sizes = decoder.load_decoder_sizes(write_sizes(tmp_path / "sizes.toml"))
+    with pytest.raises(decoder.DecoderError, match="the lines A3 and m0 overlap in their shared column"):
+        decoder.build(sizes, plan)
 
 
 @pytest.mark.parametrize("product", ["nor2", "nand2"])
