@@ -18,6 +18,8 @@ PASSES = 2
 # driver inverters a row the start may take
 DRIVER_CHOICES = (1, 3)
 EXTRACTED = Path("build/extracted") / f"{decoder.DECODER}.spice"
+# bounds of the extra seeds, as fractions of the round's bound
+TIGHTER = (0.97, 0.94)
 
 
 @dataclass
@@ -217,7 +219,15 @@ def size_round(spec, settings, sizing, number, drawn, folder, jobs, cell_design,
     # the search's corners are those that bind on the start
     result.start_corners = decoder.check_pick(spec, runner, short, start.sizes, group="start")
     corners = decoder.binding_corners(result.start_corners)
+    # the model reads small sizes up to a tenth fast, so the seeds also hold sizes for tighter bounds
     seeds = [start.fastest]
+    model = model_for(sizing, wiring, start.product, start.drivers)
+    bounds = wire_effort.Bounds(sizing.pins["A3"], sizing.pins["WE"])
+    for factor in TIGHTER:
+        tighter = wire_effort.least_area(model, sizing.limits, bounds, effort.LENGTH, factor * result.bound_ns)
+        if tighter.success:
+            seeds.append(wire_effort.sizes_from(model, tighter.widths, sizing.parameters, sizing.limits,
+                                                effort.LENGTH))
     for attempt in range(PASSES):
         run_settings = dataclasses.replace(settings, corners=corners)
         progress(f"round {number}, pass {attempt + 1}: search at {', '.join(corners)}")
