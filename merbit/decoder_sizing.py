@@ -20,6 +20,9 @@ DRIVER_CHOICES = (1, 3)
 EXTRACTED = Path("build/extracted") / f"{decoder.DECODER}.spice"
 # bounds of the extra seeds, as fractions of the round's bound
 TIGHTER = (0.97, 0.94)
+# The model's solutions sit on a pin's bound, and rounding to the grid and to whole fingers would put
+# them past it, so the model solves with this share of each bound.
+PIN_HEADROOM = 0.95
 
 
 @dataclass
@@ -121,7 +124,7 @@ def model_for(sizing, wiring, product, drivers):
 
 def starts_for(sizing, wiring, bound_ns):
     found = []
-    bounds = wire_effort.Bounds(sizing.pins["A3"], sizing.pins["WE"])
+    bounds = wire_effort.Bounds(PIN_HEADROOM * sizing.pins["A3"], PIN_HEADROOM * sizing.pins["WE"])
     for product in PRODUCTS:
         for drivers in DRIVER_CHOICES:
             model = model_for(sizing, wiring, product, drivers)
@@ -206,6 +209,9 @@ def size_round(spec, settings, sizing, number, drawn, folder, jobs, cell_design,
     found = simulate(spec, runner, full, [(f"start_{s.product}", s.sizes) for s in plain])
     for start in plain:
         start.simulated_ns = found[f"start_{start.product}"].delay_ns
+        progress(f"round {number}: the {start.product} start simulates to {start.simulated_ns:.3f} ns at "
+                 f"{decoder.CORNER} ({start.least_area.delay_ns:.3f} ns predicted), "
+                 f"{decoder.area_um2(start.sizes):.2f} um2")
     meeting = [s for s in plain if s.simulated_ns <= result.bound_ns]
     if meeting:
         result.start = min(meeting, key=lambda s: (decoder.area_um2(s.sizes), s.simulated_ns))
@@ -222,7 +228,7 @@ def size_round(spec, settings, sizing, number, drawn, folder, jobs, cell_design,
     # the model reads small sizes up to a tenth fast, so the seeds also hold sizes for tighter bounds
     seeds = [start.fastest]
     model = model_for(sizing, wiring, start.product, start.drivers)
-    bounds = wire_effort.Bounds(sizing.pins["A3"], sizing.pins["WE"])
+    bounds = wire_effort.Bounds(PIN_HEADROOM * sizing.pins["A3"], PIN_HEADROOM * sizing.pins["WE"])
     for factor in TIGHTER:
         tighter = wire_effort.least_area(model, sizing.limits, bounds, effort.LENGTH, factor * result.bound_ns)
         if tighter.success:
