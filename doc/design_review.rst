@@ -1281,3 +1281,110 @@ on that code. Rows 125 to 131 are the levers of the two-core budget and what is 
        pattern and decode runs and the serial row swap (row 130). The smaller decoder of issue 25
        shortens both decode parts.
      - ``doc/run_report.md`` (the clean-clone runs of 2560f84 on two and on eight cores).
+
+The decoder on the array's height, sized by Merbit
+--------------------------------------------------
+
+Cases found while moving the product gates beside their rows and making ``merbit size-decoder``
+size the laid-out decoder from its own extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 132
+     - The four product rows under the array made the decoder 58.32 um tall against the 16x16's
+       48.36 um, so the macro could not abut the two as rectangles.
+     - high
+     - Each product is four slices, one beside each of its own rows, and the decoder is exactly
+       the array's height with its word-line pins at the array's heights. The schematic types the
+       slices as the layout draws them.
+     - ``tests/test_decoder_layout.py`` (height, slice positions, product lines over their own
+       rows only, drawn devices against the schematic's for both product gates); drc and lvs of
+       ``sram8t_dec4to16`` in ``signoff run``.
+   * - 133
+     - The first placements of the slices made the address lines heavier than the rows under the
+       array did. With a slice after the tie pair of every core row, A3 and A2 carried 54 fF
+       against 21 to 24 fF, and with m0 and m3 in the dummy rows still 36 to 41 fF. On the
+       committed hand sizes the model (schematic with the extraction's capacitors) took 3.67 ns and
+       3.56 ns at ss_cold against 3.20 ns.
+     - high
+     - The slice column sits left of the bus and the NAND3 follows the bus directly, so the upper
+       lines reach their slices over a few um of Metal3 and the lower lines keep their old length.
+       The same sizes give 3.054 ns, and every long line is lighter than under the array.
+     - ``doc/decoder.md`` (Layout, the wiring of four placements); ``merbit check-decoder
+       --corners ss_cold`` on each placement's extraction (5627afa, 64b3f43, 2687b99).
+   * - 134
+     - Logical effort with the gates' parameters from one input edge read the decode bench at
+       ss_cold 35 to 49 % fast (full bench runs of five sizings on the working tree before
+       776ac84), and without the lines' wiring far more. At 0.8 V a stage's delay follows its input
+       edge almost one for one, and the wire-loaded lines and stacked gates give slow edges, so a
+       start sized by it simulated far past its prediction.
+     - high
+     - Each gate runs after a unit inverter and after an inverter at its own fanout, and its delay
+       and output edge are fitted as planes in load and input edge. The model carries every line's
+       wiring as a side load, starts each path at the bench's pin driver and runs all sixteen paths
+       from the four pins to both lines. It stays convex in the logarithm of the widths, and scipy
+       solves the least delay and the least area under a bound.
+     - ``tests/test_wire_effort.py`` (a path by hand, the fits, both solutions, pin bounds);
+       ``test_predicted_decoder_delay_against_the_bench`` (within 25 % at ss_cold on the same
+       wiring); the rounds of ``doc/decoder_report.md`` print each start's prediction beside its run.
+   * - 135
+     - The search's first generation held no feasible candidate in both runs on the extraction's
+       wiring (doc/decoder.md, How the committed sizes were found), so nothing steered it.
+     - high
+     - The first generation holds the model's start, its least delay and its least area at two
+       tighter bounds. A search that ends with no feasible candidate fails with a message, and
+       ``size-decoder`` then keeps the candidate that misses by the least and says so.
+     - ``test_first_population_puts_every_seed_first``,
+       ``test_a_search_that_ends_with_no_feasible_candidate_fails``,
+       ``test_least_violation_in_either_order``; the feasible count of each first generation in
+       ``doc/decoder_report.md``.
+   * - 136
+     - The search's fixed 20 % guard for the layout was a guess: the extraction was 14 % slower
+       than the model on the one-finger layout and 9 % faster on the next.
+     - medium
+     - Each round measures the ratio of the extraction's delay to the model's at ss_cold on the
+       sizes it drew, and the bound is the target over it. A scaled corner is held to the row's
+       limit over the same ratio.
+     - ``test_search_delay_bound_is_the_target_over_the_ratio``,
+       ``test_search_bound_refuses_a_broken_ratio_or_target``,
+       ``test_a_scaled_corner_is_held_to_the_row_over_the_ratio``; the rounds table of
+       ``doc/decoder_report.md``.
+   * - 137
+     - Ten corners a candidate made a generation of the search cost as much as a full bench run
+       per corner, and most corners never bind.
+     - medium
+     - The search runs at the corners within 3 % of the worst delay or function glitch on the
+       start's ten-corner run, and at any corner with a wrong line. Every pick still runs the full
+       bench at all ten, and a corner that fails there joins the search for one more pass.
+     - ``test_binding_corners_in_either_order``,
+       ``test_binding_corners_take_a_corner_with_a_wrong_line``; the passes in
+       ``doc/decoder_report.md``.
+   * - 138
+     - Nothing bounded the pins' load, so the search could move delay into the bench's fixed pin
+       drivers, which the measured delay does not count from.
+     - medium
+     - An address pin may carry 32 unit inverters of gates and an enable 96, a fanout of 8 and 6
+       from the bench's drivers. The search judges it as a constraint, and the model solves inside
+       95 % of it and counts a loaded pin's later and slower edge.
+     - ``test_pin_bound_just_either_side``, ``test_pin_bounds_are_the_stated_unit_inverters``,
+       ``test_pin_bounds_hold_in_the_solution``.
+   * - 139
+     - A pick that meets 3 ns on today's wiring can miss it with a little more capacitance: the
+       hand sizes took 3.118 ns at ss_cold with 1.15 times every capacitor. The crossing runs
+       scaled only the word lines' load, which moved the delay by 0.008 ns.
+     - high
+     - Each pick runs at 1.15 times every capacitor, the decoder's own and the word lines', at the
+       search's delay and glitch corners. ``make crossings`` adds the rest of each extracted
+       capacitor of the decoder on its own nodes, and the decode post step fails a run whose deck
+       names a net the decoder lacks, since ngspice makes such a name a floating node.
+     - ``test_scaled_deck_adds_the_rest_of_every_decoder_capacitor_on_its_nodes``,
+       ``test_missing_or_garbled_extraction_fails``,
+       ``test_post_step_fails_on_a_capacitor_beside_the_extracted_decoder``,
+       ``test_crossings_scale_the_decoder_on_every_scaled_decode_run``; ``doc/crossings.md``.

@@ -47,6 +47,7 @@ class Round:
     model_ns: float = 0.0
     extracted_ns: float = 0.0
     ratio: float = 1.0
+    calibration: float = 1.0     # the bench over the model's prediction, on the drawn sizes
     bound_ns: float = 0.0
     target_ns: float = 0.0       # the target this round sized for, the row's limit when the first is out of reach
     starts: list = field(default_factory=list)
@@ -182,35 +183,42 @@ def size_round(spec, settings, sizing, number, drawn, folder, jobs, cell_design,
     vdd = spec.corner(decoder.CORNER).vdd
 
     # the ratio of extraction to model on the drawn sizes
-    model = simulate(spec, runner, full, [("drawn", drawn)])["drawn"]
+    schematic = simulate(spec, runner, full, [("drawn", drawn)])["drawn"]
     actual = extracted_delay(spec, runner, full, extracted)
-    result.model_ns, result.extracted_ns = model.delay_ns, actual.delay_ns
-    result.ratio = actual.delay_ns / model.delay_ns
+    result.model_ns, result.extracted_ns = schematic.delay_ns, actual.delay_ns
+    result.ratio = actual.delay_ns / schematic.delay_ns
+    if not (result.ratio > 0 and actual.delay_ns < float("inf")):
+        raise decoder.DecoderError(f"round {number}: the drawn sizes never select a line at {decoder.CORNER}, "
+                                   "so no ratio of extraction to model can be measured")
     settings = dataclasses.replace(settings, ratio=result.ratio)
     result.bound_ns = target.search_delay(settings)
-    progress(f"round {number}: {actual.delay_ns:.3f} ns extracted against {model.delay_ns:.3f} ns on the model, "
+    progress(f"round {number}: {actual.delay_ns:.3f} ns extracted against {schematic.delay_ns:.3f} ns on the model, "
              f"ratio {result.ratio:.3f}, bound {result.bound_ns:.3f} ns")
 
-    # The model's least delay is the best a start can do, so a target under it is out of reach and the
-    # round sizes for the row's own limit instead, which the report lists as a miss.
+    # The model is scaled by what the bench gives over its prediction on the drawn sizes. Its least
+    # delay is then the best a start can do, so a target under it is out of reach and the round sizes
+    # for the row's own limit instead, which the report lists as a miss.
+    counts = len(drawn.drivers["write_driver"])
+    own = model_for(sizing, wiring, drawn.product, counts)
+    result.calibration = schematic.delay_ns / own.delay_ns(own.widths_of(drawn))
     result.target_ns = settings.target_ns
-    result.starts = starts_for(sizing, wiring, result.bound_ns)
-    fastest = min(s.least_delay.delay_ns for s in result.starts)
+    result.starts = starts_for(sizing, wiring, result.bound_ns / result.calibration)
+    fastest = result.calibration * min(s.least_delay.delay_ns for s in result.starts)
     if fastest > result.bound_ns:
-        result.notes.append(f"the model's least delay of {fastest:.3f} ns misses the bound of {result.bound_ns:.3f} ns "
-                            f"for the target of {settings.target_ns:g} ns, so the round sized for the row's "
-                            f"{target.delay_ns:g} ns")
+        result.notes.append(f"the model's least delay, {fastest:.3f} ns with its scale of {result.calibration:.3f}, "
+                            f"misses the bound of {result.bound_ns:.3f} ns for the target of {settings.target_ns:g} ns, "
+                            f"so the round sized for the row's {target.delay_ns:g} ns")
         settings = dataclasses.replace(settings, target_ns=target.delay_ns)
         result.target_ns = target.delay_ns
         result.bound_ns = target.search_delay(settings)
-        result.starts = starts_for(sizing, wiring, result.bound_ns)
+        result.starts = starts_for(sizing, wiring, result.bound_ns / result.calibration)
         progress(f"round {number}: {result.notes[-1]}")
     plain = [s for s in result.starts if s.drivers == 1]
     found = simulate(spec, runner, full, [(f"start_{s.product}", s.sizes) for s in plain])
     for start in plain:
         start.simulated_ns = found[f"start_{start.product}"].delay_ns
         progress(f"round {number}: the {start.product} start simulates to {start.simulated_ns:.3f} ns at "
-                 f"{decoder.CORNER} ({start.least_area.delay_ns:.3f} ns predicted), "
+                 f"{decoder.CORNER} ({result.calibration * start.least_area.delay_ns:.3f} ns predicted), "
                  f"{decoder.area_um2(start.sizes):.2f} um2")
     meeting = [s for s in plain if s.simulated_ns <= result.bound_ns]
     if meeting:
@@ -219,7 +227,7 @@ def size_round(spec, settings, sizing, number, drawn, folder, jobs, cell_design,
         result.start = min(plain, key=lambda s: (s.simulated_ns, decoder.area_um2(s.sizes)))
     start = result.start
     progress(f"round {number}: start with the {start.product} product, {start.simulated_ns:.3f} ns at "
-             f"{decoder.CORNER} ({start.least_area.delay_ns:.3f} ns predicted), "
+             f"{decoder.CORNER} ({result.calibration * start.least_area.delay_ns:.3f} ns predicted), "
              f"{decoder.area_um2(start.sizes):.2f} um2")
 
     # the search's corners are those that bind on the start
@@ -230,7 +238,8 @@ def size_round(spec, settings, sizing, number, drawn, folder, jobs, cell_design,
     model = model_for(sizing, wiring, start.product, start.drivers)
     bounds = wire_effort.Bounds(PIN_HEADROOM * sizing.pins["A3"], PIN_HEADROOM * sizing.pins["WE"])
     for factor in TIGHTER:
-        tighter = wire_effort.least_area(model, sizing.limits, bounds, effort.LENGTH, factor * result.bound_ns)
+        tighter = wire_effort.least_area(model, sizing.limits, bounds, effort.LENGTH,
+                                         factor * result.bound_ns / result.calibration)
         if tighter.success:
             seeds.append(wire_effort.sizes_from(model, tighter.widths, sizing.parameters, sizing.limits,
                                                 effort.LENGTH))
@@ -363,13 +372,14 @@ def markdown(sizing, info):
               "wiring from that extraction, measures the ratio of the extraction's delay to the model's (the "
               f"schematic with every extracted capacitor) at {corner} on the full bench, and sizes with the "
               f"target of {info['target_ns']:g} ns over that ratio as the bound.", "",
-              "| Round | Drawn (um) | Extracted (ns) | Model (ns) | Ratio | Target (ns) | Bound (ns) | Product "
-              "| Search corners | Runs | Minutes | Pick (um2) | Largest finger change |",
-              "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+              "| Round | Drawn (um) | Extracted (ns) | Model (ns) | Ratio | Model scale | Target (ns) | Bound (ns) "
+              "| Product | Search corners | Runs | Minutes | Pick (um2) | Largest finger change |",
+              "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
     for r in sizing.rounds:
         corners = "; ".join(", ".join(p[0]) for p in r.passes)
         lines.append(f"| {r.number} | {r.width_um:.2f} x {r.height_um:.2f} | {r.extracted_ns:.3f} | "
-                     f"{r.model_ns:.3f} | {r.ratio:.3f} | {r.target_ns:g} | {r.bound_ns:.3f} | {r.start.product} | "
+                     f"{r.model_ns:.3f} | {r.ratio:.3f} | {r.calibration:.3f} | {r.target_ns:g} | {r.bound_ns:.3f} | "
+                     f"{r.start.product} | "
                      f"{corners} | "
                      f"{r.runs} | {r.seconds / 60:.1f} | {r.chosen.area:.3f} | {r.change} |")
     lines += ["", "The rounds " + ("converged: the last pick's fingers are within one of the sizes it was drawn "
@@ -381,15 +391,17 @@ def markdown(sizing, info):
         lines += [f"Note: {note}." for note in r.notes] + ([""] if r.notes else [])
         lines += [
                   "The model's start for each product gate and driver count, on this round's wiring. "
-                  "Predicted is the model's worst path, simulated the full bench at "
-                  f"{corner} on the model.", "",
+                  "Predicted is the model's worst path, unscaled and times the round's model scale "
+                  f"({r.calibration:.3f}), and simulated the full bench at {corner} on the schematic with the "
+                  "round's capacitors.", "",
                   "| Product | Driver inverters | Least delay, predicted (ns) | Least area under the bound (um2) "
-                  "| Its delay, predicted (ns) | Simulated (ns) |", "| --- | --- | --- | --- | --- | --- |"]
+                  "| Its delay, predicted (ns) | Scaled (ns) | Simulated (ns) |",
+                  "| --- | --- | --- | --- | --- | --- | --- |"]
         for s in r.starts:
             simulated = _ns(s.simulated_ns) if s.simulated_ns == s.simulated_ns else "not run"
             area = f"{s.least_area.area_um2:.2f}" if s.least_area.success else "none meets the bound"
             lines.append(f"| {s.product} | {s.drivers} | {s.least_delay.delay_ns:.3f} | {area} | "
-                         f"{s.least_area.delay_ns:.3f} | {simulated} |")
+                         f"{s.least_area.delay_ns:.3f} | {r.calibration * s.least_area.delay_ns:.3f} | {simulated} |")
         lines += ["", f"The {r.start.product} start was kept"
                   + (" (it meets the bound at the lesser area)." if r.start.simulated_ns <= r.bound_ns
                      else " (no start meets the bound in simulation, so the faster)."), ""]
