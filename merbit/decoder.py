@@ -331,7 +331,7 @@ def area_um2(sizes):
 @dataclass(frozen=True)
 class Settings:
     population: int = 10
-    generations: int = 3
+    generations: int = 2
     seed: int = 1
     corners: tuple = ()         # corner keys of the search, a factor on the wiring after @
     # The row's limit less the margin for WIRING_MARGIN times every capacitor (about 0.21 ns at
@@ -675,12 +675,18 @@ def search(spec, settings, runner, bench, start, progress=None, seeds=(), per_um
     return outcome
 
 
+def by_violation(candidates):
+    """Judged candidates from the least summed miss of their constraints; ties by area, then index."""
+    return sorted((c for c in candidates if c.constraints),
+                  key=lambda c: (sum(max(0.0, g) for g in c.constraints), c.area, c.index))
+
+
 def least_violation(candidates):
-    """The candidate whose constraints are missed by the least, summed; ties by area, then index."""
-    judged = [c for c in candidates if c.constraints]
+    """The candidate whose constraints are missed by the least."""
+    judged = by_violation(candidates)
     if not judged:
         raise DecoderError("no candidate was judged")
-    return min(judged, key=lambda c: (sum(max(0.0, g) for g in c.constraints), c.area, c.index))
+    return judged[0]
 
 
 # sizes file and report

@@ -13,8 +13,9 @@ from merbit.design import DRIVERS, PRODUCTS, load_sizes
 from merbit.run import Runner
 
 ROUNDS = 2
-# a search whose pick fails a check runs once more with the failed corners
-PASSES = 2
+# searches a round may run: for the target, for the row's limit when nothing met the target, and once
+# more with the corners where a pick failed its checks
+PASSES = 3
 # driver inverters a row the start may take
 DRIVER_CHOICES = (1, 3)
 EXTRACTED = Path("build/extracted") / f"{decoder.DECODER}.spice"
@@ -243,22 +244,33 @@ def size_round(spec, settings, sizing, number, drawn, folder, jobs, cell_design,
         if tighter.success:
             seeds.append(wire_effort.sizes_from(model, tighter.widths, sizing.parameters, sizing.limits,
                                                 effort.LENGTH))
-    for attempt in range(PASSES):
+    attempt = 0
+    while attempt < PASSES:
+        attempt += 1
         run_settings = dataclasses.replace(settings, corners=corners)
-        progress(f"round {number}, pass {attempt + 1}: search at {', '.join(corners)}")
+        progress(f"round {number}, pass {attempt}: search at {', '.join(corners)} for {settings.target_ns:g} ns")
         try:
-            outcome = decoder.search(spec, run_settings, Runner(folder=folder / f"search{attempt + 1}", jobs=jobs,
+            outcome = decoder.search(spec, run_settings, Runner(folder=folder / f"search{attempt}", jobs=jobs,
                                                                 keep=False),
                                      short, start.sizes, progress, seeds=seeds, per_um_ff=sizing.loads.gate_per_um_ff)
         except decoder.DecoderError as err:
             outcome = getattr(err, "outcome", None)
-            result.notes.append(f"pass {attempt + 1} at {', '.join(corners)}: {err}")
+            result.notes.append(f"pass {attempt} at {', '.join(corners)}: {err}")
             progress(f"round {number}: {result.notes[-1]}")
+            if outcome is None:
+                raise
+            if settings.target_ns < target.delay_ns and attempt < PASSES:
+                # nothing met the target, so the round sizes for the row's own limit from the nearest misses
+                settings = dataclasses.replace(settings, target_ns=target.delay_ns)
+                result.target_ns = target.delay_ns
+                result.bound_ns = target.search_delay(settings)
+                seeds = [c.sizes for c in decoder.by_violation(outcome.candidates)[:settings.population // 2]]
+                result.notes.append(f"pass {attempt + 1} sizes for the row's {target.delay_ns:g} ns, a bound of "
+                                    f"{result.bound_ns:.3f} ns")
+                continue
             if result.passes:
                 # the pick of the pass before stands, with the corners it failed
                 break
-            if outcome is None:
-                raise
             chosen, reached = decoder.least_violation(outcome.candidates), "least violation"
         else:
             chosen, reached = decoder.pick(outcome.candidates, outcome.target, run_settings)
@@ -266,7 +278,7 @@ def size_round(spec, settings, sizing, number, drawn, folder, jobs, cell_design,
         keys = tuple(spec.corners) + tuple(decoder.corner_key(name, decoder.WIRING_MARGIN) for name in delay_corners)
         progress(f"round {number}: full bench on candidate {chosen.index} ({chosen.area:.3f} um2) at "
                  f"{len(keys)} corners")
-        checks = decoder.check_pick(spec, runner, full, chosen.sizes, keys, group=f"pick{number}_{attempt + 1}")
+        checks = decoder.check_pick(spec, runner, full, chosen.sizes, keys, group=f"pick{number}_{attempt}")
         failed = tuple(key for key, figures in checks.items()
                        if fails(figures, (target.margin_delay(run_settings) if "@" in key
                                           else target.search_delay(run_settings)), target, vdd))

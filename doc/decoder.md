@@ -48,28 +48,71 @@ NAND2), wants one more and not three. Logical effort predicts 1.988 ns with one 
 
 ## Sizing
 
-`merbit size-decoder` works in four steps.
+`make size-decoder` runs `merbit size-decoder`, which sizes the decoder in at most two rounds of
+drawing, extraction and sizing, and then `make decode-load`, which draws and extracts the sizes it
+wrote so that the committed wiring table is that of the committed layout.
 
-1. It measures the kit's gates at ss_cold 0.8 V: the PMOS/NMOS drive ratio, then for INV, NAND2,
-   NAND3 and NOR2 of equal input width the delay at five fanouts. The inverter's slope is tau, each
-   gate's slope over the inverter's is its logical effort g, and the delay at no load is its
-   parasitic delay p. The measured g of NAND2, NAND3 and NOR2 come out at 1.38, 1.74 and 1.73.
-2. It sizes the decoder by logical effort for the path from A3, through its complement inverter of
-   one unit inverter (0.3/0.5 um, the stated input load), to the heaviest WWL. The loads are the
-   extracted 16x16's word-line wiring and coupling (`merbit/decks/wordline_load.toml`, typed by
-   `merbit decode-load` from Magic's netlist) and the gates of the 18 cells on each line, and on the
-   product and complement lines the decoder's own wiring (below). Every gate
-   gets the path's stage effort, sized back from the lines, and the read driver takes the same
-   stage effort for its lighter load.
-3. It searches the widths with NSGA-II (pymoo) around that start, on a short stimulus at all ten
-   corners. It minimises gate area and decode energy under the worst corner's delay with a 20 %
-   guard for the devices' own diffusion in the layout (2.5 ns), the function-phase glitch under
-   10 % of VDD with a 10 % guard, and no wrong line. Each NMOS width may go from a third to three
-   times its start, the PMOS follows in the start's ratio, and the last stage of each driver has
-   its PMOS free, so the search can trade the write line's edge rate against the read line's
-   holding strength. The 1.5 ns of the stretch row is the target where it costs at most 1.5 times
-   the least feasible area.
-4. It runs the full bench on the pick at every corner, and then four tries toward the stretch row.
+### Gate parameters
+
+Each round starts from gate parameters measured at ss_cold 0.8 V: the PMOS/NMOS drive ratio, then
+INV, NAND2, NAND3 and NOR2 of equal input width (4 unit inverters), and the input farthest from the
+output of each stacked gate, at fanouts 1 to 5. Every case runs twice, once after a unit inverter
+and once after an inverter at its own fanout, as in a chain of equal stages. From the two sets the
+delay and the output edge (20 % to 80 %) of each gate are fitted as planes in its electrical effort
+H and its input edge s:
+
+    delay = a H + b s + c        edge = d H + e s + f
+
+At 0.8 V b comes out near 0.9, so a stage's delay follows its input edge almost one for one. The
+classic fit, delay against fanout after one fixed edge, gives tau of about 26 ps and an inverter's
+parasitic delay of 7.5 tau, and the report prints it beside the planes. The FO4 delay is compared
+with a hand calculation of C dV / I after an input step.
+
+### The model
+
+`merbit/wire_effort.py` holds a logical-effort model of the whole decoder with the wiring of every
+line as a fixed side load. Each gate has one input width (NMOS plus PMOS of one input), and a stage's
+load is the inputs it drives plus the extracted wiring of the heaviest copy of its output line,
+taken from the round's extraction. Sixteen paths run from the four address pins, directly and
+through their complements, to both word lines: A3 and A2 enter the product gate's first and second
+input and A1 and A0 the NAND3's second and third. The first stage's input edge is the bench's pin
+driver loaded by the pin's gates and wiring, and a heavier pin starts its paths late by its driver's
+extra delay, since the bench counts from the first pin to move. Each path's delay and each pin's
+load are sums of exponentials of linear functions of the logarithms of the widths, so both are
+convex there, and scipy (SLSQP) finds the least delay and the least area under a delay bound for
+either product gate and one or three driver inverters. `tests/test_wire_effort.py` checks a path by
+hand, the fits and both solutions, and `tests/test_decode_bench.py` compares the model with the
+decode bench at ss_cold on the committed sizes and wiring, within 25 %.
+
+### A round
+
+1. The sizes the round starts from are typed, drawn and extracted with `signoff extract`, and the
+   decoder's own capacitors become the round's wiring table.
+2. The full decode bench runs at ss_cold on the extraction and on the schematic with every
+   capacitor of the extraction (the model bench). Their ratio sets the search's delay bound: the
+   target of 2.75 ns over the ratio, so that 1.15 times every capacitor (about 0.2 ns at ss_cold)
+   still meets the row's 3 ns. The model is scaled by the model bench's delay over the model's
+   prediction on the same sizes.
+3. The model's least area under the bound is found for both product gates. If even the model's
+   least delay misses the bound, the target is out of reach on this wiring and the round sizes for
+   the row's own 3 ns instead, which the report notes. Both starts run on the model bench at
+   ss_cold, and the one that meets the bound at the lesser area is kept, else the faster.
+4. The start runs on the search's short stimulus at all ten corners. The corners within 3 % of the
+   worst delay or function glitch, and any corner with a wrong line, are the search's corners.
+5. NSGA-II (pymoo) searches each gate's NMOS width from a third to three times the start's, the PMOS
+   following in the start's ratio but for the last stage of each driver, whose PMOS is free. Its
+   first generation holds the start, the model's least delay and its least area at 0.97 and 0.94 of
+   the bound. It minimises gate area and decode energy under the delay bound, the function glitch
+   under 10 % of VDD with a 10 % guard, the selected level, no wrong line and the pin bounds. An
+   address pin may carry 32 unit inverters of gates and an enable 96, a fanout of 8 and 6 from the
+   bench's pin drivers, and the model solves inside 95 % of each so that rounding keeps within it.
+6. The pick runs the full bench at all ten corners, and at 1.15 times every capacitor, the
+   decoder's own and the word lines', at the search's corners. A corner that fails joins the
+   search, which runs once more, seeded with the feasible candidates of the pass before, and a
+   scaled corner must meet the row's 3 ns over the ratio. A search that ends with no feasible
+   candidate fails with a message, and the round keeps the candidate that misses by the least.
+7. A second round draws the pick and starts again. The report gives the largest change of a finger
+   count between a round's pick and the sizes it drew.
 
 Widths are folded into fingers no wider than what a logic row of the array's pitch holds. The pitch
 (2.48 um) comes from the array generator (`row_pitch()` in `layout/sg13g2`). The rows are mirrored,
@@ -82,14 +125,12 @@ side, each with its own stack, and the schematic types it the same way (devices 
 on, with equal NMOS and PMOS counts). Every finger lies on the 5 nm grid and no device has more than
 16 fingers.
 
-Every decode run of Merbit's (the search, the full bench on the pick, `merbit check-decoder`) adds
-to the schematic each capacitor of the decoder's last extraction, couplings between its nets
-included (`merbit/decks/decoder_wiring.toml`, typed by `merbit decoder-wiring` in
-`make decode-load`). The schematic alone knows none of the wiring, and the address and product lines
-carry far more of it than of gates (below). Only the capacitors on the inner nodes of stacks are left
-out where the units of the sizes in question name them differently, a few aF each.
-`make size-decoder` extracts the new layout and writes the table again, and `tests/test_decoder.py`
-fails when the committed table no longer matches a fresh extraction of the committed layout.
+Every decode run of Merbit's (the search, the checks of a pick, `merbit check-decoder`) adds to the
+schematic each capacitor of the decoder's last extraction, couplings between its nets included
+(`merbit/decks/decoder_wiring.toml`, typed by `merbit decoder-wiring` in `make decode-load`). Only
+the capacitors on the inner nodes of stacks are left out where the units of the sizes in question
+name them differently, a few aF each. `tests/test_decoder.py` fails when the committed table no
+longer matches a fresh extraction of the committed layout.
 
 ### How the committed sizes were found
 
