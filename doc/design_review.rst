@@ -1388,3 +1388,140 @@ size the laid-out decoder from its own extraction.
        ``test_missing_or_garbled_extraction_fails``,
        ``test_post_step_fails_on_a_capacitor_beside_the_extracted_decoder``,
        ``test_crossings_scale_the_decoder_on_every_scaled_decode_run``; ``doc/crossings.md``.
+
+Review of the decoder on the array's height
+-------------------------------------------
+
+A reviewer with no part in the change read the diff from a380698 to 5ab0f61: the product slices in
+``cells/make_cells.py`` and ``layout/decoder.py``, ``merbit/wire_effort.py``, the planes of
+``merbit/effort.py``, the rounds of ``merbit/decoder_sizing.py`` and ``merbit/decoder.py``, the
+decoder's scaled capacitors in ``tests/cases/make_decode.py``, ``tests/cases/decode_post.py`` and
+``merbit/crossings.py``, the Sizing section of ``doc/decoder.md`` and rows 132 to 139. The review ran
+``tests/test_wire_effort.py``, ``tests/test_decoder.py``, ``tests/test_design.py`` and
+``tests/test_decoder_layout.py`` on one core, probes that call the model on the committed wiring
+table, and a round of ``size_round`` whose drawing, extraction, decode runs and search are replaced
+by fakes. No circuit simulation, ``signoff`` command or ``make`` target was run. ``effort.measure``,
+the model against the bench and the crossing runs were therefore read and not exercised, and the
+layout was judged by its tests alone. The two tests of ``tests/test_decoder.py`` that extract the
+committed layouts failed for want of a drawn GDS and say nothing here.
+
+There is no finding in the model's arithmetic against ``decoder_groups`` and ``product_slice``:
+eight slices on each address complement and on each pin, the four NAND3 inputs of a product line
+shared by its four slices, A3 on the input next to the product gate's output and A2 on the far one,
+the NAND2 product's inner net driving its own inverter, and the copies behind the area and the pin
+loads. There is none in the units either, since every fF is divided by the gate capacitance per um
+before it meets a width. Convexity holds in a probe of 300 random midpoints of the worst path on the
+committed wiring, for both product gates and both driver counts, none of them above the chord. The
+worst, least and binding picks do not depend on order. The sizes file's ``product`` and ``ratio``
+entries, the scaled decks of ``make_decode.py`` and the post step's check of the nets inside
+``xdec`` all fail on garbled input. The pin edge takes the lightest pin as its wiring alone, so every
+path starts late by that pin's own gate delay. This keeps the model convex and the round's model
+scale absorbs it, so it is not listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 140
+     - ``merbit size-decoder`` writes its pick over ``design/dec4to16.toml`` and exits 0 when the
+       last round's pick failed the full bench at a corner, or is the least-violation candidate of a
+       search that found nothing feasible. Only the report says so, and ``make size-decoder`` goes
+       on to ``make decode-load`` with those sizes.
+     - medium
+     - None yet; the command should exit non-zero when the last pick failed a check or was kept by
+       least violation, and write such sizes beside ``design/`` or say so in their header.
+     - ``test_size_decoder_fails_when_its_pick_failed_a_check`` (xfail).
+   * - 141
+     - A pick that fails the full bench at a corner the search already holds adds no corner, and the
+       round searches the same corners again on the short stimulus, where a feasible pick passed,
+       until all three passes are spent. The comment on ``PASSES``, step 6 of ``doc/decoder.md``
+       (A round) and row 137 all say one more pass.
+     - low
+     - None yet; a failed check should start one more pass at most, and none when no corner joins,
+       or the failed corner should join on the full bench.
+     - ``test_a_failed_check_runs_one_more_pass`` (xfail).
+   * - 142
+     - ``--corners`` of ``size-decoder`` is checked against the specification and put into the
+       settings, and each round then replaces it with the corners that bind on its start, so the
+       option does nothing.
+     - low
+     - None yet; the given corners should be the search's, as the option's help says, or the option
+       should go.
+     - ``test_round_searches_at_the_corners_asked_for`` (xfail).
+   * - 143
+     - The round judges the target out of reach from the least delay of its starts without asking
+       whether SLSQP converged. With pin bounds that no sizes meet, every solve failed in a probe on
+       the tests' gate parameters, and the round still noted a least delay of 7.153 ns and sized for
+       the row's 3 ns as if the model had said so.
+     - low
+     - None yet; a least-delay solve that did not succeed should stop the round with the solver's
+       message.
+     - ``test_round_refuses_a_least_delay_that_did_not_converge`` (xfail).
+   * - 144
+     - The ratio of extraction to model is taken from the delays of the two runs alone. An
+       extraction or a model run with wrong lines still gives a ratio, and the round sizes against
+       a bound set on a decoder that does not decode. The rounds run no LVS on what they draw.
+     - medium
+     - None yet; a run with a wrong line or with a function glitch past 10 % of VDD should stop the
+       round.
+     - ``test_round_refuses_a_ratio_from_an_extraction_with_wrong_lines`` (xfail).
+   * - 145
+     - ``draw_and_extract`` reads ``build/extracted/sram8t_dec4to16.spice`` once ``signoff extract``
+       exits 0, without removing it first, so an extract that writes nothing leaves the last round's
+       netlist to be read as this round's, its wiring table and ratio included.
+       ``crossings.prepare`` removes both extractions before it extracts.
+     - low
+     - None yet; the file should be removed before the extract, and the round should fail when it
+       is not written again.
+     - ``test_round_does_not_read_an_extraction_left_from_before`` (xfail).
+   * - 146
+     - ``least_violation`` adds the constraints as they stand, so a wrong line counts 1, the same as
+       a delay twice the bound. A candidate at 2.1 times the bound loses to one on the bound with a
+       wrong line and its selected line at 700 mV.
+     - low
+     - None yet; a candidate with a wrong line should rank behind every candidate without one, for
+       example by sorting on the count of wrong lines first.
+     - ``test_least_violation_keeps_a_slow_candidate_over_one_with_a_wrong_line`` (xfail, both
+       orders).
+   * - 147
+     - ``Model.widths_of`` refuses sizes that lack a gate of the model but not sizes with more driver
+       stages, whose extra stages it drops. ``size_round`` builds the model of the drawn sizes from
+       the write driver's stage count alone, so a sizes file with one write and three read
+       inverters, which ``load_decoder_sizes`` accepts, is scaled on a read driver of one.
+     - low
+     - None yet; any gate the model lacks should be refused, and each driver should keep its own
+       stage count.
+     - ``test_sizes_with_more_driver_stages_do_not_fit_the_model`` (xfail).
+   * - 148
+     - A1 and its complement enter the NAND3's middle input, but the model gives their paths the fit
+       of the third input (``nand3_far``), since ``effort.measure`` runs no middle input.
+       ``doc/decoder.md`` (The model) says A1 and A0 enter the second and third inputs, as if each
+       had its own fit.
+     - low
+     - None yet; the middle input should be measured too, or the model section should say that A1
+       takes the third input's fit.
+     - ``test_a1_and_a0_take_the_edges_of_their_own_nand3_inputs`` (xfail).
+   * - 149
+     - The sizes table of ``doc/decoder.md`` (How the committed sizes were found) gives the NOR2 as
+       1.200 / 6.640 um and 8 / 8 fingers, the whole product, while ``design/dec4to16.toml`` now
+       holds one of its four slices (0.300 / 1.660 um, 2 / 2 fingers).
+     - low
+     - None yet; the table should give the slice as the file does and say that each product is four
+       of them.
+     - Probe: ``load_decoder_sizes`` on the committed file against the table.
+   * - 150
+     - Rows 134 to 137 cite the rounds, starts, first generations and passes of
+       ``doc/decoder_report.md``, which is still the report of abcbcdc and has none of them.
+       ``doc/decoder.md`` (Gate parameters) says the report prints the classic fit beside the
+       planes, but ``decoder_sizing.markdown`` never prints ``parameters.edges``, and the b of about
+       0.9 there names no run.
+     - low
+     - None yet; the report should print each gate's plane coefficients, and the rows should cite it
+       once a run of this code has written it.
+     - Probe: no ``edges`` in ``merbit/decoder_sizing.py`` and no ``## Rounds`` in
+       ``doc/decoder_report.md``.

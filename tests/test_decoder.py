@@ -3,10 +3,11 @@
 import importlib.util
 import re
 import subprocess
+from types import SimpleNamespace
 
 import pytest
 
-from merbit import decks, decoder, effort, wordlines
+from merbit import cli, decks, decoder, decoder_sizing, effort, wordlines
 from merbit.design import DecoderSizes, DesignError, Gate, load_decoder_sizes
 from merbit.spec import load_spec
 
@@ -568,3 +569,114 @@ def test_least_violation_in_either_order(order):
     assert decoder.least_violation(pool) is near
     with pytest.raises(decoder.DecoderError, match="judged"):
         decoder.least_violation([candidate(2, 1.0, {})])
+
+
+@pytest.mark.xfail(strict=True, reason="least violation adds a count of wrong lines to fractions of the bound, "
+                                       "so one wrong line weighs no more than a delay twice the bound")
+@pytest.mark.parametrize("order", [0, 1])
+def test_least_violation_keeps_a_slow_candidate_over_one_with_a_wrong_line(order):
+    target, settings = decoder.target_of(SPEC), decoder.Settings(target_ns=2.75, ratio=1.0)
+    slow = decoder.judge(candidate(0, 40.0, {"ss_cold": figures(2.75 * 2.1)}), target, settings, 0.8)
+    wrong = decoder.judge(candidate(1, 60.0, {"ss_cold": figures(2.75, low=700.0, wrong=1)}), target, settings, 0.8)
+    pool = [slow, wrong] if order == 0 else [wrong, slow]
+    assert decoder.least_violation(pool) is slow
+
+
+# a round of size-decoder with its drawing, extraction and runs replaced
+
+EDGE = effort.Edge(a=0.03, b=0.9, c=0.05, d=0.04, e=0.4, f=0.02)
+EDGE_KEYS = ("inv", "nand2", "nand3", "nor2", "nand2_far", "nand3_far", "nor2_far")
+
+
+def one_round(monkeypatch, tmp_path, settings=None, pick_ns=2.0, extracted=None, pin_scale=1.0):
+    """The round's result and the corners of each search it ran. The start binds at ss_cold only, and
+    a pick takes pick_ns there and at its scaled key."""
+    parameters = effort.Parameters("ss_cold", 0.8, 1.67, 0.3, 0.5, 0.025, 0.3, {}, {}, {},
+                                   dict.fromkeys(EDGE_KEYS, EDGE))
+    pins = {pin: pin_scale * bound for pin, bound in decoder.pin_bounds(parameters, 1.805).items()}
+    sizing = decoder_sizing.Sizing(None, 0.1, parameters, effort.Limits(0.49, 0.83, 2.48),
+                                   decoder.Loads(60.0, 42.0, 1.805, 40.0, 20.0), pins)
+    asked = []
+
+    def check(spec, runner, bench, sizes, corners=None, group="pick"):
+        slow = pick_ns if group.startswith("pick") else 2.5
+        return {key: figures(slow, glitch=40.0) if key.partition("@")[0] == "ss_cold" else figures(1.5, glitch=20.0)
+                for key in corners or spec.corners}
+
+    def search(spec, settings, runner, bench, start, progress=None, seeds=(), per_um_ff=None):
+        asked.append(settings.corners)
+        found = decoder.Candidate(0, (0,), start, 10.0, {"ss_cold": figures(2.0)}, "", (-1.0,) * 5, (10.0, 80.0))
+        return decoder.Outcome(settings, decoder.target_of(spec), [found], 1, 0.0, [], [])
+
+    monkeypatch.setattr(decoder_sizing, "PRODUCTS", ("nor2",))
+    monkeypatch.setattr(decoder_sizing, "DRIVER_CHOICES", (1,))
+    monkeypatch.setattr(decoder_sizing, "TIGHTER", ())
+    monkeypatch.setattr(decoder_sizing, "Runner", lambda **kwargs: None)
+    monkeypatch.setattr(decoder_sizing, "draw_and_extract", lambda *args: (decoder.load_wiring(), "", 56.64, 48.36))
+    monkeypatch.setattr(decoder_sizing, "simulate",
+                        lambda spec, runner, bench, named: {name: figures(2.5) for name, _ in named})
+    monkeypatch.setattr(decoder_sizing, "extracted_delay", lambda *args: extracted or figures(2.5))
+    monkeypatch.setattr(decoder, "check_pick", check)
+    monkeypatch.setattr(decoder, "search", search)
+    result = decoder_sizing.size_round(SPEC, settings or decoder.Settings(), sizing, 1, load_decoder_sizes(DESIGN),
+                                       tmp_path, 1, "design/sram8t.toml", lambda text: None)
+    return result, asked
+
+
+def test_round_searches_at_the_corners_that_bind_on_the_start(monkeypatch, tmp_path):
+    result, asked = one_round(monkeypatch, tmp_path)
+    assert asked == [("ss_cold",)]
+    assert not result.failed and result.target_ns == 2.75
+
+
+@pytest.mark.xfail(strict=True, reason="size-decoder takes --corners into its settings, and each round replaces "
+                                       "them with the corners that bind on its start")
+def test_round_searches_at_the_corners_asked_for(monkeypatch, tmp_path):
+    _, asked = one_round(monkeypatch, tmp_path, decoder.Settings(corners=("ff_hot",)))
+    assert asked[0] == ("ff_hot",)
+
+
+@pytest.mark.xfail(strict=True, reason="a pick that fails a check at a corner the search already holds adds no "
+                                       "corner, and the round searches the same corners twice more")
+def test_a_failed_check_runs_one_more_pass(monkeypatch, tmp_path):
+    result, asked = one_round(monkeypatch, tmp_path, pick_ns=5.0)
+    assert result.failed
+    assert len(asked) == 2
+
+
+@pytest.mark.xfail(strict=True, reason="the reach test reads the least delay of solves that did not converge")
+def test_round_refuses_a_least_delay_that_did_not_converge(monkeypatch, tmp_path):
+    # pin bounds a hundredth of the stated ones, which no sizes meet
+    with pytest.raises(decoder.DecoderError):
+        one_round(monkeypatch, tmp_path, pin_scale=0.01)
+
+
+@pytest.mark.xfail(strict=True, reason="the ratio of extraction to model is taken from runs with wrong lines")
+def test_round_refuses_a_ratio_from_an_extraction_with_wrong_lines(monkeypatch, tmp_path):
+    with pytest.raises(decoder.DecoderError):
+        one_round(monkeypatch, tmp_path, extracted=figures(2.5, wrong=2))
+
+
+@pytest.mark.xfail(strict=True, reason="draw_and_extract does not remove the last extraction before signoff "
+                                       "extract, so a run that writes none leaves the old one to be read")
+def test_round_does_not_read_an_extraction_left_from_before(monkeypatch, tmp_path):
+    stale = tmp_path / decoder_sizing.EXTRACTED
+    stale.parent.mkdir(parents=True)
+    stale.write_text(".subckt sram8t_dec4to16 A0 VSS\nC0 A0 VSS 1f\n.ends\n")
+    monkeypatch.setattr(decks, "ROOT", tmp_path)
+    # every command succeeds, and none writes a file
+    monkeypatch.setattr(decoder_sizing, "_run", lambda command, what: "sram8t_dec4to16 56.64 x 48.36\n")
+    with pytest.raises(decoder.DecoderError):
+        decoder_sizing.draw_and_extract(load_decoder_sizes(DESIGN), tmp_path / "round1", "design/sram8t.toml")
+
+
+@pytest.mark.xfail(strict=True, reason="size-decoder writes the sizes and exits 0 whatever its last pick failed")
+def test_size_decoder_fails_when_its_pick_failed_a_check(monkeypatch, tmp_path):
+    chosen = SimpleNamespace(sizes=load_decoder_sizes(DESIGN), index=3, area=60.0)
+    result = SimpleNamespace(last=SimpleNamespace(number=2, chosen=chosen, failed=("ss_cold@1.15",)), seconds=60.0)
+    monkeypatch.setattr(cli, "Runner", lambda **kwargs: SimpleNamespace(jobs=1))
+    monkeypatch.setattr(decoder_sizing, "run", lambda *args, **kwargs: result)
+    monkeypatch.setattr(decoder_sizing, "markdown", lambda *args: "")
+    status = cli.main(["size-decoder", "--sim", str(tmp_path / "sim"), "--out", str(tmp_path / "dec4to16.toml"),
+                       "--report", str(tmp_path / "report.md")])
+    assert status != 0

@@ -1,6 +1,7 @@
 """The wire-aware logical-effort model of the decoder: its stage arithmetic, the fits it rests on and the
 two solutions, without a simulator."""
 
+import dataclasses
 import math
 
 import numpy as np
@@ -121,6 +122,23 @@ def test_doubling_a_wire_slows_the_path_and_doubling_a_gate_adds_its_area():
 def test_sizes_of_another_product_do_not_fit_the_model():
     with pytest.raises(wire_effort.EffortModelError, match="do not fit"):
         model("nand2").widths_of(load_decoder_sizes(DESIGN))
+
+
+@pytest.mark.xfail(strict=True, reason="widths_of looks only for missing gates, so stages past the model's "
+                                       "driver count are dropped")
+def test_sizes_with_more_driver_stages_do_not_fit_the_model():
+    sizes = load_decoder_sizes(DESIGN)
+    stage = sizes.drivers["read_driver"][0]
+    longer = dataclasses.replace(sizes, drivers={**sizes.drivers, "read_driver": (stage, stage, stage)})
+    with pytest.raises(wire_effort.EffortModelError, match="do not fit"):
+        model().widths_of(longer)
+
+
+@pytest.mark.xfail(strict=True, reason="A1 enters the NAND3's second input, and the model gives it the fit of "
+                                       "the third")
+def test_a1_and_a0_take_the_edges_of_their_own_nand3_inputs():
+    paths = model().paths()
+    assert paths["A1 to WWL"][1][0] != paths["A0 to WWL"][1][0]
 
 
 def test_a_missing_edge_fails():
