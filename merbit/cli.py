@@ -265,6 +265,11 @@ def command_size_decoder(args):
     Path(args.report).write_text(decoder_sizing.markdown(result, info))
     print(f"merbit size-decoder: picked candidate {chosen.index} of round {result.last.number}, {chosen.area:.3f} "
           f"um2, wrote {out} and {args.report} in {result.seconds / 60:.1f} min")
+    if result.last.failed:
+        # the tool's best sizes are kept, and the run says that they miss
+        print(f"merbit size-decoder: the pick MISSED its checks at {', '.join(result.last.failed)} "
+              f"({args.report})", file=sys.stderr)
+        return 1
     return 0
 
 

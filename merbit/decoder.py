@@ -676,9 +676,12 @@ def search(spec, settings, runner, bench, start, progress=None, seeds=(), per_um
 
 
 def by_violation(candidates):
-    """Judged candidates from the least summed miss of their constraints; ties by area, then index."""
+    """Judged candidates from the least miss: a wrong line first, then the summed miss of the other
+    constraints; ties by area, then index."""
+    wrong = CONSTRAINTS - 2
     return sorted((c for c in candidates if c.constraints),
-                  key=lambda c: (sum(max(0.0, g) for g in c.constraints), c.area, c.index))
+                  key=lambda c: (c.constraints[wrong] > 0,
+                                 sum(max(0.0, g) for k, g in enumerate(c.constraints) if k != wrong), c.area, c.index))
 
 
 def least_violation(candidates):

@@ -95,12 +95,16 @@ def draw_and_extract(sizes, folder, cell_design):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "dec4to16.toml"
     path.write_text(decoder.design_text(sizes, "merbit size-decoder (a round's sizes)", decoder.commit()))
+    extracted = decks.ROOT / EXTRACTED
+    # a run that writes nothing must not leave the last round's netlist to be read as this one's
+    extracted.unlink(missing_ok=True)
     _run([sys.executable, "cells/make_cells.py", "--decoder", str(path)], "typing the schematic")
     drawn = _run([sys.executable, "layout/decoder.py", "--sizes", str(path), "--design", cell_design,
                   "--out", "build/gds"], "drawing the decoder")
     _run([shutil.which("signoff") or "signoff", "extract", "signoff/sram8t.toml", decoder.DECODER],
          "signoff extract")
-    extracted = decks.ROOT / EXTRACTED
+    if not extracted.is_file():
+        raise decoder.DecoderError(f"signoff extract wrote no {EXTRACTED}")
     shutil.copy(extracted, folder / EXTRACTED.name)
     table = folder / "decoder_wiring.toml"
     table.write_text(decoder.wiring_text(extracted, f"the extraction of round {folder.name}"))
@@ -118,10 +122,12 @@ def _extent(text):
 
 
 def model_for(sizing, wiring, product, drivers):
-    wires, pins = wire_effort.wire_loads(wiring, product, (drivers, drivers))
+    """The model for a product gate and driver count, one for both drivers or (write, read)."""
+    counts = tuple(drivers) if isinstance(drivers, tuple) else (drivers, drivers)
+    wires, pins = wire_effort.wire_loads(wiring, product, counts)
     loads = sizing.loads
     return wire_effort.Model(sizing.parameters, loads.gate_per_um_ff, loads.write_ff, loads.read_ff, wires, pins,
-                             product, (drivers, drivers))
+                             product, counts)
 
 
 def starts_for(sizing, wiring, bound_ns):
@@ -131,6 +137,9 @@ def starts_for(sizing, wiring, bound_ns):
         for drivers in DRIVER_CHOICES:
             model = model_for(sizing, wiring, product, drivers)
             fast = wire_effort.least_delay(model, sizing.limits, bounds, effort.LENGTH)
+            if not fast.success:
+                raise decoder.DecoderError(f"the model's least delay of the {product} product with {drivers} driver "
+                                           f"inverters did not converge ({fast.message})")
             small = wire_effort.least_area(model, sizing.limits, bounds, effort.LENGTH, bound_ns)
             chosen = small if small.success else fast
             found.append(Start(product, drivers, small, fast,
@@ -191,6 +200,12 @@ def size_round(spec, settings, sizing, number, drawn, folder, jobs, cell_design,
     if not (result.ratio > 0 and actual.delay_ns < float("inf")):
         raise decoder.DecoderError(f"round {number}: the drawn sizes never select a line at {decoder.CORNER}, "
                                    "so no ratio of extraction to model can be measured")
+    wrong = {name: figures.wrong_lines for name, figures in (("extraction", actual), ("model", schematic))
+             if figures.wrong_lines > 0}
+    if wrong:
+        raise decoder.DecoderError(f"round {number}: the drawn sizes give wrong lines at {decoder.CORNER} ("
+                                   + ", ".join(f"{count} on the {name}" for name, count in wrong.items())
+                                   + "), so their delays cannot set the ratio")
     settings = dataclasses.replace(settings, ratio=result.ratio)
     result.bound_ns = target.search_delay(settings)
     progress(f"round {number}: {actual.delay_ns:.3f} ns extracted against {schematic.delay_ns:.3f} ns on the model, "
@@ -199,7 +214,7 @@ def size_round(spec, settings, sizing, number, drawn, folder, jobs, cell_design,
     # The model is scaled by what the bench gives over its prediction on the drawn sizes. Its least
     # delay is then the best a start can do, so a target under it is out of reach and the round sizes
     # for the row's own limit instead, which the report lists as a miss.
-    counts = len(drawn.drivers["write_driver"])
+    counts = tuple(len(drawn.drivers[name]) for name in DRIVERS)
     own = model_for(sizing, wiring, drawn.product, counts)
     result.calibration = schematic.delay_ns / own.delay_ns(own.widths_of(drawn))
     result.target_ns = settings.target_ns
@@ -233,7 +248,7 @@ def size_round(spec, settings, sizing, number, drawn, folder, jobs, cell_design,
 
     # the search's corners are those that bind on the start
     result.start_corners = decoder.check_pick(spec, runner, short, start.sizes, group="start")
-    corners = decoder.binding_corners(result.start_corners)
+    corners = tuple(settings.corners) or decoder.binding_corners(result.start_corners)
     # the model reads small sizes up to a tenth fast, so the seeds also hold sizes for tighter bounds
     seeds = [start.fastest]
     model = model_for(sizing, wiring, start.product, start.drivers)
@@ -244,7 +259,7 @@ def size_round(spec, settings, sizing, number, drawn, folder, jobs, cell_design,
         if tighter.success:
             seeds.append(wire_effort.sizes_from(model, tighter.widths, sizing.parameters, sizing.limits,
                                                 effort.LENGTH))
-    attempt = 0
+    attempt, checked = 0, False
     while attempt < PASSES:
         attempt += 1
         run_settings = dataclasses.replace(settings, corners=corners)
@@ -285,6 +300,13 @@ def size_round(spec, settings, sizing, number, drawn, folder, jobs, cell_design,
         result.passes.append((corners, outcome, chosen, reached, checks, failed))
         result.chosen, result.checks, result.failed = chosen, checks, failed
         if not failed:
+            break
+        if checked:
+            # the one pass for the corners of a failed check is spent
+            break
+        checked = True
+        if all(key in corners for key in failed):
+            result.notes.append(f"the pick failed at {', '.join(failed)}, which the search already held")
             break
         corners = tuple(dict.fromkeys(corners + failed))
         seeds = [c.sizes for c in sorted(outcome.feasible(), key=lambda c: c.area)[:run_settings.population // 2]]

@@ -251,8 +251,9 @@ def parameters_from(where, vdd, beta, unit_n, unit_p, delays, widths):
                       {gate: dict(sorted(values.items())) for gate, values in delays.items()})
 
 
-# the input of each gate that lies farthest from its output in the series stack
+# inputs of each gate away from its output in the series stack: the farthest, and the NAND3's middle one
 FAR_INPUT = {"nand2": 1, "nand3": 2, "nor2": 1}
+MIDDLE_INPUT = {"nand3": 1}
 
 
 @dataclass(frozen=True)
@@ -271,6 +272,17 @@ class Edge:
 
     def slew(self, electrical, slew):
         return self.d * electrical + self.e * slew + self.f
+
+
+def input_suffix(gate, switching):
+    """The key's ending for the input that switches: none next to the output, then _mid or _far."""
+    if not switching:
+        return ""
+    if MIDDLE_INPUT.get(gate) == switching:
+        return "_mid"
+    if FAR_INPUT.get(gate) == switching:
+        return "_far"
+    raise EffortError(f"no edge is kept for input {switching} of a {gate}")
 
 
 def plane_fit(points, what):
@@ -306,14 +318,14 @@ def measure(corner, runner, beta, limits, unit_n=UNIT_N):
     its input, which at this supply moves the delay as much as the load does.
     """
     unit_p = snap(beta * unit_n)
-    cases = [(gate, 0) for gate in GATES] + list(FAR_INPUT.items())
+    cases = [(gate, 0) for gate in GATES] + list(FAR_INPUT.items()) + list(MIDDLE_INPUT.items())
     jobs = [dut_job(corner, gate, fanout, unit_n, unit_p, limits, chain=chain, switching=switching)
             for gate, switching in cases for chain in (False, True) for fanout in FANOUTS]
     delays, widths, points = {}, {}, {}
     for result in runner.run_all(jobs):
         meta = result.job.meta
         delay, slew_in, slew_out = gate_timing(result)
-        key = meta["gate"] + ("_far" if meta["switching"] else "")
+        key = meta["gate"] + input_suffix(meta["gate"], meta["switching"])
         electrical = meta["load_width"] / meta["input_width"]
         points.setdefault(key, []).append((electrical, slew_in, delay, slew_out))
         if not meta["switching"] and not meta["chain"]:

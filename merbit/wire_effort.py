@@ -105,8 +105,9 @@ class Model:
         return self.kinds[name]
 
     def edge(self, name, far=False):
+        """The fit of a gate's input: next to the output, "mid" for a NAND3's middle one, else the farthest."""
         kind = self.kinds.get(name, name)
-        key = kind + ("_far" if far and kind != "inv" else "")
+        key = kind if not far or kind == "inv" else kind + ("_mid" if far == "mid" else "_far")
         edges = self.parameters.edges or {}
         if key not in edges:
             raise EffortModelError(f"no measured edge of {key}")
@@ -168,9 +169,9 @@ class Model:
         for pin, far in (("A3", False), ("A2", True)):
             heads[pin] = (pin, [("msb", far)] + product + [("row", False)])
             heads[f"{pin} complement"] = (pin, [("address_msb", False), ("msb", far)] + product + [("row", False)])
-        for pin in ("A1", "A0"):
-            heads[pin] = (pin, [("row", True)])
-            heads[f"{pin} complement"] = (pin, [("address_lsb", False), ("row", True)])
+        for pin, far in (("A1", "mid"), ("A0", True)):
+            heads[pin] = (pin, [("row", far)])
+            heads[f"{pin} complement"] = (pin, [("address_lsb", False), ("row", far)])
         found = {}
         for name, (pin, head) in heads.items():
             for driver, gate in (("write_driver", "write_gate"), ("read_driver", "read_gate")):
@@ -230,9 +231,10 @@ class Model:
         """Input width of each gate of a sizes file, in the model's order."""
         gates = dict(sizes.all_gates())
         missing = [name for name in self.names if name not in gates]
-        if missing or sizes.product != self.product:
+        extra = [name for name in gates if name not in self.index]
+        if missing or extra or sizes.product != self.product:
             raise EffortModelError(f"the sizes do not fit the model ({sizes.product} product, missing "
-                                   f"{', '.join(missing) or 'nothing'})")
+                                   f"{', '.join(missing) or 'nothing'}, beyond it {', '.join(extra) or 'nothing'})")
         return np.array([gates[name].n + gates[name].p for name in self.names])
 
 

@@ -571,8 +571,6 @@ def test_least_violation_in_either_order(order):
         decoder.least_violation([candidate(2, 1.0, {})])
 
 
-@pytest.mark.xfail(strict=True, reason="least violation adds a count of wrong lines to fractions of the bound, "
-                                       "so one wrong line weighs no more than a delay twice the bound")
 @pytest.mark.parametrize("order", [0, 1])
 def test_least_violation_keeps_a_slow_candidate_over_one_with_a_wrong_line(order):
     target, settings = decoder.target_of(SPEC), decoder.Settings(target_ns=2.75, ratio=1.0)
@@ -585,7 +583,7 @@ def test_least_violation_keeps_a_slow_candidate_over_one_with_a_wrong_line(order
 # a round of size-decoder with its drawing, extraction and runs replaced
 
 EDGE = effort.Edge(a=0.03, b=0.9, c=0.05, d=0.04, e=0.4, f=0.02)
-EDGE_KEYS = ("inv", "nand2", "nand3", "nor2", "nand2_far", "nand3_far", "nor2_far")
+EDGE_KEYS = ("inv", "nand2", "nand3", "nor2", "nand2_far", "nand3_far", "nor2_far", "nand3_mid")
 
 
 def one_round(monkeypatch, tmp_path, settings=None, pick_ns=2.0, extracted=None, pin_scale=1.0):
@@ -629,36 +627,28 @@ def test_round_searches_at_the_corners_that_bind_on_the_start(monkeypatch, tmp_p
     assert not result.failed and result.target_ns == 2.75
 
 
-@pytest.mark.xfail(strict=True, reason="size-decoder takes --corners into its settings, and each round replaces "
-                                       "them with the corners that bind on its start")
 def test_round_searches_at_the_corners_asked_for(monkeypatch, tmp_path):
     _, asked = one_round(monkeypatch, tmp_path, decoder.Settings(corners=("ff_hot",)))
     assert asked[0] == ("ff_hot",)
 
 
-@pytest.mark.xfail(strict=True, reason="a pick that fails a check at a corner the search already holds adds no "
-                                       "corner, and the round searches the same corners twice more")
 def test_a_failed_check_runs_one_more_pass(monkeypatch, tmp_path):
     result, asked = one_round(monkeypatch, tmp_path, pick_ns=5.0)
     assert result.failed
     assert len(asked) == 2
 
 
-@pytest.mark.xfail(strict=True, reason="the reach test reads the least delay of solves that did not converge")
 def test_round_refuses_a_least_delay_that_did_not_converge(monkeypatch, tmp_path):
     # pin bounds a hundredth of the stated ones, which no sizes meet
     with pytest.raises(decoder.DecoderError):
         one_round(monkeypatch, tmp_path, pin_scale=0.01)
 
 
-@pytest.mark.xfail(strict=True, reason="the ratio of extraction to model is taken from runs with wrong lines")
 def test_round_refuses_a_ratio_from_an_extraction_with_wrong_lines(monkeypatch, tmp_path):
     with pytest.raises(decoder.DecoderError):
         one_round(monkeypatch, tmp_path, extracted=figures(2.5, wrong=2))
 
 
-@pytest.mark.xfail(strict=True, reason="draw_and_extract does not remove the last extraction before signoff "
-                                       "extract, so a run that writes none leaves the old one to be read")
 def test_round_does_not_read_an_extraction_left_from_before(monkeypatch, tmp_path):
     stale = tmp_path / decoder_sizing.EXTRACTED
     stale.parent.mkdir(parents=True)
@@ -670,7 +660,6 @@ def test_round_does_not_read_an_extraction_left_from_before(monkeypatch, tmp_pat
         decoder_sizing.draw_and_extract(load_decoder_sizes(DESIGN), tmp_path / "round1", "design/sram8t.toml")
 
 
-@pytest.mark.xfail(strict=True, reason="size-decoder writes the sizes and exits 0 whatever its last pick failed")
 def test_size_decoder_fails_when_its_pick_failed_a_check(monkeypatch, tmp_path):
     chosen = SimpleNamespace(sizes=load_decoder_sizes(DESIGN), index=3, area=60.0)
     result = SimpleNamespace(last=SimpleNamespace(number=2, chosen=chosen, failed=("ss_cold@1.15",)), seconds=60.0)

@@ -24,7 +24,7 @@ WIRING = [("a3_b", "VSS", 20.0), ("a2_b", "VSS", 24.0), ("a1_b", "VSS", 30.0), (
 
 
 def parameters(edges=None):
-    keys = ["inv", "nand2", "nand3", "nor2", "nand2_far", "nand3_far", "nor2_far"]
+    keys = ["inv", "nand2", "nand3", "nor2", "nand2_far", "nand3_far", "nor2_far", "nand3_mid"]
     return effort.Parameters("ss_cold", 0.8, 1.67, 0.3, 0.5, 0.025, 0.3, {}, {}, {},
                              edges or dict.fromkeys(keys, EDGE))
 
@@ -124,8 +124,6 @@ def test_sizes_of_another_product_do_not_fit_the_model():
         model("nand2").widths_of(load_decoder_sizes(DESIGN))
 
 
-@pytest.mark.xfail(strict=True, reason="widths_of looks only for missing gates, so stages past the model's "
-                                       "driver count are dropped")
 def test_sizes_with_more_driver_stages_do_not_fit_the_model():
     sizes = load_decoder_sizes(DESIGN)
     stage = sizes.drivers["read_driver"][0]
@@ -134,8 +132,6 @@ def test_sizes_with_more_driver_stages_do_not_fit_the_model():
         model().widths_of(longer)
 
 
-@pytest.mark.xfail(strict=True, reason="A1 enters the NAND3's second input, and the model gives it the fit of "
-                                       "the third")
 def test_a1_and_a0_take_the_edges_of_their_own_nand3_inputs():
     paths = model().paths()
     assert paths["A1 to WWL"][1][0] != paths["A0 to WWL"][1][0]
