@@ -249,8 +249,10 @@ def size_round(spec, settings, sizing, number, drawn, folder, jobs, cell_design,
     # the search's corners are those that bind on the start
     result.start_corners = decoder.check_pick(spec, runner, short, start.sizes, group="start")
     corners = tuple(settings.corners) or decoder.binding_corners(result.start_corners)
-    # the model reads small sizes up to a tenth fast, so the seeds also hold sizes for tighter bounds
-    seeds = [start.fastest]
+    # The model reads small sizes up to a tenth fast and knows nothing of the lines' release or the
+    # coupling between the two lines of a row, so the seeds also hold the drawn sizes, which the round
+    # has measured, and sizes for tighter bounds.
+    seeds = ([drawn] if drawn.product == start.product else []) + [start.fastest]
     model = model_for(sizing, wiring, start.product, start.drivers)
     bounds = wire_effort.Bounds(PIN_HEADROOM * sizing.pins["A3"], PIN_HEADROOM * sizing.pins["WE"])
     for factor in TIGHTER:
