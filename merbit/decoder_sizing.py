@@ -395,6 +395,13 @@ def markdown(sizing, info):
     for gate in effort.GATES:
         lines.append(f"| {gate.upper()} | {p.effort[gate]:.3f} | {p.parasitic[gate]:.2f} | "
                      f"{p.delays[gate][1]:.4f} | {p.delays[gate][effort.FO4]:.4f} |")
+    lines += ["", "The planes of the model: delay = a H + b s + c and output edge = d H + e s + f, in ns, with H the "
+              "electrical effort and s the input edge (20 % to 80 %), from each case after a unit inverter and after "
+              "an inverter at its own fanout.", "",
+              "| Gate and input | a | b | c | d | e | f |", "| --- | --- | --- | --- | --- | --- | --- |"]
+    for key, edge in (p.edges or {}).items():
+        lines.append(f"| {key} | {edge.a:.4f} | {edge.b:.3f} | {edge.c:.4f} | {edge.d:.4f} | {edge.e:.3f} | "
+                     f"{edge.f:.4f} |")
     lines += ["", f"tau = {p.tau_ns * 1e3:.2f} ps and FO4 = {p.fo4_ns:.4f} ns. Hand check of FO4 as C dV / I after "
               f"an input step: {d.hand_fo4_ns():.4f} ns, against {sizing.step_fo4_ns:.4f} ns simulated with the "
               f"same step (ratio {sizing.step_fo4_ns / d.hand_fo4_ns():.2f}).", "",
