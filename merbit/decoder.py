@@ -28,8 +28,9 @@ LINE_CELLS = 18
 # so it gets a larger driver.
 DRIVERS_UM = {"address": (1.2, 2.0), "enable": (4.8, 8.0)}
 # Largest gate load on a pin in unit inverters, what the macro's input buffers are sized to drive: a
-# fanout of 8 from the bench's address driver (4 units) and of 6 from its enable driver (16 units).
-PIN_UNITS = {"address": 32, "enable": 96}
+# fanout of 12 from the bench's address driver (4 units) and of 8 from its enable driver (16 units).
+# The bench counts from the pin, and a heavier pin's slower edge shows in the delay all the same.
+PIN_UNITS = {"address": 48, "enable": 128}
 # each pick is checked with every capacitor, the decoder's own and the word lines', this much larger
 WIRING_MARGIN = 1.15
 STEP_NS = 0.01

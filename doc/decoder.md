@@ -29,6 +29,13 @@ is high for A3 A2 = 00, m3 for 11). Row n has a NAND3 of m(n div 4), A1 or its c
 its complement, then an inverter, whose output `sel n` is high for the selected row. The MSB product
 arrives last, so it drives the NMOS next to the output in the NAND3 stack.
 
+Each product serves four rows and is built as four equal slices, one beside each of its rows, whose
+outputs join on the product line. `merbit size-decoder` sizes two forms of the product gate: the
+NOR2 of Figure B.13, and a NAND2 of the opposite lines followed by an inverter, which raises the
+product line through one PMOS instead of two in series. The sizes file names the form it holds
+(`product = "nor2"` or `"nand2"`), and `[msb]` (with `[msb_inverter]` for the second) gives one
+slice.
+
 That core has 152 devices, the AND row of Table B.6: 48 pull-ups and 48 pull-downs in the NAND3
 gates, 32 in the row inverters, 8 in the address inverters and 16 in the NOR2 gates. Our count
 matches it device for device, with one unit of each stacked gate counted. The document drives a
