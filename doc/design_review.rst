@@ -1433,59 +1433,59 @@ scale absorbs it, so it is not listed.
        search that found nothing feasible. Only the report says so, and ``make size-decoder`` goes
        on to ``make decode-load`` with those sizes.
      - medium
-     - None yet; the command should exit non-zero when the last pick failed a check or was kept by
-       least violation, and write such sizes beside ``design/`` or say so in their header.
-     - ``test_size_decoder_fails_when_its_pick_failed_a_check`` (xfail).
+     - Mended in b52128d: the command keeps the tool's best sizes and exits 1 with the corners its
+       last pick missed, so ``make size-decoder`` stops before ``decode-load``.
+     - ``test_size_decoder_fails_when_its_pick_failed_a_check``.
    * - 141
      - A pick that fails the full bench at a corner the search already holds adds no corner, and the
        round searches the same corners again on the short stimulus, where a feasible pick passed,
        until all three passes are spent. The comment on ``PASSES``, step 6 of ``doc/decoder.md``
        (A round) and row 137 all say one more pass.
      - low
-     - None yet; a failed check should start one more pass at most, and none when no corner joins,
-       or the failed corner should join on the full bench.
-     - ``test_a_failed_check_runs_one_more_pass`` (xfail).
+     - Mended in b52128d: a failed check starts one more pass at most, and none when every failed
+       corner is one the search already holds, which the report notes.
+     - ``test_a_failed_check_runs_one_more_pass``.
    * - 142
      - ``--corners`` of ``size-decoder`` is checked against the specification and put into the
        settings, and each round then replaces it with the corners that bind on its start, so the
        option does nothing.
      - low
-     - None yet; the given corners should be the search's, as the option's help says, or the option
-       should go.
-     - ``test_round_searches_at_the_corners_asked_for`` (xfail).
+     - Mended in b52128d: the round searches at the corners asked for, else at those that bind on its
+       start.
+     - ``test_round_searches_at_the_corners_asked_for``.
    * - 143
      - The round judges the target out of reach from the least delay of its starts without asking
        whether SLSQP converged. With pin bounds that no sizes meet, every solve failed in a probe on
        the tests' gate parameters, and the round still noted a least delay of 7.153 ns and sized for
        the row's 3 ns as if the model had said so.
      - low
-     - None yet; a least-delay solve that did not succeed should stop the round with the solver's
+     - Mended in b52128d: a least-delay solve that did not converge stops the round with SLSQP's
        message.
-     - ``test_round_refuses_a_least_delay_that_did_not_converge`` (xfail).
+     - ``test_round_refuses_a_least_delay_that_did_not_converge``.
    * - 144
      - The ratio of extraction to model is taken from the delays of the two runs alone. An
        extraction or a model run with wrong lines still gives a ratio, and the round sizes against
        a bound set on a decoder that does not decode. The rounds run no LVS on what they draw.
      - medium
-     - None yet; a run with a wrong line or with a function glitch past 10 % of VDD should stop the
-       round.
-     - ``test_round_refuses_a_ratio_from_an_extraction_with_wrong_lines`` (xfail).
+     - Mended in b52128d: drawn sizes with a wrong line on the extraction or on the model stop the
+       round. LVS of each round's drawing is still left to ``signoff extract`` and the final ``signoff
+       run``.
+     - ``test_round_refuses_a_ratio_from_an_extraction_with_wrong_lines``.
    * - 145
      - ``draw_and_extract`` reads ``build/extracted/sram8t_dec4to16.spice`` once ``signoff extract``
        exits 0, without removing it first, so an extract that writes nothing leaves the last round's
        netlist to be read as this round's, its wiring table and ratio included.
        ``crossings.prepare`` removes both extractions before it extracts.
      - low
-     - None yet; the file should be removed before the extract, and the round should fail when it
-       is not written again.
-     - ``test_round_does_not_read_an_extraction_left_from_before`` (xfail).
+     - Mended in b52128d: the last extraction is removed before ``signoff extract``, and a run that
+       writes none fails.
+     - ``test_round_does_not_read_an_extraction_left_from_before``.
    * - 146
      - ``least_violation`` adds the constraints as they stand, so a wrong line counts 1, the same as
        a delay twice the bound. A candidate at 2.1 times the bound loses to one on the bound with a
        wrong line and its selected line at 700 mV.
      - low
-     - None yet; a candidate with a wrong line should rank behind every candidate without one, for
-       example by sorting on the count of wrong lines first.
+     - Mended in b52128d: a candidate with a wrong line ranks after every candidate without one.
      - ``test_least_violation_keeps_a_slow_candidate_over_one_with_a_wrong_line`` (xfail, both
        orders).
    * - 147
@@ -1494,18 +1494,18 @@ scale absorbs it, so it is not listed.
        the write driver's stage count alone, so a sizes file with one write and three read
        inverters, which ``load_decoder_sizes`` accepts, is scaled on a read driver of one.
      - low
-     - None yet; any gate the model lacks should be refused, and each driver should keep its own
-       stage count.
-     - ``test_sizes_with_more_driver_stages_do_not_fit_the_model`` (xfail).
+     - Mended in b52128d: sizes with a gate the model does not hold are refused, and each driver keeps
+       its own stage count.
+     - ``test_sizes_with_more_driver_stages_do_not_fit_the_model``.
    * - 148
      - A1 and its complement enter the NAND3's middle input, but the model gives their paths the fit
        of the third input (``nand3_far``), since ``effort.measure`` runs no middle input.
        ``doc/decoder.md`` (The model) says A1 and A0 enter the second and third inputs, as if each
        had its own fit.
      - low
-     - None yet; the middle input should be measured too, or the model section should say that A1
-       takes the third input's fit.
-     - ``test_a1_and_a0_take_the_edges_of_their_own_nand3_inputs`` (xfail).
+     - Mended in b52128d: the NAND3's middle input is measured and A1 takes its fit, A0 the third
+       input's.
+     - ``test_a1_and_a0_take_the_edges_of_their_own_nand3_inputs``.
    * - 149
      - The sizes table of ``doc/decoder.md`` (How the committed sizes were found) gives the NOR2 as
        1.200 / 6.640 um and 8 / 8 fingers, the whole product, while ``design/dec4to16.toml`` now
