@@ -1370,9 +1370,12 @@ size the laid-out decoder from its own extraction.
      - Nothing bounded the pins' load, so the search could move delay into the bench's fixed pin
        drivers, which the measured delay does not count from.
      - medium
-     - An address pin may carry 32 unit inverters of gates and an enable 96, a fanout of 8 and 6
+     - An address pin may carry 48 unit inverters of gates and an enable 128, a fanout of 12 and 8
        from the bench's drivers. The search judges it as a constraint, and the model solves inside
-       95 % of it and counts a loaded pin's later and slower edge.
+       95 % of it and counts a loaded pin's later and slower edge. A first bound of 32 and 96 units
+       left out the hand sizes (50.4 fF on A1 and A0, 35 units) and every candidate near them, so
+       no search on it found a feasible candidate (doc/decoder.md, How the committed sizes were
+       found).
      - ``test_pin_bound_just_either_side``, ``test_pin_bounds_are_the_stated_unit_inverters``,
        ``test_pin_bounds_hold_in_the_solution``.
    * - 139

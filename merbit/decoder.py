@@ -522,12 +522,15 @@ class Evaluator:
         self.runs = 0
         self.progress = progress
 
-    def evaluate(self, keys):
+    def evaluate(self, keys, exact=None):
+        """Candidates of the keys; exact maps a key to sizes taken as they are, for a seed whose PMOS
+        does not follow the start's ratio."""
         fresh = []
+        exact = exact or {}
         for key in keys:
             if key in self.cache:
                 continue
-            sizes = sizes_of(self.start, self.variables, key)
+            sizes = exact[key] if key in exact else sizes_of(self.start, self.variables, key)
             candidate = Candidate(len(self.cache), key, sizes, area_um2(sizes))
             self.cache[key] = candidate
             self.by_index[candidate.index] = candidate
@@ -661,6 +664,9 @@ def search(spec, settings, runner, bench, start, progress=None, seeds=(), per_um
                      + (f"{best:.3f} um2" if best is not None else "none yet"))
 
     keys = [key_of(variables, start)] + [key_of(variables, sizes) for sizes in seeds]
+    # each seed is also run as it is, beside its nearest point of the search's grid
+    evaluator.evaluate([("seed", k) for k in range(len(seeds))],
+                       exact={("seed", k): sizes for k, sizes in enumerate(seeds)})
     algorithm = NSGA2(pop_size=settings.population, sampling=first_population(keys, variables, settings),
                       crossover=SBX(prob=0.9, eta=15, vtype=float, repair=RoundingRepair()),
                       mutation=PM(eta=20, vtype=float, repair=RoundingRepair()), eliminate_duplicates=True)

@@ -31,13 +31,13 @@ make test       # rebuilds cells and layouts, runs pytest, merbit check, signoff
 searches the sizes with pymoo over the ten corners and with mismatch, and writes
 `design/sram8t.toml`, `doc/sizing_report.md` and the front in `doc/sizing_front.png`. It takes 36
 minutes on 8 cores, and an earlier search took 2 hours 17 minutes on 2 (`doc/sizing.md`). It then
-runs `merbit size-decoder`, which measures the gates' logical effort on the kit at ss_cold, sizes
-the decoder and drivers by logical effort for the new cell's word-line loads, refines them with
-pymoo over the ten corners and writes `design/dec4to16.toml` and `doc/decoder_report.md`, and
-`make decode-load` then extracts the new layout for the decoder's own wiring. The committed decoder sizes
-were set by hand after that search found no feasible candidate on the extracted wiring
-(`doc/decoder.md`). `make test` does not run the searches. It checks the committed sizes, so it can
-run on its own.
+runs `merbit size-decoder`, which measures the gates' delay against load and input edge on the kit
+at ss_cold, and then in up to two rounds draws and extracts the decoder, sizes it with a
+logical-effort model that carries every line's extracted wiring, refines the sizes with pymoo at the
+corners that bind, checks the pick at every corner and with 1.15 times every capacitor, and writes
+`design/dec4to16.toml` and `doc/decoder_report.md`. `make decode-load` then extracts the layout of
+the sizes it wrote for the decoder's own wiring (`doc/decoder.md`). `make test` does not run the
+searches. It checks the committed sizes, so it can run on its own.
 
 Other targets:
 
@@ -89,7 +89,7 @@ installation, which needs `g++`.
 
 | Folder | Contents |
 | --- | --- |
-| `merbit/` | the sizing tool: limits reader, ngspice decks and batch runner, margins, estimator, ratio equations, search, `merbit check` and `merbit size`, and for the decoder logical effort (`effort.py`), the decode figures (`wordlines.py`) and its sizing (`decoder.py`) |
+| `merbit/` | the sizing tool: limits reader, ngspice decks and batch runner, margins, estimator, ratio equations, search, `merbit check` and `merbit size`, and for the decoder the gates' measured delay (`effort.py`), the wire-aware model (`wire_effort.py`), the decode figures (`wordlines.py`), the search (`decoder.py`) and the rounds of drawing, extraction and sizing (`decoder_sizing.py`) |
 | `design/` | chosen sizes, `sram8t.toml` written by `merbit size` and `dec4to16.toml` written by `merbit size-decoder` |
 | `cells/` | schematics typed out from `design/`, with the script and template that type them |
 | `layout/` | layout generators: `bitcell.py` for the cell, its dummy and strap cells and the 2x2 tile, `array.py` for the 8x8 and 16x16 arrays, `gates.py` and `decoder.py` for the decoder, `sg13g2/` the laygo2 technology (rule values, grids, cell templates and the transistor templates of the logic rows), `checks/straps.py` the strap-row check, `render.py` the pictures |

@@ -111,8 +111,9 @@ decode bench at ss_cold on the committed sizes and wiring, within 25 %.
    first generation holds the start, the model's least delay and its least area at 0.97 and 0.94 of
    the bound. It minimises gate area and decode energy under the delay bound, the function glitch
    under 10 % of VDD with a 10 % guard, the selected level, no wrong line and the pin bounds. An
-   address pin may carry 32 unit inverters of gates and an enable 96, a fanout of 8 and 6 from the
-   bench's pin drivers, and the model solves inside 95 % of each so that rounding keeps within it.
+   address pin may carry 48 unit inverters of gates and an enable 128, a fanout of 12 and 8 from
+   the bench's pin drivers, and the model solves inside 95 % of each so that rounding keeps within
+   it. A candidate past a pin bound is judged without a run.
 6. The pick runs the full bench at all ten corners, and at 1.15 times every capacitor, the
    decoder's own and the word lines', at the search's corners. A corner that fails joins the
    search, which runs once more, seeded with the feasible candidates of the pass before, and a
