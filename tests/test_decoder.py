@@ -1,5 +1,6 @@
 """Decoder sizes file, typed schematic, logical-effort arithmetic, the search's picks and the bench decks."""
 
+import dataclasses
 import importlib.util
 import re
 import subprocess
@@ -669,3 +670,22 @@ def test_size_decoder_fails_when_its_pick_failed_a_check(monkeypatch, tmp_path):
     status = cli.main(["size-decoder", "--sim", str(tmp_path / "sim"), "--out", str(tmp_path / "dec4to16.toml"),
                        "--report", str(tmp_path / "report.md")])
     assert status != 0
+
+
+def test_each_seed_also_runs_as_it_is(monkeypatch):
+    sizes = load_decoder_sizes(DESIGN)
+    # a seed whose write driver has twice the start's PMOS over NMOS, which the search's grid cannot hold
+    stage = sizes.drivers["write_driver"][0]
+    seed = dataclasses.replace(sizes, drivers={**sizes.drivers, "write_driver": (
+        Gate("inv", stage.n, 2 * stage.p if 2 * stage.p <= 16 * sizes.finger_p else stage.p / 2,
+             stage.fingers_n, stage.fingers_p),)})
+    runner = SimpleNamespace(run_all=lambda jobs, keep_going=False: [SimpleNamespace(job=job) for job in jobs])
+    monkeypatch.setattr(decoder, "figures_of", lambda result, schedule: figures(2.0))
+    bench = decoder.Bench(wordlines.SHORT, effort.Limits(
+        sizes.finger_n, sizes.finger_p, 0), {}, {}, [], None)
+    monkeypatch.setattr(decoder.Bench, "text", lambda self, *args, **kwargs: "* deck\n")
+    settings = decoder.Settings(population=2, generations=1, corners=("ss_cold",), ratio=1.0)
+    outcome = decoder.search(SPEC, settings, runner, bench, sizes, seeds=[seed])
+    exact = [c for c in outcome.candidates if c.key == ("seed", 0)]
+    assert len(exact) == 1 and exact[0].sizes is seed
+    assert exact[0].corners["ss_cold"].delay_ns == 2.0
