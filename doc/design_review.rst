@@ -1528,3 +1528,44 @@ scale absorbs it, so it is not listed.
        once a run of this code has written it.
      - Probe: no ``edges`` in ``merbit/decoder_sizing.py`` and no ``## Rounds`` in
        ``doc/decoder_report.md``.
+
+Cases found in the sizing runs
+------------------------------
+
+Cases found while running ``make size-decoder`` on the new floorplan, after the review above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 151
+     - A seed went into the search's grid around the model's start, with the start's PMOS over
+       NMOS and each width held to three times the start's. The drawn sizes, feasible at the row's
+       bound as they are, came out as other sizes that were not, and five runs of
+       ``make size-decoder`` found no feasible candidate.
+     - high
+     - Every seed also runs as it is, beside its grid point, and is judged with the others.
+     - ``test_each_seed_also_runs_as_it_is``; runs 1 to 5 in ``doc/decoder.md`` (How the
+       committed sizes were found).
+   * - 152
+     - The model takes each line's wiring from the last extraction as fixed, but wider gates
+       lengthen the Metal3 of the lines that cross them. The model's least delay of 95.6 um2 drew
+       69.12 um wide, WE went from 76 to 129 fF, and its extraction took 3.228 ns at ss_cold.
+     - high
+     - None in the model. The second round draws the pick and sizes again on its own wiring, and
+       the search minimises area, which keeps the rows short.
+     - Run 1 in ``doc/decoder.md`` (How the committed sizes were found); the rounds table of
+       ``doc/decoder_report.md``.
+   * - 153
+     - The model knows the selecting edge only. The release of a line after its enable and the
+       coupling between the two lines of a row decide the function phase: the least-delay pick of
+       run 3 left WWL2 at 174 mV while RE pulsed (11 wrong lines at ss_cold).
+     - medium
+     - None in the model. The search judges both on the short stimulus, and the pick runs the full
+       bench at every corner.
+     - Run 3 in ``doc/decoder.md`` (How the committed sizes were found).

@@ -262,6 +262,7 @@ def size_round(spec, settings, sizing, number, drawn, folder, jobs, cell_design,
             seeds.append(wire_effort.sizes_from(model, tighter.widths, sizing.parameters, sizing.limits,
                                                 effort.LENGTH))
     attempt, checked = 0, False
+    centre = start.sizes
     while attempt < PASSES:
         attempt += 1
         run_settings = dataclasses.replace(settings, corners=corners)
@@ -269,7 +270,7 @@ def size_round(spec, settings, sizing, number, drawn, folder, jobs, cell_design,
         try:
             outcome = decoder.search(spec, run_settings, Runner(folder=folder / f"search{attempt}", jobs=jobs,
                                                                 keep=False),
-                                     short, start.sizes, progress, seeds=seeds, per_um_ff=sizing.loads.gate_per_um_ff)
+                                     short, centre, progress, seeds=seeds, per_um_ff=sizing.loads.gate_per_um_ff)
         except decoder.DecoderError as err:
             outcome = getattr(err, "outcome", None)
             result.notes.append(f"pass {attempt} at {', '.join(corners)}: {err}")
@@ -281,7 +282,10 @@ def size_round(spec, settings, sizing, number, drawn, folder, jobs, cell_design,
                 settings = dataclasses.replace(settings, target_ns=target.delay_ns)
                 result.target_ns = target.delay_ns
                 result.bound_ns = target.search_delay(settings)
-                seeds = [c.sizes for c in decoder.by_violation(outcome.candidates)[:settings.population // 2]]
+                nearest = decoder.by_violation(outcome.candidates)[:settings.population // 2]
+                seeds = [c.sizes for c in nearest]
+                # the next search is laid around the nearest miss, in its own PMOS over NMOS
+                centre = nearest[0].sizes if nearest and nearest[0].sizes.product == start.product else centre
                 result.notes.append(f"pass {attempt + 1} sizes for the row's {target.delay_ns:g} ns, a bound of "
                                     f"{result.bound_ns:.3f} ns")
                 continue
@@ -312,6 +316,7 @@ def size_round(spec, settings, sizing, number, drawn, folder, jobs, cell_design,
             break
         corners = tuple(dict.fromkeys(corners + failed))
         seeds = [c.sizes for c in sorted(outcome.feasible(), key=lambda c: c.area)[:run_settings.population // 2]]
+        centre = chosen.sizes
     result.chosen.sizes = dataclasses.replace(result.chosen.sizes, ratio=round(result.ratio, 4))
     result.change = fingers_change(drawn, result.chosen.sizes)
     result.runs = sum(p[1].runs for p in result.passes)

@@ -108,8 +108,9 @@ decode bench at ss_cold on the committed sizes and wiring, within 25 %.
    worst delay or function glitch, and any corner with a wrong line, are the search's corners.
 5. NSGA-II (pymoo) searches each gate's NMOS width from a third to three times the start's, the PMOS
    following in the start's ratio but for the last stage of each driver, whose PMOS is free. Its
-   first generation holds the start, the model's least delay and its least area at 0.97 and 0.94 of
-   the bound. It minimises gate area and decode energy under the delay bound, the function glitch
+   first generation holds the start, the drawn sizes, the model's least delay and its least area at
+   0.97 and 0.94 of the bound, each seed also run as it is, since the search's grid would give it
+   the start's PMOS. It minimises gate area and decode energy under the delay bound, the function glitch
    under 10 % of VDD with a 10 % guard, the selected level, no wrong line and the pin bounds. An
    address pin may carry 48 unit inverters of gates and an enable 128, a fanout of 12 and 8 from
    the bench's pin drivers, and the model solves inside 95 % of each so that rounding keeps within
