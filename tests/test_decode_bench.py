@@ -188,7 +188,13 @@ def tiny(tmp_path_factory):
     sizes = load_decoder_sizes(DESIGN)
     bench = decoder.bench_for(sizes, TINY)
     settings = decoder.Settings(population=3, generations=1, corners=("ss_cold", "sf_hot"), ratio=sizes.ratio or 1.0)
-    return decoder.search(SPEC, settings, runner, bench, sizes), settings
+    try:
+        return decoder.search(SPEC, settings, runner, bench, sizes), settings
+    except decoder.DecoderError as err:
+        # a search with nothing feasible still hands back what it judged
+        if getattr(err, "outcome", None) is None:
+            raise
+        return err.outcome, settings
 
 
 def test_tiny_search_judges_every_candidate(tiny):
@@ -200,9 +206,9 @@ def test_tiny_search_judges_every_candidate(tiny):
         assert len(candidate.constraints) == decoder.CONSTRAINTS
 
 
-@pytest.mark.xfail(strict=True, reason="the committed sizes were set by hand: on the schematic with their "
-                   "layout's wiring they give 3.20 ns at ss_cold, past the search's guarded 2.5 ns, while "
-                   "their extraction gives 2.908 ns (doc/decoder.md)")
+@pytest.mark.xfail(strict=True, reason="the committed sizes, the pick of merbit size-decoder at a644e03, are its "
+                   "seed of the drawn sizes: they meet the row's 3 ns over the ratio but not the 2.75 ns target, "
+                   "3.097 ns at ss_cold on the short stimulus against 3.026 ns (doc/decoder.md)")
 def test_committed_sizes_meet_the_search_constraints(tiny):
     outcome, settings = tiny
     assert outcome.candidates[0].feasible

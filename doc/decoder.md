@@ -117,9 +117,12 @@ decode bench at ss_cold on the committed sizes and wiring, within 25 %.
    it. A candidate past a pin bound is judged without a run.
 6. The pick runs the full bench at all ten corners, and at 1.15 times every capacitor, the
    decoder's own and the word lines', at the search's corners. A corner that fails joins the
-   search, which runs once more, seeded with the feasible candidates of the pass before, and a
-   scaled corner must meet the row's 3 ns over the ratio. A search that ends with no feasible
-   candidate fails with a message, and the round keeps the candidate that misses by the least.
+   search, which runs once more around the pick, seeded with the feasible candidates of the pass
+   before, and a scaled corner must meet the row's 3 ns over the ratio. A search that ends with no
+   feasible candidate fails with a message. If it was searching for the target, the next pass
+   searches for the row's 3 ns around the candidate that missed by the least, seeded with the five
+   nearest misses. Otherwise the round keeps the candidate that misses by the least, and
+   `merbit size-decoder` exits with status 1 after writing its sizes and report.
 7. A second round draws the pick and starts again. The report gives the largest change of a finger
    count between a round's pick and the sizes it drew.
 
