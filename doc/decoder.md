@@ -146,39 +146,57 @@ longer matches a fresh extraction of the committed layout.
 
 ### How the committed sizes were found
 
-The sizes went through four rounds before the decoder met its rows on its extraction.
+The sizes went through these steps before the tool sized the decoder on its own floorplan.
 
 1. The first sizing (commit abcbcdc, 60.49 um2 of gates, 1.950 ns on the schematic at ss_cold) kept
-   only half the Activ spacing at each row edge, which allowed 1.65 um of fingers, and folded the
-   write NAND2's stack into three fingers. Neither could be drawn.
-2. `make size-decoder` with the budget above and every stacked device at one finger (216a77d with the
-   layout's changes, 31.4 min on 6 cores) picked 42.01 um2 at 2.418 ns on the schematic. Its layout
-   passed DRC and LVS, but the decode bench on its extraction missed both rows at ss_cold, where the
-   selected WWL4, WWL8 and WWL12 never rose, and took 4.60 ns at tt_cold against 1.54 ns on the
-   schematic. The address and product lines carried 13 to 38 fF of wiring each against 5 to 14 fF of
-   gates, and the NOR2's series PMOS had to raise a product line through all of it.
-3. With the extraction's capacitors on the schematic, the same sizes gave 4.03 ns at tt_cold, and
-   `merbit size-decoder` was run twice on that model with stacked gates allowed several units. Both
-   starts simulated far too slow at ss_cold (4.58 ns and 4.37 ns), and both first generations (160
-   runs each, 15 to 20 minutes) found no feasible candidate, so both runs were stopped for time.
-4. The committed sizes were then set by hand from the stage delays of the slow path at ss_cold,
-   read from the internal nodes of one run. With the lines' wiring, the complement inverter of A3 and
-   A2 at the stated input load took 0.9 ns to pull its line down and the NOR2 1.3 ns to raise its
-   product, against 0.3 to 0.6 ns for each later stage. Nine variants widened the complement
-   inverters, the NOR2's PMOS (eight units), the NAND3, the select inverter, the NAND2 gates and the
-   read driver's PMOS, each checked at ss_cold on the wiring of the layout before it (2.81 ns down to
-   2.53 ns). On the wiring of its own, wider layout the pick gives 3.20 ns on the schematic and
-   2.908 ns on its extraction (below). The complement inverter of A3 and A2 is no longer the stated
-   input load of one unit inverter.
+   only half the Activ spacing at each row edge and folded the write NAND2's stack into three
+   fingers. Neither could be drawn.
+2. `make size-decoder` with every stacked device at one finger (216a77d with the layout's changes)
+   picked 42.01 um2. Its layout passed DRC and LVS, but on its extraction the selected WWL4, WWL8
+   and WWL12 never rose at ss_cold, because the address and product lines carried 13 to 38 fF of
+   wiring each against 5 to 14 fF of gates.
+3. With the extraction's capacitors on the schematic, two more runs found no feasible candidate in
+   their first generation and were stopped, and sizes of 102.7 um2 were then set by hand. On the
+   floorplan with the product rows under the array they gave 2.908 ns on the extraction at
+   ss_cold. On the floorplan of this page they give 2.776 ns on the extraction and 3.054 ns on the
+   model, the ratio of 0.909 that the first round of each run below measured.
+4. Four runs of `make size-decoder` on this floorplan were stopped before they wrote sizes, each
+   after it showed a fault of the flow. Their figures are from their logs.
 
-The committed sizes are in `design/dec4to16.toml`, whose header says how they were set. Widths are
-in um and all lengths are 0.13 um. A stacked gate's fingers are its units.
+| Run | Commit | What it showed |
+| --- | --- | --- |
+| 1 | 00db666 | The starts simulated 5 to 9 % slower than predicted (nor2 3.192 ns for 3.026 ns, nand2 3.284 ns), and no search found a feasible candidate (45 and 72 runs). The candidate that missed by the least was the model's least delay, 95.6 um2, which drew 69.12 um wide. Its extraction took 3.228 ns at ss_cold, past the row, because wider gates lengthen the lines they cross: WE went from 76 to 129 fF and A0 from 43 to 52 fF. Stopped in round 2. |
+| 2 | d6b284c | With the model scaled on the drawn sizes the starts came out the same (3.231 and 3.312 ns). Stopped in round 1 to add a pass for the row's own limit. |
+| 3 | 5ab0f61 | The pass for the target (21 runs) and the pass for the row's 3 ns (36 runs) found nothing feasible, and the least miss was again about 95 um2 (66.72 um wide, 3.214 ns extracted). A separate run of that pick on the short stimulus at ss_cold on the first round's wiring gave 3.098 ns but 11 wrong lines, WWL2 still at 174 mV while RE pulsed for address 0010: the write line's release, which the model does not see, and a function glitch of 72.6 mV at sf_hot against the search's 72.7 mV. Stopped in round 2. |
+| 4 | 52ecc85 | The drawn sizes joined the seeds, but they load A1 and A0 with 50.4 fF of gates, past the first pin bound of 32 unit inverters (46.2 fF), so they were judged without a run and again nothing was feasible (24 and 36 runs). Stopped in round 1, and the pin bounds were raised to 48 and 128 unit inverters. |
+| 5 | 5b6c29f | With the new pin bounds the drawn sizes were inside them, yet again nothing was feasible (45 and 45 runs), and the least miss was 107.3 um2. The seeds went into the search's grid, around the model's start with the start's PMOS over NMOS, which moved the drawn sizes off what they are. Run as they are with the search's own judge at ss_cold, sf_cold and sf_hot on the first round's wiring, they met the row's bound of 3.301 ns (3.097 ns, 60.8 mV at sf_cold, no wrong line), so every seed now also runs as it is. Stopped in round 1. |
+| 6 | 032520a | The pass for the target found nothing feasible (54 runs). The pass for the row's 3 ns picked the drawn sizes themselves, run as a seed (102.72 um2), which held all 13 checks, and the second round drew the same sizes again. The search's grid still lay around the model's start, where nothing held, so the hand sizes were the least feasible area. Stopped in round 2, and a pass after a miss is now laid around the nearest miss. |
+
+The committed sizes come from `merbit size-decoder --rounds 1` at a644e03 (20.3 min on 8 cores,
+`doc/decoder_report.md`), followed by `make decode-load`. It drew and extracted the sizes before it
+(2.776 ns on the extraction and 3.054 ns on the model at ss_cold, ratio 0.909), and its model,
+scaled by 0.993 on them, put the least delay at 2.94 ns for the NOR2 product and 2.87 ns for the
+NAND2, so the 2.75 ns target looked in reach. Its starts simulated 6 and 9 % slower than predicted
+(3.216 and 3.312 ns against 3.026 ns), and the pass for the target found nothing feasible in 54
+runs. The pass for the row's 3 ns, laid around the nearest miss, found four feasible candidates,
+two of them in its first generation, and the least area among them was that nearest miss itself:
+the drawn sizes, run as a seed. They held every corner and, at 1.15 times every capacitor, took
+3.243 ns at ss_cold on the model, 2.95 ns at the ratio. The sizes are therefore still those set by
+hand at 216a77d, now written by the tool as its pick, and the run was a single round because the
+pick did not change a finger. `signoff/pending` lists the 2.75 ns target
+(`merbit:decoder:delay_target`) and the tool's own sizing (`merbit:decoder:tool_sizes`) as open.
+The model's reading of small sizes as fast, and its blindness to the release of a line and to the
+coupling within a row (review rows 151 to 153), are what a next run would have to mend.
+
+The committed sizes are in `design/dec4to16.toml`. Widths are in um and all lengths are 0.13 um. A
+stacked gate's fingers are its units, and the NOR2 row gives one of the four slices of each product,
+as the file does.
 
 | Gate | NMOS | PMOS | Fingers (N / P) |
 | --- | --- | --- | --- |
 | address complement, A3 and A2 | 3.600 | 6.030 | 9 / 9 |
 | address complement, A1 and A0 | 2.940 | 6.640 | 6 / 8 |
-| NOR2, MSB products | 1.200 | 6.640 | 8 / 8 |
+| NOR2, one slice of an MSB product | 0.300 | 1.660 | 2 / 2 |
 | NAND3, row | 1.470 | 0.825 | 3 / 3 |
 | select inverter | 2.050 | 3.450 | 5 / 5 |
 | write NAND2 | 1.470 | 2.250 | 3 / 3 |
@@ -187,7 +205,8 @@ in um and all lengths are 0.13 um. A stacked gate's fingers are its units.
 | read driver inverter (RWL, on VRWL) | 2.450 | 3.320 | 5 / 4 |
 
 The devices add up to 102.7 um2 of gate area, 2.4 times the one-finger pick and 1.7 times the first
-sizing. Much of it drives wiring. On the committed layout the lines carry, in fF:
+sizing. Each product's four slices add up to the eight units of 0.150 / 0.830 um that the product
+gate had as one gate. Much of it drives wiring. On the committed layout the lines carry, in fF:
 
 | Net | Gates | Wiring |
 | --- | --- | --- |
@@ -417,8 +436,11 @@ and Gear integration the same number.
 ## Results on the extracted decoder
 
 `signoff run` runs the decode bench on Magic's extraction of the committed layout (capacitance
-only), the full stimulus on the lumped word-line load at 0.8 V. These are its figures from the run
-at commit 216a77d with this layout's changes in the working tree (`make signoff`, 8 cores).
+only) on the lumped word-line load at 0.8 V. The table below is of the full stimulus on the
+floorplan with the product rows under the array, from the run at commit 216a77d with that layout's
+changes in the working tree (`make signoff`, 8 cores). On the floorplan of this page the same sizes
+take 2.776 ns at ss_cold on the full stimulus (the round of `merbit size-decoder` at a644e03), and
+CI's `signoff run` prints the short form at every corner.
 
 | Corner | Delay (ns) | Release (ns) | Enable (ns) | Function glitch (mV) | Wrong lines | Mean energy (fJ) |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -620,15 +642,15 @@ the drive follows the process corner more steeply than at the document's 1.0 V.
 ## Stretch row
 
 `decoder_delay_fast` asks for 1.5 ns at every corner and is missed at ss_cold, where the extracted
-decoder takes 2.908 ns. Without the wiring, logical effort already put the minimum of this path at
-1.988 ns at ss_cold for the stated input load, of which 1.42 ns is the parasitic delay of its six
-stages (`doc/decoder_report_one_finger.md`). The four tries of the first sizing toward the stretch
-row reached 1.395 ns at ss_cold on the schematic alone (`doc/decoder_report.md`, abcbcdc), and those
-of the one-finger sizing 2.217 ns at best. With the lines' wiring, the hand sizing spent 2.4 times the
-one-finger pick's gate area to bring the slow path from 4.4 ns to 2.9 ns, and its last variants
-gained under 0.1 ns each. The row stands in `signoff/pending` with its figure. A layout that shortens
-the product lines (products above and below the array) and drives them from an inverter (a NAND2
-and inverter per product) is the next step toward it.
+decoder takes 2.776 ns. On this floorplan's wiring the wire-aware model puts the least delay at
+2.94 ns for the NOR2 product and 2.87 ns for the NAND2, and those sizes simulate to 2.912 ns and
+2.963 ns at ss_cold on the schematic with its capacitors, about 2.65 ns at the ratio of 0.909.
+Three driver inverters are slower (3.175 and 3.203 ns, `doc/decoder_report.md`, Stretch row). The
+NOR2 one is fast enough for the 2.75 ns target in delay, yet the search, which ran it as a seed on
+the short stimulus at ss_cold, sf_cold and sf_hot, judged it infeasible. The report does not keep
+which constraint it missed. Without the wiring, logical effort had put the minimum of
+the path at 1.988 ns (`doc/decoder_report_one_finger.md`), so the lines' wiring, not the gates,
+keeps the decoder from 1.5 ns. The row stands in `signoff/pending` with its figure.
 
 ## Planted faults
 
@@ -669,3 +691,7 @@ sizes, layout and decks in it are those of commit 13b4514.
 | `signoff sim signoff/sram8t.toml decode --at vdd=1.2` and `signoff sim signoff/crossings_decode.toml decode -D wiring=1.00 --at vdd=1.2`, 6 cores, 273 s and about 350 s | 98e877c | the short form against the full bench at 1.2 V |
 | `merbit check-decoder --wiring TABLE --corners ss_cold`, one core each, about 2 min, on the extraction of each placement | 2687b99 and its parent with the placements in the working tree | 3.145 ns down to 3.054 ns (Layout) |
 | `signoff run` on configurations that list only sram8t_dec4to16, `--only drc,lvs,pex`, 3 cores | 2687b99 | drc, lvs and pex passed for the NOR2 and NAND2 slices, drc and lvs for sizes of 1.5 times the committed fingers |
+| `make size-decoder`, stopped, five times (runs 1 to 5 above), 8 cores | 00db666 to 5b6c29f | the faults of the flow that rows 151 to 153 and 138 record |
+| `merbit size-decoder` with two rounds, stopped in round 2 (run 6 above) | 032520a | the drawn sizes were the least feasible area |
+| `merbit size-decoder --rounds 1` then `make decode-load`, 8 cores, 20.3 min | a644e03 | the committed sizes, `doc/decoder_report.md` |
+| the short stimulus at ss_cold, sf_cold and sf_hot on the model with the first round's wiring, by hand | b52128d and 5b6c29f | run 3's pick with 11 wrong lines, and the drawn sizes inside the row's bound as the search judges them |
