@@ -580,14 +580,23 @@ nothing to share, the extraction was 14 % slower than the schematic with its wir
 4.03 ns at tt_cold), which is why the search's guard was set to 20 %. Both comparisons catch a factor
 of two in either the wiring or the devices' own capacitance.
 
-## With wire resistance
+## With wire resistance and more capacitance
 
-`make crossings` runs the decode bench once more at ss_cold on the decoder extracted by Magic with
-R and C (`signoff/crossings_rc.toml`, run `rc_decode`). The delay comes out at 2.945 ns against
-2.908 ns with capacitance only (1.3 % more), the enable time at 0.982 ns against 0.961 ns, and no
-line is wrong, so both rows hold with the wires' resistance too. The rails and the address lines are
-short and wide enough that their resistance hardly shows. The run and the decoder's figures at
-1.2 V and on scaled word-line wiring are in `doc/crossings.md`.
+The full decode bench ran once at ss_cold on the committed layout of this floorplan (commit
+1ba2992) in two more forms, outside CI and by hand with the commands that `make crossings` uses:
+
+| Form | Delay (ns) | Wrong lines | Command |
+| --- | --- | --- | --- |
+| capacitance only (the sizing round) | 2.776 | 0 | `merbit size-decoder` at a644e03 |
+| R and C | 2.809 | 0 | `signoff sim signoff/crossings_rc.toml decode --corner ss_cold -j 1` (333 s) |
+| 1.15 times every capacitor, the decoder's own and the word lines' | 2.975 | 0 | `make_decode.py --wiring 1.15 --stimulus full --scale-decoder`, then `signoff sim signoff/crossings_decode.toml decode -D wiring=1.15 --corner ss_cold -j 1` (141 s) |
+
+Both rows hold in both forms. The wires' resistance adds 1.2 %, since the rails and the address lines
+are short and wide. The 15 % more capacitance adds 0.20 ns and leaves 0.025 ns of the 3 ns row,
+which is the margin that the 2.75 ns target was meant to keep and that the committed sizes miss by
+0.026 ns. On the floorplan with the product rows under the array, R and C gave 2.945 ns against
+2.908 ns (`doc/crossings.md` at 13b4514). `make crossings` was not run again in full for this
+floorplan, so `doc/crossings.md` still holds the decoder of 13b4514.
 
 ## Lumped load against the extracted array
 
