@@ -1514,8 +1514,8 @@ scale absorbs it, so it is not listed.
        1.200 / 6.640 um and 8 / 8 fingers, the whole product, while ``design/dec4to16.toml`` now
        holds one of its four slices (0.300 / 1.660 um, 2 / 2 fingers).
      - low
-     - None yet; the table should give the slice as the file does and say that each product is four
-       of them.
+     - Mended in 1ba2992: the table gives the slice as the file does and says that each product is
+       four of them.
      - Probe: ``load_decoder_sizes`` on the committed file against the table.
    * - 150
      - Rows 134 to 137 cite the rounds, starts, first generations and passes of
@@ -1524,8 +1524,8 @@ scale absorbs it, so it is not listed.
        planes, but ``decoder_sizing.markdown`` never prints ``parameters.edges``, and the b of about
        0.9 there names no run.
      - low
-     - None yet; the report should print each gate's plane coefficients, and the rows should cite it
-       once a run of this code has written it.
+     - Mended in 7356aea: the report prints each gate's planes, and the run at a644e03 wrote it with
+       its round, starts, first generation and passes. ``doc/decoder.md`` cites that report.
      - Probe: no ``edges`` in ``merbit/decoder_sizing.py`` and no ``## Rounds`` in
        ``doc/decoder_report.md``.
 

@@ -70,9 +70,10 @@ H and its input edge s:
 
     delay = a H + b s + c        edge = d H + e s + f
 
-At 0.8 V b comes out near 0.9, so a stage's delay follows its input edge almost one for one. The
-classic fit, delay against fanout after one fixed edge, gives tau of about 26 ps and an inverter's
-parasitic delay of 7.5 tau, and the report prints it beside the planes. The FO4 delay is compared
+At 0.8 V b comes out at 0.86 to 0.96 (`doc/decoder_report.md`, the run at a644e03), so a stage's
+delay follows its input edge almost one for one. The classic fit, delay against fanout after one
+fixed edge, gives tau = 25.9 ps and an inverter's parasitic delay of 7.5 tau in the same run, and
+the report prints it beside the planes. The FO4 delay is compared
 with a hand calculation of C dV / I after an input step.
 
 ### The model
