@@ -36,7 +36,8 @@ at ss_cold, and then in up to two rounds draws and extracts the decoder, sizes i
 logical-effort model that carries every line's extracted wiring, refines the sizes with pymoo at the
 corners that bind, checks the pick at every corner and with 1.15 times every capacitor, and writes
 `design/dec4to16.toml` and `doc/decoder_report.md`. `make decode-load` then extracts the layout of
-the sizes it wrote for the decoder's own wiring (`doc/decoder.md`). `make test` does not run the
+the sizes it wrote for the decoder's own wiring (`doc/decoder.md`). One round took 20.3 minutes on
+8 cores (`doc/decoder_report.md`). `make test` does not run the
 searches. It checks the committed sizes, so it can run on its own.
 
 Other targets:
