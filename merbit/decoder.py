@@ -702,7 +702,7 @@ def least_violation(candidates):
 # sizes file and report
 
 GATE_NOTES = {
-    "address_msb": "complements of A3 and A2, the stated input load",
+    "address_msb": "complements of A3 and A2",
     "address_lsb": "complements of A1 and A0",
     "msb": "NOR2, one of the four slices of each product of A3 and A2",
     "msb_inverter": "inverter after the product NAND2, one of the four slices of each product",

@@ -130,9 +130,13 @@ def model_for(sizing, wiring, product, drivers):
                              product, counts)
 
 
+def model_bounds(sizing):
+    return wire_effort.Bounds(PIN_HEADROOM * sizing.pins["A3"], PIN_HEADROOM * sizing.pins["WE"])
+
+
 def starts_for(sizing, wiring, bound_ns):
     found = []
-    bounds = wire_effort.Bounds(PIN_HEADROOM * sizing.pins["A3"], PIN_HEADROOM * sizing.pins["WE"])
+    bounds = model_bounds(sizing)
     for product in PRODUCTS:
         for drivers in DRIVER_CHOICES:
             model = model_for(sizing, wiring, product, drivers)
@@ -159,9 +163,13 @@ def simulate(spec, runner, bench, named, corner=decoder.CORNER):
     return {job.group: decoder.figures_of(result, bench.schedule) for job, result in zip(jobs, runner.run_all(jobs))}
 
 
-def extracted_delay(spec, runner, bench, netlist):
-    job = decoder.bench_job(bench, netlist, spec.corner(decoder.CORNER), group="extracted")
-    return decoder.figures_of(runner.run_all([job])[0], bench.schedule)
+def ratio_runs(spec, runner, bench, sizes, extracted):
+    """(model, extraction) Figures of the sizes at ss_cold, both runs in one batch."""
+    corner = spec.corner(decoder.CORNER)
+    pair = [decoder.bench_job(bench, decoder.netlist_for(sizes, "drawn", bench), corner, group="drawn"),
+            decoder.bench_job(bench, extracted, corner, group="extracted")]
+    model, actual = (decoder.figures_of(found, bench.schedule) for found in runner.run_all(pair))
+    return model, actual
 
 
 def fails(figures, limit_ns, target, vdd):
@@ -193,8 +201,7 @@ def size_round(spec, settings, sizing, number, drawn, folder, jobs, cell_design,
     vdd = spec.corner(decoder.CORNER).vdd
 
     # the ratio of extraction to model on the drawn sizes
-    schematic = simulate(spec, runner, full, [("drawn", drawn)])["drawn"]
-    actual = extracted_delay(spec, runner, full, extracted)
+    schematic, actual = ratio_runs(spec, runner, full, drawn, extracted)
     result.model_ns, result.extracted_ns = schematic.delay_ns, actual.delay_ns
     result.ratio = actual.delay_ns / schematic.delay_ns
     if not (result.ratio > 0 and actual.delay_ns < float("inf")):
@@ -254,7 +261,7 @@ def size_round(spec, settings, sizing, number, drawn, folder, jobs, cell_design,
     # has measured, and sizes for tighter bounds.
     seeds = ([drawn] if drawn.product == start.product else []) + [start.fastest]
     model = model_for(sizing, wiring, start.product, start.drivers)
-    bounds = wire_effort.Bounds(PIN_HEADROOM * sizing.pins["A3"], PIN_HEADROOM * sizing.pins["WE"])
+    bounds = model_bounds(sizing)
     for factor in TIGHTER:
         tighter = wire_effort.least_area(model, sizing.limits, bounds, effort.LENGTH,
                                          factor * result.bound_ns / result.calibration)
@@ -455,7 +462,7 @@ def markdown(sizing, info):
                      else " (no start meets the bound in simulation, so the faster)."), ""]
         for corners, outcome, pick, reached, checks, failed in r.passes:
             feasible = outcome.feasible()
-            first = outcome.generations[0]["feasible"] if outcome.generations else 0
+            first = outcome.generations[0]["feasible"] if outcome.generations else "no record"
             lines += [f"Search at {', '.join(corners)}: NSGA-II, population {outcome.settings.population}, "
                       f"{outcome.settings.generations} generations, seed {outcome.settings.seed}, "
                       f"{len(outcome.candidates)} candidates, {len(feasible)} feasible ({first} in the first "

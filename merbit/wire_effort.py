@@ -250,11 +250,8 @@ class Bounds:
 
 def width_range(model, limits):
     """Least and greatest input width of each gate: one least finger, or MAX_FINGERS full fingers."""
-    low, high = [], []
-    for name in model.names:
-        low.append(2 * MIN_WIDTH)
-        high.append(MAX_FINGERS * (limits.n + limits.p))
-    return np.array(low), np.array(high)
+    count = len(model.names)
+    return np.full(count, 2 * MIN_WIDTH), np.full(count, MAX_FINGERS * (limits.n + limits.p))
 
 
 @dataclass

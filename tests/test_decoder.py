@@ -614,7 +614,7 @@ def one_round(monkeypatch, tmp_path, settings=None, pick_ns=2.0, extracted=None,
     monkeypatch.setattr(decoder_sizing, "draw_and_extract", lambda *args: (decoder.load_wiring(), "", 56.64, 48.36))
     monkeypatch.setattr(decoder_sizing, "simulate",
                         lambda spec, runner, bench, named: {name: figures(2.5) for name, _ in named})
-    monkeypatch.setattr(decoder_sizing, "extracted_delay", lambda *args: extracted or figures(2.5))
+    monkeypatch.setattr(decoder_sizing, "ratio_runs", lambda *args: (figures(2.5), extracted or figures(2.5)))
     monkeypatch.setattr(decoder, "check_pick", check)
     monkeypatch.setattr(decoder, "search", search)
     result = decoder_sizing.size_round(SPEC, settings or decoder.Settings(), sizing, 1, load_decoder_sizes(DESIGN),
