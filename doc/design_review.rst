@@ -1569,3 +1569,22 @@ Cases found while running ``make size-decoder`` on the new floorplan, after the 
      - None in the model. The search judges both on the short stimulus, and the pick runs the full
        bench at every corner.
      - Run 3 in ``doc/decoder.md`` (How the committed sizes were found).
+
+Cases found in the documents
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 154
+     - With the extracted decoder driving RWL, not a 50 ps edge, the read at ss_cold fails 2 ns
+       at 1.15 times the wiring.
+     - medium
+     - Not mended. The documents state the bench's RWL edge and RBL load.
+     - ``signoff/pending``, ``merbit:crossing:read_decoder_rwl``.

@@ -450,7 +450,10 @@ def page(results, spec, info):
               f"Every wiring capacitor of the extracted 16x16 is multiplied by {1 + WIRING:.2f} at "
               f"{' and '.join(WIRING_HIGH)} and by {1 - WIRING:.2f} at {' and '.join(WIRING_LOW)}, at 0.8 V, and by "
               f"{KPEX_RATIO:.2f}, the ratio of kpex's to Magic's RBL15, at {' and '.join(WIRING_LOW)} once more. The "
-              "devices' own junction capacitance is left as the kit models it.", ""]
+              "devices' own junction capacitance is left as the kit models it. The read bench raises RWL0 at the "
+              "array's pin with a 50 ps edge. With the extracted decoder driving RWL instead, the read at ss_cold "
+              f"fails the {spec.rows['read_delay'].upper:g} ns of `read_delay` at 1.15 times the wiring "
+              "(`merbit:crossing:read_decoder_rwl` in `signoff/pending`).", ""]
     lines += ["| Factor | Corner | read delay_ns | write_array margin_mv | pattern errors |", "| --- | --- | --- | --- | --- |"]
     for name in ("wiring_high", "wiring_low", "wiring_kpex"):
         result = by_name[name]
@@ -510,8 +513,8 @@ def page(results, spec, info):
     points = [(1.0, nominal), (1 + WIRING, read_delay(by_name["wiring_high"]))]
     points += [(float(by_name[f"read_{f:.2f}"].run.scale), read_delay(by_name[f"read_{f:.2f}"])) for f in READ_SWEEP]
     lines += ["## Read delay against wiring capacitance", "",
-              f"ss_cold, 0.8 V. Factor 1.00 is the read of `signoff sim {CONFIG} read --corner ss_cold` in the "
-              "same run.", "", "| Factor | Delay (ns) |", "| --- | --- |"]
+              f"ss_cold, 0.8 V, RWL0 raised at its pin with a 50 ps edge. Factor 1.00 is the read of "
+              f"`signoff sim {CONFIG} read --corner ss_cold` in the same run.", "", "| Factor | Delay (ns) |", "| --- | --- |"]
     lines += [f"| {factor:.2f} | " + (f"{delay:.4f}" if math.isfinite(delay) else "never completed") + " |"
               for factor, delay in sorted(points)]
     found = fail_point(points, delay_row.upper)

@@ -363,6 +363,7 @@ def test_page_names_run_rows_and_fail_point():
     assert "hold_snm_mu_sigma_0v65" not in text
     assert "| `array_leakage` | met |" in text
     assert "a factor of 1.242" in text
+    assert "fails the 2 ns of `read_delay` at 1.15 times the wiring (`merbit:crossing:read_decoder_rwl`" in text
     assert "| resistance and capacitance | 1.7223 |" in text
     assert "Resistance moves the delay by +0.27 % (+4.6 ps), of which the supply nets take +2.3 ps" in text
 

@@ -210,7 +210,7 @@ the schematic (`--schematic`), which is how the tests run them.
 
 | Bench | Deck | Row | What it does |
 | --- | --- | --- | --- |
-| `read` | `tests/cases/read.sp` | `read_delay`, at most 2.0 ns | writes 0 into rows 1 to 15 of column 15 and 1 into r0c15 through the write port, precharges RBL15 with a PMOS (1.0/0.13 um) until 5.0 ns, raises RWL0 at its pin at 5.3 ns with a 50 ps edge, and measures RWL0 at 50 % to RBL15 at 50 % of VDD |
+| `read` | `tests/cases/read.sp` | `read_delay`, at most 2.0 ns | writes 0 into rows 1 to 15 of column 15 and 1 into r0c15 through the write port, precharges RBL15 with a PMOS (1.0/0.13 um) until 5.0 ns, reads it through an inverter skewed high (PMOS 0.6 um and NMOS 0.15 um wide, both 0.13 um long), raises RWL0 at its pin at 5.3 ns with a 50 ps edge, and measures RWL0 at 50 % to RBL15 at 50 % of VDD |
 | `write_array` | `tests/cases/write_array.sp` | `write_margin_array`, at least 120 mV (our own row) | sweeps the write bit lines of r0c0 and r15c15 from VDD to -0.3 V, both sides each, and probes their storage nodes as inner nets |
 | `leak` | `tests/cases/leak.sp` | stretch `array_leakage`, at most 2.0 uA at tt, 27 C, 1.2 V | writes a checkerboard, then holds every word line low and every bit line at VDD for 1 ms |
 | `pattern` | `tests/cases/pattern.sp` | `array_pattern`, no wrong bit | 32 cycles of 5 ns on rows 0 and 15 |
@@ -253,6 +253,12 @@ The `.ci/run` of ce6e36f, on the sizes before 26c036c, gave the same figures to 
 The worst corner is ss_cold at 1.718 ns, 0.28 ns inside the 2.0 ns limit. The read stack is
 slowest cold because at 0.8 V the threshold voltage, which rises as the temperature falls, matters
 more than the mobility.
+
+That margin is for RWL0 raised at its pin with a 50 ps edge. It is smaller when the decoder drives
+RWL, because T8 then turns on over a slower edge. The macro's precharge, read buffer and keeper must
+therefore together load each RBL no more than the 1.63 fF that the bench's precharge and read buffer
+put on RBL15 (below). With the bench's precharge, a read buffer of the kit's `sg13g2_inv_1` fails the
+row at ss_cold when the decoder drives RWL.
 
 The precharge stays on for 2 ns after the last write edge. WBLB15 returns to VDD at 3.0 ns and
 couples RBL15 some 80 mV above VDD on the extracted array. With the precharge released at 3.2 ns, as
@@ -523,15 +529,19 @@ word-line capacitance, above), so Magic is the highest of the three. Raising it 
 it above both kpex and the hand figure, so ff_hot also runs at 0.71, kpex's ratio to Magic.
 
 The read delay at ss_cold rises by 0.69 % for each 1 % of wiring capacitance, and `read_delay`
-reaches its 2 ns at about 1.24 times Magic's wiring. At 1.15 it reads 1.895 ns. The other figures
-barely move with the wiring: the write margin in the array is a DC sweep, and the pattern reads
-every bit at every factor.
+reaches its 2 ns at about 1.24 times Magic's wiring. At 1.15 it reads 1.895 ns. These figures are
+taken with the read bench's 50 ps RWL edge at the array pin. With the extracted decoder driving RWL
+instead, the read at ss_cold fails the 2 ns at 1.15 times the wiring, and `signoff/pending` lists
+this case as a crossing (`merbit:crossing:read_decoder_rwl`). The other figures barely move with
+the wiring: the write margin in the array is a DC sweep, and the pattern reads every bit at every
+factor.
 
 Resistance moves the read delay at ss_cold by a quarter of a percent, about half of it in the VDD
 and VSS meshes and half in the word line, bit line and the cells' own nets. CI therefore keeps the
 capacitance-only extraction. The read on Magic's R and C netlist (about 15,000 resistors and 35,000
 capacitors) takes some 200 s on one core with KLU, which `tests/cases/read.sp` selects.
 
-At 1.2 V every row holds at every corner. The one miss of the crossings is leakage at the hot
-corners' own 125 C, which the leakage row does not ask: at ff_hot the 16x16 draws 2.6 uA against the
-2.0 uA that the specification sets at tt and 27 C (`signoff/pending`).
+At 1.2 V every row holds at every corner. Besides the read with the decoder driving RWL, the other
+miss of the crossings is leakage at the hot corners' own 125 C, which the leakage row does not ask:
+at ff_hot the 16x16 draws 2.6 uA against the 2.0 uA that the specification sets at tt and 27 C
+(`signoff/pending`).

@@ -71,7 +71,7 @@ The leak bench above runs at the 27 C of its row at every corner, so each proces
 
 ## Wiring capacitance
 
-Every wiring capacitor of the extracted 16x16 is multiplied by 1.15 at ss_cold and sf_cold and by 0.85 at ff_hot, at 0.8 V, and by 0.71, the ratio of kpex's to Magic's RBL15, at ff_hot once more. The devices' own junction capacitance is left as the kit models it.
+Every wiring capacitor of the extracted 16x16 is multiplied by 1.15 at ss_cold and sf_cold and by 0.85 at ff_hot, at 0.8 V, and by 0.71, the ratio of kpex's to Magic's RBL15, at ff_hot once more. The devices' own junction capacitance is left as the kit models it. The read bench raises RWL0 at the array's pin with a 50 ps edge. With the extracted decoder driving RWL instead, the read at ss_cold fails the 2 ns of `read_delay` at 1.15 times the wiring (`merbit:crossing:read_decoder_rwl` in `signoff/pending`).
 
 | Factor | Corner | read delay_ns | write_array margin_mv | pattern errors |
 | --- | --- | --- | --- | --- |
@@ -190,7 +190,7 @@ With wire resistance, at ss_cold on the decoder extracted by Magic with R and C 
 
 ## Read delay against wiring capacitance
 
-ss_cold, 0.8 V. Factor 1.00 is the read of `signoff sim signoff/sram8t.toml read --corner ss_cold` in the same run.
+ss_cold, 0.8 V, RWL0 raised at its pin with a 50 ps edge. Factor 1.00 is the read of `signoff sim signoff/sram8t.toml read --corner ss_cold` in the same run.
 
 | Factor | Delay (ns) |
 | --- | --- |

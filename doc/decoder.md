@@ -363,9 +363,9 @@ decoder's supplies VDD and VRWL have their own sources, and the energy is what t
 The address pins are driven by inverters of 1.2/2.0 um and the enables by inverters of 4.8/8.0 um,
 from sources with 50 ps edges. These sizes are fixed whatever the decoder's own sizes, so a larger
 input stage costs the bench's driver a slower edge. The enables get the larger driver because each
-carries 16 NAND2 inputs (35 fF on WE and 34 fF on RE for the committed sizes, 88 fF and 56 fF for
-the first sizing). With a 1.2/2.0 um driver on WE a first run at ss_cold of the first sizing left WWL's
-falling tail inside the following RE pulse, at 342 mV.
+carries 16 NAND2 inputs (107.4 fF of gates on each, and 75.9 fF of wiring on WE and 66.3 fF on RE,
+for the committed sizes). With a 1.2/2.0 um driver on WE a first run at ss_cold of the first sizing
+left WWL's falling tail inside the following RE pulse, at 342 mV.
 
 Each word line carries the wiring and coupling of the extracted 16x16 as lumped capacitors: its
 own wiring to the array's still nets (supplies and bit lines), and every line-to-line coupling of

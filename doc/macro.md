@@ -33,8 +33,10 @@ and leak through their off T8, so during a long read of 0 the RBL falls slowly, 
 the read buffer's threshold the read returns 1. Each RBL therefore gets a weak PMOS keeper from VDD,
 gated by the read buffer output, so it holds RBL high while the buffer output is low and lets go as
 soon as a selected cell pulls RBL down. The keeper is sized for the leakage at ff_hot and must not
-push the read delay at ss over the `read_delay` row. The pattern and cosim benches will add a long
-read of 0 on one row with the other 15 rows at 1, at ff_hot.
+push the read delay at ss over the `read_delay` row. Its effect on the read delay is judged with the
+decoder driving RWL, because the array's read bench, with its 50 ps RWL edge at the pin, leaves more
+of the 2 ns than the macro has (`doc/arrays.md`, Read delay). The pattern and cosim benches will add
+a long read of 0 on one row with the other 15 rows at 1, at ff_hot.
 
 How fast the droop is was simulated on the extracted cell, not on a column. The bench
 `tests/cases/rbl_leak.sp` holds RBL of two unselected cells at a fixed voltage and prints the current
