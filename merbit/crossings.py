@@ -446,13 +446,14 @@ def page(results, spec, info):
         lines.append(f"| {bench} | {corner} | {key} | {_fmt(low)} | {_fmt(high)} | {_fmt(sigma)} |")
     lines += [""] + verdicts(mismatch, "mismatch")
 
+    delay_row = spec.rows["read_delay"]
     lines += ["## Wiring capacitance", "",
               f"Every wiring capacitor of the extracted 16x16 is multiplied by {1 + WIRING:.2f} at "
               f"{' and '.join(WIRING_HIGH)} and by {1 - WIRING:.2f} at {' and '.join(WIRING_LOW)}, at 0.8 V, and by "
               f"{KPEX_RATIO:.2f}, the ratio of kpex's to Magic's RBL15, at {' and '.join(WIRING_LOW)} once more. The "
               "devices' own junction capacitance is left as the kit models it. The read bench raises RWL0 at the "
               "array's pin with a 50 ps edge. With the extracted decoder driving RWL instead, the read at ss_cold "
-              f"fails the {spec.rows['read_delay'].upper:g} ns of `read_delay` at 1.15 times the wiring "
+              f"fails the {delay_row.upper:g} ns of `read_delay` at 1.15 times the wiring "
               "(`merbit:crossing:read_decoder_rwl` in `signoff/pending`).", ""]
     lines += ["| Factor | Corner | read delay_ns | write_array margin_mv | pattern errors |", "| --- | --- | --- | --- | --- |"]
     for name in ("wiring_high", "wiring_low", "wiring_kpex"):
@@ -508,7 +509,6 @@ def page(results, spec, info):
               f"`{' '.join(info['commands']['rc_decode'])}`, {decode_rc.seconds:.0f} s.", ""]
     lines += verdicts(decode_rc, "R and C")
 
-    delay_row = spec.rows["read_delay"]
     nominal = read_delay(by_name["read_1.00"])
     points = [(1.0, nominal), (1 + WIRING, read_delay(by_name["wiring_high"]))]
     points += [(float(by_name[f"read_{f:.2f}"].run.scale), read_delay(by_name[f"read_{f:.2f}"])) for f in READ_SWEEP]
